@@ -1,0 +1,42 @@
+# LEPOD build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+BUILD := build
+LEAVES := vco vcobuf spdiv outbuf sampler gmcell pulser lpf vwin pfd cp cmldiv2 divmux tspc15 tspc8 bias
+SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists check loop clean
+
+all: netlists $(BUILD)/.spiceinit
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit; an empty HOME needs ~/.xschem first.
+$(BUILD)/%.spice: xschem/%.sch | $(BUILD)
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set netlist_dir $(abspath $(BUILD))' $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# Copy the kit's OSDI set-up for runs outside signoff.
+$(BUILD)/.spiceinit: | $(BUILD)
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $@
+
+$(BUILD):
+	mkdir -p $@
+
+check: all
+	$(PYTHON) -m pytest -q tests
+
+loop: all
+	$(PYTHON) -m lepod.loopbench --corner tt --plot doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,6 @@
+* ff_cold corner
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp -40
+.param vdd=1.26
