@@ -1,0 +1,1 @@
+# LEPOD measurement package

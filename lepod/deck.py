@@ -1,0 +1,89 @@
+# Closed-loop deck
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CONTROLS = ["en_bias", "band3", "band2", "band1", "band0", "en_vco", "en_buf",
+            "trim2", "trim1", "trim0", "gm1", "gm0", "en_gm", "hold1", "hold0",
+            "en_cp", "en_pfd", "en_div", "rst", "sel"]
+
+# Locked state after hand-off: helper pump off, sampling loop on
+LOCKED_STATE = {"en_bias": 1, "en_vco": 1, "en_buf": 1, "en_gm": 1, "hold1": 0,
+                "hold0": 0, "en_cp": 0, "en_pfd": 0, "en_div": 1, "rst": 0, "sel": 0}
+
+SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.ct)",
+         "v(xcore.dp)", "v(xcore.dn)", "v(outp)", "v(outn)", "v(xcore.clks)",
+         "v(xcore.fb)", "v(cnt)", "i(vbuf)", "i(vdd)"]
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def control_nets(band, trim, gm, overrides=None):
+    state = dict(LOCKED_STATE)
+    state.update(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
+    state.update(zip(["trim2", "trim1", "trim0"], bits(trim, 3)))
+    state.update(zip(["gm1", "gm0"], bits(gm, 2)))
+    state.update(overrides or {})
+    return ["vdd" if state[name] else "0" for name in CONTROLS]
+
+
+def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
+               initial, overrides=None, max_step_s=2.6e-12, lct=1.1e-9, saved=SAVED):
+    """Write a deck of the core with its serializer load, ref through 100 Ohm."""
+    lines = ["* LEPOD closed loop"]
+    lines += [".include %s" % name for name in includes]
+    lines += [
+        ".include %s" % (ROOT / "spice" / "coils.sp"),
+        ".include %s" % (ROOT / "spice" / "serload.sp"),
+        ".include %s" % (ROOT / "spice" / "lepod_top.sp"),
+        ".param tdref=%.6g" % ref_delay_s,
+        "vdd vdd 0 %.4g" % vdd,
+        "vbuf vddbuf 0 %.4g" % vdd,
+        "vref refsrc 0 pulse(0 %.4g %.6g 100p 100p 1.9n 4n)" % (vdd, ref_delay_s),
+        "rref refsrc ref 100",
+        "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high lepod_core lct=%.4g"
+        % (" ".join(control_nets(band, trim, gm, overrides)), lct),
+        "xload outp outn vdd 0 serload",
+        ".ic " + " ".join("v(%s)=%.6g" % item for item in initial.items()),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "save %s" % " ".join(saved),
+        "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s),
+        "rusage all",
+        "write %s" % raw_name,
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def spiceinit(folder):
+    # Give the run the kit's OSDI models
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    text = text.replace("$PDK_ROOT/$PDK", str(kit))
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck, folder, log_name):
+    """Run ngspice in folder; return the CPU seconds that it reports."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(Path(folder) / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (Path(folder) / log_name).read_text(errors="replace")
+    failed = re.search(r"^(Error|ERROR)|fatal|aborted|timestep too small", text, re.M)
+    if result.returncode != 0 or failed:
+        raise RuntimeError("ngspice failed on %s (exit %d): %s" % (
+            deck, result.returncode, failed.group(0) if failed else "see " + log_name))
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not cpu:
+        raise RuntimeError("ngspice printed no analysis time in %s" % log_name)
+    return float(cpu[-1])
