@@ -16,7 +16,7 @@ LOCKED_STATE = {"en_bias": 1, "en_vco": 1, "en_buf": 1, "en_gm": 1, "hold1": 0,
                 "hold0": 0, "en_cp": 0, "en_pfd": 0, "en_div": 1, "rst": 0, "sel": 0}
 
 SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.ct)",
-         "v(xcore.dp)", "v(xcore.dn)", "v(outp)", "v(outn)", "v(xcore.clks)",
+         "v(xcore.dp)", "v(xcore.dn)", "v(outp)", "v(outn)", "v(xcore.clks)", "v(xcore.pulse)",
          "v(xcore.fb)", "v(cnt)", "i(vbuf)", "i(vdd)"]
 
 

@@ -102,6 +102,11 @@ def _read_plot(content: bytes, position: int, path: Path):
     points = header["No. Points"]
     count = len(variables)
 
+    # ngspice fills in the point count only when the run ends, so zero means an unfinished run
+    if points == 0:
+        raise RawTruncatedError(f"{path}: plot {header['Plotname']!r} claims no points "
+                                "(the run did not finish)")
+
     # Decode data section
     if section == "Binary":
         values, position = _read_binary(content, position, points, count, path)
@@ -118,9 +123,13 @@ def _read_plot(content: bytes, position: int, path: Path):
 
 def _next_line(content: bytes, position: int, path: Path):
     end = content.find(b"\n", position)
+    line = content[position:len(content) if end < 0 else end].decode("latin-1").rstrip("\r")
+
+    # Control characters mean data where the header should be, not a cut file
+    if any(ord(character) < 32 and character != "\t" for character in line) or "\x7f" in line:
+        raise RawFormatError(f"{path}: non-text bytes in the header near {line[:40]!r}")
     if end < 0:
         raise RawTruncatedError(f"{path}: header ends before its data section")
-    line = content[position:end].decode("latin-1").rstrip("\r")
     return line, end + 1
 
 
@@ -188,6 +197,10 @@ def _parse_variable(line: str, index: int, path: Path):
     return fields[1].lower(), fields[2]
 
 
+def _raise_extra_data(points: int, path: Path):
+    raise RawFormatError(f"{path}: data continues past the {points} points claimed")
+
+
 def _read_binary(content: bytes, position: int, points: int, count: int, path: Path):
     size = points * count * 8
     available = len(content) - position
@@ -197,7 +210,7 @@ def _read_binary(content: bytes, position: int, points: int, count: int, path: P
     end = position + size
     rest = _skip_blank(content, end)
     if rest < len(content) and not content.startswith(b"Title:", rest):
-        raise RawFormatError(f"{path}: data continues past the {points} points claimed")
+        _raise_extra_data(points, path)
     values = np.frombuffer(content, dtype="<f8", count=points * count, offset=position)
     return values.reshape(points, count), end
 
@@ -214,7 +227,7 @@ def _read_ascii(content: bytes, position: int, points: int, count: int, path: Pa
         raise RawTruncatedError(f"{path}: {points} points claimed, data holds "
                                 f"{len(tokens) / stride:.2f}")
     if len(tokens) > points * stride:
-        raise RawFormatError(f"{path}: data continues past the {points} points claimed")
+        _raise_extra_data(points, path)
     table = np.array(tokens, dtype=object).reshape(points, stride)
     indices = [token.decode("latin-1") for token in table[:, 0]]
     if indices != [str(i) for i in range(points)]:

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Output buffer} -400 -720 0 0 0.4 0.4 {}
-T {37 fF coupling, about 0.7 of the tank swing reaches the gates} -60 -500 0 0 0.2 0.2 {}
+T {37 fF coupling against about 16 fF of gate (estimate)} -60 -500 0 0 0.2 0.2 {}
 T {20 kOhm bias, corner near 0.2 GHz} -60 -300 0 0 0.2 0.2 {}
 T {vcm about 0.94 V, 60 uA} 180 -300 0 0 0.2 0.2 {}
 T {holds vcm against tank common mode} 360 -120 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {sinks ib, 4 um / 0.5 um unit} 260 60 0 0 0.2 0.2 {}
 T {wire estimate} -40 250 0 0 0.2 0.2 {}
 T {wire estimate} 560 250 0 0 0.2 0.2 {}
 T {wire estimate} 1160 250 0 0 0.2 0.2 {}
-T {The mirror tails sit at 0.2 to 0.3 V, where their output conductance drops the current to about 0.9 of the ratio.} 660 110 0 0 0.2 0.2 {}
+T {Tails sit at 0.2 to 0.3 V, where the mirror gives about 0.9 of its ratio (schematic, outbuf bench at tt).} 660 110 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -620 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -590 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=outp}

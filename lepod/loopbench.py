@@ -1,0 +1,248 @@
+# Closed-loop bench
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lepod import deck, measure
+from lepod.loopmodel import LoopValues, bandwidth_and_margin, settling_cycles, simulate
+from lepod.rawfile import read_raw
+
+LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "sampler", "gmcell", "pulser", "lpf", "vwin",
+          "pfd", "cp", "cmldiv2", "divmux", "tspc15", "tspc8", "bias"]
+CORNER_VDD = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26}
+
+F_VCO = 7.5e9
+T_REF = 4e-9
+N = 30
+
+# Preset codes at each corner
+BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
+TRIM = {"tt": 3, "ss_hot": 3, "ff_cold": 3}
+GM_CODE = 1
+
+# gm of each code at tt, from the gm cell's bench
+GM_SIEMENS = {0: 0.07e-3, 1: 0.1e-3, 2: 0.14e-3, 3: 0.2e-3}
+
+# Open-loop points for the oscillator gain
+VCTRL_LOW = 0.5
+VCTRL_HIGH = 0.7
+OPEN_STOP = 8e-9
+REF_DELAY = 2.95e-9
+START_OFFSET = 20e-12
+SLICE_STOP = 20e-9
+MARGIN_CYCLES = 5
+MAX_BAND_STEPS = 4
+
+
+def log(message):
+    print(message, flush=True)
+
+
+class Bench:
+    def __init__(self, corner, folder, includes, vdd):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.includes = includes
+        self.vdd = vdd
+        self.band = BAND[corner]
+        self.trim = TRIM[corner]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck.spiceinit(self.folder)
+
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, band=None):
+        overrides = {} if closed else {"en_gm": 0}
+        initial = {"xcore.vctrl": vctrl, "xcore.xlpf.nc1": vctrl,
+                   "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
+                   "xcore.dp": 0.05, "xcore.dn": 0.0}
+        path = self.folder / (name + ".sp")
+        deck.write_deck(path, self.includes, self.vdd, self.band if band is None else band,
+                        self.trim, GM_CODE, ref_delay, stop, name + ".raw", initial, overrides)
+        cpu = deck.run(path, self.folder, name + ".log")
+        return read_raw(self.folder / (name + ".raw")), cpu
+
+    def open_loop(self, name, vctrl, band=None):
+        raw, _ = self.simulate(name, vctrl, OPEN_STOP, closed=False, band=band)
+        time = raw["time"]
+        rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
+        settled = rising[rising > OPEN_STOP - 4e-9]
+        frequency = measure.frequency(settled)
+        swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"],
+                                  OPEN_STOP - 3e-9, OPEN_STOP)
+        return raw, frequency, swing
+
+    def pulse_timing(self, raw):
+        # Time the sampling edge and the gate pulse against the first ref edge
+        time = raw["time"]
+        ref = measure.crossings(time, raw["v(ref)"], "rising", self.vdd / 2)
+        clks = measure.crossings(time, raw["v(xcore.clks)"], "falling", self.vdd / 2)
+        pulse_on = measure.crossings(time, raw["v(xcore.pulse)"], "rising", self.vdd / 2)
+        pulse_off = measure.crossings(time, raw["v(xcore.pulse)"], "falling", self.vdd / 2)
+        edge = ref[0]
+        sample = clks[clks > edge][0] - edge
+        start = pulse_on[pulse_on > edge][0]
+        width = pulse_off[pulse_off > start][0] - start
+        return edge, sample, start - edge - sample, width
+
+
+def unwrap(errors, period=1 / F_VCO):
+    # Refer every error to the last one, so a lock point near half a period never wraps
+    reference = errors[-1]
+    return (errors - reference + period / 2) % period - period / 2 + reference
+
+
+def includes_for(corner, behavioural=False):
+    if behavioural:
+        return [str(deck.ROOT / "benches" / "corners" / (corner + ".spice")),
+                str(deck.ROOT / "spice" / "behavioural.sp")]
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    root = deck.ROOT
+    cells = [str(root / "build" / (leaf + ".spice")) for leaf in LEAVES]
+    missing = [name for name in cells if not Path(name).exists()]
+    if missing:
+        raise SystemExit("missing netlists (run make): " + " ".join(missing))
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    stdcells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return [str(root / "benches" / "corners" / (corner + ".spice"))] + cells + [str(stdcells)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LEPOD closed loop on transistors")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="development aid: every block as its behavioural stand-in")
+    args = parser.parse_args(argv)
+
+    corner = args.corner
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_VDD[corner]))
+    folder = args.folder or str(deck.ROOT / "build" / "loop" / corner)
+    bench = Bench(corner, folder, includes_for(corner, args.behavioural), vdd)
+
+    # Find the band and the oscillator gain in open loop
+    for step in range(MAX_BAND_STEPS):
+        log("open loop: band %d at vctrl %.2f and %.2f V" % (bench.band, VCTRL_LOW, VCTRL_HIGH))
+        _, f_low, _ = bench.open_loop("open_low", VCTRL_LOW)
+        _, f_high, swing = bench.open_loop("open_high", VCTRL_HIGH)
+        kvco = (f_high - f_low) / (VCTRL_HIGH - VCTRL_LOW)
+        if kvco <= 0:
+            raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
+        vctrl_lock = VCTRL_LOW + (F_VCO - f_low) / kvco
+        log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
+            % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
+        if 0.3 <= vctrl_lock <= vdd - 0.3:
+            break
+        bench.band += 1 if vctrl_lock > vdd - 0.3 else -1
+    else:
+        raise SystemExit("no band holds 7.5 GHz after %d steps" % MAX_BAND_STEPS)
+
+    # Place the first ref edge a set distance from the expected lock point
+    raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock)
+    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
+    rising = measure.differential_crossings(raw["time"], raw["v(xcore.tn)"], raw["v(xcore.tp)"])
+    nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
+    ref_delay = REF_DELAY + (nearest - sample_delay + START_OFFSET) - edge
+    log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
+        % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
+
+    # Estimate the run length from the measured gain and amplitude
+    values = LoopValues(kvco_hz_per_v=kvco, amplitude_v=swing, gm_s=GM_SIEMENS[GM_CODE],
+                        pulse_s=pulse_width, pulse_delay_s=pulse_delay)
+    f_unity, margin = bandwidth_and_margin(values)
+    settle = settling_cycles(values, START_OFFSET)
+    cycles = settle + 10 + MARGIN_CYCLES
+    stop = ref_delay + cycles * T_REF + 0.5e-9
+    log("loop estimate: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
+        % (f_unity / 1e6, margin, settle, cycles))
+
+    # Time a slice first
+    _, slice_cpu = bench.simulate("slice", vctrl_lock, SLICE_STOP, ref_delay)
+    per_cycle = slice_cpu / (SLICE_STOP / T_REF)
+    projected = per_cycle * stop / T_REF
+    log("slice: %.1f s CPU for 20 ns, %.1f s a reference cycle, %.0f s projected"
+        % (slice_cpu, per_cycle, projected))
+    if projected > 1800:
+        log("note: the run exceeds 30 minutes of one core; the two-run scheme applies here")
+
+    # Run the whole loop
+    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay)
+    time = raw["time"]
+    ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
+    oscillator = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
+    ref_edges = ref_edges[ref_edges < oscillator[-1]]
+    counts = measure.cycle_counts(oscillator, ref_edges)
+    errors = unwrap(measure.phase_error(oscillator, ref_edges))
+    judgement = measure.judge_lock(counts, errors, ratio=N, cycles=10, tolerance=1e-12)
+    start_distance = abs(errors[0] - errors[-1])
+    locked = judgement.counts_exact and judgement.phase_steady and start_distance >= 10e-12
+
+    # Check the divider in the loop over the same cycles
+    last = time > ref_edges[-11]
+    divided = measure.differential_crossings(time, raw["v(xcore.dp)"], raw["v(xcore.dn)"])
+    divider_counts = measure.cycle_counts(divided, ref_edges[-11:])
+    ct_peak = float(np.max(np.abs(raw["v(xcore.ct)"][last])))
+    vcobuf_ma = float(-np.mean(raw["i(vbuf)"][last]) * 1e3)
+    core_ma = float(-np.mean(raw["i(vdd)"][last]) * 1e3)
+
+    # Compare with the loop estimate from the same start
+    model = simulate(values, errors[0] - errors[-1], errors.size) + errors[-1]
+    difference = 100 * np.max(np.abs(model - errors)) / start_distance
+
+    print("locked = %d" % int(locked))
+    print("start_error_ps = %.3f" % (errors[0] * 1e12))
+    print("final_error_ps = %.3f" % (errors[-1] * 1e12))
+    print("start_distance_ps = %.3f" % (start_distance * 1e12))
+    print("last10_span_ps = %.3f" % (judgement.phase_span * 1e12))
+    print("last10_count_min = %d" % judgement.count_min)
+    print("last10_count_max = %d" % judgement.count_max)
+    print("cycles = %d" % counts.size)
+    print("band = %d" % bench.band)
+    print("trim = %d" % bench.trim)
+    print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
+    print("amplitude_v = %.4f" % swing)
+    print("vctrl_lock_v = %.4f" % vctrl_lock)
+    print("pulse_ns = %.4f" % (pulse_width * 1e9))
+    print("estimate_bandwidth_mhz = %.3f" % (f_unity / 1e6))
+    print("estimate_margin_deg = %.2f" % margin)
+    print("estimate_difference_pct = %.2f" % difference)
+    print("divider_count_min = %d" % divider_counts.min())
+    print("divider_count_max = %d" % divider_counts.max())
+    print("ct_peak_v = %.4f" % ct_peak)
+    print("vcobuf_ma = %.3f" % vcobuf_ma)
+    print("core_ma = %.3f" % core_ma)
+    print("cpu_s_per_cycle = %.2f" % per_cycle)
+    print("cpu_s = %.1f" % cpu)
+
+    if args.plot:
+        source = "behavioural stand-ins" if args.behavioural else "schematic"
+        plot(args.plot, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
+    return 0
+
+
+def plot(path, edges, errors, model, time, vctrl, corner, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(edges * 1e9, errors * 1e12, "o-", markersize=3, label=source)
+    top.plot(edges * 1e9, model * 1e12, "--", label="loop estimate")
+    top.set_ylabel("phase error (ps)")
+    top.legend()
+    top.grid(True)
+    bottom.plot(time * 1e9, vctrl)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("vctrl (V)")
+    bottom.grid(True)
+    figure.suptitle("LEPOD lock transient, %s, %s" % (source, corner))
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
