@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists check loop clean
+.PHONY: all netlists test loop clean
 
 all: netlists $(BUILD)/.spiceinit
 
@@ -32,7 +32,7 @@ $(BUILD)/.spiceinit: | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-check: all
+test: all
 	$(PYTHON) -m pytest -q tests
 
 loop: all

@@ -94,7 +94,7 @@ def test_frequency_and_periods(frequency_hz):
     time = uniform_time(40 / frequency_hz)
     rising = crossings(time, np.sin(2 * np.pi * frequency_hz * time + 1.0))
 
-    assert frequency(rising) == pytest.approx(frequency_hz, rel=1e-6)
+    assert frequency(rising) == pytest.approx(frequency_hz, rel=1e-6, abs=0)
     np.testing.assert_allclose(periods(rising), 1 / frequency_hz, rtol=1e-5)
     assert periods(rising).size == rising.size - 1
 
@@ -113,8 +113,8 @@ def test_rms_jitter_of_jittered_sine():
 
     assert rising.size == cycles + 1
     np.testing.assert_allclose(rising, edges, rtol=0, atol=0.05 * PS)
-    assert rms_jitter(rising) == pytest.approx(tie_rms, rel=0.10)
-    assert frequency(rising) == pytest.approx(F_OSC, rel=1e-4)
+    assert rms_jitter(rising) == pytest.approx(tie_rms, rel=0.10, abs=0)
+    assert frequency(rising) == pytest.approx(F_OSC, rel=1e-4, abs=0)
 
 
 def test_rms_jitter_of_clean_sine_is_small():
@@ -128,7 +128,7 @@ def test_rms_jitter_of_alternating_error():
     offset = 0.3 * PS
     edges = np.arange(1000) * T_OSC + offset * (-1.0) ** np.arange(1000)
 
-    assert rms_jitter(edges) == pytest.approx(offset, rel=0.01)
+    assert rms_jitter(edges) == pytest.approx(offset, rel=0.01, abs=0)
 
 
 def test_rms_jitter_ignores_frequency_offset():
@@ -182,8 +182,8 @@ def test_amplitude_picks_larger_peak(high, low):
     positive = 0.6 + difference / 2
     negative = 0.6 - difference / 2
 
-    assert amplitude(time, positive, negative) == pytest.approx(0.5, rel=0.002)
-    assert amplitude(time, negative, positive) == pytest.approx(0.5, rel=0.002)
+    assert amplitude(time, positive, negative) == pytest.approx(0.5, rel=0.002, abs=0)
+    assert amplitude(time, negative, positive) == pytest.approx(0.5, rel=0.002, abs=0)
 
 
 def test_amplitude_over_window():
@@ -191,8 +191,8 @@ def test_amplitude_over_window():
     envelope = np.where(time < 20 * T_OSC, 0.1, 0.4)
     wave = envelope * np.sin(2 * np.pi * F_OSC * time)
 
-    assert amplitude(time, wave, -wave, stop=19 * T_OSC) == pytest.approx(0.2, rel=0.002)
-    assert amplitude(time, wave, -wave, start=21 * T_OSC) == pytest.approx(0.8, rel=0.002)
+    assert amplitude(time, wave, -wave, stop=19 * T_OSC) == pytest.approx(0.2, rel=0.002, abs=0)
+    assert amplitude(time, wave, -wave, start=21 * T_OSC) == pytest.approx(0.8, rel=0.002, abs=0)
     with pytest.raises(MeasureError):
         amplitude(time, wave, -wave, start=30 * T_OSC, stop=50 * T_OSC)
     with pytest.raises(MeasureError):
@@ -299,9 +299,9 @@ def test_lock_tolerance(span, steady):
     assert judgement.phase_steady is steady
     assert judgement.locked is steady
     assert judgement.counts_exact
-    assert judgement.phase_span == pytest.approx(span, rel=1e-9)
-    assert judgement.phase_min == pytest.approx(2 * PS, rel=1e-9)
-    assert judgement.phase_max == pytest.approx(2 * PS + span, rel=1e-9)
+    assert judgement.phase_span == pytest.approx(span, rel=1e-9, abs=0)
+    assert judgement.phase_min == pytest.approx(2 * PS, rel=1e-9, abs=0)
+    assert judgement.phase_max == pytest.approx(2 * PS + span, rel=1e-9, abs=0)
 
 
 def test_lock_tolerance_met_exactly():
@@ -337,7 +337,7 @@ def test_lock_reports_phase_extremes(order):
 
     assert judgement.phase_min == -0.7 * PS
     assert judgement.phase_max == 0.6 * PS
-    assert judgement.phase_span == pytest.approx(1.3 * PS)
+    assert judgement.phase_span == pytest.approx(1.3 * PS, rel=1e-9, abs=0)
     assert not judgement.locked
 
 

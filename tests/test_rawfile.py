@@ -283,7 +283,7 @@ def test_ngspice_rc_step(tmp_path):
     assert plot.points == time.size > 400
     assert {"time", "v(in)", "v(out)", "i(v1)"} <= set(plot.variables)
     assert np.all(np.diff(time) > 0)
-    assert time[-1] == pytest.approx(1e-9)
+    assert time[-1] == pytest.approx(1e-9, rel=1e-9, abs=0)
 
     # Compare with the RC charge after the step (tau 100 ps)
     after = time > 150e-12
