@@ -1,1 +1,1 @@
-# LEPOD measurement package
+# LEPOD scripts and measurements

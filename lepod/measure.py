@@ -122,7 +122,10 @@ def cycle_counts(crossing_times, reference_edges) -> np.ndarray:
 
 
 def phase_error(crossing_times, reference_edges) -> np.ndarray:
-    """Reference edge minus its nearest crossing, in seconds (positive when the edge comes later)."""
+    """Each reference edge minus its nearest crossing, in seconds.
+
+    The error is positive when the reference edge comes after the crossing.
+    """
     times = _events(crossing_times, "crossings", 2)
     edges = _events(reference_edges, "reference edges", 1)
 
@@ -142,7 +145,7 @@ def phase_error(crossing_times, reference_edges) -> np.ndarray:
 
 def duty_cycle(time, positive, negative, level: float = 0.0,
                period_tolerance: float = 0.2) -> float:
-    """High time over period of positive - negative, over whole rising-to-rising periods (0 to 1)."""
+    """High time over period of positive - negative, over whole periods, as a fraction."""
     time, (positive, negative) = _samples(time, positive, negative)
     difference = positive - negative
     rising = crossings(time, difference, "rising", level)
@@ -155,7 +158,8 @@ def duty_cycle(time, positive, negative, level: float = 0.0,
     typical = np.median(spans)
     if np.any(np.abs(spans - typical) > period_tolerance * typical):
         bad = int(np.argmax(np.abs(spans - typical)))
-        raise MeasureError(f"period {bad} is {spans[bad]:.6g} s against a median of {typical:.6g} s")
+        raise MeasureError(f"period {bad} is {spans[bad]:.6g} s against a median "
+                           f"of {typical:.6g} s")
 
     # Pair each whole period with the falling crossing inside it
     first = np.searchsorted(falling, rising[0])
@@ -179,7 +183,7 @@ def amplitude(time, positive, negative, start: float | None = None,
 
 
 def rms_jitter(crossing_times) -> float:
-    """RMS time interval error of crossings against a straight-line fit over their index, in seconds."""
+    """RMS time interval error of crossings against a line fitted over their index, in seconds."""
     times = _events(crossing_times, "crossings", 3)
 
     # Fit about the centre to keep the time offset out of the residuals' precision
@@ -193,7 +197,7 @@ def rms_jitter(crossing_times) -> float:
 
 def judge_lock(counts, phase_errors, ratio: int = 30, cycles: int = 10,
                tolerance: float = 1e-12) -> LockJudgement:
-    """Lock over the last cycles: every count equals ratio and the phase error span is within tolerance.
+    """Lock figures: every count equals ratio and the phase error span is within tolerance.
 
     The last `cycles` counts are used with the `cycles + 1` phase errors at the reference edges
     that bound them.

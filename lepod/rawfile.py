@@ -99,7 +99,7 @@ def _skip_blank(content: bytes, position: int) -> int:
 
 def _read_plot(content: bytes, position: int, path: Path):
     header, variables, types, section, position = _read_header(content, position, path)
-    points = header["No. Points"]
+    points = _parse_count(header, "No. Points", path)
     count = len(variables)
 
     # ngspice fills in the point count only when the run ends, so zero means an unfinished run
@@ -114,10 +114,9 @@ def _read_plot(content: bytes, position: int, path: Path):
         values, position = _read_ascii(content, position, points, count, path)
 
     data = {name: values[:, i].copy() for i, name in enumerate(variables)}
-    text_fields = {key: str(value) for key, value in header.items()}
     plot = RawPlot(title=header["Title"], date=header.get("Date", ""),
                    plotname=header["Plotname"], flags=header["Flags"], points=points,
-                   variables=tuple(variables), types=types, header=text_fields, data=data)
+                   variables=tuple(variables), types=types, header=header, data=data)
     return plot, position
 
 
@@ -134,7 +133,7 @@ def _next_line(content: bytes, position: int, path: Path):
 
 
 def _read_header(content: bytes, position: int, path: Path):
-    header: dict = {}
+    header: dict[str, str] = {}
     variables: list[str] = []
     types: dict[str, str] = {}
 
@@ -149,32 +148,29 @@ def _read_header(content: bytes, position: int, path: Path):
         if key in ("Binary", "Values"):
             section = key
             break
+        if key in header:
+            raise RawFormatError(f"{path}: header field {key!r} given twice")
+        header[key] = value.strip()
+
+        # Read the variable list that follows
         if key == "Variables":
             if "No. Variables" not in header:
                 raise RawFormatError(f"{path}: 'Variables:' comes before 'No. Variables:'")
-            for _ in range(header["No. Variables"]):
+            for _ in range(_parse_count(header, "No. Variables", path)):
                 line, position = _next_line(content, position, path)
                 name, kind = _parse_variable(line, len(variables), path)
                 if name in types:
                     raise RawFormatError(f"{path}: variable {name!r} listed twice")
                 variables.append(name)
                 types[name] = kind
-        elif key in header:
-            raise RawFormatError(f"{path}: header field {key!r} given twice")
-        elif key in ("No. Variables", "No. Points"):
-            header[key] = _parse_count(key, value, path)
-        else:
-            header[key] = value.strip()
         line, position = _next_line(content, position, path)
 
-    # Check header against itself
+    # Check required fields and flags
     missing = [key for key in REQUIRED_FIELDS if key not in header]
     if missing:
         raise RawFormatError(f"{path}: header lacks {', '.join(missing)}")
-    if header["No. Variables"] < 1:
-        raise RawFormatError(f"{path}: No. Variables is {header['No. Variables']}")
     if not variables:
-        raise RawFormatError(f"{path}: header has no 'Variables:' list")
+        raise RawFormatError(f"{path}: header lists no variables")
     flags = set(header["Flags"].lower().split())
     if "complex" in flags:
         raise RawUnsupportedError(f"{path}: complex plot {header['Plotname']!r} is not supported")
@@ -183,8 +179,8 @@ def _read_header(content: bytes, position: int, path: Path):
     return header, variables, types, section, position
 
 
-def _parse_count(key: str, value: str, path: Path) -> int:
-    text = value.strip()
+def _parse_count(header: dict[str, str], key: str, path: Path) -> int:
+    text = header[key]
     if not text.isdigit():
         raise RawFormatError(f"{path}: {key} is {text!r}, not a count")
     return int(text)
@@ -197,20 +193,18 @@ def _parse_variable(line: str, index: int, path: Path):
     return fields[1].lower(), fields[2]
 
 
-def _raise_extra_data(points: int, path: Path):
-    raise RawFormatError(f"{path}: data continues past the {points} points claimed")
-
-
 def _read_binary(content: bytes, position: int, points: int, count: int, path: Path):
     size = points * count * 8
     available = len(content) - position
     if available < size:
-        rows = available / (count * 8)
-        raise RawTruncatedError(f"{path}: {points} points claimed, data holds {rows:.2f}")
+        raise RawTruncatedError(f"{path}: {points} points claimed, data holds "
+                                f"{available / (count * 8):.2f}")
+
+    # Allow only blank space or the next plot after the data
     end = position + size
     rest = _skip_blank(content, end)
     if rest < len(content) and not content.startswith(b"Title:", rest):
-        _raise_extra_data(points, path)
+        raise RawFormatError(f"{path}: data continues past the {points} points claimed")
     values = np.frombuffer(content, dtype="<f8", count=points * count, offset=position)
     return values.reshape(points, count), end
 
@@ -221,13 +215,13 @@ def _read_ascii(content: bytes, position: int, points: int, count: int, path: Pa
     end = len(content) if end < 0 else end + 1
     tokens = content[position:end].split()
 
-    # Each point is its index followed by one value per variable
+    # Expect each point as its index followed by one value per variable
     stride = count + 1
     if len(tokens) < points * stride:
         raise RawTruncatedError(f"{path}: {points} points claimed, data holds "
                                 f"{len(tokens) / stride:.2f}")
     if len(tokens) > points * stride:
-        _raise_extra_data(points, path)
+        raise RawFormatError(f"{path}: data continues past the {points} points claimed")
     table = np.array(tokens, dtype=object).reshape(points, stride)
     indices = [token.decode("latin-1") for token in table[:, 0]]
     if indices != [str(i) for i in range(points)]:
