@@ -174,10 +174,10 @@ def main(argv=None):
     time = raw["time"]
     ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
     oscillator = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
-    ref_edges = ref_edges[ref_edges < oscillator[-1]]
 
     # Count the opposite crossings, half a period from the lock point and so never on an edge
     opposite = measure.differential_crossings(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"])
+    ref_edges = ref_edges[ref_edges < min(oscillator[-1], opposite[-1])]
     counts = measure.cycle_counts(opposite, ref_edges)
     errors = unwrap(measure.phase_error(oscillator, ref_edges))
     judgement = measure.judge_lock(counts, errors, ratio=N, cycles=10, tolerance=1e-12)
