@@ -64,6 +64,18 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def standins(path, keep):
+    """Write the behavioural stand-ins of the leaves in keep, with the shared models."""
+    text = (ROOT / "spice" / "behavioural.sp").read_text()
+    blocks = re.split(r"(?m)^(?=\* [^\n]*\n\.subckt )", text)
+    chosen = [blocks[0]]
+    for block in blocks[1:]:
+        name = re.search(r"(?m)^\.subckt (\S+)", block).group(1)
+        if name in keep:
+            chosen.append(block)
+    Path(path).write_text("".join(chosen))
+
+
 def spiceinit(folder):
     # Give the run the kit's OSDI models
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"

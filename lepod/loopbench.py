@@ -94,14 +94,16 @@ def unwrap(errors, period=1 / F_VCO):
     return (errors - reference + period / 2) % period - period / 2 + reference
 
 
-def includes_for(corner, behavioural=False):
-    if behavioural:
-        return [str(deck.ROOT / "benches" / "corners" / (corner + ".spice")),
-                str(deck.ROOT / "spice" / "behavioural.sp")]
+def includes_for(corner, folder, transistors=LEAVES):
     if os.environ.get("SIGNOFF_NETLIST"):
         return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     root = deck.ROOT
-    cells = [str(root / "build" / (leaf + ".spice")) for leaf in LEAVES]
+    cells = [str(root / "build" / (leaf + ".spice")) for leaf in transistors]
+    standins = [leaf for leaf in LEAVES if leaf not in transistors]
+    if standins:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        deck.standins(Path(folder) / "standins.sp", standins)
+        cells.append(str(Path(folder) / "standins.sp"))
     missing = [name for name in cells if not Path(name).exists()]
     if missing:
         raise SystemExit("missing netlists (run make): " + " ".join(missing))
@@ -115,14 +117,19 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the lock transient")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="development aid: every block as its behavioural stand-in")
+    parser.add_argument("--transistors", default=",".join(LEAVES),
+                        help="development aid: leaves on transistors, the rest as stand-ins "
+                             "(comma list, empty for none)")
     args = parser.parse_args(argv)
 
     corner = args.corner
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_VDD[corner]))
     folder = args.folder or str(deck.ROOT / "build" / "loop" / corner)
-    bench = Bench(corner, folder, includes_for(corner, args.behavioural), vdd)
+    transistors = [name for name in args.transistors.split(",") if name]
+    unknown = set(transistors) - set(LEAVES)
+    if unknown:
+        raise SystemExit("unknown leaves: " + " ".join(sorted(unknown)))
+    bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
 
     # Find the band and the oscillator gain in open loop
     for step in range(MAX_BAND_STEPS):
@@ -222,7 +229,12 @@ def main(argv=None):
     print("cpu_s = %.1f" % cpu)
 
     if args.plot:
-        source = "behavioural stand-ins" if args.behavioural else "schematic"
+        if len(transistors) == len(LEAVES):
+            source = "schematic"
+        elif transistors:
+            source = "schematic of " + ", ".join(transistors) + ", the rest stand-ins"
+        else:
+            source = "behavioural stand-ins"
         plot(args.plot, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
     return 0
 
