@@ -34,7 +34,7 @@ def control_nets(band, trim, gm, overrides=None):
 
 
 def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
-               initial, overrides=None, max_step_s=2.6e-12, lct=1.1e-9, saved=SAVED):
+               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED):
     """Write a deck of the core with its serializer load, ref through 100 Ohm."""
     lines = ["* LEPOD closed loop"]
     lines += [".include %s" % name for name in includes]
@@ -47,8 +47,8 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
         "vbuf vddbuf 0 %.4g" % vdd,
         "vref refsrc 0 pulse(0 %.4g %.6g 100p 100p 1.9n 4n)" % (vdd, ref_delay_s),
         "rref refsrc ref 100",
-        "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high lepod_core lct=%.4g"
-        % (" ".join(control_nets(band, trim, gm, overrides)), lct),
+        "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high lepod_core"
+        % " ".join(control_nets(band, trim, gm, overrides)),
         "xload outp outn vdd 0 serload",
         ".ic " + " ".join("v(%s)=%.6g" % item for item in initial.items()),
         ".options method=trap",

@@ -27,6 +27,6 @@ x1 a b ct sub coil_pi ldiff=1.5n f0=3.75g k=0.5 cend=15f ctap=8f
 .ends div_coil
 
 * ct coil: ct to vss, resonates the centre-tap node at 7.5 GHz
-.subckt ct_coil a b sub lct=1.1n
+.subckt ct_coil a b sub lct=0.8n
 x1 a b mid sub coil_pi ldiff={lct} f0=7.5g k=0.5 cend=8f ctap=4f
 .ends ct_coil

@@ -8,7 +8,6 @@
 + en_bias band3 band2 band1 band0 en_vco en_buf trim2 trim1 trim0
 + gm1 gm0 en_gm hold1 hold0 en_cp en_pfd en_div rst sel
 + clk125 cnt low high
-+ lct=1.1n
 
 * bias
 xbias en_bias ib_vco ib_vcobuf ib_outbuf ib_gm ib_pulser ib_cp ib_cmldiv ib_divmux
@@ -20,7 +19,7 @@ xlosc tp tn osc_tap vss osc_coil
 
 * self-powered divide-by-2, driven at the centre tap
 xvcobuf tp tn ct en_buf ib_vcobuf vddbuf vss vcobuf
-xlct ct vss vss ct_coil lct={lct}
+xlct ct vss vss ct_coil
 xldiv dp dn ct vss div_coil
 xspdiv dp dn trim2 trim1 trim0 vss spdiv
 xoutbuf dp dn outp outn ib_outbuf vdd vss outbuf
