@@ -20,12 +20,13 @@ T_REF = 4e-9
 N = 30
 
 # Preset codes at each corner
-BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
-TRIM = {"tt": 3, "ss_hot": 3, "ff_cold": 3}
-GM_CODE = 1
+BAND = {"tt": 8, "ss_hot": 7, "ff_cold": 9}
+TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 
 # gm of each code at tt, from the gm cell's bench
 GM_SIEMENS = {0: 0.07e-3, 1: 0.1e-3, 2: 0.14e-3, 3: 0.2e-3}
+
+TARGET_BANDWIDTH = 4.3e6
 
 # Open-loop points for the oscillator gain
 VCTRL_LOW = 0.5
@@ -50,6 +51,7 @@ class Bench:
         self.vdd = vdd
         self.band = BAND[corner]
         self.trim = TRIM[corner]
+        self.gm_code = 1
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -60,7 +62,7 @@ class Bench:
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band if band is None else band,
-                        self.trim, GM_CODE, ref_delay, stop, name + ".raw", initial, overrides)
+                        self.trim, self.gm_code, ref_delay, stop, name + ".raw", initial, overrides)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
@@ -157,15 +159,22 @@ def main(argv=None):
     log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
         % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
 
+    # Choose gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz
+    choices = {}
+    for code, gm in GM_SIEMENS.items():
+        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=swing, gm_s=gm,
+                           pulse_s=pulse_width, pulse_delay_s=pulse_delay)
+        choices[code] = (abs(np.log(bandwidth_and_margin(trial)[0] / TARGET_BANDWIDTH)), trial)
+    bench.gm_code = min(choices, key=lambda code: choices[code][0])
+    values = choices[bench.gm_code][1]
+
     # Estimate the run length from the measured gain and amplitude
-    values = LoopValues(kvco_hz_per_v=kvco, amplitude_v=swing, gm_s=GM_SIEMENS[GM_CODE],
-                        pulse_s=pulse_width, pulse_delay_s=pulse_delay)
     f_unity, margin = bandwidth_and_margin(values)
     settle = settling_cycles(values, START_OFFSET)
     cycles = settle + 10 + MARGIN_CYCLES
     stop = ref_delay + cycles * T_REF + 0.5e-9
-    log("loop estimate: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
-        % (f_unity / 1e6, margin, settle, cycles))
+    log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
+        % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
 
     # Time a slice first
     _, slice_cpu = bench.simulate("slice", vctrl_lock, SLICE_STOP, ref_delay)
@@ -213,6 +222,7 @@ def main(argv=None):
     print("cycles = %d" % counts.size)
     print("band = %d" % bench.band)
     print("trim = %d" % bench.trim)
+    print("gm_code = %d" % bench.gm_code)
     print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
     print("amplitude_v = %.4f" % swing)
     print("vctrl_lock_v = %.4f" % vctrl_lock)

@@ -1,0 +1,688 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LC oscillator} -900 -1100 0 0 0.4 0.4 {}
+T {en inverter, static load only} -780 -520 0 0 0.2 0.2 {}
+T {parks the tail gate at vss when off} -560 -230 0 0 0.2 0.2 {}
+T {passes the mirror gate while en = 1} -400 -380 0 0 0.2 0.2 {}
+T {sinks ib, 8 um / 0.5 um, 4 um fingers} -260 -230 0 0 0.2 0.2 {}
+T {5 mA set, 100:1 from ib} -60 -230 0 0 0.2 0.2 {}
+T {The tail runs short of headroom in oscillation and gives about 4.2 mA of its 5 mA ratio (schematic, vco bench at tt).} -60 -200 0 0 0.2 0.2 {}
+T {160 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
+T {200 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
+T {96 fF across the tank, sets band 15 near 8.1 GHz} 340 -620 0 0 0.2 0.2 {}
+T {Varactors: ten 10 um / 0.2 um rfmode devices per side, gate on the tank, source and drain on vctrl} 560 -760 0 0 0.2 0.2 {}
+T {The rfmode model adds bulk resistance that grows with fingers per device, so the varactor is split into separate two-finger devices. One 100 um device of 20 fingers gives about half the tuning range (trial netlist of this core at tt, bands 0 and 15).} 560 -730 0 0 0.2 0.2 {}
+T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}
+T {LSB 5.4 um square, about 44 fF per side, upper bits trimmed to binary steps} 560 -330 0 0 0.2 0.2 {}
+T {switch width scales with its MIM} 560 -60 0 0 0.2 0.2 {}
+T {21 kOhm rppd holds the plates at vss (in) or vdd (out)} 560 100 0 0 0.2 0.2 {}
+T {bit inverters drive the switch gates} 560 400 0 0 0.2 0.2 {}
+C {iopin.sym} -900 -1000 0 0 {name=p1 lab=tp}
+C {iopin.sym} -900 -970 0 0 {name=p2 lab=tn}
+C {iopin.sym} -900 -940 0 0 {name=p3 lab=vctrl}
+C {iopin.sym} -900 -910 0 0 {name=p4 lab=band3}
+C {iopin.sym} -900 -880 0 0 {name=p5 lab=band2}
+C {iopin.sym} -900 -850 0 0 {name=p6 lab=band1}
+C {iopin.sym} -900 -820 0 0 {name=p7 lab=band0}
+C {iopin.sym} -900 -790 0 0 {name=p8 lab=en}
+C {iopin.sym} -900 -760 0 0 {name=p9 lab=ib}
+C {iopin.sym} -900 -730 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -900 -700 0 0 {name=p11 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -450 0 0 {name=M9
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -680 -480 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -720 -450 0 0 {name=l2 sig_type=std_logic lab=en}
+C {lab_pin.sym} -680 -420 0 1 {name=l3 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -680 -450 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -300 0 0 {name=M10
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -680 -330 0 1 {name=l5 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -720 -300 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} -680 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=M8
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -480 -330 0 1 {name=l9 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -520 -300 0 0 {name=l10 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -480 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 -300 0 0 {name=M7
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -330 -330 0 1 {name=l13 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -370 -300 0 0 {name=l14 sig_type=std_logic lab=en}
+C {lab_pin.sym} -330 -270 0 1 {name=l15 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -330 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M6
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 1 {name=l17 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -220 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -180 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M5
+l=0.5u
+w=800u
+ng=200
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 -300 0 0 {name=l22 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 20 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=M1
+l=0.13u
+w=160u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 -680 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -650 0 0 {name=l26 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 20 -620 0 1 {name=l27 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 20 -650 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -650 0 0 {name=M2
+l=0.13u
+w=160u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -680 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -650 0 0 {name=l30 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 220 -620 0 1 {name=l31 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 220 -650 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -480 0 0 {name=M3
+l=0.13u
+w=200u
+ng=50
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l33 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -20 -480 0 0 {name=l34 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 20 -450 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -480 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=M4
+l=0.13u
+w=200u
+ng=50
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -510 0 1 {name=l37 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 180 -480 0 0 {name=l38 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 220 -450 0 1 {name=l39 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 -480 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 -550 0 0 {name=C1
+model=cap_cmim
+w=8.0e-6
+l=8.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 400 -580 0 0 {name=l41 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 400 -520 0 0 {name=l42 sig_type=std_logic lab=tn}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -650 0 0 {name=M11
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -680 0 1 {name=l43 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 580 -650 0 0 {name=l44 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 620 -620 0 1 {name=l45 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 620 -650 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -650 0 0 {name=M12
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -680 0 1 {name=l47 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 700 -650 0 0 {name=l48 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 740 -620 0 1 {name=l49 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 740 -650 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -650 0 0 {name=M13
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 860 -680 0 1 {name=l51 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 -650 0 0 {name=l52 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 860 -620 0 1 {name=l53 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 860 -650 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -650 0 0 {name=M14
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -680 0 1 {name=l55 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 940 -650 0 0 {name=l56 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 980 -620 0 1 {name=l57 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 980 -650 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 -650 0 0 {name=M15
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1100 -680 0 1 {name=l59 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1060 -650 0 0 {name=l60 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1100 -620 0 1 {name=l61 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1100 -650 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -650 0 0 {name=M16
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 -680 0 1 {name=l63 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1180 -650 0 0 {name=l64 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1220 -620 0 1 {name=l65 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1220 -650 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 -650 0 0 {name=M17
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1340 -680 0 1 {name=l67 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1300 -650 0 0 {name=l68 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1340 -620 0 1 {name=l69 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1340 -650 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1440 -650 0 0 {name=M18
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1460 -680 0 1 {name=l71 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1420 -650 0 0 {name=l72 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1460 -620 0 1 {name=l73 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1460 -650 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 -650 0 0 {name=M19
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 -680 0 1 {name=l75 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1540 -650 0 0 {name=l76 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1580 -620 0 1 {name=l77 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1580 -650 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1680 -650 0 0 {name=M20
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 -680 0 1 {name=l79 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1660 -650 0 0 {name=l80 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1700 -620 0 1 {name=l81 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1700 -650 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -480 0 0 {name=M21
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -510 0 1 {name=l83 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 580 -480 0 0 {name=l84 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 620 -450 0 1 {name=l85 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 620 -480 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -480 0 0 {name=M22
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -510 0 1 {name=l87 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 700 -480 0 0 {name=l88 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 740 -450 0 1 {name=l89 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 740 -480 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -480 0 0 {name=M23
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 860 -510 0 1 {name=l91 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 -480 0 0 {name=l92 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 860 -450 0 1 {name=l93 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 860 -480 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -480 0 0 {name=M24
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -510 0 1 {name=l95 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 940 -480 0 0 {name=l96 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 980 -450 0 1 {name=l97 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 980 -480 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 -480 0 0 {name=M25
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1100 -510 0 1 {name=l99 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1060 -480 0 0 {name=l100 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1100 -450 0 1 {name=l101 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1100 -480 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -480 0 0 {name=M26
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 -510 0 1 {name=l103 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1180 -480 0 0 {name=l104 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1220 -450 0 1 {name=l105 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1220 -480 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 -480 0 0 {name=M27
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1340 -510 0 1 {name=l107 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1300 -480 0 0 {name=l108 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1340 -450 0 1 {name=l109 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1340 -480 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1440 -480 0 0 {name=M28
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1460 -510 0 1 {name=l111 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1420 -480 0 0 {name=l112 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1460 -450 0 1 {name=l113 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1460 -480 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 -480 0 0 {name=M29
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 -510 0 1 {name=l115 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1540 -480 0 0 {name=l116 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1580 -450 0 1 {name=l117 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1580 -480 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1680 -480 0 0 {name=M30
+l=0.2u
+w=10u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 -510 0 1 {name=l119 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1660 -480 0 0 {name=l120 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1700 -450 0 1 {name=l121 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1700 -480 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=C2
+model=cap_cmim
+w=21.6e-6
+l=10.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 -280 0 0 {name=l123 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 600 -220 0 0 {name=l124 sig_type=std_logic lab=plate3p}
+C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=C3
+model=cap_cmim
+w=21.6e-6
+l=10.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 700 -280 0 1 {name=l125 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 700 -220 0 1 {name=l126 sig_type=std_logic lab=plate3n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=M31
+l=0.13u
+w=96u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 670 -130 0 1 {name=l127 sig_type=std_logic lab=plate3p}
+C {lab_pin.sym} 630 -100 0 0 {name=l128 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 670 -70 0 1 {name=l129 sig_type=std_logic lab=plate3n}
+C {lab_pin.sym} 670 -100 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R1
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 20 0 0 {name=l131 sig_type=std_logic lab=plate3p}
+C {lab_pin.sym} 600 80 0 0 {name=l132 sig_type=std_logic lab=band3}
+C {sg13g2_pr/rppd.sym} 700 50 0 0 {name=R2
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 700 20 0 1 {name=l133 sig_type=std_logic lab=plate3n}
+C {lab_pin.sym} 700 80 0 1 {name=l134 sig_type=std_logic lab=band3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 200 0 0 {name=M35
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 670 170 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 630 200 0 0 {name=l136 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 670 230 0 1 {name=l137 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 670 200 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 330 0 0 {name=M36
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 670 300 0 1 {name=l139 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 630 330 0 0 {name=l140 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 670 360 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 670 330 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -250 0 0 {name=C4
+model=cap_cmim
+w=10.6e-6
+l=10.6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 900 -280 0 0 {name=l143 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 900 -220 0 0 {name=l144 sig_type=std_logic lab=plate2p}
+C {sg13g2_pr/cap_cmim.sym} 1000 -250 0 0 {name=C5
+model=cap_cmim
+w=10.6e-6
+l=10.6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1000 -280 0 1 {name=l145 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1000 -220 0 1 {name=l146 sig_type=std_logic lab=plate2n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -100 0 0 {name=M32
+l=0.13u
+w=48u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 970 -130 0 1 {name=l147 sig_type=std_logic lab=plate2p}
+C {lab_pin.sym} 930 -100 0 0 {name=l148 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 970 -70 0 1 {name=l149 sig_type=std_logic lab=plate2n}
+C {lab_pin.sym} 970 -100 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 900 50 0 0 {name=R3
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 20 0 0 {name=l151 sig_type=std_logic lab=plate2p}
+C {lab_pin.sym} 900 80 0 0 {name=l152 sig_type=std_logic lab=band2}
+C {sg13g2_pr/rppd.sym} 1000 50 0 0 {name=R4
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1000 20 0 1 {name=l153 sig_type=std_logic lab=plate2n}
+C {lab_pin.sym} 1000 80 0 1 {name=l154 sig_type=std_logic lab=band2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 200 0 0 {name=M37
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 970 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 930 200 0 0 {name=l156 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 970 230 0 1 {name=l157 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 970 200 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 330 0 0 {name=M38
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 970 300 0 1 {name=l159 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 930 330 0 0 {name=l160 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 970 360 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 330 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=C6
+model=cap_cmim
+w=10.5e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 -280 0 0 {name=l163 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1200 -220 0 0 {name=l164 sig_type=std_logic lab=plate1p}
+C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=C7
+model=cap_cmim
+w=10.5e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 -280 0 1 {name=l165 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1300 -220 0 1 {name=l166 sig_type=std_logic lab=plate1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -100 0 0 {name=M33
+l=0.13u
+w=24u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1270 -130 0 1 {name=l167 sig_type=std_logic lab=plate1p}
+C {lab_pin.sym} 1230 -100 0 0 {name=l168 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1270 -70 0 1 {name=l169 sig_type=std_logic lab=plate1n}
+C {lab_pin.sym} 1270 -100 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 50 0 0 {name=R5
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1200 20 0 0 {name=l171 sig_type=std_logic lab=plate1p}
+C {lab_pin.sym} 1200 80 0 0 {name=l172 sig_type=std_logic lab=band1}
+C {sg13g2_pr/rppd.sym} 1300 50 0 0 {name=R6
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1300 20 0 1 {name=l173 sig_type=std_logic lab=plate1n}
+C {lab_pin.sym} 1300 80 0 1 {name=l174 sig_type=std_logic lab=band1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=M39
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1270 170 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1230 200 0 0 {name=l176 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 1270 230 0 1 {name=l177 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1270 200 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 330 0 0 {name=M40
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1270 300 0 1 {name=l179 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1230 330 0 0 {name=l180 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 1270 360 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 330 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=C8
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 -280 0 0 {name=l183 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1500 -220 0 0 {name=l184 sig_type=std_logic lab=plate0p}
+C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=C9
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1600 -280 0 1 {name=l185 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1600 -220 0 1 {name=l186 sig_type=std_logic lab=plate0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -100 0 0 {name=M34
+l=0.13u
+w=12u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1570 -130 0 1 {name=l187 sig_type=std_logic lab=plate0p}
+C {lab_pin.sym} 1530 -100 0 0 {name=l188 sig_type=std_logic lab=on0}
+C {lab_pin.sym} 1570 -70 0 1 {name=l189 sig_type=std_logic lab=plate0n}
+C {lab_pin.sym} 1570 -100 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 50 0 0 {name=R7
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 20 0 0 {name=l191 sig_type=std_logic lab=plate0p}
+C {lab_pin.sym} 1500 80 0 0 {name=l192 sig_type=std_logic lab=band0}
+C {sg13g2_pr/rppd.sym} 1600 50 0 0 {name=R8
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1600 20 0 1 {name=l193 sig_type=std_logic lab=plate0n}
+C {lab_pin.sym} 1600 80 0 1 {name=l194 sig_type=std_logic lab=band0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=M41
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1570 170 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1530 200 0 0 {name=l196 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 1570 230 0 1 {name=l197 sig_type=std_logic lab=on0}
+C {lab_pin.sym} 1570 200 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 330 0 0 {name=M42
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1570 300 0 1 {name=l199 sig_type=std_logic lab=on0}
+C {lab_pin.sym} 1530 330 0 0 {name=l200 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 1570 360 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1570 330 0 1 {name=l202 sig_type=std_logic lab=vss}
