@@ -37,6 +37,7 @@ START_OFFSET = 20e-12
 SLICE_STOP = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 4
+BAND_STEP = 65e6
 
 
 def log(message):
@@ -146,7 +147,13 @@ def main(argv=None):
             % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
         if 0.3 <= vctrl_lock <= vdd - 0.3:
             break
-        bench.band += 1 if vctrl_lock > vdd - 0.3 else -1
+        # Step by the bands that the frequency error spans, at least one
+        f_mid = f_low + kvco * (vdd / 2 - VCTRL_LOW)
+        steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
+        band = min(15, max(0, bench.band + steps))
+        if band == bench.band:
+            raise SystemExit("7.5 GHz lies beyond the end band %d" % band)
+        bench.band = band
     else:
         raise SystemExit("no band holds 7.5 GHz after %d steps" % MAX_BAND_STEPS)
 
