@@ -23,8 +23,13 @@ N = 30
 BAND = {"tt": 8, "ss_hot": 7, "ff_cold": 9}
 TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 
-# gm of each code at tt, from the gm cell's bench
-GM_SIEMENS = {0: 0.07e-3, 1: 0.1e-3, 2: 0.14e-3, 3: 0.2e-3}
+# gm cell at tt, from its block bench: gm and output current limit of each code
+GM_SIEMENS = {0: 0.087e-3, 1: 0.113e-3, 2: 0.162e-3, 3: 0.204e-3}
+GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
+
+# Sampled share of the tank swing, and how far the sample leads the lock crossing
+SAMPLER_GAIN = 0.76
+LOCK_LEAD = 11.9e-12
 
 TARGET_BANDWIDTH = 4.3e6
 
@@ -33,7 +38,7 @@ VCTRL_LOW = 0.5
 VCTRL_HIGH = 0.7
 OPEN_STOP = 8e-9
 REF_DELAY = 2.95e-9
-START_OFFSET = 20e-12
+START_OFFSET = 14e-12
 SLICE_STOP = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 4
@@ -162,15 +167,16 @@ def main(argv=None):
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     rising = measure.differential_crossings(raw["time"], raw["v(xcore.tn)"], raw["v(xcore.tp)"])
     nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
-    ref_delay = REF_DELAY + (nearest - sample_delay + START_OFFSET) - edge
+    ref_delay = REF_DELAY + (nearest - LOCK_LEAD - sample_delay + START_OFFSET) - edge
     log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
         % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
 
     # Choose gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz
     choices = {}
     for code, gm in GM_SIEMENS.items():
-        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=swing, gm_s=gm,
-                           pulse_s=pulse_width, pulse_delay_s=pulse_delay)
+        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=SAMPLER_GAIN * swing, gm_s=gm,
+                           pulse_s=pulse_width, pulse_delay_s=pulse_delay,
+                           current_limit_a=GM_LIMIT[code])
         choices[code] = (abs(np.log(bandwidth_and_margin(trial)[0] / TARGET_BANDWIDTH)), trial)
     bench.gm_code = min(choices, key=lambda code: choices[code][0])
     values = choices[bench.gm_code][1]

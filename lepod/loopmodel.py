@@ -18,6 +18,7 @@ class LoopValues:
     c2_f: float = 3e-12
     f_ref_hz: float = 250e6
     n: int = 30
+    current_limit_a: float = np.inf
 
     @property
     def f_vco_hz(self):
@@ -90,7 +91,7 @@ def simulate(values, phase_error_s, cycles, vctrl_offset_v=0.0, sinusoidal=True)
     for k in range(cycles):
         errors[k] = state[2] / w_vco
         sample = values.amplitude_v * (np.sin(state[2]) if sinusoidal else state[2])
-        current = -values.gm_s * sample
+        current = -np.clip(values.gm_s * sample, -values.current_limit_a, values.current_limit_a)
         state = before[0] @ state
         state = during[0] @ state + during[1] * current
         state = after[0] @ state

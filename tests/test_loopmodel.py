@@ -58,3 +58,12 @@ def test_reversed_detector_locks_half_a_period_away():
     # With the gm sign swapped, the other zero crossing of the sine is the stable one
     errors = simulate(nominal(gm_s=-0.1e-3), 10e-12, 400)
     assert abs(errors[-1]) == pytest.approx(0.5 / 7.5e9, rel=0.01)
+
+
+def test_current_limit_slows_a_large_step():
+    free = settling_cycles(nominal(), 20e-12)
+    limited = settling_cycles(nominal(current_limit_a=5e-6), 20e-12)
+    assert limited > free
+    errors = simulate(nominal(current_limit_a=5e-6), 20e-12, 2)
+    # a limited first correction moves the phase less than the free one
+    assert errors[1] > simulate(nominal(), 20e-12, 2)[1]

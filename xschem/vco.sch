@@ -100,8 +100,8 @@ C {lab_pin.sym} 20 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=M1
 l=0.13u
-w=160u
-ng=40
+w=136u
+ng=34
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 20 -620 0 1 {name=l27 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 -650 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -650 0 0 {name=M2
 l=0.13u
-w=160u
-ng=40
+w=136u
+ng=34
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 220 -620 0 1 {name=l31 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 220 -650 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -480 0 0 {name=M3
 l=0.13u
-w=200u
-ng=50
+w=168u
+ng=42
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -133,8 +133,8 @@ C {lab_pin.sym} 20 -450 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -480 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -480 0 0 {name=M4
 l=0.13u
-w=200u
-ng=50
+w=168u
+ng=42
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -144,15 +144,15 @@ C {lab_pin.sym} 220 -450 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -480 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 -550 0 0 {name=C1
 model=cap_cmim
-w=8.0e-6
-l=8.0e-6
+w=3.6e-6
+l=3.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 -580 0 0 {name=l41 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 400 -520 0 0 {name=l42 sig_type=std_logic lab=tn}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -650 0 0 {name=M11
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -165,7 +165,7 @@ C {lab_pin.sym} 620 -620 0 1 {name=l45 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 620 -650 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -650 0 0 {name=M12
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -178,7 +178,7 @@ C {lab_pin.sym} 740 -620 0 1 {name=l49 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 740 -650 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -650 0 0 {name=M13
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -191,7 +191,7 @@ C {lab_pin.sym} 860 -620 0 1 {name=l53 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 860 -650 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -650 0 0 {name=M14
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -202,87 +202,9 @@ C {lab_pin.sym} 980 -680 0 1 {name=l55 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 940 -650 0 0 {name=l56 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 980 -620 0 1 {name=l57 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 980 -650 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 -650 0 0 {name=M15
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1100 -680 0 1 {name=l59 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1060 -650 0 0 {name=l60 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1100 -620 0 1 {name=l61 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1100 -650 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -650 0 0 {name=M16
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1220 -680 0 1 {name=l63 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1180 -650 0 0 {name=l64 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1220 -620 0 1 {name=l65 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1220 -650 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 -650 0 0 {name=M17
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1340 -680 0 1 {name=l67 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1300 -650 0 0 {name=l68 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1340 -620 0 1 {name=l69 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1340 -650 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1440 -650 0 0 {name=M18
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1460 -680 0 1 {name=l71 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1420 -650 0 0 {name=l72 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1460 -620 0 1 {name=l73 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1460 -650 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 -650 0 0 {name=M19
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1580 -680 0 1 {name=l75 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1540 -650 0 0 {name=l76 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1580 -620 0 1 {name=l77 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1580 -650 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1680 -650 0 0 {name=M20
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 -680 0 1 {name=l79 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1660 -650 0 0 {name=l80 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1700 -620 0 1 {name=l81 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1700 -650 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -480 0 0 {name=M21
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -295,7 +217,7 @@ C {lab_pin.sym} 620 -450 0 1 {name=l85 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 620 -480 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -480 0 0 {name=M22
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -308,7 +230,7 @@ C {lab_pin.sym} 740 -450 0 1 {name=l89 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 740 -480 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -480 0 0 {name=M23
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -321,7 +243,7 @@ C {lab_pin.sym} 860 -450 0 1 {name=l93 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 860 -480 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -480 0 0 {name=M24
 l=0.2u
-w=10u
+w=30u
 ng=2
 m=1
 rfmode=1
@@ -332,84 +254,6 @@ C {lab_pin.sym} 980 -510 0 1 {name=l95 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 940 -480 0 0 {name=l96 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 980 -450 0 1 {name=l97 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 980 -480 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 -480 0 0 {name=M25
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1100 -510 0 1 {name=l99 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1060 -480 0 0 {name=l100 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1100 -450 0 1 {name=l101 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1100 -480 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -480 0 0 {name=M26
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1220 -510 0 1 {name=l103 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1180 -480 0 0 {name=l104 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1220 -450 0 1 {name=l105 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1220 -480 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 -480 0 0 {name=M27
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1340 -510 0 1 {name=l107 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1300 -480 0 0 {name=l108 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1340 -450 0 1 {name=l109 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1340 -480 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1440 -480 0 0 {name=M28
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1460 -510 0 1 {name=l111 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1420 -480 0 0 {name=l112 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1460 -450 0 1 {name=l113 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1460 -480 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 -480 0 0 {name=M29
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1580 -510 0 1 {name=l115 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1540 -480 0 0 {name=l116 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1580 -450 0 1 {name=l117 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1580 -480 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1680 -480 0 0 {name=M30
-l=0.2u
-w=10u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 -510 0 1 {name=l119 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1660 -480 0 0 {name=l120 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1700 -450 0 1 {name=l121 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1700 -480 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=C2
 model=cap_cmim
 w=21.6e-6

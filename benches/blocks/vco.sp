@@ -2,12 +2,19 @@
 
 .include ../corners/tt.spice
 .include ../../build/vco.spice
+.include ../../build/vcobuf.spice
+.include ../../build/sampler.spice
+.include ../../build/spdiv.spice
+.include ../../build/outbuf.spice
 .include ../../spice/coils.sp
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-iib vbias ib 50u
+vddbuf vdd_buf 0 {vdd}
+vddload vdd_load 0 {vdd}
+iib vdd_load ib 50u
+iib_buf vdd_load ib_buf 50u
+iib_out vdd_load ib_out 50u
 
 * controls
 ven en 0 {vdd}
@@ -17,19 +24,36 @@ vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
 
+* oscillator and its coil
 xvco tp tn vctrl band3 band2 band1 band0 en ib vdd 0 vco
 xl tp tn ctap 0 osc_coil
 
-* next-stage load estimates per side
-cload_vcobuf_p tp 0 15f
-cload_vcobuf_n tn 0 15f
-cload_sampler_p tp 0 45f
-cload_sampler_n tn 0 45f
+* oscillator buffer driving the divide-by-2 at its centre tap
+xbuf tp tn ct en ib_buf vdd_buf 0 vcobuf
+xct ct 0 0 ct_coil lct=0.8n
+xdivcoil dp dn ct 0 div_coil
+xdiv dp dn trim2 trim1 trim0 0 spdiv
+vtrim2 trim2 0 0
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd}
+xout dp dn outp outn ib_out vdd_load 0 outbuf
+cload_outp outp 0 40f
+cload_outn outn 0 40f
+
+* sampler and dummy
+* The clocks are held with clks = 1 and clksb = 0. The dummy matches the hold branch, so the
+* tank sees the same load in either phase and the band sweep needs no reference edge.
+xsampler tp tn clks clksb hp hn vdd_load 0 sampler
+vclks clks 0 {vdd}
+vclksb clksb 0 0
+
+* cmldiv2 input estimate per side
 cload_cmldiv2_p tp 0 15f
 cload_cmldiv2_n tn 0 15f
 
-* Start the tank from a differential kick near its final swing, so a few ns settle it.
-.ic v(tp)=0.9 v(tn)=0.3
+* Start the tank from a differential kick near its final swing, so a few ns settle it. The
+* divider coil gets a small kick too, because the symmetric pair never starts by itself.
+.ic v(tp)=0.9 v(tn)=0.3 v(dp)=0.05 v(dn)=-0.05
 
 .control
 set num_threads=1
@@ -48,6 +72,7 @@ let fhigh = vector(16)
 let amplitude = vector(16)
 let supply = vector(16)
 let tankcm = vector(16)
+let buffer = vector(16)
 
 * sweep every band at three control voltages
 let code = 0
@@ -78,6 +103,7 @@ while code < 16
     meas tran vdmin min vd from=$&tsettle to=5n
     meas tran iddavg avg i(vdd) from=$&tsettle to=5n
     meas tran cmavg avg vcm from=$&tsettle to=5n
+    meas tran ibufavg avg i(vddbuf) from=$&tsettle to=5n
     let fghz = (ncycles - 1)/(tlast - tfirst)/1e9
     if point = 0
       let flow[code] = fghz
@@ -87,6 +113,7 @@ while code < 16
       let amplitude[code] = (vdmax - vdmin)/2
       let supply[code] = -iddavg*1000
       let tankcm[code] = cmavg
+      let buffer[code] = -ibufavg*1000
     end
     if point = 2
       let fhigh[code] = fghz
@@ -151,10 +178,12 @@ while code < 16
 end
 let am = amplitude[best]
 let im = supply[best]
+let ib = buffer[best]
 let cm = tankcm[best]
 echo "band_7g5 = $&best"
 echo "amplitude_v = $&am"
 echo "supply_ma = $&im"
+echo "vcobuf_ma = $&ib"
 echo "tank_cm_v = $&cm"
 let amin = minimum(amplitude)
 echo "amplitude_min_v = $&amin"
