@@ -30,6 +30,7 @@ GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
 # Sampled share of the tank swing, and how far the sample leads the lock crossing
 SAMPLER_GAIN = 0.76
 LOCK_LEAD = 11.9e-12
+STANDIN_LOCK_LEAD = -5e-12
 
 TARGET_BANDWIDTH = 4.3e6
 
@@ -37,9 +38,9 @@ TARGET_BANDWIDTH = 4.3e6
 VCTRL_LOW = 0.5
 VCTRL_HIGH = 0.7
 OPEN_STOP = 8e-9
-REF_DELAY = 2.95e-9
+REF_DELAY = 8e-9
 START_OFFSET = 14e-12
-SLICE_STOP = 20e-9
+SLICE_LENGTH = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 4
 BAND_STEP = 65e6
@@ -58,28 +59,28 @@ class Bench:
         self.band = BAND[corner]
         self.trim = TRIM[corner]
         self.gm_code = 1
+        self.lock_lead = LOCK_LEAD
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
-    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, band=None):
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True):
         overrides = {} if closed else {"en_gm": 0}
-        initial = {"xcore.vctrl": vctrl, "xcore.xlpf.nc1": vctrl,
+        initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
                    "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
-        deck.write_deck(path, self.includes, self.vdd, self.band if band is None else band,
-                        self.trim, self.gm_code, ref_delay, stop, name + ".raw", initial, overrides)
+        deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
+                        ref_delay, stop, name + ".raw", initial, overrides)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
-    def open_loop(self, name, vctrl, band=None):
-        raw, _ = self.simulate(name, vctrl, OPEN_STOP, closed=False, band=band)
+    def open_loop(self, name, vctrl, stop=OPEN_STOP):
+        raw, _ = self.simulate(name, vctrl, stop, closed=False)
         time = raw["time"]
         rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
-        settled = rising[rising > OPEN_STOP - 4e-9]
+        settled = rising[rising > stop - 4e-9]
         frequency = measure.frequency(settled)
-        swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"],
-                                  OPEN_STOP - 3e-9, OPEN_STOP)
+        swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], stop - 3e-9, stop)
         return raw, frequency, swing
 
     def pulse_timing(self, raw):
@@ -138,6 +139,8 @@ def main(argv=None):
     if unknown:
         raise SystemExit("unknown leaves: " + " ".join(sorted(unknown)))
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
+    if not {"sampler", "gmcell"} <= set(transistors):
+        bench.lock_lead = STANDIN_LOCK_LEAD
 
     # Find the band and the oscillator gain in open loop
     for step in range(MAX_BAND_STEPS):
@@ -163,11 +166,11 @@ def main(argv=None):
         raise SystemExit("no band holds 7.5 GHz after %d steps" % MAX_BAND_STEPS)
 
     # Place the first ref edge a set distance from the expected lock point
-    raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock)
+    raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock, REF_DELAY + 4e-9)
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     rising = measure.differential_crossings(raw["time"], raw["v(xcore.tn)"], raw["v(xcore.tp)"])
     nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
-    ref_delay = REF_DELAY + (nearest - LOCK_LEAD - sample_delay + START_OFFSET) - edge
+    ref_delay = REF_DELAY + (nearest - bench.lock_lead - sample_delay + START_OFFSET) - edge
     log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
         % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
 
@@ -190,8 +193,8 @@ def main(argv=None):
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
 
     # Time a slice first
-    _, slice_cpu = bench.simulate("slice", vctrl_lock, SLICE_STOP, ref_delay)
-    per_cycle = slice_cpu / (SLICE_STOP / T_REF)
+    _, slice_cpu = bench.simulate("slice", vctrl_lock, SLICE_LENGTH, ref_delay)
+    per_cycle = slice_cpu / (SLICE_LENGTH / T_REF)
     projected = per_cycle * stop / T_REF
     log("slice: %.1f s CPU for 20 ns, %.1f s a reference cycle, %.0f s projected"
         % (slice_cpu, per_cycle, projected))

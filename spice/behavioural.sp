@@ -76,8 +76,8 @@ rib ib vss 10k
 
 * loop filter, hold switches open
 .subckt lpf vctrl vmid vlo vhi hold1 hold0 vdd vss
-rz vctrl nc1 2.7k
-c1 nc1 vss 60p
+rz vctrl zero 2.7k
+c1 zero vss 60p
 c2 vctrl vss 3p
 .ends lpf
 

@@ -11,10 +11,10 @@ T {passes the mirror gate while en = 1} -400 -380 0 0 0.2 0.2 {}
 T {sinks ib, 8 um / 0.5 um, 4 um fingers} -260 -230 0 0 0.2 0.2 {}
 T {5 mA set, 100:1 from ib} -60 -230 0 0 0.2 0.2 {}
 T {The tail runs short of headroom in oscillation and gives about 4.2 mA of its 5 mA ratio (schematic, vco bench at tt).} -60 -200 0 0 0.2 0.2 {}
-T {160 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
-T {200 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
-T {96 fF across the tank, sets band 15 near 8.1 GHz} 340 -620 0 0 0.2 0.2 {}
-T {Varactors: ten 10 um / 0.2 um rfmode devices per side, gate on the tank, source and drain on vctrl} 560 -760 0 0 0.2 0.2 {}
+T {136 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
+T {168 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
+T {about 20 fF across the tank, trims band 15 to 8.1 GHz} 340 -620 0 0 0.2 0.2 {}
+T {Varactors: four 30 um / 0.2 um rfmode devices per side, gate on the tank, source and drain on vctrl} 560 -760 0 0 0.2 0.2 {}
 T {The rfmode model adds bulk resistance that grows with fingers per device, so the varactor is split into separate two-finger devices. One 100 um device of 20 fingers gives about half the tuning range (trial netlist of this core at tt, bands 0 and 15).} 560 -730 0 0 0.2 0.2 {}
 T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}
 T {LSB 5.4 um square, about 44 fF per side, upper bits trimmed to binary steps} 560 -330 0 0 0.2 0.2 {}
