@@ -34,9 +34,11 @@ STANDIN_LOCK_LEAD = -5e-12
 
 TARGET_BANDWIDTH = 4.3e6
 
-# Open-loop points for the oscillator gain
-VCTRL_LOW = 0.5
-VCTRL_HIGH = 0.7
+# Open-loop points for the oscillator gain, and the window for the lock point, kept where
+# the varactor still tunes steeply
+VCTRL_LOW = 0.4
+VCTRL_HIGH = 0.6
+VCTRL_WINDOW = (0.35, 0.65)
 OPEN_STOP = 8e-9
 REF_DELAY = 8e-9
 START_OFFSET = 14e-12
@@ -153,10 +155,10 @@ def main(argv=None):
         vctrl_lock = VCTRL_LOW + (F_VCO - f_low) / kvco
         log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
             % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
-        if 0.3 <= vctrl_lock <= vdd - 0.3:
+        if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
             break
         # Step by the bands that the frequency error spans, at least one
-        f_mid = f_low + kvco * (vdd / 2 - VCTRL_LOW)
+        f_mid = f_low + kvco * (sum(VCTRL_WINDOW) / 2 - VCTRL_LOW)
         steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
         band = min(15, max(0, bench.band + steps))
         if band == bench.band:
