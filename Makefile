@@ -11,9 +11,17 @@ SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test loop clean
+.PHONY: all netlists deps test loop clean
 
 all: netlists $(BUILD)/.spiceinit
+
+# Install the Python packages that the benches and tests import
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: | $(BUILD)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	  numpy scipy matplotlib pytest
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -32,10 +40,10 @@ $(BUILD)/.spiceinit: | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-test: all
+test: all deps
 	$(PYTHON) -m pytest -q tests
 
-loop: all
+loop: all deps
 	$(PYTHON) -m lepod.loopbench --corner tt --plot doc/lock_transient.png
 
 clean:
