@@ -15,7 +15,7 @@ T {136 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
 T {168 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
 T {about 20 fF across the tank, trims band 15 to 8.1 GHz} 340 -620 0 0 0.2 0.2 {}
 T {Varactors: four 30 um / 0.2 um rfmode devices per side, gate on the tank, source and drain on vctrl} 560 -760 0 0 0.2 0.2 {}
-T {The rfmode model adds bulk resistance that grows with fingers per device, so the varactor is split into separate two-finger devices. One 100 um device of 20 fingers gives about half the tuning range (trial netlist of this core at tt, bands 0 and 15).} 560 -730 0 0 0.2 0.2 {}
+T {The rfmode model puts 60 to 75 Ohm in series with each device whatever its width, so Q falls as a device widens (16 at 20 um, 8 at 40 um, single-device AC run at tt). Four devices per side keep the fine range above two band steps at tt (schematic, vco bench).} 560 -730 0 0 0.2 0.2 {}
 T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}
 T {LSB 5.4 um square, about 44 fF per side, upper bits trimmed to binary steps} 560 -330 0 0 0.2 0.2 {}
 T {switch width scales with its MIM} 560 -60 0 0 0.2 0.2 {}

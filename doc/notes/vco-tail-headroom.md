@@ -13,3 +13,5 @@ The NMOS pair, the PMOS pair and the tail share 1.2 V. A minimum-length sg13_lv_
 The NMOS pair was widened to 200 um and the PMOS pair to 160 um, and the tail became 800 um by 0.5 um (200 fingers) from an 8 um diode, still 100:1. At tt in band 7 with vctrl at 0.6 V the tail node now averages 0.18 V with a minimum of 0.13 V, and the core draws 4.2 mA of its 5 mA ratio (schematic, single transient of the vco bench circuit at tt). The amplitude is about 1.03 V peak differential with the tank common mode at 0.66 V (schematic, vco bench at tt).
 
 The tail is still near the edge of saturation, so the current follows the pairs across corners (3.8 mA at ss_hot, 4.6 mA at ff_cold, schematic, vco bench). The swing is close to the supply limit, so a wider tail would add little amplitude. A wider PMOS pair raises the common mode and takes headroom from the tail, so keep the PMOS pair below the NMOS pair in width.
+
+The pairs were later narrowed to 168 um (NMOS) and 136 um (PMOS) to take capacitance off the tank (see Oscillator: re-centred on its real loads). The ratio of the widths is kept, and the core still draws 4.25 mA at tt with the tank common mode at 0.66 V (schematic, vco bench at tt).

@@ -11,3 +11,5 @@ With rfmode=1 the kit model adds gate and bulk resistance and non-quasi-static c
 ## Fix
 
 Each side now has ten separate devices of 10 um, L = 0.2 um and two fingers. Their small-signal Q at 7.5 GHz is 12 to 25 and their capacitance ratio is about 2.6. The fine range is 2.07 to 2.22 band steps at tt (schematic, vco bench at tt). The twenty model instances make each transient run about 5.5 s, so the full bench takes about 5.5 minutes a corner. Keep the varactor split when you change its size, because merging the devices costs tuning range in this model.
+
+With the real loads on the tank, the varactor became four devices of 30 um per side (L = 0.2 um, two fingers), to cut the model instances from twenty to eight. A single-device AC run at 7.5 GHz with the gate at 0.66 V and vctrl at 0.6 V puts 60 to 75 Ohm in series with each device whatever its width, so Q falls as a device widens: 25 at 10 um, 16 at 20 um and 8 at 40 um (trial netlist, small-signal at tt). At 30 um the loss is still small against the coil, and the fine range is 2.12 band steps at tt and 1.46 at ss_hot (schematic, vco bench). Wider devices, or fewer than four per side, will start to cost tuning range again.
