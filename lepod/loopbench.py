@@ -45,6 +45,9 @@ START_OFFSET = 14e-12
 SLICE_LENGTH = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 4
+LOCK_ATTEMPTS = 4
+LOCK_TOLERANCE = 0.2e6
+LOCK_STOP = REF_DELAY + 6e-9
 BAND_STEP = 65e6
 
 
@@ -167,8 +170,22 @@ def main(argv=None):
     else:
         raise SystemExit("no band holds 7.5 GHz after %d steps" % MAX_BAND_STEPS)
 
+    # Refine the lock point by secant steps, because the proportional path holds only about
+    # 1 MHz of error while the saturated integral path slews slowly
+    slope = kvco
+    for attempt in range(LOCK_ATTEMPTS):
+        raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock, LOCK_STOP)
+        log("  %.5f GHz at %.4f V" % (f_lock / 1e9, vctrl_lock))
+        if abs(f_lock - F_VCO) < LOCK_TOLERANCE:
+            break
+        if attempt:
+            slope = (f_lock - f_previous) / (vctrl_lock - vctrl_previous)
+        f_previous, vctrl_previous = f_lock, vctrl_lock
+        vctrl_lock += (F_VCO - f_lock) / slope
+    else:
+        raise SystemExit("open-loop frequency stays %.3f MHz from 7.5 GHz" % ((f_lock - F_VCO) / 1e6))
+
     # Place the first ref edge a set distance from the expected lock point
-    raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock, REF_DELAY + 4e-9)
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     rising = measure.differential_crossings(raw["time"], raw["v(xcore.tn)"], raw["v(xcore.tp)"])
     nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
