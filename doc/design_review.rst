@@ -139,7 +139,10 @@ for them. Each is entered here in short form, with what the design now does.
      - high
      - Measure the drift of a fixed band over temperature and supply, widen the fine range and
        move the vwin thresholds inward to leave room for it at both ends.
-     - Not built yet. The case stands on the pending list.
+     - Still open and listed. The drift bench (benches/blocks/vco_drift.sp, schematic, tt)
+       shows band 8 falling by 35.7 MHz from -40 to 125 C at fixed vctrl, which needs 0.10 V of
+       vctrl, twice the 50 mV left past a threshold. A band accepted at 0.84 V at -40 C can no
+       longer reach 7.5 GHz at 125 C.
    * - R5
      - After trim, a divider fault and a loss of lock give the same count difference, and the
        response is undefined.
