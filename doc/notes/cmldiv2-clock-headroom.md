@@ -23,6 +23,11 @@ keeps the load on the tank small.
 | Input capacitance per side, at 0.9 V peak differential | 11.9 fF | schematic, fbdiv block testbench, tt |
 | Input capacitance per side | 11.8 fF | schematic, fbdiv block testbench, ss_hot |
 | Supply current | 1.33 mA | schematic, fbdiv block testbench, tt |
+| Divides, loaded by divmux | 6.9 to 13 GHz | schematic, cmldiv2 and divmux alone, tt |
+| Divides, loaded by divmux | 6.9 to 9 GHz (10 GHz fails) | schematic, cmldiv2 and divmux alone, ss_hot |
+| Divides, loaded by divmux | 6.9 to 12 GHz | schematic, cmldiv2 and divmux alone, ff_cold |
+
+The lower end of the range was not searched.
 
 ## Hold pair strength
 
