@@ -34,8 +34,17 @@ def control_nets(band, trim, gm, overrides=None):
 
 
 def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
-               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED):
-    """Write a deck of the core with its serializer load, ref through 100 Ohm."""
+               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, slice_s=None):
+    """Write a deck of the core with its serializer load, ref through 100 Ohm.
+
+    With slice_s, the run stops there once to report its CPU time so far, then goes on.
+    """
+    if slice_s:
+        analysis = ["stop when time > %.6g" % slice_s,
+                    "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s),
+                    "rusage all", "delete all", "resume"]
+    else:
+        analysis = ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)]
     lines = ["* LEPOD closed loop"]
     lines += [".include %s" % name for name in includes]
     lines += [
@@ -55,7 +64,7 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
         ".control",
         "set num_threads=1",
         "save %s" % " ".join(saved),
-        "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s),
+        *analysis,
         "rusage all",
         "write %s" % raw_name,
         ".endc",
@@ -85,7 +94,7 @@ def spiceinit(folder):
 
 
 def run(deck, folder, log_name):
-    """Run ngspice in folder; return the CPU seconds that it reports."""
+    """Run ngspice in folder; return the analysis CPU seconds of each report, in order."""
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(Path(folder) / log_name, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
@@ -98,4 +107,4 @@ def run(deck, folder, log_name):
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not cpu:
         raise RuntimeError("ngspice printed no analysis time in %s" % log_name)
-    return float(cpu[-1])
+    return [float(value) for value in cpu]

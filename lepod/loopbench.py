@@ -39,15 +39,15 @@ TARGET_BANDWIDTH = 4.3e6
 VCTRL_LOW = 0.4
 VCTRL_HIGH = 0.6
 VCTRL_WINDOW = (0.35, 0.65)
-OPEN_STOP = 8e-9
-REF_DELAY = 8e-9
-START_OFFSET = 14e-12
+OPEN_STOP = 6e-9
+REF_DELAY = 6e-9
+START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 4
 LOCK_ATTEMPTS = 4
 LOCK_TOLERANCE = 0.2e6
-LOCK_STOP = REF_DELAY + 6e-9
+LOCK_STOP = REF_DELAY + 4e-9
 BAND_STEP = 65e6
 
 
@@ -68,14 +68,14 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
-    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True):
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, slice_s=None):
         overrides = {} if closed else {"en_gm": 0}
         initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
                    "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
-                        ref_delay, stop, name + ".raw", initial, overrides)
+                        ref_delay, stop, name + ".raw", initial, overrides, slice_s=slice_s)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
@@ -83,7 +83,7 @@ class Bench:
         raw, _ = self.simulate(name, vctrl, stop, closed=False)
         time = raw["time"]
         rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
-        settled = rising[rising > stop - 4e-9]
+        settled = rising[rising > stop - 3e-9]
         frequency = measure.frequency(settled)
         swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], stop - 3e-9, stop)
         return raw, frequency, swing
@@ -211,17 +211,16 @@ def main(argv=None):
     log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
 
-    # Time a slice first
-    _, slice_cpu = bench.simulate("slice", vctrl_lock, SLICE_LENGTH, ref_delay)
-    per_cycle = slice_cpu / (SLICE_LENGTH / T_REF)
+    # Run the whole loop, timing its first 20 ns on their own
+    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay, slice_s=SLICE_LENGTH)
+    if len(cpu) != 2:
+        raise SystemExit("the loop run reported %d CPU times, not 2" % len(cpu))
+    per_cycle = cpu[0] / (SLICE_LENGTH / T_REF)
     projected = per_cycle * stop / T_REF
-    log("slice: %.1f s CPU for 20 ns, %.1f s a reference cycle, %.0f s projected"
-        % (slice_cpu, per_cycle, projected))
+    log("slice: %.1f s CPU for the first 20 ns, %.1f s a reference cycle, %.0f s projected"
+        % (cpu[0], per_cycle, projected))
     if projected > 1800:
         log("note: the run exceeds 30 minutes of one core; the two-run scheme applies here")
-
-    # Run the whole loop
-    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay)
     time = raw["time"]
     ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
     oscillator = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
@@ -271,7 +270,7 @@ def main(argv=None):
     print("vcobuf_ma = %.3f" % vcobuf_ma)
     print("core_ma = %.3f" % core_ma)
     print("cpu_s_per_cycle = %.2f" % per_cycle)
-    print("cpu_s = %.1f" % cpu)
+    print("cpu_s = %.1f" % cpu[-1])
 
     if args.plot:
         if len(transistors) == len(LEAVES):
