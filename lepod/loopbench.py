@@ -27,9 +27,12 @@ TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 GM_SIEMENS = {0: 0.087e-3, 1: 0.113e-3, 2: 0.162e-3, 3: 0.204e-3}
 GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
 
-# Sampled share of the tank swing, and how far the sample leads the lock crossing
+# Sampled share of the tank swing, the lock crossing (rising crossing of the first node minus
+# the second), and how far the sampling edge leads it
 SAMPLER_GAIN = 0.76
+LOCK_CROSSING = ("xcore.tp", "xcore.tn")
 LOCK_LEAD = 11.9e-12
+STANDIN_LOCK_CROSSING = ("xcore.tn", "xcore.tp")
 STANDIN_LOCK_LEAD = -5e-12
 
 TARGET_BANDWIDTH = 4.3e6
@@ -65,6 +68,7 @@ class Bench:
         self.trim = TRIM[corner]
         self.gm_code = 1
         self.lock_lead = LOCK_LEAD
+        self.lock_crossing = LOCK_CROSSING
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -87,6 +91,11 @@ class Bench:
         frequency = measure.frequency(settled)
         swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], stop - 3e-9, stop)
         return raw, frequency, swing
+
+    def crossings(self, raw, opposite=False):
+        first, second = self.lock_crossing[::-1] if opposite else self.lock_crossing
+        return measure.differential_crossings(raw["time"], raw["v(%s)" % first],
+                                              raw["v(%s)" % second])
 
     def pulse_timing(self, raw):
         # Time the sampling edge and the gate pulse against the first ref edge
@@ -146,6 +155,7 @@ def main(argv=None):
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
     if not {"sampler", "gmcell"} <= set(transistors):
         bench.lock_lead = STANDIN_LOCK_LEAD
+        bench.lock_crossing = STANDIN_LOCK_CROSSING
 
     # Find the band and the oscillator gain in open loop
     for step in range(MAX_BAND_STEPS):
@@ -187,7 +197,7 @@ def main(argv=None):
 
     # Place the first ref edge a set distance from the expected lock point
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
-    rising = measure.differential_crossings(raw["time"], raw["v(xcore.tn)"], raw["v(xcore.tp)"])
+    rising = bench.crossings(raw)
     nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
     ref_delay = REF_DELAY + (nearest - bench.lock_lead - sample_delay + START_OFFSET) - edge
     log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
@@ -223,13 +233,15 @@ def main(argv=None):
         log("note: the run exceeds 30 minutes of one core; the two-run scheme applies here")
     time = raw["time"]
     ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
-    oscillator = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
-
-    # Count the opposite crossings, half a period from the lock point and so never on an edge
-    opposite = measure.differential_crossings(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"])
+    oscillator = bench.crossings(raw)
+    opposite = bench.crossings(raw, opposite=True)
     ref_edges = ref_edges[ref_edges < min(oscillator[-1], opposite[-1])]
-    counts = measure.cycle_counts(opposite, ref_edges)
     errors = unwrap(measure.phase_error(oscillator, ref_edges))
+
+    # Count the crossings that lie farther from the reference edges, so none sits on an edge
+    counted = max((oscillator, opposite),
+                  key=lambda times: np.min(np.abs(measure.phase_error(times, ref_edges))))
+    counts = measure.cycle_counts(counted, ref_edges)
     judgement = measure.judge_lock(counts, errors, ratio=N, cycles=10, tolerance=1e-12)
     start_distance = abs(errors[0] - errors[-1])
     locked = judgement.counts_exact and judgement.phase_steady and start_distance >= 10e-12
