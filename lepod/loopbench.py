@@ -47,7 +47,7 @@ REF_DELAY = 6e-9
 START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
 MARGIN_CYCLES = 5
-MAX_BAND_STEPS = 4
+MAX_BAND_STEPS = 5
 LOCK_ATTEMPTS = 4
 LOCK_TOLERANCE = 0.2e6
 LOCK_STOP = REF_DELAY + 4e-9
@@ -91,6 +91,48 @@ class Bench:
         frequency = measure.frequency(settled)
         swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], stop - 3e-9, stop)
         return raw, frequency, swing
+
+    def band_gain(self):
+        """Oscillator gain of the band, its 7.5 GHz point, and its frequency mid-window."""
+        log("open loop: band %d at vctrl %.2f and %.2f V" % (self.band, VCTRL_LOW, VCTRL_HIGH))
+        _, f_low, _ = self.open_loop("open_low", VCTRL_LOW)
+        _, f_high, _ = self.open_loop("open_high", VCTRL_HIGH)
+        kvco = (f_high - f_low) / (VCTRL_HIGH - VCTRL_LOW)
+        if kvco <= 0:
+            raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
+        vctrl_lock = VCTRL_LOW + (F_VCO - f_low) / kvco
+        log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
+            % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
+        return kvco, vctrl_lock, f_low + kvco * (sum(VCTRL_WINDOW) / 2 - VCTRL_LOW)
+
+    def refine(self, vctrl, slope):
+        """Secant steps to the 7.5 GHz point; None if it leaves the window or won't converge.
+
+        The proportional path holds only about 1 MHz of error while the saturated integral
+        path slews slowly, so the preset must be close.
+        """
+        for attempt in range(LOCK_ATTEMPTS):
+            raw, frequency, swing = self.open_loop("open_lock", vctrl, LOCK_STOP)
+            log("  %.5f GHz at %.4f V" % (frequency / 1e9, vctrl))
+            if abs(frequency - F_VCO) < LOCK_TOLERANCE:
+                return raw, vctrl, frequency, swing
+            if attempt:
+                slope = (frequency - previous[1]) / (vctrl - previous[0])
+            previous = (vctrl, frequency)
+            vctrl += (F_VCO - frequency) / slope
+            if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1] or slope <= 0:
+                log("  7.5 GHz leaves the window")
+                return None
+        log("  no convergence within %d runs" % LOCK_ATTEMPTS)
+        return None
+
+    def step_band(self, f_mid):
+        # Step by the bands that the frequency error spans, at least one
+        steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
+        band = min(15, max(0, self.band + steps))
+        if band == self.band:
+            raise SystemExit("7.5 GHz lies beyond the end band %d" % band)
+        self.band = band
 
     def crossings(self, raw, opposite=False):
         first, second = self.lock_crossing[::-1] if opposite else self.lock_crossing
@@ -157,43 +199,18 @@ def main(argv=None):
         bench.lock_lead = STANDIN_LOCK_LEAD
         bench.lock_crossing = STANDIN_LOCK_CROSSING
 
-    # Find the band and the oscillator gain in open loop
+    # Find a band whose 7.5 GHz point lies inside the window, then refine it
     for step in range(MAX_BAND_STEPS):
-        log("open loop: band %d at vctrl %.2f and %.2f V" % (bench.band, VCTRL_LOW, VCTRL_HIGH))
-        _, f_low, _ = bench.open_loop("open_low", VCTRL_LOW)
-        _, f_high, swing = bench.open_loop("open_high", VCTRL_HIGH)
-        kvco = (f_high - f_low) / (VCTRL_HIGH - VCTRL_LOW)
-        if kvco <= 0:
-            raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
-        vctrl_lock = VCTRL_LOW + (F_VCO - f_low) / kvco
-        log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
-            % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
+        kvco, vctrl_lock, f_mid = bench.band_gain()
         if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
-            break
-        # Step by the bands that the frequency error spans, at least one
-        f_mid = f_low + kvco * (sum(VCTRL_WINDOW) / 2 - VCTRL_LOW)
-        steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
-        band = min(15, max(0, bench.band + steps))
-        if band == bench.band:
-            raise SystemExit("7.5 GHz lies beyond the end band %d" % band)
-        bench.band = band
+            found = bench.refine(vctrl_lock, kvco)
+            if found:
+                raw, vctrl_lock, f_lock, swing = found
+                break
+            f_mid = F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco
+        bench.step_band(f_mid)
     else:
-        raise SystemExit("no band holds 7.5 GHz after %d steps" % MAX_BAND_STEPS)
-
-    # Refine the lock point by secant steps, because the proportional path holds only about
-    # 1 MHz of error while the saturated integral path slews slowly
-    slope = kvco
-    for attempt in range(LOCK_ATTEMPTS):
-        raw, f_lock, swing = bench.open_loop("open_lock", vctrl_lock, LOCK_STOP)
-        log("  %.5f GHz at %.4f V" % (f_lock / 1e9, vctrl_lock))
-        if abs(f_lock - F_VCO) < LOCK_TOLERANCE:
-            break
-        if attempt:
-            slope = (f_lock - f_previous) / (vctrl_lock - vctrl_previous)
-        f_previous, vctrl_previous = f_lock, vctrl_lock
-        vctrl_lock += (F_VCO - f_lock) / slope
-    else:
-        raise SystemExit("open-loop frequency stays %.3f MHz from 7.5 GHz" % ((f_lock - F_VCO) / 1e6))
+        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
 
     # Place the first ref edge a set distance from the expected lock point
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
