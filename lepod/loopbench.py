@@ -20,7 +20,7 @@ T_REF = 4e-9
 N = 30
 
 # Preset codes at each corner
-BAND = {"tt": 8, "ss_hot": 7, "ff_cold": 10}
+BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 10}
 TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 
 # gm cell at tt, from its block bench: gm and output current limit of each code
