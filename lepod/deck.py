@@ -34,17 +34,19 @@ def control_nets(band, trim, gm, overrides=None):
 
 
 def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
-               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, slice_s=None):
+               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, pauses=()):
     """Write a deck of the core with its serializer load, ref through 100 Ohm.
 
-    With slice_s, the run stops there once to report its CPU time so far, then goes on.
+    At each time in pauses the run stops to report its CPU time so far, then goes on.
     """
-    if slice_s:
-        analysis = ["stop when time > %.6g" % slice_s,
-                    "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s),
-                    "rusage all", "delete all", "resume"]
-    else:
-        analysis = ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)]
+    analysis = []
+    for number, pause in enumerate(pauses):
+        analysis += ["stop when time > %.6g" % pause]
+        analysis += ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)] if not number \
+            else ["resume"]
+        analysis += ["rusage all", "delete all"]
+    analysis += ["resume"] if pauses else \
+        ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)]
     lines = ["* LEPOD closed loop"]
     lines += [".include %s" % name for name in includes]
     lines += [

@@ -43,14 +43,18 @@ VCTRL_LOW = 0.4
 VCTRL_HIGH = 0.6
 VCTRL_WINDOW = (0.35, 0.65)
 OPEN_STOP = 6e-9
-REF_DELAY = 6e-9
+# The oscillator's loads (divider, buffer bias, vctrl's own charge) settle over tens of ns and
+# pull it by several MHz, more than the saturated detector can pull in, so the reference starts
+# late and the open-loop frequency is read just before it.
+REF_DELAY = 60e-9
 START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 5
 LOCK_ATTEMPTS = 4
 LOCK_TOLERANCE = 0.2e6
-LOCK_STOP = REF_DELAY + 4e-9
+LOCK_STOP = REF_DELAY + 2e-9
+LOCK_WINDOW = 12e-9
 BAND_STEP = 65e6
 
 
@@ -72,24 +76,25 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
-    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, slice_s=None):
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, pauses=()):
         overrides = {} if closed else {"en_gm": 0}
         initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
                    "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
-                        ref_delay, stop, name + ".raw", initial, overrides, slice_s=slice_s)
+                        ref_delay, stop, name + ".raw", initial, overrides, pauses=pauses)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
-    def open_loop(self, name, vctrl, stop=OPEN_STOP):
+    def open_loop(self, name, vctrl, stop=OPEN_STOP, window=3e-9):
+        """Frequency and amplitude over the window that ends at the first ref edge or the stop."""
         raw, _ = self.simulate(name, vctrl, stop, closed=False)
         time = raw["time"]
+        end = min(stop, REF_DELAY)
         rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
-        settled = rising[rising > stop - 3e-9]
-        frequency = measure.frequency(settled)
-        swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], stop - 3e-9, stop)
+        frequency = measure.frequency(rising[(rising > end - window) & (rising < end)])
+        swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], end - window, end)
         return raw, frequency, swing
 
     def band_gain(self):
@@ -112,7 +117,7 @@ class Bench:
         path slews slowly, so the preset must be close.
         """
         for attempt in range(LOCK_ATTEMPTS):
-            raw, frequency, swing = self.open_loop("open_lock", vctrl, LOCK_STOP)
+            raw, frequency, swing = self.open_loop("open_lock", vctrl, LOCK_STOP, LOCK_WINDOW)
             log("  %.5f GHz at %.4f V" % (frequency / 1e9, vctrl))
             if abs(frequency - F_VCO) < LOCK_TOLERANCE:
                 return raw, vctrl, frequency, swing
@@ -238,14 +243,15 @@ def main(argv=None):
     log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
 
-    # Run the whole loop, timing its first 20 ns on their own
-    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay, slice_s=SLICE_LENGTH)
-    if len(cpu) != 2:
-        raise SystemExit("the loop run reported %d CPU times, not 2" % len(cpu))
-    per_cycle = cpu[0] / (SLICE_LENGTH / T_REF)
-    projected = per_cycle * stop / T_REF
-    log("slice: %.1f s CPU for the first 20 ns, %.1f s a reference cycle, %.0f s projected"
-        % (cpu[0], per_cycle, projected))
+    # Run the whole loop, timing its first 20 ns of reference on their own
+    pauses = (ref_delay, ref_delay + SLICE_LENGTH)
+    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay, pauses=pauses)
+    if len(cpu) != 3:
+        raise SystemExit("the loop run reported %d CPU times, not 3" % len(cpu))
+    per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
+    projected = cpu[0] + per_cycle * (stop - ref_delay) / T_REF
+    log("slice: %.1f s CPU for 20 ns of reference, %.1f s a reference cycle, %.0f s projected"
+        % (cpu[1] - cpu[0], per_cycle, projected))
     if projected > 1800:
         log("note: the run exceeds 30 minutes of one core; the two-run scheme applies here")
     time = raw["time"]
