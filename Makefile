@@ -44,7 +44,7 @@ test: all deps
 	$(PYTHON) -m pytest -q tests
 
 loop: all deps
-	$(PYTHON) -m lepod.loopbench --corner tt --plot doc/lock_transient.png
+	$(PYTHON) -m lepod.loopbench --corner tt --full --plot doc/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)

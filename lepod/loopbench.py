@@ -49,6 +49,8 @@ OPEN_STOP = 6e-9
 REF_DELAY = 60e-9
 START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
+SLICE_DELAY = 6e-9
+TWO_RUN_LIMIT = 1800
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 5
 LOCK_ATTEMPTS = 4
@@ -109,6 +111,15 @@ class Bench:
         log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
             % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
         return kvco, vctrl_lock, f_low + kvco * (sum(VCTRL_WINDOW) / 2 - VCTRL_LOW)
+
+    def find_band(self):
+        """Step the band until its 7.5 GHz point lies inside the window."""
+        for step in range(MAX_BAND_STEPS):
+            kvco, vctrl_lock, f_mid = self.band_gain()
+            if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
+                return kvco, vctrl_lock
+            self.step_band(f_mid)
+        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
 
     def refine(self, vctrl, slope):
         """Secant steps to the 7.5 GHz point; None if it leaves the window or won't converge.
@@ -187,6 +198,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole loop even where it takes over 30 minutes")
     parser.add_argument("--transistors", default=",".join(LEAVES),
                         help="development aid: leaves on transistors, the rest as stand-ins "
                              "(comma list, empty for none)")
@@ -204,26 +217,18 @@ def main(argv=None):
         bench.lock_lead = STANDIN_LOCK_LEAD
         bench.lock_crossing = STANDIN_LOCK_CROSSING
 
-    # Find a band whose 7.5 GHz point lies inside the window, then refine it
-    for step in range(MAX_BAND_STEPS):
-        kvco, vctrl_lock, f_mid = bench.band_gain()
-        if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
-            found = bench.refine(vctrl_lock, kvco)
-            if found:
-                raw, vctrl_lock, f_lock, swing = found
-                break
-            f_mid = F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco
-        bench.step_band(f_mid)
-    else:
-        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
+    # Find a band whose 7.5 GHz point lies inside the window
+    kvco, vctrl_lock = bench.find_band()
 
-    # Place the first ref edge a set distance from the expected lock point
+    # Time 20 ns of the closed loop with an early reference
+    raw, cpu = bench.simulate("slice", vctrl_lock, SLICE_DELAY + SLICE_LENGTH, SLICE_DELAY,
+                              pauses=(SLICE_DELAY,))
+    if len(cpu) != 2:
+        raise SystemExit("the slice reported %d CPU times, not 2" % len(cpu))
+    per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
-    rising = bench.crossings(raw)
-    nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
-    ref_delay = REF_DELAY + (nearest - bench.lock_lead - sample_delay + START_OFFSET) - edge
-    log("open loop at lock: %.4f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
-        % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
+    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
+                              SLICE_DELAY - 3e-9, SLICE_DELAY)
 
     # Choose gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz
     choices = {}
@@ -239,21 +244,45 @@ def main(argv=None):
     f_unity, margin = bandwidth_and_margin(values)
     settle = settling_cycles(values, START_OFFSET)
     cycles = settle + 10 + MARGIN_CYCLES
-    stop = ref_delay + cycles * T_REF + 0.5e-9
-    log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; running %d cycles"
+    projected = per_cycle * (REF_DELAY / T_REF + cycles)
+    log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; %d cycles to run"
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
-
-    # Run the whole loop, timing its first 20 ns of reference on their own
-    pauses = (ref_delay, ref_delay + SLICE_LENGTH)
-    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay, pauses=pauses)
-    if len(cpu) != 3:
-        raise SystemExit("the loop run reported %d CPU times, not 3" % len(cpu))
-    per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
-    projected = cpu[0] + per_cycle * (stop - ref_delay) / T_REF
     log("slice: %.1f s CPU for 20 ns of reference, %.1f s a reference cycle, %.0f s projected"
         % (cpu[1] - cpu[0], per_cycle, projected))
-    if projected > 1800:
-        log("note: the run exceeds 30 minutes of one core; the two-run scheme applies here")
+    common = [("band", bench.band), ("trim", bench.trim), ("gm_code", bench.gm_code),
+              ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing),
+              ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
+              ("estimate_margin_deg", margin), ("estimate_cycles", cycles),
+              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)]
+    if projected > TWO_RUN_LIMIT and not args.full:
+        log("note: the whole transistor loop would take %.0f minutes of one core, over the 30 "
+            "minutes past which the two-run scheme serves in its place; that scheme is not built, "
+            "so lock is not shown at this corner" % (projected / 60))
+        report([("locked", 0)] + common)
+        return 0
+
+    # Refine the lock point; step the band when it leaves the window
+    for step in range(MAX_BAND_STEPS):
+        found = bench.refine(vctrl_lock, kvco)
+        if found:
+            raw, vctrl_lock, f_lock, swing = found
+            break
+        bench.step_band(F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco)
+        kvco, vctrl_lock = bench.find_band()
+    else:
+        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
+
+    # Place the first ref edge a set distance from the expected lock point
+    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
+    rising = bench.crossings(raw)
+    nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
+    ref_delay = REF_DELAY + (nearest - bench.lock_lead - sample_delay + START_OFFSET) - edge
+    stop = ref_delay + cycles * T_REF + 0.5e-9
+    log("open loop at lock: %.5f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
+        % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
+
+    # Run the whole loop
+    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay)
     time = raw["time"]
     ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
     oscillator = bench.crossings(raw)
@@ -281,31 +310,15 @@ def main(argv=None):
     model = simulate(values, errors[0] - errors[-1], errors.size) + errors[-1]
     difference = 100 * np.max(np.abs(model - errors)) / start_distance
 
-    print("locked = %d" % int(locked))
-    print("start_error_ps = %.3f" % (errors[0] * 1e12))
-    print("final_error_ps = %.3f" % (errors[-1] * 1e12))
-    print("start_distance_ps = %.3f" % (start_distance * 1e12))
-    print("last10_span_ps = %.3f" % (judgement.phase_span * 1e12))
-    print("last10_count_min = %d" % judgement.count_min)
-    print("last10_count_max = %d" % judgement.count_max)
-    print("cycles = %d" % counts.size)
-    print("band = %d" % bench.band)
-    print("trim = %d" % bench.trim)
-    print("gm_code = %d" % bench.gm_code)
-    print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
-    print("amplitude_v = %.4f" % swing)
-    print("vctrl_lock_v = %.4f" % vctrl_lock)
-    print("pulse_ns = %.4f" % (pulse_width * 1e9))
-    print("estimate_bandwidth_mhz = %.3f" % (f_unity / 1e6))
-    print("estimate_margin_deg = %.2f" % margin)
-    print("estimate_difference_pct = %.2f" % difference)
-    print("divider_count_min = %d" % divider_counts.min())
-    print("divider_count_max = %d" % divider_counts.max())
-    print("ct_peak_v = %.4f" % ct_peak)
-    print("vcobuf_ma = %.3f" % vcobuf_ma)
-    print("core_ma = %.3f" % core_ma)
-    print("cpu_s_per_cycle = %.2f" % per_cycle)
-    print("cpu_s = %.1f" % cpu[-1])
+    report([("locked", int(locked)), ("start_error_ps", errors[0] * 1e12),
+            ("final_error_ps", errors[-1] * 1e12), ("start_distance_ps", start_distance * 1e12),
+            ("last10_span_ps", judgement.phase_span * 1e12),
+            ("last10_count_min", judgement.count_min), ("last10_count_max", judgement.count_max),
+            ("cycles", counts.size), ("vctrl_lock_v", vctrl_lock),
+            ("estimate_difference_pct", difference),
+            ("divider_count_min", divider_counts.min()), ("divider_count_max", divider_counts.max()),
+            ("ct_peak_v", ct_peak), ("vcobuf_ma", vcobuf_ma), ("core_ma", core_ma),
+            ("cpu_s", cpu[-1])] + common)
 
     if args.plot:
         if len(transistors) == len(LEAVES):
@@ -316,6 +329,12 @@ def main(argv=None):
             source = "behavioural stand-ins"
         plot(args.plot, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
     return 0
+
+
+def report(figures):
+    for name, value in figures:
+        print("%s = %s" % (name, ("%d" % value) if isinstance(value, (int, np.integer))
+                                 else ("%.4f" % value)))
 
 
 def plot(path, edges, errors, model, time, vctrl, corner, source):
