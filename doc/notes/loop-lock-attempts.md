@@ -1,0 +1,38 @@
+# Closed transistor loop: lock attempts at tt
+
+Every leaf on transistors, started from preset codes and voltages. The figures come from the
+schematic netlists, each from the loop bench run named in its heading.
+
+## Attempt 1: lock point taken at the wrong crossing
+
+The first ref edge was placed 13 ps from the falling crossing of tp - tn, which the behavioural
+stand-ins lock to. The transistor detector locks to the rising crossing instead, with the sampling
+edge about 12 ps ahead of it: the gm cell and its sampler give the opposite sign to the stand-in,
+and either sign is stable at one of the two crossings. The start therefore lay about 54 ps from the
+lock point, which the current-limited detector needs far more than the run's 72 cycles to work off
+(the same start with the stand-in oscillator was still 4 ps from lock after 91 cycles). The run was
+stopped. Fix: the bench takes the lock crossing from the detector, and counts oscillator cycles on
+whichever crossing lies farther from the reference edges.
+
+## Attempt 2: cycle slips from a preset 3.6 MHz off
+
+Band 8, vctrl preset to 0.5639 V, where the open-loop runs had read 7.49991 GHz over 7 to 10 ns.
+The loop never locked: the phase error drifted by about 2 ps in every reference cycle, and the
+last 10 cycles moved by 9.4 ps. Between 40 and 136 ns the oscillator ran at 7.4961 GHz with vctrl
+stuck near 0.5632 V.
+
+Cause: the oscillator's frequency at a fixed vctrl keeps moving for tens of ns after the start
+(in a 60 ns open-loop run at tt it fell by 3.4 MHz between 12 and 56 ns, while the divider's swing
+settled from 0.37 to 0.29 V and vctrl's own mean moved by 1.5 mV), so the 10 ns reading was wrong
+by several MHz. The gm cell saturates about 4 ps from lock at 10 uA (code 0), so the proportional
+path holds only about 1 MHz of error and the integral path slews vctrl by about 60 uV a cycle. A
+few MHz of error is therefore beyond the loop's pull-in, and it slips cycles. At ff_cold the same
+run (band 10, 0.4717 V) slipped at about 9 MHz.
+
+Fix in the bench: the reference starts at 60 ns, and the open-loop frequency is read over the
+12 ns before it. The design fix, a gm cell with a wider linear range and more current at its
+limit, is open.
+
+## Attempt 3
+
+Same bench with the late reference. The result is recorded in the README.
