@@ -8,10 +8,10 @@ schematic netlists, each from the loop bench run named in its heading.
 The first ref edge was placed 13 ps from the falling crossing of tp - tn, which the behavioural
 stand-ins lock to. The transistor detector locks to the rising crossing instead, with the sampling
 edge about 12 ps ahead of it: the gm cell and its sampler give the opposite sign to the stand-in,
-and either sign is stable at one of the two crossings. The start therefore lay about 54 ps from the
-lock point, which the current-limited detector needs far more than the run's 72 cycles to work off
-(the same start with the stand-in oscillator was still 4 ps from lock after 91 cycles). The run was
-stopped. Fix: the bench takes the lock crossing from the detector, and counts oscillator cycles on
+and either sign is stable at one of the two crossings. The start would therefore have lain about 54 ps
+from the lock point, which the current-limited detector needs far more than the run's 72 cycles to
+work off (a start 47 ps away, with the stand-in oscillator and the transistor detector, was still
+4 ps from lock after 91 cycles). The run was stopped before its loop transient, once this was seen. Fix: the bench takes the lock crossing from the detector, and counts oscillator cycles on
 whichever crossing lies farther from the reference edges.
 
 ## Attempt 2: cycle slips from a preset 3.6 MHz off
