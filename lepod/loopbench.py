@@ -150,6 +150,18 @@ class Bench:
             raise SystemExit("7.5 GHz lies beyond the end band %d" % band)
         self.band = band
 
+    def divider(self, raw, cycles=4):
+        """Divider cycles in each of the last reference cycles, ct peak and currents there."""
+        time = raw["time"]
+        edges = measure.crossings(time, raw["v(ref)"], "rising", self.vdd / 2)[-(cycles + 1):]
+        last = time > edges[0]
+        divided = measure.differential_crossings(time, raw["v(xcore.dp)"], raw["v(xcore.dn)"])
+        counts = measure.cycle_counts(divided, edges)
+        return [("divider_count_min", counts.min()), ("divider_count_max", counts.max()),
+                ("ct_peak_v", float(np.max(np.abs(raw["v(xcore.ct)"][last])))),
+                ("vcobuf_ma", float(-np.mean(raw["i(vbuf)"][last]) * 1e3)),
+                ("core_ma", float(-np.mean(raw["i(vdd)"][last]) * 1e3))]
+
     def crossings(self, raw, opposite=False):
         first, second = self.lock_crossing[::-1] if opposite else self.lock_crossing
         return measure.differential_crossings(raw["time"], raw["v(%s)" % first],
@@ -229,6 +241,7 @@ def main(argv=None):
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
                               SLICE_DELAY - 3e-9, SLICE_DELAY)
+    divider = bench.divider(raw)
 
     # Choose gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz
     choices = {}
@@ -253,7 +266,7 @@ def main(argv=None):
               ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing),
               ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
               ("estimate_margin_deg", margin), ("estimate_cycles", cycles),
-              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)]
+              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)] + divider
     if projected > TWO_RUN_LIMIT and not args.full:
         log("note: the whole transistor loop would take %.0f minutes of one core, over the 30 "
             "minutes past which the two-run scheme serves in its place; that scheme is not built, "
@@ -298,13 +311,6 @@ def main(argv=None):
     start_distance = abs(errors[0] - errors[-1])
     locked = judgement.counts_exact and judgement.phase_steady and start_distance >= 10e-12
 
-    # Check the divider in the loop over the same cycles
-    last = time > ref_edges[-11]
-    divided = measure.differential_crossings(time, raw["v(xcore.dp)"], raw["v(xcore.dn)"])
-    divider_counts = measure.cycle_counts(divided, ref_edges[-11:])
-    ct_peak = float(np.max(np.abs(raw["v(xcore.ct)"][last])))
-    vcobuf_ma = float(-np.mean(raw["i(vbuf)"][last]) * 1e3)
-    core_ma = float(-np.mean(raw["i(vdd)"][last]) * 1e3)
 
     # Compare with the loop estimate from the same start
     model = simulate(values, errors[0] - errors[-1], errors.size) + errors[-1]
@@ -315,10 +321,8 @@ def main(argv=None):
             ("last10_span_ps", judgement.phase_span * 1e12),
             ("last10_count_min", judgement.count_min), ("last10_count_max", judgement.count_max),
             ("cycles", counts.size), ("vctrl_lock_v", vctrl_lock),
-            ("estimate_difference_pct", difference),
-            ("divider_count_min", divider_counts.min()), ("divider_count_max", divider_counts.max()),
-            ("ct_peak_v", ct_peak), ("vcobuf_ma", vcobuf_ma), ("core_ma", core_ma),
-            ("cpu_s", cpu[-1])] + common)
+            ("estimate_difference_pct", difference), ("cpu_s", cpu[-1])]
+           + common[:-len(divider)] + bench.divider(raw))
 
     if args.plot:
         if len(transistors) == len(LEAVES):

@@ -24,7 +24,29 @@ capacitors beside the devices.
 
 ## Results
 
-RESULTS_TABLE
+Each figure comes from the schematic netlists (pre-layout, kit junction estimates, estimated
+wire loads) in the bench that the last column names. Nothing is drawn yet, so no figure comes from
+an extracted layout, and the model rows have no model yet.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Source and run |
+|---|---|---|---|---|---|
+| Transistor loop locked | not shown | not shown | not shown | 1 | schematic, loop bench (see below) |
+| CPU per reference cycle, whole loop | 43.5 s | | 42.0 s | | schematic, loop bench, 20 ns slice |
+| Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
+| Oscillator highest frequency (band 15, 0.9 V) | 8.121 GHz | 8.295 GHz | 7.961 GHz | at least 7.65 GHz | schematic, `benches/blocks/vco.sp` |
+| Least band overlap | 115 % | 49 % | 212 % | at least 30 % | schematic, `benches/blocks/vco.sp` |
+| Kvco near 7.5 GHz (0.5 to 0.7 V) | 302 MHz/V | 189 MHz/V | 386 MHz/V | | schematic, `benches/blocks/vco.sp` |
+| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | does not divide | 7.369 to 7.975 GHz | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp` |
+| ct amplitude, vcobuf current in the loop | 0.638 V, 4.12 mA | | 0.617 V, 4.19 mA | ct at least 0.6 V | schematic, loop bench, last 10 cycles |
+| Divider cycles in each reference cycle, in the loop | 15 | | 15 | exactly 15 | schematic, loop bench, last 10 cycles |
+| Output swing and duty at the serializer input | 747 mVpp, 49.98 % | 698 mVpp, 49.97 % | 725 mVpp, 49.99 % | 400 mVpp, 47 to 53 % | schematic, `benches/blocks/outbuf.sp`, 0.5 V peak input, no mismatch |
+| Detector gain, gm codes 0 to 3 | 3.6, 5.8, 9.0, 11.6 uA/rad | 4.8 (code 1) | 5.4 (code 1) | | schematic, `benches/blocks/pd.sp` |
+| Gate pulse width | 0.389 ns | 0.388 ns | 0.361 ns | 0.4 ns +-15 % | schematic, `benches/blocks/pd.sp`, ideal ib |
+| Oscillator drift at a fixed band, -40 to 125 C | -35.7 MHz | | | | schematic, `benches/blocks/vco_drift.sp`, tt process |
+
+The specification's rows are judged by `signoff run signoff/lepod.toml`. Apart from the loop, none
+of the figures above is a signoff figure yet, because their benches are block benches used during
+design.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -59,22 +81,35 @@ the pending list.
 state, then runs the whole transistor loop:
 
 1. Runs the deck with the gm cell disabled at vctrl 0.4 V and 0.6 V, measures the oscillator
-   frequency and amplitude, and steps the band until the 7.5 GHz point lies between 0.35 and
-   0.65 V.
-2. Runs once more at that vctrl and times the sampling edge and the gate pulse against ref.
-3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, places the first
-   ref edge 14 ps from the expected lock point, and sets the run length from the sampled loop
-   estimate (`lepod/loopmodel.py`) so that the loop has settled within 1 ps ten reference cycles
-   before the end, plus five cycles of margin.
-4. Times a 20 ns slice and prints the CPU time per reference cycle.
-5. Runs the loop and prints `locked`. locked is 1 when, over the last 10 reference cycles, every
-   cycle holds exactly 30 oscillator cycles, the phase error moves by at most 1 ps, and the start
-   lay at least 10 ps from the final phase error.
+   gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V, where the
+   varactor still tunes steeply.
+2. Times 20 ns of the closed loop with an early reference, and measures the amplitude, the
+   sampling edge and the gate pulse against ref.
+3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, and sets the run
+   length from the sampled loop estimate (`lepod/loopmodel.py`, with the gm cell's current limit)
+   so that the loop has settled within 1 ps ten reference cycles before the end, plus five cycles
+   of margin. Where the whole run would take over 30 minutes of one core, it stops here (see
+   below).
+4. Refines the preset vctrl by secant steps on open-loop runs of 62 ns, reading the frequency over
+   the 12 ns before the reference starts, to within 0.2 MHz of 7.5 GHz.
+5. Places the first ref edge 13 ps from the expected lock point, runs the loop and prints
+   `locked`. locked is 1 when, over the last 10 reference cycles, every cycle holds exactly 30
+   oscillator cycles, the phase error moves by at most 1 ps, and the start lay at least 10 ps from
+   the final phase error.
 
 It also prints the ct amplitude, the vcobuf current and the number of divider cycles in each
 reference cycle, which show the self-powered divider dividing in the loop.
 
-CPU_NOTE
+The whole transistor loop is slow to simulate. The loop bench at tt measured 43.5 s of CPU per
+reference cycle (ff_cold 42.0 s), so the 60 to 90 cycles that the loop estimate asks for take about
+50 to 70 minutes of one core at each corner, more than 30 minutes. The specification then lets two
+runs serve in place of the whole loop: a settling run with the oscillator and dividers as
+behavioural models fitted to their benches at that corner, and ten reference cycles on transistors
+alone, started in lock, which must show the right count and a correction of the right sign. That
+scheme is planned and not built. Until it is, the loop bench in CI times its slice, prints the
+projection and `locked = 0` with the reason, and rows lock_tt and lock stand in `signoff/pending`.
+`make loop` runs the whole loop at tt regardless (`--full`), which takes about 100 minutes with its
+open-loop runs; `doc/notes/loop-lock-attempts.md` records its results, failures included.
 
 `spice/behavioural.sp` holds behavioural stand-ins of every leaf. They are a development aid for
 closing the loop before the transistors were ready: `--transistors LIST` keeps the named leaves on
