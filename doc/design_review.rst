@@ -24,9 +24,10 @@ Plan review
      - high
      - The ct coil resonates the centre-tap node at 7.5 GHz, so vcobuf, a cascoded
        transconductor coupled through a MIM, supplies only real power.
-     - Loop bench: the divider divides in the loop (15 divider cycles in every reference cycle)
-       and the bench prints ct_peak_v and vcobuf_ma at tt. Not yet covered at the other corners
-       or at slow-cold.
+     - Loop bench, at every corner: over the last reference cycles of its timed slice it prints
+       the divider's cycles in each reference cycle (15 when it divides), ct_peak_v and vcobuf_ma.
+       The whole-loop run at tt (attempt 2) showed 15 in every cycle, ct at 0.638 V peak and
+       vcobuf at 4.12 mA. Not yet covered at slow-cold.
    * - 2
      - 100 fF hold capacitors switched onto the tank pull the oscillator by about 2 % in each
        track phase, a spur far above the limit.
@@ -92,7 +93,11 @@ Plan review
      - The run length comes from a linear loop estimate made from the oscillator gain and
        amplitude that the bench measures, and locked is judged on the last 10 cycles. A 20 ns
        slice is timed first.
-     - Loop bench at tt (row lock_tt). The same bench runs at ss_hot and ff_cold (row lock).
+     - Loop bench at every corner (rows lock_tt and lock). It sets the run length from the
+       estimate and times a 20 ns slice first. The whole loop costs about 43 s of CPU per
+       reference cycle, so a corner takes 50 to 70 minutes, and the specification's two-run
+       scheme applies. That scheme is not built, so lock is not shown yet and both rows are
+       pending.
 
 Second review
 -------------
