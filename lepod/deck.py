@@ -62,7 +62,9 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
         % " ".join(control_nets(band, trim, gm, overrides)),
         "xload outp outn vdd 0 serload",
         ".ic " + " ".join("v(%s)=%.6g" % item for item in initial.items()),
-        ".options method=trap",
+        # Shunt every node with 10 GOhm: the operating point fails at ff_cold without it, and
+        # the tens of pA that it leaks are far below every current in the loop.
+        ".options method=trap rshunt=1e10",
         ".control",
         "set num_threads=1",
         "save %s" % " ".join(saved),
