@@ -30,15 +30,17 @@ an extracted layout, and the model rows have no model yet.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Transistor loop locked | not shown | not shown | not shown | 1 | schematic, loop bench (see below) |
-| CPU per reference cycle, whole loop | 43.5 s | | 42.0 s | | schematic, loop bench, 20 ns slice |
+| Transistor loop locked | not shown | not shown | not shown | 1 | schematic, loop bench in `signoff run` (see below) |
+| CPU per reference cycle, whole loop | 38.4 s | 37.7 s | 40.6 s | | schematic, loop bench in `signoff run`, 20 ns slice |
+| Whole loop projected, one core | 53 min | 67 min | 51 min | 30 min before the two-run scheme | schematic, loop bench in `signoff run` |
+| Band, gm code, Kvco in the loop | 8, 0, 362 MHz/V | 8, 0, 309 MHz/V | 10, 0, 416 MHz/V | | schematic, loop bench in `signoff run`, open-loop runs at 0.4 and 0.6 V |
+| Divider cycles in each reference cycle, in the loop | 15 | 15 | 15 | exactly 15 | schematic, loop bench in `signoff run`, last 4 cycles of the slice |
+| ct amplitude, vcobuf current in the loop | 0.646 V, 4.11 mA | 0.662 V, 3.63 mA | 0.617 V, 4.19 mA | ct at least 0.6 V | schematic, loop bench in `signoff run`, last 4 cycles of the slice |
 | Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
 | Oscillator highest frequency (band 15, 0.9 V) | 8.121 GHz | 8.295 GHz | 7.961 GHz | at least 7.65 GHz | schematic, `benches/blocks/vco.sp` |
 | Least band overlap | 115 % | 49 % | 212 % | at least 30 % | schematic, `benches/blocks/vco.sp` |
 | Kvco near 7.5 GHz (0.5 to 0.7 V) | 302 MHz/V | 189 MHz/V | 386 MHz/V | | schematic, `benches/blocks/vco.sp` |
-| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | does not divide | 7.369 to 7.975 GHz | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp` |
-| ct amplitude, vcobuf current in the loop | 0.638 V, 4.12 mA | | 0.617 V, 4.19 mA | ct at least 0.6 V | schematic, loop bench, last 10 cycles |
-| Divider cycles in each reference cycle, in the loop | 15 | | 15 | exactly 15 | schematic, loop bench, last 10 cycles |
+| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | codes 1 and 2 only, about 0.05 V swing | 7.369 to 7.975 GHz | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp` |
 | Output swing and duty at the serializer input | 747 mVpp, 49.98 % | 698 mVpp, 49.97 % | 725 mVpp, 49.99 % | 400 mVpp, 47 to 53 % | schematic, `benches/blocks/outbuf.sp`, 0.5 V peak input, no mismatch |
 | Detector gain, gm codes 0 to 3 | 3.6, 5.8, 9.0, 11.6 uA/rad | 4.8 (code 1) | 5.4 (code 1) | | schematic, `benches/blocks/pd.sp` |
 | Gate pulse width | 0.389 ns | 0.388 ns | 0.361 ns | 0.4 ns +-15 % | schematic, `benches/blocks/pd.sp`, ideal ib |
@@ -100,9 +102,9 @@ state, then runs the whole transistor loop:
 It also prints the ct amplitude, the vcobuf current and the number of divider cycles in each
 reference cycle, which show the self-powered divider dividing in the loop.
 
-The whole transistor loop is slow to simulate. The loop bench at tt measured 43.5 s of CPU per
-reference cycle (ff_cold 42.0 s), so the 60 to 90 cycles that the loop estimate asks for take about
-50 to 70 minutes of one core at each corner, more than 30 minutes. The specification then lets two
+The whole transistor loop is slow to simulate. The loop bench measured 38 to 41 s of CPU per
+reference cycle over a 20 ns slice, so the 60 to 90 cycles that the loop estimate asks for take
+51 to 67 minutes of one core at each corner (table above), more than 30 minutes. The specification then lets two
 runs serve in place of the whole loop: a settling run with the oscillator and dividers as
 behavioural models fitted to their benches at that corner, and ten reference cycles on transistors
 alone, started in lock, which must show the right count and a correction of the right sign. That
