@@ -6,9 +6,9 @@ failed in direct iteration, in gmin stepping, in source stepping and in its tran
 bench in a signoff run, schematic).
 
 Cause: the deck holds nodes that only a capacitor or an off switch reaches at DC (hold
-capacitors, MIM-coupled gates, the varactor's vctrl node behind the held filter), so the
-Jacobian is close to singular wherever a device sits near its threshold. Small changes of the
-preset vctrl tipped it either way.
+capacitors, MIM-coupled gates, bank plates), so the Jacobian is close to singular wherever a
+device sits near its threshold. The same closed-loop deck had converged with vctrl preset to
+0.4717 V and failed at 0.485 V.
 
 Fix: the deck shunts every node to ground with 10 GOhm (`rshunt`). The operating point then
 converges by dynamic gmin stepping. The shunts leak tens of pA, far below every current in the
