@@ -5,7 +5,7 @@ failed in direct iteration, in gmin stepping, in source stepping and in its tran
 ("timestep too small"), although the open-loop decks of the same corner had converged (loop
 bench in a signoff run, schematic).
 
-Cause: the deck holds nodes that only a capacitor or an off switch reaches at DC (hold
+Likely cause: the deck holds nodes that only a capacitor or an off switch reaches at DC (hold
 capacitors, MIM-coupled gates, bank plates), so the Jacobian is close to singular wherever a
 device sits near its threshold. The same closed-loop deck had converged with vctrl preset to
 0.4717 V and failed at 0.485 V.
