@@ -28,10 +28,11 @@ GM_SIEMENS = {0: 0.087e-3, 1: 0.113e-3, 2: 0.162e-3, 3: 0.204e-3}
 GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
 
 # Sampled share of the tank swing, the lock crossing (rising crossing of the first node minus
-# the second), and how far the sampling edge leads it
+# the second), and how far the sampling edge leads it; the transistor lead is the one that the
+# whole loop settled to at tt
 SAMPLER_GAIN = 0.76
-LOCK_CROSSING = ("xcore.tp", "xcore.tn")
-LOCK_LEAD = 11.9e-12
+LOCK_CROSSING = ("xcore.tn", "xcore.tp")
+LOCK_LEAD = -6e-12
 STANDIN_LOCK_CROSSING = ("xcore.tn", "xcore.tp")
 STANDIN_LOCK_LEAD = -5e-12
 

@@ -30,7 +30,8 @@ an extracted layout, and the model rows have no model yet.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Transistor loop locked | not shown | not shown | not shown | 1 | schematic, loop bench in `signoff run` (see below) |
+| Transistor loop locked, in CI | not shown | not shown | not shown | 1 | schematic, loop bench in `signoff run` (see below) |
+| Transistor loop locked, whole run outside CI | 1 | not run | 0 | 1 | schematic, loop bench with `--full`, attempt 3 in `doc/notes/loop-lock-attempts.md` |
 | CPU per reference cycle, whole loop | 38.4 s | 37.7 s | 40.6 s | | schematic, loop bench in `signoff run`, 20 ns slice |
 | Whole loop projected, one core | 53 min | 67 min | 51 min | 30 min before the two-run scheme | schematic, loop bench in `signoff run` |
 | Band, gm code, Kvco in the loop | 8, 0, 362 MHz/V | 8, 0, 309 MHz/V | 10, 0, 416 MHz/V | | schematic, loop bench in `signoff run`, open-loop runs at 0.4 and 0.6 V |
@@ -111,7 +112,9 @@ alone, started in lock, which must show the right count and a correction of the 
 scheme is planned and not built. Until it is, the loop bench in CI times its slice, prints the
 projection and `locked = 0` with the reason, and rows lock_tt and lock stand in `signoff/pending`.
 `make loop` runs the whole loop at tt regardless (`--full`), which takes about 100 minutes with its
-open-loop runs; `doc/notes/loop-lock-attempts.md` records its results, failures included.
+open-loop runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its
+third run locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and
+`doc/lock_transient.png` is that run's plot.
 
 `spice/behavioural.sp` holds behavioural stand-ins of every leaf. They are a development aid for
 closing the loop before the transistors were ready: `--transistors LIST` keeps the named leaves on

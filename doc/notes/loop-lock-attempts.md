@@ -33,6 +33,23 @@ Fix in the bench: the reference starts at 60 ns, and the open-loop frequency is 
 12 ns before it. The design fix, a gm cell with a wider linear range and more current at its
 limit, is open.
 
-## Attempt 3
+## Attempt 3: locked at tt
 
-Same bench with the late reference. The result is recorded in the README.
+Same bench with the late reference: band 8, gm code 0, vctrl preset to 0.5705 V where the open-loop
+frequency read 7.49988 GHz over the 12 ns before the reference, 69 reference cycles. The loop
+locked: every one of the last 10 cycles held exactly 30 oscillator cycles, the phase error moved
+by 0.593 ps over them, and the start lay 50.2 ps from the final phase error. The divider divided
+in every cycle (15 divider cycles a reference cycle) with ct at 0.637 V peak and vcobuf at
+4.14 mA. The run took 3365 s of CPU (43.9 s a reference cycle over its 20 ns slice).
+`doc/lock_transient.png` is its plot.
+
+The start lay 50 ps away, not 13 ps, because the lock sits about 6 ps after the falling crossing
+of tp - tn and not at the rising crossing that attempt 1 had inferred from a run that had not
+settled. The loop slewed at about 1 ps a cycle with the gm cell at its current limit and settled
+within the run. The bench now takes the falling crossing with the sampling edge 6 ps after it.
+
+The same bench at ff_cold (band 10, 0.4552 V, 7.50000 GHz open loop, 64 cycles) did not lock.
+Its start lay 36 ps before the crossing that it measures, near the detector's other zero; the
+error stayed there for about 10 cycles and then ran off by up to 2 ps a cycle, so the last 10
+cycles moved by 20.5 ps. Sixty-four cycles are far too few for a start that far out with a
+current-limited detector.
