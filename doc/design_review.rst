@@ -96,8 +96,8 @@ Plan review
      - Loop bench at every corner (rows lock_tt and lock). It sets the run length from the
        estimate and times a 20 ns slice first. The whole loop costs about 43 s of CPU per
        reference cycle, so a corner takes 50 to 70 minutes, and the specification's two-run
-       scheme applies. That scheme is not built, so lock is not shown yet and both rows are
-       pending.
+       scheme applies. That scheme is not built, so lock is not shown in CI and both rows are
+       pending. The whole loop run outside CI locked at tt on its third attempt.
 
 Second review
 -------------

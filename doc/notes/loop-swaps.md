@@ -12,3 +12,4 @@ the first column says.
 | outbuf | The core current rose from 1.2 to 4.5 mA. The loop did not move. | 1, 15.2 ps, 0.19 ps | 64 s |
 | outbuf, vcobuf, spdiv | The divider divides in the loop (15 divider cycles in every reference cycle) with ct at 0.635 V peak and vcobuf at 4.27 mA. The loop did not move, because the oscillator stand-in is an ideal source. | 1, 15.2 ps, 0.20 ps | 132 s |
 | outbuf, vco | The transistor oscillator runs about 70 MHz below its block bench in each band, because its bench had heavier estimated loads than the stand-ins. The lock point landed at 0.71 V, on the flat end of the tuning curve, and the loop slipped cycles (see the note on flat tuning). | 0, 0.6 ps, 44 ps | 1187 s |
+| every leaf | The whole transistor loop locked at tt on the third attempt (see the notes on lock attempts); the first two failed on the start placement and on the preset frequency. | 1, 50.2 ps, 0.593 ps | 3365 s |
