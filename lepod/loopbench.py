@@ -33,7 +33,6 @@ GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
 SAMPLER_GAIN = 0.76
 LOCK_CROSSING = ("xcore.tn", "xcore.tp")
 LOCK_LEAD = -6e-12
-STANDIN_LOCK_CROSSING = ("xcore.tn", "xcore.tp")
 STANDIN_LOCK_LEAD = -5e-12
 
 TARGET_BANDWIDTH = 4.3e6
@@ -228,7 +227,6 @@ def main(argv=None):
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
     if not {"sampler", "gmcell"} <= set(transistors):
         bench.lock_lead = STANDIN_LOCK_LEAD
-        bench.lock_crossing = STANDIN_LOCK_CROSSING
 
     # Find a band whose 7.5 GHz point lies inside the window
     kvco, vctrl_lock = bench.find_band()
