@@ -39,14 +39,12 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
 
     At each time in pauses the run stops to report its CPU time so far, then goes on.
     """
+    tran = "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)
     analysis = []
     for number, pause in enumerate(pauses):
-        analysis += ["stop when time > %.6g" % pause]
-        analysis += ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)] if not number \
-            else ["resume"]
-        analysis += ["rusage all", "delete all"]
-    analysis += ["resume"] if pauses else \
-        ["tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)]
+        analysis += ["stop when time > %.6g" % pause, "resume" if number else tran,
+                     "rusage all", "delete all"]
+    analysis.append("resume" if pauses else tran)
     lines = ["* LEPOD closed loop"]
     lines += [".include %s" % name for name in includes]
     lines += [

@@ -74,7 +74,6 @@ class Bench:
         self.trim = TRIM[corner]
         self.gm_code = 1
         self.lock_lead = LOCK_LEAD
-        self.lock_crossing = LOCK_CROSSING
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -100,7 +99,7 @@ class Bench:
         return raw, frequency, swing
 
     def band_gain(self):
-        """Oscillator gain of the band, its 7.5 GHz point, and its frequency mid-window."""
+        """Oscillator gain of the band and its 7.5 GHz point."""
         log("open loop: band %d at vctrl %.2f and %.2f V" % (self.band, VCTRL_LOW, VCTRL_HIGH))
         _, f_low, _ = self.open_loop("open_low", VCTRL_LOW)
         _, f_high, _ = self.open_loop("open_high", VCTRL_HIGH)
@@ -110,15 +109,15 @@ class Bench:
         vctrl_lock = VCTRL_LOW + (F_VCO - f_low) / kvco
         log("  %.4f and %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
             % (f_low / 1e9, f_high / 1e9, kvco / 1e6, vctrl_lock))
-        return kvco, vctrl_lock, f_low + kvco * (sum(VCTRL_WINDOW) / 2 - VCTRL_LOW)
+        return kvco, vctrl_lock
 
     def find_band(self):
         """Step the band until its 7.5 GHz point lies inside the window."""
         for step in range(MAX_BAND_STEPS):
-            kvco, vctrl_lock, f_mid = self.band_gain()
+            kvco, vctrl_lock = self.band_gain()
             if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
                 return kvco, vctrl_lock
-            self.step_band(f_mid)
+            self.step_band(kvco, vctrl_lock)
         raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
 
     def refine(self, vctrl, slope):
@@ -142,8 +141,9 @@ class Bench:
         log("  no convergence within %d runs" % LOCK_ATTEMPTS)
         return None
 
-    def step_band(self, f_mid):
-        # Step by the bands that the frequency error spans, at least one
+    def step_band(self, kvco, vctrl_lock):
+        # Step by the bands that the frequency error mid-window spans, at least one
+        f_mid = F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco
         steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
         band = min(15, max(0, self.band + steps))
         if band == self.band:
@@ -163,7 +163,7 @@ class Bench:
                 ("core_ma", float(-np.mean(raw["i(vdd)"][last]) * 1e3))]
 
     def crossings(self, raw, opposite=False):
-        first, second = self.lock_crossing[::-1] if opposite else self.lock_crossing
+        first, second = LOCK_CROSSING[::-1] if opposite else LOCK_CROSSING
         return measure.differential_crossings(raw["time"], raw["v(%s)" % first],
                                               raw["v(%s)" % second])
 
@@ -265,12 +265,12 @@ def main(argv=None):
               ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing),
               ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
               ("estimate_margin_deg", margin), ("estimate_cycles", cycles),
-              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)] + divider
+              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)]
     if projected > TWO_RUN_LIMIT and not args.full:
         log("note: the whole transistor loop would take %.0f minutes of one core, over the 30 "
             "minutes past which the two-run scheme serves in its place; that scheme is not built, "
             "so lock is not shown at this corner" % (projected / 60))
-        report([("locked", 0)] + common)
+        report([("locked", 0)] + common + divider)
         return 0
 
     # Refine the lock point; step the band when it leaves the window
@@ -279,7 +279,7 @@ def main(argv=None):
         if found:
             raw, vctrl_lock, f_lock, swing = found
             break
-        bench.step_band(F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco)
+        bench.step_band(kvco, vctrl_lock)
         kvco, vctrl_lock = bench.find_band()
     else:
         raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
@@ -321,7 +321,7 @@ def main(argv=None):
             ("last10_count_min", judgement.count_min), ("last10_count_max", judgement.count_max),
             ("cycles", counts.size), ("vctrl_lock_v", vctrl_lock),
             ("estimate_difference_pct", difference), ("cpu_s", cpu[-1])]
-           + common[:-len(divider)] + bench.divider(raw))
+           + common + bench.divider(raw))
 
     if args.plot:
         if len(transistors) == len(LEAVES):
