@@ -17,7 +17,7 @@ LOCKED_STATE = {"en_bias": 1, "en_vco": 1, "en_buf": 1, "en_gm": 1, "hold1": 0,
 
 SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.ct)",
          "v(xcore.dp)", "v(xcore.dn)", "v(outp)", "v(outn)", "v(xcore.clks)", "v(xcore.pulse)",
-         "v(xcore.fb)", "v(cnt)", "i(vbuf)", "i(vdd)"]
+         "v(xcore.fb)", "v(cnt)", "v(xcore.xlpf.zero)", "i(vbuf)", "i(vdd)"]
 
 
 def bits(value, width):
@@ -75,16 +75,45 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def standins(path, keep):
-    """Write the behavioural stand-ins of the leaves in keep, with the shared models."""
+def standins(path, keep, parameters=None):
+    """Write the behavioural stand-ins of the leaves in keep, with the shared models.
+
+    parameters maps a leaf to new defaults for the parameters on its .subckt lines.
+    """
+    parameters = parameters or {}
+    if set(parameters) - set(keep):
+        raise ValueError("parameters for leaves without stand-ins: "
+                         + " ".join(sorted(set(parameters) - set(keep))))
     text = (ROOT / "spice" / "behavioural.sp").read_text()
     blocks = re.split(r"(?m)^(?=\* [^\n]*\n\.subckt )", text)
     chosen = [blocks[0]]
     for block in blocks[1:]:
         name = re.search(r"(?m)^\.subckt (\S+)", block).group(1)
         if name in keep:
-            chosen.append(block)
+            chosen.append(with_defaults(block, parameters.get(name, {})))
     Path(path).write_text("".join(chosen))
+
+
+def with_defaults(block, values):
+    # Rewrite name=value pairs on the .subckt line and its continuations
+    header = re.match(r"(?s)(.*?^\.subckt [^\n]*\n(?:\+[^\n]*\n)*)", block, re.M).group(1)
+    rest = block[len(header):]
+    for name, value in values.items():
+        header, found = re.subn(r"\b%s=\S+" % re.escape(name), "%s=%.9g" % (name, value), header)
+        if not found:
+            raise ValueError("stand-in has no parameter %s" % name)
+    return header + rest
+
+
+def without_subcircuits(source, target, names):
+    """Copy a netlist without the named subcircuits, which stand-ins replace."""
+    text = Path(source).read_text()
+    for name in names:
+        text, found = re.subn(r"(?ms)^\.subckt %s\b.*?^\.ends\b[^\n]*\n" % re.escape(name), "",
+                              text)
+        if not found:
+            raise ValueError("no subcircuit %s in %s" % (name, source))
+    Path(target).write_text(text)
 
 
 def spiceinit(folder):
@@ -110,3 +139,37 @@ def run(deck, folder, log_name):
     if not cpu:
         raise RuntimeError("ngspice printed no analysis time in %s" % log_name)
     return [float(value) for value in cpu]
+
+
+def device_counts(paths):
+    """MOS devices in each subcircuit of the given netlists, counted through the hierarchy."""
+    bodies = {}
+    name = None
+    for path in paths:
+        text = Path(path).read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1]
+                bodies[name] = []
+            elif keyword == ".ends":
+                name = None
+            elif name and keyword[0] == "x":
+                model = next((word for word in reversed(words) if "=" not in word), "")
+                bodies[name].append(model)
+
+    def count(cell, seen=()):
+        if cell in seen:
+            raise ValueError("subcircuit %s contains itself" % cell)
+        total = 0
+        for model in bodies[cell]:
+            if model in bodies:
+                total += count(model, seen + (cell,))
+            elif re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", model):
+                total += 1
+        return total
+
+    return {cell: count(cell) for cell in bodies}

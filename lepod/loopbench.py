@@ -7,12 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from lepod import deck, measure
+from lepod import deck, judge, measure
 from lepod.loopmodel import LoopValues, bandwidth_and_margin, settling_cycles, simulate
 from lepod.rawfile import read_raw
 
 LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "sampler", "gmcell", "pulser", "lpf", "vwin",
           "pfd", "cp", "cmldiv2", "divmux", "tspc15", "tspc8", "bias"]
+# Behavioural in the settling run of the two-run scheme
+OSCILLATOR_AND_DIVIDERS = ["vco", "vcobuf", "spdiv", "outbuf", "cmldiv2", "divmux", "tspc15",
+                           "tspc8"]
 CORNER_VDD = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26}
 
 F_VCO = 7.5e9
@@ -59,14 +62,39 @@ LOCK_STOP = REF_DELAY + 2e-9
 LOCK_WINDOW = 12e-9
 BAND_STEP = 65e6
 
+# Two-run scheme. The transistor run is placed from an open-loop run of the same deck that
+# stops just past its first ref edge; the settling run starts its behavioural oscillator on a
+# known phase, so only the pulser's delay, read from that same open-loop run, places its edge.
+PREDICT_REF = 12e-9
+PREDICT_WINDOW = 4e-9
+PRESET_TOLERANCE = 1e6
+PRESET_RUNS = 2
+CLEAR_OF_EDGE = 20e-12
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP = 6e-12
+SETTLE_REF = 4e-9
+SETTLE_OFFSET = 16e-12
+SETTLE_OFFSET_MARGIN = 5e-12
+# The behavioural oscillator integrates its phase exactly, so its frequency does not depend on
+# the step; 5 ps still gives 27 points a cycle on the sampler's track phase.
+SETTLE_MAX_STEP = 5e-12
+# Sampling edge after the lock crossing at lock, as the whole loop settled at tt; the settling
+# run measures its own, so this only places its start.
+LOCK_LAG = 6e-12
+LEAST_START = 10e-12
+LPF_C1 = 60e-12
+LPF_C2 = 3e-12
+CHARGE_WINDOW = 1e-9
+
 
 def log(message):
     print(message, flush=True)
 
 
 class Bench:
-    def __init__(self, corner, folder, includes, vdd):
+    def __init__(self, corner, folder, includes, vdd, max_step=2.6e-12):
         self.corner = corner
+        self.max_step = max_step
         self.folder = Path(folder)
         self.includes = includes
         self.vdd = vdd
@@ -84,15 +112,16 @@ class Bench:
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
-                        ref_delay, stop, name + ".raw", initial, overrides, pauses=pauses)
+                        ref_delay, stop, name + ".raw", initial, overrides,
+                        max_step_s=self.max_step, pauses=pauses)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
-    def open_loop(self, name, vctrl, stop=OPEN_STOP, window=3e-9):
+    def open_loop(self, name, vctrl, stop=OPEN_STOP, window=3e-9, ref_delay=REF_DELAY):
         """Frequency and amplitude over the window that ends at the first ref edge or the stop."""
-        raw, _ = self.simulate(name, vctrl, stop, closed=False)
+        raw, _ = self.simulate(name, vctrl, stop, ref_delay, closed=False)
         time = raw["time"]
-        end = min(stop, REF_DELAY)
+        end = min(stop, ref_delay)
         rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])
         frequency = measure.frequency(rising[(rising > end - window) & (rising < end)])
         swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], end - window, end)
@@ -181,22 +210,74 @@ class Bench:
         return edge, sample, start - edge - sample, width
 
 
-def unwrap(errors, period=1 / F_VCO):
-    # Refer every error to the last one, so a lock point near half a period never wraps
-    reference = errors[-1]
-    return (errors - reference + period / 2) % period - period / 2 + reference
+    def predict(self, vctrl, kvco):
+        """Open-loop runs to just past the first ref edge, stepping vctrl toward 7.5 GHz."""
+        for run in range(PRESET_RUNS):
+            raw, frequency, swing = self.open_loop("predict%d" % run, vctrl, PREDICT_REF + 2e-9,
+                                                   PREDICT_WINDOW, PREDICT_REF)
+            log("  %.5f GHz at %.4f V over the %.0f ns before the first ref edge"
+                % (frequency / 1e9, vctrl, PREDICT_WINDOW * 1e9))
+            if abs(frequency - F_VCO) < PRESET_TOLERANCE or run == PRESET_RUNS - 1:
+                return raw, vctrl, frequency, swing
+            vctrl += (F_VCO - frequency) / kvco
+
+    def pulses(self, raw, edges):
+        """Rise and fall of the gate pulse that follows each reference edge."""
+        time = raw["time"]
+        rises = measure.crossings(time, raw["v(xcore.pulse)"], "rising", self.vdd / 2)
+        falls = measure.crossings(time, raw["v(xcore.pulse)"], "falling", self.vdd / 2)
+        pairs = []
+        for edge in edges:
+            rise = rises[rises > edge][:1]
+            if not rise.size:
+                break
+            fall = falls[falls > rise[0]][:1]
+            if not fall.size:
+                break
+            if rise[0] - edge > T_REF / 2:
+                raise measure.MeasureError("no gate pulse within half a cycle of the ref edge "
+                                           "at %.4f ns" % (edge * 1e9))
+            pairs.append((rise[0], fall[0]))
+        return np.array(pairs).reshape(-1, 2)
+
+    def corrections(self, raw, edges):
+        """Charge that the gate pulse of each cycle leaves on the filter."""
+        pairs = self.pulses(raw, edges)
+        pairs = pairs[pairs[:, 1] + CHARGE_WINDOW < raw["time"][-1]]
+        return judge.pulse_charges(raw["time"], raw["v(xcore.vctrl)"],
+                                   raw["v(xcore.xlpf.zero)"], pairs[:, 0], pairs[:, 1],
+                                   LPF_C1, LPF_C2, CHARGE_WINDOW)
+
+    def devices(self):
+        """MOS devices of each leaf in this bench's deck, logged, and their sum."""
+        counts = deck.device_counts([name for name in self.includes[1:] if Path(name).exists()])
+        leaves = {leaf: counts.get(leaf, 0) for leaf in LEAVES}
+        log("  MOS devices: " + ", ".join("%s %d" % item for item in leaves.items()))
+        return sum(leaves.values())
+
+    def reference_edges(self, raw, limit=None):
+        edges = measure.crossings(raw["time"], raw["v(ref)"], "rising", self.vdd / 2)
+        return edges if limit is None else edges[edges < limit]
 
 
-def includes_for(corner, folder, transistors=LEAVES):
+def includes_for(corner, folder, transistors=LEAVES, parameters=None):
+    """Decks to include: the corner and the leaves, with stand-ins for those not in transistors."""
+    standins = [leaf for leaf in LEAVES if leaf not in transistors]
+    folder = Path(folder)
+    if standins:
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.standins(folder / "standins.sp", standins, parameters)
     if os.environ.get("SIGNOFF_NETLIST"):
-        return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        if not standins:
+            return [os.environ["SIGNOFF_HEADER"], netlist]
+        deck.without_subcircuits(netlist, folder / "transistors.sp", standins)
+        return [os.environ["SIGNOFF_HEADER"], str(folder / "transistors.sp"),
+                str(folder / "standins.sp")]
     root = deck.ROOT
     cells = [str(root / "build" / (leaf + ".spice")) for leaf in transistors]
-    standins = [leaf for leaf in LEAVES if leaf not in transistors]
     if standins:
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        deck.standins(Path(folder) / "standins.sp", standins)
-        cells.append(str(Path(folder) / "standins.sp"))
+        cells.append(str(folder / "standins.sp"))
     missing = [name for name in cells if not Path(name).exists()]
     if missing:
         raise SystemExit("missing netlists (run make): " + " ".join(missing))
@@ -224,12 +305,175 @@ def main(argv=None):
     unknown = set(transistors) - set(LEAVES)
     if unknown:
         raise SystemExit("unknown leaves: " + " ".join(sorted(unknown)))
+    if not args.full and set(transistors) != set(LEAVES):
+        raise SystemExit("the two-run scheme needs every leaf on transistors; use --full")
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
     if not {"sampler", "gmcell"} <= set(transistors):
         bench.lock_lead = STANDIN_LOCK_LEAD
 
     # Find a band whose 7.5 GHz point lies inside the window
     kvco, vctrl_lock = bench.find_band()
+    if args.full:
+        return whole_loop(bench, kvco, vctrl_lock, transistors, args.plot)
+
+    figures, projected = two_runs(bench, kvco, vctrl_lock, folder)
+    if projected <= TWO_RUN_LIMIT:
+        log("the whole loop takes %.0f minutes of one core at this corner, so it serves in "
+            "place of the two runs" % (projected / 60))
+        report([item for item in figures if item[0] != "locked"])
+        return whole_loop(bench, kvco, vctrl_lock, transistors, args.plot)
+    log("the whole loop would take %.0f minutes of one core at this corner, over the 30 minutes "
+        "past which the two runs serve in its place" % (projected / 60))
+    report(figures)
+    return 0
+
+
+def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
+    """Set gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz."""
+    choices = {}
+    for code, gm in GM_SIEMENS.items():
+        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=SAMPLER_GAIN * swing, gm_s=gm,
+                           pulse_s=pulse_width, pulse_delay_s=pulse_delay,
+                           current_limit_a=GM_LIMIT[code])
+        choices[code] = (abs(np.log(bandwidth_and_margin(trial)[0] / TARGET_BANDWIDTH)), trial)
+    bench.gm_code = min(choices, key=lambda code: choices[code][0])
+    return choices[bench.gm_code][1]
+
+
+def two_runs(bench, kvco, vctrl_lock, folder):
+    """Settling run with behavioural oscillator and dividers, then ten cycles on transistors.
+
+    Returns the figures and the CPU time that the whole loop would take at this corner.
+    """
+    period = 1 / F_VCO
+
+    # Preset vctrl and read the pulser's timing, open loop up to the first ref edge
+    log("open loop to the first ref edge: band %d" % bench.band)
+    predicted, vctrl_preset, f_preset, swing = bench.predict(vctrl_lock, kvco)
+    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(predicted)
+    edge_offset = edge - PREDICT_REF
+    mean_level = (predicted["v(xcore.tp)"] + predicted["v(xcore.tn)"]) / 2
+    common_mode = judge.window_mean(predicted["time"], mean_level, PREDICT_REF - PREDICT_WINDOW,
+                                    PREDICT_REF)
+    log("  %.3f V peak about %.3f V, sample %.1f ps after ref, pulse %.3f ns"
+        % (swing, common_mode, sample_delay * 1e12, pulse_width * 1e9))
+
+    # Fit the behavioural oscillator to the transistor one at this corner
+    vctrl_settle = vctrl_preset + (F_VCO - f_preset) / kvco
+    parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - vctrl_settle), "fstep": 0,
+                          "kvco": kvco, "amplitude": swing, "common": common_mode}}
+    keep = [leaf for leaf in LEAVES if leaf not in OSCILLATOR_AND_DIVIDERS]
+    settle = Bench(bench.corner, folder, includes_for(bench.corner, folder, keep, parameters),
+                   bench.vdd, max_step=SETTLE_MAX_STEP)
+    settle.band, settle.trim = bench.band, bench.trim
+    values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
+    settle.gm_code = bench.gm_code
+    f_unity, margin = bandwidth_and_margin(values)
+    cycles = settling_cycles(values, SETTLE_OFFSET + SETTLE_OFFSET_MARGIN) + 10 + MARGIN_CYCLES
+    log("loop estimate with gm code %d: %.2f MHz, %.1f deg; %d cycles to run"
+        % (bench.gm_code, f_unity / 1e6, margin, cycles))
+
+    # Start the settling run away from the expected lock point; the behavioural oscillator's
+    # lock crossings fall at odd half periods
+    crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
+    delay = crossing + LOCK_LAG + SETTLE_OFFSET - sample_delay - edge_offset
+    log("settling run: behavioural oscillator and dividers, %d cycles" % cycles)
+    settle_devices = settle.devices()
+    raw, cpu = settle.simulate("settle", vctrl_settle, delay + cycles * T_REF + 0.5e-9, delay)
+    lock_crossings = settle.crossings(raw)
+    opposite = settle.crossings(raw, opposite=True)
+    edges = settle.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
+    settling = judge.judge_settling(lock_crossings, opposite, edges, period, N, 10, 1e-12,
+                                    LEAST_START)
+    lock_error = settling.errors[-1]
+    charges = settle.corrections(raw, edges[:-1])
+    settle_correction = judge.judge_correction(settling.errors[:charges.size], charges,
+                                               lock_error)
+    model = simulate(values, settling.errors[0] - lock_error, settling.errors.size) + lock_error
+    difference = 100 * np.max(np.abs(model - settling.errors)) / settling.start_distance
+    log("  start %.1f ps from lock, last 10 cycles within %.3f ps, counts %d to %d"
+        % (settling.start_distance * 1e12, settling.lock.phase_span * 1e12,
+           settling.lock.count_min, settling.lock.count_max))
+
+    # Place the transistor run's first ref edge a small step from the lock point, extrapolating
+    # the open-loop crossings from before that run's own first edge
+    clean = bench.crossings(predicted)
+    clean = clean[clean < edge - CLEAR_OF_EDGE]
+    step = 1 / f_preset
+    base = clean[-1] + lock_error + TRANSISTOR_STEP
+    target = base + round((edge - base) / step) * step
+    delay = PREDICT_REF + target - edge
+    stop = delay + TRANSISTOR_CYCLES * T_REF + 0.5e-9
+    log("transistor run: %d cycles from %.1f ps off the lock point, timing 20 ns of it"
+        % (TRANSISTOR_CYCLES, TRANSISTOR_STEP * 1e12))
+    transistor_devices = bench.devices()
+    raw, cpu_transistor = bench.simulate("transistor", vctrl_preset, stop, delay,
+                                         pauses=(delay, delay + SLICE_LENGTH))
+    if len(cpu_transistor) != 3:
+        raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu_transistor))
+    per_cycle = (cpu_transistor[1] - cpu_transistor[0]) / (SLICE_LENGTH / T_REF)
+    lock_crossings = bench.crossings(raw)
+    opposite = bench.crossings(raw, opposite=True)
+    edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
+    edges = edges[:TRANSISTOR_CYCLES + 1]
+    if edges.size < TRANSISTOR_CYCLES + 1:
+        raise SystemExit("the transistor run holds %d reference edges, not %d"
+                         % (edges.size, TRANSISTOR_CYCLES + 1))
+    errors = judge.unwrap(measure.phase_error(lock_crossings, edges), period, lock_error)
+    counts = measure.cycle_counts(judge.farther_crossings(lock_crossings, opposite, edges), edges)
+    charges = bench.corrections(raw, edges[:-1])
+    if charges.size != TRANSISTOR_CYCLES:
+        raise SystemExit("the transistor run holds %d gate pulses, not %d"
+                         % (charges.size, TRANSISTOR_CYCLES))
+    correction = judge.judge_correction(errors[:-1], charges, lock_error)
+    counts_exact = bool(np.all(counts == N))
+    log("  counts %d to %d, %d cycles judged away from lock, %d with a wrong correction"
+        % (counts.min(), counts.max(), correction.judged, correction.wrong))
+
+    # Project the whole loop's CPU from the transistor run's 20 ns
+    whole_cycles = settling_cycles(values, START_OFFSET) + 10 + MARGIN_CYCLES
+    projected = per_cycle * (REF_DELAY / T_REF + whole_cycles)
+    log("transistor slice: %.1f s a reference cycle; the whole loop would need %d cycles after "
+        "%.0f ns, %.0f s" % (per_cycle, whole_cycles, REF_DELAY * 1e9, projected))
+
+    locked = settling.locked and counts_exact and correction.right_sign
+    figures = [
+        ("locked", int(locked)),
+        ("settle_locked", int(settling.locked)),
+        ("settle_start_distance_ps", settling.start_distance * 1e12),
+        ("settle_last10_span_ps", settling.lock.phase_span * 1e12),
+        ("settle_last10_count_min", settling.lock.count_min),
+        ("settle_last10_count_max", settling.lock.count_max),
+        ("settle_cycles", settling.counts.size),
+        ("settle_lock_error_ps", lock_error * 1e12),
+        ("settle_correction_judged", settle_correction.judged),
+        ("settle_correction_wrong", settle_correction.wrong),
+        ("settle_estimate_difference_pct", difference),
+        ("settle_vctrl_v", vctrl_settle),
+        ("settle_cpu_s", cpu[-1]),
+        ("settle_mos", settle_devices),
+        ("transistor_count_min", int(counts.min())),
+        ("transistor_count_max", int(counts.max())),
+        ("transistor_start_offset_ps", (errors[0] - lock_error) * 1e12),
+        ("transistor_end_offset_ps", (errors[-1] - lock_error) * 1e12),
+        ("transistor_correction_judged", correction.judged),
+        ("transistor_correction_wrong", correction.wrong),
+        ("transistor_preset_error_mhz", (f_preset - F_VCO) / 1e6),
+        ("transistor_vctrl_v", vctrl_preset),
+        ("transistor_cpu_s", cpu_transistor[-1]),
+        ("transistor_mos", transistor_devices),
+        ("band", bench.band), ("trim", bench.trim), ("gm_code", bench.gm_code),
+        ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing), ("common_mode_v", common_mode),
+        ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
+        ("estimate_margin_deg", margin), ("cpu_s_per_cycle", per_cycle),
+        ("whole_loop_cycles", whole_cycles), ("projected_cpu_s", projected),
+    ] + [("transistor_" + name, value) for name, value in bench.divider(raw)]
+    return figures, projected
+
+
+def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
+    """The whole loop from a preset state, after a timed 20 ns slice."""
+    corner, vdd = bench.corner, bench.vdd
 
     # Time 20 ns of the closed loop with an early reference
     raw, cpu = bench.simulate("slice", vctrl_lock, SLICE_DELAY + SLICE_LENGTH, SLICE_DELAY,
@@ -240,17 +484,7 @@ def main(argv=None):
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
                               SLICE_DELAY - 3e-9, SLICE_DELAY)
-    divider = bench.divider(raw)
-
-    # Choose gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz
-    choices = {}
-    for code, gm in GM_SIEMENS.items():
-        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=SAMPLER_GAIN * swing, gm_s=gm,
-                           pulse_s=pulse_width, pulse_delay_s=pulse_delay,
-                           current_limit_a=GM_LIMIT[code])
-        choices[code] = (abs(np.log(bandwidth_and_margin(trial)[0] / TARGET_BANDWIDTH)), trial)
-    bench.gm_code = min(choices, key=lambda code: choices[code][0])
-    values = choices[bench.gm_code][1]
+    values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
 
     # Estimate the run length from the measured gain and amplitude
     f_unity, margin = bandwidth_and_margin(values)
@@ -266,12 +500,6 @@ def main(argv=None):
               ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
               ("estimate_margin_deg", margin), ("estimate_cycles", cycles),
               ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)]
-    if projected > TWO_RUN_LIMIT and not args.full:
-        log("note: the whole transistor loop would take %.0f minutes of one core, over the 30 "
-            "minutes past which the two-run scheme serves in its place; that scheme is not built, "
-            "so lock is not shown at this corner" % (projected / 60))
-        report([("locked", 0)] + common + divider)
-        return 0
 
     # Refine the lock point; step the band when it leaves the window
     for step in range(MAX_BAND_STEPS):
@@ -296,41 +524,35 @@ def main(argv=None):
     # Run the whole loop
     raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay)
     time = raw["time"]
-    ref_edges = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
     oscillator = bench.crossings(raw)
     opposite = bench.crossings(raw, opposite=True)
-    ref_edges = ref_edges[ref_edges < min(oscillator[-1], opposite[-1])]
-    errors = unwrap(measure.phase_error(oscillator, ref_edges))
-
-    # Count the crossings that lie farther from the reference edges, so none sits on an edge
-    counted = max((oscillator, opposite),
-                  key=lambda times: np.min(np.abs(measure.phase_error(times, ref_edges))))
-    counts = measure.cycle_counts(counted, ref_edges)
-    judgement = measure.judge_lock(counts, errors, ratio=N, cycles=10, tolerance=1e-12)
-    start_distance = abs(errors[0] - errors[-1])
-    locked = judgement.counts_exact and judgement.phase_steady and start_distance >= 10e-12
-
+    ref_edges = bench.reference_edges(raw, min(oscillator[-1], opposite[-1]))
+    judgement = judge.judge_settling(oscillator, opposite, ref_edges, 1 / F_VCO, N, 10, 1e-12,
+                                     LEAST_START)
+    errors = judgement.errors
 
     # Compare with the loop estimate from the same start
     model = simulate(values, errors[0] - errors[-1], errors.size) + errors[-1]
-    difference = 100 * np.max(np.abs(model - errors)) / start_distance
+    difference = 100 * np.max(np.abs(model - errors)) / judgement.start_distance
 
-    report([("locked", int(locked)), ("start_error_ps", errors[0] * 1e12),
-            ("final_error_ps", errors[-1] * 1e12), ("start_distance_ps", start_distance * 1e12),
-            ("last10_span_ps", judgement.phase_span * 1e12),
-            ("last10_count_min", judgement.count_min), ("last10_count_max", judgement.count_max),
-            ("cycles", counts.size), ("vctrl_lock_v", vctrl_lock),
+    report([("locked", int(judgement.locked)), ("start_error_ps", errors[0] * 1e12),
+            ("final_error_ps", errors[-1] * 1e12),
+            ("start_distance_ps", judgement.start_distance * 1e12),
+            ("last10_span_ps", judgement.lock.phase_span * 1e12),
+            ("last10_count_min", judgement.lock.count_min),
+            ("last10_count_max", judgement.lock.count_max),
+            ("cycles", judgement.counts.size), ("vctrl_lock_v", vctrl_lock),
             ("estimate_difference_pct", difference), ("cpu_s", cpu[-1])]
            + common + bench.divider(raw))
 
-    if args.plot:
+    if plot_path:
         if len(transistors) == len(LEAVES):
             source = "schematic"
         elif transistors:
             source = "schematic of " + ", ".join(transistors) + ", the rest stand-ins"
         else:
             source = "behavioural stand-ins"
-        plot(args.plot, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
+        plot(plot_path, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
     return 0
 
 

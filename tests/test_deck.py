@@ -52,3 +52,90 @@ def test_run_returns_each_cpu_report(tmp_path):
     times = deck.run(path, tmp_path, "rc.log")
     assert len(times) == 2
     assert 0 <= times[0] <= times[1]
+
+
+# Stand-ins
+
+def test_standin_defaults_are_rewritten(tmp_path):
+    path = tmp_path / "standins.sp"
+    deck.standins(path, ["vco", "lpf"], {"vco": {"kvco": 250e6, "common": 0.55}})
+    written = path.read_text()
+    original = (deck.ROOT / "spice" / "behavioural.sp").read_text()
+
+    # Compare the continuation line token by token
+    line = next(row for row in written.splitlines() if row.startswith("+") and "kvco=" in row)
+    before = next(row for row in original.splitlines() if row.startswith("+") and "kvco=" in row)
+    changed = {"kvco": "kvco=250000000", "common": "common=0.55"}
+    expected = [changed.get(token.split("=")[0], token) for token in before.split()]
+    print("vco defaults: %s" % line)
+    assert line.split() == expected
+    assert line != before
+
+    assert "kvco*(v(vctrl)-0.6)" in written
+    assert ".subckt lpf " in written and ".subckt gmcell " not in written
+    assert ".model sb_switch " in written
+
+    with pytest.raises(ValueError):
+        deck.standins(tmp_path / "unknown.sp", ["vco"], {"vco": {"gain": 1.0}})
+
+
+def test_defaults_stay_on_the_header():
+    block = ("* filter\n.subckt filt a b c=1p\n+ r=1k\nc1 a b c=2p\nr1 a b r=5k\n.ends filt\n")
+
+    rewritten = deck.with_defaults(block, {"c": 3e-12, "r": 2e3})
+
+    assert rewritten == ("* filter\n.subckt filt a b c=3e-12\n+ r=2000\nc1 a b c=2p\n"
+                         "r1 a b r=5k\n.ends filt\n")
+    with pytest.raises(ValueError):
+        deck.with_defaults(block, {"l": 1e-9})
+
+
+# Subcircuit removal
+
+NETLIST = """* synthetic netlist
+.subckt alpha a b
+r1 a b 1k
+.ends
+.subckt beta a b
+r1 a b 2k
+.ends beta
+.subckt gamma a b
+c1 a b 1p
+.ends
+x1 n1 0 beta
+x2 n1 0 gamma
+.end
+"""
+
+
+@pytest.mark.parametrize("names, kept", [
+    (["alpha", "beta"], ["gamma"]),
+    (["gamma"], ["alpha", "beta"]),
+    (["beta", "gamma"], ["alpha"]),
+], ids=["bare-and-named", "bare-last", "named-and-bare"])
+def test_named_subcircuits_are_removed(tmp_path, names, kept):
+    source = tmp_path / "full.sp"
+    target = tmp_path / "cut.sp"
+    source.write_text(NETLIST)
+
+    deck.without_subcircuits(source, target, names)
+    text = target.read_text()
+    print("removed %s, kept %s" % (", ".join(names), ", ".join(kept)))
+
+    for name in names:
+        assert ".subckt %s " % name not in text
+    for name in kept:
+        assert ".subckt %s " % name in text
+    assert text.count(".ends") == len(kept)
+    assert "x1 n1 0 beta\nx2 n1 0 gamma\n.end\n" in text
+    assert source.read_text() == NETLIST
+
+
+def test_missing_subcircuit_raises(tmp_path):
+    source = tmp_path / "full.sp"
+    source.write_text(NETLIST)
+
+    with pytest.raises(ValueError):
+        deck.without_subcircuits(source, tmp_path / "cut.sp", ["delta"])
+    with pytest.raises(ValueError):
+        deck.without_subcircuits(source, tmp_path / "cut.sp", ["gam"])

@@ -1,0 +1,131 @@
+# Loop bench judgements
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from lepod import measure
+from lepod.measure import MeasureError
+
+
+@dataclass(frozen=True)
+class SettlingJudgement:
+    """Lock of a run judged over its last reference cycles, and how far it started."""
+
+    errors: np.ndarray
+    counts: np.ndarray
+    lock: measure.LockJudgement
+    start_distance: float
+    least_start: float
+    locked: bool
+
+
+@dataclass(frozen=True)
+class CorrectionJudgement:
+    """Sign of the detector's correction in each cycle that starts away from the lock point."""
+
+    offsets: np.ndarray
+    charges: np.ndarray
+    judged: int
+    wrong: int
+    right_sign: bool
+
+
+def unwrap(errors, period, reference=None):
+    """Fold phase errors into the period centred on reference (default: the last error)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no phase errors to unwrap")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    reference = errors[-1] if reference is None else float(reference)
+    return (errors - reference + period / 2) % period - period / 2 + reference
+
+
+def farther_crossings(first, second, edges):
+    """The crossing set whose nearest approach to any reference edge is larger.
+
+    A crossing that sits on a reference edge can fall on either side of it, so cycles are
+    counted on the set that keeps clear of the edges.
+    """
+    clear = [np.min(np.abs(measure.phase_error(times, edges))) for times in (first, second)]
+    return first if clear[0] >= clear[1] else second
+
+
+def judge_settling(lock_crossings, opposite_crossings, edges, period, ratio=30, cycles=10,
+                   tolerance=1e-12, least_start=10e-12):
+    """Locked when the last cycles count exactly and hold still, after a distant start.
+
+    Phase errors are taken at each reference edge against the crossing that the detector locks
+    to, and referred to the last one; cycles are counted on the set clear of the edges.
+    """
+    errors = unwrap(measure.phase_error(lock_crossings, edges), period)
+    counted = farther_crossings(lock_crossings, opposite_crossings, edges)
+    counts = measure.cycle_counts(counted, edges)
+    lock = measure.judge_lock(counts, errors, ratio=ratio, cycles=cycles, tolerance=tolerance)
+    start_distance = float(abs(errors[0] - errors[-1]))
+    return SettlingJudgement(errors=errors, counts=counts, lock=lock,
+                             start_distance=start_distance, least_start=least_start,
+                             locked=lock.locked and start_distance >= least_start)
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of a signal over [start, stop] by the trapezoid rule on its own samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the record "
+                           f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def pulse_charges(time, vctrl, zero, rises, falls, c1, c2, window):
+    """Charge that each gate pulse leaves on the filter, in coulombs.
+
+    The filter holds c1 * zero + c2 * vctrl. Each side is averaged over a window before the
+    pulse rises and after it falls, which spans whole oscillator periods of the ripple on vctrl.
+    """
+    time, (vctrl, zero) = measure._samples(time, vctrl, zero)
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.ndim != 1 or rises.shape != falls.shape or rises.size == 0:
+        raise MeasureError("need one fall for each pulse rise")
+    if not np.all(falls > rises):
+        raise MeasureError("a pulse falls before it rises")
+    if not window > 0:
+        raise MeasureError(f"window must be positive, got {window}")
+    charges = np.empty(rises.size)
+    for k, (rise, fall) in enumerate(zip(rises, falls)):
+        before = (c1 * window_mean(time, zero, rise - window, rise)
+                  + c2 * window_mean(time, vctrl, rise - window, rise))
+        after = (c1 * window_mean(time, zero, fall, fall + window)
+                 + c2 * window_mean(time, vctrl, fall, fall + window))
+        charges[k] = after - before
+    return charges
+
+
+def judge_correction(errors, charges, lock_error, least_offset=1.5e-12, least_judged=3):
+    """Every cycle that starts away from lock must move the filter's charge against its error.
+
+    errors are the phase errors at the edges that start the cycles (reference edge minus
+    oscillator crossing, so positive when the oscillator leads) and charges the charge that each
+    cycle's pulse leaves on the filter. With a positive oscillator gain a leading oscillator
+    needs less charge, so a right correction has the opposite sign to the error's offset from
+    the lock point. Cycles within least_offset of lock are not judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("need one charge for each phase error")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("phase errors or charges hold NaN or infinite values")
+    offsets = errors - float(lock_error)
+    judged = np.abs(offsets) >= least_offset
+    wrong = judged & (offsets * charges >= 0)
+    count = int(np.count_nonzero(judged))
+    misses = int(np.count_nonzero(wrong))
+    return CorrectionJudgement(offsets=offsets, charges=charges, judged=count, wrong=misses,
+                               right_sign=count >= least_judged and misses == 0)
