@@ -82,37 +82,35 @@ def window_mean(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def pulse_charges(time, vctrl, zero, rises, falls, c1, c2, window):
-    """Charge that each gate pulse leaves on the filter, in coulombs.
-
-    The filter holds c1 * zero + c2 * vctrl. Each side is averaged over a window before the
-    pulse rises and after it falls, which spans whole oscillator periods of the ripple on vctrl.
-    """
+def filter_charges(time, vctrl, zero, edges, c1, c2, window):
+    """Charge on the filter, c1 * zero + c2 * vctrl, averaged over a window before each edge."""
     time, (vctrl, zero) = measure._samples(time, vctrl, zero)
-    rises = np.asarray(rises, dtype=float)
-    falls = np.asarray(falls, dtype=float)
-    if rises.ndim != 1 or rises.shape != falls.shape or rises.size == 0:
-        raise MeasureError("need one fall for each pulse rise")
-    if not np.all(falls > rises):
-        raise MeasureError("a pulse falls before it rises")
+    edges = measure._events(edges, "reference edges", 1)
     if not window > 0:
         raise MeasureError(f"window must be positive, got {window}")
-    charges = np.empty(rises.size)
-    for k, (rise, fall) in enumerate(zip(rises, falls)):
-        before = (c1 * window_mean(time, zero, rise - window, rise)
-                  + c2 * window_mean(time, vctrl, rise - window, rise))
-        after = (c1 * window_mean(time, zero, fall, fall + window)
-                 + c2 * window_mean(time, vctrl, fall, fall + window))
-        charges[k] = after - before
-    return charges
+    return np.array([c1 * window_mean(time, zero, edge - window, edge)
+                     + c2 * window_mean(time, vctrl, edge - window, edge) for edge in edges])
+
+
+def paired_corrections(errors, charges):
+    """Charge added over each two reference cycles, with the mean phase error at their starts.
+
+    The window comparator's clock runs at half the reference rate and switches the load on
+    vctrl every other cycle, so single cycles carry a charge that alternates in sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise MeasureError("need a charge at each of at least 3 reference edges")
+    return (errors[:-2] + errors[1:-1]) / 2, charges[2:] - charges[:-2]
 
 
 def judge_correction(errors, charges, lock_error, least_offset=1.5e-12, least_judged=3):
     """Every cycle that starts away from lock must move the filter's charge against its error.
 
-    errors are the phase errors at the edges that start the cycles (reference edge minus
-    oscillator crossing, so positive when the oscillator leads) and charges the charge that each
-    cycle's pulse leaves on the filter. With a positive oscillator gain a leading oscillator
+    errors are the phase errors at the starts of the cycles (reference edge minus oscillator
+    crossing, so positive when the oscillator leads) and charges the charge that each cycle
+    leaves on the filter. With a positive oscillator gain a leading oscillator
     needs less charge, so a right correction has the opposite sign to the error's offset from
     the lock point. Cycles within least_offset of lock are not judged.
     """

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+from dataclasses import dataclass
 import sys
 from pathlib import Path
 
@@ -84,7 +85,8 @@ LOCK_LAG = 6e-12
 LEAST_START = 10e-12
 LPF_C1 = 60e-12
 LPF_C2 = 3e-12
-CHARGE_WINDOW = 1e-9
+# Whole periods of the oscillator and of the varactors' ripple at twice its frequency
+CHARGE_WINDOW = 8 / F_VCO
 
 
 def log(message):
@@ -221,32 +223,12 @@ class Bench:
                 return raw, vctrl, frequency, swing
             vctrl += (F_VCO - frequency) / kvco
 
-    def pulses(self, raw, edges):
-        """Rise and fall of the gate pulse that follows each reference edge."""
-        time = raw["time"]
-        rises = measure.crossings(time, raw["v(xcore.pulse)"], "rising", self.vdd / 2)
-        falls = measure.crossings(time, raw["v(xcore.pulse)"], "falling", self.vdd / 2)
-        pairs = []
-        for edge in edges:
-            rise = rises[rises > edge][:1]
-            if not rise.size:
-                break
-            fall = falls[falls > rise[0]][:1]
-            if not fall.size:
-                break
-            if rise[0] - edge > T_REF / 2:
-                raise measure.MeasureError("no gate pulse within half a cycle of the ref edge "
-                                           "at %.4f ns" % (edge * 1e9))
-            pairs.append((rise[0], fall[0]))
-        return np.array(pairs).reshape(-1, 2)
-
-    def corrections(self, raw, edges):
-        """Charge that the gate pulse of each cycle leaves on the filter."""
-        pairs = self.pulses(raw, edges)
-        pairs = pairs[pairs[:, 1] + CHARGE_WINDOW < raw["time"][-1]]
-        return judge.pulse_charges(raw["time"], raw["v(xcore.vctrl)"],
-                                   raw["v(xcore.xlpf.zero)"], pairs[:, 0], pairs[:, 1],
-                                   LPF_C1, LPF_C2, CHARGE_WINDOW)
+    def corrections(self, raw, edges, errors):
+        """Mean phase error and filter charge added over each two cycles from the edges."""
+        charges = judge.filter_charges(raw["time"], raw["v(xcore.vctrl)"],
+                                       raw["v(xcore.xlpf.zero)"], edges, LPF_C1, LPF_C2,
+                                       CHARGE_WINDOW)
+        return judge.paired_corrections(errors[:edges.size], charges)
 
     def devices(self):
         """MOS devices of each leaf in this bench's deck, logged, and their sum."""
@@ -305,27 +287,68 @@ def main(argv=None):
     unknown = set(transistors) - set(LEAVES)
     if unknown:
         raise SystemExit("unknown leaves: " + " ".join(sorted(unknown)))
-    if not args.full and set(transistors) != set(LEAVES):
-        raise SystemExit("the two-run scheme needs every leaf on transistors; use --full")
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
     if not {"sampler", "gmcell"} <= set(transistors):
         bench.lock_lead = STANDIN_LOCK_LEAD
 
     # Find a band whose 7.5 GHz point lies inside the window
     kvco, vctrl_lock = bench.find_band()
-    if args.full:
-        return whole_loop(bench, kvco, vctrl_lock, transistors, args.plot)
 
-    figures, projected = two_runs(bench, kvco, vctrl_lock, folder)
-    if projected <= TWO_RUN_LIMIT:
-        log("the whole loop takes %.0f minutes of one core at this corner, so it serves in "
-            "place of the two runs" % (projected / 60))
-        report([item for item in figures if item[0] != "locked"])
-        return whole_loop(bench, kvco, vctrl_lock, transistors, args.plot)
-    log("the whole loop would take %.0f minutes of one core at this corner, over the 30 minutes "
-        "past which the two runs serve in its place" % (projected / 60))
-    report(figures)
+    if args.full:
+        return whole_loop(bench, kvco, vctrl_lock, time_slice(bench, kvco, vctrl_lock),
+                          transistors, args.plot)
+    if set(transistors) != set(LEAVES):
+        raise SystemExit("the two-run scheme needs every leaf on transistors; use --full")
+    report(two_runs(bench, kvco, vctrl_lock, folder))
     return 0
+
+
+@dataclass
+class Slice:
+    """The timed slice and the loop estimate made from it."""
+
+    per_cycle: float
+    swing: float
+    pulse_width: float
+    pulse_delay: float
+    values: LoopValues
+    cycles: int
+    projected: float
+
+
+def time_slice(bench, kvco, vctrl_lock):
+    """CPU per reference cycle over 20 ns of the closed loop, and the loop estimate."""
+    raw, cpu = bench.simulate("slice", vctrl_lock, SLICE_DELAY + SLICE_LENGTH, SLICE_DELAY,
+                              pauses=(SLICE_DELAY,))
+    if len(cpu) != 2:
+        raise SystemExit("the slice reported %d CPU times, not 2" % len(cpu))
+    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
+                              SLICE_DELAY - 3e-9, SLICE_DELAY)
+    timed = estimate(bench, kvco, raw, swing)
+    project(timed, cpu)
+    return timed
+
+
+def estimate(bench, kvco, raw, swing):
+    """Choose gm and the whole loop's length from the measured gain, swing and pulse."""
+    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
+    values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
+    f_unity, margin = bandwidth_and_margin(values)
+    settle = settling_cycles(values, START_OFFSET)
+    cycles = settle + 10 + MARGIN_CYCLES
+    log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; %d cycles to run"
+        % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
+    return Slice(np.nan, swing, pulse_width, pulse_delay, values, cycles, np.nan)
+
+
+def project(timed, cpu):
+    """CPU of the whole loop from the first two CPU reports, 20 ns of reference apart."""
+    if len(cpu) < 2:
+        raise SystemExit("the run reported %d CPU times, not at least 2" % len(cpu))
+    timed.per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
+    timed.projected = timed.per_cycle * (REF_DELAY / T_REF + timed.cycles)
+    log("20 ns of reference: %.1f s a reference cycle, %.0f s projected for the whole loop"
+        % (timed.per_cycle, timed.projected))
 
 
 def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
@@ -340,11 +363,18 @@ def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
     return choices[bench.gm_code][1]
 
 
-def two_runs(bench, kvco, vctrl_lock, folder):
-    """Settling run with behavioural oscillator and dividers, then ten cycles on transistors.
+def common_figures(bench, kvco, timed):
+    f_unity, margin = bandwidth_and_margin(timed.values)
+    return [("band", bench.band), ("trim", bench.trim), ("gm_code", bench.gm_code),
+            ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", timed.swing),
+            ("pulse_ns", timed.pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
+            ("estimate_margin_deg", margin), ("estimate_cycles", timed.cycles),
+            ("cpu_s_per_cycle", timed.per_cycle), ("projected_cpu_s", timed.projected),
+            ("mos_devices", bench.devices())]
 
-    Returns the figures and the CPU time that the whole loop would take at this corner.
-    """
+
+def two_runs(bench, kvco, vctrl_lock, folder):
+    """Settling run with behavioural oscillator and dividers, then ten cycles on transistors."""
     period = 1 / F_VCO
 
     # Preset vctrl and read the pulser's timing, open loop up to the first ref edge
@@ -366,12 +396,10 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settle = Bench(bench.corner, folder, includes_for(bench.corner, folder, keep, parameters),
                    bench.vdd, max_step=SETTLE_MAX_STEP)
     settle.band, settle.trim = bench.band, bench.trim
-    values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
+    timed = estimate(bench, kvco, predicted, swing)
+    values = timed.values
     settle.gm_code = bench.gm_code
-    f_unity, margin = bandwidth_and_margin(values)
     cycles = settling_cycles(values, SETTLE_OFFSET + SETTLE_OFFSET_MARGIN) + 10 + MARGIN_CYCLES
-    log("loop estimate with gm code %d: %.2f MHz, %.1f deg; %d cycles to run"
-        % (bench.gm_code, f_unity / 1e6, margin, cycles))
 
     # Start the settling run away from the expected lock point; the behavioural oscillator's
     # lock crossings fall at odd half periods
@@ -386,9 +414,8 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settling = judge.judge_settling(lock_crossings, opposite, edges, period, N, 10, 1e-12,
                                     LEAST_START)
     lock_error = settling.errors[-1]
-    charges = settle.corrections(raw, edges[:-1])
-    settle_correction = judge.judge_correction(settling.errors[:charges.size], charges,
-                                               lock_error)
+    settle_correction = judge.judge_correction(
+        *settle.corrections(raw, edges, settling.errors), lock_error)
     model = simulate(values, settling.errors[0] - lock_error, settling.errors.size) + lock_error
     difference = 100 * np.max(np.abs(model - settling.errors)) / settling.start_distance
     log("  start %.1f ps from lock, last 10 cycles within %.3f ps, counts %d to %d"
@@ -404,14 +431,13 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     target = base + round((edge - base) / step) * step
     delay = PREDICT_REF + target - edge
     stop = delay + TRANSISTOR_CYCLES * T_REF + 0.5e-9
-    log("transistor run: %d cycles from %.1f ps off the lock point, timing 20 ns of it"
+    log("transistor run: %d cycles from %.1f ps off the lock point, the first 20 ns timed"
         % (TRANSISTOR_CYCLES, TRANSISTOR_STEP * 1e12))
-    transistor_devices = bench.devices()
     raw, cpu_transistor = bench.simulate("transistor", vctrl_preset, stop, delay,
                                          pauses=(delay, delay + SLICE_LENGTH))
     if len(cpu_transistor) != 3:
         raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu_transistor))
-    per_cycle = (cpu_transistor[1] - cpu_transistor[0]) / (SLICE_LENGTH / T_REF)
+    project(timed, cpu_transistor)
     lock_crossings = bench.crossings(raw)
     opposite = bench.crossings(raw, opposite=True)
     edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
@@ -421,23 +447,13 @@ def two_runs(bench, kvco, vctrl_lock, folder):
                          % (edges.size, TRANSISTOR_CYCLES + 1))
     errors = judge.unwrap(measure.phase_error(lock_crossings, edges), period, lock_error)
     counts = measure.cycle_counts(judge.farther_crossings(lock_crossings, opposite, edges), edges)
-    charges = bench.corrections(raw, edges[:-1])
-    if charges.size != TRANSISTOR_CYCLES:
-        raise SystemExit("the transistor run holds %d gate pulses, not %d"
-                         % (charges.size, TRANSISTOR_CYCLES))
-    correction = judge.judge_correction(errors[:-1], charges, lock_error)
+    correction = judge.judge_correction(*bench.corrections(raw, edges, errors), lock_error)
     counts_exact = bool(np.all(counts == N))
-    log("  counts %d to %d, %d cycles judged away from lock, %d with a wrong correction"
+    log("  counts %d to %d, %d cycle pairs judged away from lock, %d with a wrong correction"
         % (counts.min(), counts.max(), correction.judged, correction.wrong))
 
-    # Project the whole loop's CPU from the transistor run's 20 ns
-    whole_cycles = settling_cycles(values, START_OFFSET) + 10 + MARGIN_CYCLES
-    projected = per_cycle * (REF_DELAY / T_REF + whole_cycles)
-    log("transistor slice: %.1f s a reference cycle; the whole loop would need %d cycles after "
-        "%.0f ns, %.0f s" % (per_cycle, whole_cycles, REF_DELAY * 1e9, projected))
-
     locked = settling.locked and counts_exact and correction.right_sign
-    figures = [
+    return [
         ("locked", int(locked)),
         ("settle_locked", int(settling.locked)),
         ("settle_start_distance_ps", settling.start_distance * 1e12),
@@ -461,45 +477,16 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         ("transistor_preset_error_mhz", (f_preset - F_VCO) / 1e6),
         ("transistor_vctrl_v", vctrl_preset),
         ("transistor_cpu_s", cpu_transistor[-1]),
-        ("transistor_mos", transistor_devices),
-        ("band", bench.band), ("trim", bench.trim), ("gm_code", bench.gm_code),
-        ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing), ("common_mode_v", common_mode),
-        ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
-        ("estimate_margin_deg", margin), ("cpu_s_per_cycle", per_cycle),
-        ("whole_loop_cycles", whole_cycles), ("projected_cpu_s", projected),
-    ] + [("transistor_" + name, value) for name, value in bench.divider(raw)]
-    return figures, projected
+        ("common_mode_v", common_mode),
+    ] + common_figures(bench, kvco, timed) + [
+        ("transistor_" + name, value) for name, value in bench.divider(raw)]
 
 
-def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
-    """The whole loop from a preset state, after a timed 20 ns slice."""
-    corner, vdd = bench.corner, bench.vdd
-
-    # Time 20 ns of the closed loop with an early reference
-    raw, cpu = bench.simulate("slice", vctrl_lock, SLICE_DELAY + SLICE_LENGTH, SLICE_DELAY,
-                              pauses=(SLICE_DELAY,))
-    if len(cpu) != 2:
-        raise SystemExit("the slice reported %d CPU times, not 2" % len(cpu))
-    per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
-    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
-    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
-                              SLICE_DELAY - 3e-9, SLICE_DELAY)
-    values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
-
-    # Estimate the run length from the measured gain and amplitude
-    f_unity, margin = bandwidth_and_margin(values)
-    settle = settling_cycles(values, START_OFFSET)
-    cycles = settle + 10 + MARGIN_CYCLES
-    projected = per_cycle * (REF_DELAY / T_REF + cycles)
-    log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; %d cycles to run"
-        % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
-    log("slice: %.1f s CPU for 20 ns of reference, %.1f s a reference cycle, %.0f s projected"
-        % (cpu[1] - cpu[0], per_cycle, projected))
-    common = [("band", bench.band), ("trim", bench.trim), ("gm_code", bench.gm_code),
-              ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", swing),
-              ("pulse_ns", pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
-              ("estimate_margin_deg", margin), ("estimate_cycles", cycles),
-              ("cpu_s_per_cycle", per_cycle), ("projected_cpu_s", projected)]
+def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
+    """The whole loop from a preset state."""
+    corner = bench.corner
+    values = timed.values
+    cycles = timed.cycles
 
     # Refine the lock point; step the band when it leaves the window
     for step in range(MAX_BAND_STEPS):
@@ -543,7 +530,7 @@ def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
             ("last10_count_max", judgement.lock.count_max),
             ("cycles", judgement.counts.size), ("vctrl_lock_v", vctrl_lock),
             ("estimate_difference_pct", difference), ("cpu_s", cpu[-1])]
-           + common + bench.divider(raw))
+           + common_figures(bench, kvco, timed) + bench.divider(raw))
 
     if plot_path:
         if len(transistors) == len(LEAVES):

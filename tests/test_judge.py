@@ -354,14 +354,19 @@ def test_window_mean_needs_a_window_inside_the_record():
         judge.window_mean(time, signal, 1.2e-9, 1e-9)
 
 
-# Pulse charges
+# Filter charges
 
-def stepped(time, rises, falls, base, steps):
-    """Level that ramps by steps[k] across the pulse from rises[k] to falls[k]."""
+def levels(time, edges, base, steps):
+    """Level that ramps by steps[k] from a quarter to half way through the cycle after
+    edges[k], so it holds still over the last half of each cycle."""
     signal = np.full(time.shape, base)
-    for rise, fall, step in zip(rises, falls, steps):
-        signal += step * np.clip((time - rise) / (fall - rise), 0, 1)
+    for edge, step in zip(edges, steps):
+        signal += step * np.clip((time - edge - T_REF / 4) / (T_REF / 4), 0, 1)
     return signal
+
+
+def record(edges):
+    return np.arange(0, edges[-1] + 1e-9, 1 * PS)
 
 
 @pytest.mark.parametrize("dzero, dvctrl", [
@@ -370,74 +375,204 @@ def stepped(time, rises, falls, base, steps):
     (1 * MV, -30 * MV),
     (4 * MV, -30 * MV),
 ], ids=["both-up", "both-down", "vctrl-wins", "zero-wins"])
-def test_pulse_charge_of_a_step(dzero, dvctrl):
-    time = np.arange(0, 4e-9, 1 * PS)
-    rises, falls = np.array([2.0e-9]), np.array([2.5e-9])
-    zero = stepped(time, rises, falls, 0.45, [dzero])
-    vctrl = stepped(time, rises, falls, 0.6, [dvctrl])
+def test_filter_charges_across_a_step(dzero, dvctrl):
+    edges = reference_edges(1)
+    time = record(edges)
+    zero = levels(time, edges, 0.45, [dzero])
+    vctrl = levels(time, edges, 0.6, [dvctrl])
 
-    charges = judge.pulse_charges(time, vctrl, zero, rises, falls, C1, C2, 4 * T_OSC)
-    expected = C1 * dzero + C2 * dvctrl
-    print("step %+.0f mV on zero, %+.0f mV on vctrl: %+.1f fC"
-          % (dzero / MV, dvctrl / MV, charges[0] * 1e15))
+    charges = judge.filter_charges(time, vctrl, zero, edges, C1, C2, 1e-9)
+    added = C1 * dzero + C2 * dvctrl
+    print("step %+.0f mV on zero, %+.0f mV on vctrl: %+.1f fC added"
+          % (dzero / MV, dvctrl / MV, (charges[1] - charges[0]) * 1e15))
 
-    assert charges.shape == (1,)
-    assert charges[0] == pytest.approx(expected, rel=1e-6, abs=0)
-    assert np.sign(charges[0]) == np.sign(expected)
+    assert charges.shape == (2,)
+    np.testing.assert_allclose(charges, [C1 * 0.45 + C2 * 0.6,
+                                         C1 * (0.45 + dzero) + C2 * (0.6 + dvctrl)],
+                               rtol=1e-12, atol=0)
+    assert charges[1] - charges[0] == pytest.approx(added, rel=1e-6, abs=0)
+    assert np.sign(charges[1] - charges[0]) == np.sign(added)
 
 
-def test_pulse_charges_in_pulse_order():
-    time = np.arange(0, 8e-9, 1 * PS)
-    rises, falls = np.array([2.0e-9, 6.0e-9]), np.array([2.5e-9, 6.5e-9])
-    zero = stepped(time, rises, falls, 0.45, [3 * MV, -1 * MV])
-    vctrl = stepped(time, rises, falls, 0.6, [-2 * MV, 7 * MV])
+def test_filter_charges_in_edge_order():
+    # Zero and vctrl move in opposite directions in every cycle
+    edges = reference_edges(4)
+    time = record(edges)
+    zero = levels(time, edges, 0.45, np.array([3.0, -1.0, -1.0, 2.0]) * MV)
+    vctrl = levels(time, edges, 0.6, np.array([-2.0, 7.0, 25.0, -30.0]) * MV)
 
-    charges = judge.pulse_charges(time, vctrl, zero, rises, falls, C1, C2, 4 * T_OSC)
+    charges = judge.filter_charges(time, vctrl, zero, edges, C1, C2, 1e-9)
+    print("charges added %s fC" % np.round(np.diff(charges) * 1e15, 3))
 
-    np.testing.assert_allclose(charges, [C1 * 3 * MV - C2 * 2 * MV, -C1 * 1 * MV + C2 * 7 * MV],
+    np.testing.assert_allclose(
+        charges, C1 * np.array([0.450, 0.453, 0.452, 0.451, 0.453])
+        + C2 * np.array([0.600, 0.598, 0.605, 0.630, 0.600]), rtol=1e-12, atol=0)
+    np.testing.assert_allclose(np.diff(charges), np.array([174.0, -39.0, 15.0, 30.0]) * 1e-15,
                                rtol=1e-6, atol=0)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.1, 2.5, 4.0])
 @pytest.mark.parametrize("step", [0.3 * MV, -0.3 * MV], ids=["up", "down"])
-def test_pulse_charge_sign_under_ripple(step, phase):
-    time = np.arange(0, 4e-9, 1 * PS)
-    rises, falls = np.array([2.0123e-9]), np.array([2.5371e-9])
+def test_filter_charges_under_ripple(step, phase):
+    # Average over 1 ns, which holds 15 whole periods of the 15 GHz ripple
+    edges = reference_edges(1) + 0.0123e-9
+    time = record(edges)
     zero = np.full(time.shape, 0.45)
+    clean = levels(time, edges, 0.6, [step])
     ripple = 10 * MV * np.sin(2 * np.pi * 2 * F_OSC * time + phase)
-    vctrl = stepped(time, rises, falls, 0.6, [step]) + ripple
 
-    charges = judge.pulse_charges(time, vctrl, zero, rises, falls, C1, C2, 8 * T_OSC)
-    print("step %+.1f mV under 10 mV of ripple at phase %.1f: %+.4f fC"
-          % (step / MV, phase, charges[0] * 1e15))
+    steady = judge.filter_charges(time, clean, zero, edges, C1, C2, 1e-9)
+    charges = judge.filter_charges(time, clean + ripple, zero, edges, C1, C2, 1e-9)
+    moved = np.max(np.abs(charges - steady))
+    print("step %+.1f mV under 10 mV of ripple at phase %.1f: %+.4f fC added, ripple moves "
+          "the charge %.2e fC" % (step / MV, phase, (charges[1] - charges[0]) * 1e15,
+                                  moved * 1e15))
 
-    assert np.sign(charges[0]) == np.sign(step)
-    assert charges[0] == pytest.approx(C2 * step, rel=0.01, abs=0)
+    assert moved < 0.01 * C2 * abs(step)
+    assert np.sign(charges[1] - charges[0]) == np.sign(step)
+    assert charges[1] - charges[0] == pytest.approx(C2 * step, rel=0.01, abs=0)
 
 
-def test_pulse_charges_reject_bad_pulses():
-    time = np.arange(0, 4e-9, 1 * PS)
+def test_filter_charges_reject_bad_input():
+    edges = reference_edges(2)
+    time = record(edges)
     vctrl = np.full(time.shape, 0.6)
     zero = np.full(time.shape, 0.45)
-    window = 4 * T_OSC
+    window = 1e-9
 
+    # Window not positive
+    for bad in (0.0, -1e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            judge.filter_charges(time, vctrl, zero, edges, C1, C2, bad)
+
+    # Window before the record
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.0e-9, 2.0e-9], [1.5e-9], C1, C2, window)
+        judge.filter_charges(time, vctrl, zero, edges, C1, C2, 2.5e-9)
+
+    # Edges out of order or missing
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.0e-9], [1.5e-9, 2.5e-9], C1, C2, window)
+        judge.filter_charges(time, vctrl, zero, edges[::-1], C1, C2, window)
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.5e-9], [1.0e-9], C1, C2, window)
+        judge.filter_charges(time, vctrl, zero, edges[[0, 1, 1]], C1, C2, window)
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.0e-9, 2.0e-9], [1.5e-9, 1.9e-9], C1, C2,
-                            window)
+        judge.filter_charges(time, vctrl, zero, [], C1, C2, window)
+
+    # Signal length mismatch
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [], [], C1, C2, window)
+        judge.filter_charges(time, vctrl[:-1], zero, edges, C1, C2, window)
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.0e-9], [1.5e-9], C1, C2, 0.0)
+        judge.filter_charges(time, vctrl, zero[:-1], edges, C1, C2, window)
+
+    # NaN in signals or edges
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl, zero, [1.0e-9], [3.9e-9], C1, C2, window)
+        judge.filter_charges(time, np.r_[vctrl[:-1], np.nan], zero, edges, C1, C2, window)
     with pytest.raises(MeasureError):
-        judge.pulse_charges(time, vctrl[:-1], zero, [1.0e-9], [1.5e-9], C1, C2, window)
+        judge.filter_charges(time, vctrl, np.r_[np.nan, zero[1:]], edges, C1, C2, window)
+    with pytest.raises(MeasureError):
+        judge.filter_charges(time, vctrl, zero, np.r_[edges[:-1], np.nan], C1, C2, window)
+
+
+# Paired corrections
+
+def test_paired_corrections_of_short_records():
+    errors = np.array([6.0, 4.0, -2.0, 1.0]) * PS
+    charges = np.array([10.0, 7.0, 12.0, 3.0]) * 1e-15
+
+    mean_errors, added = judge.paired_corrections(errors, charges)
+
+    np.testing.assert_allclose(mean_errors, np.array([5.0, 1.0]) * PS, rtol=0, atol=1e-18)
+    np.testing.assert_allclose(added, np.array([2.0, -4.0]) * 1e-15, rtol=0, atol=1e-21)
+
+
+def test_paired_corrections_of_three_edges():
+    mean_errors, added = judge.paired_corrections([2 * PS, 4 * PS, 9 * PS],
+                                                  [1e-15, 5e-15, -3e-15])
+
+    assert mean_errors.shape == added.shape == (1,)
+    assert mean_errors[0] == pytest.approx(3 * PS, rel=1e-12, abs=0)
+    assert added[0] == pytest.approx(-4e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("first", [1, -1], ids=["plus-first", "minus-first"])
+def test_paired_corrections_cancel_the_alternating_load(first):
+    # The window comparator's clock at half the reference rate adds +4 fC and -4 fC in turn
+    # on top of the real correction of -1 fC in each cycle
+    lock_error = 2 * PS
+    cycles = 8
+    per_cycle = -1e-15 + first * 4e-15 * (-1.0) ** np.arange(cycles)
+    charges = C1 * 0.45 + C2 * 0.6 + np.concatenate([[0.0], np.cumsum(per_cycle)])
+    errors = np.full(cycles + 1, lock_error + 3 * PS)
+
+    single = np.diff(charges)
+    mean_errors, paired = judge.paired_corrections(errors, charges)
+    print("single cycles %s fC, pairs %s fC"
+          % (np.round(single * 1e15, 3), np.round(paired * 1e15, 3)))
+
+    np.testing.assert_allclose(single, per_cycle, rtol=0, atol=1e-21)
+    np.testing.assert_array_equal(np.sign(single), first * (-1.0) ** np.arange(cycles))
+    assert paired.shape == mean_errors.shape == (cycles - 1,)
+    np.testing.assert_allclose(paired, -2e-15, rtol=0, atol=1e-21)
+    np.testing.assert_allclose(mean_errors, lock_error + 3 * PS, rtol=0, atol=1e-18)
+
+    # Judge pairs and single cycles
+    right = judge.judge_correction(mean_errors, paired, lock_error)
+    wrong = judge.judge_correction(errors[:-1], single, lock_error)
+    print("pairs %d wrong of %d, single cycles %d wrong of %d"
+          % (right.wrong, right.judged, wrong.wrong, wrong.judged))
+
+    assert right.right_sign
+    assert (right.judged, right.wrong) == (cycles - 1, 0)
+    assert not wrong.right_sign
+    assert (wrong.judged, wrong.wrong) == (cycles, cycles // 2)
+
+
+@pytest.mark.parametrize("first", [1, -1], ids=["plus-first", "minus-first"])
+def test_paired_corrections_from_filter_waveforms(first):
+    # Put the alternating load on vctrl and the real correction on zero
+    lock_error = 2 * PS
+    cycles = 6
+    edges = reference_edges(cycles)
+    time = record(edges)
+    load = first * 4e-15 / C2 * (-1.0) ** np.arange(cycles)
+    vctrl = levels(time, edges, 0.6, load)
+    zero = levels(time, edges, 0.45, np.full(cycles, -1e-15 / C1))
+    errors = np.full(cycles + 1, lock_error + 3 * PS)
+
+    charges = judge.filter_charges(time, vctrl, zero, edges, C1, C2, 1e-9)
+    mean_errors, paired = judge.paired_corrections(errors, charges)
+    print("filter charges added %s fC, pairs %s fC"
+          % (np.round(np.diff(charges) * 1e15, 3), np.round(paired * 1e15, 3)))
+
+    np.testing.assert_allclose(paired, -2e-15, rtol=1e-6, atol=0)
+    assert judge.judge_correction(mean_errors, paired, lock_error).right_sign
+    assert not judge.judge_correction(errors[:-1], np.diff(charges), lock_error).right_sign
+
+
+def test_paired_corrections_reject_bad_input():
+    errors = np.array([3.0, 4.0, 5.0]) * PS
+    charges = np.array([1.0, -1.0, 0.5]) * 1e-15
+
+    # Fewer than 3 edges
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(errors[:2], charges[:2])
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(errors[:1], charges[:1])
+    with pytest.raises(MeasureError):
+        judge.paired_corrections([], [])
+
+    # Lengths differ
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(errors, charges[:2])
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(np.r_[errors, 6 * PS], charges)
+
+    # Inputs not 1-D
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(errors.reshape(3, 1), charges.reshape(3, 1))
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(np.tile(errors, (2, 1)), np.tile(charges, (2, 1)))
+    with pytest.raises(MeasureError):
+        judge.paired_corrections(errors.reshape(3, 1), charges)
 
 
 # Correction
