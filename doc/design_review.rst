@@ -24,8 +24,9 @@ Plan review
      - high
      - The ct coil resonates the centre-tap node at 7.5 GHz, so vcobuf, a cascoded
        transconductor coupled through a MIM, supplies only real power.
-     - Loop bench, at every corner: over the last reference cycles of its timed slice it prints
-       the divider's cycles in each reference cycle (15 when it divides), ct_peak_v and vcobuf_ma.
+     - Loop bench, at every corner: over the last reference cycles of its transistor run it
+       prints the divider's cycles in each reference cycle (15 when it divides), ct_peak_v and
+       vcobuf_ma.
        The whole-loop run at tt (attempt 2) showed 15 in every cycle, ct at 0.638 V peak and
        vcobuf at 4.12 mA. Not yet covered at slow-cold.
    * - 2
@@ -93,11 +94,15 @@ Plan review
      - The run length comes from a linear loop estimate made from the oscillator gain and
        amplitude that the bench measures, and locked is judged on the last 10 cycles. A 20 ns
        slice is timed first.
-     - Loop bench at every corner (rows lock_tt and lock). It sets the run length from the
-       estimate and times a 20 ns slice first. The whole loop costs about 43 s of CPU per
-       reference cycle, so a corner takes 50 to 70 minutes, and the specification's two-run
-       scheme applies. That scheme is not built, so lock is not shown in CI and both rows are
-       pending. The whole loop run outside CI locked at tt on its third attempt.
+     - Loop bench at every corner (rows lock_tt and lock), by the specification's two runs,
+       because the whole loop with its preset runs takes over 30 minutes of one core a corner.
+       The settling run (oscillator and dividers as stand-ins fitted at the corner) takes its
+       length from the loop estimate and is judged on its last 10 cycles after a start at least
+       10 ps away; ten cycles on transistors alone, started near the lock point, must count
+       exactly 30 and correct with the right sign. The transistor run times 20 ns for the CPU per
+       reference cycle. At tt both runs pass in CI; at ss_hot and ff_cold the settling run does
+       not lock (see the note on the gm cell at a low vctrl), so row lock stays pending. The
+       whole loop run outside CI locked at tt on its third attempt.
 
 Second review
 -------------

@@ -1,8 +1,9 @@
 * LEPOD behavioural stand-ins
 
-* Development aid only. Each stand-in has the ports of its leaf, so the loop can
-* be closed on stand-ins first and the leaves swapped in one at a time. No
-* stand-in is used in a figure that signoff judges.
+* Each stand-in has the ports of its leaf. The loop bench's settling run uses
+* the oscillator and divider stand-ins, with the oscillator's defaults rewritten
+* to fit the transistor oscillator at the corner; the others serve only to close
+* the loop with leaves swapped in one at a time.
 
 .model sb_switch sw(vt=0.6 vh=0.05 ron=150 roff=1e12)
 .model sb_adc adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)

@@ -81,45 +81,60 @@ the pending list.
 `python3 -m lepod.loopbench` is the signoff bench `loop`. Inside signoff it includes
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; run by hand it takes the corner headers in
 `benches/corners/` and the netlists in `build/`. It does what the logic would do from a preset
-state, then runs the whole transistor loop:
+state, measures every value it uses at the corner it runs, and then shows lock by the
+specification's two runs:
 
-1. Runs the deck with the gm cell disabled at vctrl 0.4 V and 0.6 V, measures the oscillator
-   gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V, where the
-   varactor still tunes steeply.
-2. Times 20 ns of the closed loop with an early reference, and measures the amplitude, the
-   sampling edge and the gate pulse against ref.
-3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, and sets the run
-   length from the sampled loop estimate (`lepod/loopmodel.py`, with the gm cell's current limit)
-   so that the loop has settled within 1 ps ten reference cycles before the end, plus five cycles
-   of margin. Where the whole run would take over 30 minutes of one core, it stops here (see
-   below).
-4. Refines the preset vctrl by secant steps on open-loop runs of 62 ns, reading the frequency over
-   the 12 ns before the reference starts, to within 0.2 MHz of 7.5 GHz.
-5. Places the first ref edge 13 ps from the expected lock point, runs the loop and prints
-   `locked`. locked is 1 when, over the last 10 reference cycles, every cycle holds exactly 30
-   oscillator cycles, the phase error moves by at most 1 ps, and the start lay at least 10 ps from
-   the final phase error.
+1. Runs the transistor deck with the gm cell disabled at vctrl 0.4 V and 0.6 V, measures the
+   oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V, where
+   the varactor still tunes steeply.
+2. Runs the transistor deck open loop up to just past a first ref edge at 12 ns, reads the
+   frequency over the 4 ns before that edge, and steps vctrl once toward 7.5 GHz if it is more
+   than 1 MHz off. This run also gives the swing and common level of the tank, the sampling edge
+   and the gate pulse.
+3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, and sets the
+   settling run's length from the sampled loop estimate (`lepod/loopmodel.py`, with the gm cell's
+   current limit), so that the loop has settled within 1 ps ten reference cycles before the end,
+   plus five cycles of margin.
+4. Settling run. The oscillator and the dividers (vco, vcobuf, spdiv, outbuf, cmldiv2, divmux,
+   tspc15, tspc8) are the stand-ins of `spice/behavioural.sp`. The oscillator's stand-in is fitted
+   to the transistor runs of steps 1 and 2 (frequency and gain about the preset, swing and common
+   level); the dividers' stand-ins divide by their ratios and feed only the disabled pfd and the
+   counter. The sampler, gm cell, pulser, filter, vwin, pfd, cp and bias stay on transistors. The
+   first ref edge lies about 16 ps from the expected lock point. settle_locked is 1 when, over the
+   last 10 reference cycles, every cycle holds exactly 30 oscillator cycles, the phase error moves
+   by at most 1 ps, and the start lay at least 10 ps from the final phase error.
+5. Transistor run. The whole transistor deck at the vctrl of step 2, with its first ref edge 6 ps
+   from the settling run's lock point, placed from the crossings of the open-loop run, for 10
+   reference cycles. Every cycle must hold exactly 30 oscillator cycles, and every pair of cycles
+   that starts at least 1.5 ps from the lock point must move the filter's charge against the phase
+   error (at least three such pairs). Pairs are used because vwin, clocked at half the reference
+   rate, loads vctrl differently in alternate cycles (see the notes). The first 20 ns of this run
+   are timed for the CPU per reference cycle.
 
-It also prints the ct amplitude, the vcobuf current and the number of divider cycles in each
-reference cycle, which show the self-powered divider dividing in the loop.
+locked is 1 when both runs pass. Every figure that the bench prints names its run by its prefix
+(settle_ or transistor_); the transistor run also prints the ct amplitude, the vcobuf current and
+the number of divider cycles in each reference cycle, which show the self-powered divider dividing
+in the loop. The judgements are product code in `lepod/judge.py`, with known-answer tests in both
+orders in `tests/test_judge.py`.
 
-The whole transistor loop is slow to simulate. The loop bench measured 38 to 41 s of CPU per
-reference cycle over a 20 ns slice, so the 60 to 90 cycles that the loop estimate asks for take
-51 to 67 minutes of one core at each corner (table above), more than 30 minutes. The specification then lets two
-runs serve in place of the whole loop: a settling run with the oscillator and dividers as
-behavioural models fitted to their benches at that corner, and ten reference cycles on transistors
-alone, started in lock, which must show the right count and a correction of the right sign. That
-scheme is planned and not built. Until it is, the loop bench in CI times its slice, prints the
-projection and `locked = 0` with the reason, and rows lock_tt and lock stand in `signoff/pending`.
-`make loop` runs the whole loop at tt regardless (`--full`), which takes about 100 minutes with its
-open-loop runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its
-third run locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and
-`doc/lock_transient.png` is that run's plot.
+Two runs serve because the whole loop takes over 30 minutes of one core a corner. The whole loop
+needs about 69 cycles after a reference that starts at 60 ns (the oscillator's loads settle for
+tens of ns at a fixed vctrl), and open-loop runs of 62 ns each to preset vctrl within 0.2 MHz,
+because the detector holds only about 1 MHz of frequency error. At the 16 to 31 s of CPU per
+reference cycle that the bench has measured on this machine, that is 25 to 45 minutes for the run
+and 5 to 20 more for its preset. The bench always takes the two runs rather than choosing by a
+measured time, so that CI does the same work on every machine; it still prints
+`cpu_s_per_cycle` and the whole loop's projection.
 
-`spice/behavioural.sp` holds behavioural stand-ins of every leaf. They are a development aid for
-closing the loop before the transistors were ready: `--transistors LIST` keeps the named leaves on
-transistors and the rest on stand-ins. No signoff figure uses them. `doc/notes/loop-swaps.md`
-records what each swap changed.
+`make loop` runs the whole loop at tt (`--full`), which takes about an hour with its open-loop
+runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its third run
+locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and `doc/lock_transient.png` is
+that run's plot.
+
+`spice/behavioural.sp` holds behavioural stand-ins of every leaf. Besides the settling run above,
+they serve as a development aid: `--full --transistors LIST` keeps the named leaves on transistors
+and the rest on stand-ins. `doc/notes/loop-swaps.md` records what each swap changed when the loop
+was first closed.
 
 ## Layout of the repository
 
