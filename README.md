@@ -25,34 +25,40 @@ capacitors beside the devices.
 ## Results
 
 Each figure comes from the schematic netlists (pre-layout, kit junction estimates, estimated
-wire loads) in the bench that the last column names. Nothing is drawn yet, so no figure comes from
-an extracted layout, and the model rows have no model yet.
+wire loads) in the bench that the last column names; the loop rows come from one
+`signoff run signoff/lepod.toml` of the code as committed. The settling run of the loop bench has
+the oscillator and dividers as stand-ins fitted at the corner, and says so. Nothing is drawn yet,
+so no figure comes from an extracted layout, and the model rows have no model yet. The Limit
+column holds the specification's limits only, and a figure that misses one is marked (miss).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Transistor loop locked, in CI | not shown | not shown | not shown | 1 | schematic, loop bench in `signoff run` (see below) |
-| Transistor loop locked, whole run outside CI | 1 | not run | 0 | 1 | schematic, loop bench with `--full`, attempt 3 in `doc/notes/loop-lock-attempts.md` |
-| CPU per reference cycle, whole loop | 38.4 s | 37.7 s | 40.6 s | | schematic, loop bench in `signoff run`, 20 ns slice |
-| Whole loop projected, one core | 53 min | 67 min | 51 min | 30 min before the two-run scheme | schematic, loop bench in `signoff run` |
-| Band, gm code, Kvco in the loop | 8, 0, 362 MHz/V | 8, 0, 309 MHz/V | 10, 0, 416 MHz/V | | schematic, loop bench in `signoff run`, open-loop runs at 0.4 and 0.6 V |
-| Divider cycles in each reference cycle, in the loop | 15 | 15 | 15 | exactly 15 | schematic, loop bench in `signoff run`, last 4 cycles of the slice |
-| ct amplitude, vcobuf current in the loop | 0.646 V, 4.11 mA | 0.662 V, 3.63 mA | 0.617 V, 4.19 mA | ct at least 0.6 V | schematic, loop bench in `signoff run`, last 4 cycles of the slice |
+| Loop locked, two runs | 1 | 0 (miss) | 0 (miss) | 1 | loop bench in `signoff run`, both runs |
+| Settling run: start from lock, last 10 cycles' span, counts | 14.1 ps, 0.328 ps, 30 to 30 | 2.2 ps, 26.1 ps, 30 to 31 | 19.7 ps, 28.5 ps, 30 to 30 | | schematic with oscillator and divider stand-ins fitted at the corner, loop bench in `signoff run`, 91, 116 and 84 cycles |
+| Transistor run: counts, pairs judged, wrong corrections | 30 to 30, 8, 0 | 30 to 30, 7, 4 | 30 to 30, 9, 9 | | schematic, loop bench in `signoff run`, 10 cycles |
+| Divider cycles in each reference cycle, ct amplitude, vcobuf current | 15, 0.638 V, 4.17 mA | 29 to 31, 0.650 V, 3.67 mA | 15, 0.619 V, 4.20 mA | | schematic, loop bench in `signoff run`, last 4 cycles of the transistor run |
+| Band, gm code, Kvco, tank swing | 8, 0, 362 MHz/V, 0.989 V | 8, 0, 309 MHz/V, 0.913 V | 10, 0, 416 MHz/V, 0.994 V | | schematic, loop bench in `signoff run`, open-loop runs |
+| CPU per reference cycle, whole deck | 19.2 s | 18.0 s | 20.4 s | | schematic, loop bench in `signoff run`, first 20 ns of the transistor run, three corners at once |
+| CPU of the settling and transistor runs | 537 s, 268 s | 681 s, 237 s | 496 s, 263 s | | loop bench in `signoff run` |
+| MOS devices, whole deck and settling run | 549, 334 | 549, 334 | 549, 334 | | netlists of the loop bench |
+| Whole loop locked, outside CI | 1 | not run | 0 (miss) | 1 | schematic, loop bench with `--full`, attempt 3 in `doc/notes/loop-lock-attempts.md` |
 | Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
 | Oscillator highest frequency (band 15, 0.9 V) | 8.121 GHz | 8.295 GHz | 7.961 GHz | at least 7.65 GHz | schematic, `benches/blocks/vco.sp` |
 | Least band overlap | 115 % | 49 % | 212 % | at least 30 % | schematic, `benches/blocks/vco.sp` |
 | Kvco near 7.5 GHz (0.5 to 0.7 V) | 302 MHz/V | 189 MHz/V | 386 MHz/V | | schematic, `benches/blocks/vco.sp` |
-| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | codes 1 and 2 only, about 0.05 V swing | 7.369 to 7.975 GHz | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp` |
+| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | codes 1 and 2 only, about 0.05 V swing (miss) | 7.369 to 7.975 GHz (miss) | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp`, ideal drive |
 | Output swing and duty at the serializer input | 747 mVpp, 49.98 % | 698 mVpp, 49.97 % | 725 mVpp, 49.99 % | 400 mVpp, 47 to 53 % | schematic, `benches/blocks/outbuf.sp`, 0.5 V peak input, no mismatch |
-| Detector gain, gm codes 0 to 3 | 3.6, 5.8, 9.0, 11.6 uA/rad | 4.8 (code 1) | 5.4 (code 1) | | schematic, `benches/blocks/pd.sp` |
-| Gate pulse width | 0.389 ns | 0.388 ns | 0.361 ns | 0.4 ns +-15 % | schematic, `benches/blocks/pd.sp`, ideal ib |
+| Detector gain, gm codes 0 to 3 | 3.6, 5.8, 9.0, 11.6 uA/rad | 4.8 (code 1) | 5.4 (code 1) | | schematic, `benches/blocks/pd.sp`, vctrl held at 0.6 V |
+| Gate pulse width | 0.389 ns | 0.388 ns | 0.361 ns | | schematic, `benches/blocks/pd.sp`, ideal ib |
 | Oscillator drift at a fixed band, -40 to 125 C | -35.7 MHz | | | | schematic, `benches/blocks/vco_drift.sp`, tt process |
 
-The specification's rows are judged by `signoff run signoff/lepod.toml`. Apart from the loop, none
-of the figures above is a signoff figure yet, because their benches are block benches used during
-design.
+The specification's rows are judged by `signoff run signoff/lepod.toml`. Row lock_tt is met there.
+Apart from the loop, none of the figures above is a signoff figure yet, because their benches are
+block benches used during design, driven by ideal sources.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI
-prints.
+prints. At ss_hot and ff_cold the loop does not lock because the gm cell adds charge of one sign
+when vctrl sits near 0.4 V (`doc/notes/gmcell-output-level.md`).
 
 ## Quick start
 
@@ -62,7 +68,8 @@ it needs (numpy, scipy, matplotlib, pytest) and builds the netlists from the sch
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the closed transistor loop at tt and writes the lock transient to `doc/lock_transient.png`. |
+| `make loop` | Runs the whole closed transistor loop at tt and writes the lock transient to `doc/lock_transient.png`. |
+| `signoff sim signoff/lepod.toml loop --corner tt` | Runs the loop bench, the two runs that serve in CI, at one corner (about 20 minutes). |
 | `make test` | Runs the tests: measurement code against known answers, the loop model, and the structure of every leaf netlist. |
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, runs

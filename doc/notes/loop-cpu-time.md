@@ -12,7 +12,14 @@ iteration in the tank blocks (vco, vcobuf, spdiv, outbuf), 2.8 ms in the detecto
 (sampler, gm cell, pulser, lpf, bias) and about 4 ms in the feedback dividers, pfd, cp and vwin,
 which toggle at up to 3.75 GHz in every cycle although the pump is off in lock.
 
-Fix: none in the circuits yet. The loop bench applies the specification's rule, so a corner whose
-whole run would exceed 30 minutes of one core shows no lock until the two-run scheme is built;
-`make loop` still runs the whole loop at tt. Fewer devices in the dividers, pfd and vwin (the
-pfd alone holds two kit flip-flops of 34 transistors each) would cut the cost most.
+Measured again, the same deck costs 16.5 to 20.6 s of CPU per reference cycle over 20 ns of
+reference that starts at 12 ns, with three to six other simulations on the machine, and 26 to 31 s
+over the old slice that starts at 6 ns while three corners ran together. The CPU per cycle follows
+the load on the machine by nearly a factor of 2, so a choice made by a measured time would change
+from machine to machine.
+
+Fix: none in the circuits yet. The loop bench takes the specification's two runs at every corner
+instead of choosing by a measured time: a settling run of 334 MOS with the oscillator and dividers
+as stand-ins (475 to 682 s of CPU for 91 cycles at tt) and ten cycles on the whole deck (about
+260 s). `make loop` still runs the whole loop at tt. Fewer devices in the dividers, pfd, pulser
+and vwin (299 of the 549) would cut the cost most.

@@ -53,3 +53,32 @@ Its start lay 36 ps before the crossing that it measures, near the detector's ot
 error stayed there for about 10 cycles and then ran off by up to 2 ps a cycle, so the last 10
 cycles moved by 20.5 ps. Sixty-four cycles are far too few for a start that far out with a
 current-limited detector.
+
+# Two runs in place of the whole loop
+
+The loop bench now shows lock by the specification's two runs (see the README). The runs below
+were made by hand with the bench, every leaf on transistors except where a line says stand-in.
+
+## First runs at each corner
+
+The settling run locked at tt: it started 14.1 ps from its final phase error, and over the last 10
+of 91 cycles every cycle held 30 oscillator cycles with the phase within 0.328 ps. Its lock point
+lay 11 ps after the falling crossing of tp - tn at the sampling edge, not the 6 ps that placed its
+start. It did not lock at ss_hot (start 2.2 ps from the final error, which was no lock point, last
+10 cycles within 26.1 ps, counts 30 to 31) or at ff_cold (start 19.7 ps away, last 10 cycles within
+28.5 ps). At both corners the phase ran through a whole period while the filter's charge rose in
+every cycle; the note on the gm cell at a low vctrl has the cause.
+
+The transistor run counted exactly 30 in each of its 10 cycles at tt and ff_cold, but half of its
+cycles read a wrong correction, because vwin loads vctrl differently in alternate cycles (note on
+vctrl load switched at half the reference rate). The bench now judges pairs of cycles.
+
+## Two runs at tt after the fix
+
+Band 8, gm code 0, vctrl 0.5664 V preset from an open-loop frequency of 7.50087 GHz over 8 to
+12 ns. The settling run locked as above (0 wrong corrections in 57 judged pairs). The transistor
+run started 3.2 ps from the settling run's lock point, counted exactly 30 in every cycle, and
+moved the filter's charge the right way in all 8 pairs judged; it ended 1.4 ps on the other side.
+The divider gave 15 cycles in each reference cycle with ct at 0.638 V peak and vcobuf at 4.17 mA.
+locked = 1. The transistor run's first 20 ns cost 20.6 s of CPU per reference cycle, the
+settling run 475 s and the transistor run 260 s.
