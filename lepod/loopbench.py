@@ -54,7 +54,6 @@ REF_DELAY = 60e-9
 START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
 SLICE_DELAY = 6e-9
-TWO_RUN_LIMIT = 1800
 MARGIN_CYCLES = 5
 MAX_BAND_STEPS = 5
 LOCK_ATTEMPTS = 4
@@ -79,8 +78,8 @@ SETTLE_OFFSET_MARGIN = 5e-12
 # The behavioural oscillator integrates its phase exactly, so its frequency does not depend on
 # the step; 5 ps still gives 27 points a cycle on the sampler's track phase.
 SETTLE_MAX_STEP = 5e-12
-# Sampling edge after the lock crossing at lock, as the whole loop settled at tt; the settling
-# run measures its own, so this only places its start.
+# Sampling edge after the lock crossing at lock, as the first whole loop settled at tt; the
+# settling run measures its own lock point, so this only places its start.
 LOCK_LAG = 6e-12
 LEAST_START = 10e-12
 LPF_C1 = 60e-12
@@ -210,7 +209,6 @@ class Bench:
         start = pulse_on[pulse_on > edge][0]
         width = pulse_off[pulse_off > start][0] - start
         return edge, sample, start - edge - sample, width
-
 
     def predict(self, vctrl, kvco):
         """Open-loop runs to just past the first ref edge, stepping vctrl toward 7.5 GHz."""

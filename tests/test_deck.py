@@ -139,3 +139,33 @@ def test_missing_subcircuit_raises(tmp_path):
         deck.without_subcircuits(source, tmp_path / "cut.sp", ["delta"])
     with pytest.raises(ValueError):
         deck.without_subcircuits(source, tmp_path / "cut.sp", ["gam"])
+
+
+def test_device_counts_follow_the_hierarchy(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(
+        "* hierarchy\n"
+        ".subckt inv a y vdd vss\n"
+        "XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+        "XMn y a vss vss sg13_lv_nmos w=0.5u\n+ l=0.13u\n"
+        "XR1 a vss vss rppd w=1u l=1u\n"
+        ".ends\n"
+        ".subckt chain a y vdd vss\n"
+        "x1 a b vdd vss inv\n"
+        "x2 b y vdd vss inv\n"
+        "XMc y vss vss vss sg13_hv_nmos w=1u l=0.45u\n"
+        "c1 y vss 1f\n"
+        ".ends chain\n")
+
+    print("counting MOS devices through two levels")
+    counts = deck.device_counts([path])
+
+    assert counts == {"inv": 2, "chain": 5}
+
+
+def test_device_counts_reject_a_loop(tmp_path):
+    path = tmp_path / "loop.sp"
+    path.write_text(".subckt ring a\nx1 a ring\n.ends\n")
+
+    with pytest.raises(ValueError):
+        deck.device_counts([path])
