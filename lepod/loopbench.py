@@ -31,13 +31,10 @@ TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 GM_SIEMENS = {0: 0.087e-3, 1: 0.113e-3, 2: 0.162e-3, 3: 0.204e-3}
 GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
 
-# Sampled share of the tank swing, the lock crossing (rising crossing of the first node minus
-# the second), and how far the sampling edge leads it; the transistor lead is the one that the
-# whole loop settled to at tt
+# Sampled share of the tank swing, and the lock crossing (rising crossing of the first node
+# minus the second)
 SAMPLER_GAIN = 0.76
 LOCK_CROSSING = ("xcore.tn", "xcore.tp")
-LOCK_LEAD = -6e-12
-STANDIN_LOCK_LEAD = -5e-12
 
 TARGET_BANDWIDTH = 4.3e6
 
@@ -51,7 +48,6 @@ OPEN_STOP = 6e-9
 # pull it by several MHz, more than the saturated detector can pull in, so the reference starts
 # late and the open-loop frequency is read just before it.
 REF_DELAY = 60e-9
-START_OFFSET = 13e-12
 SLICE_LENGTH = 20e-9
 SLICE_DELAY = 6e-9
 MARGIN_CYCLES = 5
@@ -73,14 +69,16 @@ CLEAR_OF_EDGE = 20e-12
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP = 6e-12
 SETTLE_REF = 4e-9
-SETTLE_OFFSET = 16e-12
-SETTLE_OFFSET_MARGIN = 5e-12
 # The behavioural oscillator integrates its phase exactly, so its frequency does not depend on
 # the step; 5 ps still gives 27 points a cycle on the sampler's track phase.
 SETTLE_MAX_STEP = 5e-12
-# Sampling edge after the lock crossing at lock, as the first whole loop settled at tt; the
-# settling run measures its own lock point, so this only places its start.
+# Sampling edge after the lock crossing at lock, as the first whole loop settled at tt, and with
+# the detector's stand-ins; a run measures its own lock point, so these only place its start,
+# which lies START_OFFSET beyond, give or take START_MARGIN.
 LOCK_LAG = 6e-12
+STANDIN_LOCK_LAG = 5e-12
+START_OFFSET = 16e-12
+START_MARGIN = 5e-12
 LEAST_START = 10e-12
 LPF_C1 = 60e-12
 LPF_C2 = 3e-12
@@ -102,7 +100,7 @@ class Bench:
         self.band = BAND[corner]
         self.trim = TRIM[corner]
         self.gm_code = 1
-        self.lock_lead = LOCK_LEAD
+        self.lock_lag = LOCK_LAG
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -235,6 +233,20 @@ class Bench:
         log("  MOS devices: " + ", ".join("%s %d" % item for item in leaves.items()))
         return sum(leaves.values())
 
+    def first_edge(self, raw, ref_delay, frequency, error):
+        """Source delay that puts the first ref edge error after a lock crossing.
+
+        The crossings come from an open-loop run of the same deck whose first ref edge came at
+        ref_delay. Only those before that edge are used, because the sampler's first kick moves
+        the tank, and the last of them is carried on by whole periods.
+        """
+        edge = self.reference_edges(raw)[0]
+        clean = self.crossings(raw)
+        clean = clean[clean < edge - CLEAR_OF_EDGE]
+        period = 1 / frequency
+        base = clean[-1] + error
+        return ref_delay + base + round((edge - base) / period) * period - edge
+
     def reference_edges(self, raw, limit=None):
         edges = measure.crossings(raw["time"], raw["v(ref)"], "rising", self.vdd / 2)
         return edges if limit is None else edges[edges < limit]
@@ -287,7 +299,7 @@ def main(argv=None):
         raise SystemExit("unknown leaves: " + " ".join(sorted(unknown)))
     bench = Bench(corner, folder, includes_for(corner, folder, transistors), vdd)
     if not {"sampler", "gmcell"} <= set(transistors):
-        bench.lock_lead = STANDIN_LOCK_LEAD
+        bench.lock_lag = STANDIN_LOCK_LAG
 
     # Find a band whose 7.5 GHz point lies inside the window
     kvco, vctrl_lock = bench.find_band()
@@ -332,7 +344,7 @@ def estimate(bench, kvco, raw, swing):
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
     f_unity, margin = bandwidth_and_margin(values)
-    settle = settling_cycles(values, START_OFFSET)
+    settle = settling_cycles(values, START_OFFSET + START_MARGIN)
     cycles = settle + 10 + MARGIN_CYCLES
     log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; %d cycles to run"
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
@@ -397,12 +409,12 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     timed = estimate(bench, kvco, predicted, swing)
     values = timed.values
     settle.gm_code = bench.gm_code
-    cycles = settling_cycles(values, SETTLE_OFFSET + SETTLE_OFFSET_MARGIN) + 10 + MARGIN_CYCLES
+    cycles = timed.cycles
 
     # Start the settling run away from the expected lock point; the behavioural oscillator's
     # lock crossings fall at odd half periods
     crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
-    delay = crossing + LOCK_LAG + SETTLE_OFFSET - sample_delay - edge_offset
+    delay = crossing + settle.lock_lag + START_OFFSET - sample_delay - edge_offset
     log("settling run: behavioural oscillator and dividers, %d cycles" % cycles)
     settle_devices = settle.devices()
     raw, cpu = settle.simulate("settle", vctrl_settle, delay + cycles * T_REF + 0.5e-9, delay)
@@ -420,14 +432,8 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         % (settling.start_distance * 1e12, settling.lock.phase_span * 1e12,
            settling.lock.count_min, settling.lock.count_max))
 
-    # Place the transistor run's first ref edge a small step from the lock point, extrapolating
-    # the open-loop crossings from before that run's own first edge
-    clean = bench.crossings(predicted)
-    clean = clean[clean < edge - CLEAR_OF_EDGE]
-    step = 1 / f_preset
-    base = clean[-1] + lock_error + TRANSISTOR_STEP
-    target = base + round((edge - base) / step) * step
-    delay = PREDICT_REF + target - edge
+    # Place the transistor run's first ref edge a small step from the lock point
+    delay = bench.first_edge(predicted, PREDICT_REF, f_preset, lock_error + TRANSISTOR_STEP)
     stop = delay + TRANSISTOR_CYCLES * T_REF + 0.5e-9
     log("transistor run: %d cycles from %.1f ps off the lock point, the first 20 ns timed"
         % (TRANSISTOR_CYCLES, TRANSISTOR_STEP * 1e12))
@@ -499,9 +505,8 @@ def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
 
     # Place the first ref edge a set distance from the expected lock point
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
-    rising = bench.crossings(raw)
-    nearest = rising[np.argmin(np.abs(rising - (edge + sample_delay)))]
-    ref_delay = REF_DELAY + (nearest - bench.lock_lead - sample_delay + START_OFFSET) - edge
+    ref_delay = bench.first_edge(raw, REF_DELAY, f_lock,
+                                 bench.lock_lag + START_OFFSET - sample_delay)
     stop = ref_delay + cycles * T_REF + 0.5e-9
     log("open loop at lock: %.5f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
         % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))

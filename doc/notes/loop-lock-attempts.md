@@ -54,6 +54,21 @@ error stayed there for about 10 cycles and then ran off by up to 2 ps a cycle, s
 cycles moved by 20.5 ps. Sixty-four cycles are far too few for a start that far out with a
 current-limited detector.
 
+## Attempt 4: start placed from a kicked crossing
+
+The whole loop again at tt (`--full`), and at ff_cold beside it, both by hand. At tt, band 8, gm
+code 0, vctrl preset to 0.5707 V (7.49993 GHz open loop), 68 cycles: the last 10 cycles held 30
+each within 0.388 ps, but the start lay only 3.8 ps from the final error (-59.4 against
+-55.7 ps), so locked = 0. The run cost 1628 s of CPU after 62 ns open-loop runs of about 300 s
+each. At ff_cold (band 10, 0.4553 V, 61 cycles) the last 10 cycles moved by 11.3 ps, for the
+reason in the note on the gm cell at a low vctrl.
+
+Cause: the start was placed from the open-loop crossing nearest the sampling edge, which falls
+about 200 ps after that run's first ref edge, and the sampler's first kick had already moved the
+tank there; the start landed about 12 ps from where it was aimed. Fix: the bench now carries the
+last crossing from before the open-loop run's ref edge on by whole periods, as the two runs do,
+and aims 16 ps from the lock point.
+
 # Two runs in place of the whole loop
 
 The loop bench now shows lock by the specification's two runs (see the README). The runs below
