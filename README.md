@@ -69,8 +69,8 @@ it needs (numpy, scipy, matplotlib, pytest) and builds the netlists from the sch
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole closed transistor loop at tt and writes the lock transient to `doc/lock_transient.png`. |
-| `signoff sim signoff/lepod.toml loop --corner tt` | Runs the loop bench, the two runs that serve in CI, at one corner (about 20 minutes). |
-| `make test` | Runs the tests: measurement code against known answers, the loop model, and the structure of every leaf netlist. |
+| `make all deps && signoff sim signoff/lepod.toml loop --corner tt` | Runs the loop bench, the two runs that serve in CI, at one corner (about 20 minutes). |
+| `make test` | Runs the tests: measurement code and the lock judgement against known answers, the loop model, the deck writer, and the structure of every leaf netlist. |
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, runs
 `signoff run signoff/lepod.toml` whole and prints `signoff/pending`.

@@ -67,7 +67,7 @@ Cause: the start was placed from the open-loop crossing nearest the sampling edg
 about 200 ps after that run's first ref edge, and the sampler's first kick had already moved the
 tank there; the start landed about 12 ps from where it was aimed. Fix: the bench now carries the
 last crossing from before the open-loop run's ref edge on by whole periods, as the two runs do,
-and aims 16 ps from the lock point.
+and aims 16 ps beyond the lock point that it assumes.
 
 # Two runs in place of the whole loop
 
