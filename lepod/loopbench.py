@@ -104,21 +104,24 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
-    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, closed=True, pauses=()):
-        overrides = {} if closed else {"en_gm": 0}
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, pauses=()):
         initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
                    "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
-                        ref_delay, stop, name + ".raw", initial, overrides,
+                        ref_delay, stop, name + ".raw", initial,
                         max_step_s=self.max_step, pauses=pauses)
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
     def open_loop(self, name, vctrl, stop=OPEN_STOP, window=3e-9, ref_delay=REF_DELAY):
-        """Frequency and amplitude over the window that ends at the first ref edge or the stop."""
-        raw, _ = self.simulate(name, vctrl, stop, ref_delay, closed=False)
+        """Frequency and amplitude over the window that ends at the first ref edge or the stop.
+
+        The deck is the closed loop's own, gm cell enabled, because enabling it pulls the
+        oscillator by over 1 MHz; the loop stays open until the first gate pulse.
+        """
+        raw, _ = self.simulate(name, vctrl, stop, ref_delay)
         time = raw["time"]
         end = min(stop, ref_delay)
         rising = measure.differential_crossings(time, raw["v(xcore.tn)"], raw["v(xcore.tp)"])

@@ -91,13 +91,13 @@ the pending list.
 state, measures every value it uses at the corner it runs, and then shows lock by the
 specification's two runs:
 
-1. Runs the transistor deck with the gm cell disabled at vctrl 0.4 V and 0.6 V, measures the
+1. Runs the transistor deck before its reference starts at vctrl 0.4 V and 0.6 V, measures the
    oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V, where
-   the varactor still tunes steeply.
-2. Runs the transistor deck open loop up to just past a first ref edge at 12 ns, reads the
-   frequency over the 4 ns before that edge, and steps vctrl once toward 7.5 GHz if it is more
-   than 1 MHz off. This run also gives the swing and common level of the tank, the sampling edge
-   and the gate pulse.
+   the varactor still tunes steeply. The gm cell is enabled as in lock, because enabling it pulls
+   the oscillator by 1.6 MHz at tt; the loop stays open until the first gate pulse.
+2. Runs the same deck up to just past a first ref edge at 12 ns, reads the frequency over the
+   4 ns before that edge, and steps vctrl once toward 7.5 GHz if it is more than 1 MHz off. This
+   run also gives the swing and common level of the tank, the sampling edge and the gate pulse.
 3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, and sets the
    settling run's length from the sampled loop estimate (`lepod/loopmodel.py`, with the gm cell's
    current limit), so that the loop has settled within 1 ps ten reference cycles before the end,
@@ -110,12 +110,13 @@ specification's two runs:
    first ref edge lies about 16 ps from the expected lock point. settle_locked is 1 when, over the
    last 10 reference cycles, every cycle holds exactly 30 oscillator cycles, the phase error moves
    by at most 1 ps, and the start lay at least 10 ps from the final phase error.
-5. Transistor run. The whole transistor deck at the vctrl of step 2, with its first ref edge 6 ps
-   from the settling run's lock point, placed from the crossings of the open-loop run, for 10
-   reference cycles. Every cycle must hold exactly 30 oscillator cycles, and every pair of cycles
-   that starts at least 1.5 ps from the lock point must move the filter's charge against the phase
-   error (at least three such pairs). Pairs are used because vwin, clocked at half the reference
-   rate, loads vctrl differently in alternate cycles (see the notes). The first 20 ns of this run
+5. Transistor run. The whole transistor deck at the vctrl of step 2 for 10 reference cycles,
+   with its first ref edge 6 ps from the settling run's lock point. Up to that edge it is the
+   deck of step 2, so the edge is placed from that run's crossings. Every cycle must hold exactly
+   30 oscillator cycles, and every pair of cycles that starts at least 1.5 ps from the lock point
+   must move the filter's charge against the phase error (at least three such pairs). Pairs are
+   used because vwin, clocked at half the reference rate, loads vctrl differently in alternate
+   cycles (see the notes). The first 20 ns of this run
    are timed for the CPU per reference cycle.
 
 locked is 1 when both runs pass. Every figure that the bench prints names its run by its prefix
