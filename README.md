@@ -34,12 +34,12 @@ column holds the specification's limits only, and a figure that misses one is ma
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
 | Loop locked, two runs | 1 | 0 (miss) | 0 (miss) | 1 | loop bench in `signoff run`, both runs |
-| Settling run: start from lock, last 10 cycles' span, counts | 14.1 ps, 0.328 ps, 30 to 30 | 2.2 ps, 26.1 ps, 30 to 31 | 19.7 ps, 28.5 ps, 30 to 30 | | schematic with oscillator and divider stand-ins fitted at the corner, loop bench in `signoff run`, 91, 116 and 84 cycles |
-| Transistor run: counts, pairs judged, wrong corrections | 30 to 30, 8, 0 | 30 to 30, 7, 4 | 30 to 30, 9, 9 | | schematic, loop bench in `signoff run`, 10 cycles |
-| Divider cycles in each reference cycle, ct amplitude, vcobuf current | 15, 0.638 V, 4.17 mA | 29 to 31, 0.650 V, 3.67 mA | 15, 0.619 V, 4.20 mA | | schematic, loop bench in `signoff run`, last 4 cycles of the transistor run |
-| Band, gm code, Kvco, tank swing | 8, 0, 362 MHz/V, 0.989 V | 8, 0, 309 MHz/V, 0.913 V | 10, 0, 416 MHz/V, 0.994 V | | schematic, loop bench in `signoff run`, open-loop runs |
-| CPU per reference cycle, whole deck | 19.2 s | 18.0 s | 20.4 s | | schematic, loop bench in `signoff run`, first 20 ns of the transistor run, three corners at once |
-| CPU of the settling and transistor runs | 537 s, 268 s | 681 s, 237 s | 496 s, 263 s | | loop bench in `signoff run` |
+| Settling run: start from lock, last 10 cycles' span, counts | 14.2 ps, 0.359 ps, 30 to 30 | 6.8 ps, 27.6 ps, 30 to 30 | 26.8 ps, 26.8 ps, 30 to 30 | | schematic with oscillator and divider stand-ins fitted at the corner, loop bench in `signoff run`, 91, 116 and 84 cycles |
+| Transistor run: counts, start from lock, pairs judged, wrong corrections | 30 to 30, 6.9 ps, 9, 0 | 30 to 30, 6.7 ps, 9, 9 | 30 to 30, 6.9 ps, 9, 9 | | schematic, loop bench in `signoff run`, 10 cycles |
+| Divider cycles in each reference cycle, ct amplitude, vcobuf current | 15, 0.637 V, 4.22 mA | 30 (not dividing), 0.649 V, 3.66 mA | 15, 0.619 V, 4.22 mA | | schematic, loop bench in `signoff run`, last 4 cycles of the transistor run |
+| Band, gm code, Kvco, tank swing | 8, 0, 363 MHz/V, 0.989 V | 8, 0, 308 MHz/V, 0.911 V | 10, 0, 417 MHz/V, 0.994 V | | schematic, loop bench in `signoff run`, runs before the reference starts |
+| CPU per reference cycle, whole deck | 18.0 s | 16.6 s | 17.4 s | | schematic, loop bench in `signoff run`, first 20 ns of the transistor run, three corners at once |
+| CPU of the settling and transistor runs | 442 s, 241 s | 574 s, 222 s | 412 s, 238 s | | loop bench in `signoff run` |
 | MOS devices, whole deck and settling run | 549, 334 | 549, 334 | 549, 334 | | netlists of the loop bench |
 | Whole loop locked, outside CI | 1 | not run | 0 (miss) | 1 | schematic, loop bench with `--full`, attempt 3 in `doc/notes/loop-lock-attempts.md` |
 | Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
@@ -116,8 +116,8 @@ specification's two runs:
    30 oscillator cycles, and every pair of cycles that starts at least 1.5 ps from the lock point
    must move the filter's charge against the phase error (at least three such pairs). Pairs are
    used because vwin, clocked at half the reference rate, loads vctrl differently in alternate
-   cycles (see the notes). The first 20 ns of this run
-   are timed for the CPU per reference cycle.
+   cycles (see the notes). The first 20 ns of this run are timed for the CPU per reference
+   cycle.
 
 locked is 1 when both runs pass. Every figure that the bench prints names its run by its prefix
 (settle_ or transistor_); the transistor run also prints the ct amplitude, the vcobuf current and
@@ -126,13 +126,13 @@ in the loop. The judgements are product code in `lepod/judge.py`, with known-ans
 orders in `tests/test_judge.py`.
 
 Two runs serve because the whole loop takes over 30 minutes of one core a corner. The whole loop
-needs about 69 cycles after a reference that starts at 60 ns (the oscillator's loads settle for
-tens of ns at a fixed vctrl), and open-loop runs of 62 ns each to preset vctrl within 0.2 MHz,
+needs about 91 cycles at tt after a reference that starts at 60 ns (the oscillator's loads settle
+for tens of ns at a fixed vctrl), and open-loop runs of 62 ns each to preset vctrl within 0.2 MHz,
 because the detector holds only about 1 MHz of frequency error. At the 16 to 31 s of CPU per
-reference cycle that the bench has measured on this machine, that is 25 to 45 minutes for the run
+reference cycle that the bench has measured on this machine, that is 30 to 55 minutes for the run
 and 5 to 20 more for its preset. The bench always takes the two runs rather than choosing by a
 measured time, so that CI does the same work on every machine; it still prints
-`cpu_s_per_cycle` and the whole loop's projection.
+`cpu_s_per_cycle` and the whole loop's projection (`projected_cpu_s`, the run alone).
 
 `make loop` runs the whole loop at tt (`--full`), which takes about an hour with its open-loop
 runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its third run

@@ -97,3 +97,14 @@ moved the filter's charge the right way in all 8 pairs judged; it ended 1.4 ps o
 The divider gave 15 cycles in each reference cycle with ct at 0.638 V peak and vcobuf at 4.17 mA.
 locked = 1. The transistor run's first 20 ns cost 20.6 s of CPU per reference cycle, the
 settling run 475 s and the transistor run 260 s.
+
+## Two runs with the gm cell enabled before the reference
+
+The open-loop runs had the gm cell disabled, which moves the oscillator by 1.6 MHz (note on the
+pull of the gm cell's enable), so the transistor run started 3.2 ps from the lock point where 6 ps
+was aimed. With every run on the closed loop's own deck, the signoff run at tt placed it 6.9 ps
+away and locked: the settling run started 14.2 ps from lock and held its last 10 cycles within
+0.359 ps, and the transistor run counted 30 in every cycle with the right correction in all 9
+pairs judged. The preset read 0.74 MHz high over 8 to 12 ns, and the oscillator's slow settling
+carried the phase to 13.6 ps from lock by the end of the 10 cycles, with every correction still
+against it. ss_hot and ff_cold failed as before.
