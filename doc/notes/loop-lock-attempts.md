@@ -69,6 +69,18 @@ tank there; the start landed about 12 ps from where it was aimed. Fix: the bench
 last crossing from before the open-loop run's ref edge on by whole periods, as the two runs do,
 and aims 16 ps beyond the lock point that it assumes.
 
+## Attempt 5: placed right, too slow to settle
+
+The whole loop at tt by hand (`--full`) after both fixes: band 8, gm code 0, vctrl preset to
+0.5755 V (7.50014 GHz over the 12 ns before the reference), 91 cycles. The start lay 10.6 ps from
+the final error, as aimed (-44.4 against -55.0 ps), every cycle counted 30, but the last 10 cycles
+still moved by 1.216 ps, so locked = 0. The phase approached lock at about 0.15 ps a cycle, far
+slower than the loop estimate (largest difference 108 % of the start), which takes the gm cell's
+gain and current limit from its block bench at vctrl 0.6 V and an ideal bias current. The run cost
+1849 s of CPU after three 62 ns open-loop runs. Measuring the detector at the corner in the same
+run, as the corner work plans, would set a run long enough; `doc/lock_transient.png` stays the
+plot of attempt 3.
+
 # Two runs in place of the whole loop
 
 The loop bench now shows lock by the specification's two runs (see the README). The runs below
