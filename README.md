@@ -41,7 +41,7 @@ column holds the specification's limits only, and a figure that misses one is ma
 | CPU per reference cycle, whole deck | 18.0 s | 16.6 s | 17.4 s | | schematic, loop bench in `signoff run`, first 20 ns of the transistor run, three corners at once |
 | CPU of the settling and transistor runs | 442 s, 241 s | 574 s, 222 s | 412 s, 238 s | | loop bench in `signoff run` |
 | MOS devices, whole deck and settling run | 549, 334 | 549, 334 | 549, 334 | | netlists of the loop bench |
-| Whole loop locked, outside CI | 1 | not run | 0 (miss) | 1 | schematic, loop bench with `--full`, attempt 3 in `doc/notes/loop-lock-attempts.md` |
+| Whole loop locked, outside CI | 1 (attempt 3), 0 (miss, attempt 5) | not run | 0 (miss, attempt 4) | 1 | schematic, loop bench with `--full`, attempts in `doc/notes/loop-lock-attempts.md` |
 | Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
 | Oscillator highest frequency (band 15, 0.9 V) | 8.121 GHz | 8.295 GHz | 7.961 GHz | at least 7.65 GHz | schematic, `benches/blocks/vco.sp` |
 | Least band overlap | 115 % | 49 % | 212 % | at least 30 % | schematic, `benches/blocks/vco.sp` |
@@ -137,7 +137,9 @@ measured time, so that CI does the same work on every machine; it still prints
 `make loop` runs the whole loop at tt (`--full`), which takes about an hour with its open-loop
 runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its third run
 locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and `doc/lock_transient.png` is
-that run's plot.
+that run's plot. Its fifth run, with the bench as it is now, started 10.6 ps away and had not
+settled after 91 cycles (last 10 cycles within 1.216 ps, locked = 0), because the detector is
+weaker in the loop than the block-bench gain that sets the run length.
 
 `spice/behavioural.sp` holds behavioural stand-ins of every leaf. Besides the settling run above,
 they serve as a development aid: `--full --transistors LIST` keeps the named leaves on transistors
