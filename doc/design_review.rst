@@ -102,7 +102,8 @@ Plan review
        exactly 30 and correct with the right sign. The transistor run times 20 ns for the CPU per
        reference cycle. At tt both runs pass in CI; at ss_hot and ff_cold the settling run does
        not lock (see the note on the gm cell at a low vctrl), so row lock stays pending. The
-       whole loop run outside CI locked at tt on its third attempt.
+       whole loop run outside CI locked at tt on its third attempt; its fifth, with the bench as
+       it is now, had not settled after the 91 cycles that the estimate set.
 
 Second review
 -------------
