@@ -138,7 +138,7 @@ measured time, so that CI does the same work on every machine; it still prints
 runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its third run
 locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and `doc/lock_transient.png` is
 that run's plot. Its fifth run, with the bench as it is now, started 10.6 ps away and had not
-settled after 91 cycles (last 10 cycles within 1.216 ps, locked = 0), because the detector is
+settled after 91 cycles (last 10 cycles within 1.216 ps, locked = 0), likely because the detector is
 weaker in the loop than the block-bench gain that sets the run length.
 
 `spice/behavioural.sp` holds behavioural stand-ins of every leaf. Besides the settling run above,
