@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 BUILD := build
 LEAVES := vco vcobuf spdiv outbuf sampler gmcell pulser lpf vwin pfd cp cmldiv2 divmux tspc15 tspc8 bias
-SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
+SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES)))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
