@@ -59,7 +59,7 @@ def bandwidth_and_margin(values):
     return f_unity, float(180.0 + phase)
 
 
-def _segment(a_matrix, b_vector, duration):
+def segment(a_matrix, b_vector, duration):
     # Exact discrete step of dx/dt = A x + B i over one segment
     size = a_matrix.shape[0]
     augmented = np.zeros((size + 1, size + 1))
@@ -69,22 +69,28 @@ def _segment(a_matrix, b_vector, duration):
     return step[:size, :size], step[:size, size]
 
 
-def simulate(values, phase_error_s, cycles, vctrl_offset_v=0.0, sinusoidal=True):
-    """Phase error at each reference edge, in seconds, positive when the oscillator leads."""
+def state_space(values):
+    """Filter and oscillator as dx/dt = A x + B i, x = (C1 voltage, vctrl, phase in rad)."""
     r, c1, c2 = values.r_ohm, values.c1_f, values.c2_f
     kv = 2 * np.pi * values.kvco_hz_per_v
-    w_vco = 2 * np.pi * values.f_vco_hz
-
-    # state: C1 voltage, vctrl, phase (all as deviations from lock)
     a = np.array([
         [-1 / (r * c1), 1 / (r * c1), 0.0],
         [1 / (r * c2), -1 / (r * c2), 0.0],
         [0.0, kv, 0.0],
     ])
     b = np.array([0.0, 1 / c2, 0.0])
-    before = _segment(a, b, values.pulse_delay_s)
-    during = _segment(a, b, values.pulse_s)
-    after = _segment(a, b, values.t_ref_s - values.pulse_delay_s - values.pulse_s)
+    return a, b
+
+
+def simulate(values, phase_error_s, cycles, vctrl_offset_v=0.0, sinusoidal=True):
+    """Phase error at each reference edge, in seconds, positive when the oscillator leads."""
+    w_vco = 2 * np.pi * values.f_vco_hz
+
+    # state: C1 voltage, vctrl, phase (all as deviations from lock)
+    a, b = state_space(values)
+    before = segment(a, b, values.pulse_delay_s)
+    during = segment(a, b, values.pulse_s)
+    after = segment(a, b, values.t_ref_s - values.pulse_delay_s - values.pulse_s)
 
     state = np.array([vctrl_offset_v, vctrl_offset_v, phase_error_s * w_vco])
     errors = np.empty(cycles)

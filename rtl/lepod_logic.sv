@@ -467,7 +467,8 @@ module lepod_logic #(
                             end
                         end
 
-                    // A good count on cmldiv2 means the divider failed and lock holds
+                    // A count on cmldiv2 that holds as long as lock qualification means the
+                    // divider failed and lock holds; a slow slip needs that long to show
                     S_RECHECK:
                         if (timer == 16'(TRIM_SETTLE - 1)) begin
                             detector_restart <= 1'b1;
@@ -482,8 +483,7 @@ module lepod_logic #(
                             stepped    <= 1'b0;
                             if (restarts != 4'hf)
                                 restarts <= restarts + 4'd1;
-                        end else if (timer >= 16'(TRIM_SETTLE + 1)
-                                && detector_held >= 16'(BACK_WINDOW)) begin
+                        end else if (timer >= 16'(TRIM_SETTLE + 1) && detector_held >= lock_cycles) begin
                             trim_fail        <= 1'b1;
                             state            <= S_RUN;
                             detector_restart <= 1'b1;

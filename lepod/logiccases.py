@@ -1,0 +1,381 @@
+# Logic bench cases under cocotb
+
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from lepod.logicloop import (OUTPUTS, REG_KVCO, REG_LOCK_CYCLES, REG_SETTING, Loop)
+from lepod.plant import CNT_CYCLES, Parameters
+
+CASES = Path(os.environ.get("LEPOD_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
+RESULTS = os.environ.get("LEPOD_LOGIC_RESULTS")
+SHORT_LOCK_CYCLES = 512
+LOCK_TIME_LIMIT_US = 30.0
+
+# Kvco window: 16 pairs 64 edges apart, stamps in 4 ns
+KVCO_PAIRS = 16
+KVCO_LAG = 64
+STAMP_S = 4e-9
+GM_LIMITS = (131, 185, 262)
+
+
+def parameters(name, **changes):
+    data = json.loads((CASES / ("logic_%s.json" % name)).read_text())
+    data.update(changes)
+    return Parameters.from_dict(data)
+
+
+def record(case, failures, loop=None, **figures):
+    if failures and loop is not None:
+        trace(loop)
+    simulator = os.environ.get("LEPOD_SIMULATOR", cocotb.SIM_NAME)
+    for failure in failures:
+        cocotb.log.error("%s: %s", case, failure)
+    cocotb.log.info("%s: %s %s", case, "pass" if not failures else "FAIL", figures)
+    if RESULTS:
+        with open(RESULTS, "a") as handle:
+            handle.write(json.dumps({"case": case, "simulator": simulator,
+                                     "failures": failures, "figures": figures}) + "\n")
+    assert not failures, "; ".join(failures)
+
+
+def expected_trim(dividing):
+    """Code two steps inside a failing edge, a bank end where nearer, a middle code if all divide."""
+    runs, start = [], None
+    for code in range(9):
+        if code < 8 and dividing[code]:
+            start = code if start is None else start
+        elif start is not None:
+            runs.append((start, code - 1))
+            start = None
+    if not runs:
+        return None, False
+    first, last = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
+    if (first, last) == (0, 7):
+        return 4, False
+    if first == 0:
+        return max(last - 1, 0), True
+    if last == 7:
+        return min(first + 1, 7), True
+    return (first + last) // 2, False
+
+
+def expected_gm(difference):
+    for code, limit in zip((3, 2, 1), GM_LIMITS):
+        if difference < limit:
+            return code
+    return 0
+
+
+def check(failures, condition, text):
+    if not condition:
+        failures.append(text)
+
+
+def in_run(loop):
+    return loop.status.state == "run"
+
+
+def trace(loop):
+    for time_us, state, word in loop.history:
+        cocotb.log.info("  %8.3f us  %-8s %04x", time_us, state, word)
+
+
+async def cold_start(dut, params, limit_us, until=None, lock_cycles=None, **options):
+    loop = Loop(dut, params, **options)
+    await loop.start()
+    if lock_cycles is not None:
+        loop.write(REG_LOCK_CYCLES, lock_cycles)
+    await loop.run(seconds=limit_us * 1e-6, until=until)
+    return loop
+
+
+def lock_checks(loop, failures, limit_us=LOCK_TIME_LIMIT_US):
+    lock_time = loop.lock_time_us()
+    check(failures, lock_time is not None, "phase error never settled within 1 ps")
+    if lock_time is not None:
+        check(failures, lock_time <= limit_us, "lock time %.2f us over %.0f us" % (lock_time, limit_us))
+    check(failures, not loop.ever_lol, "lol set")
+    check(failures, loop.max_restarts == 0, "%d restarts" % loop.max_restarts)
+    return lock_time
+
+
+@cocotb.test()
+async def normal_cold_start(dut):
+    params = parameters("nominal")
+    loop = await cold_start(dut, params, 140, until=lambda l: in_run(l) and l.settled_for_us() > 2)
+    failures = []
+    lock_time = lock_checks(loop, failures)
+    status = loop.status
+    controls = loop.controls
+    trim, edge = expected_trim(params.dividing_trim_codes)
+    check(failures, status.state == "run", "ends in %s, not run" % status.state)
+    check(failures, status.lock, "lock not set")
+    check(failures, controls.sel == 1, "sel is %d after trim" % controls.sel)
+    check(failures, controls.trim == trim, "trim %d, expected %d" % (controls.trim, trim))
+    check(failures, status.trim_edge == edge, "trim_edge %d" % status.trim_edge)
+    check(failures, not status.trim_fail, "trim_fail set")
+    vctrl = loop.plant.v2
+    check(failures, params.vwlo <= vctrl <= params.vwhi, "vctrl %.3f V outside the window" % vctrl)
+    record("normal_cold_start", failures, loop=loop, lock_time_us=lock_time, band=controls.band,
+           gm=controls.gm, trim=controls.trim)
+
+
+async def band_tie(dut, name):
+    params = parameters(name)
+    loop = await cold_start(dut, params, 45,
+                            until=lambda l: l.status.state == "qualify" and l.settled_for_us() > 3)
+    failures = []
+    lock_time = lock_checks(loop, failures)
+    check(failures, loop.controls.band == 8, "band %d, expected 8" % loop.controls.band)
+    vctrl = loop.plant.v2
+    check(failures, params.vwlo <= vctrl <= params.vwhi, "vctrl %.3f V outside the window" % vctrl)
+    record(name, failures, loop=loop, lock_time_us=lock_time, band=loop.controls.band,
+           stepped=loop.status.stepped)
+
+
+@cocotb.test()
+async def band_tie_above(dut):
+    await band_tie(dut, "tie_above")
+
+
+@cocotb.test()
+async def band_tie_below(dut):
+    await band_tie(dut, "tie_below")
+
+
+async def kvco_case(dut, name):
+    params = parameters(name)
+    failures = []
+    readings = []
+    for start in (0.0, 61.3, 127.9, 203.6):
+        loop = await cold_start(dut, params, 25, until=lambda l: l.status.state == "flock",
+                                start_cycles=start)
+        if loop.status.state != "flock":
+            failures.append("start %.1f: no Kvco result (state %s)" % (start, loop.status.state))
+            continue
+        band = loop.controls.band
+        gm = loop.controls.gm
+        difference = await loop.read(REG_KVCO)
+        difference -= 1 << 16 if difference >> 15 else 0
+        f_low = loop.plant.frequency(band, params.vlo)
+        f_high = loop.plant.frequency(band, params.vhi)
+        ideal = KVCO_PAIRS * KVCO_LAG * CNT_CYCLES / STAMP_S * (1 / f_low - 1 / f_high)
+        kvco = difference * STAMP_S * f_low * f_high / (
+            KVCO_PAIRS * KVCO_LAG * CNT_CYCLES * (params.vhi - params.vlo))
+        error = kvco / params.kvco_hz_per_v[band] - 1
+        readings.append(round(error * 100, 2))
+        check(failures, abs(error) <= 0.15, "start %.1f: Kvco off by %.1f %%" % (start, error * 100))
+        allowed = {expected_gm(ideal * 0.85), expected_gm(ideal), expected_gm(ideal * 1.15)}
+        check(failures, gm in allowed,
+              "start %.1f: gm %d, expected %s" % (start, gm, sorted(allowed)))
+        check(failures, expected_gm(difference) == gm, "start %.1f: gm %d does not follow %d"
+              % (start, gm, difference))
+    record(name, failures, kvco_error_pct=readings)
+
+
+@cocotb.test()
+async def kvco_low(dut):
+    await kvco_case(dut, "kvco_low")
+
+
+@cocotb.test()
+async def kvco_high(dut):
+    await kvco_case(dut, "kvco_high")
+
+
+@cocotb.test()
+async def edge_drift(dut):
+    params = parameters("nominal")
+
+    # Sweep the cnt delay by 7 ns peak to peak, across sampling edges
+    def drift(time_s):
+        return 3.5e-9 * math.sin(2 * math.pi * time_s / 30e-6)
+
+    loop = Loop(dut, params)
+    loop.plant.drift = drift
+    await loop.start()
+    await loop.run(seconds=150e-6, until=lambda l: l.first_lock_ps is not None
+                   and l.us(l.now_ps) > l.us(l.first_lock_ps) + 35)
+    failures = []
+    check(failures, loop.first_lock_ps is not None, "lock never set")
+    check(failures, not loop.ever_lol, "lol set while the edges drift")
+    check(failures, loop.max_restarts == 0, "%d restarts" % loop.max_restarts)
+    check(failures, loop.status.lock, "lock lost")
+    record("edge_drift", failures, loop=loop, state=loop.status.state)
+
+
+async def offset_case(dut, name, offset):
+    params = parameters("nominal")
+    loop = Loop(dut, params)
+    loop.plant.offset_sampling = offset
+    await loop.start()
+    await loop.run(seconds=75e-6)
+    failures = []
+    check(failures, not loop.ever_lock, "lock set with a %.2f %% offset" % (offset * 100))
+    check(failures, loop.ever_lol, "lol never set")
+    check(failures, loop.max_restarts >= 1, "no restart")
+    record(name, failures, loop=loop, restarts=loop.max_restarts)
+
+
+@cocotb.test()
+async def offset_above(dut):
+    await offset_case(dut, "offset_above", 5e-4)
+
+
+@cocotb.test()
+async def offset_below(dut):
+    await offset_case(dut, "offset_below", -5e-4)
+
+
+async def chain_fault(dut, name, rate, band):
+    params = parameters("nominal")
+    loop = Loop(dut, params)
+    loop.plant.chain_rate = rate
+    await loop.start()
+    await loop.run(seconds=30e-6, until=lambda l: l.status.state == "fault")
+    failures = []
+    check(failures, loop.status.state == "fault", "state %s, not fault" % loop.status.state)
+    check(failures, loop.status.count_fault, "count fault not reported")
+    check(failures, not loop.status.lock, "lock set")
+    if band is not None:
+        check(failures, loop.controls.band == band, "band %d, expected %d" % (loop.controls.band, band))
+    record(name, failures, loop=loop, time_us=loop.us(loop.now_ps))
+
+
+@cocotb.test()
+async def divider_silent(dut):
+    await chain_fault(dut, "divider_silent", 0.0, None)
+
+
+@cocotb.test()
+async def divider_slow(dut):
+    await chain_fault(dut, "divider_slow", 0.8, 15)
+
+
+@cocotb.test()
+async def trim_impossible(dut):
+    params = parameters("no_trim")
+    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES,
+                            until=lambda l: l.status.trim_fail)
+    await loop.run(seconds=20e-6)
+    failures = []
+    status = loop.status
+    check(failures, status.trim_fail, "trim_fail not set")
+    check(failures, loop.controls.sel == 0, "sel stays 1")
+    check(failures, status.lock, "lock dropped")
+    check(failures, status.state == "run", "state %s, not run" % status.state)
+    check(failures, not loop.ever_lol, "lol set")
+    check(failures, loop.max_restarts == 0, "%d restarts" % loop.max_restarts)
+    record("trim_impossible", failures, loop=loop, state=status.state)
+
+
+async def trim_rule(dut, name):
+    params = parameters(name)
+    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES,
+                            until=lambda l: in_run(l) and l.settled_for_us() > 1)
+    await loop.run(seconds=3e-6)
+    trim, edge = expected_trim(params.dividing_trim_codes)
+    failures = []
+    check(failures, loop.status.state == "run", "state %s, not run" % loop.status.state)
+    check(failures, loop.controls.trim == trim, "trim %d, expected %d" % (loop.controls.trim, trim))
+    check(failures, loop.status.trim_edge == edge, "trim_edge %d" % loop.status.trim_edge)
+    check(failures, loop.controls.sel == 1, "sel is 0")
+    check(failures, not loop.status.trim_fail, "trim_fail set")
+    record(name, failures, loop=loop, trim=loop.controls.trim, trim_edge=loop.status.trim_edge)
+
+
+@cocotb.test()
+async def trim_low_end(dut):
+    await trim_rule(dut, "trim_low_end")
+
+
+@cocotb.test()
+async def trim_top_end(dut):
+    await trim_rule(dut, "trim_top_end")
+
+
+@cocotb.test()
+async def trim_all(dut):
+    await trim_rule(dut, "trim_all")
+
+
+@cocotb.test()
+async def divider_fault_in_run(dut):
+    params = parameters("nominal")
+    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES, until=in_run)
+    failures = []
+    check(failures, loop.controls.sel == 1, "not running through the divider")
+    loop.plant.divider_dead_after_s = loop.plant.cycle * loop.plant.t_ref
+    await loop.run(seconds=15e-6)
+    status = loop.status
+    check(failures, status.trim_fail, "divider fault not reported")
+    check(failures, loop.controls.sel == 0, "sel stays 1")
+    check(failures, status.lock, "lock dropped")
+    check(failures, not loop.ever_lol, "lol set")
+    check(failures, loop.max_restarts == 0, "%d restarts" % loop.max_restarts)
+    record("divider_fault_in_run", failures, loop=loop, state=status.state)
+
+
+@cocotb.test()
+async def lock_lost_in_run(dut):
+    params = parameters("nominal")
+    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES, until=in_run)
+    failures = []
+    check(failures, loop.controls.sel == 1, "not running through the divider")
+    loop.plant.offset_sampling = 5e-3
+    await loop.run(seconds=20e-6, until=lambda l: l.max_restarts >= 1)
+    states = [state for _, state, _ in loop.history]
+    check(failures, "recheck" in states, "no recount on cmldiv2")
+    check(failures, loop.ever_lol, "lol not set")
+    check(failures, loop.max_restarts >= 1, "no restart from the band search")
+    check(failures, not loop.status.trim_fail, "loss of lock read as a divider fault")
+    record("lock_lost_in_run", failures, loop=loop, restarts=loop.max_restarts)
+
+
+@cocotb.test(skip=os.environ.get("LEPOD_SIMULATOR") == "verilator")
+async def reset_unknowns(dut):
+    period = 8000
+    unknown = set()
+
+    def scan():
+        for name in OUTPUTS + ["reg_rdata"]:
+            if not getattr(dut, name).value.is_resolvable:
+                unknown.add(name)
+
+    async def clock(cycles, toggle_cnt=False):
+        for k in range(cycles):
+            if toggle_cnt:
+                dut.cnt.value = (k // 2) % 2
+            dut.clk125.value = 1
+            await Timer(period // 2, unit="ps")
+            dut.clk125.value = 0
+            await Timer(period // 2, unit="ps")
+            scan()
+
+    # Assert reset with every input unknown
+    for name in ("cnt", "low", "high", "reg_we", "reg_addr", "reg_wdata"):
+        handle = getattr(dut, name)
+        handle.value = "x" * len(handle)
+    dut.clk125.value = 0
+    dut.reset_n.value = 0
+    await Timer(period, unit="ps")
+    scan()
+    await clock(4)
+
+    # Release it with the inputs driven
+    dut.cnt.value = 0
+    dut.low.value = 0
+    dut.high.value = 0
+    dut.reg_we.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    await clock(2)
+    dut.reset_n.value = 1
+    await clock(400, toggle_cnt=True)
+    failures = ["%s unknown" % name for name in sorted(unknown)]
+    record("reset_unknowns", failures, reset_unknowns=len(unknown))
