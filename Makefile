@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists deps test loop clean
+.PHONY: all netlists deps test loop logic logic-synth clean
 
 all: netlists $(BUILD)/.spiceinit
 
@@ -20,7 +20,7 @@ deps: $(BUILD)/deps.stamp
 
 $(BUILD)/deps.stamp: | $(BUILD)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
-	  numpy scipy matplotlib pytest
+	  numpy scipy matplotlib pytest cocotb
 	touch $@
 
 netlists: $(NETLISTS)
@@ -45,6 +45,15 @@ test: all deps
 
 loop: all deps
 	$(PYTHON) -m lepod.loopbench --corner tt --full --plot doc/lock_transient.png
+
+RTL := rtl/lepod_cnt_sampler.sv rtl/lepod_window.sv rtl/lepod_lock_detect.sv rtl/lepod_logic.sv
+
+# Check that Yosys reads and maps the RTL, then run the logic bench in both simulators
+logic-synth:
+	yosys -q -p 'read_slang $(RTL) --top lepod_logic; synth -top lepod_logic'
+
+logic: deps logic-synth
+	$(PYTHON) -m lepod.logicbench
 
 clean:
 	rm -rf $(BUILD)

@@ -125,17 +125,21 @@ async def normal_cold_start(dut):
            gm=controls.gm, trim=controls.trim)
 
 
-async def band_tie(dut, name):
+async def band_tie(dut, name, stepped=None):
     params = parameters(name)
-    loop = await cold_start(dut, params, 45,
-                            until=lambda l: l.status.state == "qualify" and l.settled_for_us() > 3)
     failures = []
-    lock_time = lock_checks(loop, failures)
-    check(failures, loop.controls.band == 8, "band %d, expected 8" % loop.controls.band)
-    vctrl = loop.plant.v2
-    check(failures, params.vwlo <= vctrl <= params.vwhi, "vctrl %.3f V outside the window" % vctrl)
-    record(name, failures, loop=loop, lock_time_us=lock_time, band=loop.controls.band,
-           stepped=loop.status.stepped)
+    outcomes = []
+    for start in (0.0, 80.3, 161.7):
+        loop = await cold_start(dut, params, 45, start_cycles=start,
+                                until=lambda l: l.status.state == "qualify" and l.settled_for_us() > 3)
+        lock_time = lock_checks(loop, failures)
+        check(failures, loop.controls.band == 8, "band %d, expected 8" % loop.controls.band)
+        vctrl = loop.plant.v2
+        check(failures, params.vwlo <= vctrl <= params.vwhi, "vctrl %.3f V outside the window" % vctrl)
+        outcomes.append((start, lock_time, loop.status.stepped))
+    if stepped:
+        check(failures, any(outcome[2] for outcome in outcomes), "the band never stepped")
+    record(name, failures, loop=loop, outcomes=outcomes)
 
 
 @cocotb.test()
@@ -146,6 +150,11 @@ async def band_tie_above(dut):
 @cocotb.test()
 async def band_tie_below(dut):
     await band_tie(dut, "tie_below")
+
+
+@cocotb.test()
+async def band_step(dut):
+    await band_tie(dut, "band_step", stepped=True)
 
 
 async def kvco_case(dut, name):

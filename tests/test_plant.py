@@ -1,0 +1,117 @@
+# Loop plant
+
+import json
+from pathlib import Path
+
+import pytest
+
+from lepod.plant import CNT_CYCLES, Controls, Parameters, Plant
+
+CASE = Path(__file__).parent / "cases" / "logic_nominal.json"
+F_LOCK = 7.5e9
+
+
+def parameters(**changes):
+    data = json.loads(CASE.read_text())
+    data.update(changes)
+    return Parameters.from_dict(data)
+
+
+def running(**changes):
+    values = dict(band=8, gm=1, en_bias=1, en_vco=1, en_buf=1, en_div=1, rst=0, hold=0b100)
+    values.update(changes)
+    return Controls(**values)
+
+
+def exact_bands():
+    # Band 8 sits exactly at 7.5 GHz and band 9 at 7.68 GHz
+    bands = [7.0e9 + 62.5e6 * i for i in range(16)]
+    bands[9] = 7.68e9
+    return bands
+
+
+def collect(plant, controls, cycles):
+    edges = []
+    for _ in range(cycles):
+        edges += plant.step(controls).edges
+    return edges
+
+
+def test_count_at_known_frequency():
+    plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=0.5)
+    edges = collect(plant, running(band=8), 960)
+    rising = [time for time, level in edges if level == 1]
+    # 3.84 us at 7.5 GHz is 28800 oscillator cycles, 120 cnt periods
+    assert len(rising) == 120
+    plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=0.5)
+    edges = collect(plant, running(band=9), 1000)
+    assert len([1 for _, level in edges if level == 1]) == 128
+
+
+def test_edge_order_and_timing():
+    plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=0.5, cnt_delay_s=1e-9)
+    edges = collect(plant, running(band=8), 100)
+    times = [time for time, _ in edges]
+    levels = [level for _, level in edges]
+    # First crossing is the falling one at 120 cycles, then half periods of 16 ns
+    assert levels[0] == 0
+    assert times[0] == round((120 - 0.5) / F_LOCK * 1e12 + 1000)
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+    assert all(abs((b - a) - 16000) <= 1 for a, b in zip(times, times[1:]))
+
+
+def test_hold_levels_move_frequency_and_window():
+    params = parameters(f_vmid_hz=exact_bands())
+    plant = Plant(params, start_cycles=0.5)
+    low = plant.step(running(hold=0b010))
+    assert low.low and not low.high
+    assert low.frequency_hz == pytest.approx(F_LOCK - 0.3 * params.kvco_hz_per_v[8], rel=1e-9)
+    high = plant.step(running(hold=0b001))
+    assert high.high and not high.low
+    assert high.frequency_hz == pytest.approx(F_LOCK + 0.3 * params.kvco_hz_per_v[8], rel=1e-9)
+    middle = plant.step(running(hold=0b100))
+    assert not middle.low and not middle.high
+    with pytest.raises(ValueError):
+        plant.step(running(hold=0b011))
+
+
+def test_helper_pulls_to_lock():
+    plant = Plant(parameters(), start_cycles=17.2)
+    controls = running(band=7, hold=0, en_cp=1, en_pfd=1)
+    for _ in range(2500):
+        step = plant.step(controls)
+    assert step.frequency_hz == pytest.approx(F_LOCK, abs=0.2e6)
+
+
+def test_sampling_loop_corrects_phase_both_ways():
+    for start in (0.15, -0.15):
+        plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=start)
+        controls = running(band=8, hold=0, en_gm=1)
+        first = plant.step(controls)
+        assert first.phase_error_s == pytest.approx(start / F_LOCK, rel=1e-6)
+        for _ in range(400):
+            step = plant.step(controls)
+        assert abs(step.phase_error_s) < 0.1e-12
+
+
+def test_divider_codes_and_silence():
+    params = parameters(f_vmid_hz=exact_bands())
+    plant = Plant(params, start_cycles=0.5)
+    assert not params.dividing_trim_codes[0] and params.dividing_trim_codes[3]
+    assert collect(plant, running(sel=1, trim=0), 200) == []
+    assert len(collect(plant, running(sel=1, trim=3), 200)) > 0
+    assert len(collect(plant, running(sel=0, trim=0), 200)) > 0
+    plant.chain_rate = 0.0
+    assert collect(plant, running(), 200) == []
+
+
+def test_parameter_file_must_be_exact():
+    data = json.loads(CASE.read_text())
+    Parameters.from_dict(data)
+    for broken in ({k: v for k, v in data.items() if k != "vwhi"},
+                   dict(data, extra=1.0),
+                   dict(data, f_vmid_hz=data["f_vmid_hz"][:15]),
+                   dict(data, dividing_trim_codes=[1] * 8),
+                   dict(data, vdd="1.2")):
+        with pytest.raises(ValueError):
+            Parameters.from_dict(broken)
