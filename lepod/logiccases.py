@@ -8,7 +8,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from lepod.logicloop import (OUTPUTS, REG_KVCO, REG_LOCK_CYCLES, REG_SETTING, Loop)
+from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_FORCE, REG_KVCO, REG_LOCK_CYCLES,
+                             REG_SETTING, Loop)
 from lepod.plant import CNT_CYCLES, Parameters
 
 CASES = Path(os.environ.get("LEPOD_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
@@ -344,6 +345,36 @@ async def lock_lost_in_run(dut):
     check(failures, loop.max_restarts >= 1, "no restart from the band search")
     check(failures, not loop.status.trim_fail, "loss of lock read as a divider fault")
     record("lock_lost_in_run", failures, loop=loop, restarts=loop.max_restarts)
+
+
+@cocotb.test()
+async def register_overrides(dut):
+    params = parameters("nominal")
+    loop = Loop(dut, params)
+    await loop.start()
+    await loop.run(seconds=2e-6)
+    failures = []
+    check(failures, loop.status.state == "band", "state %s, not band" % loop.status.state)
+
+    # Force band 5, gm 3, trim 6 and sel 1, then read them back
+    loop.write(REG_FORCE, 5 | 3 << 4 | 6 << 6 | 1 << 9)
+    loop.write(REG_CONTROL, 0xF)
+    await loop.run(cycles=12)
+    controls = loop.controls
+    check(failures, (controls.band, controls.gm, controls.trim, controls.sel) == (5, 3, 6, 1),
+          "forced outputs read %s" % [controls.band, controls.gm, controls.trim, controls.sel])
+    setting = await loop.read(REG_SETTING)
+    check(failures, setting == 5 | 3 << 4 | 6 << 6 | 1 << 9, "setting register %04x" % setting)
+    lock_cycles = await loop.read(REG_LOCK_CYCLES)
+    check(failures, lock_cycles == 5120, "lock cycles %d" % lock_cycles)
+
+    # Release the overrides and restart from the band search
+    loop.write(REG_CONTROL, 1 << 4)
+    await loop.run(cycles=12)
+    check(failures, loop.controls.sel == 0 and loop.controls.trim == 4,
+          "overrides still applied after release")
+    check(failures, loop.status.state == "band", "restart did not return to the band search")
+    record("register_overrides", failures, loop=loop)
 
 
 @cocotb.test(skip=os.environ.get("LEPOD_SIMULATOR") == "verilator")
