@@ -284,9 +284,9 @@ async def trim_impossible(dut):
     record("trim_impossible", failures, loop=loop, state=status.state)
 
 
-async def trim_rule(dut, name):
+async def trim_rule(dut, name, follow_drive=False):
     params = parameters(name)
-    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES,
+    loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES, follow_drive=follow_drive,
                             until=lambda l: in_run(l) and l.settled_for_us() > 1)
     await loop.run(seconds=3e-6)
     trim, edge = expected_trim(params.dividing_trim_codes)
@@ -306,7 +306,7 @@ async def trim_low_end(dut):
 
 @cocotb.test()
 async def trim_top_end(dut):
-    await trim_rule(dut, "trim_top_end")
+    await trim_rule(dut, "trim_top_end", follow_drive=True)
 
 
 @cocotb.test()

@@ -36,10 +36,11 @@ class Status:
 class Loop:
     """Drives clk125 and cnt from the plant, one reference cycle at a time."""
 
-    def __init__(self, dut, parameters, **plant_options):
+    def __init__(self, dut, parameters, follow_drive=False, **plant_options):
         self.dut = dut
         self.parameters = parameters
         self.plant = Plant(parameters, **plant_options)
+        self.plant.follow_drive = follow_drive
         self.period_ps = self.plant.period_ps
         self.origin_ps = None
         self.pending = []

@@ -144,6 +144,7 @@ class Plant:
         self.drift = None
         self.offset_sampling = 0.0
         self.chain_rate = 1.0
+        self.follow_drive = False
         self.divider_dead_after_s = None
         self._cache = {}
         self._spaces = {}
@@ -216,8 +217,9 @@ class Plant:
             theta_end = theta_start
         self.theta = theta_end
 
-        # Counter chain follows the oscillator while its source divides
-        rate = self.chain_rate if divides else 0.0
+        # Counter chain follows the oscillator while its source divides. A divider that does not
+        # divide is silent, or runs at its drive rate when it follows the drive.
+        rate = self.chain_rate if divides else (2.0 if self.follow_drive else 0.0)
         chain_end = chain_start + (theta_end - theta_start) * rate if counting else chain_start
         self.chain = chain_end
         if chain_end > chain_start:
@@ -244,8 +246,8 @@ class Plant:
         period = self.period_ps
         events = {0: ["ref"]}
 
-        # Feedback edges from the chain at the start frequency; one on the period boundary
-        # belongs to the next reference edge
+        # Feedback edges from the chain at the start frequency. An edge on the period boundary
+        # belongs to the next reference edge.
         if self.fb_pending:
             events[0].append("fb")
         self.fb_pending = False

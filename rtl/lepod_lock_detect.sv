@@ -42,7 +42,7 @@ module lepod_lock_detect (
                     first_wait <= first_wait + 5'd1;
                 end
             end else begin
-                // Judge at each edge; a missing edge trips once the difference reaches 6
+                // Judge at each edge, and trip on a missing edge once the difference reaches 6
                 if ((edge_seen && (next_difference >= 5'sd2 || next_difference <= -5'sd2))
                         || (!edge_seen && next_difference >= 5'sd6)) begin
                     trip       <= 1'b1;

@@ -343,7 +343,7 @@ module lepod_logic #(
                             end
                         end
 
-                    // Sampling loop alone; lock once the difference holds
+                    // Sampling loop alone, with lock once the difference holds
                     S_QUALIFY:
                         if (timer >= 16'd2 && detector_trip) begin
                             lol      <= 1'b1;
@@ -447,7 +447,7 @@ module lepod_logic #(
                                 end
                         endcase
 
-                    // Watch lock; a failing count through the divider is counted again on cmldiv2
+                    // Watch lock, and count again on cmldiv2 when the divider path fails
                     S_RUN:
                         if (detector_trip) begin
                             timer <= '0;
@@ -467,8 +467,8 @@ module lepod_logic #(
                             end
                         end
 
-                    // A count on cmldiv2 that holds as long as lock qualification means the
-                    // divider failed and lock holds; a slow slip needs that long to show
+                    // A count on cmldiv2 that holds as long as lock qualification means that the
+                    // divider failed and lock holds. A slow slip needs that long to show.
                     S_RECHECK:
                         if (timer == 16'(TRIM_SETTLE - 1)) begin
                             detector_restart <= 1'b1;

@@ -101,6 +101,9 @@ def test_divider_codes_and_silence():
     assert collect(plant, running(sel=1, trim=0), 200) == []
     assert len(collect(plant, running(sel=1, trim=3), 200)) > 0
     assert len(collect(plant, running(sel=0, trim=0), 200)) > 0
+    plant.follow_drive = True
+    rising = [1 for _, level in collect(plant, running(sel=1, trim=0), 1000) if level == 1]
+    assert len(rising) == 250
     plant.chain_rate = 0.0
     assert collect(plant, running(), 200) == []
 

@@ -131,8 +131,9 @@ The plant is stepped once per reference cycle. The oscillator runs at
 f_vmid_hz[band] + kvco_hz_per_v[band]·(vctrl − vmid). The filter and phase follow the state space of
 lepod/loopmodel.py, driven by the pump through a PFD on the feedback edges while en_cp and en_pfd are
 on, and by the sampled current of the gm cell while en_gm is on. A hold line clamps vctrl to its level.
-cnt edges come from the oscillator phase divided by 240 with sub-cycle timing. With sel = 1 the counter
-chain stops for a trim code that does not divide.
+cnt edges come from the oscillator phase divided by 240 with sub-cycle timing. With sel = 1 and a trim
+code that does not divide, the counter chain stops, or counts at twice the rate when the divider follows
+its drive.
 
 To run a cold start on your own parameters, use
 
@@ -156,7 +157,7 @@ amplitude_v, pulse_s, pulse_delay_s, f_ref_hz, n, dividing_trim_codes (8 boolean
 | offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, lol and a restart |
 | divider_silent, divider_slow | counter chain stopped, or counting 0.8 of the edges | fault state with count_fault, band 15 for the slow chain |
 | trim_impossible | no code divides | trim_fail, sel = 0, lock kept, no restart |
-| trim_low_end, trim_top_end, trim_all | codes 0 to 4, 6 and 7, and all | kept code and trim_edge by the rules above |
+| trim_low_end, trim_top_end, trim_all | codes 0 to 4, 6 and 7 (failing codes follow the drive), and all | kept code and trim_edge by the rules above |
 | divider_fault_in_run | divider stops after the trim | trim_fail, sel = 0, lock kept, no restart |
 | lock_lost_in_run | 0.5 % offset after the trim | recheck, lol and a restart, no trim_fail |
 | register_overrides | forced settings, read back, restart | outputs follow the forced values and return after release |
@@ -172,5 +173,4 @@ reach the logic. Replaying the windows on ideal edges over every starting phase 
 120 MHz/V and 27 % at 85 MHz/V. Below about 150 MHz/V the gm code can be one step off. The count
 assumes vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
 
-The plant has no pull from the trim code, sel or the gm enable, and its non-dividing divider is silent
-rather than running at its drive rate.
+The plant has no pull from the trim code, sel or the gm enable.
