@@ -362,7 +362,7 @@ async def register_overrides(dut):
     await loop.run(cycles=12)
     controls = loop.controls
     check(failures, (controls.band, controls.gm, controls.trim, controls.sel) == (5, 3, 6, 1),
-          "forced outputs read %s" % [controls.band, controls.gm, controls.trim, controls.sel])
+          "forced outputs read %s" % str([controls.band, controls.gm, controls.trim, controls.sel]))
     setting = await loop.read(REG_SETTING)
     check(failures, setting == 5 | 3 << 4 | 6 << 6 | 1 << 9, "setting register %04x" % setting)
     lock_cycles = await loop.read(REG_LOCK_CYCLES)

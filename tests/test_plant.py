@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lepod.plant import CNT_CYCLES, Controls, Parameters, Plant
+from lepod.plant import Controls, Parameters, Plant
 
 CASE = Path(__file__).parent / "cases" / "logic_nominal.json"
 F_LOCK = 7.5e9
