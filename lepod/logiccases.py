@@ -89,8 +89,12 @@ def trace(loop):
 async def cold_start(dut, params, limit_us, until=None, lock_cycles=None, **options):
     loop = Loop(dut, params, **options)
     await loop.start()
+    loop.setup_failures = []
     if lock_cycles is not None:
         loop.write(REG_LOCK_CYCLES, lock_cycles)
+        written = await loop.read(REG_LOCK_CYCLES)
+        if written != lock_cycles:
+            loop.setup_failures.append("lock_cycles reads %d after writing %d" % (written, lock_cycles))
     await loop.run(seconds=limit_us * 1e-6, until=until)
     return loop
 
@@ -273,7 +277,7 @@ async def trim_impossible(dut):
     loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES,
                             until=lambda l: l.status.trim_fail)
     await loop.run(seconds=20e-6)
-    failures = []
+    failures = list(loop.setup_failures)
     status = loop.status
     check(failures, status.trim_fail, "trim_fail not set")
     check(failures, loop.controls.sel == 0, "sel stays 1")
@@ -290,7 +294,7 @@ async def trim_rule(dut, name, follow_drive=False):
                             until=lambda l: in_run(l) and l.settled_for_us() > 1)
     await loop.run(seconds=3e-6)
     trim, edge = expected_trim(params.dividing_trim_codes)
-    failures = []
+    failures = list(loop.setup_failures)
     check(failures, loop.status.state == "run", "state %s, not run" % loop.status.state)
     check(failures, loop.controls.trim == trim, "trim %d, expected %d" % (loop.controls.trim, trim))
     check(failures, loop.status.trim_edge == edge, "trim_edge %d" % loop.status.trim_edge)
@@ -318,7 +322,7 @@ async def trim_all(dut):
 async def divider_fault_in_run(dut):
     params = parameters("nominal")
     loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES, until=in_run)
-    failures = []
+    failures = list(loop.setup_failures)
     check(failures, loop.controls.sel == 1, "not running through the divider")
     loop.plant.divider_dead_after_s = loop.plant.cycle * loop.plant.t_ref
     await loop.run(seconds=15e-6)
@@ -335,7 +339,7 @@ async def divider_fault_in_run(dut):
 async def lock_lost_in_run(dut):
     params = parameters("nominal")
     loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES, until=in_run)
-    failures = []
+    failures = list(loop.setup_failures)
     check(failures, loop.controls.sel == 1, "not running through the divider")
     loop.plant.offset_sampling = 5e-3
     await loop.run(seconds=20e-6, until=lambda l: l.max_restarts >= 1)

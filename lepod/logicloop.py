@@ -84,10 +84,15 @@ class Loop:
         dut.reset_n.value = 1
         self.reset_release_ps = self.now_ps
 
+        # Let the reset synchroniser release before any register write
+        await self.run(cycles=8)
+
     def write(self, address, data):
         self.writes.append((address, data))
 
     async def read(self, address):
+        while self.writes or int(self.dut.reg_we.value):
+            await self.run(cycles=1)
         self.dut.reg_addr.value = address
         self.status_skip = 4
         await self.run(cycles=6)

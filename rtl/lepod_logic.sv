@@ -112,24 +112,34 @@ module lepod_logic #(
     logic        command_restart;
     logic        command_clear;
 
+    // Release reset on clk125, so that no flop sees it leave near an edge
+    logic [1:0] reset_sync;
+    logic       ready_n;
+
+    always_ff @(posedge clk125 or negedge reset_n)
+        if (!reset_n) reset_sync <= '0;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+
+    assign ready_n = reset_sync[1];
+
     // Edge timing and the two counters
     lepod_cnt_sampler sampler (
-        .clk(clk125), .reset_n, .cnt, .edge_seen, .edge_early
+        .clk(clk125), .reset_n(ready_n), .cnt, .edge_seen, .edge_early
     );
 
     lepod_window window (
-        .clk(clk125), .reset_n, .start(window_start), .lag(window_lag), .pairs(window_pairs),
+        .clk(clk125), .reset_n(ready_n), .start(window_start), .lag(window_lag), .pairs(window_pairs),
         .edge_seen, .edge_early, .done(window_done), .timeout(window_timeout), .sum(window_sum)
     );
 
     lepod_lock_detect detector (
-        .clk(clk125), .reset_n, .restart(detector_restart), .edge_seen,
+        .clk(clk125), .reset_n(ready_n), .restart(detector_restart), .edge_seen,
         .trip(detector_trip), .held(detector_held)
     );
 
     // Resolve the window comparator outputs
-    always_ff @(posedge clk125 or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk125 or negedge ready_n)
+        if (!ready_n) begin
             low_sync  <= '0;
             high_sync <= '0;
         end else begin
@@ -188,8 +198,8 @@ module lepod_logic #(
     assign kvco_difference = $signed(sum_low - window_sum);
 
     // Sequence
-    always_ff @(posedge clk125 or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk125 or negedge ready_n)
+        if (!ready_n) begin
             state            <= S_BIAS;
             step             <= P_SETTLE;
             timer            <= '0;
@@ -495,8 +505,8 @@ module lepod_logic #(
         end
 
     // Drive the analog blocks from the state
-    always_ff @(posedge clk125 or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk125 or negedge ready_n)
+        if (!ready_n) begin
             en_bias <= 1'b0;
             en_vco  <= 1'b0;
             en_buf  <= 1'b0;
@@ -533,8 +543,8 @@ module lepod_logic #(
         end
 
     // Register block
-    always_ff @(posedge clk125 or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk125 or negedge ready_n)
+        if (!ready_n) begin
             force_enable    <= '0;
             force_band      <= 4'd8;
             force_gm        <= 2'd1;
