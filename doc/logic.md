@@ -75,7 +75,7 @@ detector trips when no edge arrives, so a silent divider never stalls the trim s
 | Port | Direction | Width | Connects to |
 |---|---|---|---|
 | clk125 | in | 1 | pulser clk125 |
-| reset_n | in | 1 | IP reset, active low, asynchronous |
+| reset_n | in | 1 | IP reset, active low, asserted at once and released through two flops on clk125 |
 | cnt | in | 1 | tspc8 out |
 | low, high | in | 1 each | vwin low and high |
 | band | out | 4 | vco band3 to band0 |
