@@ -8,12 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CONTROLS = ["en_bias", "band3", "band2", "band1", "band0", "en_vco", "en_buf",
-            "trim2", "trim1", "trim0", "gm1", "gm0", "en_gm", "hold1", "hold0",
+            "trim2", "trim1", "trim0", "gm1", "gm0", "en_gm", "hold2", "hold1", "hold0",
             "en_cp", "en_pfd", "en_div", "rst", "sel"]
 
 # Locked state after hand-off: helper pump off, sampling loop on
-LOCKED_STATE = {"en_bias": 1, "en_vco": 1, "en_buf": 1, "en_gm": 1, "hold1": 0,
-                "hold0": 0, "en_cp": 0, "en_pfd": 0, "en_div": 1, "rst": 0, "sel": 0}
+LOCKED_STATE = {"en_bias": 1, "en_vco": 1, "en_buf": 1, "en_gm": 1, "hold2": 0,
+                "hold1": 0, "hold0": 0, "en_cp": 0, "en_pfd": 0, "en_div": 1, "rst": 0, "sel": 0}
 
 SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.ct)",
          "v(xcore.dp)", "v(xcore.dn)", "v(outp)", "v(outn)", "v(xcore.clks)", "v(xcore.pulse)",

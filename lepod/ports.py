@@ -8,8 +8,8 @@ PORTS = {
     "sampler": "vp vn clks clksb hp hn vdd vss",
     "gmcell": "hp hn pulse en gm1 gm0 vctrl ib vdd vss",
     "pulser": "ref clks clksb pulse clk125 ib vdd vss",
-    "lpf": "vctrl vmid vlo vhi hold1 hold0 vdd vss",
-    "vwin": "vctrl vlo vhi clk low high vdd vss",
+    "lpf": "vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss",
+    "vwin": "vctrl vwlo vwhi clk low high vdd vss",
     "pfd": "ref fb up dn en vdd vss",
     "cp": "up dn en vctrl ib vdd vss",
     "cmldiv2": "inp inn outp outn en ib vdd vss",
@@ -17,5 +17,5 @@ PORTS = {
     "tspc15": "in rst out vdd vss",
     "tspc8": "in rst out vdd vss",
     "bias": "en ib_vco ib_vcobuf ib_outbuf ib_gm ib_pulser ib_cp ib_cmldiv ib_divmux "
-            "vmid vlo vhi vdd vss",
+            "vmid vlo vhi vwlo vwhi vdd vss",
 }

@@ -76,14 +76,14 @@ rib ib vss 10k
 .ends pulser
 
 * loop filter, hold switches open
-.subckt lpf vctrl vmid vlo vhi hold1 hold0 vdd vss
+.subckt lpf vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss
 rz vctrl zero 2.7k
 c1 zero vss 60p
 c2 vctrl vss 3p
 .ends lpf
 
 * window comparator: outputs held low
-.subckt vwin vctrl vlo vhi clk low high vdd vss
+.subckt vwin vctrl vwlo vwhi clk low high vdd vss
 rlow low vss 10k
 rhigh high vss 10k
 .ends vwin
@@ -133,7 +133,7 @@ adac [q] [out] sb_dac
 
 * bias: 50 uA into every ib, ideal references
 .subckt bias en ib_vco ib_vcobuf ib_outbuf ib_gm ib_pulser ib_cp ib_cmldiv ib_divmux
-+ vmid vlo vhi vdd vss
++ vmid vlo vhi vwlo vwhi vdd vss
 i1 vdd ib_vco 50u
 i2 vdd ib_vcobuf 50u
 i3 vdd ib_outbuf 50u
@@ -143,9 +143,13 @@ i6 vdd ib_cp 50u
 i7 vdd ib_cmldiv 50u
 i8 vdd ib_divmux 50u
 vm vmidi vss 0.6
-vl vloi vss 0.35
-vh vhii vss 0.85
+vl vloi vss 0.3
+vh vhii vss 0.9
+vwl vwloi vss 0.45
+vwh vwhii vss 0.75
 rm vmidi vmid 1k
 rl vloi vlo 1k
 rh vhii vhi 1k
+rwl vwloi vwlo 1k
+rwh vwhii vwhi 1k
 .ends bias

@@ -6,12 +6,12 @@
 * its current.
 .subckt lepod_core vdd vddbuf vss ref outp outn
 + en_bias band3 band2 band1 band0 en_vco en_buf trim2 trim1 trim0
-+ gm1 gm0 en_gm hold1 hold0 en_cp en_pfd en_div rst sel
++ gm1 gm0 en_gm hold2 hold1 hold0 en_cp en_pfd en_div rst sel
 + clk125 cnt low high
 
 * bias
 xbias en_bias ib_vco ib_vcobuf ib_outbuf ib_gm ib_pulser ib_cp ib_cmldiv ib_divmux
-+ vmid vlo vhi vdd vss bias
++ vmid vlo vhi vwlo vwhi vdd vss bias
 
 * oscillator and its coil
 xvco tp tn vctrl band3 band2 band1 band0 en_vco ib_vco vdd vss vco
@@ -28,8 +28,8 @@ xoutbuf dp dn outp outn ib_outbuf vdd vss outbuf
 xpulser ref clks clksb pulse clk125 ib_pulser vdd vss pulser
 xsampler tp tn clks clksb hp hn vdd vss sampler
 xgmcell hp hn pulse en_gm gm1 gm0 vctrl ib_gm vdd vss gmcell
-xlpf vctrl vmid vlo vhi hold1 hold0 vdd vss lpf
-xvwin vctrl vlo vhi clk125 low high vdd vss vwin
+xlpf vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss lpf
+xvwin vctrl vwlo vwhi clk125 low high vdd vss vwin
 
 * frequency-lock helper and counters
 xcmldiv2 tp tn cdp cdn en_div ib_cmldiv vdd vss cmldiv2

@@ -11,7 +11,8 @@ ven ensource 0 pwl(0 0 10u {vdd} 17u {vdd} 17.1u 0)
 ren ensource en 1k
 
 * each output into a diode-connected NMOS, as every block sinks it
-xbias en ibvco ibvcobuf iboutbuf ibgm ibpulser ibcp ibcmldiv ibdivmux vmid vlo vhi vdd vss bias
+xbias en ibvco ibvcobuf iboutbuf ibgm ibpulser ibcp ibcmldiv ibdivmux vmid vlo vhi vwlo vwhi vdd vss
++ bias
 vmvco ibvco dvco 0
 xdvco dvco dvco vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 vmvcobuf ibvcobuf dvcobuf 0
@@ -30,12 +31,14 @@ vmdivmux ibdivmux ddivmux 0
 xddivmux ddivmux ddivmux vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 cwib ibvco 0 50f
 
-* reference loads: comparator gates, and the filter through its hold switch to vmid at 12 us
-cgvlo vlo 0 10f
-cgvhi vhi 0 10f
+* reference loads: comparator gates on vwlo and vwhi, and the filter through its hold
+* switch to vmid at 12 us
+cgvwlo vwlo 0 10f
+cgvwhi vwhi 0 10f
+vhold2 hold2 0 pwl(0 0 12u 0 12.05u {vdd})
 vhold1 hold1 0 0
-vhold0 hold0 0 pwl(0 0 12u 0 12.05u {vdd})
-xlpf vctrl vmid vlo vhi hold1 hold0 vdd vss lpf
+vhold0 hold0 0 0
+xlpf vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss lpf
 
 .control
 set num_threads=1
@@ -54,10 +57,19 @@ meas tran m_divmux find i(vmdivmux) at=11.9u
 meas tran m_vmid find v(vmid) at=11.9u
 meas tran m_vlo find v(vlo) at=11.9u
 meas tran m_vhi find v(vhi) at=11.9u
+meas tran m_vwlo find v(vwlo) at=11.9u
+meas tran m_vwhi find v(vwhi) at=11.9u
+meas tran m_vdd find v(vdd) at=11.9u
 meas tran m_supply find i(vdd) at=11.9u
 
 * start-up on the ramp, filter settling and shut-down
-meas tran m_start when i(vmvco)=45u rise=1
+if m_vco lt 5u
+  echo "bias: FAIL the reference did not start"
+  quit 1
+end
+let startlevel = 0.9*m_vco
+let m_start = -1
+meas tran m_start when i(vmvco)=$&startlevel rise=1
 let target = 0.99*v(vmid)
 meas tran m_settle when v(vctrl)=target rise=1 td=12u
 meas tran m_vmidload min v(vmid) from=12u to=14u
@@ -84,8 +96,18 @@ echo "ib_divmux_ua = $&ib_divmux_ua"
 echo "vmid_v = $&m_vmid"
 echo "vlo_v = $&m_vlo"
 echo "vhi_v = $&m_vhi"
+echo "vwlo_v = $&m_vwlo"
+echo "vwhi_v = $&m_vwhi"
+let vhi_below_vdd_v = m_vdd - m_vhi
+let vwhi_below_vdd_v = m_vdd - m_vwhi
+echo "vhi_below_vdd_v = $&vhi_below_vdd_v"
+echo "vwhi_below_vdd_v = $&vwhi_below_vdd_v"
 let supply_ma = -m_supply*1e3
 echo "supply_ma = $&supply_ma"
+if m_start le 0
+  echo "bias: FAIL no start-up time"
+  quit 1
+end
 let startup_us = m_start*1e6
 echo "startup_us = $&startup_us"
 let filter_settle_us = (m_settle-12e-6)*1e6

@@ -1,26 +1,43 @@
 Feedback divider chain
 .include ../corners/tt.spice
+.include ../../build/bias.spice
 .include ../../build/cmldiv2.spice
 .include ../../build/divmux.spice
 .include ../../build/tspc15.spice
 .include ../../build/tspc8.spice
 
-* supplies, one ammeter per block
+* part 0 is the chain on the bias block, part 1 tspc15 alone, part 2 tspc8 alone;
+* each run holds only the devices of its part
+.param part=0 fin=7.5g held=1
+.param fast0=0 fast1=0 count0=0 count1=0 count2=0
+
 vdd vdd 0 {vdd}
+
+.if (part == 0)
+* supplies, one ammeter per block
 vcml vdd vddcml 0
 vmux vdd vddmux 0
 vt15 vdd vddt15 0
 vt8 vdd vddt8 0
-vfast vdd vddfast 0
-vcount vdd vddcount 0
-iibcml vdd ibcml 50u
-iibmux vdd ibmux 50u
 ven en 0 {vdd}
 vsel sel 0 0
 
-* tank drive, 0.9 V peak differential through 30 Ohm per side
-vtankp tankp 0 sin(0.6 0.45 7.5g)
-vtankn tankn 0 sin(0.6 -0.45 7.5g)
+* bias block, the outputs of other blocks into diodes as those blocks take them
+xbias en ibvco ibvcobuf iboutbuf ibgm ibpulser ibcp ibcmlbias ibmuxbias vmid vlo vhi vwlo vwhi
++ vdd 0 bias
+xdvco ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdvcobuf ibvcobuf ibvcobuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdoutbuf iboutbuf iboutbuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdgm ibgm ibgm 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdpulser ibpulser ibpulser 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+vibcml ibcmlbias ibcml 0
+vibmux ibmuxbias ibmux 0
+
+* tank drive, 0.85 V peak differential through 30 Ohm per side, below the
+* oscillator's least swing over the corners
+vtankp tankp 0 sin(0.6 0.425 {fin})
+vtankn tankn 0 sin(0.6 -0.425 {fin})
 rtankp tankp inp 30
 rtankn tankn inn 30
 
@@ -36,130 +53,143 @@ cpfd fb 0 5f
 xt8 fb rst cnt vddt8 0 tspc8
 clogic cnt 0 5f
 
-* divide-by-15 alone, clock held low until its run
-vclock clocksource 0 pulse(0 {vdd} 1 25p 25p 100p 250p)
-rclock clocksource fast 50
-vrfast rfast 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-xfast fast rfast fbfast vddfast 0 tspc15
-cfast fbfast 0 10f
-
-* divide-by-8 alone, reference-like 250 MHz drive held low until its run
-vref refsource 0 pulse(0 {vdd} 1 100p 100p 1.9n 4n)
-rref refsource slow 100
-vrcount rcount 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
-xcount slow rcount cntalone vddcount 0 tspc8
-ccount cntalone 0 5f
-
 * the latches start balanced in simulation, so an initial imbalance breaks the tie
 .ic v(ap)=1.1 v(an)=0.9
+
+.elseif (part == 1)
+* divide-by-15 alone, rst released at 1 ns, or held low from the start when held = 0
+* with the state set by the bit parameters (the divide-by-3 cycles 10 11 01, the
+* divide-by-5 cycles 100 101 111 010 110)
+vclock clocksource 0 pulse(0 0 1 25p 25p 100p 250p)
+rclock clocksource fast 50
+vrfast rfast 0 pwl(0 {vdd*held} 1n {vdd*held} 1.05n 0)
+xfast fast rfast fbfast vdd 0 tspc15
+cfast fbfast 0 10f
+.ic v(xfast.fast0)={fast0*vdd} v(xfast.fast1)={fast1*vdd} v(xfast.count0)={count0*vdd}
+.ic v(xfast.count1)={count1*vdd} v(xfast.count2)={count2*vdd}
+
+.else
+* divide-by-8 alone, reference-like 250 MHz drive
+vref refsource 0 pulse(0 {vdd} 0 100p 100p 1.9n 4n)
+rref refsource slow 100
+vrcount rcount 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
+vcount vdd vddcount 0
+xcount slow rcount cntalone vddcount 0 tspc8
+ccount cntalone 0 5f
+.endif
 
 .control
 set num_threads=1
 option method=trap
+set failures = 0
 
-* chain at 7.5 GHz
-echo "fbdiv: chain run"
-tran 2p 14.6n 0 2p
-let th = v(vdd)[0]/2
-let n = length(time)
-let tnext = time[1,n-1]
+* bias currents taken by cmldiv2 and divmux
+op
+let ib_cmldiv2_ua = i(vibcml)*1e6
+let ib_divmux_ua = i(vibmux)*1e6
+let ib_cmldiv2_pin_v = v(ibcml)
+echo "ib_cmldiv2_ua = $&ib_cmldiv2_ua"
+echo "ib_divmux_ua = $&ib_divmux_ua"
+echo "ib_cmldiv2_pin_v = $&ib_cmldiv2_pin_v"
+let level = v(vdd)
+set supply = "$&level"
 
-* per-cycle counts: cmldiv2, divmux to tspc15
-let tankedge = ((v(inp)-v(inn))[1,n-1] gt 0) * ((v(inp)-v(inn))[0,n-2] le 0)
-let clkedge = (v(clk)[1,n-1] gt th) * (v(clk)[0,n-2] le th)
-let cml_low = 100
-let cml_high = 0
-let k = 4
-while k le 12
-  let t0 = -1
-  let t1 = -1
-  meas tran t0 when v(ap)=v(an) rise=$&k
-  let kk = k + 1
-  meas tran t1 when v(ap)=v(an) rise=$&kk
-  if t1 gt t0
-    let c = floor(mean(tankedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
-    if c lt cml_low
-      let cml_low = c
+* chain at the ends and the middle of the band range
+foreach ghz 6.9 7.5 8.1
+  echo "fbdiv: chain at $ghz GHz"
+  let fhz = $ghz*1e9
+  alterparam fin=$&fhz
+  reset
+  let stop = 6e-9 + 3.3*30/($ghz*1e9)
+  tran 2p $&stop 0 2p
+  let th = v(vdd)[0]/2
+  let n = length(time)
+  let tnext = time[1,n-1]
+
+  * tank cycles in each cmldiv2 period
+  let tankedge = ((v(inp)-v(inn))[1,n-1] gt 0) * ((v(inp)-v(inn))[0,n-2] le 0)
+  let clkedge = (v(clk)[1,n-1] gt th) * (v(clk)[0,n-2] le th)
+  let cml_low = 100
+  let cml_high = 0
+  let cml_periods = 0
+  let k = 4
+  while k le 12
+    let t0 = -1
+    let t1 = -1
+    meas tran t0 when v(ap)=v(an) rise=$&k
+    let kk = k + 1
+    meas tran t1 when v(ap)=v(an) rise=$&kk
+    if t1 gt t0
+      let c = floor(mean(tankedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
+      let cml_periods = cml_periods + 1
+      let cml_low = (c lt cml_low) ? c : cml_low
+      let cml_high = (c gt cml_high) ? c : cml_high
     end
-    if c gt cml_high
-      let cml_high = c
-    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-echo "cmldiv2_cycles_min = $&cml_low"
-echo "cmldiv2_cycles_max = $&cml_high"
 
-let div15_low = 100
-let div15_high = 0
-let div15_periods = 0
-let k = 1
-while k le 2
-  let t0 = -1
-  let t1 = -1
-  meas tran t0 when v(fb)=$&th rise=$&k from=5.1n
-  let kk = k + 1
-  meas tran t1 when v(fb)=$&th rise=$&kk from=5.1n
-  if t1 gt t0
-    let c = floor(mean(clkedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
-    let div15_periods = div15_periods + 1
-    if c lt div15_low
-      let div15_low = c
+  * divmux clock cycles in each tspc15 period, after rst
+  let div15_low = 100
+  let div15_high = 0
+  let div15_periods = 0
+  let k = 1
+  while k le 2
+    let t0 = -1
+    let t1 = -1
+    meas tran t0 when v(fb)=$&th rise=$&k from=5.1n
+    let kk = k + 1
+    meas tran t1 when v(fb)=$&th rise=$&kk from=5.1n
+    if t1 gt t0
+      let c = floor(mean(clkedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
+      let div15_periods = div15_periods + 1
+      let div15_low = (c lt div15_low) ? c : div15_low
+      let div15_high = (c gt div15_high) ? c : div15_high
     end
-    if c gt div15_high
-      let div15_high = c
-    end
+    let k = k + 1
   end
-  let k = k + 1
+  if cml_periods eq 9 and cml_low eq 2 and cml_high eq 2 and div15_periods eq 2 and div15_low eq 15 and div15_high eq 15
+    echo "fbdiv: chain divides at $ghz GHz"
+  else
+    echo "fbdiv: FAIL chain at $ghz GHz: cmldiv2 $&cml_periods periods of $&cml_low to $&cml_high, tspc15 $&div15_periods periods of $&div15_low to $&div15_high"
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+
+  * clock swing and block currents at the middle of the range
+  if $ghz eq 7.5
+    let stop = time[n-1]
+    meas tran clk_high max v(clk) from=6n to=$&stop
+    meas tran clk_low min v(clk) from=6n to=$&stop
+    meas tran i_cmldiv2 avg i(vcml) from=6n to=$&stop
+    meas tran i_divmux avg i(vmux) from=6n to=$&stop
+    meas tran i_tspc15 avg i(vt15) from=6n to=$&stop
+    let i_cmldiv2_ma = i_cmldiv2*1e3
+    let i_divmux_ma = i_divmux*1e3
+    let i_tspc15_ma = i_tspc15*1e3
+    let p_divmux_tspc15_mw = (i_divmux + i_tspc15)*v(vdd)[0]*1e3
+    echo "clk_high_v = $&clk_high"
+    echo "clk_low_v = $&clk_low"
+    echo "i_cmldiv2_ma = $&i_cmldiv2_ma"
+    echo "i_divmux_ma = $&i_divmux_ma"
+    echo "i_tspc15_ma = $&i_tspc15_ma"
+    echo "p_divmux_tspc15_mw = $&p_divmux_tspc15_mw"
+  end
 end
-echo "tspc15_cycles_min = $&div15_low"
-echo "tspc15_cycles_max = $&div15_high"
-echo "tspc15_periods_counted = $&div15_periods"
-
-* clock swing and block currents over the counted window
-meas tran clk_high max v(clk) from=6n to=14.6n
-meas tran clk_low min v(clk) from=6n to=14.6n
-meas tran i_cmldiv2 avg i(vcml) from=6n to=14.6n
-meas tran i_divmux avg i(vmux) from=6n to=14.6n
-meas tran i_tspc15 avg i(vt15) from=6n to=14.6n
-meas tran i_tspc8 avg i(vt8) from=6n to=14.6n
-let i_cmldiv2_ma = i_cmldiv2*1e3
-let i_divmux_ma = i_divmux*1e3
-let i_tspc15_ma = i_tspc15*1e3
-let i_tspc8_ma = i_tspc8*1e3
-print i_cmldiv2_ma i_divmux_ma i_tspc15_ma i_tspc8_ma
-
-* cmldiv2 input capacitance from the fundamental at inp over 12 tank cycles
-let w = 2*pi*7.5e9
-let iin = (v(tankp)-v(inp))/30
-let vin = v(inp)-0.6
-let icos = iin*cos(w*time)
-let isin = iin*sin(w*time)
-let vcos = vin*cos(w*time)
-let vsin = vin*sin(w*time)
-meas tran ic integ icos from=6n to=7.6n
-meas tran is integ isin from=6n to=7.6n
-meas tran vc integ vcos from=6n to=7.6n
-meas tran vs integ vsin from=6n to=7.6n
-let cin_ff = (ic*vs - is*vc)/(vc*vc + vs*vs)/w*1e15
-print cin_ff
+alterparam part=1
+reset
 
 * divide-by-15 alone: clock frequencies in rising order
 echo "fbdiv: tspc15 alone"
-alter @vtankp[sin] = [ 0.6 0 7.5g ]
-alter @vtankn[sin] = [ 0.6 0 7.5g ]
-let supply = th*2
 set fmax = 0
 set failed = 0
-foreach f 4.5 5 5.5 6 6.5 7
+foreach f 4.5 5 5.5 6
   if $failed eq 0
     let period = 1/($f*1e9)
     let high = period/2 - 25e-12
-    let tstop = 1.1e-9 + 36*period
-    alter @vclock[pulse] = [ 0 $&supply 0 25p 25p $&high $&period ]
+    let tstop = 1.1e-9 + 52*period
+    alter @vclock[pulse] = [ 0 $supply 0 25p 25p $&high $&period ]
     tran 2p $&tstop 0 2p
     let th = v(vdd)[0]/2
-    let supply = th*2
     let m = length(time)
     let tlater = time[1,m-1]
     let fastedge = (v(fast)[1,m-1] gt th) * (v(fast)[0,m-2] le th)
@@ -187,40 +217,112 @@ foreach f 4.5 5 5.5 6 6.5 7
     echo "fbdiv: $f GHz, periods of 15 = $&good"
   end
 end
-echo "tspc15_fmax_ghz = $fmax"
+if $fmax eq 0
+  echo "fbdiv: FAIL tspc15 does not divide at 4.5 GHz"
+  let count = $failures + 1
+  set failures = "$&count"
+else
+  echo "tspc15_fmax_ghz = $fmax"
+end
+
+* divide-by-15 from every wrong state at 4.5 GHz: first output edge within
+* 19 clock cycles (one output cycle and a divide-by-5 step), then two periods of 15
+echo "fbdiv: tspc15 from every wrong state"
+set first_worst = 0
+set recovered = 0
+* states as fast0 fast1 count0 count1 count2, fast0 the highest bit
+foreach code 0 1 2 3 4 5 6 7 8 9 11 16 17 19 24 25 27
+  let bits = floor($code/2^vector(5)) - 2*floor($code/2^(vector(5)+1))
+  let bit = bits[4]
+  alterparam fast0=$&bit
+  let bit = bits[3]
+  alterparam fast1=$&bit
+  let bit = bits[2]
+  alterparam count0=$&bit
+  let bit = bits[1]
+  alterparam count1=$&bit
+  let bit = bits[0]
+  alterparam count2=$&bit
+  alterparam held=0
+  reset
+  alter @vclock[pulse] = [ 0 $supply 0 25p 25p 86.1p 222.2p ]
+  tran 5p 11.33n 0 5p
+  let th = v(vdd)[0]/2
+  let m = length(time)
+  let tlater = time[1,m-1]
+  let wrongedge = (v(fast)[1,m-1] gt th) * (v(fast)[0,m-2] le th)
+  let t0 = -1
+  meas tran t0 when v(fbfast)=$&th rise=1
+  let first = 100
+  if t0 gt 0
+    let first = floor(mean(wrongedge * (tlater le t0)) * length(tlater) + 0.5)
+  end
+  let good = 0
+  let k = 1
+  while k le 2
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(fbfast)=$&th rise=$&k
+    let kk = k + 1
+    meas tran t2 when v(fbfast)=$&th rise=$&kk
+    if t2 gt t1 and t1 gt 0
+      let c = floor(mean(wrongedge * (tlater gt t1) * (tlater le t2)) * length(tlater) + 0.5)
+      if c eq 15
+        let good = good + 1
+      end
+    end
+    let k = k + 1
+  end
+  if first le 19 and good eq 2
+    let count = $recovered + 1
+    set recovered = "$&count"
+    echo "fbdiv: state $code, first edge after $&first cycles, then 2 periods of 15"
+  else
+    echo "fbdiv: FAIL state $code, first edge after $&first cycles, $&good periods of 15 in 2"
+  end
+  if first gt $first_worst
+    set first_worst = "$&first"
+  end
+end
+if $recovered eq 17
+  echo "tspc15_wrong_states_recovered = $recovered"
+  echo "tspc15_first_edge_cycles_max = $first_worst"
+else
+  echo "fbdiv: FAIL $recovered of 17 wrong states recovered"
+  let count = $failures + 1
+  set failures = "$&count"
+end
 
 * divide-by-8 alone from a 250 MHz drive
 echo "fbdiv: tspc8 alone"
-alter @vclock[pulse] = [ 0 0 1 25p 25p 100p 250p ]
-let supply = th*2
-alter @vref[pulse] = [ 0 $&supply 0 100p 100p 1.9n 4n ]
+alterparam part=2
+reset
 tran 10p 75n
 let th = v(vdd)[0]/2
 let p = length(time)
 let tlate = time[1,p-1]
 let slowedge = (v(slow)[1,p-1] gt th) * (v(slow)[0,p-2] le th)
-let div8_low = 100
-let div8_high = 0
-let k = 1
-while k le 1
-  let t0 = -1
-  let t1 = -1
-  meas tran t0 when v(cntalone)=$&th rise=$&k from=5.1n
-  let kk = k + 1
-  meas tran t1 when v(cntalone)=$&th rise=$&kk from=5.1n
-  if t1 gt t0
-    let c = floor(mean(slowedge * (tlate gt t0) * (tlate le t1)) * length(tlate) + 0.5)
-    if c lt div8_low
-      let div8_low = c
-    end
-    if c gt div8_high
-      let div8_high = c
-    end
-  end
-  let k = k + 1
+let t0 = -1
+let t1 = -1
+meas tran t0 when v(cntalone)=$&th rise=1 from=5.1n
+meas tran t1 when v(cntalone)=$&th rise=2 from=5.1n
+let div8 = 0
+if t1 gt t0
+  let div8 = floor(mean(slowedge * (tlate gt t0) * (tlate le t1)) * length(tlate) + 0.5)
 end
-echo "tspc8_cycles_min = $&div8_low"
-echo "tspc8_cycles_max = $&div8_high"
-meas tran i_tspc8_alone avg i(vcount) from=10n to=74n
+if div8 eq 8
+  echo "tspc8_cycles = $&div8"
+else
+  echo "fbdiv: FAIL tspc8 counts $&div8 cycles, not 8"
+  let count = $failures + 1
+  set failures = "$&count"
+end
+
+if $failures eq 0
+  echo "fbdiv: pass"
+else
+  echo "fbdiv: FAIL"
+  quit 1
+end
 .endc
 .end

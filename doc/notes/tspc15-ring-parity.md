@@ -1,41 +1,44 @@
-# tspc15: an inverter in the ring
+# tspc15: a self-correcting divide-by-3, then divide-by-5
 
 ## What failed
 
-A divide-by-15 built only from TSPC flip-flops, with the feedback NAND merged into the input stage of the first
-one, never has a cycle of 15 states. An exhaustive search over rings of 4 to 9 such flip-flops, with one or two
-merged NAND or NOR gates, found none.
+The first divide-by-15 was a twisted ring of 8 TSPC flip-flops, all clocked at the full rate, with
+one inverter in the ring. Besides its 15-state cycle it held cycles of 3 and 5 states and three
+other 15-state cycles, so a miscount (seen at ss_hot when rst was released early) stayed until the
+next reset. It held 84 MOS devices, drew most of the 2.6 mW of divmux and tspc15 at tt, and it met
+the 4.5 GHz goal at ss_hot with no margin.
 
 ## Cause
 
-Every TSPC stage inverts, and every merged gate is a NAND or NOR, so the next-state map is antitone. Such a map
-has no odd cycle longer than one state.
+Every TSPC flip-flop inverts, and a gate merged into its input stage is a NAND or a NOR, so a ring
+of such stages alone has no odd cycle. The ring needed an inverter, and its length made the
+unused states many.
 
-## Fix
+## Design
 
-The ring is a twisted-ring (Johnson) counter of 8 flip-flops with the state7 and state6 taps into a NAND merged
-in flip-flop 0, and one plain inverter (inverted6) between flip-flops 6 and 7. Every flip-flop is clocked at
-the full rate, and each path between two flip-flops holds at most one gate: the merged NAND, the merged reset
-NAND of flip-flop 1, or the inverter.
+The divider is now a divide-by-3 at the full rate followed by a divide-by-5 clocked at a third of
+the rate. Each is as short as its count allows, and every unused state of each leads into its
+cycle in one clock.
 
-## Speed at ss_hot
+| Stage | Next state | Cycle | Unused states and their next state |
+|---|---|---|---|
+| divide-by-3 (fast0 fast1) | fast0 = NAND(fast0, fast1), fast1 = fast0 | 10, 11, 01 | 00 to 10 |
+| divide-by-5 (count0 count1 count2) | count0 = NAND(count1, count2), count1 = NAND(count0, not count2), count2 = count1 | 100, 101, 111, 010, 110 | 000 and 001 to 111, 011 to 010 |
 
-The first sizing miscounted at 4.5 GHz at ss_hot, with 16 and 17 input cycles per output cycle (schematic of
-that sizing, tspc15 alone). state6 drives
-both the inverter and the merged NAND, and its two-high pull-down stack could not discharge it within the high
-phase, so the NAND input stayed near 0.4 V. Stage 3 of every flip-flop was widened to 2.5 um, and to 3 um in
-flip-flop 6.
+The NANDs are merged into the input stage of their flip-flop. fast1 takes fast0 through one
+inverter, which is the one non-inverting path of the divide-by-3, so every path between two
+full-rate flip-flops holds exactly one gate. The divide-by-5 is clocked by an inverter from fast1,
+which keeps the clock load off the full-rate loop. count1 rises once in each cycle, and out is count1
+through one inverter. rst holds count2 low, which parks the divide-by-5 at 100 while the
+divide-by-3 runs on. The block holds 61 MOS devices.
 
-| Figure | Value | Source |
-|---|---|---|
-| Highest clock divided correctly, tt | 6.0 GHz (6.5 GHz fails) | schematic, fbdiv block testbench, tt |
-| Highest clock divided correctly, ss_hot | 4.5 GHz (5.0 GHz fails) | schematic, fbdiv block testbench, ss_hot |
+## Results
 
-The 4.5 GHz goal at ss_hot is met with no margin, driven by a square wave of 25 ps edges through 50 Ohm.
+The fbdiv block testbench (schematic) starts the divider alone from each of the 17 wrong states,
+set by `.ic` on the five state nodes with rst low, at 4.5 GHz, and requires the first output edge
+within 19 clock cycles and two following periods of exactly 15. It also raises the clock from
+4.5 GHz in 0.5 GHz steps until a period is miscounted.
 
-## Reset
-
-The ring does not correct itself. Apart from the divide-by-15 cycle it has cycles of 3 and 5 states and three
-other 15-state cycles whose output is not a clean square wave. rst forces flip-flop 1 through its merged NAND,
-and the rest of the ring is flushed by the clock, so rst must stay high for at least 9 input cycles with the
-clock running before it is released.
+| Corner | Highest clock divided | Wrong states recovered | Latest first edge, cycles |
+|---|---|---|---|
+| tt | 6.5 GHz (7 GHz fails) | 17 of 17 | 13 |
