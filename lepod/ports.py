@@ -3,7 +3,7 @@
 PORTS = {
     "vco": "tp tn vctrl band3 band2 band1 band0 en ib vdd vss",
     "vcobuf": "inp inn ct en ib vdd vss",
-    "spdiv": "dp dn trim2 trim1 trim0 vss",
+    "spdiv": "dp dn trim2 trim1 trim0 vlo vhi vss",
     "outbuf": "inp inn outp outn ib vdd vss",
     "sampler": "vp vn clks clksb hp hn vdd vss",
     "gmcell": "hp hn pulse en gm1 gm0 vctrl ib vdd vss",

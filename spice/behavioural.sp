@@ -32,10 +32,10 @@ rib ib vss 10k
 .ends vcobuf
 
 * self-powered pair: square-law devices with no supply
-.subckt spdiv dp dn trim2 trim1 trim0 vss
+.subckt spdiv dp dn trim2 trim1 trim0 vlo vhi vss
 bp dp vss i = 20m*pow(max(v(dn,vss)-0.35,0),2)*tanh(10*max(v(dp,vss),0))
 bn dn vss i = 20m*pow(max(v(dp,vss)-0.35,0),2)*tanh(10*max(v(dn,vss),0))
-ctrim dp dn 0.15p
+ctrim dp dn 94f
 .ends spdiv
 
 * output buffer: limiting CML stage

@@ -21,7 +21,7 @@ xlosc tp tn osc_tap vss osc_coil
 xvcobuf tp tn ct en_buf ib_vcobuf vddbuf vss vcobuf
 xlct ct vss vss ct_coil
 xldiv dp dn ct vss div_coil
-xspdiv dp dn trim2 trim1 trim0 vss spdiv
+xspdiv dp dn trim2 trim1 trim0 vlo vhi vss spdiv
 xoutbuf dp dn outp outn ib_outbuf vdd vss outbuf
 
 * sampling loop

@@ -66,11 +66,11 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 1200 270 0 0 {name=l33 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1200 330 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {cascode gate bypass} 1260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l35 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1500 330 0 0 {name=l36 sig_type=std_logic lab=vbn}
-T {gate bias divider, vbn about 0.85 V} 1560 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias divider, vbn about 0.85 V, 1 ns} 1560 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1800 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {gate bias divider} 1860 260 0 0 0.2 0.2 {}
@@ -78,10 +78,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=g1}
 T {ac coupling, 600 fF} 60 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 300 630 0 0 {name=l42 sig_type=std_logic lab=g1}
-T {gate bias, 21 kOhm} 360 560 0 0 0.2 0.2 {}
+T {gate bias, 2 kOhm, settles in about 1 ns} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M8 l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 600 0 0 {name=l44 sig_type=std_logic lab=g1}
@@ -98,10 +98,10 @@ C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 1200 570 0 0 {name=l51 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1200 630 0 0 {name=l52 sig_type=std_logic lab=gp}
 T {ac coupling, PMOS pushes in antiphase} 1260 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R5 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R5 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 0 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1500 630 0 0 {name=l54 sig_type=std_logic lab=gp}
-T {self bias, PMOS dc equals tail} 1560 560 0 0 0.2 0.2 {}
+T {self bias, PMOS dc equals tail, 1 ns} 1560 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M10 l=0.13u w=240u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=l55 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 600 0 0 {name=l56 sig_type=std_logic lab=gp}
@@ -116,7 +116,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 m=1
 C {lab_pin.sym} 0 870 0 0 {name=l61 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 930 0 0 {name=l62 sig_type=std_logic lab=g1d}
 T {dummy, balances tank load} 60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R6 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 870 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 300 930 0 0 {name=l64 sig_type=std_logic lab=g1d}
 T {dummy bias} 360 860 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C7 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 900 870 0 0 {name=l69 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 900 930 0 0 {name=l70 sig_type=std_logic lab=gpd}
 T {dummy, balances tank load} 960 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R7 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R7 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l71 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1200 930 0 0 {name=l72 sig_type=std_logic lab=gpd}
 T {dummy bias} 1260 860 0 0 0.2 0.2 {}

@@ -1,0 +1,335 @@
+# Divider chain bench
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lepod import deck, divjudge
+from lepod.measure import MeasureError
+from lepod.ports import PORTS
+from lepod.rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_CENTRE = 7.5e9
+F_LOW_REQUIRED = 7.35e9
+F_HIGH_REQUIRED = 7.65e9
+# Bisection brackets; the outer ends must not divide
+F_LOW_OUTER = 6.6e9
+F_HIGH_OUTER = 8.6e9
+RESOLUTION = 4e6
+
+STEP = 2.6e-12
+STOP = 36e-9
+JUDGE_FROM = 22e-9
+LEAST_SWING = 0.3
+
+# Oscillator run that sets the drive
+OSC_BAND = 8
+OSC_STOP = 7e-9
+OSC_FROM = 4e-9
+
+# Extra tank loss for the start-up margin, as multiples of the tank's own conductance
+MARGIN_FACTORS = (1.5, 2.0, 3.0)
+
+EXTRA_SAVED = []
+# Input pairs whose threshold offset shows that mismatch is on
+PAIRS = ["xdiv.xm1", "xdiv.xm2", "xout.xm1", "xout.xm2"]
+PLATES = ["a0", "b0", "a1", "b1", "a2", "b2"]
+PLATE_BIT = {"a0": 0, "b0": 0, "a1": 1, "b1": 1, "a2": 2, "b2": 2}
+
+
+def bias_instance(name, connections):
+    """Instance of the bias block by its port list; unlisted current outputs get a load."""
+    nets, loads = [], []
+    for port in PORTS["bias"].split():
+        if port in connections:
+            nets.append(connections[port])
+        elif port.startswith("ib_"):
+            nets.append("%s_%s" % (name, port))
+            loads.append("r%s_%s %s_%s 0 5k" % (name, port, name, port))
+        else:
+            nets.append("%s_%s" % (name, port))
+    return ["x%s %s bias" % (name, " ".join(nets))] + loads
+
+
+def spdiv_instance(connections):
+    return "xdiv %s spdiv" % " ".join(connections.get(port, port)
+                                      for port in PORTS["spdiv"].split())
+
+
+class Chain:
+    """Decks of the divider chain at one corner, all alike but for their parameters."""
+
+    def __init__(self, folder, includes, vdd, extra_loss=False):
+        self.folder = Path(folder)
+        self.includes = includes
+        self.vdd = vdd
+        self.count = 0
+        self.drive = None
+
+    def common(self):
+        lines = [".include %s" % name for name in self.includes]
+        lines += [".include %s" % (ROOT / "spice" / "coils.sp"),
+                  ".include %s" % (ROOT / "spice" / "serload.sp"),
+                  "vdd vdd 0 %.4g" % self.vdd,
+                  "vbuf vddbuf 0 %.4g" % self.vdd]
+        lines += bias_instance("bias", {"en": "vdd", "ib_vcobuf": "ib_buf",
+                                        "ib_outbuf": "ib_out", "ib_vco": "ib_vco",
+                                        "ib_cmldiv": "ib_cml", "vmid": "vmid", "vlo": "vlo",
+                                        "vhi": "vhi", "vdd": "vdd", "vss": "0"})
+        return lines
+
+    def divider_lines(self):
+        return [
+            "xbuf tp tn ct vdd ib_buf vddbuf 0 vcobuf",
+            "xct ct 0 0 ct_coil",
+            "xdc dp dn ct 0 div_coil",
+            spdiv_instance({"vss": "0"}),
+            "vt2 trim2 0 {code2*%.4g}" % self.vdd,
+            "vt1 trim1 0 {code1*%.4g}" % self.vdd,
+            "vt0 trim0 0 {code0*%.4g}" % self.vdd,
+            "rloss dp dn {rloss}",
+            "iac dp dn dc 0 ac 1",
+            "xout dp dn outp outn ib_out vdd 0 outbuf",
+            "xload outp outn vdd 0 serload",
+        ]
+
+    def run(self, lines, control, raw=True):
+        self.count += 1
+        name = "run%03d" % self.count
+        text = ["* LEPOD divider chain"] + lines + [
+            ".options method=trap rshunt=1e10",
+            ".control", "set num_threads=1"] + control
+        text.append("rusage all")
+        if raw:
+            text.append("write %s.raw" % name)
+        text += [".endc", ".end"]
+        path = self.folder / (name + ".sp")
+        path.write_text("\n".join(text) + "\n")
+        deck.run(path, self.folder, name + ".log")
+        return self.folder / (name + ".raw")
+
+    # Oscillator
+    def oscillator(self):
+        """Run the oscillator at its middle band on vmid with the chain as its load."""
+        band = deck.bits(OSC_BAND, 4)
+        lines = self.common() + [
+            "xvco vp vn vmid %s vdd ib_vco vdd 0 vco" % " ".join(
+                "vdd" if bit else "0" for bit in band),
+            "vsp vp tp 0", "vsn vn tn 0",
+            "xosc tp tn otap 0 osc_coil",
+            "vlp tp lp 0", "vln tn ln 0",
+            "xbuf lp ln ct vdd ib_buf vddbuf 0 vcobuf",
+            "xct ct 0 0 ct_coil",
+            "xdc dp dn ct 0 div_coil",
+            spdiv_instance({"vss": "0", "trim2": "0", "trim1": "vdd", "trim0": "vdd"}),
+            "xout dp dn outp outn ib_out vdd 0 outbuf",
+            "xload outp outn vdd 0 serload",
+            "xsampler tp tn vdd 0 hp hn vdd 0 sampler",
+            "xcml tp tn cdp cdn vdd ib_cml vdd 0 cmldiv2",
+            "ccp cdp 0 10f", "ccn cdn 0 10f",
+            ".ic v(tp)=0.9 v(tn)=0.3 v(dp)=0.05 v(dn)=-0.05",
+        ]
+        raw = self.run(lines, ["save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
+                               "tran %.4g %.4g 0 %.4g" % (STEP / 2, OSC_STOP, STEP / 2)])
+        data = read_raw(raw)
+        time = data["time"]
+        window = time >= OSC_FROM
+        tp, tn = data["v(tp)"][window], data["v(tn)"][window]
+        t = time[window]
+        rising = divjudge.crossings(t, tp - tn, "rising")
+        if rising.size < 6:
+            raise MeasureError("the oscillator does not oscillate (%d crossings)" % rising.size)
+        frequency = (rising.size - 1) / (rising[-1] - rising[0])
+        span = (t >= rising[0]) & (t <= rising[-1])
+        t, tp, tn = t[span], tp[span], tn[span]
+
+        # Fundamental phasors over whole cycles
+        def phasor(signal):
+            weight = np.exp(-2j * np.pi * frequency * t)
+            return 2 * np.trapezoid(signal * weight, t) / (t[-1] - t[0])
+
+        vdiff = phasor(tp - tn)
+        amplitude = abs(phasor(tp) - phasor(tn)) / 2
+        if amplitude < 0.1:
+            raise MeasureError("oscillator amplitude %.3g V is too small" % amplitude)
+        common = float(np.mean(0.5 * (tp + tn)))
+
+        # Tank loss seen at the oscillator pins, and the buffer's own input current
+        ivco = phasor(data["i(vsp)"][window][span] - data["i(vsn)"][window][span]) / 2
+        conductance = (ivco * np.conj(vdiff)).real / abs(vdiff) ** 2
+        if not conductance > 0:
+            raise MeasureError("no real power from the oscillator pins")
+        source = 0.5 / conductance
+        iload = phasor(data["i(vlp)"][window][span])
+        vside = phasor(tp)
+        emf = abs(vside + source * iload)
+        self.drive = dict(amplitude=amplitude, emf=emf, common=common, source=source,
+                          frequency=frequency)
+        return self.drive
+
+    # Divider chain
+    def chain(self, frequency, code, stop=STOP, rloss=1e9, analysis="tran", enable=1):
+        drive = self.drive
+        bits = deck.bits(code, 3)
+        lines = self.common() + [
+            ".param fin=%.9g emf=%.6g vcm=%.6g rs=%.6g code2=%d code1=%d code0=%d rloss=%.6g"
+            % (frequency, drive["emf"], drive["common"], drive["source"], *bits, rloss),
+            "vtp tpsrc 0 sin({vcm} {emf} {fin})",
+            "vtn tnsrc 0 sin({vcm} {-emf} {fin})",
+            "rtp tpsrc tp {rs}",
+            "rtn tnsrc tn {rs}",
+        ] + self.divider_lines() + [".ic v(dp)=0.05 v(dn)=-0.05"]
+        if analysis == "op":
+            names = ["@n.%s.nsg13_lv_nmos[vth]" % device for device in PAIRS]
+            path = self.run(lines, ["op", "print %s" % " ".join(names)], raw=False)
+            text = (self.folder / (path.stem + ".log")).read_text()
+            values = {}
+            for line in text.splitlines():
+                words = line.split("=")
+                if len(words) == 2 and words[0].strip() in names:
+                    values[words[0].strip()] = float(words[1])
+            if len(values) != len(names):
+                raise MeasureError("threshold voltages missing in %s" % path.stem)
+            return [values[name] for name in names]
+        if analysis == "ac":
+            control = ["ac lin 301 3e9 4.5e9", "let z = abs(v(dp) - v(dn))",
+                       "meas ac zpeak max z", "print zpeak"]
+            path = self.run(lines, control, raw=False)
+            text = (self.folder / (path.stem + ".log")).read_text()
+            for line in text.splitlines():
+                if line.strip().startswith("zpeak"):
+                    return float(line.split("=")[1].split()[0])
+            raise MeasureError("no tank impedance in %s" % path.stem)
+        saved = ["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"] + EXTRA_SAVED
+        saved += ["v(xdiv.%s)" % plate for plate in PLATES]
+        raw = self.run(lines, ["save %s" % " ".join(saved),
+                               "tran %.4g %.4g 0 %.4g" % (STEP, stop, STEP)])
+        return read_raw(raw)
+
+    def divides(self, frequency, code, rloss=1e9):
+        data = self.chain(frequency, code, rloss=rloss)
+        result = divjudge.judge_division(data["time"], data["v(dp)"], data["v(dn)"], frequency,
+                                         JUDGE_FROM, LEAST_SWING)
+        print("  %.4f GHz code %d: %s (swing %.3f to %.3f V)" % (
+            frequency / 1e9, code, result.reason, result.swing_min, result.swing_max),
+            flush=True)
+        return result.divides, data
+
+
+def window_of(data, start=JUDGE_FROM):
+    time = data["time"]
+    return time >= start
+
+
+def plate_minimum(data, code):
+    """Lowest voltage on the plates of the switches that are off at this code."""
+    bits = deck.bits(code, 3)[::-1]
+    window = window_of(data)
+    values = [data["v(xdiv.%s)" % plate][window].min() for plate in PLATES
+              if not bits[PLATE_BIT[plate]]]
+    return min(values) if values else None
+
+
+def includes_from_environment():
+    try:
+        return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    except KeyError as missing:
+        raise SystemExit("missing environment variable %s" % missing)
+
+
+def choose(chain, forced=None):
+    """Try every code at the centre frequency and keep one as the logic does."""
+    results, data = [], {}
+    for code in range(divjudge.TRIM_CODES):
+        ok, data[code] = chain.divides(F_CENTRE, code)
+        results.append(ok)
+    code = divjudge.choose_trim(results) if forced is None else forced
+    print("dividing codes at 7.5 GHz: %s" % " ".join(str(c) for c, ok in enumerate(results)
+                                                    if ok), flush=True)
+    plates = [plate_minimum(data[c], c) for c, ok in enumerate(results) if ok]
+    plates = [value for value in plates if value is not None]
+    return code, data, results, plates
+
+
+def divider(chain, forced=None):
+    code, data, results, plates = choose(chain, forced)
+    if forced is not None and not results[code]:
+        raise MeasureError("forced code %d does not divide at 7.5 GHz" % code)
+    chosen = data[code]
+    window = window_of(chosen)
+    ct = chosen["v(ct)"][window]
+    figures = {"trim_code": code,
+               "ct_peak_v": 0.5 * np.ptp(ct),
+               "vcobuf_ma": 1e3 * abs(np.mean(chosen["i(vbuf)"][window])),
+               "trim_plate_min_v": min(plates)}
+
+    # Locking edges by bisection; the outer ends must not divide
+    edges = {}
+    for name, outer in (("low", F_LOW_OUTER), ("high", F_HIGH_OUTER)):
+        ok, _ = chain.divides(outer, code)
+        if ok:
+            raise MeasureError("code %d still divides at %.3f GHz, past the bracket"
+                               % (code, outer / 1e9))
+        edges[name] = divjudge.bisect_edge(lambda f: chain.divides(f, code)[0], F_CENTRE,
+                                           outer, RESOLUTION)
+    figures["lock_low_ghz"] = edges["low"] / 1e9
+    figures["lock_high_ghz"] = edges["high"] / 1e9
+    figures["range_margin_mhz"] = min(F_LOW_REQUIRED - edges["low"],
+                                      edges["high"] - F_HIGH_REQUIRED) / 1e6
+
+    # Start-up margin: the largest extra tank loss that still starts
+    rpeak = chain.chain(F_CENTRE / 2, code, analysis="ac")
+    margin = 1.0
+    for factor in MARGIN_FACTORS:
+        if not chain.divides(F_CENTRE, code, rloss=rpeak / (factor - 1))[0]:
+            break
+        margin = factor
+    figures["tank_ohm"] = rpeak
+    figures["startup_margin"] = margin
+    return figures
+
+
+def duty(chain, forced=None):
+    code, data, results, plates = choose(chain, forced)
+    chosen = data[code]
+    duty_pct, swing = divjudge.serializer_figures(chosen["time"], chosen["v(outp)"],
+                                                  chosen["v(outn)"], JUDGE_FROM)
+    vth = chain.chain(F_CENTRE, code, analysis="op")
+    return {"trim_code": code, "duty_pct": duty_pct, "swing_mvpp": swing,
+            "spdiv_offset_mv": 1e3 * (vth[0] - vth[1]),
+            "outbuf_offset_mv": 1e3 * (vth[2] - vth[3])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["divider", "duty"])
+    parser.add_argument("--trim", type=int, choices=range(8),
+                        help="force the trim code instead of choosing it")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    chain = Chain(folder, includes_from_environment(), vdd)
+    deck.spiceinit(folder)
+    try:
+        drive = chain.oscillator()
+        print("oscillator %.4f GHz, %.3f V a side about %.3f V, source %.1f Ohm, emf %.3f V"
+              % (drive["frequency"] / 1e9, drive["amplitude"], drive["common"],
+                 drive["source"], drive["emf"]), flush=True)
+        figures = {"drive_v": drive["amplitude"]}
+        figures.update(divider(chain, args.trim) if args.bench == "divider"
+                       else duty(chain, args.trim))
+    except (MeasureError, RuntimeError) as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

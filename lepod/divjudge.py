@@ -1,0 +1,160 @@
+# Divider judgements
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from lepod.measure import MeasureError, _samples, crossings
+
+TRIM_CODES = 8
+
+
+@dataclass(frozen=True)
+class Division:
+    """Whether a differential output divides its drive by 2 over a window."""
+
+    divides: bool
+    reason: str
+    frequency: float
+    swing_min: float
+    swing_max: float
+    periods: int
+
+
+def cycle_swings(time, difference, rising):
+    """Peak-to-peak of difference within each period between successive rising crossings."""
+    swings = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"period {start:.6g} to {stop:.6g} s holds fewer than 4 samples")
+        swings.append(np.ptp(difference[inside]))
+    return np.array(swings)
+
+
+def judge_division(time, positive, negative, drive_hz, start, least_swing, least_periods=20,
+                   period_tolerance=0.05, frequency_tolerance=2e-3, settled_ratio=0.85):
+    """Judge division by 2 of positive - negative from start to the end of the record.
+
+    Every period must lie within period_tolerance of two drive periods, the mean frequency
+    within frequency_tolerance of half the drive, every cycle must swing at least least_swing
+    peak to peak, and the smallest cycle swing must be at least settled_ratio of the largest,
+    so a beat or a growing start is not taken for division.
+    """
+    if not drive_hz > 0:
+        raise MeasureError(f"drive frequency must be positive, got {drive_hz}")
+    if not least_swing > 0:
+        raise MeasureError(f"least swing must be positive, got {least_swing}")
+    time, (positive, negative) = _samples(time, positive, negative)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"window start {start:.6g} s lies outside the record "
+                           f"{time[0]:.6g} to {time[-1]:.6g} s")
+    window = time >= start
+    if np.count_nonzero(window) < 8 * least_periods:
+        raise MeasureError(f"window from {start:.6g} s holds {np.count_nonzero(window)} samples")
+    time = time[window]
+    difference = positive[window] - negative[window]
+    expected = 2.0 / drive_hz
+    span = time[-1] - time[0]
+    if span < (least_periods + 1) * expected:
+        raise MeasureError(f"window of {span:.6g} s is shorter than {least_periods + 1} "
+                           f"output periods")
+
+    # Locate whole periods; a flat or tiny output has none
+    try:
+        rising = crossings(time, difference, "rising", float(np.mean(difference)))
+    except MeasureError:
+        return Division(False, "no crossing", 0.0, 0.0, float(np.ptp(difference)), 0)
+    swings = cycle_swings(time, difference, rising) if rising.size > 1 else np.array([0.0])
+    spans = np.diff(rising)
+    frequency = (rising.size - 1) / (rising[-1] - rising[0]) if rising.size > 1 else 0.0
+    figures = dict(frequency=float(frequency), swing_min=float(swings.min()),
+                   swing_max=float(swings.max()), periods=int(spans.size))
+
+    # Judge period, frequency and swing in turn
+    if spans.size < least_periods:
+        return Division(False, f"{spans.size} periods, fewer than {least_periods}", **figures)
+    if np.any(np.abs(spans - expected) > period_tolerance * expected):
+        worst = spans[np.argmax(np.abs(spans - expected))]
+        return Division(False, f"period {worst:.4g} s against {expected:.4g} s", **figures)
+    if abs(frequency * expected - 1) > frequency_tolerance:
+        return Division(False, f"frequency {frequency:.6g} Hz against {1 / expected:.6g} Hz",
+                        **figures)
+    if swings.min() < least_swing:
+        return Division(False, f"swing {swings.min():.3g} V below {least_swing:.3g} V",
+                        **figures)
+    if swings.min() < settled_ratio * swings.max():
+        return Division(False, f"swing moves from {swings.min():.3g} to {swings.max():.3g} V",
+                        **figures)
+    return Division(True, "divides", **figures)
+
+
+def choose_trim(dividing):
+    """Trim code that the logic keeps from the codes that divide at the centre frequency.
+
+    The centre of the dividing codes is kept when non-dividing codes lie on both sides. When
+    the dividing codes reach a bank end, the code two steps inside the non-dividing edge is
+    kept, or the end code when it is nearer. A middle code is kept when every code divides.
+    """
+    dividing = [bool(value) for value in dividing]
+    if len(dividing) != TRIM_CODES:
+        raise MeasureError(f"need {TRIM_CODES} trim results, got {len(dividing)}")
+    codes = [code for code, ok in enumerate(dividing) if ok]
+    if not codes:
+        raise MeasureError("no trim code divides")
+    low, high = codes[0], codes[-1]
+    if codes != list(range(low, high + 1)):
+        raise MeasureError(f"dividing codes {codes} are not contiguous")
+    last = TRIM_CODES - 1
+    if low == 0 and high == last:
+        return last // 2
+    if low == 0:
+        return max(low, high - 1)
+    if high == last:
+        return min(high, low + 1)
+    return (low + high) // 2
+
+
+def bisect_edge(divides, inside, outside, resolution):
+    """Edge between a frequency that divides (inside) and one that does not (outside).
+
+    Returns the last dividing frequency, within resolution of the edge.
+    """
+    if not resolution > 0:
+        raise MeasureError(f"resolution must be positive, got {resolution}")
+    while abs(outside - inside) > resolution:
+        middle = 0.5 * (inside + outside)
+        if divides(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def serializer_figures(time, positive, negative, start):
+    """Duty cycle in percent and swing in mVpp of positive - negative from start on."""
+    time, (positive, negative) = _samples(time, positive, negative)
+    window = time >= start
+    if np.count_nonzero(window) < 16:
+        raise MeasureError(f"window from {start:.6g} s holds fewer than 16 samples")
+    time = time[window]
+    difference = positive[window] - negative[window]
+    rising = crossings(time, difference, "rising")
+    falling = crossings(time, difference, "falling")
+    if rising.size < 3 or falling.size < 3:
+        raise MeasureError(f"need 3 rising and 3 falling crossings, got {rising.size} and "
+                           f"{falling.size}")
+
+    # Whole periods from the first rising crossing, each with the falling crossing inside it
+    spans = np.diff(rising)
+    typical = np.median(spans)
+    if np.any(np.abs(spans - typical) > 0.2 * typical):
+        raise MeasureError("periods at the serializer input are not regular")
+    first = np.searchsorted(falling, rising[0])
+    high = falling[first:first + spans.size] - rising[:spans.size]
+    if high.size != spans.size or np.any(high <= 0) or np.any(high >= spans[:high.size]):
+        raise MeasureError("rising and falling crossings do not alternate")
+    duty = 100.0 * high.sum() / spans.sum()
+    inside = (time >= rising[0]) & (time <= rising[-1])
+    swing = 1000.0 * np.ptp(difference[inside])
+    return float(duty), float(swing)

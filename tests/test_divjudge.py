@@ -1,0 +1,162 @@
+# Divider judgement tests
+
+import numpy as np
+import pytest
+
+from lepod import divjudge
+from lepod.dividerbench import bias_instance, spdiv_instance
+from lepod.measure import MeasureError
+
+DRIVE = 7.5e9
+STEP = 2e-12
+
+
+def record(frequency, amplitude, stop=20e-9, phase=0.0, envelope=None):
+    time = np.arange(0, stop, STEP)
+    swing = amplitude if envelope is None else amplitude * envelope(time)
+    wave = 0.5 * swing * np.sin(2 * np.pi * frequency * time + phase)
+    return time, wave, -wave
+
+
+def judge(time, positive, negative, start=8e-9, swing=0.3):
+    return divjudge.judge_division(time, positive, negative, DRIVE, start, swing)
+
+
+def test_divided_wave_divides():
+    print("a clean half-rate wave of 0.8 V differential divides")
+    result = judge(*record(DRIVE / 2, 0.4))
+    assert result.divides, result.reason
+    assert result.frequency == pytest.approx(DRIVE / 2, rel=1e-4)
+    assert result.swing_min == pytest.approx(0.8, rel=0.01)
+
+
+def test_wave_that_follows_its_drive_fails():
+    print("a wave at the drive frequency is not division")
+    result = judge(*record(DRIVE, 0.4))
+    assert not result.divides
+    assert "period" in result.reason
+
+
+def test_small_swing_fails():
+    print("a half-rate wave below the least swing fails")
+    result = judge(*record(DRIVE / 2, 0.1))
+    assert not result.divides
+    assert "swing" in result.reason
+
+
+def test_beating_wave_fails():
+    print("a half-rate wave whose swing beats is not settled")
+    beat = lambda time: 1 + 0.4 * np.sin(2 * np.pi * 0.2e9 * time)
+    result = judge(*record(DRIVE / 2, 0.4, envelope=beat))
+    assert not result.divides
+
+
+def test_nearby_frequency_fails():
+    print("a wave 1 % off half the drive is a free-running divider, not a locked one")
+    result = judge(*record(DRIVE / 2 * 1.01, 0.4))
+    assert not result.divides
+    assert "frequency" in result.reason
+
+
+def test_flat_output_fails():
+    time = np.arange(0, 20e-9, STEP)
+    result = judge(time, np.zeros_like(time), np.zeros_like(time))
+    assert not result.divides
+
+
+def test_garbled_input_raises():
+    time, positive, negative = record(DRIVE / 2, 0.4)
+    broken = positive.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        judge(time, broken, negative)
+    with pytest.raises(MeasureError):
+        judge(time[::-1], positive, negative)
+    with pytest.raises(MeasureError):
+        judge(time, positive[:-5], negative)
+    with pytest.raises(MeasureError):
+        judge(time, positive, negative, start=30e-9)
+    with pytest.raises(MeasureError):
+        judge(time, positive, negative, start=19e-9)
+
+
+def square(duty, stop=10e-9, period=1 / 3.75e9, starts_high=True, swing=0.5):
+    time = np.arange(0, stop, 0.5e-12)
+    phase = (time / period) % 1.0
+    if not starts_high:
+        phase = (phase + 0.5) % 1.0
+    high = np.where(phase < duty, 0.5 * swing, -0.5 * swing)
+    return time, 0.6 + high, 0.6 - high
+
+
+@pytest.mark.parametrize("starts_high", [True, False])
+def test_duty_of_known_wave(starts_high):
+    print("duty of a 40 % wave, starting high and starting low")
+    time, positive, negative = square(0.4, starts_high=starts_high)
+    duty, swing = divjudge.serializer_figures(time, positive, negative, 1e-9)
+    assert duty == pytest.approx(40.0, abs=0.1)
+    assert swing == pytest.approx(1000.0, rel=0.01)
+
+
+@pytest.mark.parametrize("starts_high", [True, False])
+def test_duty_swapped_outputs(starts_high):
+    print("swapping the outputs turns 40 % into 60 %")
+    time, positive, negative = square(0.4, starts_high=starts_high)
+    duty, _ = divjudge.serializer_figures(time, negative, positive, 1e-9)
+    assert duty == pytest.approx(60.0, abs=0.1)
+
+
+def test_duty_of_flat_output_raises():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        divjudge.serializer_figures(time, np.ones_like(time), np.ones_like(time), 1e-9)
+
+
+@pytest.mark.parametrize("dividing, code", [
+    ([0, 0, 1, 1, 1, 1, 0, 0], 3),
+    ([0, 1, 1, 1, 1, 1, 1, 0], 3),
+    ([0, 0, 0, 0, 0, 1, 0, 0], 5),
+    ([1, 1, 1, 1, 1, 1, 1, 1], 3),
+    ([1, 1, 1, 1, 1, 0, 0, 0], 3),
+    ([1, 1, 0, 0, 0, 0, 0, 0], 0),
+    ([1, 0, 0, 0, 0, 0, 0, 0], 0),
+    ([0, 0, 0, 1, 1, 1, 1, 1], 4),
+    ([0, 0, 0, 0, 0, 0, 1, 1], 7),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 7),
+])
+def test_trim_choice(dividing, code):
+    print("trim choice for", dividing)
+    assert divjudge.choose_trim(dividing) == code
+
+
+@pytest.mark.parametrize("dividing", [[0] * 8, [1, 0, 1, 1, 1, 0, 0, 0], [1] * 7])
+def test_trim_choice_fails(dividing):
+    with pytest.raises(MeasureError):
+        divjudge.choose_trim(dividing)
+
+
+@pytest.mark.parametrize("edge, inside, outside", [
+    (7.312e9, 7.5e9, 6.6e9), (7.803e9, 7.5e9, 8.6e9)])
+def test_bisection_finds_edge(edge, inside, outside):
+    print("bisection toward", "low" if outside < inside else "high", "edge")
+    if outside < inside:
+        divides = lambda frequency: frequency >= edge
+    else:
+        divides = lambda frequency: frequency <= edge
+    found = divjudge.bisect_edge(divides, inside, outside, 4e6)
+    assert abs(found - edge) <= 4e6
+    assert divides(found)
+
+
+def test_bias_instance_follows_port_list():
+    lines = bias_instance("bias", {"en": "vdd", "vdd": "vdd", "vss": "0", "vlo": "vlo"})
+    words = lines[0].split()
+    assert words[0] == "xbias" and words[-1] == "bias"
+    assert "vlo" in words and "vdd" in words
+    assert any(line.startswith("rbias_ib_") for line in lines[1:])
+
+
+def test_spdiv_instance_names_every_port():
+    line = spdiv_instance({"vss": "0"})
+    assert line.split()[-1] == "spdiv"
+    assert line.split()[1:3] == ["dp", "dn"]
