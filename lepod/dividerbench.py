@@ -25,7 +25,10 @@ RESOLUTION = 4e6
 STEP = 2.6e-12
 STOP = 36e-9
 JUDGE_FROM = 22e-9
-LEAST_SWING = 0.3
+# The duty bench reads the centre frequency alone, where the swing settles within 2 ns
+DUTY_STOP = 20e-9
+DUTY_FROM = 10e-9
+LEAST_SWING = 0.4
 
 # Oscillator run that sets the drive
 OSC_BAND = 8
@@ -64,7 +67,7 @@ def spdiv_instance(connections):
 class Chain:
     """Decks of the divider chain at one corner, all alike but for their parameters."""
 
-    def __init__(self, folder, includes, vdd, extra_loss=False):
+    def __init__(self, folder, includes, vdd):
         self.folder = Path(folder)
         self.includes = includes
         self.vdd = vdd
@@ -135,7 +138,7 @@ class Chain:
             ".ic v(tp)=0.9 v(tn)=0.3 v(dp)=0.05 v(dn)=-0.05",
         ]
         raw = self.run(lines, ["save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
-                               "tran %.4g %.4g 0 %.4g" % (STEP / 2, OSC_STOP, STEP / 2)])
+                               "tran %.4g %.4g 0 %.4g" % (STEP, OSC_STOP, STEP)])
         data = read_raw(raw)
         time = data["time"]
         window = time >= OSC_FROM
@@ -197,24 +200,26 @@ class Chain:
                 raise MeasureError("threshold voltages missing in %s" % path.stem)
             return [values[name] for name in names]
         if analysis == "ac":
-            control = ["ac lin 301 3e9 4.5e9", "let z = abs(v(dp) - v(dn))",
-                       "meas ac zpeak max z", "print zpeak"]
-            path = self.run(lines, control, raw=False)
-            text = (self.folder / (path.stem + ".log")).read_text()
-            for line in text.splitlines():
-                if line.strip().startswith("zpeak"):
-                    return float(line.split("=")[1].split()[0])
-            raise MeasureError("no tank impedance in %s" % path.stem)
+            table = self.folder / ("tank%03d.txt" % (self.count + 1))
+            self.run(lines, ["ac lin 301 2.5e9 5e9", "let z = mag(v(dp) - v(dn))",
+                             "wrdata %s z" % table], raw=False)
+            values = np.loadtxt(table)
+            if values.ndim != 2 or values.shape[0] < 100 or not np.all(np.isfinite(values)):
+                raise MeasureError("no tank impedance in %s" % table.name)
+            peak = int(np.argmax(values[:, 1]))
+            if peak in (0, values.shape[0] - 1):
+                raise MeasureError("tank resonance lies outside 2.5 to 5 GHz")
+            return values[peak, 1], values[peak, 0]
         saved = ["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"] + EXTRA_SAVED
         saved += ["v(xdiv.%s)" % plate for plate in PLATES]
         raw = self.run(lines, ["save %s" % " ".join(saved),
                                "tran %.4g %.4g 0 %.4g" % (STEP, stop, STEP)])
         return read_raw(raw)
 
-    def divides(self, frequency, code, rloss=1e9):
-        data = self.chain(frequency, code, rloss=rloss)
+    def divides(self, frequency, code, rloss=1e9, stop=STOP, start=JUDGE_FROM):
+        data = self.chain(frequency, code, stop=stop, rloss=rloss)
         result = divjudge.judge_division(data["time"], data["v(dp)"], data["v(dn)"], frequency,
-                                         JUDGE_FROM, LEAST_SWING)
+                                         start, LEAST_SWING)
         print("  %.4f GHz code %d: %s (swing %.3f to %.3f V)" % (
             frequency / 1e9, code, result.reason, result.swing_min, result.swing_max),
             flush=True)
@@ -226,10 +231,10 @@ def window_of(data, start=JUDGE_FROM):
     return time >= start
 
 
-def plate_minimum(data, code):
+def plate_minimum(data, code, start=JUDGE_FROM):
     """Lowest voltage on the plates of the switches that are off at this code."""
     bits = deck.bits(code, 3)[::-1]
-    window = window_of(data)
+    window = window_of(data, start)
     values = [data["v(xdiv.%s)" % plate][window].min() for plate in PLATES
               if not bits[PLATE_BIT[plate]]]
     return min(values) if values else None
@@ -242,24 +247,35 @@ def includes_from_environment():
         raise SystemExit("missing environment variable %s" % missing)
 
 
-def choose(chain, forced=None):
+def choose(chain, forced=None, stop=STOP, start=JUDGE_FROM):
     """Try every code at the centre frequency and keep one as the logic does."""
     results, data = [], {}
     for code in range(divjudge.TRIM_CODES):
-        ok, data[code] = chain.divides(F_CENTRE, code)
+        ok, data[code] = chain.divides(F_CENTRE, code, stop=stop, start=start)
         results.append(ok)
     code = divjudge.choose_trim(results) if forced is None else forced
     print("dividing codes at 7.5 GHz: %s" % " ".join(str(c) for c, ok in enumerate(results)
                                                     if ok), flush=True)
-    plates = [plate_minimum(data[c], c) for c, ok in enumerate(results) if ok]
+    plates = [plate_minimum(data[c], c, start) for c, ok in enumerate(results) if ok]
     plates = [value for value in plates if value is not None]
     return code, data, results, plates
 
 
 def divider(chain, forced=None):
     code, data, results, plates = choose(chain, forced)
-    if forced is not None and not results[code]:
-        raise MeasureError("forced code %d does not divide at 7.5 GHz" % code)
+    rpeak, resonance = chain.chain(F_CENTRE / 2, code, analysis="ac")
+    inside = F_CENTRE
+    if not results[code]:
+        # A forced code may miss 7.5 GHz; start its bisection at twice its tank resonance
+        inside = 2 * resonance
+        ok, data[code] = chain.divides(inside, code)
+        if not ok:
+            raise MeasureError("code %d divides neither at 7.5 GHz nor at %.4f GHz"
+                               % (code, inside / 1e9))
+        plates.append(plate_minimum(data[code], code))
+    plates = [value for value in plates if value is not None]
+    if not plates:
+        raise MeasureError("no dividing code has a switch off, so no plate is judged")
     chosen = data[code]
     window = window_of(chosen)
     ct = chosen["v(ct)"][window]
@@ -275,7 +291,7 @@ def divider(chain, forced=None):
         if ok:
             raise MeasureError("code %d still divides at %.3f GHz, past the bracket"
                                % (code, outer / 1e9))
-        edges[name] = divjudge.bisect_edge(lambda f: chain.divides(f, code)[0], F_CENTRE,
+        edges[name] = divjudge.bisect_edge(lambda f: chain.divides(f, code)[0], inside,
                                            outer, RESOLUTION)
     figures["lock_low_ghz"] = edges["low"] / 1e9
     figures["lock_high_ghz"] = edges["high"] / 1e9
@@ -283,10 +299,9 @@ def divider(chain, forced=None):
                                       edges["high"] - F_HIGH_REQUIRED) / 1e6
 
     # Start-up margin: the largest extra tank loss that still starts
-    rpeak = chain.chain(F_CENTRE / 2, code, analysis="ac")
     margin = 1.0
     for factor in MARGIN_FACTORS:
-        if not chain.divides(F_CENTRE, code, rloss=rpeak / (factor - 1))[0]:
+        if not chain.divides(inside, code, rloss=rpeak / (factor - 1))[0]:
             break
         margin = factor
     figures["tank_ohm"] = rpeak
@@ -295,10 +310,12 @@ def divider(chain, forced=None):
 
 
 def duty(chain, forced=None):
-    code, data, results, plates = choose(chain, forced)
+    code, data, results, plates = choose(chain, forced, DUTY_STOP, DUTY_FROM)
+    if not results[code]:
+        raise MeasureError("code %d does not divide at 7.5 GHz" % code)
     chosen = data[code]
     duty_pct, swing = divjudge.serializer_figures(chosen["time"], chosen["v(outp)"],
-                                                  chosen["v(outn)"], JUDGE_FROM)
+                                                  chosen["v(outn)"], DUTY_FROM)
     vth = chain.chain(F_CENTRE, code, analysis="op")
     return {"trim_code": code, "duty_pct": duty_pct, "swing_mvpp": swing,
             "spdiv_offset_mv": 1e3 * (vth[0] - vth[1]),

@@ -35,7 +35,7 @@ rib ib vss 10k
 .subckt spdiv dp dn trim2 trim1 trim0 vlo vhi vss
 bp dp vss i = 20m*pow(max(v(dn,vss)-0.35,0),2)*tanh(10*max(v(dp,vss),0))
 bn dn vss i = 20m*pow(max(v(dp,vss)-0.35,0),2)*tanh(10*max(v(dn,vss),0))
-ctrim dp dn 94f
+ctrim dp dn 70f
 .ends spdiv
 
 * output buffer: limiting CML stage

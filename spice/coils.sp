@@ -21,12 +21,12 @@ cc ct sub {ctap}
 x1 a b ct sub coil_pi ldiff=0.5n f0=7.5g k=0.5 cend=8f ctap=4f
 .ends osc_coil
 
-* divider coil: 2.4 nH across dp-dn at 3.75 GHz, centre tap driven at 7.5 GHz
-.subckt div_coil a b ct sub ldiv=2.4n
+* divider coil: 3.2 nH across dp-dn at 3.75 GHz, centre tap driven at 7.5 GHz
+.subckt div_coil a b ct sub ldiv=3.2n
 x1 a b ct sub coil_pi ldiff={ldiv} f0=3.75g k=0.5 cend=15f ctap=8f
 .ends div_coil
 
 * ct coil: ct to vss, resonates the centre-tap node at 7.5 GHz
-.subckt ct_coil a b sub lct=0.8n
+.subckt ct_coil a b sub lct=1.0n
 x1 a b mid sub coil_pi ldiff={lct} f0=7.5g k=0.5 cend=8f ctap=4f
 .ends ct_coil

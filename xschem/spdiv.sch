@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {pair, 40 um for a start-up margin of 1.5 at tt} 60 -40 0 0 0.2 0.2 {}
+T {pair, 40 um for a start-up margin of 1.5 at slow-cold} 60 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=gn}
@@ -33,23 +33,23 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1
 C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=gn}
 T {cross coupling, 5x the gate} 960 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l13 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 0 330 0 0 {name=l14 sig_type=std_logic lab=gp}
-T {gate bias below threshold, no dc current} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias below threshold, no dc current, 5 ns} 60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l15 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 300 330 0 0 {name=l16 sig_type=std_logic lab=gn}
 T {gate bias} 360 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=19.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 600 330 0 0 {name=l18 sig_type=std_logic lab=dn}
-T {fixed tank cap, bank centre at 3.75 GHz} 660 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C4 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+T {fixed tank cap, bank centre at 3.75 GHz at tt} 660 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C4 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l19 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 900 330 0 0 {name=l20 sig_type=std_logic lab=a0}
-T {trim bit 0, dp side} 960 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C5 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+T {trim bit 0, dp side, steps 2.5 %} 960 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C5 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l21 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 0 630 0 0 {name=l22 sig_type=std_logic lab=b0}
 T {trim bit 0, dn side} 60 560 0 0 0.2 0.2 {}
@@ -79,11 +79,11 @@ C {lab_pin.sym} 280 900 0 0 {name=l36 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 320 930 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {inverter} 360 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=C6 model=cap_cmim w=5.8e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=C6 model=cap_cmim w=6.3e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l39 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 600 930 0 0 {name=l40 sig_type=std_logic lab=a1}
-T {trim bit 1, dp side} 660 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C7 model=cap_cmim w=5.8e-6 l=11.6e-6 m=1 spiceprefix=X}
+T {trim bit 1, dp side, steps 2.5 %} 660 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C7 model=cap_cmim w=6.3e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l41 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 900 930 0 0 {name=l42 sig_type=std_logic lab=b1}
 T {trim bit 1, dn side} 960 860 0 0 0.2 0.2 {}
@@ -113,11 +113,11 @@ C {lab_pin.sym} -20 1500 0 0 {name=l56 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 20 1530 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {inverter} 60 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C8 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C8 model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 0 {name=l59 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 300 1530 0 0 {name=l60 sig_type=std_logic lab=a2}
-T {trim bit 2, dp side} 360 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=C9 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+T {trim bit 2, dp side, steps 2.5 %} 360 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=C9 model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1470 0 0 {name=l61 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 600 1530 0 0 {name=l62 sig_type=std_logic lab=b2}
 T {trim bit 2, dn side} 660 1460 0 0 0.2 0.2 {}

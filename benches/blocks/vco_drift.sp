@@ -30,9 +30,11 @@ xl tp tn ctap 0 osc_coil
 
 * oscillator buffer driving the divide-by-2 at its centre tap
 xbuf tp tn ct en ib_buf vdd_buf 0 vcobuf
-xct ct 0 0 ct_coil lct=0.8n
+xct ct 0 0 ct_coil
 xdivcoil dp dn ct 0 div_coil
-xdiv dp dn trim2 trim1 trim0 0 spdiv
+xdiv dp dn trim2 trim1 trim0 vlo vhi 0 spdiv
+vvlo vlo 0 0.3
+vvhi vhi 0 {vdd-0.3}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}

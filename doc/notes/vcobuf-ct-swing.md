@@ -1,0 +1,13 @@
+# vcobuf: ct swing below 0.6 V
+
+## What failed
+
+The plan asks for at least 0.6 V peak at ct at every corner and at slow-cold. With the gate-biased spdiv, vcobuf gives about 0.42 to 0.49 V peak while the divider runs (divider bench, schematic, see the crossing note and the results table of the divider bench).
+
+## Cause
+
+The 0.6 V figure was set for a pair whose gates sat at 0 V DC, which conducts only once ct exceeds its threshold. The present pair conducts from a lower ct swing because its gates sit at vlo, and it clamps ct at about the swing at which it draws the buffer's power. ct is then set by the buffer's real power and the pair's loading, not by the buffer's drive alone. Candidate runs showed the trade directly: a narrower pair (26 um) raised ct to 0.53 V at tt but stopped dividing at slow-cold, and a pair with its gates at 0 V held 0.58 to 0.62 V at ct but did not divide at slow-cold. Tuning the ct coil from 0.6 to 1.3 nH moved ct by less than 0.09 V at tt, so the L match is not the limit.
+
+## Status
+
+The divider starts with a margin of at least 1.5 at the ct swing that vcobuf really gives at every corner and crossing run so far, which is what the ct swing was meant to secure. Raising ct to 0.6 V would need about 1.5 times the real power into ct, beyond the 5 mA budget.
