@@ -262,7 +262,14 @@ def choose(chain, forced=None, stop=STOP, start=JUDGE_FROM):
 
 
 def divider(chain, forced=None):
-    code, data, results, plates = choose(chain, forced)
+    if forced is None:
+        code, data, results, plates = choose(chain)
+    else:
+        # A forced code is run alone at 7.5 GHz, and its start-up margin is not searched
+        code = forced
+        ok, run = chain.divides(F_CENTRE, code)
+        data, results = {code: run}, {code: ok}
+        plates = [plate_minimum(run, code)] if ok else []
     rpeak, resonance = chain.chain(F_CENTRE / 2, code, analysis="ac")
     inside = F_CENTRE
     if not results[code]:
@@ -274,15 +281,16 @@ def divider(chain, forced=None):
                                % (code, inside / 1e9))
         plates.append(plate_minimum(data[code], code))
     plates = [value for value in plates if value is not None]
-    if not plates:
+    if not plates and forced is None:
         raise MeasureError("no dividing code has a switch off, so no plate is judged")
     chosen = data[code]
     window = window_of(chosen)
     ct = chosen["v(ct)"][window]
     figures = {"trim_code": code,
                "ct_peak_v": 0.5 * np.ptp(ct),
-               "vcobuf_ma": 1e3 * abs(np.mean(chosen["i(vbuf)"][window])),
-               "trim_plate_min_v": min(plates)}
+               "vcobuf_ma": 1e3 * abs(np.mean(chosen["i(vbuf)"][window]))}
+    if plates:
+        figures["trim_plate_min_v"] = min(plates)
 
     # Locking edges by bisection; the outer ends must not divide
     edges = {}
@@ -298,13 +306,16 @@ def divider(chain, forced=None):
     figures["range_margin_mhz"] = min(F_LOW_REQUIRED - edges["low"],
                                       edges["high"] - F_HIGH_REQUIRED) / 1e6
 
+    figures["tank_ohm"] = rpeak
+    if forced is not None:
+        return figures
+
     # Start-up margin: the largest extra tank loss that still starts
     margin = 1.0
     for factor in MARGIN_FACTORS:
         if not chain.divides(inside, code, rloss=rpeak / (factor - 1))[0]:
             break
         margin = factor
-    figures["tank_ohm"] = rpeak
     figures["startup_margin"] = margin
     return figures
 

@@ -20,7 +20,7 @@ The pair needs an average gm of 2RC/L per device to start, which is 5.7 mS on a 
 
 The pair is cross-coupled through MIMs (18 x 18 um, about five times the gate), and each gate is biased through 8 kOhm from vlo (0.3 V), below threshold at every corner. Because dp, dn and ct sit at 0 V DC through the coils, no DC current flows and the pair still takes all its power from ct. The gate bias lets a device conduct from about 0.3 V of ct swing less than before.
 
-The divider coil is 3.2 nH, so the tank's parallel resistance rises from about 350 Ohm to about 670 Ohm and the pair needs about half the gm. C1 and the trim units are scaled to the smaller tank capacitance, which keeps the step near 1.5 %. The ct coil is 1.0 nH, which gave the highest ct swing of 0.6 to 1.3 nH at tt.
+The divider coil is 3.2 nH, so the tank's parallel resistance rises from about 350 Ohm to about 670 Ohm and the pair needs about half the gm. C1 and the trim units are scaled to the smaller tank capacitance (see the note on trim step and centring). The ct coil is 1.0 nH, which gave the highest ct swing of 0.6 to 1.3 nH at tt.
 
 The margin is measured in the divider bench. The bench finds the tank's parallel resistance Rp from an AC run at the chosen code, then adds a resistor across dp-dn that raises the tank's conductance by the factors 1.5, 2 and 3. The largest factor at which the divider still starts from a 0.1 V kick and divides is printed as startup_margin.
 

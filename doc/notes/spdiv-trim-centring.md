@@ -1,17 +1,15 @@
-# spdiv: centring the trim bank
+# spdiv: trim step and centring
 
 ## What failed
 
-With the fixed tank MIM (C1) at 20 x 32 um, the trim scan at 7.5 GHz found codes 0 to 5 dividing, so a search that keeps the centre of the dividing codes would stop at the bank end (code 0). At 20 x 29.6 um codes 1 to 7 divided, and at 20 x 30.8 um codes 0 to 6. Each change of C1 moved the dividing set by two or three codes.
+With trim steps of 1.5 % on the 3.2 nH tank, the trim scan at ss_hot found codes 0 to 5 dividing at 7.5 GHz. The logic keeps the code two steps inside the non-dividing edge (code 4), which divided from 6.649 to 7.687 GHz, 37 MHz clear of 7.65 GHz (divider bench, ss_hot, schematic). At tt and ff_cold every code divided at 7.5 GHz.
 
 ## Cause
 
-The locking range of one code is about 0.7 GHz at the input (7.30 to 8.00 GHz at code 3 at tt), which is about as wide as the whole bank of seven steps. At any single input frequency six to eight codes divide, so the dividing set almost always touches an end of the bank. The range is also lopsided about the tank: from one code to the next the upper edge moves by about 114 MHz and the lower edge by only about 52 MHz.
+The gate-biased pair on the 3.2 nH tank locks over about plus or minus 10 % at tt, which is wider than the whole bank. At 7.5 GHz the dividing codes then reach a bank end at every corner, so the logic's bank-end rule decides, not the centre rule. The rule keeps the code two steps inside the first code that does not divide at 7.5 GHz. That code's near edge lies only between one and two steps beyond 7.5 GHz, so one step must cover the 2 % from 7.5 to 7.65 GHz (or to 7.35 GHz) on its own.
 
 ## Fix
 
-C1 is 20 x 30.2 um. At tt every code divides at 7.5 GHz and the scan keeps the centre code 3. The bench keeps the centre when every code divides and keeps the end code only when the dividing set touches one end alone.
+The trim units are 6.3 x 6.3 um, 6.3 x 12.6 um and 12.6 x 12.6 um per side, which gives steps of about 2.5 % and a span of about plus or minus 8.8 % (AC resonance at tt: 8.39 GHz at code 0 and 7.03 GHz at code 7, at the input). C1 is 20 x 12 um, so that the centre of the bank sits at 7.5 GHz at tt. One step then puts the kept code's near edge at least about 190 MHz beyond 7.5 GHz.
 
-## Open point
-
-Because the dividing set is nearly the whole bank, the trim search in the logic will often meet the bank-end case. At ff_cold, codes 4 to 7 divide at 7.5 GHz and the end code 7 is kept, which still divides 7.37 to 7.98 GHz. A search that keeps the centre of the dividing codes when both ends divide, or that scans at 7.35 and 7.65 GHz and keeps a code that divides at both, would pick a usable code in every case seen here.
+A higher code adds capacitance and lowers the divider's frequency. The slow corner keeps a low code and the fast corner a high one.
