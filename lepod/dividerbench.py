@@ -140,43 +140,15 @@ class Chain:
         raw = self.run(lines, ["save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
                                "tran %.4g %.4g 0 %.4g" % (STEP, OSC_STOP, STEP)])
         data = read_raw(raw)
-        time = data["time"]
-        window = time >= OSC_FROM
-        tp, tn = data["v(tp)"][window], data["v(tn)"][window]
-        t = time[window]
-        rising = divjudge.crossings(t, tp - tn, "rising")
-        if rising.size < 6:
-            raise MeasureError("the oscillator does not oscillate (%d crossings)" % rising.size)
-        frequency = (rising.size - 1) / (rising[-1] - rising[0])
-        span = (t >= rising[0]) & (t <= rising[-1])
-        t, tp, tn = t[span], tp[span], tn[span]
-
-        # Fundamental phasors over whole cycles
-        def phasor(signal):
-            weight = np.exp(-2j * np.pi * frequency * t)
-            return 2 * np.trapezoid(signal * weight, t) / (t[-1] - t[0])
-
-        vdiff = phasor(tp - tn)
-        amplitude = abs(phasor(tp) - phasor(tn)) / 2
-        if amplitude < 0.1:
-            raise MeasureError("oscillator amplitude %.3g V is too small" % amplitude)
-        common = float(np.mean(0.5 * (tp + tn)))
-
-        # Tank loss seen at the oscillator pins, and the buffer's own input current
-        ivco = phasor(data["i(vsp)"][window][span] - data["i(vsn)"][window][span]) / 2
-        conductance = (ivco * np.conj(vdiff)).real / abs(vdiff) ** 2
-        if not conductance > 0:
-            raise MeasureError("no real power from the oscillator pins")
-        source = 0.5 / conductance
-        iload = phasor(data["i(vlp)"][window][span])
-        vside = phasor(tp)
-        emf = abs(vside + source * iload)
-        self.drive = dict(amplitude=amplitude, emf=emf, common=common, source=source,
-                          frequency=frequency)
+        fit = divjudge.oscillator_drive(data["time"], data["v(tp)"], data["v(tn)"],
+                                        data["i(vsp)"], data["i(vsn)"], data["i(vlp)"],
+                                        OSC_FROM)
+        self.drive = dict(amplitude=fit.amplitude, emf=fit.emf, common=fit.common,
+                          source=fit.source, frequency=fit.frequency)
         return self.drive
 
     # Divider chain
-    def chain(self, frequency, code, stop=STOP, rloss=1e9, analysis="tran", enable=1):
+    def chain(self, frequency, code, stop=STOP, rloss=1e9, analysis="tran"):
         drive = self.drive
         bits = deck.bits(code, 3)
         lines = self.common() + [

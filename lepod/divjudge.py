@@ -158,3 +158,61 @@ def serializer_figures(time, positive, negative, start):
     inside = (time >= rising[0]) & (time <= rising[-1])
     swing = 1000.0 * np.ptp(difference[inside])
     return float(duty), float(swing)
+
+
+@dataclass(frozen=True)
+class Drive:
+    """Thevenin source per side that stands in for the oscillator's tank."""
+
+    frequency: float
+    amplitude: float
+    common: float
+    source: float
+    emf: float
+
+
+def oscillator_drive(time, positive, negative, pin_positive, pin_negative, load_positive,
+                     start, least_amplitude=0.1):
+    """Fit a source to the oscillator's tank from start to the end of the record.
+
+    pin_positive and pin_negative are the currents out of the oscillator's pins into the tank
+    nodes, and load_positive the current from the positive node into the load that the
+    source will drive. The source resistance per side is half the differential resistance
+    that the pins' in-phase current sees, and the emf gives the tank's amplitude at the
+    oscillator's frequency with that load.
+    """
+    time, signals = _samples(time, positive, negative, pin_positive, pin_negative,
+                             load_positive)
+    window = time >= start
+    time = time[window]
+    positive, negative, pin_positive, pin_negative, load_positive = (
+        signal[window] for signal in signals)
+    try:
+        rising = crossings(time, positive - negative, "rising")
+    except MeasureError:
+        raise MeasureError("the oscillator does not oscillate")
+    if rising.size < 6:
+        raise MeasureError(f"the oscillator gives {rising.size} cycles, fewer than 6")
+    frequency = (rising.size - 1) / (rising[-1] - rising[0])
+    whole = (time >= rising[0]) & (time <= rising[-1])
+    time = time[whole]
+    weight = np.exp(-2j * np.pi * frequency * time)
+
+    # Fundamental phasors over whole cycles
+    def phasor(signal):
+        return 2 * np.trapezoid(signal[whole] * weight, time) / (time[-1] - time[0])
+
+    side = phasor(positive)
+    difference = side - phasor(negative)
+    amplitude = abs(difference) / 2
+    if amplitude < least_amplitude:
+        raise MeasureError(f"oscillator amplitude {amplitude:.3g} V is below "
+                           f"{least_amplitude:.3g} V")
+    current = (phasor(pin_positive) - phasor(pin_negative)) / 2
+    conductance = (current * np.conj(difference)).real / abs(difference) ** 2
+    if not conductance > 0:
+        raise MeasureError("the oscillator's pins deliver no real power")
+    source = 0.5 / conductance
+    emf = abs(side + source * phasor(load_positive))
+    common = float(np.mean(0.5 * (positive[whole] + negative[whole])))
+    return Drive(float(frequency), float(amplitude), common, float(source), float(emf))

@@ -160,3 +160,35 @@ def test_spdiv_instance_names_every_port():
     line = spdiv_instance({"vss": "0"})
     assert line.split()[-1] == "spdiv"
     assert line.split()[1:3] == ["dp", "dn"]
+
+
+def tank(resistance=200.0, capacitance=300e-15, frequency=7.6e9, amplitude=0.45):
+    time = np.arange(0, 6e-9, 0.5e-12)
+    omega = 2 * np.pi * frequency
+    side = amplitude * np.sin(omega * time)
+    load = capacitance * amplitude * omega * np.cos(omega * time)
+    return time, 0.6 + side, 0.6 - side, 2 * side / resistance, -2 * side / resistance, load
+
+
+def test_oscillator_drive_known_tank():
+    print("a 200 Ohm differential tank gives 100 Ohm a side and the emf of its load")
+    time, positive, negative, pin_p, pin_n, load = tank()
+    drive = divjudge.oscillator_drive(time, positive, negative, pin_p, pin_n, load, 1e-9)
+    omega_rc = 2 * np.pi * 7.6e9 * 100 * 300e-15
+    assert drive.frequency == pytest.approx(7.6e9, rel=1e-4)
+    assert drive.amplitude == pytest.approx(0.45, rel=1e-3)
+    assert drive.common == pytest.approx(0.6, abs=1e-3)
+    assert drive.source == pytest.approx(100.0, rel=1e-2)
+    assert drive.emf == pytest.approx(0.45 * np.hypot(1, omega_rc), rel=1e-2)
+
+
+def test_oscillator_drive_rejects_dead_or_reversed_tank():
+    time, positive, negative, pin_p, pin_n, load = tank()
+    with pytest.raises(MeasureError):
+        divjudge.oscillator_drive(time, positive, negative, -pin_p, -pin_n, load, 1e-9)
+    flat = np.full_like(time, 0.6)
+    with pytest.raises(MeasureError):
+        divjudge.oscillator_drive(time, flat, flat, pin_p, pin_n, load, 1e-9)
+    small = 0.6 + 0.01 * (positive - 0.6)
+    with pytest.raises(MeasureError):
+        divjudge.oscillator_drive(time, small, 1.2 - small, pin_p, pin_n, load, 1e-9)
