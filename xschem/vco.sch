@@ -13,11 +13,9 @@ T {5 mA set, 100:1 from ib} -60 -230 0 0 0.2 0.2 {}
 T {The tail runs short of headroom in oscillation and gives about 4.2 mA of its 5 mA ratio (schematic, vco bench at tt).} -60 -200 0 0 0.2 0.2 {}
 T {136 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
 T {168 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
-T {about 20 fF across the tank, trims band 15 to 8.1 GHz} 340 -620 0 0 0.2 0.2 {}
-T {Varactors: four 30 um / 0.2 um rfmode devices per side, gate on the tank, source and drain on vctrl} 560 -760 0 0 0.2 0.2 {}
-T {The rfmode model puts 60 to 75 Ohm in series with each device whatever its width, so Q falls as a device widens (16 at 20 um, 8 at 40 um, single-device AC run at tt). Four devices per side keep the fine range above two band steps at tt (schematic, vco bench).} 560 -730 0 0 0.2 0.2 {}
+T {about 40 fF across the tank, sets band 8 near 7.5 GHz at tt} 340 -620 0 0 0.2 0.2 {}
 T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}
-T {LSB 5.4 um square, about 44 fF per side, upper bits trimmed to binary steps} 560 -330 0 0 0.2 0.2 {}
+T {LSB 4.5 um square, about 30 fF per side, upper bits trimmed to binary steps. Areas are 0.7 of the first bank, so the bands span about 7.0 to 8.0 GHz at tt.} 560 -330 0 0 0.2 0.2 {}
 T {switch width scales with its MIM} 560 -60 0 0 0.2 0.2 {}
 T {21 kOhm rppd holds the plates at vss (in) or vdd (out)} 560 100 0 0 0.2 0.2 {}
 T {bit inverters drive the switch gates} 560 400 0 0 0.2 0.2 {}
@@ -144,128 +142,24 @@ C {lab_pin.sym} 220 -450 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -480 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 -550 0 0 {name=C1
 model=cap_cmim
-w=3.6e-6
-l=3.6e-6
+w=5.2e-6
+l=5.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 -580 0 0 {name=l41 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 400 -520 0 0 {name=l42 sig_type=std_logic lab=tn}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -650 0 0 {name=M11
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 620 -680 0 1 {name=l43 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 580 -650 0 0 {name=l44 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 620 -620 0 1 {name=l45 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 620 -650 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -650 0 0 {name=M12
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 740 -680 0 1 {name=l47 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 700 -650 0 0 {name=l48 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 740 -620 0 1 {name=l49 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 740 -650 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -650 0 0 {name=M13
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 860 -680 0 1 {name=l51 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 820 -650 0 0 {name=l52 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 860 -620 0 1 {name=l53 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 860 -650 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -650 0 0 {name=M14
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 980 -680 0 1 {name=l55 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 940 -650 0 0 {name=l56 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 980 -620 0 1 {name=l57 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 980 -650 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -480 0 0 {name=M21
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 620 -510 0 1 {name=l83 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 580 -480 0 0 {name=l84 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 620 -450 0 1 {name=l85 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 620 -480 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -480 0 0 {name=M22
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 740 -510 0 1 {name=l87 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 700 -480 0 0 {name=l88 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 740 -450 0 1 {name=l89 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 740 -480 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -480 0 0 {name=M23
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 860 -510 0 1 {name=l91 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 820 -480 0 0 {name=l92 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 860 -450 0 1 {name=l93 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 860 -480 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -480 0 0 {name=M24
-l=0.2u
-w=30u
-ng=2
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X}
-C {lab_pin.sym} 980 -510 0 1 {name=l95 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 940 -480 0 0 {name=l96 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 980 -450 0 1 {name=l97 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 980 -480 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=C2
 model=cap_cmim
-w=21.6e-6
-l=10.4e-6
+w=18.07e-6
+l=8.70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 0 {name=l123 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 600 -220 0 0 {name=l124 sig_type=std_logic lab=plate3p}
 C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=C3
 model=cap_cmim
-w=21.6e-6
-l=10.4e-6
+w=18.07e-6
+l=8.70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 1 {name=l125 sig_type=std_logic lab=tn}
@@ -325,16 +219,16 @@ C {lab_pin.sym} 670 360 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 330 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 -250 0 0 {name=C4
 model=cap_cmim
-w=10.6e-6
-l=10.6e-6
+w=8.87e-6
+l=8.87e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=l143 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 900 -220 0 0 {name=l144 sig_type=std_logic lab=plate2p}
 C {sg13g2_pr/cap_cmim.sym} 1000 -250 0 0 {name=C5
 model=cap_cmim
-w=10.6e-6
-l=10.6e-6
+w=8.87e-6
+l=8.87e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -280 0 1 {name=l145 sig_type=std_logic lab=tn}
@@ -394,16 +288,16 @@ C {lab_pin.sym} 970 360 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 970 330 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=C6
 model=cap_cmim
-w=10.5e-6
-l=5.4e-6
+w=8.78e-6
+l=4.52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -280 0 0 {name=l163 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1200 -220 0 0 {name=l164 sig_type=std_logic lab=plate1p}
 C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=C7
 model=cap_cmim
-w=10.5e-6
-l=5.4e-6
+w=8.78e-6
+l=4.52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1300 -280 0 1 {name=l165 sig_type=std_logic lab=tn}
@@ -463,16 +357,16 @@ C {lab_pin.sym} 1270 360 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 330 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=C8
 model=cap_cmim
-w=5.4e-6
-l=5.4e-6
+w=4.52e-6
+l=4.52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -280 0 0 {name=l183 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1500 -220 0 0 {name=l184 sig_type=std_logic lab=plate0p}
 C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=C9
 model=cap_cmim
-w=5.4e-6
-l=5.4e-6
+w=4.52e-6
+l=4.52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1600 -280 0 1 {name=l185 sig_type=std_logic lab=tn}
@@ -530,3 +424,243 @@ C {lab_pin.sym} 1570 300 0 1 {name=l199 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 1530 330 0 0 {name=l200 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1570 360 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1570 330 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {Varactors: four 30 um / 0.2 um rfmode devices per side, gate coupled from the tank, source and drain on vtune} 600 -1580 0 0 0.2 0.2 {}
+T {Split devices keep Q: the rfmode model puts 60 to 75 Ohm in series with each device whatever its width. The gates sit at vgate, so the C-V step follows the replica and not the tank common mode.} 600 -1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -1450 0 0 {name=M11
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -1480 0 1 {name=lv1 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 580 -1450 0 0 {name=lv2 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 620 -1420 0 1 {name=lv3 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 620 -1450 0 1 {name=lv4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -1280 0 0 {name=M21
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -1310 0 1 {name=lv5 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 580 -1280 0 0 {name=lv6 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 620 -1250 0 1 {name=lv7 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 620 -1280 0 1 {name=lv8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -1450 0 0 {name=M12
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1480 0 1 {name=lv9 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 700 -1450 0 0 {name=lv10 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 740 -1420 0 1 {name=lv11 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 740 -1450 0 1 {name=lv12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 720 -1280 0 0 {name=M22
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1310 0 1 {name=lv13 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 700 -1280 0 0 {name=lv14 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 740 -1250 0 1 {name=lv15 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 740 -1280 0 1 {name=lv16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -1450 0 0 {name=M13
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 860 -1480 0 1 {name=lv17 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 820 -1450 0 0 {name=lv18 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 860 -1420 0 1 {name=lv19 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 860 -1450 0 1 {name=lv20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 -1280 0 0 {name=M23
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 860 -1310 0 1 {name=lv21 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 820 -1280 0 0 {name=lv22 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 860 -1250 0 1 {name=lv23 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 860 -1280 0 1 {name=lv24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -1450 0 0 {name=M14
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -1480 0 1 {name=lv25 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 940 -1450 0 0 {name=lv26 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 980 -1420 0 1 {name=lv27 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 980 -1450 0 1 {name=lv28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -1280 0 0 {name=M24
+l=0.2u
+w=30u
+ng=2
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -1310 0 1 {name=lv29 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 940 -1280 0 0 {name=lv30 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 980 -1250 0 1 {name=lv31 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 980 -1280 0 1 {name=lv32 sig_type=std_logic lab=vss}
+T {1.35 pF coupling, about 5 times the varactor} 1180 -1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1180 -1450 0 0 {name=C10
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1180 -1480 0 0 {name=lv33 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1180 -1420 0 0 {name=lv34 sig_type=std_logic lab=gvp}
+C {sg13g2_pr/cap_cmim.sym} 1180 -1280 0 0 {name=C11
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1180 -1310 0 0 {name=lv35 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1180 -1250 0 0 {name=lv36 sig_type=std_logic lab=gvn}
+T {1.8 kOhm gives 2.5 ns with the coupling MIM, so the gate level settles soon after start-up. It loads the tank by 3.6 kOhm differential.} 1330 -1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1330 -1450 0 0 {name=R9
+w=0.5e-6
+l=3.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1330 -1480 0 0 {name=lv37 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 1330 -1420 0 0 {name=lv38 sig_type=std_logic lab=vgate}
+C {sg13g2_pr/rppd.sym} 1330 -1280 0 0 {name=R10
+w=0.5e-6
+l=3.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1330 -1310 0 0 {name=lv39 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 1330 -1250 0 0 {name=lv40 sig_type=std_logic lab=vgate}
+T {vgate = vsrc + Vgs of a replica varactor device at about 5 uA, so the C-V step tracks the threshold over corners and temperature} 600 -1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1030 0 0 {name=M43
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -1060 0 1 {name=lv41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -1030 0 0 {name=lv42 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 620 -1000 0 1 {name=lv43 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 620 -1030 0 1 {name=lv44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 750 -1030 0 0 {name=R11
+w=0.5e-6
+l=76e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 750 -1060 0 0 {name=lv45 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 750 -1000 0 0 {name=lv46 sig_type=std_logic lab=vgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1030 0 0 {name=M44
+l=0.2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 920 -1060 0 1 {name=lv47 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 880 -1030 0 0 {name=lv48 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 920 -1000 0 1 {name=lv49 sig_type=std_logic lab=vsrc}
+C {lab_pin.sym} 920 -1030 0 1 {name=lv50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1050 -1030 0 0 {name=R12
+w=0.5e-6
+l=38e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1050 -1060 0 0 {name=lv51 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1050 -1000 0 0 {name=lv52 sig_type=std_logic lab=vsrc}
+C {sg13g2_pr/rppd.sym} 1200 -1030 0 0 {name=R13
+w=0.5e-6
+l=27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1200 -1060 0 0 {name=lv53 sig_type=std_logic lab=vsrc}
+C {lab_pin.sym} 1200 -1000 0 0 {name=lv54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1350 -1030 0 0 {name=C12
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1350 -1060 0 0 {name=lv55 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 1350 -1000 0 0 {name=lv56 sig_type=std_logic lab=vss}
+T {vctrl RC of about 4 kOhm and 0.5 pF (pole near 80 MHz) keeps the varactors' charge at twice the tank frequency off vctrl} 1500 -1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -1030 0 0 {name=R14
+w=0.5e-6
+l=7.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 -1060 0 0 {name=lv57 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1500 -1000 0 0 {name=lv58 sig_type=std_logic lab=vtune}
+C {sg13g2_pr/cap_cmim.sym} 1650 -1030 0 0 {name=C13
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1650 -1060 0 0 {name=lv59 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 1650 -1000 0 0 {name=lv60 sig_type=std_logic lab=vss}
+T {wire estimates} 1800 -1130 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 -1030 0 0 {name=Cw1 value=20f m=1}
+C {lab_pin.sym} 1800 -1060 0 0 {name=lv61 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1800 -1000 0 0 {name=lv62 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1900 -1030 0 0 {name=Cw2 value=20f m=1}
+C {lab_pin.sym} 1900 -1060 0 0 {name=lv63 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1900 -1000 0 0 {name=lv64 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 -1030 0 0 {name=Cw3 value=3f m=1}
+C {lab_pin.sym} 2000 -1060 0 0 {name=lv65 sig_type=std_logic lab=gvp}
+C {lab_pin.sym} 2000 -1000 0 0 {name=lv66 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2100 -1030 0 0 {name=Cw4 value=3f m=1}
+C {lab_pin.sym} 2100 -1060 0 0 {name=lv67 sig_type=std_logic lab=gvn}
+C {lab_pin.sym} 2100 -1000 0 0 {name=lv68 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2200 -1030 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 2200 -1060 0 0 {name=lv69 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 2200 -1000 0 0 {name=lv70 sig_type=std_logic lab=vss}

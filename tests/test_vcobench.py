@@ -1,0 +1,176 @@
+# Oscillator bench known-answer tests
+
+import numpy as np
+import pytest
+
+from lepod import measure
+from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, settle_error,
+                            trap_corrected, window_margin, windowed_frequency, worst_pull)
+
+STEP = 60e6
+
+
+def linear_bands(count=16, start=7.0e9, step=STEP, fine=1.5 * STEP):
+    """Bands spaced by step, each spanning fine about its centre."""
+    centres = start + step * np.arange(count)
+    return centres - fine / 2, centres, centres + fine / 2
+
+
+def swap_bits(code, first, second):
+    one, other = (code >> first) & 1, (code >> second) & 1
+    code &= ~(1 << first | 1 << second)
+    return code | one << second | other << first
+
+
+# Overlap and fine range
+
+def test_overlap_of_evenly_spaced_bands():
+    print("bands of 1.5 steps overlap by half a step")
+    flow, fmid, fhigh = linear_bands()
+    overlap, fine, steps = band_figures(flow, fmid, fhigh)
+    assert overlap == pytest.approx(50.0)
+    assert fine == pytest.approx(1.5)
+    assert np.allclose(steps, STEP)
+
+
+@pytest.mark.parametrize("narrow", [3, 11])
+def test_overlap_takes_the_narrowest_pair(narrow):
+    print("one narrow band sets the least overlap, wherever it lies")
+    flow, fmid, fhigh = linear_bands()
+    fhigh[narrow] -= 0.4 * STEP
+    overlap, fine, _ = band_figures(flow, fmid, fhigh)
+    assert overlap == pytest.approx(10.0)
+    assert fine == pytest.approx(1.1)
+
+
+def test_gap_gives_negative_overlap():
+    print("bands that do not meet give a negative overlap")
+    flow, fmid, fhigh = linear_bands(fine=0.8 * STEP)
+    overlap, _, _ = band_figures(flow, fmid, fhigh)
+    assert overlap == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("bits", [(0, 1), (2, 3)])
+def test_swapped_band_bits_give_negative_overlap(bits):
+    print("codes with two band bits swapped overlap by less than nothing")
+    flow, fmid, fhigh = linear_bands(fine=2.1 * STEP)
+    assert band_figures(flow, fmid, fhigh)[0] == pytest.approx(110.0)
+    order = [swap_bits(code, *bits) for code in range(16)]
+    overlap, _, _ = band_figures(flow[order], fmid[order], fhigh[order])
+    assert overlap < 0
+
+
+def test_band_falling_with_control_gives_negative_fine_range():
+    flow, fmid, fhigh = linear_bands()
+    flow[4], fhigh[4] = fhigh[4], flow[4]
+    assert band_figures(flow, fmid, fhigh)[1] == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "empty"])
+def test_garbled_tables_fail(broken):
+    flow, fmid, fhigh = linear_bands()
+    if broken == "nan":
+        fmid[7] = np.nan
+    elif broken == "short":
+        fhigh = fhigh[:-1]
+    else:
+        flow, fmid, fhigh = [], [], []
+    with pytest.raises(BenchError):
+        band_figures(flow, fmid, fhigh)
+
+
+# Window margin
+
+def test_window_margin_counts_twice_the_drift_either_sign():
+    print("fine range 90 MHz, step 60 MHz, drift 10 MHz leave 10 MHz")
+    flow, _, fhigh = linear_bands()
+    steps = np.full(15, STEP)
+    assert window_margin(flow, fhigh, steps, -10e6) == pytest.approx(10e6)
+    assert window_margin(flow, fhigh, steps, 10e6) == pytest.approx(10e6)
+
+
+def test_window_margin_takes_the_worst_band():
+    flow, _, fhigh = linear_bands()
+    fhigh[2] -= 20e6
+    steps = np.full(15, STEP)
+    assert window_margin(flow, fhigh, steps, 10e6) == pytest.approx(-10e6)
+
+
+def test_window_margin_needs_a_drift():
+    flow, _, fhigh = linear_bands()
+    with pytest.raises(BenchError):
+        window_margin(flow, fhigh, np.full(15, STEP), np.nan)
+
+
+# Band and control point
+
+def test_band_holding_target_nearest_its_middle():
+    flow, fmid, fhigh = linear_bands()
+    band = band_holding(flow, fmid, fhigh, 7.5e9)
+    assert band == 8
+    assert band_holding(flow, fmid, fhigh, 7.5e9 + 0.4 * STEP) == 9
+
+
+def test_no_band_reaches_target():
+    flow, fmid, fhigh = linear_bands()
+    with pytest.raises(BenchError):
+        band_holding(flow, fmid, fhigh, 9e9)
+
+
+def test_control_for_interpolates():
+    volts = [0.3, 0.6, 0.9]
+    assert control_for(volts, [7.4e9, 7.46e9, 7.52e9], 7.49e9) == pytest.approx(0.75)
+    with pytest.raises(BenchError):
+        control_for(volts, [7.52e9, 7.46e9, 7.4e9], 7.49e9)
+    with pytest.raises(BenchError):
+        control_for(volts, [7.4e9, 7.46e9, 7.52e9], 7.6e9)
+
+
+# Settling
+
+def test_windowed_frequency_of_a_chirp():
+    print("a frequency that steps by 2 MHz at 20 ns is read in each window")
+    period_early, period_late = 1 / 7.500e9, 1 / 7.502e9
+    early = np.arange(0, 20e-9, period_early)
+    late = early[-1] + period_late * np.arange(1, int(20e-9 / period_late))
+    centres, values = windowed_frequency(np.concatenate([early, late]), 2e-9, 38e-9, 2e-9)
+    assert centres[0] == pytest.approx(3e-9)
+    assert values[0] == pytest.approx(7.500e9, abs=20e3)
+    assert values[-1] == pytest.approx(7.502e9, abs=20e3)
+
+
+def test_windowed_frequency_needs_crossings():
+    with pytest.raises(BenchError):
+        windowed_frequency(np.array([1e-9, 2e-9]), 0, 4e-9, 2e-9)
+
+
+def test_settle_error_ignores_early_windows():
+    centres = np.array([5e-9, 9e-9, 11e-9, 15e-9, 19e-9])
+    values = np.array([7.6e9, 7.51e9, 7.5004e9, 7.4997e9, 7.5e9])
+    assert settle_error(centres, values, 10e-9, 7.5e9) == pytest.approx(0.4e6)
+    assert settle_error(centres, values, 8e-9, 7.5e9) == pytest.approx(10e6)
+
+
+def test_settle_error_without_late_window_fails():
+    with pytest.raises(BenchError):
+        settle_error(np.array([5e-9]), np.array([7.5e9]), 10e-9, 7.5e9)
+
+
+# Pull
+
+def test_worst_pull_picks_the_largest_either_sign():
+    print("pulls of +0.1 and -0.3 MHz give 0.3 MHz, in both orders")
+    assert worst_pull({"a": 0.1e6, "b": -0.3e6}) == (pytest.approx(0.3e6), "b")
+    assert worst_pull({"b": -0.3e6, "a": 0.1e6}) == (pytest.approx(0.3e6), "b")
+    with pytest.raises(BenchError):
+        worst_pull({})
+    with pytest.raises(BenchError):
+        worst_pull({"a": np.nan})
+
+
+# Trap integration
+
+def test_trap_correction_restores_an_ideal_tank():
+    print("an ideal 7.5 GHz tank reads 7.4906 GHz with a 2.6 ps step")
+    assert trap_corrected(7.4906e9, 2.6e-12) == pytest.approx(7.5e9, rel=2e-5)
+    assert trap_corrected(7.5e9, 1e-12) > 7.5e9
