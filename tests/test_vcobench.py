@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from lepod import measure
-from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, settle_error,
-                            trap_corrected, window_margin, windowed_frequency, worst_pull)
+from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, divides,
+                            settle_error, thresholds, trap_corrected, window_margin,
+                            windowed_frequency, worst_pull)
 
 STEP = 60e6
 
@@ -174,3 +175,45 @@ def test_trap_correction_restores_an_ideal_tank():
     print("an ideal 7.5 GHz tank reads 7.4906 GHz with a 2.6 ps step")
     assert trap_corrected(7.4906e9, 2.6e-12) == pytest.approx(7.5e9, rel=2e-5)
     assert trap_corrected(7.5e9, 1e-12) > 7.5e9
+
+
+# Division
+
+def tank_and_divider(divider_amplitude, ratio=2):
+    time = np.arange(0, 4e-9, 1e-12)
+    tank = 0.5 * np.sin(2 * np.pi * 7.5e9 * time)
+    divided = divider_amplitude * np.sin(2 * np.pi * 7.5e9 / ratio * time + 0.3)
+    return {"time": time, "v(tp)": tank, "v(tn)": -tank, "v(dp)": divided, "v(dn)": -divided}
+
+
+def test_divides_by_two():
+    print("a 3.75 GHz divider on a 7.5 GHz tank gives 0.5 cycles a cycle")
+    assert divides(tank_and_divider(0.4), 1e-9) == pytest.approx(0.5, abs=0.05)
+
+
+def test_divides_by_three_is_told_apart():
+    assert divides(tank_and_divider(0.4, ratio=3), 1e-9) == pytest.approx(1 / 3, abs=0.05)
+
+
+def test_still_divider_does_not_divide():
+    print("a divider that only follows its drive at millivolts does not divide")
+    assert divides(tank_and_divider(0.01), 1e-9) == 0.0
+
+
+# vwin thresholds
+
+def test_thresholds_move_inward_by_the_drift():
+    print("a band 30 MHz lower when hot needs thresholds 0.1 V inside the ends")
+    volts = np.linspace(0.3, 0.9, 5)
+    cold = 7.4e9 + 300e6 * (volts - 0.3)
+    hot = cold - 30e6
+    low, high = thresholds(volts, cold, hot, 0.3, 0.9)
+    assert low == pytest.approx(0.4)
+    assert high == pytest.approx(0.8)
+    assert thresholds(volts, hot, cold, 0.3, 0.9) == (pytest.approx(0.4), pytest.approx(0.8))
+
+
+def test_thresholds_need_rising_curves():
+    volts = np.linspace(0.3, 0.9, 5)
+    with pytest.raises(BenchError):
+        thresholds(volts, 7.4e9 - volts * 1e8, 7.4e9 + volts * 1e8, 0.3, 0.9)

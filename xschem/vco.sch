@@ -7,9 +7,9 @@ E {}
 T {LC oscillator} -900 -1100 0 0 0.4 0.4 {}
 T {en inverter, static load only} -780 -520 0 0 0.2 0.2 {}
 T {parks the tail gate at vss when off} -560 -230 0 0 0.2 0.2 {}
-T {passes the mirror gate while en = 1} -400 -380 0 0 0.2 0.2 {}
-T {sinks ib, 8 um / 0.5 um, 4 um fingers} -260 -230 0 0 0.2 0.2 {}
-T {5 mA set, 100:1 from ib} -60 -230 0 0 0.2 0.2 {}
+T {passes the mirror gate while en = 1, 10 um so it adds little to the gate time constant} -400 -380 0 0 0.2 0.2 {}
+T {sinks ib, 4 um / 0.25 um} -260 -230 0 0 0.2 0.2 {}
+T {5 mA set, 100:1 from ib. L = 0.25 um keeps its gate near 1.5 pF, so the mirror gate settles within about 10 ns of start-up while the tail swing pulls on it.} -60 -230 0 0 0.2 0.2 {}
 T {The tail runs short of headroom in oscillation and gives about 4.2 mA of its 5 mA ratio (schematic, vco bench at tt).} -60 -200 0 0 0.2 0.2 {}
 T {136 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
 T {168 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
@@ -65,8 +65,8 @@ C {lab_pin.sym} -480 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 -300 0 0 {name=M7
 l=0.13u
-w=1u
-ng=1
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -75,9 +75,9 @@ C {lab_pin.sym} -370 -300 0 0 {name=l14 sig_type=std_logic lab=en}
 C {lab_pin.sym} -330 -270 0 1 {name=l15 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -330 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M6
-l=0.5u
-w=8u
-ng=2
+l=0.25u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -86,9 +86,9 @@ C {lab_pin.sym} -220 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -180 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M5
-l=0.5u
-w=800u
-ng=200
+l=0.25u
+w=400u
+ng=100
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 980 -1310 0 1 {name=lv29 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 940 -1280 0 0 {name=lv30 sig_type=std_logic lab=gvn}
 C {lab_pin.sym} 980 -1250 0 1 {name=lv31 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 980 -1280 0 1 {name=lv32 sig_type=std_logic lab=vss}
-T {1.35 pF coupling, about 5 times the varactor} 1180 -1550 0 0 0.2 0.2 {}
+T {1.35 pF coupling per side} 1180 -1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 -1450 0 0 {name=C10
 model=cap_cmim
 w=30e-6
