@@ -4,7 +4,7 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +32,8 @@ COLD, HOT = -40, 125
 
 # Absolute frequencies come from 2 ps steps with the trap integration's error taken out
 # (trap_corrected). Against runs at 1 ps the corrected figure still reads about 1.6 MHz low at
-# 7.5 GHz, because the tank's harmonics add to the error that the correction models.
+# 7.5 GHz (first-cut oscillator at tt), because the tank's harmonics add to the error that
+# the correction models.
 SWEEP_STEP = 2e-12
 SWEEP_STOP = 3.5e-9
 SWEEP_WINDOW = 1.5e-9
@@ -176,7 +177,6 @@ class Run:
     vdd: float | None = None
     en_gm: int = 1
     sel: int = 0
-    extra: dict = field(default_factory=dict)
 
 
 def bits(value, width):
@@ -247,7 +247,6 @@ def control(runs, vdd):
             levels["vctl"] = run.vctrl
         levels.update(("vband%d" % k, supply * bit)
                       for k, bit in zip((3, 2, 1, 0), bits(run.band, 4)))
-        levels.update(run.extra)
         lines += ["alter %s dc = %.6g" % item for item in levels.items()]
         lines += ["echo running %s" % run.name,
                   "tran %.4g %.6g 0 %.4g" % (run.step, run.stop, run.step),
@@ -286,7 +285,7 @@ class Bench:
         text = (self.folder / (name + ".log")).read_text(errors="replace")
         wanted = self.temp if temp is None else temp
         used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-        if used and used != {float(wanted)}:
+        if used != {float(wanted)}:
             raise BenchError("%s ran at %s C, not %g C" % (name, sorted(used), wanted))
         results = {}
         for run in runs:
@@ -400,7 +399,7 @@ def measure_all(bench, figures, sweep_only=False):
     vdd = bench.vdd
     vlow, vmid, vhigh = EDGE, vdd / 2, vdd - EDGE
 
-    # Every band at the three control voltages
+    # Sweep every band at the three control voltages
     table, swings, _ = sweep(bench, vlow, vmid, vhigh)
     flow = np.array([trap_corrected(f, SWEEP_STEP) for f in table["low"]])
     fmid = np.array([trap_corrected(f, SWEEP_STEP) for f in table["mid"]])
@@ -413,7 +412,7 @@ def measure_all(bench, figures, sweep_only=False):
     figures["step_mhz_max"] = float(np.abs(steps).max()) / 1e6
     figures["amplitude_min_v"] = float(swings.min())
 
-    # Kvco about 7.5 GHz in the band that holds it
+    # Measure Kvco about 7.5 GHz in the band that holds it, and the supply pushing there
     band = band_holding(flow, fmid, fhigh)
     v75 = control_for([vlow, vmid, vhigh], [flow[band], fmid[band], fhigh[band]])
     below, above = max(vlow, v75 - KVCO_SPAN / 2), min(vhigh, v75 + KVCO_SPAN / 2)
@@ -438,7 +437,7 @@ def measure_all(bench, figures, sweep_only=False):
     figures["pushing_mhz_per_v"] = (results["push_high"].frequency
                                     - results["push_low"].frequency) / (2 * PUSH_DELTA) / 1e6
 
-    # Settling at a fixed vctrl
+    # Judge settling at a fixed vctrl
     settle = results["settle"].raw
     crossings = measure.differential_crossings(settle["time"], settle["v(tp)"], settle["v(tn)"])
     centres, values = windowed_frequency(crossings, SETTLE_WINDOW, LONG_STOP, SETTLE_WINDOW)
@@ -451,8 +450,8 @@ def measure_all(bench, figures, sweep_only=False):
     ratio = divides(settle, LONG_STOP - FINAL_WINDOW)
     figures["divider_ratio"] = ratio
 
-    # Pull of each state change after hand-off. The divider is stopped by a trim code at the
-    # far end of the bank from the one that divides, started without its kick.
+    # Measure the pull of each state change after hand-off. The divider is stopped by a trim
+    # code at the far end of the bank from the one that divides, started without its kick.
     far = 0 if bench.trim >= 4 else 7
     log("divider stopped at trim %d" % far)
     stopped = bench.simulate("stopped", [Run("stopped", v75, band, LONG_STOP, LONG_STEP)],
@@ -468,14 +467,14 @@ def measure_all(bench, figures, sweep_only=False):
         figures["pull_%s_mhz" % name] = value / 1e6
     figures["pull_mhz"] = worst_pull(pulls)[0] / 1e6
 
-    # Ripple on vctrl with the loop filter held at vmid
+    # Measure the ripple on vctrl with the loop filter held at vmid
     log("loop filter held at vmid")
     held = bench.simulate("held", [Run("held", None, band)], held=True, keep=True)["held"].raw
     last = held["time"] >= held["time"][-1] - SWEEP_WINDOW
     figures["vctrl_ripple_mv"] = float(np.ptp(held["v(vctrl)"][last])) * 1e3
     figures["vtune_ripple_mv"] = float(np.ptp(held["v(xvco.vtune)"][last])) * 1e3
 
-    # Drift of the band over temperature, and the vwin thresholds it leaves
+    # Measure the band's drift over temperature and the vwin thresholds that it leaves
     volts = np.linspace(vlow, vhigh, 5)
     curves = {}
     for temp in (COLD, HOT):

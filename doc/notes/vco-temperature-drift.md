@@ -62,3 +62,7 @@ The design must do one of the following before the window is frozen:
 - Widen the fine range within the present window, for example with a varactor biased apart from the tank common mode so that its steep region covers the window. Above about 0.75 V the present varactor adds almost no tuning.
 
 The design is not changed yet. The limits above are from typical process at 1.2 V only. When you choose the fix, check the thresholds again at ss_hot and ff_cold, because the varactor curve moves with the tank common mode across corners.
+
+## Later design
+
+The figures above belong to the first-cut oscillator on an ideal 50 uA. With the varactor biased from a threshold replica and the tail current taken from the bias block, the drift grew to about 100 MHz at tt, and the vco bench now measures it at every corner (see Oscillator: temperature drift from the bias current). The block bench and the drift bench above were replaced by that signoff bench.
