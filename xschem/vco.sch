@@ -10,8 +10,8 @@ T {parks the tail gate at vss when off} -560 -230 0 0 0.2 0.2 {}
 T {passes the mirror gate while en = 1, 10 um so it adds little to the gate time constant} -400 -380 0 0 0.2 0.2 {}
 T {sinks ib, 4 um / 0.25 um} -260 -230 0 0 0.2 0.2 {}
 T {5 mA set, 100:1 from ib. L = 0.25 um keeps its gate near 1.5 pF, so the mirror gate settles within about 10 ns of start-up while the tail swing pulls on it.} -60 -230 0 0 0.2 0.2 {}
-T {The tail runs short of headroom in oscillation and gives about 4.2 mA of its 5 mA ratio (schematic, vco bench at tt).} -60 -200 0 0 0.2 0.2 {}
-T {136 um PMOS pair, tank common mode near 0.66 V} -60 -740 0 0 0.2 0.2 {}
+T {The tail runs short of headroom in oscillation (about 0.2 V at tt), so the core current follows the pairs as well as ib.} -60 -200 0 0 0.2 0.2 {}
+T {136 um PMOS pair, tank common mode near 0.67 V at tt} -60 -740 0 0 0.2 0.2 {}
 T {168 um NMOS pair, keeps the tail out of deep triode} -60 -410 0 0 0.2 0.2 {}
 T {about 40 fF across the tank, sets band 8 near 7.5 GHz at tt} 340 -620 0 0 0.2 0.2 {}
 T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}

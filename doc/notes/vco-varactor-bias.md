@@ -17,3 +17,22 @@ The varactor still uses four 30 um devices per side. With the coupling and the c
 The vco port vctrl now reaches the varactors through an RC (R14, about 4 kOhm, and C13, about 0.5 pF to vss, a pole near 80 MHz). The varactors' charge at twice the tank frequency then flows into C13 and not into the loop filter. The loop model must carry this pole and the 0.5 pF.
 
 Estimated wire loads of 20 fF sit on tp and tn, 3 fF on each varactor gate node and 5 fF on vtune.
+
+## Results
+
+Every figure comes from the schematic in one run of the vco bench at each corner (tt through `signoff sim`, the others by hand), with the real bias block and the real loads. Frequencies are corrected for trap integration at the 2 ps step. Kvco near 7.5 GHz is taken over 0.1 V about the control voltage that gives 7.5 GHz, and the mean Kvco over the whole control range of that band.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz (band 0, 0.3 V) | 7.044 | 7.044 | 7.031 |
+| f_high_ghz (band 15, vdd - 0.3 V) | 7.973 | 8.072 | 7.875 |
+| overlap_pct | 314 | 244 | 400 |
+| least fine range (steps) | 4.10 | 3.40 | 4.98 |
+| largest band step (MHz) | 54.7 | 63.9 | 46.2 |
+| band and vctrl at 7.5 GHz | 8, 0.582 V | 7, 0.590 V | 9, 0.646 V |
+| Kvco near 7.5 GHz (MHz/V) | 386 | 380 | 369 |
+| mean Kvco of that band (MHz/V) | 356 | 373 | 344 |
+| least amplitude over bands, peak differential (V) | 0.913 | 0.849 | 0.927 |
+| vctrl ripple, loop filter held at vmid (mVpp) | 1.23 | 1.00 | 0.98 |
+
+The C-V step now lies inside the control range at every corner, and Kvco near 7.5 GHz spans only 369 to 386 MHz/V over the three corners, where the first cut spread from 189 to 386 MHz/V. The ripple at vctrl fell from about 11 mVpp to about 1 mVpp, while vtune inside the RC carries 59 to 80 mVpp at twice the tank frequency. The crossings are in Oscillator at the crossings.
