@@ -14,6 +14,8 @@ The constant-gm bias block's current rises with temperature, and the tail curren
 | vco from an ideal 50 uA, the rest from the bias block | -20 / -19 / -18 |
 | every block from an ideal 50 uA | +14 / +15 / +16 |
 
+At tt with an ideal current into the oscillator, band 8 at vctrl 0.58 V ran at 7.5575, 7.4963 and 7.4522 GHz for 35, 50 and 70 uA, with the swing rising from 0.86 to 1.08 V peak differential. With the varactors taken out of the netlist the same step from 35 to 70 uA lowered the frequency by 1.6 %, against 1.4 % with them, so the swing-dependent capacitance lies in the core and its loads and not in the varactor (trial netlists of the oscillator in the vco bench circuit, tt).
+
 The supply current of the testbench rose from 10.6 to 12.8 mA over the range with the vco on an ideal current, so the other blocks' currents also move with temperature. The varactor bias is not the cause: a gate level from a plain resistor divider (no replica) gave -122 to -143 MHz, and a replica at ten times the current -111 to -137 MHz.
 
 ## Fix
