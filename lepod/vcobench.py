@@ -376,11 +376,10 @@ def thresholds(volts, cold, hot, vlow, vhigh):
             raise BenchError("the frequency does not rise with vctrl at every temperature")
     lowest, highest = [], []
     for accepted, other in ((cold, hot), (hot, cold)):
-        # Control voltage at which the accepting temperature gives the other's end frequency
-        lowest.append(np.interp(np.interp(vlow, volts, other), accepted, volts,
-                                left=volts[0], right=np.inf))
-        highest.append(np.interp(np.interp(vhigh, volts, other), accepted, volts,
-                                 left=-np.inf, right=volts[-1]))
+        # Find the control voltage at which the accepting temperature gives the other's end
+        # frequency; one beyond the curve closes the window at that end
+        lowest.append(np.interp(np.interp(vlow, volts, other), accepted, volts))
+        highest.append(np.interp(np.interp(vhigh, volts, other), accepted, volts))
     return float(max(lowest)), float(min(highest))
 
 

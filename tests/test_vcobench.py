@@ -213,6 +213,14 @@ def test_thresholds_move_inward_by_the_drift():
     assert thresholds(volts, hot, cold, 0.3, 0.9) == (pytest.approx(0.4), pytest.approx(0.8))
 
 
+def test_thresholds_close_when_the_drift_exceeds_the_range():
+    volts = np.linspace(0.3, 0.9, 5)
+    cold = 7.4e9 + 100e6 * (volts - 0.3)
+    low, high = thresholds(volts, cold, cold - 100e6, 0.3, 0.9)
+    assert low == pytest.approx(0.9)
+    assert high == pytest.approx(0.3)
+
+
 def test_thresholds_need_rising_curves():
     volts = np.linspace(0.3, 0.9, 5)
     with pytest.raises(BenchError):
