@@ -35,4 +35,4 @@ Every figure comes from the schematic in one run of the vco bench at each corner
 | least amplitude over bands, peak differential (V) | 0.913 | 0.849 | 0.927 |
 | vctrl ripple, loop filter held at vmid (mVpp) | 1.23 | 1.00 | 0.98 |
 
-The C-V step now lies inside the control range at every corner, and Kvco near 7.5 GHz spans only 369 to 386 MHz/V over the three corners, where the first cut spread from 189 to 386 MHz/V. The ripple at vctrl fell from about 11 mVpp to about 1 mVpp, while vtune inside the RC carries 59 to 80 mVpp at twice the tank frequency. The crossings are in Oscillator at the crossings.
+The C-V step now lies inside the control range at every corner, and Kvco near 7.5 GHz spans only 369 to 386 MHz/V over the three corners, where the first cut spread from 189 to 386 MHz/V. The ripple at vctrl is about 1 mVpp with the loop filter held at vmid, where the first whole loop showed about 11 mVpp on vctrl before the reference started (a different arrangement, so the two are not a like-for-like comparison). vtune inside the RC carries 59 to 80 mVpp at twice the tank frequency. The crossings are in Oscillator at the crossings.
