@@ -234,3 +234,71 @@ def judge_lock(counts, phase_errors, ratio: int = 30, cycles: int = 10,
                          counts_exact=counts_exact, phase_min=phase_min, phase_max=phase_max,
                          phase_span=phase_span, tolerance=float(tolerance),
                          phase_steady=phase_steady, locked=counts_exact and phase_steady)
+
+
+def kick_phase_shifts(crossing_times, kick_times, before: int = 4, skip: int = 4,
+                      after: int = 4):
+    """Phase of each kick within the cycle and the phase step it leaves, both in radians.
+
+    The crossings (one polarity) before and after each kick are fitted together by a common
+    line and curvature with a step at the kick; the step, read after `skip` cycles so that the
+    amplitude has recovered, gives the phase shift, positive when the crossings come earlier.
+    """
+    times = _events(crossing_times, "crossings", 2)
+    kicks = _events(kick_times, "kick times", 1)
+    phases = np.empty(kicks.size)
+    shifts = np.empty(kicks.size)
+    for k, kick in enumerate(kicks):
+        last = np.searchsorted(times, kick) - 1
+        if last - before + 1 < 0 or last + skip + after >= times.size:
+            raise MeasureError(f"kick {k} at {kick:.6g} s lacks {before} crossings before or "
+                               f"{skip + after} after it")
+        if k + 1 < kicks.size and times[last + skip + after] >= kicks[k + 1]:
+            raise MeasureError(f"kick {k + 1} comes before the crossings that judge kick {k}")
+        if k and times[last - before + 1] <= kicks[k - 1]:
+            raise MeasureError(f"kick {k - 1} falls among the crossings before kick {k}")
+        index = np.r_[np.arange(last - before + 1, last + 1),
+                      np.arange(last + skip + 1, last + skip + after + 1)]
+        n = (index - last).astype(float)
+        step = (index > last).astype(float)
+        design = np.column_stack([np.ones_like(n), n, n ** 2, step])
+        solution, *_ = np.linalg.lstsq(design, times[index], rcond=None)
+        period = solution[1]
+        if not period > 0:
+            raise MeasureError(f"crossings about kick {k} give no positive period")
+        shifts[k] = -2 * np.pi * solution[3] / period
+        phases[k] = 2 * np.pi * ((kick - times[last]) / period % 1.0)
+    return phases, shifts
+
+
+def sine_fit(phases, values):
+    """Amplitude, phase and offset of values = amplitude * sin(phases - phase) + offset."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or phases.size < 4:
+        raise MeasureError("a sine fit needs at least 4 matching phases and values")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("phases or values hold NaN or infinite values")
+    design = np.column_stack([np.sin(phases), np.cos(phases), np.ones_like(phases)])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasureError("the phases do not spread over the cycle")
+    (a, b, offset), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(offset)
+
+
+def periodic_interpolate(phases, values, targets, harmonics: int = 5):
+    """Values at target phases from a Fourier series fitted to samples over a cycle."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.size < 2 * harmonics + 1:
+        raise MeasureError(f"need {2 * harmonics + 1} samples for {harmonics} harmonics")
+
+    def basis(angle):
+        angle = np.asarray(angle, dtype=float)
+        columns = [np.ones_like(angle)]
+        for m in range(1, harmonics + 1):
+            columns += [np.cos(m * angle), np.sin(m * angle)]
+        return np.column_stack(columns)
+
+    coefficients, *_ = np.linalg.lstsq(basis(phases), values, rcond=None)
+    return basis(targets) @ coefficients

@@ -72,8 +72,12 @@ def read_raw(path, plot=None) -> RawPlot:
     return matches[0]
 
 
-def read_plots(path) -> list[RawPlot]:
-    """Read every plot of a binary or ASCII raw file, in file order."""
+def read_plots(path, repeats: bool = False) -> list[RawPlot]:
+    """Read every plot of a binary or ASCII raw file, in file order.
+
+    With repeats, a variable listed twice is allowed and the first of its columns is kept, as
+    ngspice lists some device noise terms (flicker of the PSP model) twice.
+    """
     path = Path(path)
     try:
         content = path.read_bytes()
@@ -85,7 +89,7 @@ def read_plots(path) -> list[RawPlot]:
     plots = []
     position = 0
     while position < len(content):
-        plot, position = _read_plot(content, position, path)
+        plot, position = _read_plot(content, position, path, repeats)
         plots.append(plot)
         position = _skip_blank(content, position)
     return plots
@@ -97,8 +101,9 @@ def _skip_blank(content: bytes, position: int) -> int:
     return position
 
 
-def _read_plot(content: bytes, position: int, path: Path):
-    header, variables, types, section, position = _read_header(content, position, path)
+def _read_plot(content: bytes, position: int, path: Path, repeats: bool = False):
+    header, variables, types, section, position = _read_header(content, position, path,
+                                                                repeats)
     points = _parse_count(header, "No. Points", path)
     count = len(variables)
 
@@ -113,7 +118,9 @@ def _read_plot(content: bytes, position: int, path: Path):
     else:
         values, position = _read_ascii(content, position, points, count, path)
 
-    data = {name: values[:, i].copy() for i, name in enumerate(variables)}
+    data = {}
+    for i, name in enumerate(variables):
+        data.setdefault(name, values[:, i].copy())
     plot = RawPlot(title=header["Title"], date=header.get("Date", ""),
                    plotname=header["Plotname"], flags=header["Flags"], points=points,
                    variables=tuple(variables), types=types, header=header, data=data)
@@ -132,7 +139,7 @@ def _next_line(content: bytes, position: int, path: Path):
     return line, end + 1
 
 
-def _read_header(content: bytes, position: int, path: Path):
+def _read_header(content: bytes, position: int, path: Path, repeats: bool = False):
     header: dict[str, str] = {}
     variables: list[str] = []
     types: dict[str, str] = {}
@@ -159,7 +166,7 @@ def _read_header(content: bytes, position: int, path: Path):
             for _ in range(_parse_count(header, "No. Variables", path)):
                 line, position = _next_line(content, position, path)
                 name, kind = _parse_variable(line, len(variables), path)
-                if name in types:
+                if name in types and not repeats:
                     raise RawFormatError(f"{path}: variable {name!r} listed twice")
                 variables.append(name)
                 types[name] = kind

@@ -1,0 +1,347 @@
+# Phase-domain loop and noise model
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.linalg import expm
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND_HZ = (10e3, 100e6)
+
+
+@dataclass
+class LoopValues:
+    """Loop parameters; phase is the oscillator's, in radians, and currents flow into vctrl.
+
+    Without a measured characteristic the detector gives gm * amplitude * sin(phase) during the
+    pulse, clipped at the current limit. With one, the charge of each pulse follows the measured
+    charge against held input, and the held input is amplitude * sin(phase) about lock.
+    """
+
+    kvco_hz_per_v: float
+    amplitude_v: float
+    gm_s: float
+    pulse_s: float
+    pulse_delay_s: float
+    r_ohm: float = 2.7e3
+    c1_f: float = 60e-12
+    c2_f: float = 3e-12
+    f_ref_hz: float = 250e6
+    n: int = 30
+    current_limit_a: float = np.inf
+    held_v: np.ndarray | None = field(default=None, repr=False)
+    charge_c: np.ndarray | None = field(default=None, repr=False)
+
+    def __post_init__(self):
+        if (self.held_v is None) != (self.charge_c is None):
+            raise ValueError("a characteristic needs both held inputs and charges")
+        if self.held_v is not None:
+            self.held_v = np.asarray(self.held_v, dtype=float)
+            self.charge_c = np.asarray(self.charge_c, dtype=float)
+            if self.held_v.shape != self.charge_c.shape or self.held_v.size < 3:
+                raise ValueError("characteristic needs matching held inputs and charges, 3 or more")
+            if not np.all(np.diff(self.held_v) > 0):
+                raise ValueError("held inputs of the characteristic must increase")
+            self._lock = characteristic_zero(self.held_v, self.charge_c)
+
+    @property
+    def f_vco_hz(self):
+        return self.n * self.f_ref_hz
+
+    @property
+    def t_ref_s(self):
+        return 1.0 / self.f_ref_hz
+
+    @property
+    def delay_s(self):
+        # Sampling edge to the middle of the gate pulse
+        return self.pulse_delay_s + self.pulse_s / 2
+
+    @property
+    def kpd_a_per_rad(self):
+        """Average current into the filter per radian of oscillator phase, at lock."""
+        if self.held_v is None:
+            return self.amplitude_v * self.gm_s * self.pulse_s * self.f_ref_hz
+        held, slope, sign = self._lock
+        angle = np.arcsin(np.clip(held / self.amplitude_v, -1, 1))
+        return abs(slope) * self.amplitude_v * np.cos(angle) * self.f_ref_hz
+
+    def pulse_current(self, phase_rad):
+        """Current during the pulse for a phase error from lock, negative when the oscillator leads."""
+        if self.held_v is None:
+            sample = self.amplitude_v * np.sin(phase_rad)
+            return -np.clip(self.gm_s * sample, -self.current_limit_a, self.current_limit_a)
+        held, slope, sign = self._lock
+        angle = np.arcsin(np.clip(held / self.amplitude_v, -1, 1))
+        sample = self.amplitude_v * np.sin(angle + phase_rad)
+        return -sign * np.interp(sample, self.held_v, self.charge_c) / self.pulse_s
+
+
+def characteristic_zero(held_v, charge_c):
+    """Held input where the charge crosses zero nearest 0 V, its slope and the slope's sign."""
+    crossings = np.nonzero(np.sign(charge_c[:-1]) * np.sign(charge_c[1:]) <= 0)[0]
+    crossings = [k for k in crossings if charge_c[k] != charge_c[k + 1]]
+    if not crossings:
+        raise ValueError("the detector's charge does not cross zero over its held inputs")
+    zeros = []
+    for k in crossings:
+        fraction = charge_c[k] / (charge_c[k] - charge_c[k + 1])
+        held = held_v[k] + fraction * (held_v[k + 1] - held_v[k])
+        slope = (charge_c[k + 1] - charge_c[k]) / (held_v[k + 1] - held_v[k])
+        zeros.append((abs(held), held, slope))
+    _, held, slope = min(zeros)
+    return held, slope, np.sign(slope)
+
+
+def filter_impedance(values, f_hz):
+    """R in series with C1, C2 across: vctrl per current in."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    r, c1, c2 = values.r_ohm, values.c1_f, values.c2_f
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop_gain(values, f_hz):
+    """Continuous form Kpd * Z(s) * Kvco / s * exp(-s * Td)."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    kv = 2 * np.pi * values.kvco_hz_per_v
+    return (values.kpd_a_per_rad * filter_impedance(values, f_hz) * kv / s
+            * np.exp(-s * values.delay_s))
+
+
+def state_space(values):
+    """Filter and oscillator as dx/dt = A x + B i, x = (C1 voltage, vctrl, phase in rad)."""
+    r, c1, c2 = values.r_ohm, values.c1_f, values.c2_f
+    kv = 2 * np.pi * values.kvco_hz_per_v
+    a = np.array([
+        [-1 / (r * c1), 1 / (r * c1), 0.0],
+        [1 / (r * c2), -1 / (r * c2), 0.0],
+        [0.0, kv, 0.0],
+    ])
+    b = np.array([0.0, 1 / c2, 0.0])
+    return a, b
+
+
+def segment(a_matrix, b_vector, duration):
+    # Exact discrete step of dx/dt = A x + B i over one segment
+    size = a_matrix.shape[0]
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = a_matrix
+    augmented[:size, size] = b_vector
+    step = expm(augmented * duration)
+    return step[:size, :size], step[:size, size]
+
+
+def cycle_map(values):
+    """One reference cycle: x' = E x + F i for a pulse current i, and the three segments."""
+    a, b = state_space(values)
+    before = segment(a, b, values.pulse_delay_s)
+    during = segment(a, b, values.pulse_s)
+    after = segment(a, b, values.t_ref_s - values.pulse_delay_s - values.pulse_s)
+    e = after[0] @ during[0] @ before[0]
+    f = after[0] @ during[1]
+    return e, f, (before, during, after)
+
+
+def sampled_open_loop_gain(values, f_hz):
+    """Discrete form: the linearised detector sampled once a reference cycle, z = exp(sT)."""
+    e, f, _ = cycle_map(values)
+    gain = values.kpd_a_per_rad * values.t_ref_s / values.pulse_s
+    z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) * values.t_ref_s)
+    out = np.empty(z.shape, dtype=complex)
+    for k, point in np.ndenumerate(z):
+        out[k] = gain * np.linalg.solve(point * np.eye(3) - e, f)[2]
+    return out
+
+
+def unity_crossing(gain_function, values, f_low=1e4, f_high=None):
+    """Frequency where |gain| falls through 1 and the phase margin there, in degrees."""
+    f_high = f_high or values.f_ref_hz / 2
+    f = np.logspace(np.log10(f_low), np.log10(f_high), 4001)
+    magnitude = np.abs(gain_function(values, f))
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] < 1 or below.size == 0:
+        raise ValueError("open-loop gain has no unity crossing between %.3g and %.3g Hz"
+                         % (f_low, f_high))
+    k = below[0]
+
+    # Interpolate on log axes, then refine by bisection
+    low, high = f[k - 1], f[k]
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if abs(gain_function(values, middle)) >= 1:
+            low = middle
+        else:
+            high = middle
+    f_unity = float(np.sqrt(low * high))
+    phase = np.angle(gain_function(values, f_unity), deg=True)
+    return f_unity, float((180.0 + phase + 180.0) % 360.0 - 180.0)
+
+
+def bandwidth_and_margin(values):
+    """Unity-gain frequency and phase margin of the continuous form."""
+    return unity_crossing(open_loop_gain, values, f_high=1e9)
+
+
+def sampled_bandwidth_and_margin(values):
+    """Unity-gain frequency and phase margin of the discrete form."""
+    return unity_crossing(sampled_open_loop_gain, values)
+
+
+@dataclass
+class LoopState:
+    """Deviations from lock at a reference edge."""
+
+    phase_s: float = 0.0
+    vctrl_v: float = 0.0
+    zero_v: float = 0.0
+
+
+def step_response(values, cycles, state=None, phase_step_s=0.0, frequency_step_hz=0.0):
+    """Phase error at each reference edge in seconds, positive when the oscillator leads.
+
+    The phase step is added to the state's phase at the first edge, and the frequency step
+    offsets the oscillator from the first edge on, as a pull that the loop must absorb.
+    """
+    state = state or LoopState()
+    w_vco = 2 * np.pi * values.f_vco_hz
+    a, b = state_space(values)
+
+    # Carry the oscillator's offset as a fourth, constant state
+    a4 = np.zeros((4, 4))
+    a4[:3, :3] = a
+    a4[2, 3] = 2 * np.pi * frequency_step_hz
+    b4 = np.append(b, 0.0)
+    before = segment(a4, b4, values.pulse_delay_s)
+    during = segment(a4, b4, values.pulse_s)
+    after = segment(a4, b4, values.t_ref_s - values.pulse_delay_s - values.pulse_s)
+
+    x = np.array([state.zero_v, state.vctrl_v, (state.phase_s + phase_step_s) * w_vco, 1.0])
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        errors[k] = x[2] / w_vco
+        current = values.pulse_current(x[2])
+        x = before[0] @ x
+        x = during[0] @ x + during[1] * current
+        x = after[0] @ x
+    return errors
+
+
+def simulate(values, phase_error_s, cycles, vctrl_offset_v=0.0):
+    """Phase error at each reference edge after a phase error and a vctrl offset."""
+    state = LoopState(phase_s=phase_error_s, vctrl_v=vctrl_offset_v, zero_v=vctrl_offset_v)
+    return step_response(values, cycles, state)
+
+
+def settling_cycles(values, phase_error_s, tolerance_s=1e-12, limit=2000, **step):
+    """Reference cycles until the phase error stays within the tolerance of its final value."""
+    errors = step_response(values, limit, LoopState(phase_s=phase_error_s), **step)
+    outside = np.nonzero(np.abs(errors - errors[-1]) > tolerance_s)[0]
+    if outside.size and outside[-1] >= limit - 50:
+        raise RuntimeError("loop estimate does not settle within %d cycles" % limit)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+# Noise
+
+
+def reference_phase_noise(f_hz):
+    """Stated reference profile at 250 MHz: -130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz."""
+    decades = np.log10(np.clip(np.asarray(f_hz, dtype=float), 1e4, 1e6) / 1e4)
+    return -130.0 - 10.0 * decades
+
+
+def ssb_to_phase(l_dbc):
+    """Single-sided phase spectrum (rad^2/Hz) from L(f) in dBc/Hz."""
+    return 2 * 10 ** (np.asarray(l_dbc, dtype=float) / 10)
+
+
+def phase_to_ssb(s_phase):
+    return 10 * np.log10(np.asarray(s_phase, dtype=float) / 2)
+
+
+def oscillator_phase_noise(f_hz, sensitivity, white, flicker=None):
+    """Free-running phase spectrum (rad^2/Hz, single-sided) from the ISF and bias-point noise.
+
+    sensitivity holds the phase per injected charge (rad/C) at K points over a cycle, white
+    the single-sided current noise (A^2/Hz) there. flicker, shaped (sources, K, frequencies),
+    holds each source's low-frequency excess; each source is one process over the cycle, so
+    only the cycle mean of sensitivity times its amplitude converts it.
+    """
+    h = np.asarray(sensitivity, dtype=float)
+    w = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    rate = np.mean(h ** 2 * np.asarray(white, dtype=float))
+    if flicker is not None:
+        amplitude = np.sqrt(np.clip(np.asarray(flicker, dtype=float), 0, None))
+        c0 = np.mean(h[None, :, None] * amplitude, axis=1)
+        rate = rate + np.sum(c0 ** 2, axis=0)
+    return rate / w ** 2
+
+
+def closed_loop(values, f_hz):
+    """Transfer of detector-input phase and of oscillator phase to the output phase."""
+    gain = open_loop_gain(values, f_hz)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+def loop_noise(values, f_hz, sources):
+    """Output phase spectrum at the oscillator of each source (rad^2/Hz, single-sided).
+
+    sources maps a name to (kind, spectrum): 'detector' in oscillator rad^2/Hz at the
+    detector's input, 'current' in A^2/Hz into the filter, 'vctrl' in V^2/Hz at vctrl,
+    'oscillator' in free-running rad^2/Hz and 'output' added after the loop.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    low_pass, high_pass = closed_loop(values, f)
+    kv = 2 * np.pi * values.kvco_hz_per_v
+    out = {}
+    for name, (kind, spectrum) in sources.items():
+        spectrum = np.broadcast_to(np.asarray(spectrum, dtype=float), f.shape)
+        if kind == "detector":
+            out[name] = spectrum * np.abs(low_pass) ** 2
+        elif kind == "current":
+            out[name] = spectrum / values.kpd_a_per_rad ** 2 * np.abs(low_pass) ** 2
+        elif kind == "vctrl":
+            out[name] = spectrum * (kv / (2 * np.pi * f)) ** 2 * np.abs(high_pass) ** 2
+        elif kind in ("oscillator", "output"):
+            out[name] = spectrum * (np.abs(high_pass) ** 2 if kind == "oscillator" else 1.0)
+        else:
+            raise ValueError("unknown noise source kind %r" % kind)
+    return out
+
+
+def integrated_jitter(f_hz, s_phase, f_carrier, band=JITTER_BAND_HZ):
+    """RMS jitter in seconds of a single-sided phase spectrum over the band, at f_carrier."""
+    f = np.asarray(f_hz, dtype=float)
+    s = np.asarray(s_phase, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2 or not np.all(np.diff(f) > 0):
+        raise ValueError("phase spectrum needs matching, increasing frequencies")
+    if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise ValueError("phase spectrum covers %.3g to %.3g Hz, not the band" % (f[0], f[-1]))
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise ValueError("phase spectrum holds negative or non-finite values")
+
+    # Integrate on a log grid, log-log interpolation between the given points
+    grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 4001)
+    positive = np.maximum(s, 1e-300)
+    values = np.exp(np.interp(np.log(grid), np.log(f), np.log(positive)))
+    power = np.trapezoid(values, grid)
+    return float(np.sqrt(power) / (2 * np.pi * f_carrier))
+
+
+def edge_jitter_spectrum(sigma_s, f_out, edges_per_cycle=2):
+    """Single-sided phase spectrum at f_out of independent timing errors of sigma on each edge."""
+    rate = edges_per_cycle * f_out
+    return 2 * (2 * np.pi * f_out * sigma_s) ** 2 / rate
+
+
+def sampled_noise(variance_v2, amplitude_v, f_ref):
+    """Detector-input phase spectrum of a held voltage with independent samples."""
+    return 2 * variance_v2 / amplitude_v ** 2 / f_ref
+
+
+def gated_current_noise(white_a2, flicker_a2, duty):
+    """Average-current spectrum of a noise current that flows only during the pulse.
+
+    White noise keeps its share of the time; slow noise is scaled by the duty as a current.
+    """
+    return duty * np.asarray(white_a2) + duty ** 2 * np.asarray(flicker_a2)
