@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(LEAVES))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists deps test loop clean
+.PHONY: all netlists deps test loop phase-noise clean
 
 all: netlists $(BUILD)/.spiceinit
 
@@ -45,6 +45,10 @@ test: all deps
 
 loop: all deps
 	$(PYTHON) -m lepod.loopbench --corner tt --full --plot doc/lock_transient.png
+
+# Run the model bench at tt and plot its phase noise by source
+phase-noise: all deps
+	$(PYTHON) -m lepod.modelbench --corner tt --plot doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

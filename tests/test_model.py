@@ -228,6 +228,7 @@ def test_filter_values_from_impedance():
     ([False, False, True, True, True, True, False, False], 4),
     ([True, True, True, False, False, False, False, False], 0),
     ([False, False, False, False, False, True, True, True], 7),
+    ([True] * 8, 4),
 ])
 def test_trim_choice(dividing, code):
     assert modelbench.chosen_trim(dividing) == code

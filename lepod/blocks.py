@@ -1,0 +1,357 @@
+# Block decks of the model bench
+
+from pathlib import Path
+
+from lepod.deck import ROOT
+from lepod.ports import PORTS
+
+T_REF = 4e-9
+F_VCO = 7.5e9
+OSCILLATOR_STEP = 2.6e-12
+ISF_STEP = 1e-12
+DETECTOR_STEP = 5e-12
+SWEEP_FIRST = 2.5e-9
+SWEEP_DWELL = 1.5e-9
+
+# Every net that the bias block gives, named as the top level names it
+BIAS_NETS = {"en": "vdd", "ib_vco": "ib_vco", "ib_vcobuf": "ib_vcobuf",
+             "ib_outbuf": "ib_outbuf", "ib_gm": "ib_gm", "ib_pulser": "ib_pulser",
+             "ib_cp": "ib_cp", "ib_cmldiv": "ib_cmldiv", "ib_divmux": "ib_divmux",
+             "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vdd": "vdd", "vss": "0"}
+
+
+def instance(name, leaf, **nets):
+    """Instance line of a leaf, with its nets given by port name."""
+    ports = PORTS[leaf].split()
+    missing = [port for port in ports if port not in nets]
+    unknown = [port for port in nets if port not in ports]
+    if missing or unknown:
+        raise ValueError("%s: ports %s not connected, %s not ports of the leaf"
+                         % (leaf, missing, unknown))
+    return "x%s %s %s" % (name, " ".join(str(nets[port]) for port in ports), leaf)
+
+
+def header(title, includes):
+    lines = ["* " + title]
+    lines += [".include %s" % name for name in includes]
+    lines += [".include %s" % (ROOT / "spice" / "coils.sp"),
+              ".include %s" % (ROOT / "spice" / "serload.sp")]
+    return lines
+
+
+def supplies(vdd):
+    return ["vdd vdd 0 %.6g" % vdd, "vbuf vddbuf 0 %.6g" % vdd,
+            instance("bias", "bias", **BIAS_NETS)]
+
+
+def level_source(name, node, times, levels, edge=10e-12):
+    """PWL source that steps to levels[k] at times[k]; the first level holds from 0."""
+    if len(levels) == 1:
+        return "%s %s 0 dc %.6g" % (name, node, levels[0])
+    points = ["0 %.6g" % levels[0]]
+    for time, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        points.append("%.6g %.6g %.6g %.6g" % (time, before, time + edge, after))
+    return "%s %s 0 pwl(%s)" % (name, node, " ".join(points))
+
+
+def code_sources(prefix, width, times, codes, vdd):
+    """One PWL source for each bit of a code that steps at the given times."""
+    lines = []
+    for bit in range(width):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        lines.append(level_source("v%s%d" % (prefix, bit), "%s%d" % (prefix, bit), times, levels))
+    return lines
+
+
+def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
+    """The oscillator with its coil and every load that the loop gives it.
+
+    vcobuf drives the ct coil and the divider, which drives outbuf into the serializer load;
+    the sampler and its dummy hang on the tank with clocks from the pulser, and cmldiv2 is on,
+    loaded by divmux. ref is a source line, or None for a reference held low (main tracking).
+    """
+    tp, tn = tank
+    lines = supplies(vdd)
+    lines += [
+        instance("vco", "vco", tp=tp, tn=tn, vctrl="vctrl", band3="band3", band2="band2",
+                 band1="band1", band0="band0", en="vdd", ib="ib_vco", vdd="vdd", vss="0"),
+        instance("vcobuf", "vcobuf", inp=tp, inn=tn, ct="ct", en="vdd", ib="ib_vcobuf",
+                 vdd="vddbuf", vss="0"),
+        "xlct ct 0 0 ct_coil",
+        "xldiv dp dn ct 0 div_coil",
+        instance("spdiv", "spdiv", dp="dp", dn="dn", trim2="trim2", trim1="trim1",
+                 trim0="trim0", vss="0"),
+        instance("outbuf", "outbuf", inp="dp", inn="dn", outp="outp", outn="outn",
+                 ib="ib_outbuf", vdd="vdd", vss="0"),
+        "xload outp outn vdd 0 serload",
+        instance("pulser", "pulser", ref="ref", clks="clks", clksb="clksb", pulse="pulse",
+                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+        instance("sampler", "sampler", vp=tp, vn=tn, clks="clks", clksb="clksb", hp="hp",
+                 hn="hn", vdd="vdd", vss="0"),
+        instance("cmldiv2", "cmldiv2", inp=tp, inn=tn, outp="cdp", outn="cdn", en="vdd",
+                 ib="ib_cmldiv", vdd="vdd", vss="0"),
+        instance("divmux", "divmux", ap="cdp", an="cdn", bp="outp", bn="outn", sel="0",
+                 out="div2", ib="ib_divmux", vdd="vdd", vss="0"),
+        # tspc15 input estimate
+        "cdiv2 div2 0 5f",
+        ref or "vref ref 0 0",
+    ]
+    if coil:
+        lines.append("xlosc %s %s osc_tap 0 osc_coil" % (tp, tn))
+    return lines
+
+
+def reference(delay, vdd):
+    """250 MHz reference with 100 ps edges through 100 Ohm."""
+    return ("vrefsrc refsrc 0 pulse(0 %.6g %.6g 100p 100p 1.9n 4n)\nrref refsrc ref 100"
+            % (vdd, delay))
+
+
+def control(saves, analysis, raw=None):
+    lines = [".options method=trap", ".control", "set num_threads=1"]
+    if saves:
+        lines.append("save " + " ".join(saves))
+    lines += analysis
+    lines.append("rusage all")
+    if raw:
+        lines.append("write %s" % raw)
+    lines += [".endc", ".end"]
+    return lines
+
+
+def write(path, lines):
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def levels_deck(path, includes, vdd):
+    """Operating point: the bias levels, the sampler's hold level and the pump's currents."""
+    lines = header("model bench: bias levels and pump current", includes)
+    lines += supplies(vdd)
+    lines += [
+        instance("pulser", "pulser", ref="0", clks="clks", clksb="clksb", pulse="pulse",
+                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+        "vtp tp 0 %.6g" % (vdd / 2), "vtn tn 0 %.6g" % (vdd / 2),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
+                 hn="hn", vdd="vdd", vss="0"),
+        "vup up 0 %.6g" % vdd, "vdn dn 0 0",
+        "vpump pump 0 %.6g" % (vdd / 2),
+        instance("cp", "cp", up="up", dn="dn", en="vdd", vctrl="pump", ib="ib_cp", vdd="vdd",
+                 vss="0"),
+    ]
+    analysis = [
+        "op",
+        "echo result vmid $&v(vmid)", "echo result vlo $&v(vlo)", "echo result vhi $&v(vhi)",
+        "echo result hold $&v(hp)",
+        "echo result pump_up $&i(vpump)",
+        "alter vup dc = 0", "alter vdn dc = %.6g" % vdd, "op",
+        "echo result pump_down $&i(vpump)",
+    ]
+    write(path, lines + control([], analysis))
+
+
+def sweep_deck(path, includes, vdd, bands, controls, raw):
+    """Every band in its own run from an operating point, stepping vctrl through controls.
+
+    The bank's plates are biased through large resistors and settle over tens of ns after a
+    band change, so each band starts from its own operating point instead.
+    """
+    times = [0.0] + [SWEEP_FIRST + k * SWEEP_DWELL for k in range(1, len(controls))]
+    lines = header("model bench: oscillator bands and gain", includes)
+    lines += oscillator(vdd)
+    lines += code_sources("band", 4, [0.0], [bands[0]], vdd)
+    lines += ["vtrim2 trim2 0 0", "vtrim1 trim1 0 %.6g" % vdd, "vtrim0 trim0 0 %.6g" % vdd]
+    lines.append(level_source("vctl", "vctrl", times, controls))
+    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
+    stop = SWEEP_FIRST + len(controls) * SWEEP_DWELL
+    analysis = ["set appendwrite"]
+    for band in bands:
+        analysis += ["alter vband%d dc = %.6g" % (bit, vdd * ((band >> bit) & 1))
+                     for bit in range(4)]
+        analysis += ["tran %.4g %.6g 0 %.4g" % (OSCILLATOR_STEP, stop, OSCILLATOR_STEP),
+                     "write %s v(tp) v(tn)" % raw]
+    write(path, lines + control([], analysis))
+    return [(SWEEP_FIRST + k * SWEEP_DWELL, SWEEP_FIRST + (k + 1) * SWEEP_DWELL)
+            for k in range(len(controls))]
+
+
+def detector_deck(path, includes, vdd, vctrl, hold, points, raw):
+    """gm cell from the real pulser, one held input and gm code a reference cycle.
+
+    points lists (code, held differential input); each is applied 2 ns after a reference
+    edge, in the track phase, so a whole pulse falls inside it.
+    """
+    times = [0.0] + [2e-9 + 2e-9 + k * T_REF for k in range(len(points))]
+    inputs = [0.0] + [held for _, held in points]
+    codes = [points[0][0]] + [code for code, _ in points]
+    lines = header("model bench: detector charge against held input", includes)
+    lines += supplies(vdd)
+    lines += [
+        reference(2e-9, vdd),
+        instance("pulser", "pulser", ref="ref", clks="clks", clksb="clksb", pulse="pulse",
+                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+        # sampler's load on the clocks
+        "vtp tp 0 %.6g" % (vdd / 2), "vtn tn 0 %.6g" % (vdd / 2),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="sp",
+                 hn="sn", vdd="vdd", vss="0"),
+        level_source("vhp", "hp", times, [hold + held / 2 for held in inputs]),
+        level_source("vhn", "hn", times, [hold - held / 2 for held in inputs]),
+        instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="pulse", en="vdd", gm1="gm1",
+                 gm0="gm0", vctrl="vctrl", ib="ib_gm", vdd="vdd", vss="0"),
+        "vctrl vctrl 0 %.6g" % vctrl,
+    ]
+    lines += code_sources("gm", 2, times, codes, vdd)
+    stop = times[-1] + T_REF
+    tran = "tran %.4g %.6g 0 %.4g" % (DETECTOR_STEP, stop, DETECTOR_STEP)
+    write(path, lines + control(["v(ref)", "v(clks)", "v(pulse)", "i(vctrl)"], [tran], raw))
+    return times[1:] + [stop]
+
+
+def trim_deck(path, includes, vdd, band, vctrl, start, dwell, raw):
+    """Each trim code in turn at a fixed band and vctrl, with a kick on the divider at each.
+
+    The reference runs, so the sampler holds one sample of the tank in each dwell.
+    """
+    times = [0.0] + [start + k * dwell for k in range(1, 8)]
+    lines = header("model bench: divider trim codes and sampled tank", includes)
+    lines += oscillator(vdd, ref=reference(2e-9, vdd))
+    lines += code_sources("band", 4, [0.0], [band], vdd)
+    lines += code_sources("trim", 3, times, list(range(8)), vdd)
+    lines.append("vctl vctrl 0 %.6g" % vctrl)
+
+    # The symmetric pair never leaves its balance unkicked
+    kicks = " ".join("%.6g 0 %.6g 2m %.6g 2m %.6g 0" % (t + 0.1e-9, t + 0.11e-9, t + 0.12e-9,
+                                                        t + 0.13e-9) for t in times[1:])
+    lines.append("ikick dn dp pwl(0 0 %s)" % kicks)
+    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
+    stop = start + 8 * dwell + 1e-9
+    tran = "tran %.4g %.6g 0 %.4g" % (OSCILLATOR_STEP, stop, OSCILLATOR_STEP)
+    write(path, lines + control(["v(tp)", "v(tn)", "v(dp)", "v(dn)", "v(ct)", "v(outp)",
+                                 "v(outn)", "v(hp)", "v(hn)", "v(clks)", "v(pulse)"], [tran],
+                                raw))
+    return times[1:] + [start + 8 * dwell]
+
+
+def isf_deck(path, includes, vdd, band, trim, vctrl, kick_times, charge, stop, raw,
+             width=2e-12):
+    """Small differential charge kicks on the tank, from tn into tp, in one run."""
+    lines = header("model bench: impulse sensitivity of the oscillator", includes)
+    lines += oscillator(vdd)
+    lines += code_sources("band", 4, [0.0], [band], vdd)
+    lines += code_sources("trim", 3, [0.0], [trim], vdd)
+    lines.append("vctl vctrl 0 %.6g" % vctrl)
+    current = charge / width
+    points = " ".join("%.6g 0 %.6g %.6g %.6g %.6g %.6g 0"
+                      % (t - width / 2 - 0.5e-12, t - width / 2 + 0.5e-12, current,
+                         t + width / 2 - 0.5e-12, current, t + width / 2 + 0.5e-12)
+                      for t in kick_times)
+    lines.append("ikick tn tp pwl(0 0 %s)" % points)
+    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
+    tran = "tran %.4g %.6g 0 %.4g" % (ISF_STEP, stop, ISF_STEP)
+    write(path, lines + control(["v(tp)", "v(tn)"], [tran], raw))
+
+
+def noise_analysis(output, source, sweep, raw):
+    """Lines for one .noise with per-device spectra, its spectra appended to raw.
+
+    The integrated plot is left current, for onoise_total.
+    """
+    return ["noise %s %s %s 1" % (output, source, sweep), "setplot previous", "write %s" % raw,
+            "setplot next"]
+
+
+def oscillator_noise_deck(path, includes, vdd, band, trim, vctrl, points, offsets, f0, raw):
+    """Tank current noise at bias points over a cycle, the tank held by sources.
+
+    The coil is left out, because its DC path would short the held tank; its own noise is
+    taken on a separate copy between two held nodes at the same level.
+    """
+    lines = header("model bench: oscillator noise at bias points over a cycle", includes)
+    lines += oscillator(vdd, tank=("fp", "fn"), coil=False)
+    lines += code_sources("band", 4, [0.0], [band], vdd)
+    lines += code_sources("trim", 3, [0.0], [trim], vdd)
+    lines += ["vctl vctrl 0 %.6g" % vctrl,
+              "vfp fp 0 dc %.6g ac 1" % points[0][0], "vfn fn 0 dc %.6g" % points[0][1],
+              "hsp sp 0 vfp 1", "hsn sn 0 vfn 1",
+              "xlcoil cp cn coil_tap 0 osc_coil",
+              "vcp cp 0 dc 0 ac 1", "vcn cn 0 dc 0", "hcp scp 0 vcp 1", "hcn scn 0 vcn 1"]
+    analysis = ["set appendwrite"]
+    # A single-point sweep writes no integrated plot, so each sweep has two points
+    sweeps = ["dec 5 %.6g %.6g" % (offsets[0], offsets[1]), "lin 2 %.6g %.6g" % (f0, f0 * 1.001)]
+    for sweep in sweeps:
+        analysis += noise_analysis("v(scp,scn)", "vcp", sweep, raw)
+    for positive, negative in points:
+        analysis += ["alter vfp dc = %.6g" % positive, "alter vfn dc = %.6g" % negative]
+        for sweep in sweeps:
+            analysis += noise_analysis("v(sp,sn)", "vfp", sweep, raw)
+    write(path, lines + control([], analysis))
+
+
+def loop_noise_deck(path, includes, vdd, vctrl, hold, gm, offsets, high, ac_points, raw):
+    """Filter, pump, gm cell and sampler noise at lock, and the filter's impedance.
+
+    The filter's vctrl is tied to vmid by a controlled source, which is noiseless, so the
+    open-circuit noise is the filter's own. The pump is off, as in lock. The gm cell's pulse
+    is held high and its input balanced; its output and the pump's are held at the lock vctrl
+    and read as currents.
+    """
+    lines = header("model bench: loop noise at lock", includes)
+    lines += supplies(vdd)
+    lines += [
+        instance("lpf", "lpf", vctrl="fctrl", vmid="vmid", vlo="vlo", vhi="vhi", hold1="0",
+                 hold0="0", vdd="vdd", vss="0"),
+        "vfsrc fsrc 0 dc 0 ac 1",
+        "gtie fctrl vmid fctrl vmid 1e-9",
+        "gdrive 0 fctrl fsrc 0 1",
+        instance("cp", "cp", up="0", dn="0", en="0", vctrl="pctrl", ib="ib_cp", vdd="vdd",
+                 vss="0"),
+        "vpctrl pctrl 0 dc %.6g ac 1" % vctrl, "hpump spump 0 vpctrl 1",
+        "vhp hp 0 %.6g" % hold, "vhn hn 0 %.6g" % hold,
+        instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="vdd", en="vdd",
+                 gm1="vdd" if gm & 2 else "0", gm0="vdd" if gm & 1 else "0", vctrl="gctrl",
+                 ib="ib_gm", vdd="vdd", vss="0"),
+        "vgctrl gctrl 0 dc %.6g ac 1" % vctrl, "hgm sgm 0 vgctrl 1",
+        "vtp tp 0 %.6g ac 1" % (vdd / 2), "vtn tn 0 %.6g" % (vdd / 2),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="vdd", clksb="0", hp="shp",
+                 hn="shn", vdd="vdd", vss="0"),
+    ]
+    analysis = ["set appendwrite"]
+    for name, frequency in zip(["low", "high"], ac_points):
+        analysis += ["ac lin 1 %.6g %.6g" % (frequency, frequency),
+                     "let zreal = real(v(fctrl))", "let zimag = imag(v(fctrl))",
+                     "echo result z_%s_real $&zreal" % name,
+                     "echo result z_%s_imag $&zimag" % name, "setplot const"]
+    for output, source in [("v(fctrl)", "vfsrc"), ("v(spump)", "vpctrl"),
+                           ("v(sgm)", "vgctrl")]:
+        analysis += noise_analysis(output, source, "dec 5 %.6g %.6g" % (offsets[0], high), raw)
+
+    # kT/C of the hold caps, integrated far past the track bandwidth
+    analysis += noise_analysis("v(shp,shn)", "vtp", "dec 10 1e3 1e12", raw)
+    analysis += ["echo result sampler_noise $&onoise_total"]
+    write(path, lines + control([], analysis))
+
+
+def output_noise_deck(path, includes, vdd, trim, ct, divider_level, f_out):
+    """Divider and output buffer noise at their output crossing.
+
+    The divider's ct is held at its level at the crossing and the coil sets dp = dn; the
+    buffer's inputs are held together at the divider's level at the crossing.
+    """
+    lines = header("model bench: divider and buffer noise at the crossing", includes)
+    lines += supplies(vdd)
+    lines += [
+        "vct ct 0 dc %.6g ac 1" % ct,
+        "xldiv dp dn ct 0 div_coil",
+        instance("spdiv", "spdiv", dp="dp", dn="dn", trim2="trim2", trim1="trim1",
+                 trim0="trim0", vss="0"),
+        "vin bin 0 dc %.6g ac 1" % divider_level,
+        instance("outbuf", "outbuf", inp="bin", inn="bin", outp="outp", outn="outn",
+                 ib="ib_outbuf", vdd="vdd", vss="0"),
+        "xload outp outn vdd 0 serload",
+    ]
+    lines += code_sources("trim", 3, [0.0], [trim], vdd)
+    analysis = []
+    for name, output, source in [("divider", "v(dp,dn)", "vct"),
+                                 ("buffer", "v(outp,outn)", "vin")]:
+        analysis += ["noise %s %s dec 10 1e6 %.6g" % (output, source, 4 * f_out),
+                     "echo result %s_noise $&onoise_total" % name]
+    write(path, lines + control([], analysis))

@@ -1,0 +1,706 @@
+# Model bench
+
+import argparse
+import importlib.util
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lepod import blocks, deck, measure, model
+from lepod.loopbench import CORNER_VDD, includes_for
+from lepod.rawfile import read_plots, read_raw
+
+F_REF = 250e6
+N = 30
+F_VCO = N * F_REF
+F_OUT = F_VCO / 2
+TARGET_BANDWIDTH = 4.3e6
+BANDS = 16
+GM_CODES = 4
+TRIM_CODES = 8
+SEED = 1
+
+# Sweep: frequency over each control level after the vctrl step has settled
+SWEEP_SKIP = 0.5e-9
+
+# Held differential inputs of the detector, in volts
+HELD_INPUTS = [0.0, 0.03, -0.03, 0.08, -0.08, 0.15, -0.15, 0.25, -0.25, 0.4, -0.4, 0.6, -0.6]
+
+# Divider trim, one code a reference cycle from 1 ns after an edge; a code divides when the last
+# part of its dwell holds two tank cycles a divider cycle and the divider swings. The run sits
+# 25 MHz above 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
+TRIM_START = 3e-9
+TRIM_DETUNE = 25e6
+TRIM_DWELL = 4e-9
+TRIM_JUDGED = 2e-9
+DIVIDER_SWING = 0.1
+
+# Impulse sensitivity: kicks about 12 cycles apart, each 0.382 of a cycle later in its cycle, so
+# that the kicks spread over the cycle whatever the oscillator's drift over the run
+ISF_POINTS = 24
+ISF_START = 6e-9
+ISF_SPACING = 12
+ISF_STRIDE = 0.382
+ISF_CHARGE = 10e-15
+NOISE_OFFSETS = (1e4, 1e8)
+
+# Cold start, with the sequence's own parts taken from the plan's budget until the logic runs
+SEQUENCE_BUDGET_S = (1.0 + 6.0 + 8.5 + 5.0) * 1e-6
+HANDOFF_FREQUENCY_ERROR = 0.5e6
+HANDOFF_PHASES = 32
+LOCK_TOLERANCE = 1e-12
+
+CORNER_TEMP = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+
+
+def log(message):
+    print(message, flush=True)
+
+
+class Bench:
+    def __init__(self, corner, folder, includes, vdd):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.includes = includes
+        self.vdd = vdd
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck.spiceinit(self.folder)
+
+    def path(self, name):
+        return self.folder / name
+
+    def run(self, name):
+        """Run a deck of this folder; return its analysis CPU and its echoed results."""
+        cpu = deck.run(self.path(name + ".sp"), self.folder, name + ".log")
+        text = self.path(name + ".log").read_text(errors="replace")
+        results = {}
+        for key, value in re.findall(r"^result (\S+) (\S+)\s*$", text, re.M):
+            try:
+                results[key] = float(value)
+            except ValueError:
+                raise SystemExit("%s: result %s is %r, not a number" % (name, key, value))
+        log("  %s: %.0f s of CPU" % (name, cpu[-1]))
+        return results
+
+    def require(self, results, names, deck_name):
+        missing = [name for name in names if name not in results
+                   or not np.isfinite(results[name])]
+        if missing:
+            raise SystemExit("%s printed no %s" % (deck_name, ", ".join(missing)))
+        return [results[name] for name in names]
+
+
+def trap_corrected(frequency, step):
+    # Trap integration reads an oscillator low by (w h)^2 / 12
+    return frequency / (1 - (2 * np.pi * frequency * step) ** 2 / 12)
+
+
+def window_frequency(time, positive, negative, start, stop):
+    rising = measure.differential_crossings(time, positive, negative)
+    inside = rising[(rising >= start) & (rising <= stop)]
+    return measure.frequency(inside)
+
+
+@dataclass
+class Levels:
+    vmid: float
+    vlo: float
+    vhi: float
+    hold: float
+    icp: float
+
+
+def levels(bench):
+    log("bias levels and pump current")
+    blocks.levels_deck(bench.path("levels.sp"), bench.includes, bench.vdd)
+    results = bench.run("levels")
+    vmid, vlo, vhi, hold, up, down = bench.require(
+        results, ["vmid", "vlo", "vhi", "hold", "pump_up", "pump_down"], "levels")
+    if not 0 < vlo < vmid < vhi < bench.vdd:
+        raise SystemExit("bias levels out of order: vlo %.3f, vmid %.3f, vhi %.3f V"
+                         % (vlo, vmid, vhi))
+    log("  vlo %.3f, vmid %.3f, vhi %.3f V, hold level %.3f V, pump %.1f and %.1f uA"
+        % (vlo, vmid, vhi, hold, abs(up) * 1e6, abs(down) * 1e6))
+    return Levels(vmid, vlo, vhi, hold, (abs(up) + abs(down)) / 2)
+
+
+@dataclass
+class Sweep:
+    bands: list
+    frequency: np.ndarray
+    amplitude: np.ndarray
+
+
+def sweep(bench, level, bands):
+    """Every band at vlo, vmid and vhi."""
+    log("oscillator: %d bands at vlo, vmid and vhi" % len(bands))
+    controls = [level.vlo, level.vmid, level.vhi]
+    raw = bench.path("sweep.raw")
+    raw.unlink(missing_ok=True)
+    windows = blocks.sweep_deck(bench.path("sweep.sp"), bench.includes, bench.vdd, bands,
+                                controls, raw.name)
+    bench.run("sweep")
+    plots = read_plots(raw)
+    if len(plots) != len(bands):
+        raise SystemExit("the sweep wrote %d runs for %d bands" % (len(plots), len(bands)))
+    frequency = np.empty((len(bands), 3))
+    amplitude = np.empty((len(bands), 3))
+    for k, plot in enumerate(plots):
+        time, tp, tn = plot["time"], plot["v(tp)"], plot["v(tn)"]
+        for point, (start, end) in enumerate(windows):
+            f = window_frequency(time, tp, tn, start + SWEEP_SKIP, end)
+            frequency[k, point] = trap_corrected(f, blocks.OSCILLATOR_STEP)
+            amplitude[k, point] = measure.amplitude(time, tp, tn, start + SWEEP_SKIP, end)
+        log("  band %d: %s GHz" % (bands[k], " ".join("%.4f" % (f / 1e9)
+                                                      for f in frequency[k])))
+    if np.min(amplitude) < 0.2:
+        raise SystemExit("the tank swings only %.3f V in one point of the sweep"
+                         % np.min(amplitude))
+    return Sweep(list(bands), frequency, amplitude)
+
+
+def lock_point(sweep_result, level, index):
+    """vctrl where the band reaches 7.5 GHz, on the parabola through its three points."""
+    controls = np.array([level.vlo, level.vmid, level.vhi])
+    fit = np.polyfit(controls, sweep_result.frequency[index], 2)
+    roots = np.roots(fit - np.array([0, 0, F_VCO]))
+    inside = [r.real for r in roots
+              if abs(r.imag) < 1e-12 and level.vlo <= r.real <= level.vhi]
+    if not inside:
+        raise SystemExit("band %d does not reach 7.5 GHz between vlo and vhi"
+                         % sweep_result.bands[index])
+    vctrl = min(inside, key=lambda v: abs(v - level.vmid))
+    return vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+@dataclass
+class Detector:
+    held: np.ndarray
+    charge: np.ndarray
+    pulse: float
+    delay: float
+
+
+def detector(bench, level, vctrl):
+    """Charge per pulse against held input at every gm code, and the pulse's timing."""
+    log("detector: %d held inputs at each gm code, vctrl %.3f V" % (len(HELD_INPUTS), vctrl))
+    inputs = sorted(HELD_INPUTS)
+    points = [(code, held) for code in range(GM_CODES) for held in inputs]
+    times = blocks.detector_deck(bench.path("detector.sp"), bench.includes, bench.vdd, vctrl,
+                                 level.hold, points, "detector.raw")
+    bench.run("detector")
+    raw = read_raw(bench.path("detector.raw"))
+    time = raw["time"]
+    current = raw["i(vctrl)"]
+    charge = np.array([np.trapezoid(current[(time >= a) & (time <= b)],
+                                    time[(time >= a) & (time <= b)])
+                       for a, b in zip(times[:-1], times[1:])])
+    charge = charge.reshape(GM_CODES, len(inputs))
+
+    # Time the pulse from the sampling edge, in the last cycle
+    sampling = measure.crossings(time, raw["v(clks)"], "falling", bench.vdd / 2)
+    on = measure.crossings(time, raw["v(pulse)"], "rising", bench.vdd / 2)
+    off = measure.crossings(time, raw["v(pulse)"], "falling", bench.vdd / 2)
+    edge = sampling[-1]
+    start = on[on > edge][0]
+    width = off[off > start][0] - start
+    if not 0.1e-9 < width < 2e-9:
+        raise SystemExit("gate pulse of %.3f ns" % (width * 1e9))
+    for code in range(GM_CODES):
+        log("  code %d: %s fC" % (code, " ".join("%.1f" % (q * 1e15) for q in charge[code])))
+    log("  pulse %.3f ns, starting %.0f ps after the sampling edge"
+        % (width * 1e9, (start - edge) * 1e12))
+    return Detector(np.array(inputs), charge, width, start - edge)
+
+
+def trim_codes(bench, band, vctrl):
+    """Which trim codes divide near 7.5 GHz, and the sampler's share of the swing."""
+    log("divider: trim codes 0 to 7 at band %d, vctrl %.3f V" % (band, vctrl))
+    ends = blocks.trim_deck(bench.path("trim.sp"), bench.includes, bench.vdd, band, vctrl,
+                            TRIM_START, TRIM_DWELL, "trim.raw")
+    bench.run("trim")
+    raw = read_raw(bench.path("trim.raw"))
+    time, tp, tn = raw["time"], raw["v(tp)"], raw["v(tn)"]
+    tank = measure.differential_crossings(time, tp, tn)
+    dividing = []
+    for code, end in enumerate(ends):
+        start = end - TRIM_JUDGED
+        inside = (time >= start) & (time <= end)
+        swing = np.ptp((raw["v(dp)"] - raw["v(dn)"])[inside]) / 2
+        try:
+            divided = measure.differential_crossings(time[inside], raw["v(dp)"][inside],
+                                                     raw["v(dn)"][inside])
+            ratio = (np.sum((tank >= divided[0]) & (tank < divided[-1]))
+                     / max(divided.size - 1, 1))
+        except measure.MeasureError:
+            ratio = 0.0
+        dividing.append(bool(swing > DIVIDER_SWING and abs(ratio - 2) < 0.05))
+        log("  code %d: %.2f tank cycles a divider cycle, %.3f V swing" % (code, ratio, swing))
+
+    # Held input against the tank's phase at the sampling edge of each dwell
+    sampling = measure.crossings(time, raw["v(clks)"], "falling", bench.vdd / 2)
+    pulse_on = measure.crossings(time, raw["v(pulse)"], "rising", bench.vdd / 2)
+    pulse_off = measure.crossings(time, raw["v(pulse)"], "falling", bench.vdd / 2)
+    phases, held = [], []
+    for end in ends:
+        edges = sampling[(sampling > end - blocks.T_REF + 1.5e-9) & (sampling < end)]
+        if edges.size != 1:
+            raise SystemExit("a trim dwell holds %d sampling edges" % edges.size)
+        edge = edges[0]
+        on = pulse_on[pulse_on > edge][0]
+        off = pulse_off[pulse_off > on][0]
+        before = tank[tank < edge]
+        period = np.mean(np.diff(before[-6:]))
+        swing = measure.amplitude(time, tp, tn, edge - 1e-9, edge)
+        phases.append(2 * np.pi * (edge - before[-1]) / period)
+        held.append(np.interp((on + off) / 2, time, raw["v(hp)"] - raw["v(hn)"]) / swing)
+    gain, lock_phase, _ = measure.sine_fit(phases, held)
+    log("  sampled share of the swing %.3f, zero %.1f deg after a rising crossing"
+        % (gain, np.degrees(lock_phase)))
+    return dividing, raw, ends, gain
+
+
+def chosen_trim(dividing):
+    """Centre of the dividing codes, or the end code when the set reaches one end only."""
+    codes = [code for code, ok in enumerate(dividing) if ok]
+    if not codes:
+        raise SystemExit("no trim code divides 7.5 GHz")
+    low_end, high_end = codes[0] == 0, codes[-1] == TRIM_CODES - 1
+    if low_end and not high_end:
+        return 0
+    if high_end and not low_end:
+        return TRIM_CODES - 1
+    return codes[len(codes) // 2]
+
+
+@dataclass
+class Crossing:
+    ct: float
+    divider_level: float
+    divider_slew: float
+    divider_swing: float
+    buffer_slew: float
+
+
+def output_crossing(raw, window):
+    """Levels at the divider's crossing and the slew of the divider and the buffer there."""
+    time = raw["time"]
+    inside = (time >= window - TRIM_JUDGED) & (time <= window)
+    t = time[inside]
+    dp, dn, ct = raw["v(dp)"][inside], raw["v(dn)"][inside], raw["v(ct)"][inside]
+    out = raw["v(outp)"][inside] - raw["v(outn)"][inside]
+    rising = measure.differential_crossings(t, dp, dn)
+    slope = np.gradient(dp - dn, t)
+    out_rising = measure.crossings(t, out, "rising", 0.0)
+    out_slope = np.gradient(out, t)
+    return Crossing(ct=float(np.mean(np.interp(rising, t, ct))),
+                    divider_level=float(np.mean(np.interp(rising, t, (dp + dn) / 2))),
+                    divider_slew=float(np.mean(np.interp(rising, t, slope))),
+                    divider_swing=float(np.ptp(dp - dn) / 2),
+                    buffer_slew=float(np.mean(np.interp(out_rising, t, out_slope))))
+
+
+@dataclass
+class Sensitivity:
+    phases: np.ndarray
+    isf: np.ndarray
+    tank: list
+    period: float
+
+
+def sensitivity(bench, band, trim, vctrl, frequency):
+    """ISF from charge kicks and the tank's levels over one cycle before the first kick."""
+    period = 1 / frequency
+    spacing = (ISF_SPACING + ISF_STRIDE) * period
+    kicks = ISF_START + np.arange(ISF_POINTS) * spacing
+    stop = kicks[-1] + (ISF_SPACING - 1) * period
+    log("oscillator: %d kicks of %.0f fC at band %d, vctrl %.3f V"
+        % (ISF_POINTS, ISF_CHARGE * 1e15, band, vctrl))
+    blocks.isf_deck(bench.path("isf.sp"), bench.includes, bench.vdd, band, trim, vctrl, kicks,
+                    ISF_CHARGE, stop, "isf.raw")
+    bench.run("isf")
+    raw = read_raw(bench.path("isf.raw"))
+    time, tp, tn = raw["time"], raw["v(tp)"], raw["v(tn)"]
+    rising = measure.differential_crossings(time, tp, tn)
+    phases, shifts = measure.kick_phase_shifts(rising, kicks)
+    isf = shifts / ISF_CHARGE
+    rms = np.sqrt(np.mean(isf ** 2))
+    log("  ISF rms %.3g rad/pC, phase shifts %.4f to %.4f rad"
+        % (rms * 1e-12, shifts.min(), shifts.max()))
+
+    # Tank levels at the bias points, over the last whole cycle before the first kick
+    before = rising[rising < kicks[0] - period]
+    cycle = np.mean(np.diff(before[-6:]))
+    targets = 2 * np.pi * np.arange(ISF_POINTS) / ISF_POINTS
+    instants = before[-1] + targets / (2 * np.pi) * cycle
+    tank = [(float(np.interp(t, time, tp)), float(np.interp(t, time, tn))) for t in instants]
+    at_points = measure.periodic_interpolate(phases, isf, targets)
+    return Sensitivity(targets, at_points, tank, cycle)
+
+
+def spectra(plots, kind):
+    """Spectral plots of a noise run, in order, with the sweep kind checked."""
+    chosen = [plot for plot in plots if "Spectral" in plot.plotname]
+    if not chosen:
+        raise SystemExit("the noise run wrote no spectra (%s)" % kind)
+    return chosen
+
+
+def device_noise(plot):
+    """Output noise density squared of each device, from its total term alone."""
+    names = {name for name in plot.variables
+             if name.startswith("onoise_") and name != "onoise_spectrum"}
+    out = {}
+    for name in names:
+        cuts = [k for k, letter in enumerate(name) if letter == "_" and k > len("onoise")]
+        if not any(name[:k] in names for k in cuts):
+            out[name[len("onoise_"):]] = plot[name] ** 2
+    return out
+
+
+def oscillator_noise(bench, band, trim, vctrl, isf, offsets):
+    """Free-running phase spectrum of the oscillator at the offsets."""
+    log("oscillator: noise at %d bias points over a cycle" % len(isf.tank))
+    raw = bench.path("oscillator_noise.raw")
+    raw.unlink(missing_ok=True)
+    blocks.oscillator_noise_deck(bench.path("oscillator_noise.sp"), bench.includes, bench.vdd,
+                                 band, trim, vctrl, isf.tank, NOISE_OFFSETS, 1 / isf.period,
+                                 raw.name)
+    bench.run("oscillator_noise")
+    plots = spectra(read_plots(raw, repeats=True), "oscillator")
+    if len(plots) != 2 + 2 * len(isf.tank):
+        raise SystemExit("oscillator noise run wrote %d spectra, not %d"
+                         % (len(plots), 2 + 2 * len(isf.tank)))
+
+    # Differential share of each noise current: (i_p - i_n) / 2
+    coil = plots[1]["onoise_spectrum"][0] ** 2 / 4
+    frequency = plots[2]["frequency"]
+    white = np.empty(len(isf.tank))
+    flicker = []
+    for j in range(len(isf.tank)):
+        low, high = plots[2 + 2 * j], plots[3 + 2 * j]
+        white[j] = high["onoise_spectrum"][0] ** 2 / 4 + coil
+        low_devices, high_devices = device_noise(low), device_noise(high)
+        flicker.append({name: np.clip(low_devices[name] - high_devices[name][0], 0, None) / 4
+                        for name in low_devices})
+    names = sorted(flicker[0])
+    excess = np.array([[flicker[j][name] for j in range(len(isf.tank))] for name in names])
+    s_phase_at = model.oscillator_phase_noise(frequency, isf.isf, white, excess)
+    s_white = model.oscillator_phase_noise(frequency, isf.isf, white)
+    log("  white current %.3g to %.3g A^2/Hz (coil %.3g); at 1 MHz L = %.1f dBc/Hz, "
+        "white part alone %.1f dBc/Hz"
+        % (white.min(), white.max(), coil,
+           model.phase_to_ssb(np.interp(1e6, frequency, s_phase_at)),
+           model.phase_to_ssb(np.interp(1e6, frequency, s_white))))
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(s_phase_at)))
+
+
+@dataclass
+class LoopNoise:
+    r: float
+    c1: float
+    c2: float
+    frequency: np.ndarray
+    filter_v2: np.ndarray
+    pump_a2: np.ndarray
+    gm_a2: np.ndarray
+    gm_white_a2: float
+    sampler_v2: float
+
+
+def loop_noise(bench, level, vctrl, gm):
+    """Filter values and noise, pump leakage noise, gm cell noise and the sampler's kT/C."""
+    log("filter, pump, gm cell and sampler noise at vctrl %.3f V, gm code %d" % (vctrl, gm))
+    raw = bench.path("loop_noise.raw")
+    raw.unlink(missing_ok=True)
+    ac_points = (1e3, 1e9)
+    high = 1e9
+    blocks.loop_noise_deck(bench.path("loop_noise.sp"), bench.includes, bench.vdd, vctrl,
+                           level.hold, gm, NOISE_OFFSETS, high, ac_points, raw.name)
+    results = bench.run("loop_noise")
+    sampler, low_real, low_imag, high_real, high_imag = bench.require(
+        results, ["sampler_noise", "z_low_real", "z_low_imag", "z_high_real", "z_high_imag"],
+        "loop_noise")
+    noise = spectra(read_plots(raw, repeats=True), "loop")
+    if len(noise) != 4:
+        raise SystemExit("loop noise run wrote %d noise spectra, not 4" % len(noise))
+    r, c1, c2 = filter_values(ac_points, [complex(low_real, low_imag),
+                                          complex(high_real, high_imag)])
+    frequency = noise[0]["frequency"]
+    gm_a2 = noise[2]["onoise_spectrum"] ** 2
+    log("  R %.0f Ohm, C1 %.2f pF, C2 %.3f pF; sampler kT/C %.3g mV rms; gm cell %.3g A/rtHz "
+        "at 1 GHz" % (r, c1 * 1e12, c2 * 1e12, sampler * 1e3, np.sqrt(gm_a2[-1])))
+    return LoopNoise(r, c1, c2, frequency, noise[0]["onoise_spectrum"] ** 2,
+                     noise[1]["onoise_spectrum"] ** 2, gm_a2, float(gm_a2[-1]), sampler ** 2)
+
+
+def filter_values(frequency, impedance):
+    """R, C1 and C2 of R + 1/sC1 in parallel with 1/sC2, from Z at two frequencies.
+
+    At the low point the filter is its total capacitance; at the high point C1 is a short,
+    so the admittance is 1/R + sC2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance)
+    if frequency.size < 2 or not np.all(np.isfinite(impedance)):
+        raise SystemExit("filter impedance is missing or not finite")
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    total = -1 / (2 * np.pi * frequency[low] * np.imag(impedance[low]))
+    admittance = 1 / impedance[high]
+    c2 = np.imag(admittance) / (2 * np.pi * frequency[high])
+    r = 1 / np.real(admittance)
+    c1 = total - c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise SystemExit("filter values R %.3g, C1 %.3g, C2 %.3g do not describe the filter"
+                         % (r, c1, c2))
+    return float(r), float(c1), float(c2)
+
+
+def output_noise(bench, trim, crossing):
+    """Timing error of each divider and buffer edge from noise at the crossing over slew."""
+    log("divider and buffer noise at the crossing (ct %.3f V, dp = dn = %.3f V)"
+        % (crossing.ct, crossing.divider_level))
+    blocks.output_noise_deck(bench.path("output_noise.sp"), bench.includes, bench.vdd, trim,
+                             crossing.ct, crossing.divider_level, F_OUT)
+    results = bench.run("output_noise")
+    divider, buffer = bench.require(results, ["divider_noise", "buffer_noise"], "output_noise")
+    sigma_divider = divider / abs(crossing.divider_slew)
+    sigma_buffer = buffer / abs(crossing.buffer_slew)
+    log("  divider %.3g mV over %.3g V/ns, buffer %.3g mV over %.3g V/ns: %.1f and %.1f fs an edge"
+        % (divider * 1e3, crossing.divider_slew * 1e-9, buffer * 1e3,
+           crossing.buffer_slew * 1e-9, sigma_divider * 1e15, sigma_buffer * 1e15))
+    return sigma_divider, sigma_buffer
+
+
+def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_):
+    r, c1, c2 = filter_values_
+    charge = table.charge[code]
+    slope = np.gradient(charge, table.held)
+    return model.LoopValues(kvco_hz_per_v=kvco, amplitude_v=sampled,
+                            gm_s=float(np.max(np.abs(slope))) / pulse, pulse_s=pulse,
+                            pulse_delay_s=delay, r_ohm=r, c1_f=c1, c2_f=c2, f_ref_hz=F_REF, n=N,
+                            current_limit_a=float(np.max(np.abs(charge))) / pulse,
+                            held_v=table.held, charge_c=charge)
+
+
+def choose_gm(table, sampled, pulse, delay, kvco, filter_values_):
+    """gm code whose bandwidth, with Kvco as the logic measures it, lies nearest 4.3 MHz."""
+    distances = {}
+    for code in range(GM_CODES):
+        values = detector_values(table, code, sampled, pulse, delay, kvco, filter_values_)
+        bandwidth, _ = model.bandwidth_and_margin(values)
+        distances[code] = abs(np.log(bandwidth / TARGET_BANDWIDTH))
+        log("  gm code %d: Kpd %.2f uA/rad, %.2f MHz" % (code, values.kpd_a_per_rad * 1e6,
+                                                         bandwidth / 1e6))
+    return min(distances, key=distances.get)
+
+
+def settle_from_handoff(values):
+    """Longest time from hand-off to a phase error that stays within 1 ps of lock."""
+    worst = 0
+    w_vco = 2 * np.pi * values.f_vco_hz
+    limit = 5000
+    for error in (-HANDOFF_FREQUENCY_ERROR, HANDOFF_FREQUENCY_ERROR):
+        for m in range(HANDOFF_PHASES):
+            phase = -np.pi + (m + 0.5) * 2 * np.pi / HANDOFF_PHASES
+            errors = model.step_response(values, limit, model.LoopState(phase_s=phase / w_vco),
+                                         frequency_step_hz=error)
+            if abs(errors[-1] - errors[-11]) > LOCK_TOLERANCE / 10:
+                return None
+            outside = np.nonzero(np.abs(errors - errors[-1]) > LOCK_TOLERANCE)[0]
+            worst = max(worst, int(outside[-1] + 1) if outside.size else 0)
+    return worst * values.t_ref_s
+
+
+def coldstart(parameters_path):
+    """Lock time from the logic's RTL closed around the plant, when the logic is present."""
+    if importlib.util.find_spec("lepod.coldstart") is None:
+        return None
+    result = subprocess.run([sys.executable, "-m", "lepod.coldstart", "--parameters",
+                             str(parameters_path)], cwd=deck.ROOT, capture_output=True,
+                            text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        sys.stdout.write(result.stderr)
+        raise SystemExit("lepod.coldstart failed (exit %d)" % result.returncode)
+    found = dict(re.findall(r"^(lock_time_us|handoff_us) = (\S+)\s*$", result.stdout, re.M))
+    if set(found) != {"lock_time_us", "handoff_us"}:
+        raise SystemExit("lepod.coldstart printed no lock_time_us or handoff_us")
+    return float(found["lock_time_us"]), float(found["handoff_us"])
+
+
+def offsets_grid():
+    return np.logspace(np.log10(model.JITTER_BAND_HZ[0]), np.log10(model.JITTER_BAND_HZ[1]), 241)
+
+
+def interpolate(frequency, spectrum, offsets):
+    return np.exp(np.interp(np.log(offsets), np.log(frequency),
+                            np.log(np.maximum(spectrum, 1e-300))))
+
+
+def report(figures):
+    for name, value in figures:
+        if isinstance(value, (bool, int, np.integer)):
+            print("%s = %d" % (name, value))
+        else:
+            print("%s = %.4g" % (name, value))
+
+
+def plot_noise(path, offsets, spectra_at_output, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    total = sum(spectra_at_output.values())
+    for name, spectrum in spectra_at_output.items():
+        axes.semilogx(offsets, model.phase_to_ssb(spectrum), label=name, linewidth=1)
+    axes.semilogx(offsets, model.phase_to_ssb(total), "k", label="total", linewidth=2)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 3.75 GHz (dBc/Hz)")
+    axes.set_ylim(-190, -90)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("LEPOD phase noise by source, %s (model, an estimate)" % corner, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LEPOD block benches and phase-domain model")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="PNG of phase noise by source")
+    parser.add_argument("--bands", default=",".join(str(b) for b in range(BANDS)),
+                        help="development aid: bands to sweep (comma list); the parameters "
+                             "file then lacks the others and the cold start is not run")
+    args = parser.parse_args(argv)
+
+    corner = args.corner
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_VDD[corner]))
+    folder = args.folder or str(deck.ROOT / "build" / "model" / corner)
+    bands = [int(b) for b in args.bands.split(",")]
+    bench = Bench(corner, folder, includes_for(corner, folder), vdd)
+    log("model bench at %s, vdd %.3f V, in %s" % (corner, vdd, folder))
+
+    # Blocks at the corner
+    level = levels(bench)
+    swept = sweep(bench, level, bands)
+    index = int(np.argmin(np.abs(swept.frequency[:, 1] - F_VCO)))
+    band = swept.bands[index]
+    vctrl, kvco_lock = lock_point(swept, level, index)
+    kvco_bands = (swept.frequency[:, 2] - swept.frequency[:, 0]) / (level.vhi - level.vlo)
+    kvco = kvco_bands[index]
+    log("band %d: %.4f GHz at vmid, Kvco %.1f MHz/V from vlo to vhi, %.1f MHz/V at %.3f V"
+        % (band, swept.frequency[index, 1] / 1e9, kvco / 1e6, kvco_lock / 1e6, vctrl))
+    table = detector(bench, level, vctrl)
+    dividing, trim_raw, trim_windows, sampler_gain = trim_codes(
+        bench, band, vctrl + TRIM_DETUNE / kvco_lock)
+    trim = chosen_trim(dividing)
+    sampled = sampler_gain * np.interp(vctrl, [level.vlo, level.vmid, level.vhi],
+                                       swept.amplitude[index])
+    log("sampled slope %.3f V/rad" % sampled)
+    crossing = output_crossing(trim_raw, trim_windows[trim])
+    kicked = sensitivity(bench, band, trim, vctrl, swept.frequency[index, 1])
+
+    # Loop values, gm code as the logic chooses it
+    first = loop_noise(bench, level, vctrl, 1)
+    filter_set = (first.r, first.c1, first.c2)
+    log("gm code from Kvco %.1f MHz/V" % (kvco / 1e6))
+    gm = choose_gm(table, sampled, table.pulse, table.delay, kvco, filter_set)
+    noise = first if gm == 1 else loop_noise(bench, level, vctrl, gm)
+    values = detector_values(table, gm, sampled, table.pulse, table.delay, kvco_lock, filter_set)
+    bandwidth, margin = model.sampled_bandwidth_and_margin(values)
+    bandwidth_ct, margin_ct = model.bandwidth_and_margin(values)
+
+    # Noise by source at the oscillator, then at 3.75 GHz
+    offsets = offsets_grid()
+    oscillator = oscillator_noise(bench, band, trim, vctrl, kicked, offsets)
+    sigma_divider, sigma_buffer = output_noise(bench, trim, crossing)
+    duty = values.pulse_s / values.t_ref_s
+    gm_flicker = np.clip(noise.gm_a2 - noise.gm_white_a2, 0, None)
+    sources = {
+        "vco": ("oscillator", oscillator),
+        "ref": ("detector", N ** 2 * model.ssb_to_phase(model.reference_phase_noise(offsets))),
+        "sampler": ("detector", model.sampled_noise(noise.sampler_v2, sampled, F_REF)),
+        "gmcell": ("current", interpolate(noise.frequency, model.gated_current_noise(
+            noise.gm_white_a2, gm_flicker, duty), offsets)),
+        "pump": ("current", interpolate(noise.frequency, noise.pump_a2, offsets)),
+        "filter": ("vctrl", interpolate(noise.frequency, noise.filter_v2, offsets)),
+    }
+    at_output = {name: spectrum / 4
+                 for name, spectrum in model.loop_noise(values, offsets, sources).items()}
+    at_output["divider"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_divider, F_OUT))
+    at_output["buffer"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_buffer, F_OUT))
+    jitter = {name: model.integrated_jitter(offsets, spectrum, F_OUT)
+              for name, spectrum in at_output.items()}
+    total = np.sqrt(sum(value ** 2 for value in jitter.values()))
+    without_reference = np.sqrt(sum(value ** 2 for name, value in jitter.items()
+                                    if name != "ref"))
+    if args.plot:
+        plot_noise(args.plot, offsets, at_output, corner)
+
+    # Cold start
+    parameters = {
+        "f_vmid_hz": [float(f) for f in swept.frequency[:, 1]],
+        "kvco_hz_per_v": [float(k) for k in kvco_bands],
+        "vdd": vdd, "vmid": level.vmid, "vlo": level.vlo, "vhi": level.vhi,
+        # vwin compares against vlo and vhi in this tree
+        "vwlo": level.vlo, "vwhi": level.vhi,
+        "icp_a": level.icp, "r_ohm": noise.r, "c1_f": noise.c1, "c2_f": noise.c2,
+        "kpd_a_per_rad": [], "current_limit_a": [],
+        "amplitude_v": sampled, "pulse_s": table.pulse, "pulse_delay_s": table.delay,
+        "f_ref_hz": F_REF, "n": N, "dividing_trim_codes": dividing, "seed": SEED,
+    }
+    for code in range(GM_CODES):
+        coded = detector_values(table, code, sampled, table.pulse, table.delay, kvco_lock,
+                                filter_set)
+        parameters["kpd_a_per_rad"].append(coded.kpd_a_per_rad)
+        parameters["current_limit_a"].append(coded.current_limit_a)
+    parameters_path = Path(folder) / "coldstart.json"
+    parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
+    settle = settle_from_handoff(values)
+    complete = len(bands) == BANDS
+    logic = coldstart(parameters_path) if complete else None
+
+    figures = [
+        ("jitter_ps", total * 1e12), ("jitter_noref_ps", without_reference * 1e12)]
+    figures += [("jitter_%s_ps" % name, value * 1e12) for name, value in jitter.items()]
+    figures += [
+        ("bandwidth_mhz", bandwidth / 1e6), ("phase_margin_deg", margin),
+        ("bandwidth_ct_mhz", bandwidth_ct / 1e6), ("phase_margin_ct_deg", margin_ct),
+        ("kvco_mhz_per_v", kvco / 1e6), ("kvco_lock_mhz_per_v", kvco_lock / 1e6),
+        ("kpd_ua_per_rad", values.kpd_a_per_rad * 1e6), ("gm_code", gm), ("band", band),
+        ("trim_code", trim), ("vctrl_lock_v", vctrl), ("sampled_slope_v_per_rad", sampled),
+        ("kpd_r_kvco_mhz", values.kpd_a_per_rad * values.r_ohm * kvco_lock / 1e6),
+        ("pulse_ns", values.pulse_s * 1e9), ("delay_ns", values.delay_s * 1e9),
+        ("lpf_r_ohm", noise.r), ("lpf_c1_pf", noise.c1 * 1e12), ("lpf_c2_pf", noise.c2 * 1e12),
+    ]
+    log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "
+        "no periodic noise analysis and its devices are silent in transient")
+    failed = []
+    if settle is None:
+        failed.append("the model does not settle from the hand-off state")
+    elif logic:
+        figures += [("lock_time_us", logic[0]), ("handoff_us", logic[1]),
+                    ("settle_us", settle * 1e6)]
+    elif complete:
+        log("note: lock_time_us is the plan's sequence budget to hand-off (%.1f us: bias, band "
+            "search, loop gain, frequency lock), not a run of the logic, plus the model's "
+            "settling from hand-off" % (SEQUENCE_BUDGET_S * 1e6))
+        figures += [("lock_time_us", (SEQUENCE_BUDGET_S + settle) * 1e6),
+                    ("settle_us", settle * 1e6)]
+    report(figures)
+    if failed:
+        raise SystemExit("; ".join(failed))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

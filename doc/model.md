@@ -1,0 +1,80 @@
+# Phase-domain model
+
+The model (lepod/model.py) describes the sampling loop in the oscillator's phase, in radians at
+7.5 GHz. The detector samples the tank once a reference cycle and its gm cell turns the held
+voltage into a charge during the gate pulse. The loop gain is
+
+    G(s) = Kpd · Z(s) · 2π·Kvco / s · exp(−s·Td)
+
+with Z(s) the filter (R in series with C1, C2 across) and Td the delay from the sampling edge to
+the middle of the gate pulse. The discrete form steps the filter and the oscillator exactly over
+the three parts of each reference cycle (before, during and after the pulse), so it carries the
+sampling itself. bandwidth_mhz and phase_margin_deg come from the discrete form, and the bench
+also prints the continuous form's figures (bandwidth_ct_mhz, phase_margin_ct_deg).
+
+The detector is sinusoidal: the held input is As·sin(φ) about the lock point, with As the sampled
+slope, and the charge of each pulse follows the gm cell's measured charge against held input,
+limit included. The lock point is the charge zero nearest 0 V, so an offset of the gm cell moves
+it, and Kpd is the slope there.
+
+## Parameters
+
+You run the model through the model bench, `python3 -m lepod.modelbench` (signoff bench `model`),
+which simulates the blocks at the corner first and takes every parameter from those runs.
+
+| Parameter | Block run | Deck |
+|---|---|---|
+| vmid, vlo, vhi, hold level, pump current | operating point of bias, sampler and cp | levels |
+| f at vlo, vmid, vhi for every band, tank amplitude | oscillator with coil and loads, one reference cycle a point | sweep |
+| sampled share of the swing, lock phase | same run, held input against tank phase at each sampling edge | sweep |
+| charge per pulse against held input, each gm code; pulse width and delay | pulser and gm cell with the held input stepped | detector |
+| dividing trim codes, divider and buffer slew | oscillator chain with each trim code in turn | trim |
+| impulse sensitivity function | 24 differential charge kicks of 10 fC in one run | isf |
+| tank current noise at 24 bias points over a cycle, coil noise | `.noise` with the tank held by sources | oscillator_noise |
+| R, C1, C2; filter, pump (off) and gm cell noise; sampler kT/C | `.ac` and `.noise` at the lock vctrl | loop_noise |
+| divider and buffer noise at their crossing | `.noise` at the crossing levels | output_noise |
+
+Frequencies read with a 2.6 ps step are corrected for trap integration by (ωh)²/12. Kvco as the
+logic measures it is the slope from vlo to vhi in the chosen band; the loop uses the slope at the
+lock vctrl. The band is the one nearest 7.5 GHz at vmid, and the gm code is the one whose
+bandwidth, with the logic's Kvco, lies nearest 4.3 MHz.
+
+## Noise and jitter
+
+Jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the oscillator's noise is built from
+two runs. The ISF comes from the phase step that each charge kick leaves, and the noise currents
+come from `.noise` with the tank held at each bias point. White noise converts through the mean
+of ISF² times the current noise over the cycle; the low-frequency excess of each device converts
+through the cycle mean of the ISF times its noise amplitude. That mean ignores a change of sign
+in a device's path to the tank over the cycle, so it can overstate the flicker term. The
+common-mode response of the tank is not included.
+
+| Source | Enters as | Shaping to the output |
+|---|---|---|
+| vco | free-running phase noise | 1/(1+G) |
+| ref | the stated profile (−130 dBc/Hz at 10 kHz, −150 dBc/Hz from 1 MHz, at 250 MHz) times N² | G/(1+G) |
+| sampler | kT/C of the hold caps, one independent sample a cycle, over As² | G/(1+G) |
+| gmcell | gm cell output noise, gated by the pulse duty, over Kpd² | G/(1+G) |
+| pump | leakage noise of the pump, which is off in lock, over Kpd² | G/(1+G) |
+| filter | open-circuit noise at vctrl, times (2π·Kvco/ω)² | 1/(1+G) |
+| divider, buffer | noise at the crossing over the slew, an independent error on each edge | none |
+
+The output is the oscillator's phase divided by 2. jitter_ps integrates every source from 10 kHz
+to 100 MHz at 3.75 GHz and adds them as powers; jitter_noref_ps leaves the reference out. The
+divider's own noise is taken as if it were free of its injection lock, which overstates it.
+
+`make phase-noise` runs the bench at tt and writes doc/phase_noise.png, the phase noise of each
+source at 3.75 GHz.
+
+## Cold start and steps
+
+lock_time_us is the time from reset release to a phase error that stays within 1 ps. The bench
+writes the loop's parameters to coldstart.json in its folder and runs `python3 -m lepod.coldstart`
+on it when the logic is present, which closes the RTL's sequence around the plant. Without it, the
+bench adds the sequence's budget to hand-off (20.5 µs: bias, band search, loop gain and
+frequency lock) to the model's slowest settling from hand-off, over 32 starting phases and a
+frequency error of ±0.5 MHz, and says so in its output.
+
+The loop bench compares the transistor loop with `model.step_response`, which gives the phase
+error at each reference edge after a phase step or a frequency step from a given state.
