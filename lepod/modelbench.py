@@ -398,7 +398,9 @@ def oscillator_noise(bench, band, trim, vctrl, isf, offsets):
         % (white.min(), white.max(), coil,
            model.phase_to_ssb(np.interp(1e6, frequency, s_phase_at)),
            model.phase_to_ssb(np.interp(1e6, frequency, s_white))))
-    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(s_phase_at)))
+    free = {"vco_l1mhz_dbc": float(model.phase_to_ssb(np.interp(1e6, frequency, s_phase_at))),
+            "vco_white_l1mhz_dbc": float(model.phase_to_ssb(np.interp(1e6, frequency, s_white)))}
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(s_phase_at))), free
 
 
 @dataclass
@@ -621,7 +623,7 @@ def main(argv=None):
 
     # Noise by source at the oscillator, then at 3.75 GHz
     offsets = offsets_grid()
-    oscillator = oscillator_noise(bench, band, trim, vctrl, kicked, offsets)
+    oscillator, free_running = oscillator_noise(bench, band, trim, vctrl, kicked, offsets)
     sigma_divider, sigma_buffer = output_noise(bench, trim, crossing)
     duty = values.pulse_s / values.t_ref_s
     gm_flicker = np.clip(noise.gm_a2 - noise.gm_white_a2, 0, None)
@@ -681,7 +683,8 @@ def main(argv=None):
         ("kpd_r_kvco_mhz", values.kpd_a_per_rad * values.r_ohm * kvco_lock / 1e6),
         ("pulse_ns", values.pulse_s * 1e9), ("delay_ns", values.delay_s * 1e9),
         ("lpf_r_ohm", noise.r), ("lpf_c1_pf", noise.c1 * 1e12), ("lpf_c2_pf", noise.c2 * 1e12),
-    ]
+        ("isf_rms_rad_per_pc", float(np.sqrt(np.mean(kicked.isf ** 2))) * 1e-12),
+    ] + list(free_running.items())
     log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "
         "no periodic noise analysis and its devices are silent in transient")
     failed = []
