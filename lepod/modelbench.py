@@ -34,7 +34,7 @@ HELD_INPUTS = [0.0, 0.03, -0.03, 0.08, -0.08, 0.15, -0.15, 0.25, -0.25, 0.4, -0.
 
 # Divider trim, one code a reference cycle from 1 ns after an edge; a code divides when the last
 # part of its dwell holds two tank cycles a divider cycle and the divider swings. The run sits
-# 25 MHz above 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
+# 25 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
 TRIM_START = 3e-9
 TRIM_DETUNE = 25e6
 TRIM_DWELL = 4e-9
@@ -165,16 +165,16 @@ def sweep(bench, level, bands):
     return Sweep(list(bands), frequency, amplitude)
 
 
-def lock_point(sweep_result, level, index):
-    """vctrl where the band reaches 7.5 GHz, on the parabola through its three points."""
+def lock_point(sweep_result, level, index, target=F_VCO):
+    """vctrl where the band reaches the target, on the parabola through its three points."""
     controls = np.array([level.vlo, level.vmid, level.vhi])
     fit = np.polyfit(controls, sweep_result.frequency[index], 2)
-    roots = np.roots(fit - np.array([0, 0, F_VCO]))
+    roots = np.roots(fit - np.array([0, 0, target]))
     inside = [r.real for r in roots
               if abs(r.imag) < 1e-12 and level.vlo <= r.real <= level.vhi]
     if not inside:
-        raise SystemExit("band %d does not reach 7.5 GHz between vlo and vhi"
-                         % sweep_result.bands[index])
+        raise SystemExit("band %d does not reach %.4f GHz between vlo and vhi"
+                         % (sweep_result.bands[index], target / 1e9))
     vctrl = min(inside, key=lambda v: abs(v - level.vmid))
     return vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
@@ -260,6 +260,9 @@ def trim_codes(bench, band, vctrl):
         swing = measure.amplitude(time, tp, tn, edge - 1e-9, edge)
         phases.append(2 * np.pi * (edge - before[-1]) / period)
         held.append(np.interp((on + off) / 2, time, raw["v(hp)"] - raw["v(hn)"]) / swing)
+    turned = np.ptp(np.unwrap(phases))
+    if turned < np.pi:
+        raise SystemExit("the sampled phase turned by only %.2f rad over the trim dwells" % turned)
     gain, lock_phase, _ = measure.sine_fit(phases, held)
     log("  sampled share of the swing %.3f, zero %.1f deg after a rising crossing"
         % (gain, np.degrees(lock_phase)))
@@ -602,8 +605,11 @@ def main(argv=None):
     log("band %d: %.4f GHz at vmid, Kvco %.1f MHz/V from vlo to vhi, %.1f MHz/V at %.3f V"
         % (band, swept.frequency[index, 1] / 1e9, kvco / 1e6, kvco_lock / 1e6, vctrl))
     table = detector(bench, level, vctrl)
-    dividing, trim_raw, trim_windows, sampler_gain = trim_codes(
-        bench, band, vctrl + TRIM_DETUNE / kvco_lock)
+    try:
+        detuned, _ = lock_point(swept, level, index, F_VCO + TRIM_DETUNE)
+    except SystemExit:
+        detuned, _ = lock_point(swept, level, index, F_VCO - TRIM_DETUNE)
+    dividing, trim_raw, trim_windows, sampler_gain = trim_codes(bench, band, detuned)
     trim = chosen_trim(dividing)
     sampled = sampler_gain * np.interp(vctrl, [level.vlo, level.vmid, level.vhi],
                                        swept.amplitude[index])

@@ -271,3 +271,26 @@ def test_bench_fails_on_a_missing_or_garbled_netlist(tmp_path, netlist):
     print(result.stdout[-500:], result.stderr[-500:])
     assert result.returncode != 0
     assert "jitter_ps" not in result.stdout
+
+
+class FakePlot:
+    def __init__(self, data):
+        self.data = data
+        self.variables = tuple(data)
+
+    def __getitem__(self, name):
+        return self.data[name]
+
+
+def test_device_noise_takes_each_device_total_once():
+    plot = FakePlot({
+        "frequency": np.array([1e4]), "onoise_spectrum": np.array([5.0]),
+        "onoise_n.xvco.xm3.nsg13_lv_nmos": np.array([3.0]),
+        "onoise_n.xvco.xm3.nsg13_lv_nmos_flicker": np.array([2.0]),
+        "onoise_n.xvco.xm3.nsg13_lv_nmos_idid": np.array([1.0]),
+        "onoise_n.xbias.xrdegen.nr1": np.array([4.0]),
+        "onoise_n.xbias.xrdegen.nr1_thermal": np.array([4.0]),
+    })
+    found = modelbench.device_noise(plot)
+    assert found == {"n.xvco.xm3.nsg13_lv_nmos": pytest.approx([9.0]),
+                     "n.xbias.xrdegen.nr1": pytest.approx([16.0])}
