@@ -13,6 +13,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 .PHONY: all netlists deps test loop logic logic-synth clean
 
+.PHONY: all netlists deps test loop phase-noise clean
+
 all: netlists $(BUILD)/.spiceinit
 
 # Install the Python packages that the benches and tests import
@@ -54,6 +56,10 @@ logic-synth:
 
 logic: deps logic-synth
 	$(PYTHON) -m lepod.logicbench
+
+# Run the model bench at tt and plot its phase noise by source
+phase-noise: all deps
+	$(PYTHON) -m lepod.modelbench --corner tt --plot doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

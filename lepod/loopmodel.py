@@ -1,6 +1,7 @@
-# Sampling loop model
+# Sampling loop model, kept under its first name for the loop bench
 
-from dataclasses import dataclass
+from lepod.model import (LoopValues, bandwidth_and_margin, open_loop_gain, segment,
+                         settling_cycles, simulate, state_space)
 
 import numpy as np
 from scipy.linalg import expm
@@ -110,3 +111,6 @@ def settling_cycles(values, phase_error_s, tolerance_s=1e-12, limit=2000):
     if outside.size and outside[-1] >= limit - 50:
         raise RuntimeError("loop estimate does not settle within %d cycles" % limit)
     return int(outside[-1] + 1) if outside.size else 0
+
+__all__ = ["LoopValues", "bandwidth_and_margin", "open_loop_gain", "segment", "settling_cycles",
+           "simulate", "state_space"]
