@@ -5,7 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+from lepod.ports import PORTS
+
 ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "lepod_top.sp"
 
 CONTROLS = ["en_bias", "band3", "band2", "band1", "band0", "en_vco", "en_buf",
             "trim2", "trim1", "trim0", "gm1", "gm0", "en_gm", "hold1", "hold0",
@@ -34,10 +37,13 @@ def control_nets(band, trim, gm, overrides=None):
 
 
 def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
-               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, pauses=()):
+               initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, pauses=(), top=TOP,
+               core="lepod_core", core_nets=(), supply=None, extra=()):
     """Write a deck of the core with its serializer load, ref through 100 Ohm.
 
-    At each time in pauses the run stops to report its CPU time so far, then goes on.
+    At each time in pauses the run stops to report its CPU time so far, then goes on. top is
+    the file that defines core, core_nets are appended to its instance, supply replaces the
+    level of both supply sources (a ripple) and extra lines go in before the initial state.
     """
     tran = "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)
     analysis = []
@@ -50,15 +56,17 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
     lines += [
         ".include %s" % (ROOT / "spice" / "coils.sp"),
         ".include %s" % (ROOT / "spice" / "serload.sp"),
-        ".include %s" % (ROOT / "spice" / "lepod_top.sp"),
+        ".include %s" % top,
         ".param tdref=%.6g" % ref_delay_s,
-        "vdd vdd 0 %.4g" % vdd,
-        "vbuf vddbuf 0 %.4g" % vdd,
+        "vdd vdd 0 %s" % (supply or "%.4g" % vdd),
+        "vbuf vddbuf 0 %s" % (supply or "%.4g" % vdd),
         "vref refsrc 0 pulse(0 %.4g %.6g 100p 100p 1.9n 4n)" % (vdd, ref_delay_s),
         "rref refsrc ref 100",
-        "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high lepod_core"
-        % " ".join(control_nets(band, trim, gm, overrides)),
+        "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high %s%s"
+        % (" ".join(control_nets(band, trim, gm, overrides)),
+           "".join(net + " " for net in core_nets), core),
         "xload outp outn vdd 0 serload",
+        *extra,
         ".ic " + " ".join("v(%s)=%.6g" % item for item in initial.items()),
         # Shunt every node with 10 GOhm: the operating point fails at ff_cold without it, and
         # the tens of pA that it leaks are far below every current in the loop.
@@ -73,6 +81,65 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def core_statements(top=TOP):
+    """Ports of lepod_core and its instances as (name, nets, cell) in netlist order."""
+    text = Path(top).read_text().replace("\n+", " ")
+    body = re.search(r"(?ms)^\.subckt lepod_core\b(.*?)^\.ends\b", text)
+    if not body:
+        raise ValueError("no subcircuit lepod_core in %s" % top)
+    lines = [line.split() for line in body.group(1).splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    ports = lines[0]
+    instances = []
+    for words in lines[1:]:
+        if words[0][0].lower() != "x":
+            raise ValueError("lepod_core holds a non-instance line: %s" % " ".join(words))
+        nets = [word for word in words[1:] if "=" not in word]
+        instances.append((words[0].lower(), nets[:-1], nets[-1]))
+    return ports, instances
+
+
+def partial_core(path, dropped, ties, top=TOP):
+    """Write lepod_core without the dropped instances; ties renames nets that they drove."""
+    ports, instances = core_statements(top)
+    names = {name for name, _, _ in instances}
+    if set(dropped) - names:
+        raise ValueError("lepod_core has no instance " + " ".join(sorted(set(dropped) - names)))
+    kept = [item for item in instances if item[0] not in dropped]
+    used = {net for _, nets, _ in kept for net in nets}
+    if set(ties) - used:
+        raise ValueError("no kept instance uses " + " ".join(sorted(set(ties) - used)))
+    lines = ["* lepod_core without " + ", ".join(sorted(dropped)),
+             ".subckt lepod_core " + " ".join(ports)]
+    lines += ["%s %s %s" % (name, " ".join(ties.get(net, net) for net in nets), cell)
+              for name, nets, cell in kept]
+    Path(path).write_text("\n".join(lines + [".ends lepod_core", ""]))
+
+
+def split_core(path, top=TOP, cell_ports=PORTS):
+    """Write lepod_core_split, whose instances each take their vdd from a pin of their own.
+
+    The supply pins, vdd_<instance>, follow the core's own ports; returns their names in order.
+    """
+    ports, instances = core_statements(top)
+    lines = []
+    supplies = []
+    for name, nets, cell in instances:
+        pins = cell_ports.get(cell, "").split()
+        if "vdd" in pins:
+            if len(pins) != len(nets):
+                raise ValueError("%s has %d nets, %s has %d ports" % (name, len(nets), cell,
+                                                                      len(pins)))
+            nets = list(nets)
+            nets[pins.index("vdd")] = "vdd_" + name[1:]
+            supplies.append("vdd_" + name[1:])
+        lines.append("%s %s %s" % (name, " ".join(nets), cell))
+    header = ["* lepod_core with a supply pin for each block",
+              ".subckt lepod_core_split " + " ".join(ports + supplies)]
+    Path(path).write_text("\n".join(header + lines + [".ends lepod_core_split", ""]))
+    return supplies
 
 
 def standins(path, keep, parameters=None):

@@ -101,17 +101,20 @@ class Bench:
         self.trim = TRIM[corner]
         self.gm_code = 1
         self.lock_lag = LOCK_LAG
+        self.deck_options = {}
+        self.window = VCTRL_WINDOW
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
-    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, pauses=()):
+    def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, pauses=(), **options):
         initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
                    "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
                    "xcore.dp": 0.05, "xcore.dn": 0.0}
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
                         ref_delay, stop, name + ".raw", initial,
-                        max_step_s=self.max_step, pauses=pauses)
+                        max_step_s=self.max_step, pauses=pauses,
+                        **dict(self.deck_options, **options))
         cpu = deck.run(path, self.folder, name + ".log")
         return read_raw(self.folder / (name + ".raw")), cpu
 
@@ -146,7 +149,7 @@ class Bench:
         """Step the band until its 7.5 GHz point lies inside the window."""
         for step in range(MAX_BAND_STEPS):
             kvco, vctrl_lock = self.band_gain()
-            if VCTRL_WINDOW[0] <= vctrl_lock <= VCTRL_WINDOW[1]:
+            if self.window[0] <= vctrl_lock <= self.window[1]:
                 return kvco, vctrl_lock
             self.step_band(kvco, vctrl_lock)
         raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
@@ -166,7 +169,7 @@ class Bench:
                 slope = (frequency - previous[1]) / (vctrl - previous[0])
             previous = (vctrl, frequency)
             vctrl += (F_VCO - frequency) / slope
-            if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1] or slope <= 0:
+            if not self.window[0] <= vctrl <= self.window[1] or slope <= 0:
                 log("  7.5 GHz leaves the window")
                 return None
         log("  no convergence within %d runs" % LOCK_ATTEMPTS)
@@ -174,7 +177,7 @@ class Bench:
 
     def step_band(self, kvco, vctrl_lock):
         # Step by the bands that the frequency error mid-window spans, at least one
-        f_mid = F_VCO - (vctrl_lock - sum(VCTRL_WINDOW) / 2) * kvco
+        f_mid = F_VCO - (vctrl_lock - sum(self.window) / 2) * kvco
         steps = int(round((F_VCO - f_mid) / BAND_STEP)) or (1 if f_mid < F_VCO else -1)
         band = min(15, max(0, self.band + steps))
         if band == self.band:

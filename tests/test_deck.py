@@ -169,3 +169,79 @@ def test_device_counts_reject_a_loop(tmp_path):
 
     with pytest.raises(ValueError):
         deck.device_counts([path])
+
+
+# Cut and split copies of the top level
+
+TOP = """* test top
+.subckt lepod_core vdd vss ref up_out
++ en
+* bias
+xbias en ib vdd vss bias
+xpfd ref ref up dn en vdd vss pfd
+xcp up dn en vctrl ib vdd vss cp
+xlpf vctrl vmid vlo vhi h1 h0 vdd vss lpf
+xcoil vctrl vss vss osc_coil
+.ends lepod_core
+"""
+
+
+def test_partial_core_drops_instances_and_ties_their_nets(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(TOP)
+
+    deck.partial_core(tmp_path / "cut.sp", {"xpfd"}, {"up": "vss", "dn": "vss"}, top)
+    lines = (tmp_path / "cut.sp").read_text().splitlines()
+    print("\n".join(lines))
+
+    assert lines[1] == ".subckt lepod_core vdd vss ref up_out en"
+    assert not any(line.startswith("xpfd") for line in lines)
+    assert "xcp vss vss en vctrl ib vdd vss cp" in lines
+    assert "xbias en ib vdd vss bias" in lines
+    assert lines[-1] == ".ends lepod_core"
+    with pytest.raises(ValueError):
+        deck.partial_core(tmp_path / "cut.sp", {"xpfd", "xmissing"}, {}, top)
+    with pytest.raises(ValueError):
+        deck.partial_core(tmp_path / "cut.sp", {"xpfd"}, {"fb": "vss"}, top)
+
+
+def test_split_core_gives_each_block_its_own_supply_pin(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(TOP)
+
+    ports = {"bias": "en ib vdd vss", "pfd": "ref fb up dn en vdd vss",
+             "cp": "up dn en vctrl ib vdd vss", "lpf": "vctrl vmid vlo vhi hold1 hold0 vdd vss"}
+    supplies = deck.split_core(tmp_path / "split.sp", top, ports)
+    lines = (tmp_path / "split.sp").read_text().splitlines()
+    print("\n".join(lines))
+
+    assert supplies == ["vdd_bias", "vdd_pfd", "vdd_cp", "vdd_lpf"]
+    assert lines[1] == (".subckt lepod_core_split vdd vss ref up_out en "
+                        "vdd_bias vdd_pfd vdd_cp vdd_lpf")
+    assert "xbias en ib vdd_bias vss bias" in lines
+    assert "xcp up dn en vctrl ib vdd_cp vss cp" in lines
+    assert "xlpf vctrl vmid vlo vhi h1 h0 vdd_lpf vss lpf" in lines
+    assert "xcoil vctrl vss vss osc_coil" in lines
+
+
+def test_split_core_of_the_project_covers_every_supplied_leaf(tmp_path):
+    supplies = deck.split_core(tmp_path / "split.sp")
+    from lepod.ports import PORTS
+    supplied = [cell for cell, ports in PORTS.items() if "vdd" in ports.split()]
+    print("supply pins: " + " ".join(supplies))
+    assert sorted(net[4:] for net in supplies) == sorted(supplied)
+
+
+def test_ripple_and_extra_lines_reach_the_deck(tmp_path):
+    path = tmp_path / "ripple.sp"
+    deck.write_deck(path, [], 1.2, 8, 3, 1, 6e-9, 30e-9, "ripple.raw", {"xcore.vctrl": 0.5},
+                    top=tmp_path / "core.sp", core="lepod_core_split",
+                    core_nets=("vdd_vco",), supply="sin(1.2 0.01 2.5e+08 2e-08 0 0)",
+                    extra=["vsense_vco vdd vdd_vco 0"])
+    lines = path.read_text().splitlines()
+    assert "vdd vdd 0 sin(1.2 0.01 2.5e+08 2e-08 0 0)" in lines
+    assert "vbuf vddbuf 0 sin(1.2 0.01 2.5e+08 2e-08 0 0)" in lines
+    assert ".include %s" % (tmp_path / "core.sp") in lines
+    assert "vsense_vco vdd vdd_vco 0" in lines
+    core = next(line for line in lines if line.startswith("xcore "))
+    assert core.endswith(" clk125 cnt low high vdd_vco lepod_core_split")
