@@ -99,7 +99,8 @@ def main(argv=None):
     if not np.any((counter >= PREDICT_REF) & (counter < raw["time"][-1])):
         raise SystemExit("the counter divider gives no edge after the reference starts")
 
-    # Average each block's supply current
+    # Average each block's supply current. power_mw is the transistor deck alone until the
+    # logic's power from OpenSTA on its synthesised netlist is added.
     currents = block_currents(raw, supplies, start, stop)
     analog = vdd * sum(currents.values()) * 1e3
     figures = [("power_mw", analog), ("analog_mw", analog)]

@@ -1,0 +1,22 @@
+# Supply ripple spur
+
+## What failed
+
+With 10 mV (peak) of 250 MHz ripple on vdd and vddbuf, the oscillator's phase carries a
+sideband of -42.4 dBc at 3.75 GHz from the ripple alone, and -41.3 dBc when it adds in phase
+to the reference spur of the same run (-60.3 dBc without ripple). The reference spur row allows
+-42 dBc. The figures come from the spur bench at tt (schematic, 1 ps step, loop locked, the
+ripple window 4 reference cycles after 15 cycles in lock).
+
+## Cause
+
+The ripple sideband is a frequency modulation of about 7.6 MHz peak, so the oscillator pushes by
+about 0.76 GHz/V at 250 MHz, close to the -0.7 GHz/V found at DC. The loop cannot correct at
+250 MHz, and every block shares vdd.
+
+## Fix
+
+Open. The oscillator needs less pushing: more tail headroom, or a supply-independent reference
+for the varactor and the tail. The spur bench prints the ripple's own sideband
+(ripple_own_dbc) and its worst-phase sum with the reference spur (spur_ripple_dbc) at every
+corner, so a repair can be judged there.
