@@ -3,10 +3,11 @@
 ## What failed
 
 With 10 mV (peak) of 250 MHz ripple on vdd and vddbuf, the oscillator's phase carries a
-sideband of -42.4 dBc at 3.75 GHz from the ripple alone, and -41.3 dBc when it adds in phase
-to the reference spur of the same run (-60.3 dBc without ripple). The reference spur row allows
--42 dBc. The figures come from the spur bench at tt (schematic, 1 ps step, loop locked, the
-ripple window 4 reference cycles after 15 cycles in lock).
+sideband of -42.3 dBc at 3.75 GHz from the ripple alone (ripple_own_dbc), and -41.3 dBc when
+it adds in phase to the reference spur of the same run (spur_ripple_dbc; -60.3 dBc without
+ripple). The reference spur row allows -42 dBc. The figures come from the spur bench in
+`signoff sim signoff/lepod.toml spur --corner tt` (schematic, 1 ps step, loop locked, the
+ripple window of 4 reference cycles after 15 cycles in lock).
 
 ## Cause
 
