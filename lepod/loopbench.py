@@ -103,6 +103,7 @@ class Bench:
         self.lock_lag = LOCK_LAG
         self.deck_options = {}
         self.window = VCTRL_WINDOW
+        self.cpu_total = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -116,6 +117,7 @@ class Bench:
                         max_step_s=self.max_step, pauses=pauses,
                         **dict(self.deck_options, **options))
         cpu = deck.run(path, self.folder, name + ".log")
+        self.cpu_total += cpu[-1]
         return read_raw(self.folder / (name + ".raw")), cpu
 
     def open_loop(self, name, vctrl, stop=OPEN_STOP, window=3e-9, ref_delay=REF_DELAY):

@@ -108,7 +108,7 @@ def main(argv=None):
     figures += [("tank_ghz", tank / 1e9), ("swing_v", swing),
                 ("spdiv_count_min", int(divided["spdiv"].min())),
                 ("feedback_edges", int(feedback.size)), ("band", bench.band),
-                ("vctrl_v", vctrl), ("averaged_ns", (stop - start) * 1e9), ("cpu_s", cpu[-1])]
+                ("vctrl_v", vctrl), ("averaged_ns", (stop - start) * 1e9), ("cpu_s", cpu[-1]), ("cpu_total_s", bench.cpu_total)]
     report(figures)
     return 0
 

@@ -25,8 +25,10 @@ SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks
 # uses the measuring step.
 STEP = 1e-12
 PRESET_RUNS = 4
-# Lock point kept off the low end of vctrl, where the gm cell's output stage is weakest
-VCTRL_WINDOW = (0.42, 0.65)
+# Window for the 7.5 GHz point of the gain runs (3 to 6 ns). By 12 ns the tank runs faster and
+# the preset lands about 50 mV lower, so the window is kept off the low end of vctrl, where the
+# gm cell's output stage is weakest. It spans more than a band step at ss_hot (0.27 V).
+VCTRL_WINDOW = (0.45, 0.75)
 # First band tried: the measuring step runs the tank about one band above the loop bench's
 # coarse step
 FIRST_BAND = {"tt": 7, "ss_hot": 7, "ff_cold": 9}
@@ -164,7 +166,7 @@ def main(argv=None):
             ("preset_error_mhz", (frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
             ("vctrl_mean_v", vctrl_mean), ("swing_v", swing),
             ("pulse_ns", pulse_width * 1e9), ("sample_delay_ps", sample_delay * 1e12),
-            ("step_ps", args.step * 1e12), ("cycles", cycles), ("cpu_s", cpu[-1])])
+            ("step_ps", args.step * 1e12), ("cycles", cycles), ("cpu_s", cpu[-1]), ("cpu_total_s", bench.cpu_total)])
     return 0
 
 

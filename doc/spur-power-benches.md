@@ -13,7 +13,7 @@ Every run of the bench uses the measuring step of 1 ps, because trap integration
 by about (ωh)²/12. You can set another step with `--step`. The bench works as follows:
 
 1. Two open-loop runs of 6 ns at 0.4 V and 0.6 V give the band's gain. The band is stepped until
-   its 7.5 GHz point lies between 0.42 V and 0.65 V.
+   its 7.5 GHz point lies between 0.45 V and 0.75 V.
 2. Open-loop runs of 14 ns, with the first ref edge at 12 ns, preset vctrl by secant steps until
    the frequency over the 4 ns before that edge is within 1 MHz of 7.5 GHz.
 3. The lock run places its first sampling edge on the lock point (the lock crossing plus the
