@@ -43,6 +43,9 @@ F_REF = 250e6
 
 # Least differential tank swing, peak
 LEAST_SWING = 0.2
+# Largest mean frequency error over a window. A loop that holds its phase stays well inside;
+# counts alone pass a tank that drifts through several picoseconds a cycle without a slip yet.
+LOCK_OFFSET = 2e6
 
 
 def phase_spur(raw, start, cycles, modulation=F_REF):
@@ -153,6 +156,10 @@ def main(argv=None):
     rippled = phase_spur(raw, ripple_start, RIPPLE_CYCLES)
     supply_only = spur.Sideband(F_REF, rippled.amplitude - clean.amplitude, rippled.crossings,
                                 rippled.carrier)
+    for name, window in (("clean", clean), ("ripple", rippled)):
+        if abs(window.carrier - F_VCO) > LOCK_OFFSET and not args.no_reference:
+            raise SystemExit("the loop is not holding its phase: the %s window runs %.3f MHz "
+                             "from 7.5 GHz" % (name, (window.carrier - F_VCO) / 1e6))
     vctrl_mean = judge.window_mean(raw["time"], raw["v(xcore.vctrl)"], clean_start, ripple_on)
     report([("spur_dbc", clean.dbc(2)),
             ("spur_ripple_dbc", worst_sum(clean, supply_only).dbc(2)),
