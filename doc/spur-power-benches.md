@@ -21,8 +21,8 @@ by about (ωh)²/12. You can set another step with `--step`. The bench works as 
    measures 8 cycles. Then 10 mV (peak) of 250 MHz ripple is added to vdd and vddbuf, and
    after one more cycle 4 cycles are measured.
 
-Each window must hold exactly 30 oscillator cycles in every reference cycle, or the bench
-fails. The phase is taken at every zero crossing of tp − tn (both directions, each placed on a
+Each window must hold exactly 30 oscillator cycles in every reference cycle, and its mean
+frequency must lie within 2 MHz of 7.5 GHz, or the bench fails. The phase is taken at every zero crossing of tp − tn (both directions, each placed on a
 local cubic) and unwrapped against 7.5 GHz. A line, every harmonic of the window up to 1 GHz
 and the offset between rising and falling crossings are fitted together, and the 250 MHz term
 gives the phase modulation β. Each sideband is J1/J0 of β/2, the phase at 3.75 GHz.
