@@ -17,7 +17,8 @@ SWEEP_DWELL = 1.5e-9
 BIAS_NETS = {"en": "vdd", "ib_vco": "ib_vco", "ib_vcobuf": "ib_vcobuf",
              "ib_outbuf": "ib_outbuf", "ib_gm": "ib_gm", "ib_pulser": "ib_pulser",
              "ib_cp": "ib_cp", "ib_cmldiv": "ib_cmldiv", "ib_divmux": "ib_divmux",
-             "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vdd": "vdd", "vss": "0"}
+             "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vwlo": "vwlo", "vwhi": "vwhi",
+             "vdd": "vdd", "vss": "0"}
 
 
 def instance(name, leaf, **nets):
@@ -141,6 +142,7 @@ def levels_deck(path, includes, vdd):
     analysis = [
         "op",
         "echo result vmid $&v(vmid)", "echo result vlo $&v(vlo)", "echo result vhi $&v(vhi)",
+        "echo result vwlo $&v(vwlo)", "echo result vwhi $&v(vwhi)",
         "echo result hold $&v(hp)",
         "echo result pump_up $&i(vpump)",
         "alter vup dc = 0", "alter vdn dc = %.6g" % vdd, "op",
@@ -297,8 +299,8 @@ def loop_noise_deck(path, includes, vdd, vctrl, hold, gm, offsets, high, ac_poin
     lines = header("model bench: loop noise at lock", includes)
     lines += supplies(vdd)
     lines += [
-        instance("lpf", "lpf", vctrl="fctrl", vmid="vmid", vlo="vlo", vhi="vhi", hold1="0",
-                 hold0="0", vdd="vdd", vss="0"),
+        instance("lpf", "lpf", vctrl="fctrl", vmid="vmid", vlo="vlo", vhi="vhi", hold2="0",
+                 hold1="0", hold0="0", vdd="vdd", vss="0"),
         "vfsrc fsrc 0 dc 0 ac 1",
         "gtie fctrl vmid fctrl vmid 1e-9",
         "gdrive 0 fctrl fsrc 0 1",

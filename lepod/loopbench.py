@@ -27,16 +27,12 @@ N = 30
 BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 10}
 TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7}
 
-# gm cell at tt, from its block bench: gm and output current limit of each code
-GM_SIEMENS = {0: 0.087e-3, 1: 0.113e-3, 2: 0.162e-3, 3: 0.204e-3}
-GM_LIMIT = {0: 10e-6, 1: 16e-6, 2: 37e-6, 3: 47e-6}
-
-# Sampled share of the tank swing, and the lock crossing (rising crossing of the first node
-# minus the second)
-SAMPLER_GAIN = 0.76
+# Lock crossing: rising crossing of the first node minus the second
 LOCK_CROSSING = ("xcore.tn", "xcore.tp")
 
 TARGET_BANDWIDTH = 4.3e6
+# The trim run turns the sampled phase through the cycle at this offset from 7.5 GHz
+TRIM_DETUNE = 25e6
 
 # Open-loop points for the oscillator gain, and the window for the lock point, kept where
 # the varactor still tunes steeply
@@ -80,6 +76,12 @@ STANDIN_LOCK_LAG = 5e-12
 START_OFFSET = 16e-12
 START_MARGIN = 5e-12
 LEAST_START = 10e-12
+# Start the tank and the divider with short current pulses. An offset .ic on the tank stops
+# the first time step at ff_cold since the varactors were coupled through MIMs.
+TANK_KICK = "ikick xcore.tp xcore.tn pulse(0 20m 10p 10p 10p 50p 1)"
+DIVIDER_KICK = "ikickdiv xcore.dp xcore.dn pulse(0 0.2m 10p 10p 10p 50p 1)"
+# Filter as drawn in its schematic (R about 2.7 kOhm, C1 four 100 um MIMs, C2 one)
+LPF_R = 2.7e3
 LPF_C1 = 60e-12
 LPF_C2 = 3e-12
 # Whole periods of the oscillator and of the varactors' ripple at twice its frequency
@@ -108,14 +110,17 @@ class Bench:
         deck.spiceinit(self.folder)
 
     def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, pauses=(), **options):
-        initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl,
-                   "xcore.tp": self.vdd / 2 + 0.2, "xcore.tn": self.vdd / 2 - 0.2,
-                   "xcore.dp": 0.05, "xcore.dn": 0.0}
+        initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl}
+        options = dict(self.deck_options, **options)
+        instances = deck.core_statements(options.get("top", deck.TOP))[1]
+        kicks = [TANK_KICK]
+        if any(instance == "xspdiv" for instance, _, _ in instances):
+            kicks.append(DIVIDER_KICK)
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
                         ref_delay, stop, name + ".raw", initial,
                         max_step_s=self.max_step, pauses=pauses,
-                        **dict(self.deck_options, **options))
+                        extra=kicks + list(options.pop("extra", ())), **options)
         cpu = deck.run(path, self.folder, name + ".log")
         self.cpu_total += cpu[-1]
         return read_raw(self.folder / (name + ".raw")), cpu
@@ -312,6 +317,9 @@ def main(argv=None):
     # Find a band whose 7.5 GHz point lies inside the window
     kvco, vctrl_lock = bench.find_band()
 
+    # Measure the detector, the sampled swing and the trim code at this corner
+    corner_blocks(bench, kvco, vctrl_lock)
+
     if args.full:
         return whole_loop(bench, kvco, vctrl_lock, time_slice(bench, kvco, vctrl_lock),
                           transistors, args.plot)
@@ -348,7 +356,7 @@ def time_slice(bench, kvco, vctrl_lock):
 
 
 def estimate(bench, kvco, raw, swing):
-    """Choose gm and the whole loop's length from the measured gain, swing and pulse."""
+    """Choose gm and the loop's length from the gain, detector, swing and pulse at the corner."""
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
     f_unity, margin = bandwidth_and_margin(values)
@@ -357,6 +365,23 @@ def estimate(bench, kvco, raw, swing):
     log("loop estimate with gm code %d: %.2f MHz, %.1f deg, settles in %d cycles; %d cycles to run"
         % (bench.gm_code, f_unity / 1e6, margin, settle, cycles))
     return Slice(np.nan, swing, pulse_width, pulse_delay, values, cycles, np.nan)
+
+
+def corner_blocks(bench, kvco, vctrl):
+    """Detector charge against held input, the sampler's share of the swing and the trim code,
+    each measured at this corner by the model bench's block decks."""
+    # Imported here because the model bench takes its includes from this module
+    from lepod import modelbench
+    from lepod.divjudge import choose_trim
+
+    blocks = modelbench.Bench(bench.corner, bench.folder / "blocks", bench.includes, bench.vdd)
+    level = modelbench.levels(blocks)
+    bench.detector = modelbench.detector(blocks, level, vctrl)
+    dividing, _, _, bench.sampler_gain = modelbench.trim_codes(blocks, bench.band,
+                                                               vctrl + TRIM_DETUNE / kvco)
+    bench.trim = choose_trim(dividing)
+    log("  trim code %d from dividing codes %s"
+        % (bench.trim, [code for code, ok in enumerate(dividing) if ok]))
 
 
 def project(timed, cpu):
@@ -371,14 +396,15 @@ def project(timed, cpu):
 
 def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
     """Set gm as the logic does, for a bandwidth nearest the plan's 4.3 MHz."""
-    choices = {}
-    for code, gm in GM_SIEMENS.items():
-        trial = LoopValues(kvco_hz_per_v=kvco, amplitude_v=SAMPLER_GAIN * swing, gm_s=gm,
-                           pulse_s=pulse_width, pulse_delay_s=pulse_delay,
-                           current_limit_a=GM_LIMIT[code])
-        choices[code] = (abs(np.log(bandwidth_and_margin(trial)[0] / TARGET_BANDWIDTH)), trial)
-    bench.gm_code = min(choices, key=lambda code: choices[code][0])
-    return choices[bench.gm_code][1]
+    from lepod import modelbench
+
+    table = bench.detector
+    sampled = bench.sampler_gain * swing
+    filter_values = (LPF_R, LPF_C1, LPF_C2)
+    bench.gm_code = modelbench.choose_gm(table, sampled, pulse_width, pulse_delay, kvco,
+                                         filter_values)
+    return modelbench.detector_values(table, bench.gm_code, sampled, pulse_width, pulse_delay,
+                                      kvco, filter_values)
 
 
 def common_figures(bench, kvco, timed):
@@ -434,8 +460,12 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     lock_error = settling.errors[-1]
     settle_correction = judge.judge_correction(
         *settle.corrections(raw, edges, settling.errors), lock_error)
+
+    # Compare the phase-step response with the model from the same start. The settling run
+    # keeps the detector and filter on transistors, with the oscillator fitted at the corner.
     model = simulate(values, settling.errors[0] - lock_error, settling.errors.size) + lock_error
     difference = 100 * np.max(np.abs(model - settling.errors)) / settling.start_distance
+    log("  model agreement within %.1f %% of the start" % difference)
     log("  start %.1f ps from lock, last 10 cycles within %.3f ps, counts %d to %d"
         % (settling.start_distance * 1e12, settling.lock.phase_span * 1e12,
            settling.lock.count_min, settling.lock.count_max))
@@ -476,7 +506,7 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         ("settle_lock_error_ps", lock_error * 1e12),
         ("settle_correction_judged", settle_correction.judged),
         ("settle_correction_wrong", settle_correction.wrong),
-        ("settle_estimate_difference_pct", difference),
+        ("agreement_pct", difference),
         ("settle_vctrl_v", vctrl_settle),
         ("settle_cpu_s", cpu[-1]),
         ("settle_mos", settle_devices),
@@ -540,7 +570,7 @@ def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
             ("last10_count_min", judgement.lock.count_min),
             ("last10_count_max", judgement.lock.count_max),
             ("cycles", judgement.counts.size), ("vctrl_lock_v", vctrl_lock),
-            ("estimate_difference_pct", difference), ("cpu_s", cpu[-1])]
+            ("agreement_pct", difference), ("cpu_s", cpu[-1])]
            + common_figures(bench, kvco, timed) + bench.divider(raw))
 
     if plot_path:

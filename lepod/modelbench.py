@@ -112,6 +112,8 @@ class Levels:
     vmid: float
     vlo: float
     vhi: float
+    vwlo: float
+    vwhi: float
     hold: float
     icp: float
 
@@ -120,14 +122,15 @@ def levels(bench):
     log("bias levels and pump current")
     blocks.levels_deck(bench.path("levels.sp"), bench.includes, bench.vdd)
     results = bench.run("levels")
-    vmid, vlo, vhi, hold, up, down = bench.require(
-        results, ["vmid", "vlo", "vhi", "hold", "pump_up", "pump_down"], "levels")
+    vmid, vlo, vhi, vwlo, vwhi, hold, up, down = bench.require(
+        results, ["vmid", "vlo", "vhi", "vwlo", "vwhi", "hold", "pump_up", "pump_down"],
+        "levels")
     if not 0 < vlo < vmid < vhi < bench.vdd:
         raise SystemExit("bias levels out of order: vlo %.3f, vmid %.3f, vhi %.3f V"
                          % (vlo, vmid, vhi))
     log("  vlo %.3f, vmid %.3f, vhi %.3f V, hold level %.3f V, pump %.1f and %.1f uA"
         % (vlo, vmid, vhi, hold, abs(up) * 1e6, abs(down) * 1e6))
-    return Levels(vmid, vlo, vhi, hold, (abs(up) + abs(down)) / 2)
+    return Levels(vmid, vlo, vhi, vwlo, vwhi, hold, (abs(up) + abs(down)) / 2)
 
 
 @dataclass
@@ -659,8 +662,7 @@ def main(argv=None):
         "f_vmid_hz": [float(f) for f in swept.frequency[:, 1]],
         "kvco_hz_per_v": [float(k) for k in kvco_bands],
         "vdd": vdd, "vmid": level.vmid, "vlo": level.vlo, "vhi": level.vhi,
-        # vwin compares against vlo and vhi in this tree
-        "vwlo": level.vlo, "vwhi": level.vhi,
+        "vwlo": level.vwlo, "vwhi": level.vwhi,
         "icp_a": level.icp, "r_ohm": noise.r, "c1_f": noise.c1, "c2_f": noise.c2,
         "kpd_a_per_rad": [], "current_limit_a": [],
         "amplitude_v": sampled, "pulse_s": table.pulse, "pulse_delay_s": table.delay,
