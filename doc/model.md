@@ -25,16 +25,16 @@ which simulates the blocks at the corner first and takes every parameter from th
 | Parameter | Block run | Deck |
 |---|---|---|
 | vmid, vlo, vhi, hold level, pump current | operating point of bias, sampler and cp | levels |
-| f at vlo, vmid, vhi for every band, tank amplitude | oscillator with coil and loads, one reference cycle a point | sweep |
-| sampled share of the swing, lock phase | same run, held input against tank phase at each sampling edge | sweep |
+| f at vlo, vmid, vhi for every band, tank amplitude | oscillator with coil and loads, each band from its own operating point | sweep |
 | charge per pulse against held input, each gm code; pulse width and delay | pulser and gm cell with the held input stepped | detector |
-| dividing trim codes, divider and buffer slew | oscillator chain with each trim code in turn | trim |
+| dividing trim codes, divider and buffer slew; sampled share of the swing | oscillator chain with each trim code in turn, the reference running, 25 MHz from 7.5 GHz so that the sampled phase turns | trim |
 | impulse sensitivity function | 24 differential charge kicks of 10 fC in one run | isf |
 | tank current noise at 24 bias points over a cycle, coil noise | `.noise` with the tank held by sources | oscillator_noise |
 | R, C1, C2; filter, pump (off) and gm cell noise; sampler kT/C | `.ac` and `.noise` at the lock vctrl | loop_noise |
 | divider and buffer noise at their crossing | `.noise` at the crossing levels | output_noise |
 
-Frequencies read with a 2.6 ps step are corrected for trap integration by (ωh)²/12. Kvco as the
+Each band starts from its own operating point because the bank's plates are biased through
+large resistors and settle over tens of ns after a band change. Frequencies read with a 2.6 ps step are corrected for trap integration by (ωh)²/12. Kvco as the
 logic measures it is the slope from vlo to vhi in the chosen band; the loop uses the slope at the
 lock vctrl. The band is the one nearest 7.5 GHz at vmid, and the gm code is the one whose
 bandwidth, with the logic's Kvco, lies nearest 4.3 MHz.
@@ -78,3 +78,34 @@ frequency error of ±0.5 MHz, and says so in its output.
 
 The loop bench compares the transistor loop with `model.step_response`, which gives the phase
 error at each reference edge after a phase step or a frequency step from a given state.
+
+## Results
+
+The figures below come from `signoff sim signoff/lepod.toml model --corner CORNER` on the
+schematic netlists of this tree, one corner at a time. They are model figures, and they follow
+the circuits, which are still being repaired.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps | 0.125 | 0.131 | 0.125 |
+| jitter_noref_ps | 0.057 | 0.093 | 0.052 |
+| jitter_vco_ps | 0.046 | 0.062 | 0.044 |
+| jitter_ref_ps | 0.111 | 0.092 | 0.114 |
+| jitter_sampler_ps | 0.006 | 0.006 | 0.005 |
+| jitter_gmcell_ps | 0.013 | 0.016 | 0.011 |
+| jitter_pump_ps | 0.0002 | 0.0005 | 0.0001 |
+| jitter_filter_ps | 0.025 | 0.022 | 0.022 |
+| jitter_divider_ps | 0.0008 | 0.004 | 0.0007 |
+| jitter_buffer_ps | 0.016 | 0.063 | 0.013 |
+| bandwidth_mhz | 5.71 | 3.23 | 5.98 |
+| phase_margin_deg | 63.0 | 63.9 | 63.7 |
+| lock_time_us (sequence budget plus model settling) | 21.25 | 21.21 | 21.68 |
+| kvco_mhz_per_v (vlo to vhi) | 278.5 | 228.4 | 341.4 |
+| kvco_lock_mhz_per_v | 331.4 | 178.9 | 361.5 |
+| kpd_ua_per_rad | 6.88 | 6.33 | 7.15 |
+| gm_code | 1 | 3 | 0 |
+| Kpd·R·Kvco (MHz/rad) | 6.14 | 3.34 | 6.33 |
+| band, trim code | 8, 4 | 7, 0 | 9, 7 |
+| oscillator L(1 MHz) at 7.5 GHz, free running (dBc/Hz) | −108.9 | −110.1 | −108.7 |
+
+The spread of Kpd·R·Kvco over the three corners is 1.89:1.
