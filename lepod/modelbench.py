@@ -56,8 +56,6 @@ HANDOFF_FREQUENCY_ERROR = 0.5e6
 HANDOFF_PHASES = 32
 LOCK_TOLERANCE = 1e-12
 
-CORNER_TEMP = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
-
 
 def log(message):
     print(message, flush=True)
@@ -287,7 +285,6 @@ class Crossing:
     ct: float
     divider_level: float
     divider_slew: float
-    divider_swing: float
     buffer_slew: float
 
 
@@ -305,7 +302,6 @@ def output_crossing(raw, window):
     return Crossing(ct=float(np.mean(np.interp(rising, t, ct))),
                     divider_level=float(np.mean(np.interp(rising, t, (dp + dn) / 2))),
                     divider_slew=float(np.mean(np.interp(rising, t, slope))),
-                    divider_swing=float(np.ptp(dp - dn) / 2),
                     buffer_slew=float(np.mean(np.interp(out_rising, t, out_slope))))
 
 

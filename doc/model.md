@@ -89,7 +89,7 @@ the circuits, which are still being repaired.
 |---|---|---|---|
 | jitter_ps | 0.125 | 0.131 | 0.125 |
 | jitter_noref_ps | 0.057 | 0.093 | 0.052 |
-| jitter_vco_ps | 0.046 | 0.062 | 0.044 |
+| jitter_vco_ps | 0.047 | 0.062 | 0.044 |
 | jitter_ref_ps | 0.111 | 0.092 | 0.114 |
 | jitter_sampler_ps | 0.006 | 0.006 | 0.005 |
 | jitter_gmcell_ps | 0.013 | 0.016 | 0.011 |
@@ -97,14 +97,14 @@ the circuits, which are still being repaired.
 | jitter_filter_ps | 0.025 | 0.022 | 0.022 |
 | jitter_divider_ps | 0.0008 | 0.004 | 0.0007 |
 | jitter_buffer_ps | 0.016 | 0.063 | 0.013 |
-| bandwidth_mhz | 5.71 | 3.23 | 5.98 |
-| phase_margin_deg | 63.0 | 63.9 | 63.7 |
+| bandwidth_mhz | 5.64 | 3.23 | 5.98 |
+| phase_margin_deg | 63.1 | 63.9 | 63.7 |
 | lock_time_us (sequence budget plus model settling) | 21.25 | 21.21 | 21.68 |
 | kvco_mhz_per_v (vlo to vhi) | 278.5 | 228.4 | 341.4 |
 | kvco_lock_mhz_per_v | 331.4 | 178.9 | 361.5 |
-| kpd_ua_per_rad | 6.88 | 6.33 | 7.15 |
+| kpd_ua_per_rad | 6.77 | 6.33 | 7.15 |
 | gm_code | 1 | 3 | 0 |
-| Kpd·R·Kvco (MHz/rad) | 6.14 | 3.34 | 6.33 |
+| Kpd·R·Kvco (MHz/rad) | 6.05 | 3.34 | 6.33 |
 | band, trim code | 8, 4 | 7, 0 | 9, 7 |
 | oscillator L(1 MHz) at 7.5 GHz, free running (dBc/Hz) | −108.9 | −110.1 | −108.7 |
 
