@@ -205,7 +205,7 @@ def testbench(includes, vdd, temp=None, trim=3, divider_kick=True, held=False):
         "xvcobuf tp tn ct vdd ib_vcobuf vddbuf 0 vcobuf",
         "xlct ct 0 0 ct_coil",
         "xldiv dp dn ct 0 div_coil",
-        "xspdiv dp dn trim2 trim1 trim0 0 spdiv",
+        "xspdiv dp dn trim2 trim1 trim0 vlo vhi 0 spdiv",
         "xoutbuf dp dn outp outn ib_outbuf vdd 0 outbuf",
         "xload outp outn vdd 0 serload",
         "xsampler tp tn vdd 0 hp hn vdd 0 sampler",
@@ -214,7 +214,7 @@ def testbench(includes, vdd, temp=None, trim=3, divider_kick=True, held=False):
         "xdivmux cdp cdn outp outn sel div2 ib_divmux vdd 0 divmux",
         "* tspc15 input, an estimate",
         "cdiv2 div2 0 5f",
-        "xlpf vctrl vmid vlo vhi 0 vdd vdd 0 lpf" if held else "vctl vctrl 0 0.6",
+        "xlpf vctrl vmid vlo vhi vdd 0 0 vdd 0 lpf" if held else "vctl vctrl 0 0.6",
         "ven_gm en_gm 0 %.4g" % vdd,
         "vsel sel 0 0",
     ]
