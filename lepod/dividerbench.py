@@ -18,8 +18,8 @@ F_CENTRE = 7.5e9
 F_LOW_REQUIRED = 7.35e9
 F_HIGH_REQUIRED = 7.65e9
 # Bisection brackets; the outer ends must not divide
-F_LOW_OUTER = 6.6e9
-F_HIGH_OUTER = 8.6e9
+F_LOW_OUTER = 6.0e9
+F_HIGH_OUTER = 9.6e9
 RESOLUTION = 4e6
 
 STEP = 2.6e-12

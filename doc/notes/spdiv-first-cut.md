@@ -22,7 +22,7 @@ The divider and duty benches are one command bench, `python3 -m lepod.dividerben
 1. The oscillator (band 8, vctrl at vmid) runs with its coil, vcobuf, the ct and divider coils, spdiv, outbuf, the serializer load, the sampler and cmldiv2, all on the bias block. The bench reads the tank's amplitude and common level, and the tank's loss resistance at the oscillator's pins, which is the source impedance of a current-limited LC oscillator.
 2. A sine source with that common level, through that resistance per side, then drives vcobuf at any frequency. Its amplitude is set so that the tank nodes see the oscillator's own amplitude at the oscillator's frequency.
 3. Every trim code is run at 7.5 GHz, and the code is kept as the logic keeps it.
-4. The divider bench bisects both locking edges of that code to 4 MHz between 7.5 GHz and 6.6 or 8.6 GHz, which must not divide. It then adds tank loss in steps of 1.5, 2 and 3 times the tank's own conductance to find the start-up margin.
+4. The divider bench bisects both locking edges of that code to 4 MHz between 7.5 GHz and 6.0 or 9.6 GHz, which must not divide. It then adds tank loss in steps of 1.5, 2 and 3 times the tank's own conductance to find the start-up margin.
 
 A run divides when, over the last 14 ns of 36 ns (the duty bench uses the last 10 ns of 20 ns), every period of dp - dn lies within 5 % of two input periods, the mean frequency lies within 0.2 % of half the input, every cycle swings at least 0.4 V peak to peak, and the smallest cycle swing is at least 0.85 of the largest. The pair is started with 0.1 V across dp-dn.
 
