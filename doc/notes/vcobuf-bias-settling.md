@@ -2,7 +2,7 @@
 
 ## What failed
 
-At a fixed vctrl, the oscillator moved by several MHz over the first tens of ns after start. In a run of the oscillator at band 8 on vmid from the bias block, with vcobuf, the ct coil, the divider coil, spdiv, outbuf, the serializer load, the sampler and cmldiv2 attached (tt, schematic, 48 ns, frequency over 2 ns windows), the first vcobuf gave:
+At a fixed vctrl, the oscillator moved by several MHz over the first tens of ns after start. In a run of the oscillator at band 8 on vmid from the bias block, with vcobuf, the ct coil, the divider coil (2.4 nH in both runs), spdiv, outbuf, the serializer load, the sampler and cmldiv2 attached (tt, schematic, 48 ns, frequency over 2 ns windows, 1.3 ps steps), the first vcobuf gave:
 
 | Time after start (ns) | 2 | 6 | 10 | 14 | 20 | 28 | 44 |
 |---|---|---|---|---|---|---|---|
