@@ -38,7 +38,6 @@ OSC_FROM = 4e-9
 # Extra tank loss for the start-up margin, as multiples of the tank's own conductance
 MARGIN_FACTORS = (1.5, 2.0, 3.0)
 
-EXTRA_SAVED = []
 # Input pairs whose threshold offset shows that mismatch is on
 PAIRS = ["xdiv.xm1", "xdiv.xm2", "xout.xm1", "xout.xm2"]
 PLATES = ["a0", "b0", "a1", "b1", "a2", "b2"]
@@ -104,6 +103,8 @@ class Chain:
     def run(self, lines, control, raw=True):
         self.count += 1
         name = "run%03d" % self.count
+        # Shunt every node with 10 GOhm: without it the operating point fails at slow-cold
+        # and the oscillator's start-up kick is lost
         text = ["* LEPOD divider chain"] + lines + [
             ".options method=trap rshunt=1e10",
             ".control", "set num_threads=1"] + control
@@ -149,6 +150,8 @@ class Chain:
 
     # Divider chain
     def chain(self, frequency, code, stop=STOP, rloss=1e9, analysis="tran"):
+        # The drive is not the oscillator itself but a source fitted to it at this corner in
+        # the same run, so that the input frequency can be swept
         drive = self.drive
         bits = deck.bits(code, 3)
         lines = self.common() + [
@@ -182,7 +185,7 @@ class Chain:
             if peak in (0, values.shape[0] - 1):
                 raise MeasureError("tank resonance lies outside 2.5 to 5 GHz")
             return values[peak, 1], values[peak, 0]
-        saved = ["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"] + EXTRA_SAVED
+        saved = ["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"]
         saved += ["v(xdiv.%s)" % plate for plate in PLATES]
         raw = self.run(lines, ["save %s" % " ".join(saved),
                                "tran %.4g %.4g 0 %.4g" % (STEP, stop, STEP)])
