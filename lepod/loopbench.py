@@ -70,10 +70,11 @@ SETTLE_REF = 4e-9
 SETTLE_MAX_STEP = 5e-12
 # Sampling edge after the lock crossing at lock, as the first whole loop settled at tt, and with
 # the detector's stand-ins; a run measures its own lock point, so these only place its start,
-# which lies START_OFFSET beyond, give or take START_MARGIN.
+# which lies START_OFFSET beyond, give or take START_MARGIN. The lock point moves by up to 7 ps
+# between corners, so START_OFFSET keeps the start at least LEAST_START away at every corner.
 LOCK_LAG = 6e-12
 STANDIN_LOCK_LAG = 5e-12
-START_OFFSET = 16e-12
+START_OFFSET = 20e-12
 START_MARGIN = 5e-12
 LEAST_START = 10e-12
 # Start the tank and the divider with short current pulses. An offset .ic on the tank stops
