@@ -1,0 +1,6 @@
+* fast_hot_low crossing
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp 125
+.param vdd=1.14
