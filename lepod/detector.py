@@ -79,14 +79,19 @@ def linearity(inputs, outputs, slope_span, tolerance):
     error = np.abs(y - (offset + slope * x)) / np.abs(slope * np.where(x == 0, np.inf, x))
 
     def edge(side):
+        # the points that set the line count as inside it
         points = np.flatnonzero(side)
         points = points[np.argsort(np.abs(x[points]))]
         inside = None
         for k in points:
+            if np.abs(x[k]) <= slope_span:
+                inside = k
+                continue
             if error[k] > tolerance:
                 if inside is None:
-                    raise MeasureError("the point nearest zero already leaves the tolerance")
-                fraction = (tolerance - error[inside]) / (error[k] - error[inside])
+                    raise MeasureError("no point on one side lies within the tolerance")
+                start = min(error[inside], tolerance)
+                fraction = (tolerance - start) / (error[k] - start)
                 return x[inside] + fraction * (x[k] - x[inside])
             inside = k
         raise MeasureError("every point on one side stays within the tolerance; widen the sweep")
