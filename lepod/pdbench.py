@@ -438,8 +438,7 @@ def main(argv=None):
 
     # Charge at zero held input at each output level
     for level in OFFSET_LEVELS:
-        chosen = (((roles == "offset") | (roles == "gain")) & np.isclose(levels, level)
-                  & (codes == OFFSET_CODE))
+        chosen = (roles != "settle") & np.isclose(levels, level) & (codes == OFFSET_CODE)
         offset = detector.zero_input_value(held[chosen], charges[chosen])
         figures.append(("charge_offset_fc_at_%s" % ("%.1f" % level).replace(".", "p"),
                         offset * 1e15))
