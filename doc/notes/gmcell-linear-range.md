@@ -1,39 +1,37 @@
-# gmcell linear range and pulsed gain steps
+# gmcell linear range and gain steps
 
 ## What failed
 
 The first input pair (PMOS, 8 um by 0.13 um, 6 to 25 uA of tail) ran in moderate inversion, so its linear range
 was only about plus and minus 50 mV. The sampled slope is about 28 mV per ps at 7.5 GHz, so the detector left its
-linear range about 2 ps from lock. Measured at plus and minus 2 ps, the pulsed gain of the four codes came out in
-the ratio 1 to 2.6 to 4.5 to 6.5 instead of steps of sqrt 2. The figures come from the schematic, in the pd block
-bench at tt with that version.
+linear range about 2 ps from lock. Its successor (4 um by 0.5 um in strong inversion, tail legs of 10 to 37 uA)
+still saturated about 4 ps from the zero, at about 6 fC per cycle at code 1, and the loop held only about 0.8 MHz
+of frequency error. The figures come from the schematic, in the pd block bench at tt with those versions.
 
 ## Cause
 
-Two effects added up. A pair in weak or moderate inversion saturates within a few tens of mV, and at code 0 its
-diode nodes settle with a time constant near 190 ps, so the pulse took charge before the output had followed the
-held input.
+An undegenerated pair saturates once the held input approaches its overdrive, and each code's tail current set
+both its gain and its current limit, so the low codes saturated first.
 
 ## Fix
 
-The pair is now 4 um by 0.5 um in strong inversion, with its input level lowered to 0.2 V by the sampler. In a dc
-sweep of the pair and its mirrors alone, fed by an ideal tail source at tt, tail currents of 8, 16, 32 and
-64 uA gave 0.075, 0.10, 0.14 and 0.19 mS, with the code 0 gain still at 78 % of its small-signal value at 0.1 V
-of input. The pulse now starts 0.66 ns after the sampling
-edge, so the gmcell settles first, and the tail legs (10, 6, 27 and 37 uA) were set from the pulsed gain rather
-than the dc gm.
+The pair is degenerated. Each side has its own 1.2 ib tail (Mtailp, Mtailn), and rppd legs between the two
+sources set the gain: a 24 kOhm leg always, and legs of 49, 18 and 24 kOhm that gm0, gm1 and both together add.
+Each switched leg has its PMOS switch at its centre, where only the common mode swings. The tail current does not
+change with the code, so the linear range in held volts is about the same at every code and grows at the low
+codes. The pair's bodies sit on their sources, which lowers Vsg by about 0.1 V and keeps the tails out of triode
+at 1.14 V.
 
-| Code | Kpd, uA/rad (schematic, pd block bench at tt) | Pulsed gm, mS (schematic, gmcell with held dc inputs of 40 mV at tt) |
-|---|---|---|
-| 0 | 3.6 | 0.087 |
-| 1 | 5.8 | 0.113 |
-| 2 | 9.0 | 0.162 |
-| 3 | 11.6 | 0.204 |
+| Code | gm, mS, tt | gm, mS, slow-cold | gm, mS, fast-hot-low | Largest deviation from linear at plus and minus 0.3 V |
+|---|---|---|---|---|
+| 0 | 0.070 | 0.064 | 0.077 | 1.6 % (fast-hot-low) |
+| 3 | 0.187 | 0.166 | 0.204 | 3.6 % (slow-cold) |
 
-At code 3, the worst case for headroom, the pulsed gain changes by +14 % and -6 % as vctrl moves from 0.6 V
-to 0.3 V and 0.9 V (schematic, same held-input run).
+The figures come from dc sweeps of the differential held input at a 0.196 V common mode, gm cell alone with the
+output held at 0.3, 0.6 and vdd - 0.3 V and the pulse held high, ideal ib at the bias block's current for each
+corner (schematic). Codes 1 and 2 fall between in steps of about 1.38. With DC held inputs and a real 0.4 ns pulse,
+the charge per pulse at code 1 was 2.75, -3.29, 9.19 and -9.16 fC for held inputs of +0.1, -0.1, +0.3 and -0.3 V
+at tt (transient of the gm cell alone).
 
-Note that the detector is still far from a sinusoid. Its charge per cycle saturates about 4 ps from the zero
-(roughly 0.1 V of held input at code 1), so a phase step of 10 ps drives it at its limit of about 6 fC per cycle.
-The loop model must use this limited characteristic, or the transistor loop bench must start closer than 4 ps to
-the zero, when the phase-step comparison is made.
+The pd bench measures the gain and the linear range on the real oscillator at each corner; see the crossings
+note for its figures.

@@ -20,3 +20,10 @@ Both drains now park on `park`, a node held near vdd/2 by a shorted inverter wit
 gate charges cancel. With dc inputs of plus and minus 0.1 V the charge per cycle became nearly symmetric, and the
 charge at zero input fell to about 0.2 fC (schematic, gmcell driven from dc sources at tt). The remaining
 injection only moves the lock point by a fraction of a ps.
+
+## Later change
+
+Parking on a node near vdd/2 still shared charge with vctrl whenever vctrl sat away from vdd/2, as described in
+the note on the gm cell at a low vctrl. The degenerated gm cell has no parked nodes. Its output mirrors are
+cascoded and switched at their sources, so the drains that face vctrl stay on the cascodes and no node is
+connected to vctrl at a level of its own.

@@ -29,8 +29,22 @@ takes with headroom to spare.
 | tank load, clks = 0 | 41.2 fF, 0.33 mS | 42.4 fF, 0.48 mS | 39.2 fF, 0.24 mS |
 | difference | 0.22 fF | -0.56 fF | 1.01 fF |
 
-The dummy capacitors (`Cdummyp`, `Cdummyn`) are larger than the hold capacitors by the gmcell input capacitance, so
-the difference stays under 0.5 fF at tt. It is not met at the corners (-0.56 fF at ss_hot and 1.01 fF at
-ff_cold), probably because the gate capacitance of the gmcell pair and the MIM move differently with the corner. A
-gate-capacitance replica on the dummy side would track it. If the gmcell input pair changes size, you must retune
-the dummy capacitors with the same bench.
+## Dummy retuned on the degenerated gm cell
+
+The dummy capacitors were once larger than the hold capacitors by the gm cell's input
+capacitance. A MIM and a gate capacitance move apart over the corners, so the tank load changed
+by -0.56 fF at ss_hot and 1.01 fF at ff_cold. The dummy side now holds the same 25 fF MIM as the
+hold side plus a PMOS gate replica of the gm cell's input pair (`Mgatep`, `Mgaten`, 4.7 um by
+0.26 um, source and drain on vdd) and a 4.54 um square MIM in place of the old 4.75 um one. Wire
+estimates and leakers are equal on both sides.
+
+| Tank load per side at 7.5 GHz (schematic, sampler and gm cell, ac) | tt | ss_hot | ff_cold | slow-cold | fast-hot-low |
+|---|---|---|---|---|---|
+| clks = 1 (main tracks) | 49.32 fF | 49.57 fF | 47.67 fF | 50.34 fF | 46.65 fF |
+| clks = 0 (dummy tracks) | 49.32 fF | 49.47 fF | 47.57 fF | 50.50 fF | 46.20 fF |
+| difference | 0.00 fF | 0.10 fF | 0.10 fF | -0.16 fF | 0.46 fF |
+
+The ac runs hold the floating hold or dummy node at vbias through 1 MOhm in the bench, as in
+operation, where each node is refreshed in every cycle. The loss is about 50 uS higher with the
+dummy tracking (424 against 372 uS at tt), which the replica's channel adds. If the gm cell's
+input pair changes size, you must retune the replica and the dummy MIM with the same ac run.
