@@ -47,6 +47,9 @@ by 2 for clk125 in place of the kit flip-flop, and the pulser holds 64 MOS devic
 | fast-hot-low | 78.7 uA | 0.342 ns | 0.89 ns |
 
 The pulse ends at most 1.65 ns after the sampling edge, inside the 2 ns hold phase. The
-crossings sit at the edge of the plus and minus 15 % band (0.34 to 0.46 ns), mostly because the
-comparators' delay still moves with the current and the temperature. The pd bench prints the
-width on the real bias block at each corner as pulse_ns.
+crossings sit near the edge of the plus and minus 15 % band (0.34 to 0.46 ns), mostly because the
+comparators' delay still moves with the current and the temperature.
+
+On the real bias block, in the pd bench (schematic), the mean width over the sweep's cycles was
+0.395 ns at tt, 0.414 ns at ss_hot, 0.373 ns at ff_cold, 0.452 ns at slow-cold and 0.345 ns at
+fast-hot-low, starting 0.89 to 1.19 ns after the sampling edge.
