@@ -18,7 +18,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 280 60 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 90 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {mirror input, takes the bias current at about 0.8 V} 240 110 0 0 0.2 0.2 {}
+T {mirror input, about 0.9 V at 50 uA} 240 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 60 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 30 0 1 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 600 60 0 0 {name=l6 sig_type=std_logic lab=enb}

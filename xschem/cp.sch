@@ -135,24 +135,24 @@ C {lab_pin.sym} 1560 720 0 0 {name=l78 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1600 750 0 1 {name=l79 sig_type=std_logic lab=sourcedrain}
 C {lab_pin.sym} 1600 720 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {0.5 mA, 10:1, about 0.2 V overdrive} 1520 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 720 0 0 {name=Mupswitch l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 720 0 0 {name=Mupswitch l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 690 0 1 {name=l81 sig_type=std_logic lab=sourcedrain}
 C {lab_pin.sym} 1880 720 0 0 {name=l82 sig_type=std_logic lab=upswitchb}
 C {lab_pin.sym} 1920 750 0 1 {name=l83 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1920 720 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {under 0.1 V drop at 0.5 mA} 1840 770 0 0 0.2 0.2 {}
+T {its gate-drain tunnelling sets the off leakage at ss_hot, so no wider} 1840 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 940 0 0 {name=Mkeepup l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 910 0 1 {name=l85 sig_type=std_logic lab=sourcedrain}
 C {lab_pin.sym} 280 940 0 0 {name=l86 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 970 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 940 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {off: up switch reverse-biased, source leak to vss} 240 990 0 0 0.2 0.2 {}
+T {off: up switch gate above both terminals, mirror leak to vss} 240 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 940 0 0 {name=Mkeepdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 910 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 940 0 0 {name=l90 sig_type=std_logic lab=en}
 C {lab_pin.sym} 640 970 0 1 {name=l91 sig_type=std_logic lab=sinkdrain}
 C {lab_pin.sym} 640 940 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {off: down switch reverse-biased, sink leak from vdd} 560 990 0 0 0.2 0.2 {}
+T {off: down switch gate below both terminals, mirror leak from vdd} 560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 940 0 0 {name=Mdnswitch l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 910 0 1 {name=l93 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 920 940 0 0 {name=l94 sig_type=std_logic lab=dnswitch}

@@ -201,105 +201,117 @@ C {lab_pin.sym} 920 1160 0 0 {name=l122 sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 960 1190 0 1 {name=l123 sig_type=std_logic lab=q}
 C {lab_pin.sym} 960 1160 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {reset high} 880 1210 0 0 0.2 0.2 {}
-T {low latch, written after a rising edge (outp falls when vctrl is below the reference)} 1200 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1160 0 0 {name=Mlowset l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 1130 0 1 {name=l125 sig_type=std_logic lab=lowcommon}
-C {lab_pin.sym} 1560 1160 0 0 {name=l126 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1600 1190 0 1 {name=l127 sig_type=std_logic lab=low}
-C {lab_pin.sym} 1600 1160 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {sets low} 1520 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1160 0 0 {name=Mlowclear l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1130 0 1 {name=l129 sig_type=std_logic lab=lowcommon}
-C {lab_pin.sym} 1880 1160 0 0 {name=l130 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1920 1190 0 1 {name=l131 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 1920 1160 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {clears low} 1840 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1380 0 0 {name=Mlowen1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1350 0 1 {name=l133 sig_type=std_logic lab=lowhead}
-C {lab_pin.sym} 280 1380 0 0 {name=l134 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 320 1410 0 1 {name=l135 sig_type=std_logic lab=lowcommon}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1160 0 0 {name=Mreset5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1130 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1160 0 0 {name=l126 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 1280 1190 0 1 {name=l127 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1280 1160 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {same resting tail after either decision} 1200 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1160 0 0 {name=Mdummy l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 1130 0 1 {name=l129 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1560 1160 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1190 0 1 {name=l131 sig_type=std_logic lab=tailctrl}
+C {lab_pin.sym} 1600 1160 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {matches the idle reference input on q} 1520 1210 0 0 0.2 0.2 {}
+T {low latch, written after a rising edge (outp falls when vctrl is below the reference)} 1840 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1380 0 0 {name=Mlowset l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1350 0 1 {name=l133 sig_type=std_logic lab=lowcommon}
+C {lab_pin.sym} 280 1380 0 0 {name=l134 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 320 1410 0 1 {name=l135 sig_type=std_logic lab=low}
 C {lab_pin.sym} 320 1380 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {enabled while clkb and clkdd are low} 240 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1380 0 0 {name=Mlowen2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1350 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 1380 0 0 {name=l138 sig_type=std_logic lab=clkdd}
-C {lab_pin.sym} 640 1410 0 1 {name=l139 sig_type=std_logic lab=lowhead}
+T {sets low} 240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1380 0 0 {name=Mlowclear l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1350 0 1 {name=l137 sig_type=std_logic lab=lowcommon}
+C {lab_pin.sym} 600 1380 0 0 {name=l138 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 640 1410 0 1 {name=l139 sig_type=std_logic lab=lowb}
 C {lab_pin.sym} 640 1380 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {enabled while clkb and clkdd are low} 560 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1380 0 0 {name=Mlowp1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1350 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1380 0 0 {name=l142 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 960 1410 0 1 {name=l143 sig_type=std_logic lab=low}
+T {clears low} 560 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1380 0 0 {name=Mlowen1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1350 0 1 {name=l141 sig_type=std_logic lab=lowhead}
+C {lab_pin.sym} 920 1380 0 0 {name=l142 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 960 1410 0 1 {name=l143 sig_type=std_logic lab=lowcommon}
 C {lab_pin.sym} 960 1380 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {weak latch} 880 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1380 0 0 {name=Mlown1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1350 0 1 {name=l145 sig_type=std_logic lab=low}
-C {lab_pin.sym} 1240 1380 0 0 {name=l146 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 1280 1410 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 1380 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {weak latch} 1200 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1380 0 0 {name=Mlowp2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enabled while clkb and clkdd are low} 880 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1380 0 0 {name=Mlowen2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1350 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1380 0 0 {name=l146 sig_type=std_logic lab=clkdd}
+C {lab_pin.sym} 1280 1410 0 1 {name=l147 sig_type=std_logic lab=lowhead}
+C {lab_pin.sym} 1280 1380 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {enabled while clkb and clkdd are low} 1200 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1380 0 0 {name=Mlowp1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 1350 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1560 1380 0 0 {name=l150 sig_type=std_logic lab=low}
-C {lab_pin.sym} 1600 1410 0 1 {name=l151 sig_type=std_logic lab=lowb}
+C {lab_pin.sym} 1560 1380 0 0 {name=l150 sig_type=std_logic lab=lowb}
+C {lab_pin.sym} 1600 1410 0 1 {name=l151 sig_type=std_logic lab=low}
 C {lab_pin.sym} 1600 1380 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {weak latch} 1520 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1380 0 0 {name=Mlown2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1350 0 1 {name=l153 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 1880 1380 0 0 {name=l154 sig_type=std_logic lab=low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1380 0 0 {name=Mlown1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 1350 0 1 {name=l153 sig_type=std_logic lab=low}
+C {lab_pin.sym} 1880 1380 0 0 {name=l154 sig_type=std_logic lab=lowb}
 C {lab_pin.sym} 1920 1410 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1380 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {weak latch} 1840 1430 0 0 0.2 0.2 {}
-T {high latch, written after a falling edge (outn falls when vctrl is above the reference)} 240 1520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1600 0 0 {name=Mhighset l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1570 0 1 {name=l157 sig_type=std_logic lab=highcommon}
-C {lab_pin.sym} 600 1600 0 0 {name=l158 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 640 1630 0 1 {name=l159 sig_type=std_logic lab=high}
-C {lab_pin.sym} 640 1600 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {sets high} 560 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1600 0 0 {name=Mhighclear l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1570 0 1 {name=l161 sig_type=std_logic lab=highcommon}
-C {lab_pin.sym} 920 1600 0 0 {name=l162 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 960 1630 0 1 {name=l163 sig_type=std_logic lab=highb}
-C {lab_pin.sym} 960 1600 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {clears high} 880 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1600 0 0 {name=Mhighen1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l165 sig_type=std_logic lab=highhead}
-C {lab_pin.sym} 1240 1600 0 0 {name=l166 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1280 1630 0 1 {name=l167 sig_type=std_logic lab=highcommon}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=Mlowp2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1600 0 0 {name=l158 sig_type=std_logic lab=low}
+C {lab_pin.sym} 320 1630 0 1 {name=l159 sig_type=std_logic lab=lowb}
+C {lab_pin.sym} 320 1600 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {weak latch} 240 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1600 0 0 {name=Mlown2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=l161 sig_type=std_logic lab=lowb}
+C {lab_pin.sym} 600 1600 0 0 {name=l162 sig_type=std_logic lab=low}
+C {lab_pin.sym} 640 1630 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1600 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {weak latch} 560 1650 0 0 0.2 0.2 {}
+T {high latch, written after a falling edge (outn falls when vctrl is above the reference)} 880 1520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1600 0 0 {name=Mhighset l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1570 0 1 {name=l165 sig_type=std_logic lab=highcommon}
+C {lab_pin.sym} 1240 1600 0 0 {name=l166 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1280 1630 0 1 {name=l167 sig_type=std_logic lab=high}
 C {lab_pin.sym} 1280 1600 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {enabled while clk and clkdb are low} 1200 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1600 0 0 {name=Mhighen2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1560 1600 0 0 {name=l170 sig_type=std_logic lab=clkdb}
-C {lab_pin.sym} 1600 1630 0 1 {name=l171 sig_type=std_logic lab=highhead}
+T {sets high} 1200 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1600 0 0 {name=Mhighclear l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 1 {name=l169 sig_type=std_logic lab=highcommon}
+C {lab_pin.sym} 1560 1600 0 0 {name=l170 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1600 1630 0 1 {name=l171 sig_type=std_logic lab=highb}
 C {lab_pin.sym} 1600 1600 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {enabled while clk and clkdb are low} 1520 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mhighp1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1570 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 1600 0 0 {name=l174 sig_type=std_logic lab=highb}
-C {lab_pin.sym} 1920 1630 0 1 {name=l175 sig_type=std_logic lab=high}
+T {clears high} 1520 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Mhighen1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1570 0 1 {name=l173 sig_type=std_logic lab=highhead}
+C {lab_pin.sym} 1880 1600 0 0 {name=l174 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1920 1630 0 1 {name=l175 sig_type=std_logic lab=highcommon}
 C {lab_pin.sym} 1920 1600 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {weak latch} 1840 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1820 0 0 {name=Mhighn1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1790 0 1 {name=l177 sig_type=std_logic lab=high}
-C {lab_pin.sym} 280 1820 0 0 {name=l178 sig_type=std_logic lab=highb}
-C {lab_pin.sym} 320 1850 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1820 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {weak latch} 240 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1820 0 0 {name=Mhighp2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enabled while clk and clkdb are low} 1840 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=Mhighen2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1820 0 0 {name=l178 sig_type=std_logic lab=clkdb}
+C {lab_pin.sym} 320 1850 0 1 {name=l179 sig_type=std_logic lab=highhead}
+C {lab_pin.sym} 320 1820 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {enabled while clk and clkdb are low} 240 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1820 0 0 {name=Mhighp1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 1820 0 0 {name=l182 sig_type=std_logic lab=high}
-C {lab_pin.sym} 640 1850 0 1 {name=l183 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 600 1820 0 0 {name=l182 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 640 1850 0 1 {name=l183 sig_type=std_logic lab=high}
 C {lab_pin.sym} 640 1820 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {weak latch} 560 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1820 0 0 {name=Mhighn2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1790 0 1 {name=l185 sig_type=std_logic lab=highb}
-C {lab_pin.sym} 920 1820 0 0 {name=l186 sig_type=std_logic lab=high}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1820 0 0 {name=Mhighn1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1790 0 1 {name=l185 sig_type=std_logic lab=high}
+C {lab_pin.sym} 920 1820 0 0 {name=l186 sig_type=std_logic lab=highb}
 C {lab_pin.sym} 960 1850 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 1820 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {weak latch} 880 1870 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1820 0 0 {name=Cwire1 m=1 value=3f}
-C {lab_pin.sym} 1260 1790 0 1 {name=l189 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 1260 1850 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {wire estimate} 1200 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1820 0 0 {name=Mhighp2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1790 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1820 0 0 {name=l190 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1280 1850 0 1 {name=l191 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 1280 1820 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {weak latch} 1200 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1820 0 0 {name=Mhighn2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 1790 0 1 {name=l193 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 1560 1820 0 0 {name=l194 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1600 1850 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1820 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {weak latch} 1520 1870 0 0 0.2 0.2 {}
+C {capa.sym} 1900 1820 0 0 {name=Cwire1 m=1 value=3f}
+C {lab_pin.sym} 1900 1790 0 1 {name=l197 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 1900 1850 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {wire estimate} 1840 1870 0 0 0.2 0.2 {}

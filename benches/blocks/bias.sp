@@ -35,9 +35,10 @@ cwib ibvco 0 50f
 * switch to vmid at 12 us
 cgvwlo vwlo 0 10f
 cgvwhi vwhi 0 10f
-vhold2 hold2 0 pwl(0 0 12u 0 12.05u {vdd})
-vhold1 hold1 0 0
-vhold0 hold0 0 0
+* then to vlo at 14 us and to vhi at 15.5 us, one hold line high at a time
+vhold2 hold2 0 pwl(0 0 12u 0 12.05u {vdd} 14u {vdd} 14.05u 0)
+vhold1 hold1 0 pwl(0 0 14.05u 0 14.1u {vdd} 15.5u {vdd} 15.55u 0)
+vhold0 hold0 0 pwl(0 0 15.55u 0 15.6u {vdd} 17u {vdd} 17.05u 0)
 xlpf vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss lpf
 
 .control
@@ -73,6 +74,11 @@ meas tran m_start when i(vmvco)=$&startlevel rise=1
 let target = 0.99*v(vmid)
 meas tran m_settle when v(vctrl)=target rise=1 td=12u
 meas tran m_vmidload min v(vmid) from=12u to=14u
+meas tran m_holdmid find v(vctrl) at=13.99u
+meas tran m_holdlo find v(vctrl) at=15.49u
+meas tran m_vlohold find v(vlo) at=15.49u
+meas tran m_holdhi find v(vctrl) at=16.99u
+meas tran m_vhihold find v(vhi) at=16.99u
 meas tran m_off find i(vdd) at=18u
 meas tran m_offout find i(vmvco) at=18u
 
@@ -112,6 +118,12 @@ let startup_us = m_start*1e6
 echo "startup_us = $&startup_us"
 let filter_settle_us = (m_settle-12e-6)*1e6
 echo "filter_settle_us = $&filter_settle_us"
+let hold_mid_error_mv = (m_holdmid-m_vmid)*1e3
+let hold_lo_error_mv = (m_holdlo-m_vlohold)*1e3
+let hold_hi_error_mv = (m_holdhi-m_vhihold)*1e3
+echo "hold_mid_error_mv = $&hold_mid_error_mv"
+echo "hold_lo_error_mv = $&hold_lo_error_mv"
+echo "hold_hi_error_mv = $&hold_hi_error_mv"
 let vmid_dip_mv = (m_vmid-m_vmidload)*1e3
 echo "vmid_dip_mv = $&vmid_dip_mv"
 let off_supply_ua = -m_off*1e6
