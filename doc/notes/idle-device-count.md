@@ -9,14 +9,14 @@ netlists by `lepod.deck.device_counts`, kit cells included.
 |---|---|---|---|
 | pfd | 84 | 32 | two dynamic flip-flops instead of two kit flip-flops |
 | tspc15 | 84 | 61 | divide-by-3 then divide-by-5 instead of an 8-stage ring |
-| vwin | 52 | 47 | one comparator instead of two, with its two result latches |
+| vwin | 52 | 49 | one comparator instead of two, with its two result latches |
 | lpf | 28 | 8 | one-hot hold lines, no decode, single switches at vlo and vhi |
 | divmux | 23 | 17 | two inverters drive the lighter tspc15 clock |
 | cmldiv2 | 17 | 16 | no series enable switch |
 | cp | 23 | 25 | two keepers against off leakage |
 | tspc8 | 37 | 37 | |
 | bias | 22 | 22 | |
-| The whole deck | 549 | 444 | |
+| The whole deck | 549 | 446 | |
 
 Only two flip-flops of tspc15 now run at the full divmux rate instead of eight, so divmux and
 tspc15 take 1.01 mW at tt instead of 2.6 mW (schematic, fbdiv block testbench, 7.5 GHz in).

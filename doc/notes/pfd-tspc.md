@@ -19,11 +19,10 @@ The reset is a NOR of upb and dnb (both outputs high), three inverters of L = 0.
 and a NAND with en, so en = 0 holds reset high and both outputs low. The block holds 32 MOS
 devices.
 
-| Figure | tt | ff_cold | Source |
-|---|---|---|---|
-| Reset delay, dn rising to reset rising | 465 ps | 332 ps | schematic, pfdcp block testbench |
-| Up pulse width, ref and fb aligned | 624 ps | 445 ps | schematic, pfdcp block testbench |
-| Pump current, fb 1 ns late | 129 uA | 138 uA | schematic, pfdcp block testbench |
-| Pump current, fb 1 ns early | -127 uA | | schematic, pfdcp block testbench |
+| Figure | tt | ss_hot | ff_cold | slow-cold | fast-hot-low |
+|---|---|---|---|---|---|
+| Reset delay, dn rising to reset rising | 465 ps | 688 ps | 332 ps | 512 ps | 525 ps |
+| Up pulse width, ref and fb aligned | 624 ps | 915 ps | 445 ps | 725 ps | 673 ps |
 
-The delay keeps more than twice the 150 ps that the plan asks at ff_cold.
+Source: schematic, pfdcp block testbench, with the charge pump and the real bias block. The
+delay keeps more than twice the 150 ps that the plan asks at ff_cold.

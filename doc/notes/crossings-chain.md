@@ -1,0 +1,49 @@
+# Feedback chain, pfd, cp, vwin, lpf and bias at the crossings
+
+Each block testbench below was run once at the two crossings outside CI, with the corner headers
+`benches/corners/slow_cold.spice` (ss, -40 C, 1.14 V, resistors and capacitors wcs) and
+`benches/corners/fast_hot_low.spice` (ff, 125 C, 1.14 V, bcs). Every figure is from the schematic,
+with the currents taken from the real bias block.
+
+## bias and lpf (bias block testbench)
+
+| Figure | slow-cold | fast-hot-low |
+|---|---|---|
+| Each bias output | 30.9 uA | 78.7 uA |
+| Start-up on the 10 us ramp, 90 % of final | 8.8 us | 9.2 us |
+| vlo, vwlo | 0.284 V, 0.427 V | 0.287 V, 0.429 V |
+| vdd - vwhi, vdd - vhi | 0.428 V, 0.286 V | 0.426 V, 0.284 V |
+| Filter held to vmid, 99 % reached after | 3.67 us | 0.93 us |
+| Hold error after 2 us at vmid, 1.5 us at vlo, 1.5 us at vhi | -13.1, 0.6, -5.9 mV | -0.2, 0.1, -0.8 mV |
+
+The bias starts at both crossings. At slow-cold the vmid switch has little gate drive at mid-rail,
+so the filter takes 3.7 us to settle within 1 % of vmid.
+
+## pfd and cp (pfdcp block testbench)
+
+| Figure | slow-cold | fast-hot-low |
+|---|---|---|
+| Reset delay, dn rising to reset rising | 512 ps | 525 ps |
+| Up pulse, ref and fb aligned | 725 ps | 673 ps |
+| Pump current, fb 1 ns late and 1 ns early | 69 uA, -83 uA | 167 uA, -213 uA |
+| Off leakage at vctrl 0.3, 0.6, 0.9 V | 0.0006, 0.0001, -0.0002 nA | 1.03, 0.63, -0.04 nA |
+
+Both work at the crossings. The pump current follows the bias current (0.6 to 1.6 times over the
+crossings), and the up current is 17 to 22 % below the down current since the up switch was made
+narrower against off leakage.
+
+## vwin (vwin block testbench)
+
+| Figure | slow-cold | fast-hot-low |
+|---|---|---|
+| Low threshold, offset from vwlo | +25.5 mV | -29.3 mV |
+| High threshold, offset from vwhi | -10.2 mV | +15.6 mV |
+| Hysteresis, low and high | 35.6 mV, 19.0 mV | 2.2 mV, -3.7 mV |
+| Filter charge moved in alternate reference cycles, difference | 0.09 fC | 0.13 fC |
+
+Both outputs switch at both crossings, and the alternate-cycle charge stays below 0.15 fC. At
+slow-cold the NMOS inputs at vwlo (0.43 V) have little gate drive, the decision is slow near the
+threshold, and the latches keep their old state for up to 36 mV, which is hysteresis. The offsets
+of up to 29 mV are a fifth of the 0.15 V by which the thresholds sit inside the control range.
+
+## Feedback chain (fbdiv block testbench)
