@@ -5,7 +5,9 @@
 At slow-cold (ss, -40 C, 1.14 V) the feedback chain on the real bias block stops at divmux.
 cmldiv2 divides at 6.9, 7.5 and 8.1 GHz, but the divmux output swings only between 0.41 V and
 0.70 V, so tspc15 sees no clock and fb has no edge (schematic, fbdiv block testbench at
-slow-cold). The same chain divides at tt and ss_hot.
+slow-cold). At ss_hot the chain divides at 6.9 and 7.5 GHz, but at 8.1 GHz the output of divmux
+(4.05 GHz) is miscounted by tspc15, and how far it reaches there depends on the swing that
+cmldiv2 gives (see the note on the cmldiv2 mirror input).
 
 ## Cause
 
