@@ -47,3 +47,27 @@ threshold, and the latches keep their old state for up to 36 mV, which is hyster
 of up to 29 mV are a fifth of the 0.15 V by which the thresholds sit inside the control range.
 
 ## Feedback chain (fbdiv block testbench)
+
+The tank is driven at 0.85 V peak differential through 30 Ohm per side. A chain run divides when
+cmldiv2 gives exactly 2 tank cycles in each of 9 output periods and tspc15 exactly 15 divmux
+cycles in each of 2 periods after rst.
+
+| Figure | tt | ss_hot | slow-cold | fast-hot-low |
+|---|---|---|---|---|
+| ib taken by cmldiv2, its pin | 47.3 uA, 0.84 V | 47.8 uA, 0.89 V | 29.0 uA, 0.90 V (0.3 um diode) | 69.1 uA, 0.84 V |
+| Chain at 6.9 GHz | divides | divides | fails, no divmux clock | fails, cmldiv2 periods of 0 to 2 tank cycles |
+| Chain at 7.5 GHz | divides | divides | fails, no divmux clock | divides |
+| Chain at 8.1 GHz | divides | fails, tspc15 counts 25 | fails, no divmux clock | divides |
+| divmux and tspc15 power, 7.5 GHz | 1.02 mW | 0.83 mW | | 1.21 mW |
+| tspc15 alone, highest clock divided | 6 GHz or more | 4.5 GHz | 5 GHz | 6 GHz or more |
+| tspc15 wrong states recovered | 17 of 17 | 17 of 17 | 17 of 17 | 17 of 17 |
+| tspc8 alone, cycles per period | 8 | 8 | 8 | 8 |
+
+The slow-cold column comes from a run with the earlier 0.3 um mirror diode in cmldiv2. cmldiv2
+divided there at all three frequencies, with 2 tank cycles in each of its 9 periods.
+
+The chain does not divide over the whole range at the crossings. At slow-cold divmux gives no
+CMOS clock (see the note on divmux at slow-cold). At fast-hot-low cmldiv2 fails at the low end of
+the range, 6.9 GHz, with the 0.45 um mirror diode that the schematic takes, and a wider diode
+(0.6 um or 1 um) makes the chain divide there at 6.9 and 8.1 GHz (chain alone) but costs the ss_hot corner (see the
+note on the cmldiv2 mirror input). tspc15 and tspc8 alone divide at both crossings.
