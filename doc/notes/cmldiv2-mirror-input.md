@@ -36,3 +36,14 @@ With a narrow diode the switch gates rest near 0.9 V, and at fast-hot-low (thres
 0.3 V) both clock switches stay on through the whole cycle, so the latches stay balanced. With a
 wide diode the latch current and so the swing at ss_hot fall, and divmux, which has little margin
 there (see the note on divmux at slow-cold), stops converting. The schematic takes 0.45 um.
+
+With 0.45 um the fbdiv block testbench passes at tt and ff_cold. At ss_hot the chain divides at
+6.9 and 7.5 GHz and fails at 8.1 GHz in divmux, and at fast-hot-low cmldiv2 divides at 7.5 and
+8.1 GHz and fails at 6.9 GHz.
+
+| Corner | ib taken | ib pin | cmldiv2 supply at 7.5 GHz |
+|---|---|---|---|
+| tt | 47.3 uA of 49.0 | 0.84 V | 1.76 mA |
+| ss_hot | 47.8 uA of 56.5 | 0.89 V | 1.44 mA |
+| ff_cold | 45.5 uA of 46.6 | 0.79 V | 1.97 mA |
+| fast-hot-low | 69.1 uA of 78.7 | 0.84 V | 1.89 mA |

@@ -63,6 +63,10 @@ cycles in each of 2 periods after rst.
 | tspc15 wrong states recovered | 17 of 17 | 17 of 17 | 17 of 17 | 17 of 17 |
 | tspc8 alone, cycles per period | 8 | 8 | 8 | 8 |
 
+At ff_cold the testbench passes: cmldiv2 takes 45.5 uA at 0.79 V, the chain divides at 6.9, 7.5
+and 8.1 GHz, divmux and tspc15 take 1.20 mW, tspc15 alone divides up to 6 GHz or more and leaves
+all 17 wrong states, and tspc8 counts 8. At tt it passes as well.
+
 The slow-cold column comes from a run with the earlier 0.3 um mirror diode in cmldiv2. cmldiv2
 divided there at all three frequencies, with 2 tank cycles in each of its 9 periods.
 
