@@ -22,28 +22,27 @@ The block holds 16 MOS devices.
 
 ## Diode width
 
-The diode voltage is also the rest bias of the clock switches, and it sets a trade between two
-corners (chain of the fbdiv block testbench at 7.5 and 8.1 GHz, schematic, real bias block).
+The diode voltage is also the rest bias of the clock switches, and it sets a trade between
+corners (chain of the fbdiv block testbench, schematic, real bias block).
 
-| Diode | ib pin, ss_hot | ib taken at ss_hot, of 56.5 uA | ss_hot | fast-hot-low |
-|---|---|---|---|---|
-| 0.3 um (13x) | 0.95 V | 41 uA | divides, chain counts at 8.1 GHz | latches stay balanced, no division |
-| 0.45 um (9x) | 0.89 V | 48 uA | divides, divmux fails at 8.1 GHz | divides, chain counts |
-| 0.6 um (6.7x) | 0.84 V | 52 uA | divides, divmux fails at 8.1 GHz | divides, chain counts |
-| 1 um (4x) | 0.75 V | 55 uA | divides, divmux fails at 7.5 GHz | divides, chain counts |
+| Diode | ib pin, ss_hot | ib taken at ss_hot, of 56.5 uA | ss_hot | slow-cold | fast-hot-low |
+|---|---|---|---|---|---|
+| 0.3 um (13x) | 0.95 V | 41 uA | chain divides at 6.9, 7.5 and 8.1 GHz | cmldiv2 divides, divmux fails | latches stay balanced, no division |
+| 0.45 um (9x) | 0.89 V | 48 uA | divmux fails at 8.1 GHz | cmldiv2 does not divide | cmldiv2 fails at 6.9 GHz |
+| 0.6 um (6.7x) | 0.84 V | 52 uA | divmux fails at 8.1 GHz | not run | chain divides at 6.9 and 8.1 GHz |
+| 1 um (4x) | 0.75 V | 55 uA | divmux fails at 7.5 and 8.1 GHz | cmldiv2 divides, divmux fails | chain divides at 6.9 and 8.1 GHz |
 
 With a narrow diode the switch gates rest near 0.9 V, and at fast-hot-low (thresholds near
 0.3 V) both clock switches stay on through the whole cycle, so the latches stay balanced. With a
-wide diode the latch current and so the swing at ss_hot fall, and divmux, which has little margin
-there (see the note on divmux at slow-cold), stops converting. The schematic takes 0.45 um.
+wider diode the latch current falls, so the swing at ss_hot drops below what divmux needs, and
+at slow-cold with 0.45 um the latches no longer divide. The schematic keeps 0.3 um, which passes
+tt, ss_hot and ff_cold, and takes 41 of the 56.5 uA at ss_hot because the bias output runs out
+of headroom above the 0.95 V pin. A divider that meets both crossings needs a clock bias that is
+set apart from the latch current, for example a separate bias diode for the clock-switch gates.
 
-With 0.45 um the fbdiv block testbench passes at tt and ff_cold. At ss_hot the chain divides at
-6.9 and 7.5 GHz and fails at 8.1 GHz in divmux, and at fast-hot-low cmldiv2 divides at 7.5 and
-8.1 GHz and fails at 6.9 GHz.
-
-| Corner | ib taken | ib pin | cmldiv2 supply at 7.5 GHz |
-|---|---|---|---|
-| tt | 47.3 uA of 49.0 | 0.84 V | 1.76 mA |
-| ss_hot | 47.8 uA of 56.5 | 0.89 V | 1.44 mA |
-| ff_cold | 45.5 uA of 46.6 | 0.79 V | 1.97 mA |
-| fast-hot-low | 69.1 uA of 78.7 | 0.84 V | 1.89 mA |
+| Corner | ib taken | ib pin | cmldiv2 supply at 7.5 GHz | fbdiv block testbench |
+|---|---|---|---|---|
+| tt | 46.0 uA of 49.0 | 0.91 V | 1.99 mA | passes |
+| ss_hot | 41.0 uA of 56.5 | 0.95 V | 1.55 mA | passes |
+| slow-cold | 29.0 uA of 30.9 | 0.90 V | 1.49 mA | cmldiv2 divides, divmux fails |
+| fast-hot-low | 61.2 uA of 78.7 | 0.90 V | 1.89 mA | cmldiv2 does not divide |

@@ -50,28 +50,26 @@ of up to 29 mV are a fifth of the 0.15 V by which the thresholds sit inside the 
 
 The tank is driven at 0.85 V peak differential through 30 Ohm per side. A chain run divides when
 cmldiv2 gives exactly 2 tank cycles in each of 9 output periods and tspc15 exactly 15 divmux
-cycles in each of 2 periods after rst.
+cycles in each of 2 periods after rst. The cmldiv2 mirror diode is 0.3 um, as in the schematic.
 
-| Figure | tt | ss_hot | slow-cold | fast-hot-low |
-|---|---|---|---|---|
-| ib taken by cmldiv2, its pin | 47.3 uA, 0.84 V | 47.8 uA, 0.89 V | 29.0 uA, 0.90 V (0.3 um diode) | 69.1 uA, 0.84 V |
-| Chain at 6.9 GHz | divides | divides | fails, no divmux clock | fails, cmldiv2 periods of 0 to 2 tank cycles |
-| Chain at 7.5 GHz | divides | divides | fails, no divmux clock | divides |
-| Chain at 8.1 GHz | divides | fails, tspc15 counts 25 | fails, no divmux clock | divides |
-| divmux and tspc15 power, 7.5 GHz | 1.02 mW | 0.83 mW | | 1.21 mW |
-| tspc15 alone, highest clock divided | 6 GHz or more | 4.5 GHz | 5 GHz | 6 GHz or more |
-| tspc15 wrong states recovered | 17 of 17 | 17 of 17 | 17 of 17 | 17 of 17 |
-| tspc8 alone, cycles per period | 8 | 8 | 8 | 8 |
+| Figure | slow-cold | fast-hot-low |
+|---|---|---|
+| ib taken by cmldiv2, its pin | 29.0 uA, 0.90 V | 61.2 uA, 0.90 V |
+| cmldiv2 at 6.9, 7.5 and 8.1 GHz | divides | latches stay balanced, no division |
+| divmux output at 7.5 GHz | 0.41 to 0.70 V, no CMOS clock | 0.55 to 0.62 V (no input) |
+| tspc15 alone, highest clock divided | 5 GHz (5.5 GHz fails) | 6 GHz or more |
+| tspc15 from the 17 wrong states | 17 recovered | 17 recovered |
+| tspc8 alone, cycles per period | 8 | 8 |
 
-At ff_cold the testbench passes: cmldiv2 takes 45.5 uA at 0.79 V, the chain divides at 6.9, 7.5
-and 8.1 GHz, divmux and tspc15 take 1.20 mW, tspc15 alone divides up to 6 GHz or more and leaves
-all 17 wrong states, and tspc8 counts 8. At tt it passes as well.
+The chain does not divide at either crossing. At slow-cold divmux gives no CMOS clock (see the
+note on divmux at slow-cold). At fast-hot-low the clock switches of cmldiv2 rest near 0.9 V with
+thresholds near 0.3 V, so both stay on and the latches stay balanced. A wider mirror diode makes
+cmldiv2 divide at fast-hot-low but loses slow-cold and ss_hot (see the note on the cmldiv2 mirror
+input). tspc15 and tspc8 alone divide at both crossings; the fast-hot-low figures of tspc15 and
+tspc8 come from a run with a 0.45 um diode in cmldiv2, which those parts of the testbench do not
+use.
 
-The slow-cold column comes from a run with the earlier 0.3 um mirror diode in cmldiv2. cmldiv2
-divided there at all three frequencies, with 2 tank cycles in each of its 9 periods.
-
-The chain does not divide over the whole range at the crossings. At slow-cold divmux gives no
-CMOS clock (see the note on divmux at slow-cold). At fast-hot-low cmldiv2 fails at the low end of
-the range, 6.9 GHz, with the 0.45 um mirror diode that the schematic takes, and a wider diode
-(0.6 um or 1 um) makes the chain divide there at 6.9 and 8.1 GHz (chain alone) but costs the ss_hot corner (see the
-note on the cmldiv2 mirror input). tspc15 and tspc8 alone divide at both crossings.
+At the corners, with the 0.3 um diode, the testbench passes at tt and ss_hot: the chain divides
+at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt) and 4.5 GHz (ss_hot, 5 GHz
+fails), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt and
+1.06 mW at ss_hot.

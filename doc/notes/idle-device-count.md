@@ -19,4 +19,4 @@ netlists by `lepod.deck.device_counts`, kit cells included.
 | The whole deck | 549 | 446 | |
 
 Only two flip-flops of tspc15 now run at the full divmux rate instead of eight, so divmux and
-tspc15 take 1.02 mW at tt instead of 2.6 mW (schematic, fbdiv block testbench, 7.5 GHz in).
+tspc15 take 1.01 mW at tt instead of 2.6 mW (schematic, fbdiv block testbench, 7.5 GHz in).
