@@ -24,86 +24,365 @@ Plan review
      - high
      - The ct coil resonates the centre-tap node at 7.5 GHz, so vcobuf, a cascoded
        transconductor coupled through a MIM, supplies only real power.
-     - Loop bench, at every corner: over the last reference cycles of its transistor run it
-       prints the divider's cycles in each reference cycle (15 when it divides), ct_peak_v and
-       vcobuf_ma.
-       The whole-loop run at tt (attempt 2) showed 15 in every cycle, ct at 0.638 V peak and
-       vcobuf at 4.12 mA. Not yet covered at slow-cold.
+     - Partly met. The ct coil resonates the centre tap and vcobuf supplies real power. The divider
+       bench prints ct_peak_v and vcobuf_ma at every corner: 0.40 to 0.48 V peak at 3.6 to 5.2 mA
+       over the corners and crossings, short of the plan's 0.6 V, while the start-up margin holds
+       at every corner but fast-hot-low. Pending as vcobuf_ct_swing.
    * - 2
      - 100 fF hold capacitors switched onto the tank pull the oscillator by about 2 % in each
        track phase, a spur far above the limit.
      - high
      - Hold capacitors of 25 to 50 fF and a dummy sampler in antiphase keep the tank load
        constant.
-     - The dummy sampler is part of the sampler leaf, so it is present in the loop bench. The
-       spur bench does not exist yet.
+     - Met at tt. The spur bench measures the oscillator's phase in lock with the sampler, dummy,
+       gm cell, filter and the pump off: -60.3 dBc at tt. See the pending list for the corners.
    * - 3
      - A pulse made of gate delays spreads the loop gain so far that the bandwidth leaves
        2.5 to 7.5 MHz at the slow and fast corners.
      - high
      - The pulse is timed by a bias current into a MIM, and the logic sets gm[1:0] from a
        measured Kvco.
-     - Not yet covered. The model bench and the logic bench do not exist yet.
+     - Met in the model. The model bench chooses gm from Kvco at the corner; Kpd.R.Kvco spreads
+       1.89:1 over tt, ss_hot and ff_cold with the bandwidth inside 2.5 to 7.5 MHz and the margin
+       above 63 degrees (model bench).
    * - 4
      - A fine range of 1.3 steps at tt leaves an overlap near 6 % at ss_hot.
      - high
      - Fine range of at least 1.6 steps at tt and 1.43 at ss_hot.
-     - Not yet covered by a signoff bench. The oscillator's block bench was run at three
-       corners during design.
+     - Met. The vco bench's least fine range is 3.4 band steps at ss_hot and 4.1 at tt.
    * - 5
      - A TSPC divide-by-15 with two gates in the full-rate loop drops edges at ss_hot.
      - medium
      - One gate in the full-rate loop, and the divider must work up to 4.5 GHz at ss_hot.
-     - The divider chain's block bench was run at ss_hot during design. Not yet a signoff row,
-       and the logic's divider-fault case does not exist yet.
+     - Met on the schematic. tspc15 divides up to 5 GHz at slow-cold alone; the logic bench reads a
+       count that stays low at the top band as a divider fault (divider_slow case).
    * - 6
      - Band search ties at a band edge keep a band with no fine range left.
      - high
      - vwin checks vctrl after frequency lock and the band steps once. The budget counts every
        window.
-     - Not yet covered. The logic bench does not exist yet.
+     - Met on the plant. The logic checks vwin after frequency lock and steps the band once; the
+       logic bench has band-edge ties both ways.
    * - 7
      - Powering down cmldiv2 after hand-off steps the oscillator by 21 to 42 MHz.
      - high
      - cmldiv2 stays on after start-up, and every later state change must move the oscillator
        by at most 0.2 MHz.
-     - cmldiv2 is on in the loop bench. The pull figures from a vco bench in each state do not
-       exist yet.
+     - Partly met. cmldiv2 stays on after start-up. The vco bench measures the pull of sel (at most
+       0.14 MHz); the divider stopping pulls by 4 to 10 MHz, over the 0.15 MHz allowed. Pending as
+       vco_pull_divider.
    * - 8
      - With no code dividing, a count window never ends and the IP hangs.
      - medium
      - Every window has a time-out. On a trim failure sel returns to 0, lock is kept and the
        flag sticks.
-     - Not yet covered. The logic bench does not exist yet.
+     - Met. Every count window has a time-out; on trim failure sel returns to 0, lock is kept and
+       trim_fail sticks (logic bench cases trim_impossible and divider_silent).
    * - 9
      - Drift between cnt and clk125 makes an exact-count lock check restart a locked loop.
      - medium
      - A free-running difference of four cnt counts against clk125, with lol at plus or minus 2.
-     - Not yet covered. The logic bench does not exist yet.
+     - Met. Lock detection uses a free-running difference of four cnt counts against clk125 with
+       lol at plus or minus 2 (logic bench cases edge_drift, offset_above and offset_below).
    * - 10
      - Seven trim steps of 1.2 % cannot span the MIM spread, and a centre taken from a set cut
        short by the bank end misses 7.65 GHz.
      - high
      - Step about 1.5 %, span at least plus or minus 5.25 %, worst-code locking range at least
        plus or minus 2.85 %. The end code is kept at a bank end and trim_edge is set.
-     - The divider's block bench measures the trim steps at tt. The divider signoff bench and
-       the logic's cut-short cases do not exist yet.
+     - Met on the schematic, with a wider step. The divider bench chooses the code as the logic
+       does and bisects both edges: the trim step is about 2.5 % and the span about 8.8 % each way
+       at tt, because the logic keeps a code one step clear of a dividing edge, so one step must
+       cover 2 %.
    * - 11
      - A transistor loop of 40 reference cycles cannot show that a slow loop has settled.
      - high
      - The run length comes from a linear loop estimate made from the oscillator gain and
        amplitude that the bench measures, and locked is judged on the last 10 cycles. A 20 ns
        slice is timed first.
-     - Loop bench at every corner (rows lock_tt and lock), by the specification's two runs,
-       because the whole loop with its preset runs takes over 30 minutes of one core a corner.
-       The settling run (oscillator and dividers as stand-ins fitted at the corner) takes its
-       length from the loop estimate and is judged on its last 10 cycles after a start at least
-       10 ps away; ten cycles on transistors alone, started near the lock point, must count
-       exactly 30 and correct with the right sign. The transistor run times 20 ns for the CPU per
-       reference cycle. At tt both runs pass in CI; at ss_hot and ff_cold the settling run does
-       not lock (see the note on the gm cell at a low vctrl), so row lock stays pending. The
-       whole loop run outside CI locked at tt on its third attempt; its fifth, with the bench as
-       it is now, had not settled after the 91 cycles that the estimate set.
+     - Met. The loop bench takes the run length from the model with the detector measured at the
+       corner and judges locked on the last 10 cycles, by the specification's two runs at every
+       corner.
+
+First-loop review
+-----------------
+
+The first closed loop was read as a whole at a review: every leaf netlist, the coils and top level, the block
+benches, the notes and the lock transient, with one oscillator run at tt to confirm a cause and a mutation run of
+the measurement and bench code. Figures in the failing cases come from the schematic netlists of that loop. The
+status column names the bench that covers each fix today and what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status today
+   * - 12
+     - The gm cell at code 0 saturates at 10 uA, about 4 ps from lock, so the loop slews at about 1
+       ps a cycle and holds only about 0.8 MHz of frequency error. A 3.6 MHz preset error slipped
+       cycles at tt and ff_cold.
+     - high
+     - A degenerated gm cell, linear within 10 % to plus or minus 0.3 V of held input, so the loop
+       holds at least 1 MHz at its lowest-gain corner. The model uses the measured characteristic.
+     - Partly met. gmcell is a degenerated pair with cascoded, source-switched outputs, within 7 %
+       of linear at 0.3 V of held input at tt, ss_hot, ff_cold and slow-cold (14.6 % at fast-hot-
+       low). Its charge stays within 10 % of linear over only 3 to 8 ps of sampling phase, and the
+       charge at zero input is -5 to -15 fC (pd bench). The model and the loop bench use the
+       characteristic measured at the corner. Pending as gmcell_dynamic_offset and
+       detector_phase_range.
+   * - 13
+     - The divider pair sits at its start-up threshold. At ss_hot only codes 1 and 2 divided, with
+       0.05 V of swing.
+     - high
+     - A start-up margin of at least 1.5 against 2RC/L at ss_hot and slow-cold at the real ct
+       amplitude.
+     - Partly met. spdiv cross-couples a 40 um pair through MIMs with the gates biased from vlo, on
+       a 3.2 nH coil. The start-up margin against 2RC/L is at least 1.5 at tt, ss_hot, ff_cold and
+       slow-cold, and between 1 and 1.5 at fast-hot-low (divider bench, schematic). Pending as
+       divider_fast_hot_low.
+   * - 14
+     - Off trim switches conduct at every negative peak (dp reaches -0.79 V with the gate at 0 V),
+       so the trim step and the tank loss move with swing and temperature.
+     - high
+     - Off plates held at a positive level within the device ratings.
+     - Met on the schematic. Off plates are held at vhi by a small inverter per bit powered from
+       vhi; the lowest off plate stays at 0.18 to 0.37 V at every corner and crossing (divider
+       bench, trim_plate_min_v).
+   * - 15
+     - At a fixed vctrl the oscillator moves by 3.4 to 8.3 MHz over 10 to 46 ns after start, ten
+       times the detector's hold-in.
+     - medium
+     - Within 0.5 MHz of the final value 10 ns after start, and every state change after hand-off
+       pulls by at most 0.15 MHz.
+     - Partly met. vcobuf's bias nodes now settle in about 1 ns and the oscillator's tail gate in
+       about 10 ns, but the oscillator is still 1.8 to 5.2 MHz from its final frequency 10 ns after
+       start (vco bench, settle_mhz). The divider stopping pulls it by up to 9.6 MHz and the gm
+       cell's enable by up to 0.13 MHz (vco and pd benches). Pending as loop_settling_drift and
+       vco_pull_divider.
+   * - 16
+     - A fixed band falls by 35.7 MHz from -40 to 125 C, while 50 mV is left past a vwin threshold,
+       so a band accepted cold loses lock hot.
+     - high
+     - vwin thresholds inward by the drift, and a fine range of at least one step plus twice the
+       drift at every process corner.
+     - Open. With the real bias block a fixed band drifts by 83 to 124 MHz from -40 to 125 C,
+       because the bias current rises with temperature (19 MHz with an ideal 50 uA at tt), so no
+       vwin threshold pair leaves a margin at tt and ff_cold (vco bench, drift_mhz and
+       window_margin_mhz). vwlo and vwhi are separate outputs of the bias block at 0.45 V and vdd -
+       0.45 V. Pending as review_band_drift.
+   * - 17
+     - The oscillator pushes by about -0.7 GHz/V, so 10 mV of 250 MHz ripple on vdd gives a spur
+       near the limit.
+     - medium
+     - Pushing at each corner in the datasheet and a spur case with 10 mV of ripple on vdd.
+     - Partly met. The vco bench prints pushing at every corner (-485 to -830 MHz/V) and the spur
+       bench has a case with 10 mV of 250 MHz ripple on vdd (spur_ripple_dbc).
+   * - 18
+     - About 11 mVpp of 15 GHz ripple sits on vctrl from the varactors' common-mode charge.
+     - low
+     - An RC at the varactors' control node.
+     - Met. An RC of about 4 kOhm and 0.49 pF at the varactors' control node leaves 1.0 to 1.3 mVpp
+       of ripple on vctrl at the corners (vco bench, filter held at vmid).
+   * - 19
+     - The divide-by-15 ring also holds 3- and 5-state cycles, and a miscount stays until reset.
+     - medium
+     - A self-correcting divide-by-3 at full rate, then divide-by-5.
+     - Met on the schematic. tspc15 is a self-correcting divide-by-3 at full rate followed by a
+       divide-by-5; the fbdiv block testbench starts it from every wrong state at ss_hot and slow-
+       cold (doc/notes/tspc15-ring-parity.md).
+   * - 20
+     - Wire loads are missing on the tank, the sampler's main and dummy nodes, the gm cell and the
+       filter.
+     - medium
+     - Estimated wire loads on main and dummy nodes alike, the dummy retuned.
+     - Met. Estimated wire loads sit on the tank (20 fF a side), the varactor nodes, the sampler's
+       main and dummy hold nodes alike, and the dummy is retuned with a gate replica of the gm cell
+       input (tank load within 0.46 fF at every corner and crossing, ac of sampler and gm cell).
+   * - 21
+     - 549 MOS devices cost 38 to 47 s of CPU a reference cycle, and 348 of them idle in lock.
+     - high
+     - Fewer devices in the pfd, pulser, divide-by-15, vwin and hold decode, and the CPU per cycle
+       printed at every corner.
+     - Partly met. pfd, tspc15, vwin, lpf, divmux and the pulser hold 446 MOS in the whole deck
+       instead of 549 (doc/notes/idle-device-count.md). The loop bench prints cpu_s_per_cycle at
+       every corner; it is about 15 to 23 s on this machine under load, against the 25 s aimed at
+       tt.
+   * - 22
+     - The loop bench used tables measured at tt at every corner, so the ff_cold run started 36 ps
+       out.
+     - high
+     - Every parameter measured at the corner in the same run.
+     - Met in the loop and model benches. The loop bench measures the detector's charge against
+       held input at every gm code, the sampler's share of the swing and the trim code at the
+       corner in the same run, with the model bench's block decks; the model bench takes every
+       parameter at the corner. The settling run's start is placed from the tt lock point with 20
+       ps of offset, because the lock point moves by up to 7 ps between corners.
+   * - 23
+     - Single changes to the lock judgement (window, tolerance, polarity, unwrap) left every test
+       passing.
+     - medium
+     - Unit tests of the judgement on synthetic edges, both orders.
+     - Met. tests/test_judge.py holds known-answer tests of the lock judgement on synthetic edges
+       in both orders; they fail on a shortened window, a loosened tolerance, a swapped polarity
+       and a wrong unwrap.
+   * - 24
+     - CI stops at a failed signoff before it prints the pending list.
+     - low
+     - Print the list whatever the verdict and keep the exit status.
+     - Met. .ci/run prints signoff/pending whatever the verdict and keeps the exit status.
+   * - 25
+     - Loose ends: a figure name that differs from its row, a missing schematic skipped silently, a
+       multiplier test that skips the top level, a plan target in the Limit column, no tests/cases.
+     - low
+     - Each mended.
+     - Met. The loop bench prints agreement_pct, the row's own figure; the Makefile lists each
+       schematic by name, so a missing one stops the build; tests/test_netlists.py checks
+       spice/*.sp for m= on our own cells, with a case in tests/cases/; the README's Limit column
+       holds the specification's limits only.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read again and its cases worked by hand; nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status today
+   * - 26
+     - Kvco read at vwin's inward thresholds is known only within about 50 %, which can set gm two
+       codes high.
+     - high
+     - Kvco points at 0.3 V and vdd - 0.3 V, separate from vwin's thresholds, with a count
+       difference of at least 7.
+     - Partly met. The logic counts at vlo and vhi (0.3 V and vdd - 0.3 V), apart from vwin's
+       thresholds vwlo and vwhi. A replay of its count windows on ideal edges reads Kvco within 15
+       % at 150 MHz/V and above, and 18 % at 120 MHz/V (logic bench). Pending as review_kvco_count.
+   * - 27
+     - Hold-in is fc times the linear input range over As, so a 2 MHz hold-in conflicts with the
+       bandwidth row.
+     - high
+     - A hold-in of at least 1 MHz at the lowest-gain corner, against 0.5 MHz of settling and 0.15
+       MHz of pull.
+     - Partly met. The pd bench prints hold_in_mhz at each corner: 0.66 MHz at tt, 1.15 at ss_hot,
+       1.64 at ff_cold, 0.21 at slow-cold and 1.25 at fast-hot-low, against 1 MHz. Pending as
+       loop_pull_in.
+   * - 28
+     - With 16 bands over 7.0 to 8.0 GHz and 189 MHz/V at ss_hot, 102 MHz of fine range is
+       available against 130 MHz needed.
+     - medium
+     - A mean Kvco of at least about 240 MHz/V at ss_hot.
+     - Met at the process corners. Kvco near 7.5 GHz is 369 to 386 MHz/V and the mean over the band
+       344 to 373 MHz/V at the corners (vco bench). The band drift of finding 16 grew with it, see
+       there.
+   * - 29
+     - A 0.25 us band-search window resolves 3.1 %, so a wrong call at ss_hot can end 4 bands away.
+     - medium
+     - Windows of 1, 1, 2 and 2 us.
+     - Met. The band search uses windows of 1, 1, 2 and 2 us (logic bench band-edge cases).
+   * - 30
+     - At the lowest-gain corner a transistor run needs about 100 cycles, 41 to 50 minutes even
+       with fewer devices.
+     - medium
+     - The two-run scheme planned from the start, and the whole loop only where it fits in 30
+       minutes.
+     - Met. The loop bench uses the specification's two runs at every corner, planned from the
+       start, and prints the settling run's length and the CPU per reference cycle.
+   * - 31
+     - A 0.2 MHz pull after hand-off gives a 1.07 ps peak phase error at the lowest gain.
+     - low
+     - Every state change after hand-off pulls by at most 0.15 MHz.
+     - Partly met. The vco bench measures the pull of sel (at most 0.14 MHz) and of the gm cell's
+       enable (at most 0.13 MHz in the pd bench); the divider stopping pulls by 4 to 10 MHz. The
+       model does not yet take the pulls from block runs. Pending as vco_pull_divider and
+       model_state_pull.
+
+Corner and crossing runs of the first cut
+-----------------------------------------
+
+Each block bench of the first cut was run at tt, ss_hot, ff_cold and the two crossings (slow process at
+-40 C and 1.14 V, slow-cold; fast process at 125 C and 1.14 V, fast-hot-low), schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status today
+   * - 32
+     - The bias current spreads from 30.9 to 78.7 uA over the crossings, so the gate pulse runs
+       from 0.173 to 0.765 ns.
+     - high
+     - The pulse is timed by an R.C product, and every bench takes its currents from the real bias
+       block.
+     - Met for the pulse. The gate pulse is set by two gate-capacitor ramps against one rppd
+       threshold, 0.345 to 0.452 ns over the corners and crossings on the real bias (pd bench).
+       PMOS gate capacitors replace the MIM because the rppd and MIM product alone spreads by -20 %
+       and +23 % over the corners. Every signoff bench takes its currents from the real bias block.
+   * - 33
+     - cmldiv2 cannot take its bias: it gets 1.0 uA at slow-cold and the feedback chain stops
+       dividing.
+     - high
+     - A proper mirror input on cmldiv2.
+     - Partly met. cmldiv2 takes its bias through a mirror input (29 to 61 uA over the crossings at
+       0.9 V on its pin). The chain divides at tt, ss_hot, ff_cold and slow-cold; at fast-hot-low
+       cmldiv2's latches stay balanced and do not divide, and at slow-cold divmux gives no CMOS
+       clock (doc/notes/crossings-chain.md, doc/notes/divmux-slow-cold.md). Pending as crossings.
+   * - 34
+     - At slow-cold Kvco falls to 85 MHz/V and the least overlap to 7.1 %, and a lost start-up kick
+       gave passing frequencies from a still tank.
+     - high
+     - A varactor bias that keeps the C-V step inside the vctrl range, and a bench that checks
+       every band's amplitude.
+     - Met. Varactor gates are coupled through MIMs and biased from a threshold replica, so Kvco
+       near 7.5 GHz is 500 MHz/V and the least overlap 299 % at slow-cold (vco bench by hand). The
+       vco bench fails when any band's tank swings below 0.3 V.
+   * - 35
+     - The lowest divided input is 7.369 GHz at ff_cold and 7.500 GHz at fast-hot-low, and outbuf
+       gives 97 mVpp at ss_hot from the divider's own swing.
+     - high
+     - As 13 and 14, with the bank centred so that the fast corners keep codes.
+     - Met on the schematic. The kept code divides past 7.35 and 7.65 GHz at every corner and both
+       crossings, and outbuf gives 489 to 810 mVpp from the divider's own swing (divider and duty
+       benches). The low edge at fast-hot-low clears 7.35 GHz by only 20 MHz.
+   * - 36
+     - Benches used ideal stimuli fixed over corners.
+     - high
+     - Each signoff bench drives its block from its real neighbour at the corner, with the real
+       bias block.
+     - Met. The vco, divider, duty, pd, spur, model and loop benches drive each block from its real
+       neighbour at the corner and take currents from the real bias block. The divider and duty
+       benches drive vcobuf from a source fitted to the real oscillator's swing, level and loss at
+       the corner in the same run, because their bisection needs a swept frequency.
+   * - 37
+     - A failed measure kept its old value, sentinels were printed as counts, and the divider judge
+       called 0.05 V in 16 ns a division.
+     - medium
+     - Every bench fails on a missing measure, prints no sentinel, and the divider's judge needs a
+       settled swing and resolves 5 MHz or better.
+     - Met. Every signoff bench fails on a missing measure, a tank that does not oscillate or a
+       divider that does not divide, and prints no sentinel. The divider judge needs a settled
+       swing of 0.4 Vpp over the last 14 ns of 36 ns, every period within 5 %, and resolves 4 MHz
+       (tests/test_divjudge.py).
+   * - 38
+     - The pd bench found no operating point at slow-cold, so a node floats at DC.
+     - medium
+     - Every node has a DC path.
+     - Met. The sampler's hold and dummy nodes leak to their bias through subthreshold devices, so
+       the pd deck finds its operating point without rshunt at every corner (with gmin stepping at
+       ss_hot and the crossings).
 
 Second review
 -------------
@@ -128,8 +407,9 @@ for them. Each is entered here in short form, with what the design now does.
      - Keep the code two steps inside a non-dividing edge, the end code only if that is nearer,
        and a middle code when every code divides. Design the worst-code locking range for
        plus or minus 3.25 %.
-     - Not built yet. The rule belongs to the trim search in the logic, and the case stands on
-       the pending list.
+     - Met. The logic keeps the code two steps inside a non-dividing edge, the end code only if
+       that is nearer, and a middle code when every code divides (logic bench cases trim_low_end,
+       trim_top_end, trim_all).
    * - R2
      - A positive DC level on the centre tap feeds the divider pair from the supply, which turns
        it into an ordinary injection-locked oscillator.
@@ -143,22 +423,23 @@ for them. Each is entered here in short form, with what the design now does.
      - medium
      - Time cnt edges to 2 ns with both edges of ref and count for 2 us at each level. Sweep the
        starting phase in the logic bench.
-     - Not built yet. The case stands on the pending list.
+     - Partly met. The logic times cnt edges to 4 ns on both edges of clk125, because ref does not
+       reach the logic; a replay of its windows on ideal edges gives 14.3 % at 150 MHz/V. Pending
+       as review_kvco_count.
    * - R4
      - A band accepted at -40 C leaves about 50 mV of control range, which drift to 125 C can
        use up, so lock is lost in operation.
      - high
      - Measure the drift of a fixed band over temperature and supply, widen the fine range and
        move the vwin thresholds inward to leave room for it at both ends.
-     - Still open and listed. The drift bench (benches/blocks/vco_drift.sp, schematic, tt)
-       shows band 8 falling by 35.7 MHz from -40 to 125 C at fixed vctrl, which needs 0.10 V of
-       vctrl, twice the 50 mV left past a threshold. A band accepted at 0.84 V at -40 C can no
-       longer reach 7.5 GHz at 125 C.
+     - Open. The vco bench shows a fixed band drifting by 83 to 124 MHz from -40 to 125 C with the
+       real bias block, so no vwin threshold pair leaves margin at tt and ff_cold. Pending as
+       review_band_drift.
    * - R5
      - After trim, a divider fault and a loss of lock give the same count difference, and the
        response is undefined.
      - medium
      - When the count fails with sel = 1, set sel = 0 and count again. A correct count reports a
        divider fault and keeps lock; a wrong one sets lol and restarts from the band search.
-     - Not built yet. The rule belongs to the lock detector in the logic, and the case stands on
-       the pending list.
+     - Met. When the count fails with sel = 1 the logic sets sel = 0 and counts again (logic bench
+       cases divider_fault_in_run and lock_lost_in_run).
