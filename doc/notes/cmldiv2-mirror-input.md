@@ -44,5 +44,6 @@ set apart from the latch current, for example a separate bias diode for the cloc
 |---|---|---|---|---|
 | tt | 46.0 uA of 49.0 | 0.91 V | 1.99 mA | passes |
 | ss_hot | 41.0 uA of 56.5 | 0.95 V | 1.55 mA | passes |
+| ff_cold | 45.1 uA of 46.6 | 0.85 V | | passes |
 | slow-cold | 29.0 uA of 30.9 | 0.90 V | 1.49 mA | cmldiv2 divides, divmux fails |
 | fast-hot-low | 61.2 uA of 78.7 | 0.90 V | 1.89 mA | cmldiv2 does not divide |

@@ -69,7 +69,7 @@ input). tspc15 and tspc8 alone divide at both crossings; the fast-hot-low figure
 tspc8 come from a run with a 0.45 um diode in cmldiv2, which those parts of the testbench do not
 use.
 
-At the corners, with the 0.3 um diode, the testbench passes at tt and ss_hot: the chain divides
-at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt) and 4.5 GHz (ss_hot, 5 GHz
-fails), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt and
-1.06 mW at ss_hot.
+At the corners, with the 0.3 um diode, the testbench passes at tt, ss_hot and ff_cold: the chain divides
+at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt), 4.5 GHz (ss_hot, 5 GHz
+fails) and 6 GHz or more (ff_cold), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt,
+1.06 mW at ss_hot and 1.20 mW at ff_cold.
