@@ -241,7 +241,7 @@ status column names the bench that covers each fix today and what it showed.
      - Each mended.
      - Met. The loop bench prints agreement_pct, the row's own figure; the Makefile lists each
        schematic by name, so a missing one stops the build; tests/test_netlists.py checks
-       spice/*.sp for m= on our own cells, with a case in tests/cases/; the README's Limit column
+       ``spice/*.sp`` for m= on our own cells, with a case in tests/cases/; the README's Limit column
        holds the specification's limits only.
 
 Review of the revised plan
