@@ -54,8 +54,9 @@ Plan review
      - A TSPC divide-by-15 with two gates in the full-rate loop drops edges at ss_hot.
      - medium
      - One gate in the full-rate loop, and the divider must work up to 4.5 GHz at ss_hot.
-     - Met on the schematic. tspc15 divides up to 5 GHz at slow-cold alone; the logic bench reads a
-       count that stays low at the top band as a divider fault (divider_slow case).
+     - Met without margin. tspc15 alone divides 4.5 GHz at ss_hot and fails at 5 GHz (fbdiv block
+       testbench); the logic bench reads a count that stays low at the top band as a divider fault
+       (divider_slow case).
    * - 6
      - Band search ties at a band edge keep a band with no fine range left.
      - high
@@ -192,8 +193,8 @@ status column names the bench that covers each fix today and what it showed.
      - medium
      - A self-correcting divide-by-3 at full rate, then divide-by-5.
      - Met on the schematic. tspc15 is a self-correcting divide-by-3 at full rate followed by a
-       divide-by-5; the fbdiv block testbench starts it from every wrong state at ss_hot and slow-
-       cold (doc/notes/tspc15-ring-parity.md).
+       divide-by-5; the fbdiv block testbench starts it from all 17 wrong states at every corner
+       and both crossings, and every one recovers.
    * - 20
      - Wire loads are missing on the tank, the sampler's main and dummy nodes, the gm cell and the
        filter.
@@ -336,10 +337,11 @@ Each block bench of the first cut was run at tt, ss_hot, ff_cold and the two cro
        dividing.
      - high
      - A proper mirror input on cmldiv2.
-     - Partly met. cmldiv2 takes its bias through a mirror input (29 to 61 uA over the crossings at
-       0.9 V on its pin). The chain divides at tt, ss_hot, ff_cold and slow-cold; at fast-hot-low
-       cmldiv2's latches stay balanced and do not divide, and at slow-cold divmux gives no CMOS
-       clock (doc/notes/crossings-chain.md, doc/notes/divmux-slow-cold.md). Pending as crossings.
+     - Partly met. cmldiv2 takes its bias through a plain mirror input (46 of 49 uA at tt, 41 of
+       56.5 uA at ss_hot, pin near 0.9 V), and the feedback chain divides 6.9 to 8.1 GHz at tt,
+       ss_hot and ff_cold on the real bias (fbdiv block testbench). It fails at both crossings: at
+       slow-cold divmux gives no CMOS clock, and at fast-hot-low cmldiv2's latches stay balanced
+       (doc/notes/crossings-chain.md). Pending as chain_crossings and cmldiv2_bias_ss_hot.
    * - 34
      - At slow-cold Kvco falls to 85 MHz/V and the least overlap to 7.1 %, and a lost start-up kick
        gave passing frequencies from a still tank.
