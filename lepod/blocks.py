@@ -102,6 +102,13 @@ def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
     return lines
 
 
+def start_kicks():
+    # Start the tank and the divider with short current pulses. An offset .ic on the tank stops
+    # the first time step at ff_cold since the varactors were coupled through MIMs.
+    return ["istart tp tn pulse(0 20m 10p 10p 10p 50p 1)",
+            "istartdiv dp dn pulse(0 0.2m 10p 10p 10p 50p 1)"]
+
+
 def reference(delay, vdd):
     """250 MHz reference with 100 ps edges through 100 Ohm."""
     return ("vrefsrc refsrc 0 pulse(0 %.6g %.6g 100p 100p 1.9n 4n)\nrref refsrc ref 100"
@@ -152,28 +159,28 @@ def levels_deck(path, includes, vdd):
 
 
 def sweep_deck(path, includes, vdd, bands, controls, raw):
-    """Every band in its own run from an operating point, stepping vctrl through controls.
+    """Every band at every control level, each in its own run from an operating point.
 
-    The bank's plates are biased through large resistors and settle over tens of ns after a
-    band change, so each band starts from its own operating point instead.
+    The bank's plates and the varactors' bias settle over nanoseconds to tens of ns after a
+    step, so each point starts from its own operating point instead of stepping vctrl.
     """
-    times = [0.0] + [SWEEP_FIRST + k * SWEEP_DWELL for k in range(1, len(controls))]
     lines = header("model bench: oscillator bands and gain", includes)
     lines += oscillator(vdd)
     lines += code_sources("band", 4, [0.0], [bands[0]], vdd)
     lines += ["vtrim2 trim2 0 0", "vtrim1 trim1 0 %.6g" % vdd, "vtrim0 trim0 0 %.6g" % vdd]
-    lines.append(level_source("vctl", "vctrl", times, controls))
-    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
-    stop = SWEEP_FIRST + len(controls) * SWEEP_DWELL
+    lines.append("vctl vctrl 0 %.6g" % controls[0])
+    lines += start_kicks()
+    stop = SWEEP_FIRST + SWEEP_DWELL
     analysis = ["set appendwrite"]
     for band in bands:
         analysis += ["alter vband%d dc = %.6g" % (bit, vdd * ((band >> bit) & 1))
                      for bit in range(4)]
-        analysis += ["tran %.4g %.6g 0 %.4g" % (OSCILLATOR_STEP, stop, OSCILLATOR_STEP),
-                     "write %s v(tp) v(tn)" % raw]
+        for level in controls:
+            analysis += ["alter vctl dc = %.6g" % level,
+                         "tran %.4g %.6g 0 %.4g" % (OSCILLATOR_STEP, stop, OSCILLATOR_STEP),
+                         "write %s v(tp) v(tn)" % raw]
     write(path, lines + control([], analysis))
-    return [(SWEEP_FIRST + k * SWEEP_DWELL, SWEEP_FIRST + (k + 1) * SWEEP_DWELL)
-            for k in range(len(controls))]
+    return SWEEP_FIRST, stop
 
 
 def detector_deck(path, includes, vdd, vctrl, hold, points, raw):
@@ -224,7 +231,7 @@ def trim_deck(path, includes, vdd, band, vctrl, start, dwell, raw):
     kicks = " ".join("%.6g 0 %.6g 2m %.6g 2m %.6g 0" % (t + 0.1e-9, t + 0.11e-9, t + 0.12e-9,
                                                         t + 0.13e-9) for t in times[1:])
     lines.append("ikick dn dp pwl(0 0 %s)" % kicks)
-    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
+    lines += start_kicks()
     stop = start + 8 * dwell + 1e-9
     tran = "tran %.4g %.6g 0 %.4g" % (OSCILLATOR_STEP, stop, OSCILLATOR_STEP)
     write(path, lines + control(["v(tp)", "v(tn)", "v(dp)", "v(dn)", "v(ct)", "v(outp)",
@@ -247,7 +254,7 @@ def isf_deck(path, includes, vdd, band, trim, vctrl, kick_times, charge, stop, r
                          t + width / 2 - 0.5e-12, current, t + width / 2 + 0.5e-12)
                       for t in kick_times)
     lines.append("ikick tn tp pwl(0 0 %s)" % points)
-    lines.append(".ic v(tp)=%.4g v(tn)=%.4g v(dp)=0.05 v(dn)=0" % (vdd / 2 + 0.2, vdd / 2 - 0.2))
+    lines += start_kicks()
     tran = "tran %.4g %.6g 0 %.4g" % (ISF_STEP, stop, ISF_STEP)
     write(path, lines + control(["v(tp)", "v(tn)"], [tran], raw))
 

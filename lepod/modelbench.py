@@ -144,20 +144,22 @@ def sweep(bench, level, bands):
     controls = [level.vlo, level.vmid, level.vhi]
     raw = bench.path("sweep.raw")
     raw.unlink(missing_ok=True)
-    windows = blocks.sweep_deck(bench.path("sweep.sp"), bench.includes, bench.vdd, bands,
-                                controls, raw.name)
+    start, stop = blocks.sweep_deck(bench.path("sweep.sp"), bench.includes, bench.vdd, bands,
+                                    controls, raw.name)
     bench.run("sweep")
     plots = read_plots(raw)
-    if len(plots) != len(bands):
-        raise SystemExit("the sweep wrote %d runs for %d bands" % (len(plots), len(bands)))
-    frequency = np.empty((len(bands), 3))
-    amplitude = np.empty((len(bands), 3))
+    if len(plots) != len(bands) * len(controls):
+        raise SystemExit("the sweep wrote %d runs for %d points"
+                         % (len(plots), len(bands) * len(controls)))
+    frequency = np.empty((len(bands), len(controls)))
+    amplitude = np.empty((len(bands), len(controls)))
     for k, plot in enumerate(plots):
+        band, point = divmod(k, len(controls))
         time, tp, tn = plot["time"], plot["v(tp)"], plot["v(tn)"]
-        for point, (start, end) in enumerate(windows):
-            f = window_frequency(time, tp, tn, start + SWEEP_SKIP, end)
-            frequency[k, point] = trap_corrected(f, blocks.OSCILLATOR_STEP)
-            amplitude[k, point] = measure.amplitude(time, tp, tn, start + SWEEP_SKIP, end)
+        f = window_frequency(time, tp, tn, start + SWEEP_SKIP, stop)
+        frequency[band, point] = trap_corrected(f, blocks.OSCILLATOR_STEP)
+        amplitude[band, point] = measure.amplitude(time, tp, tn, start + SWEEP_SKIP, stop)
+    for k in range(len(bands)):
         log("  band %d: %s GHz" % (bands[k], " ".join("%.4f" % (f / 1e9)
                                                       for f in frequency[k])))
     if np.min(amplitude) < 0.2:
