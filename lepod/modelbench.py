@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from lepod import blocks, deck, measure, model
+from lepod.divjudge import choose_trim
 from lepod.loopbench import CORNER_VDD, includes_for
 from lepod.rawfile import read_plots, read_raw
 
@@ -272,19 +273,6 @@ def trim_codes(bench, band, vctrl):
     return dividing, raw, ends, gain
 
 
-def chosen_trim(dividing):
-    """Centre of the dividing codes, or the end code when the set reaches one end only."""
-    codes = [code for code, ok in enumerate(dividing) if ok]
-    if not codes:
-        raise SystemExit("no trim code divides 7.5 GHz")
-    low_end, high_end = codes[0] == 0, codes[-1] == TRIM_CODES - 1
-    if low_end and not high_end:
-        return 0
-    if high_end and not low_end:
-        return TRIM_CODES - 1
-    return codes[len(codes) // 2]
-
-
 @dataclass
 class Crossing:
     ct: float
@@ -531,7 +519,8 @@ def coldstart(parameters_path):
     result = subprocess.run([sys.executable, "-m", "lepod.coldstart", "--parameters",
                              str(parameters_path)], cwd=deck.ROOT, capture_output=True,
                             text=True)
-    sys.stdout.write(result.stdout)
+    # Keep the logic's own lines apart from the bench's figures
+    sys.stdout.write("".join("  coldstart: " + line + "\n" for line in result.stdout.splitlines()))
     if result.returncode != 0:
         sys.stdout.write(result.stderr)
         raise SystemExit("lepod.coldstart failed (exit %d)" % result.returncode)
@@ -611,7 +600,7 @@ def main(argv=None):
     except SystemExit:
         detuned, _ = lock_point(swept, level, index, F_VCO - TRIM_DETUNE)
     dividing, trim_raw, trim_windows, sampler_gain = trim_codes(bench, band, detuned)
-    trim = chosen_trim(dividing)
+    trim = choose_trim(dividing)
     sampled = sampler_gain * np.interp(vctrl, [level.vlo, level.vmid, level.vhi],
                                        swept.amplitude[index])
     log("sampled slope %.3f V/rad" % sampled)

@@ -224,21 +224,6 @@ def test_filter_values_from_impedance():
         modelbench.filter_values(f, -z)
 
 
-@pytest.mark.parametrize("dividing, code", [
-    ([False, False, True, True, True, True, False, False], 4),
-    ([True, True, True, False, False, False, False, False], 0),
-    ([False, False, False, False, False, True, True, True], 7),
-    ([True] * 8, 4),
-])
-def test_trim_choice(dividing, code):
-    assert modelbench.chosen_trim(dividing) == code
-
-
-def test_no_dividing_trim_fails():
-    with pytest.raises(SystemExit):
-        modelbench.chosen_trim([False] * 8)
-
-
 def test_truncated_noise_raw_fails(tmp_path):
     # A noise plot with a device term listed twice, then the same file cut short
     lines = ["Title: noise", "Date: now", "Plotname: Noise Spectral Density Curves",
