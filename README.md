@@ -13,7 +13,7 @@ start-up and hands over to the sampling loop.
                     '- clk125 -> logic                ^                                                                      |
  vco -> cmldiv2 -> divmux -> tspc15 -- fb 250M --> pfd -> cp -'          divmux takes cmldiv2 (sel = 0) or outbuf (sel = 1)
                                     '--> tspc8 -- cnt 31.25M --> logic -> band, gm, trim, sel, enables, hold
- bias -> currents, vmid, vlo, vhi
+ bias -> currents, vmid, vlo, vhi, vwlo, vwhi
 ```
 
 Every leaf is an xschem schematic on sg13_lv devices, cap_cmim and rppd (`xschem/`). The three
@@ -24,56 +24,59 @@ capacitors beside the devices.
 
 ## Results
 
-Each figure comes from the schematic netlists (pre-layout, kit junction estimates, estimated
-wire loads) in the bench that the last column names; the loop rows come from one
-`signoff run signoff/lepod.toml` of the code as committed. The settling run of the loop bench has
-the oscillator and dividers as stand-ins fitted at the corner, and says so. Nothing is drawn yet,
-so no figure comes from an extracted layout, and the model rows have no model yet. The Limit
-column holds the specification's limits only, and a figure that misses one is marked (miss).
+The figures below come from the schematic netlists (pre-layout, kit junction estimates, estimated
+wire loads). Each names its bench. "Joined" marks a run of the bench by hand, outside CI, on the
+blocks as committed here; the other block figures come from each bench's run on its block before
+the blocks were joined, and their notes under `doc/notes/` name those runs. The model rows are
+estimates of the model (`lepod/model.py`) from block simulations at the corner. Nothing is drawn
+yet, so no figure comes from an extracted layout. The Limit column holds the specification's limits
+only, and a figure that misses one is marked (miss). `signoff run signoff/lepod.toml` judges every
+row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Loop locked, two runs | 1 | 0 (miss) | 0 (miss) | 1 | loop bench in `signoff run`, both runs |
-| Settling run: start from lock, last 10 cycles' span, counts | 14.2 ps, 0.359 ps, 30 to 30 | 6.8 ps, 27.6 ps, 30 to 30 | 26.8 ps, 26.8 ps, 30 to 30 | | schematic with oscillator and divider stand-ins fitted at the corner, loop bench in `signoff run`, 91, 116 and 84 cycles |
-| Transistor run: counts, start from lock, pairs judged, wrong corrections | 30 to 30, 6.9 ps, 9, 0 | 30 to 30, 6.7 ps, 9, 9 | 30 to 30, 6.9 ps, 9, 9 | | schematic, loop bench in `signoff run`, 10 cycles |
-| Divider cycles in each reference cycle, ct amplitude, vcobuf current | 15, 0.637 V, 4.22 mA | 30 (not dividing), 0.649 V, 3.66 mA | 15, 0.619 V, 4.22 mA | | schematic, loop bench in `signoff run`, last 4 cycles of the transistor run |
-| Band, gm code, Kvco, tank swing | 8, 0, 363 MHz/V, 0.989 V | 8, 0, 308 MHz/V, 0.911 V | 10, 0, 417 MHz/V, 0.994 V | | schematic, loop bench in `signoff run`, runs before the reference starts |
-| CPU per reference cycle, whole deck | 18.0 s | 16.6 s | 17.4 s | | schematic, loop bench in `signoff run`, first 20 ns of the transistor run, three corners at once |
-| CPU of the settling and transistor runs | 442 s, 241 s | 574 s, 222 s | 412 s, 238 s | | loop bench in `signoff run` |
-| MOS devices, whole deck and settling run | 549, 334 | 549, 334 | 549, 334 | | netlists of the loop bench |
-| Whole loop locked, outside CI | 1 (attempt 3), 0 (miss, attempt 5) | not run | 0 (miss, attempt 4) | 1 | schematic, loop bench with `--full`, attempts in `doc/notes/loop-lock-attempts.md` |
-| Oscillator lowest frequency (band 0, 0.3 V) | 6.902 GHz | 6.936 GHz | 6.856 GHz | at most 7.35 GHz | schematic, oscillator block bench `benches/blocks/vco.sp` |
-| Oscillator highest frequency (band 15, 0.9 V) | 8.121 GHz | 8.295 GHz | 7.961 GHz | at least 7.65 GHz | schematic, `benches/blocks/vco.sp` |
-| Least band overlap | 115 % | 49 % | 212 % | at least 30 % | schematic, `benches/blocks/vco.sp` |
-| Kvco near 7.5 GHz (0.5 to 0.7 V) | 302 MHz/V | 189 MHz/V | 386 MHz/V | | schematic, `benches/blocks/vco.sp` |
-| Divider range, trim code 3 (ff_cold: 7) | 7.325 to 8.05 GHz | codes 1 and 2 only, about 0.05 V swing (miss) | 7.369 to 7.975 GHz (miss) | 7.35 to 7.65 GHz | schematic, divider block bench `benches/blocks/divider.sp`, ideal drive |
-| Output swing and duty at the serializer input | 747 mVpp, 49.98 % | 698 mVpp, 49.97 % | 725 mVpp, 49.99 % | 400 mVpp, 47 to 53 % | schematic, `benches/blocks/outbuf.sp`, 0.5 V peak input, no mismatch |
-| Detector gain, gm codes 0 to 3 | 3.6, 5.8, 9.0, 11.6 uA/rad | 4.8 (code 1) | 5.4 (code 1) | | schematic, `benches/blocks/pd.sp`, vctrl held at 0.6 V |
-| Gate pulse width | 0.389 ns | 0.388 ns | 0.361 ns | | schematic, `benches/blocks/pd.sp`, ideal ib |
-| Oscillator drift at a fixed band, -40 to 125 C | -35.7 MHz | | | | schematic, `benches/blocks/vco_drift.sp`, tt process |
+| Loop locked, two runs | 1 | 1 | 1 | 1 | loop bench, joined |
+| Settling run: start from lock, last 10 cycles' span | 17.2 ps, 0.133 ps | 12.9 ps, 0.076 ps | 18.2 ps, 0.116 ps | | loop bench, joined, 93, 101 and 97 cycles, oscillator and dividers as stand-ins fitted at the corner |
+| Transistor run: counts, pairs judged, wrong corrections | 30, 9, 0 | 30, 9, 0 | 30, 9, 0 | | loop bench, joined, 10 cycles from 6 ps off lock |
+| Divider cycles in a reference cycle in the transistor run | 15 | 30 (not dividing) | 15 | | loop bench, joined |
+| Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 3, 0, 453 MHz/V | 8, 5, 2, 477 MHz/V | 10, 3, 0, 469 MHz/V | | loop bench, joined |
+| Model agreement with the settling run | 24.0 % (miss) | 51.0 % (miss) | 31.9 % (miss) | at most 20 % | loop bench, joined |
+| CPU per reference cycle, whole deck of 444 MOS | 21.1 s | 17.6 s | 21.0 s | | loop bench, joined, with up to nine simulations on the machine |
+| Oscillator lowest and highest frequency | 7.044, 7.973 GHz | 7.045, 8.121 GHz | 7.031, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, ss_hot joined |
+| Least band overlap | 314 % | 253 % | 400 % | at least 30 % | vco bench, ss_hot joined |
+| Kvco near 7.5 GHz, pushing | 386 MHz/V, -586 MHz/V | 454 MHz/V, -894 MHz/V | 369 MHz/V, -485 MHz/V | | vco bench, ss_hot joined |
+| Drift of a fixed band, -40 to 125 C | -110 MHz | -70 MHz | -124 MHz | | vco bench, ss_hot joined |
+| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.841 to 7.859 GHz (code 3) | 6.929 to 8.864 GHz (code 3) | 7.35 to 7.65 GHz | divider bench, ss_hot joined |
+| ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.457 V, 3.52 mA | 0.437 V, 4.42 mA | | divider bench, ss_hot joined |
+| Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
+| Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
+| Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
+| Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | MODEL_SS | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
+| Bandwidth, phase margin | 4.66 MHz, 63.4 deg | MODEL_SS2 | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
+| Cold-start lock time | 16.1 us | MODEL_SS3 | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
+| Reference spur | -60.3 dBc | fails, loop drifts 3.3 MHz (miss) | not run on the joined blocks | at most -42 dBc | spur bench, ss_hot joined |
+| Power, transistor deck | POWER_TT | | | at most 36 mW | power bench, joined; the logic's power is not included |
+| Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
-The specification's rows are judged by `signoff run signoff/lepod.toml`. Row lock_tt is met there.
-Apart from the loop, none of the figures above is a signoff figure yet, because their benches are
-block benches used during design, driven by ideal sources.
-
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. At ss_hot and ff_cold the loop does not lock because the gm cell adds charge of one sign
-when vctrl sits near 0.4 V (`doc/notes/gmcell-output-level.md`).
+At ss_hot the divider does not divide in the loop's transistor run at the trim code that the
+loop's own trim run chose (5), while the divider bench keeps code 3 there and divides. The rows
+and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
-You need the tools of this machine on PATH (xschem, ngspice, and the `signoff` command) and the
-SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). Each command below installs the Python packages
-it needs (numpy, scipy, matplotlib, pytest) and builds the netlists from the schematics first.
+You need the tools of this machine on PATH (xschem, ngspice, Icarus Verilog, Verilator, Yosys and
+the `signoff` command) and the SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). Each command below
+installs the Python packages it needs (numpy, scipy, matplotlib, pytest, cocotb) and builds the
+netlists from the schematics first.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole closed transistor loop at tt and writes the lock transient to `doc/lock_transient.png`. |
-| `make all deps && signoff sim signoff/lepod.toml loop --corner tt` | Runs the loop bench, the two runs that serve in CI, at one corner (about 20 minutes). |
-| `make test` | Runs the tests: measurement code and the lock judgement against known answers, the loop model, the deck writer, and the structure of every leaf netlist. |
-
-`bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, runs
-`signoff run signoff/lepod.toml` whole and prints `signoff/pending`.
+| `make test` | Runs the tests: measurement code and the lock judgement against known answers, the model, the plant, the bench readers and judges, the deck writer, and the structure of every leaf netlist. |
+| `bash .ci/run` | What CI runs: builds everything from source, runs `make test`, runs `signoff run signoff/lepod.toml` whole and prints `signoff/pending`. |
+| `make all deps && signoff sim signoff/lepod.toml BENCH --corner tt` | Runs one signoff bench at one corner (loop, vco, divider, duty, pd, spur, power, model, logic). |
+| `make logic` | Checks that Yosys reads the RTL and runs the logic bench in Icarus and Verilator. |
+| `make phase-noise` | Runs the model bench at tt and writes `doc/phase_noise.png`. |
+| `make loop` | Runs the whole closed transistor loop at tt and writes `doc/lock_transient.png` (about an hour). |
 
 ## Sign-off
 
@@ -83,68 +86,61 @@ a copy of the specification's rows. Only its last line `SIGNOFF PASS` is a sign-
 row is met its last line reads `SIGNOFF OPEN`, which means that everything that failed stands on
 the pending list.
 
+## Benches
+
+Every signoff bench is a command bench in `lepod/`, listed in `signoff/lepod.toml`, which includes
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its own decks and takes its currents from the real bias
+block. Run by hand, a bench takes the corner headers in `benches/corners/` and the netlists in
+`build/`. The block testbenches of the feedback chain, pfd and pump, vwin and bias stay plain decks
+in `benches/blocks/`.
+
+| Bench | Module | What it runs |
+|---|---|---|
+| loop | `lepod.loopbench` | the specification's two runs at the corner, below |
+| vco | `lepod.vcobench` | the oscillator with its coil and real loads, every band at three control levels, pushing, settling, pulls and drift |
+| divider, duty | `lepod.dividerbench` | vcobuf, ct coil, spdiv, outbuf and the serializer load, driven by a source fitted to the real oscillator at the corner; the trim chosen as the logic chooses it and both edges bisected |
+| pd | `lepod.pdbench` | pulser, sampler and gm cell on the real oscillator; gain, linear range, hold-in and pulse |
+| spur | `lepod.spurbench` | the loop in lock without the feedback dividers, the oscillator's phase sidebands, and 10 mV of supply ripple |
+| power | `lepod.powerbench` | the whole deck with every block on, each block's supply read apart |
+| model | `lepod.modelbench` | block runs at the corner, then the phase-domain model (`doc/model.md`) |
+| logic | `lepod.logicbench` | the RTL around the loop plant in Icarus and Verilator, and a reset test (`doc/logic.md`) |
+
 ## The loop bench
 
-`python3 -m lepod.loopbench` is the signoff bench `loop`. Inside signoff it includes
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; run by hand it takes the corner headers in
-`benches/corners/` and the netlists in `build/`. It does what the logic would do from a preset
-state, measures every value it uses at the corner it runs, and then shows lock by the
-specification's two runs:
+`python3 -m lepod.loopbench` shows lock by the specification's two runs at every corner:
 
 1. Runs the transistor deck before its reference starts at vctrl 0.4 V and 0.6 V, measures the
-   oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V, where
-   the varactor still tunes steeply. The gm cell is enabled as in lock, because enabling it pulls
-   the oscillator by 1.6 MHz at tt; the loop stays open until the first gate pulse.
-2. Runs the same deck up to just past a first ref edge at 12 ns, reads the frequency over the
-   4 ns before that edge, and steps vctrl once toward 7.5 GHz if it is more than 1 MHz off. This
-   run also gives the swing and common level of the tank, the sampling edge and the gate pulse.
-3. Chooses the gm code whose loop estimate gives the bandwidth nearest 4.3 MHz, and sets the
-   settling run's length from the sampled loop estimate (`lepod/loopmodel.py`, with the gm cell's
-   current limit), so that the loop has settled within 1 ps ten reference cycles before the end,
-   plus five cycles of margin.
-4. Settling run. The oscillator and the dividers (vco, vcobuf, spdiv, outbuf, cmldiv2, divmux,
-   tspc15, tspc8) are the stand-ins of `spice/behavioural.sp`. The oscillator's stand-in is fitted
-   to the transistor runs of steps 1 and 2 (frequency and gain about the preset, swing and common
-   level); the dividers' stand-ins divide by their ratios and feed only the disabled pfd and the
-   counter. The sampler, gm cell, pulser, filter, vwin, pfd, cp and bias stay on transistors. The
-   first ref edge lies about 16 ps from the expected lock point. settle_locked is 1 when, over the
-   last 10 reference cycles, every cycle holds exactly 30 oscillator cycles, the phase error moves
-   by at most 1 ps, and the start lay at least 10 ps from the final phase error.
-5. Transistor run. The whole transistor deck at the vctrl of step 2 for 10 reference cycles,
-   with its first ref edge 6 ps from the settling run's lock point. Up to that edge it is the
-   deck of step 2, so the edge is placed from that run's crossings. Every cycle must hold exactly
-   30 oscillator cycles, and every pair of cycles that starts at least 1.5 ps from the lock point
-   must move the filter's charge against the phase error (at least three such pairs). Pairs are
-   used because vwin, clocked at half the reference rate, loads vctrl differently in alternate
-   cycles (see the notes). The first 20 ns of this run are timed for the CPU per reference
-   cycle.
+   oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V.
+2. Measures, at the corner, the gm cell's charge per pulse against held input at every gm code,
+   the sampler's share of the tank swing and the dividing trim codes, with the model bench's block
+   decks, and keeps the trim code as the logic does.
+3. Runs the deck up to just past a first ref edge at 12 ns, reads the frequency over the 4 ns
+   before that edge, and steps vctrl once toward 7.5 GHz if it is more than 1 MHz off.
+4. Chooses the gm code whose bandwidth lies nearest 4.3 MHz, and sets the settling run's length
+   from the model with the measured characteristic, so that the loop has settled within 1 ps ten
+   reference cycles before the end, plus five cycles.
+5. Settling run: the oscillator and the dividers are the stand-ins of `spice/behavioural.sp`, the
+   oscillator's fitted to the transistor runs above (frequency and gain about the preset, swing
+   and common level). The sampler, gm cell, pulser, filter, vwin, pfd, pump and bias stay on
+   transistors. settle_locked is 1 when over the last 10 reference cycles every cycle holds
+   exactly 30 oscillator cycles, the phase error moves by at most 1 ps, and the start lay at least
+   10 ps from the final phase error. agreement_pct compares this run with the model from the same
+   start.
+6. Transistor run: the whole deck for 10 reference cycles, its first ref edge 6 ps from the
+   settling run's lock point. Every cycle must hold exactly 30 oscillator cycles, and every pair
+   of cycles that starts at least 1.5 ps from lock must move the filter's charge against the
+   phase error. The first 20 ns are timed for `cpu_s_per_cycle`.
 
-locked is 1 when both runs pass. Every figure that the bench prints names its run by its prefix
-(settle_ or transistor_); the transistor run also prints the ct amplitude, the vcobuf current and
-the number of divider cycles in each reference cycle, which show the self-powered divider dividing
-in the loop. The judgements are product code in `lepod/judge.py`, with known-answer tests in both
-orders in `tests/test_judge.py`.
+locked is 1 when both runs pass. Figures name their run by the prefix settle_ or transistor_.
+The judgements are product code in `lepod/judge.py`, with known-answer tests in both orders in
+`tests/test_judge.py`. Two runs serve at every corner because the whole loop takes about 100
+cycles at 17 to 21 s of CPU each, over 30 minutes of one core, and its preset runs add more. The
+bench always takes the two runs rather than choosing by a measured time, so that CI does the same
+work on every machine.
 
-Two runs serve because the whole loop takes over 30 minutes of one core a corner. The whole loop
-needs about 91 cycles at tt after a reference that starts at 60 ns (the oscillator's loads settle
-for tens of ns at a fixed vctrl), and open-loop runs of 62 ns each to preset vctrl within 0.2 MHz,
-because the detector holds only about 1 MHz of frequency error. At the 16 to 31 s of CPU per
-reference cycle that the bench has measured on this machine, that is 30 to 55 minutes for the run
-and 5 to 20 more for its preset. The bench always takes the two runs rather than choosing by a
-measured time, so that CI does the same work on every machine; it still prints
-`cpu_s_per_cycle` and the whole loop's projection (`projected_cpu_s`, the run alone).
-
-`make loop` runs the whole loop at tt (`--full`), which takes about an hour with its open-loop
-runs; `doc/notes/loop-lock-attempts.md` records its results, failures included. Its third run
-locked at tt (last 10 cycles within 0.593 ps, start 50.2 ps away), and `doc/lock_transient.png` is
-that run's plot. Its fifth run, with the bench as it is now, started 10.6 ps away and had not
-settled after 91 cycles (last 10 cycles within 1.216 ps, locked = 0), likely because the detector is
-weaker in the loop than the block-bench gain that sets the run length.
-
-`spice/behavioural.sp` holds behavioural stand-ins of every leaf. Besides the settling run above,
-they serve as a development aid: `--full --transistors LIST` keeps the named leaves on transistors
-and the rest on stand-ins. `doc/notes/loop-swaps.md` records what each swap changed when the loop
-was first closed.
+`make loop` runs the whole loop at tt (`--full`); `doc/notes/loop-lock-attempts.md` records its
+results, failures included, and `doc/lock_transient.png` is the plot of its third attempt, on the
+first cut of the blocks.
 
 ## Layout of the repository
 
@@ -152,9 +148,10 @@ was first closed.
 |---|---|
 | `xschem/` | Leaf schematics |
 | `spice/` | Coils, top level, serializer load, behavioural stand-ins |
-| `benches/blocks/` | Block benches used while designing each leaf |
-| `benches/corners/` | Corner headers for runs outside signoff |
-| `lepod/` | Raw-file reader, measurements, loop model, loop bench |
-| `tests/` | pytest tests |
+| `rtl/` | Start-up, band search, Kvco, trim and lock logic in SystemVerilog |
+| `lepod/` | Benches, measurements, judges, the model, the loop plant |
+| `benches/blocks/` | Block testbenches of the feedback chain, pfd and pump, vwin and bias |
+| `benches/corners/` | Corner and crossing headers for runs outside signoff |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs that the project writes, faults included |
 | `signoff/` | Configuration, locked limits and the pending list |
-| `doc/` | Design review, notes on design failures, plots |
+| `doc/` | Design review, model and logic guides, notes on design failures, plots |
