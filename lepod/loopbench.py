@@ -2,8 +2,9 @@
 
 import argparse
 import os
-from dataclasses import dataclass
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -113,9 +114,9 @@ class Bench:
     def simulate(self, name, vctrl, stop, ref_delay=REF_DELAY, pauses=(), **options):
         initial = {"xcore.vctrl": vctrl, "xcore.xlpf.zero": vctrl}
         options = dict(self.deck_options, **options)
-        instances = deck.core_statements(options.get("top", deck.TOP))[1]
+        top = Path(options.get("top", deck.TOP)).read_text()
         kicks = [TANK_KICK]
-        if any(instance == "xspdiv" for instance, _, _ in instances):
+        if re.search(r"(?im)^xspdiv\s", top):
             kicks.append(DIVIDER_KICK)
         path = self.folder / (name + ".sp")
         deck.write_deck(path, self.includes, self.vdd, self.band, self.trim, self.gm_code,
