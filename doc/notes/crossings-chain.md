@@ -69,6 +69,29 @@ input). tspc15 and tspc8 alone divide at both crossings; the fast-hot-low figure
 tspc8 come from a run with a 0.45 um diode in cmldiv2, which those parts of the testbench do not
 use.
 
+### Shared clock tail in cmldiv2
+
+cmldiv2 was also run with the sources of its four clock switches joined at one tail NMOS whose
+gate is the ib diode (17 MOS devices), so the clock pair steers a mirrored current instead of
+resting as two switches biased on. The runs used a chain-only deck taken from this testbench
+(schematic, real bias block, one tank frequency a run). None of these changes is in the
+schematic.
+
+| Tail | fast-hot-low, 7.5 GHz | ss_hot (8.1 GHz unless given) | cmldiv2 input, tt, small signal at 7.5 GHz |
+|---|---|---|---|
+| None (schematic) | latches balanced (ap 0.75 to 0.80 V) | chain divides | 12.32 fF a side |
+| 8 um | chain divides, ap 0.87 to 0.98 V, cmldiv2 1.08 mA | cmldiv2 divides, divmux gives no CMOS clock (0.37 to 0.71 V at 7.5 GHz), no division at 6.9, 7.5 or 8.1 GHz | 12.49 fF |
+| 16 um | chain divides (with the split-bias divmux), ap 0.68 to 0.99 V, cmldiv2 1.47 mA | ap 0.71 to 1.01 V, divmux output not full swing | 12.47 fF |
+
+The shared tail makes cmldiv2 divide at fast-hot-low and leaves the tank load within 0.2 fF.
+The input capacitance and the tail voltage come from a small-signal deck of cmldiv2 alone
+fed with 46 uA, the current it takes at tt. The tail node sits at 0.15 V (8 um) and 0.09 V
+(16 um), so the tail runs in triode and the latch current falls. The swing at ss_hot then no
+longer drives the present divmux, so the shared tail only works together with a divmux that
+needs less input (see the note on divmux at slow-cold).
+Taking the clock-switch gates to vdd instead of ib, with the 8 um tail, left the latches
+balanced at fast-hot-low (ap 0.89 to 0.91 V).
+
 At the corners, with the 0.3 um diode, the testbench passes at tt, ss_hot and ff_cold: the chain divides
 at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt), 4.5 GHz (ss_hot, 5 GHz
 fails) and 6 GHz or more (ff_cold), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt,

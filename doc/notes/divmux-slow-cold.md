@@ -31,8 +31,42 @@ that swing on without gain (schematic, chain alone, 12 ns).
 None of these is in the schematic, which keeps the two-inverter converter that divides at tt
 and ss_hot.
 
+A second set of converters was run in a chain-only deck taken from the fbdiv block testbench
+(schematic, real bias block, one tank frequency a run), with cmldiv2 given a shared clock tail
+(see the notes on the feedback chain at the crossings). Each one replaces R1 and R2 by a PMOS
+mirror (4 um diode at mn, 4 um mirror at mp), which adds 2 MOS devices and lets mp swing 0.40 to 0.48 V at slow-cold
+(between 0.27 and 0.78 V over the variants) instead of 0.36 V. The third row keeps the resistor loads.
+
+| Converter | Result |
+|---|---|
+| Mirror load, mp DC-coupled to the inverters (first inverter 2 um PMOS, 6 um NMOS) | slow-cold: stage1 0.47 to 0.95 V, out stays low |
+| Mirror load, first inverter PMOS at mp, NMOS a sink mirrored from ib (6 um and 7 um) | slow-cold: stage1 swings 0.45 V and its centre moves 0.24 V per um of sink, out stays at one rail |
+| Resistor loads kept, 1 um cross-coupled PMOS across mp and mn | slow-cold: mp 0.77 to 1.04 V, out 0.47 to 0.69 V |
+| Mirror load, the AC-coupled self-biased inverter kept | slow-cold: gate 0.42 to 0.75 V, out 0.41 to 0.82 V |
+| As above with two more inverters | slow-cold: out stays near 1.1 V |
+| Mirror load, split bias, 3 um PMOS and 6 um NMOS | see below |
+| Mirror load, split bias, 4 um PMOS and 6 um NMOS | ss_hot, 8.1 GHz: out 0.28 to 1.19 V, fewer than two fb edges after rst; slow-cold: the operating point fails |
+
+In the split-bias converter the first inverter's gates are AC-coupled from mp by two 6 x 6 um MIM
+capacitors (about 53 fF). The NMOS gate is fed from the ib diode and the PMOS gate from the mirror diode mn,
+both through 20 kOhm, so each device rests at the overdrive of its own bias diode instead of at
+the inverter threshold. It is the first converter here that gives a full CMOS swing at
+slow-cold (out 0.06 to 1.18 V at 7.5 GHz, first inverter 0.01 to 0.92 V over the run), and the chain divides
+with it at tt at 7.5 GHz (divmux and tspc15 take 0.96 mW) and at fast-hot-low at 7.5 GHz. It
+still fails, because nothing sets the rest level of the first inverter. The two bias currents
+are only ratioed, so the rest level sits near a rail and moves with the corner. At slow-cold
+the first inverter spends too little of each cycle above the output inverter's threshold, and
+tspc15 takes 3.6 uA, which means it does not count. At ss_hot (8.1 GHz) the output swings
+0.71 to 1.17 V. With a 4 um PMOS the operating point of the bias block at slow-cold no longer
+converges ("timestep too small" at xbias.nbias). The bench runs an operating point first, so
+that failure would also stop the testbench.
+
 ## Next step
 
-The conversion needs gain that does not rest on inverters near their threshold, such as a CML
-stage with regenerative PMOS loads in parallel with diode loads, sized at slow-cold, ahead of the
-first inverter.
+The split-bias converter gives the gain that slow-cold needs, but it needs a rest level held at
+the output inverter's threshold over the corners. A 20 kOhm feedback resistor from the first
+inverter's output to its NMOS gate (in place of the feed from ib), with the PMOS gate left at
+the mirror bias, was run once. At ss_hot and 8.1 GHz the output swung 0.14 to 1.06 V and tspc15
+took 0.14 mA, but fb gave fewer than two rising edges after rst. At slow-cold the operating point of the bias block
+failed again. That failure has to be cleared for every divmux load before the testbench can
+judge any converter at slow-cold.
