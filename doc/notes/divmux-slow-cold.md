@@ -45,6 +45,8 @@ mirror (4 um diode at mn, 4 um mirror at mp), which adds 2 MOS devices and lets 
 | Mirror load, the AC-coupled self-biased inverter kept | slow-cold: gate 0.42 to 0.75 V, out 0.41 to 0.82 V |
 | As above with two more inverters | slow-cold: out stays near 1.1 V |
 | Mirror load, split bias, 3 um PMOS and 6 um NMOS | see below |
+| Mirror load, split bias, 3 um PMOS and 5 um NMOS | slow-cold: out 0.55 to 1.19 V, tspc15 takes 3.5 uA and does not count |
+| Mirror load, split bias (3 um, 6 um), then the output inverter AC-coupled and self-biased | slow-cold: out 0.22 to 1.06 V, fb period 2.4 times 30 tank cycles; ss_hot, 8.1 GHz: out 0.16 to 0.93 V, fewer than two fb edges |
 | Mirror load, split bias, 4 um PMOS and 6 um NMOS | ss_hot, 8.1 GHz: out 0.28 to 1.19 V, fewer than two fb edges after rst; slow-cold: the operating point fails |
 
 In the split-bias converter the first inverter's gates are AC-coupled from mp by two 6 x 6 um MIM
@@ -68,5 +70,5 @@ the output inverter's threshold over the corners. A 20 kOhm feedback resistor fr
 inverter's output to its NMOS gate (in place of the feed from ib), with the PMOS gate left at
 the mirror bias, was run once. At ss_hot and 8.1 GHz the output swung 0.14 to 1.06 V and tspc15
 took 0.14 mA, but fb gave fewer than two rising edges after rst. At slow-cold the operating point of the bias block
-failed again. That failure has to be cleared for every divmux load before the testbench can
+failed again, also with the present cmldiv2. That failure has to be cleared for every divmux load before the testbench can
 judge any converter at slow-cold.
