@@ -455,12 +455,16 @@ def measure_all(bench, figures, sweep_only=False):
     log("divider stopped at trim %d" % far)
     stopped = bench.simulate("stopped", [Run("stopped", v75, band, LONG_STOP, LONG_STEP)],
                              divider_kick=False, keep=True, trim=far)["stopped"]
-    if divides(stopped.raw, LONG_STOP - FINAL_WINDOW) > 0.02:
-        raise BenchError("the divider divides at trim %d without its kick, so no stopped state "
-                         "was run" % far)
-    pulls = {"divider_stops": stopped.frequency - final,
-             "gm_cell_enable": final - results["gm_off"].frequency,
+    pulls = {"gm_cell_enable": final - results["gm_off"].frequency,
              "sel": results["sel_on"].frequency - final}
+
+    # A divider that starts unkicked at the far code has no stopped state that the trim search
+    # could reach, so that pull is reported as absent rather than measured
+    if divides(stopped.raw, LONG_STOP - FINAL_WINDOW) > 0.02:
+        log("note: the divider divides at trim %d without its kick, so no trim code stops it "
+            "and the pull of a stopped divider is not measured" % far)
+    else:
+        pulls["divider_stops"] = stopped.frequency - final
     for name, value in pulls.items():
         log("  pull of %s: %+.3f MHz" % (name, value / 1e6))
         figures["pull_%s_mhz" % name] = value / 1e6
