@@ -46,8 +46,8 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Least band overlap | 314 % | 253 % | 400 % | at least 30 % | vco bench, ss_hot joined |
 | Kvco near 7.5 GHz, pushing | 386 MHz/V, -586 MHz/V | 454 MHz/V, -894 MHz/V | 369 MHz/V, -485 MHz/V | | vco bench, ss_hot joined |
 | Drift of a fixed band, -40 to 125 C | -110 MHz | -70 MHz | -124 MHz | | vco bench, ss_hot joined |
-| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.841 to 7.859 GHz (code 3) | 6.929 to 8.864 GHz (code 3) | 7.35 to 7.65 GHz | divider bench, ss_hot joined |
-| ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.457 V, 3.52 mA | 0.437 V, 4.42 mA | | divider bench, ss_hot joined |
+| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.841 to 7.859 GHz (code 3) | 7.181 to 8.979 GHz (code 2) | 7.35 to 7.65 GHz | divider bench, ss_hot and ff_cold joined |
+| ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.457 V, 3.52 mA | 0.457 V, 4.42 mA | | divider bench, ss_hot and ff_cold joined |
 | Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
@@ -55,7 +55,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Bandwidth, phase margin | 4.66 MHz, 63.4 deg | MODEL_SS2 | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
 | Cold-start lock time | 16.1 us | MODEL_SS3 | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
 | Reference spur | -60.3 dBc | fails, loop drifts 3.3 MHz (miss) | not run on the joined blocks | at most -42 dBc | spur bench, ss_hot joined |
-| Power, transistor deck | POWER_TT | | | at most 36 mW | power bench, joined; the logic's power is not included |
+| Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
 At ss_hot the divider does not divide in the loop's transistor run at the trim code that the
