@@ -120,3 +120,33 @@ away and locked: the settling run started 14.2 ps from lock and held its last 10
 pairs judged. The preset read 0.74 MHz high over 8 to 12 ns, and the oscillator's slow settling
 carried the phase to 13.6 ps from lock by the end of the 10 cycles, with every correction still
 against it. ss_hot and ff_cold failed as before.
+
+## Two runs on the repaired blocks
+
+The gm cell now switches its outputs at their sources (note on the gm cell's output level), the
+pulser times its pulse by ramps against a resistor threshold, and the feedback chain, vwin and
+filter hold fewer devices (444 MOS in the whole deck). The loop bench now measures the gm cell's
+charge against held input, the sampled share of the swing and the trim code at the corner before
+it plans the runs.
+
+The first run of this kind stopped at ff_cold in the open-loop run: ngspice reported a time step
+too small at the varactors' control node 6 ps after start, since the varactor gates are coupled
+through MIMs and the tank started from an offset `.ic`. The tank and the divider are now started
+by short current pulses, as the oscillator bench does. At ss_hot the settling run then settled
+(last 10 cycles within 0.038 ps) but started only 8.9 ps from its lock point, because the lock
+point there lies about 7 ps from the tt value that placed the start, so settle_locked read 0. The
+start now lies 20 ps from that point instead of 16.
+
+With both changes, run by hand on the joined blocks, all three corners lock:
+
+| Corner | Settling run: start, last 10 span, cycles | Transistor run: counts, pairs, wrong | Divider in the transistor run |
+|---|---|---|---|
+| tt | 17.2 ps, 0.133 ps, 93 | 30, 9, 0 | 15 a reference cycle |
+| ss_hot | 12.9 ps, 0.076 ps, 101 | 30, 9, 0 | 30, not dividing at trim 5 |
+| ff_cold | 18.2 ps, 0.116 ps, 97 | 30, 9, 0 | 15 a reference cycle |
+
+In every transistor run the phase moved 4 to 18 ps away from the settling run's lock point over
+the 10 cycles while each pair corrected against it, so the transistor oscillator runs up to about
+3 MHz from the fitted stand-in once the reference starts. The model from the same start differs
+from the settling run by 24 to 51 % of the start (agreement_pct); the transistor loop crosses
+zero after about 13 cycles at tt where the model takes about 20.
