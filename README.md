@@ -51,10 +51,10 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
-| Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | MODEL_SS | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
-| Bandwidth, phase margin | 4.66 MHz, 63.4 deg | MODEL_SS2 | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
-| Cold-start lock time | 16.1 us | MODEL_SS3 | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
-| Reference spur | -60.3 dBc | fails, loop drifts 3.3 MHz (miss) | not run on the joined blocks | at most -42 dBc | spur bench, ss_hot joined |
+| Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | 0.130, 0.086 ps | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
+| Bandwidth, phase margin | 4.66 MHz, 63.4 deg | 3.91 MHz, 63.5 deg | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
+| Cold-start lock time | 16.1 us | 16.2 us | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
+| Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | not run on the joined blocks | at most -42 dBc | spur bench, tt and ss_hot joined; -60.3 dBc at tt before the blocks were joined |
 | Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
