@@ -34,8 +34,11 @@ Plan review
      - high
      - Hold capacitors of 25 to 50 fF and a dummy sampler in antiphase keep the tank load
        constant.
-     - Met at tt. The spur bench measures the oscillator's phase in lock with the sampler, dummy,
-       gm cell, filter and the pump off: -60.3 dBc at tt. See the pending list for the corners.
+     - Open on the joined blocks. The spur bench measures the oscillator's phase in lock with the
+       sampler, dummy, gm cell, filter and the pump off. Before the blocks were joined it read
+       -60.3 dBc at tt; on the joined blocks its loop runs 3 to 6 MHz from 7.5 GHz once the
+       reference starts, so the bench fails at tt and ss_hot (lepod:spec:reference_spur on the
+       pending list).
    * - 3
      - A pulse made of gate delays spreads the loop gain so far that the bandwidth leaves
        2.5 to 7.5 MHz at the slow and fast corners.
@@ -217,11 +220,12 @@ status column names the bench that covers each fix today and what it showed.
        out.
      - high
      - Every parameter measured at the corner in the same run.
-     - Met in the loop and model benches. The loop bench measures the detector's charge against
-       held input at every gm code, the sampler's share of the swing and the trim code at the
-       corner in the same run, with the model bench's block decks; the model bench takes every
-       parameter at the corner. The settling run's start is placed from the tt lock point with 20
-       ps of offset, because the lock point moves by up to 7 ps between corners.
+     - Met in the loop and model benches, but for the start. The loop bench measures the detector's
+       charge against held input at every gm code, the sampler's share of the swing and the trim
+       code at the corner in the same run, with the model bench's block decks; the model bench
+       takes every parameter at the corner. The settling run's start is placed 20 ps from the tt
+       lock point, because the lock point moves by up to 7 ps between corners (lock_start_placement
+       on the pending list).
    * - 23
      - Single changes to the lock judgement (window, tolerance, polarity, unwrap) left every test
        passing.
