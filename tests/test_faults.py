@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "cases" / "faults"
 
@@ -32,3 +34,12 @@ def test_band_bit_patch_swaps_bits_0_and_1(tmp_path):
     assert after["band0"] == before["band1"]
     assert after["band1"] == before["band0"]
     assert after["band2"] == before["band2"] and after["band3"] == before["band3"]
+
+
+@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.name)
+def test_every_fault_applies_to_the_tree(patch):
+    print("checking that", patch.name, "applies")
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
