@@ -42,10 +42,11 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 3, 0, 453 MHz/V | 8, 5, 2, 477 MHz/V | 10, 3, 0, 469 MHz/V | | loop bench, joined |
 | Model agreement with the settling run | 24.0 % (miss) | 51.0 % (miss) | 31.9 % (miss) | at most 20 % | loop bench, joined |
 | CPU per reference cycle, whole deck of 444 MOS | 21.1 s | 17.6 s | 21.0 s | | loop bench, joined, with up to nine simulations on the machine |
-| Oscillator lowest and highest frequency | 7.044, 7.973 GHz | 7.045, 8.121 GHz | 7.031, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, ss_hot joined |
-| Least band overlap | 314 % | 253 % | 400 % | at least 30 % | vco bench, ss_hot joined |
-| Kvco near 7.5 GHz, pushing | 386 MHz/V, -586 MHz/V | 454 MHz/V, -894 MHz/V | 369 MHz/V, -485 MHz/V | | vco bench, ss_hot joined |
-| Drift of a fixed band, -40 to 125 C | -110 MHz | -70 MHz | -124 MHz | | vco bench, ss_hot joined |
+| Oscillator lowest and highest frequency | 7.044, 8.018 GHz | 7.045, 8.121 GHz | 7.030, 7.915 GHz | at most 7.35, at least 7.65 GHz | vco bench, joined |
+| Least band overlap | 324 % | 253 % | 408 % | at least 30 % | vco bench, joined |
+| Kvco near 7.5 GHz, pushing | 438 MHz/V, -625 MHz/V | 454 MHz/V, -894 MHz/V | 438 MHz/V, -534 MHz/V | | vco bench, joined |
+| Drift of a fixed band, -40 to 125 C, window margin left | -109 MHz, -58 MHz (miss) | -70 MHz, +4.6 MHz | -132 MHz, -90 MHz (miss) | | vco bench, joined; the plan needs a margin of at least 0 |
+| Frequency error 10 ns after start, worst pull after hand-off | 2.92 MHz, 0.04 MHz | 0.43 MHz, 2.2 MHz (divider stopped) | 4.61 MHz, 0.03 MHz | | vco bench, joined; the plan allows 0.5 and 0.15 MHz; at tt and ff_cold no trim code stops the divider |
 | Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.841 to 7.859 GHz (code 3) | 7.181 to 8.979 GHz (code 2) | 7.35 to 7.65 GHz | divider bench, ss_hot and ff_cold joined |
 | ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.457 V, 3.52 mA | 0.457 V, 4.42 mA | | divider bench, ss_hot and ff_cold joined |
 | Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
