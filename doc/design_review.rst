@@ -163,21 +163,22 @@ status column names the bench that covers each fix today and what it showed.
      - Within 0.5 MHz of the final value 10 ns after start, and every state change after hand-off
        pulls by at most 0.15 MHz.
      - Partly met. vcobuf's bias nodes now settle in about 1 ns and the oscillator's tail gate in
-       about 10 ns, but the oscillator is still 1.8 to 5.2 MHz from its final frequency 10 ns after
-       start (vco bench, settle_mhz). The divider stopping pulls it by up to 9.6 MHz and the gm
-       cell's enable by up to 0.13 MHz (vco and pd benches). Pending as loop_settling_drift and
-       vco_pull_divider.
+       about 10 ns, but 10 ns after start the oscillator is still 2.92, 0.43 and 4.61 MHz from its
+       final frequency at tt, ss_hot and ff_cold (vco bench on the joined blocks, settle_mhz). The
+       divider stopping pulls it by 2.2 MHz at ss_hot, and at tt and ff_cold no trim code stops the
+       divider; sel and the gm cell's enable pull by at most 0.06 MHz. Pending as
+       loop_settling_drift and vco_pull_divider.
    * - 16
      - A fixed band falls by 35.7 MHz from -40 to 125 C, while 50 mV is left past a vwin threshold,
        so a band accepted cold loses lock hot.
      - high
      - vwin thresholds inward by the drift, and a fine range of at least one step plus twice the
        drift at every process corner.
-     - Open. With the real bias block a fixed band drifts by 83 to 124 MHz from -40 to 125 C,
-       because the bias current rises with temperature (19 MHz with an ideal 50 uA at tt), so no
-       vwin threshold pair leaves a margin at tt and ff_cold (vco bench, drift_mhz and
-       window_margin_mhz). vwlo and vwhi are separate outputs of the bias block at 0.45 V and vdd -
-       0.45 V. Pending as review_band_drift.
+     - Open. With the real bias block a fixed band drifts by 109, 70 and 132 MHz from -40 to 125 C
+       at tt, ss_hot and ff_cold, because the bias current rises with temperature (19 MHz with an
+       ideal 50 uA at tt), so the window margin is -58, +4.6 and -90 MHz (vco bench on the joined
+       blocks, drift_mhz and window_margin_mhz). vwlo and vwhi are separate outputs of the bias
+       block at 0.45 V and vdd - 0.45 V. Pending as review_band_drift.
    * - 17
      - The oscillator pushes by about -0.7 GHz/V, so 10 mV of 250 MHz ripple on vdd gives a spur
        near the limit.
@@ -286,9 +287,9 @@ The revised plan was read again and its cases worked by hand; nothing was simula
        available against 130 MHz needed.
      - medium
      - A mean Kvco of at least about 240 MHz/V at ss_hot.
-     - Met at the process corners. Kvco near 7.5 GHz is 369 to 386 MHz/V and the mean over the band
-       344 to 373 MHz/V at the corners (vco bench). The band drift of finding 16 grew with it, see
-       there.
+     - Met at the process corners. Kvco near 7.5 GHz is 438 to 454 MHz/V and the mean over the band
+       371 to 400 MHz/V at the corners (vco bench on the joined blocks). The band drift of finding
+       16 grew with it, see there.
    * - 29
      - A 0.25 us band-search window resolves 3.1 %, so a wrong call at ss_hot can end 4 bands away.
      - medium
@@ -438,7 +439,7 @@ for them. Each is entered here in short form, with what the design now does.
      - high
      - Measure the drift of a fixed band over temperature and supply, widen the fine range and
        move the vwin thresholds inward to leave room for it at both ends.
-     - Open. The vco bench shows a fixed band drifting by 83 to 124 MHz from -40 to 125 C with the
+     - Open. The vco bench shows a fixed band drifting by 70 to 132 MHz from -40 to 125 C with the
        real bias block, so no vwin threshold pair leaves margin at tt and ff_cold. Pending as
        review_band_drift.
    * - R5
