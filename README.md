@@ -55,9 +55,17 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | 0.130, 0.086 ps | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
 | Bandwidth, phase margin | 4.66 MHz, 63.4 deg | 3.91 MHz, 63.5 deg | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
 | Cold-start lock time | 16.1 us | 16.2 us | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
-| Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | not run on the joined blocks | at most -42 dBc | spur bench, tt and ss_hot joined; -60.3 dBc at tt before the blocks were joined |
+| Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | fails, loop runs 7.6 MHz off (miss) | at most -42 dBc | spur bench, joined (ff_cold in CI's signoff run); -60.3 dBc at tt before the blocks were joined |
 | Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
+
+CI's signoff run of commit adbce5c (schematic), whose circuits and benches are the ones committed
+here, passed 17 of its 22 spec items: the loop locked at tt, ss_hot and ff_cold (settling start
+17.3, 12.9 and 18.2 ps from lock, agreement 23.5, 48.5 and 31.3 %, 17.6, 14.3 and 14.7 s of CPU per
+reference cycle), and the vco, divider, duty, model, power and logic rows were met. The runs by
+hand above take the corner headers in `benches/corners/` and signoff its own, and their choices
+differ in places (gm code 1 at tt and trim 2 at ff_cold in CI). The five items that failed are on
+the pending list: reference_spur, model_agreement and the three flow rows.
 
 At ss_hot the divider does not divide in the loop's transistor run at the trim code that the
 loop's own trim run chose (5), while the divider bench keeps code 3 there and divides. The rows
