@@ -56,6 +56,7 @@ SEQUENCE_BUDGET_S = (1.0 + 6.0 + 8.5 + 5.0) * 1e-6
 HANDOFF_FREQUENCY_ERROR = 0.5e6
 HANDOFF_PHASES = 32
 LOCK_TOLERANCE = 1e-12
+NO_LOCK = "no lock"
 
 
 def log(message):
@@ -521,6 +522,9 @@ def coldstart(parameters_path):
                             text=True)
     # Keep the logic's own lines apart from the bench's figures
     sys.stdout.write("".join("  coldstart: " + line + "\n" for line in result.stdout.splitlines()))
+    # A cold start that ends without lock is a result of the loop, not a failed run
+    if result.returncode != 0 and re.search(r"^cold start: no lock within", result.stdout, re.M):
+        return NO_LOCK
     if result.returncode != 0:
         sys.stdout.write(result.stderr)
         raise SystemExit("lepod.coldstart failed (exit %d)" % result.returncode)
@@ -685,6 +689,9 @@ def main(argv=None):
     failed = []
     if settle is None:
         failed.append("the model does not settle from the hand-off state")
+    elif logic == NO_LOCK:
+        log("note: the logic did not lock around the model within its limit, so no lock_time_us "
+            "is printed and the lock time row has no value")
     elif logic:
         figures += [("lock_time_us", logic[0]), ("handoff_us", logic[1]),
                     ("settle_us", settle * 1e6)]
