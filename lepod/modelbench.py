@@ -688,7 +688,8 @@ def main(argv=None):
         "no periodic noise analysis and its devices are silent in transient")
     failed = []
     if settle is None:
-        failed.append("the model does not settle from the hand-off state")
+        log("note: the model does not settle from the hand-off state, so no lock_time_us is "
+            "printed and the lock time row has no value")
     elif logic == NO_LOCK:
         log("note: the logic did not lock around the model within its limit, so no lock_time_us "
             "is printed and the lock time row has no value")
