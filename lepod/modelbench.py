@@ -686,7 +686,6 @@ def main(argv=None):
     ] + list(free_running.items())
     log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "
         "no periodic noise analysis and its devices are silent in transient")
-    failed = []
     if settle is None:
         log("note: the model does not settle from the hand-off state, so no lock_time_us is "
             "printed and the lock time row has no value")
@@ -703,8 +702,6 @@ def main(argv=None):
         figures += [("lock_time_us", (SEQUENCE_BUDGET_S + settle) * 1e6),
                     ("settle_us", settle * 1e6)]
     report(figures)
-    if failed:
-        raise SystemExit("; ".join(failed))
     return 0
 
 
