@@ -1,7 +1,6 @@
 # Model bench
 
 import argparse
-import importlib.util
 import json
 import os
 import re
@@ -52,7 +51,6 @@ ISF_CHARGE = 10e-15
 NOISE_OFFSETS = (1e4, 1e8)
 
 # Cold start, with the sequence's own parts taken from the plan's budget until the logic runs
-SEQUENCE_BUDGET_S = (1.0 + 6.0 + 8.5 + 5.0) * 1e-6
 HANDOFF_FREQUENCY_ERROR = 0.5e6
 HANDOFF_PHASES = 32
 LOCK_TOLERANCE = 1e-12
@@ -514,9 +512,7 @@ def settle_from_handoff(values):
 
 
 def coldstart(parameters_path):
-    """Lock time from the logic's RTL closed around the plant, when the logic is present."""
-    if importlib.util.find_spec("lepod.coldstart") is None:
-        return None
+    """Lock time from the logic's RTL closed around the plant."""
     result = subprocess.run([sys.executable, "-m", "lepod.coldstart", "--parameters",
                              str(parameters_path)], cwd=deck.ROOT, capture_output=True,
                             text=True)
@@ -694,12 +690,6 @@ def main(argv=None):
             "is printed and the lock time row has no value")
     elif logic:
         figures += [("lock_time_us", logic[0]), ("handoff_us", logic[1]),
-                    ("settle_us", settle * 1e6)]
-    elif complete:
-        log("note: lock_time_us is the plan's sequence budget to hand-off (%.1f us: bias, band "
-            "search, loop gain, frequency lock), not a run of the logic, plus the model's "
-            "settling from hand-off" % (SEQUENCE_BUDGET_S * 1e6))
-        figures += [("lock_time_us", (SEQUENCE_BUDGET_S + settle) * 1e6),
                     ("settle_us", settle * 1e6)]
     report(figures)
     return 0
