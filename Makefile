@@ -11,9 +11,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES)))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists deps test loop logic logic-synth clean
-
-.PHONY: all netlists deps test loop phase-noise clean
+.PHONY: all netlists deps test loop logic logic-synth phase-noise clean
 
 all: netlists $(BUILD)/.spiceinit
 
