@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Timer
 
 from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_FORCE, REG_KVCO, REG_LOCK_CYCLES,
@@ -17,11 +18,12 @@ RESULTS = os.environ.get("LEPOD_LOGIC_RESULTS")
 SHORT_LOCK_CYCLES = 512
 LOCK_TIME_LIMIT_US = 30.0
 
-# Kvco window: 16 pairs 64 edges apart, stamps in 4 ns
+# Kvco window: 16 pairs 176 edges apart, stamps in 4 ns
 KVCO_PAIRS = 16
-KVCO_LAG = 64
+KVCO_LAG = 176
 STAMP_S = 4e-9
-GM_LIMITS = (131, 185, 262)
+GM_LIMITS = (360, 510, 721)
+KVCO_STARTS = (0.0, 61.3, 127.9, 203.6)
 
 
 def parameters(name, **changes):
@@ -63,6 +65,30 @@ def expected_trim(dividing):
     if last == 7:
         return min(first + 1, 7), True
     return (first + last) // 2, False
+
+
+def replay_kvco_error(kvco_hz_per_v, offsets_hz, phases_s, pairs=KVCO_PAIRS, lag=KVCO_LAG,
+                      f_lock_hz=7.5e9, span_v=0.6):
+    """Worst Kvco error of the windows on ideal cnt edges, over band offsets and window phases."""
+    weights = np.zeros(lag + pairs)
+    weights[:pairs] = -1
+    weights[lag:] = 1
+    edges = np.arange(lag + pairs)
+    phases = np.asarray(phases_s)[None, :, None]
+    worst = 0.0
+    for chunk in np.array_split(np.asarray(offsets_hz, dtype=float), max(1, len(offsets_hz) // 100)):
+        f_low = f_lock_hz + chunk - kvco_hz_per_v * span_v / 2
+        f_high = f_lock_hz + chunk + kvco_hz_per_v * span_v / 2
+        sums = []
+        for frequency in (f_low, f_high):
+            # Each edge is stamped by the first clk125 edge, rising or falling, at or after it
+            times = phases + edges[None, None, :] * (CNT_CYCLES / frequency)[:, None, None]
+            sums.append(np.ceil(times / STAMP_S) @ weights)
+        difference = sums[0][:, :, None] - sums[1][:, None, :]
+        scale = STAMP_S * f_low * f_high / (pairs * lag * CNT_CYCLES * span_v)
+        kvco = difference * scale[:, None, None]
+        worst = max(worst, float(np.abs(kvco / kvco_hz_per_v - 1).max()))
+    return worst
 
 
 def expected_gm(difference):
@@ -162,12 +188,12 @@ async def band_step(dut):
     await band_tie(dut, "band_step", stepped=True)
 
 
-async def kvco_case(dut, name):
+async def kvco_case(dut, name, starts=KVCO_STARTS, gm_known=None):
     params = parameters(name)
     failures = []
     readings = []
-    for start in (0.0, 61.3, 127.9, 203.6):
-        loop = await cold_start(dut, params, 25, until=lambda l: l.status.state == "flock",
+    for start in starts:
+        loop = await cold_start(dut, params, 35, until=lambda l: l.status.state == "flock",
                                 start_cycles=start)
         if loop.status.state != "flock":
             failures.append("start %.1f: no Kvco result (state %s)" % (start, loop.status.state))
@@ -189,6 +215,8 @@ async def kvco_case(dut, name):
               "start %.1f: gm %d, expected %s" % (start, gm, sorted(allowed)))
         check(failures, expected_gm(difference) == gm, "start %.1f: gm %d does not follow %d"
               % (start, gm, difference))
+        if gm_known is not None:
+            check(failures, gm == gm_known, "start %.1f: gm %d, known answer %d" % (start, gm, gm_known))
     record(name, failures, kvco_error_pct=readings)
 
 
@@ -200,6 +228,21 @@ async def kvco_low(dut):
 @cocotb.test()
 async def kvco_high(dut):
     await kvco_case(dut, "kvco_high")
+
+
+# Ends of the Kvco spread, with the band placed where the replay reads worst. The starts move the
+# cnt edges by 0, 1, 2 and 3 ns against the 4 ns stamps.
+KNOWN_STARTS = (0.0, 37.5, 75.0, 112.5)
+
+
+@cocotb.test()
+async def kvco_min(dut):
+    await kvco_case(dut, "kvco_min", starts=KNOWN_STARTS, gm_known=3)
+
+
+@cocotb.test()
+async def kvco_max(dut):
+    await kvco_case(dut, "kvco_max", starts=KNOWN_STARTS, gm_known=0)
 
 
 @cocotb.test()

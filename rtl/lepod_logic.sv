@@ -11,9 +11,9 @@ module lepod_logic #(
     parameter int TRIM_WINDOW   = 256,
     parameter int BACK_WINDOW   = 128,
     parameter int LOCK_CYCLES   = 5120,
-    parameter int GM_LIMIT_3    = 131,
-    parameter int GM_LIMIT_2    = 185,
-    parameter int GM_LIMIT_1    = 262,
+    parameter int GM_LIMIT_3    = 360,
+    parameter int GM_LIMIT_2    = 510,
+    parameter int GM_LIMIT_1    = 721,
     parameter int TOP_BAND_SLOW = 6528
 ) (
     input  logic        clk125,
@@ -89,7 +89,7 @@ module lepod_logic #(
     logic [3:0]  restarts;
 
     logic        window_start;
-    logic [6:0]  window_lag;
+    logic [7:0]  window_lag;
     logic [4:0]  window_pairs;
     logic        window_done;
     logic        window_timeout;
@@ -220,7 +220,7 @@ module lepod_logic #(
             count_fault      <= 1'b0;
             restarts         <= '0;
             window_start     <= 1'b0;
-            window_lag       <= 7'd24;
+            window_lag       <= 8'd24;
             window_pairs     <= 5'd8;
             detector_restart <= 1'b0;
         end else begin
@@ -263,7 +263,7 @@ module lepod_logic #(
                                 if (timer >= 16'(SETTLE_CYCLES - 1)) begin
                                     step         <= P_MEASURE;
                                     window_start <= 1'b1;
-                                    window_lag   <= bit_index[1] ? 7'd24 : 7'd48;
+                                    window_lag   <= bit_index[1] ? 8'd24 : 8'd48;
                                     window_pairs <= bit_index[1] ? 5'd8 : 5'd16;
                                 end
                             default:
@@ -296,7 +296,7 @@ module lepod_logic #(
                                 if (timer >= 16'(LEVEL_CYCLES - 1)) begin
                                     step         <= P_MEASURE;
                                     window_start <= 1'b1;
-                                    window_lag   <= 7'd64;
+                                    window_lag   <= 8'd176;
                                     window_pairs <= 5'd16;
                                 end
                             default:

@@ -4,7 +4,7 @@ module lepod_window (
     input  logic        clk,
     input  logic        reset_n,
     input  logic        start,
-    input  logic [6:0]  lag,
+    input  logic [7:0]  lag,
     input  logic [4:0]  pairs,
     input  logic        edge_seen,
     input  logic        edge_early,
@@ -26,9 +26,9 @@ module lepod_window (
     logic [7:0]  last;
 
     // Time-out at twice the nominal window, in half cycles
-    assign limit = 13'({8'(lag) + 8'(pairs), 4'b0000});
+    assign limit = 13'({9'(lag) + 9'(pairs), 4'b0000});
     assign stamp = edge_early ? ticks - 13'd1 : ticks;
-    assign last  = 8'(lag) + 8'(pairs) - 8'd1;
+    assign last  = lag + 8'(pairs) - 8'd1;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -70,7 +70,7 @@ module lepod_window (
                         index <= index + 8'd1;
                         if (index < 8'(pairs))
                             sum <= sum - 16'(stamp);
-                        else if (index >= 8'(lag))
+                        else if (index >= lag)
                             sum <= sum + 16'(stamp);
                         if (index == last) begin
                             phase <= IDLE;

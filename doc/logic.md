@@ -32,16 +32,22 @@ A bit is kept when the sum is at least 8·P·N, that is, when the band counts at
 search that ends at band 15 and still reads more than 6.25 % slow means that a divider drops edges,
 and the logic stops in the fault state.
 
-The Kvco windows use N = 64 and P = 16 (80 edges, 2.56 µs). The difference D of the two sums at vlo
-and vhi is 6.55·10⁻⁷ times Kvco in Hz/V at 7.5 GHz with vhi − vlo = 0.6 V (197 at 300 MHz/V). It sets
-gm as follows.
+The Kvco windows use N = 176 and P = 16 (192 edges, 6.14 µs). The difference D of the two sums at
+vlo and vhi is 1.80·10⁻⁶ times Kvco in Hz/V at 7.5 GHz with vhi − vlo = 0.6 V (541 at 300 MHz/V). It
+sets gm as follows.
 
 | D | Kvco at 0.6 V span | gm[1:0] |
 |---|---|---|
-| below 131 | below 200 MHz/V | 3 |
-| 131 to 184 | 200 to 283 MHz/V | 2 |
-| 185 to 261 | 283 to 400 MHz/V | 1 |
-| 262 and above | 400 MHz/V and above | 0 |
+| below 360 | below 200 MHz/V | 3 |
+| 360 to 509 | 200 to 283 MHz/V | 2 |
+| 510 to 720 | 283 to 400 MHz/V | 1 |
+| 721 and above | 400 MHz/V and above | 0 |
+
+The Kvco windows are long because the cnt period is close to eight stamps. Near 7.5 GHz every edge
+then falls at almost the same point of the 4 ns grid, the stamp errors no longer average out, and one
+grid step can move a whole sum by up to P. Only the slide of the edges across the grid over the window
+resolves the fraction, so the error falls as the window grows. With windows of 80 edges the replay
+below reads 31.9 % at 85 MHz/V.
 
 Lock is judged by a free-running difference that adds one every clk125 cycle and takes four at every
 cnt edge. It is zeroed at the first edge after each restart and judged at each edge. In lock it stays
@@ -153,6 +159,7 @@ amplitude_v, pulse_s, pulse_delay_s, f_ref_hz, n, dividing_trim_codes (8 boolean
 | tie_above, tie_below | band 8 at 7.5 GHz ± 0.1 %, 200 MHz/V, three starting phases | band 8, lock, vctrl inside the window |
 | band_step | band 8 at 7.5 GHz + 0.35 %, 200 MHz/V | as above, and at least one phase takes the band step |
 | kvco_low, kvco_high | 180 and 420 MHz/V, four starting phases | Kvco from D within 15 %, gm as D and the true Kvco give |
+| kvco_min, kvco_max | 85 and 500 MHz/V, band 8 at 7.5 GHz − 25.35 MHz and − 1.5 MHz, starting phases that move the edges by 0 to 3 ns | as above, and gm 3 and 0 |
 | edge_drift | cnt delay swept by 7 ns peak to peak over 30 µs | lock set, no lol, no restart |
 | offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, lol and a restart |
 | divider_silent, divider_slow | counter chain stopped, or counting 0.8 of the edges | fault state with count_fault, band 15 for the slow chain |
@@ -167,10 +174,12 @@ The trim, divider fault and lock loss cases set lock_cycles to 512 to keep the r
 
 ## Limits
 
-The Kvco count resolves 4 ns, because cnt is sampled on both edges of clk125 and ref itself does not
-reach the logic. Replaying the windows on ideal edges over every starting phase and band offset of
-±40 MHz gives a worst error of 2.2 % at 300 MHz/V, 8.5 % at 180 MHz/V, 14.3 % at 150 MHz/V, 18 % at
-120 MHz/V and 27 % at 85 MHz/V. Below about 150 MHz/V the gm code can be one step off. The count
-assumes vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
+Each stamp resolves 4 ns, because cnt is sampled on both edges of clk125 and ref itself does not reach
+the logic. The Kvco windows are sized for 85 to 500 MHz/V, the lowest and highest Kvco that any
+oscillator run has shown. Replaying them on ideal edges over band offsets of ±40 MHz and independent
+starting phases of the two windows gives a worst error of 11.5 % at 85 MHz/V, 9.2 % at 100 MHz/V,
+8.4 % at 120 MHz/V, 6.1 % at 150 MHz/V, 3.1 % at 200 MHz/V and 0.6 % at 500 MHz/V (the replay in the
+logic bench tests, 50 kHz steps of offset and 48 phases of each window). The count assumes
+vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
 
 The plant has no pull from the trim code, sel or the gm enable.
