@@ -178,8 +178,9 @@ Each stamp resolves 4 ns, because cnt is sampled on both edges of clk125 and ref
 the logic. The Kvco windows are sized for 85 to 500 MHz/V, the lowest and highest Kvco that any
 oscillator run has shown. Replaying them on ideal edges over band offsets of ±40 MHz and independent
 starting phases of the two windows gives a worst error of 11.5 % at 85 MHz/V, 9.2 % at 100 MHz/V,
-8.4 % at 120 MHz/V, 6.1 % at 150 MHz/V, 3.1 % at 200 MHz/V and 0.6 % at 500 MHz/V (the replay in the
-logic bench tests, 50 kHz steps of offset and 48 phases of each window). The count assumes
-vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
+8.4 % at 120 MHz/V, 6.1 % at 150 MHz/V, 3.1 % at 200 MHz/V and 0.6 % at 500 MHz/V (the replay in the logic
+bench tests, 50 kHz steps of offset and 48 phases of each window). The cases kvco_min and kvco_max
+read within 1 % in the bench, because four starting phases seldom meet the worst alignment, which only
+the replay covers. The count assumes vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
 
 The plant has no pull from the trim code, sel or the gm enable.
