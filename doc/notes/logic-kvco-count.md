@@ -24,4 +24,5 @@ on D scale with them to 360, 510 and 721. The cold start takes 7.2 µs longer.
    logic bench passes every case in Icarus and Verilator, and the new cases kvco_min (85 MHz/V, gm 3)
    and kvco_max (500 MHz/V, gm 0) read Kvco within 0.8 % and 0.13 % over their four starting phases.
    The cold start of the logic_nominal parameters locks in 23.4 µs, against 16.2 µs before
-   (lepod.coldstart, model). Met.
+   (lepod.coldstart, model). The model bench at tt, run by hand on the schematic blocks, reads a
+   lock time of 23.26 µs against 30 µs, with gm code 1 at 371 MHz/V; it read 16.1 µs before. Met.
