@@ -346,7 +346,9 @@ Each block bench of the first cut was run at tt, ss_hot, ff_cold and the two cro
        56.5 uA at ss_hot, pin near 0.9 V), and the feedback chain divides 6.9 to 8.1 GHz at tt,
        ss_hot and ff_cold on the real bias (fbdiv block testbench). It fails at both crossings: at
        slow-cold divmux gives no CMOS clock, and at fast-hot-low cmldiv2's latches stay balanced
-       (doc/notes/crossings-chain.md). Pending as chain_crossings and cmldiv2_bias_ss_hot.
+       (doc/notes/crossings-chain.md). A 1 um mirror diode with a split-bias divmux divides at both
+       crossings, tt and ss_hot, but the whole transistor deck then fails its operating point at
+       ss_hot, so it is not in the schematic. Pending as chain_crossings and cmldiv2_bias_ss_hot.
    * - 34
      - At slow-cold Kvco falls to 85 MHz/V and the least overlap to 7.1 %, and a lost start-up kick
        gave passing frequencies from a still tank.

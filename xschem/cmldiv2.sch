@@ -13,12 +13,12 @@ C {ipin.sym} 40 120 0 0 {name=p5 lab=en}
 C {ipin.sym} 40 150 0 0 {name=p6 lab=ib}
 C {iopin.sym} 40 180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 40 210 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 280 60 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 90 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {mirror input near 0.75 V, below the bias output headroom} 240 110 0 0 0.2 0.2 {}
+T {mirror input at 0.86 to 0.95 V; wider leaves too little latch current at slow-cold and ss_hot} 240 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 60 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 30 0 1 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 600 60 0 0 {name=l6 sig_type=std_logic lab=enb}
@@ -58,13 +58,13 @@ C {lab_pin.sym} 960 250 0 1 {name=l25 sig_type=std_logic lab=st1}
 C {lab_pin.sym} 920 280 0 0 {name=l26 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 960 310 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 280 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {clock switch, 4x diode} 880 330 0 0 0.2 0.2 {}
+T {clock switch, 13x diode} 880 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 280 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 250 0 1 {name=l29 sig_type=std_logic lab=sh1}
 C {lab_pin.sym} 1240 280 0 0 {name=l30 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1280 310 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 280 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {clock switch, 4x diode} 1200 330 0 0 0.2 0.2 {}
+T {clock switch, 13x diode} 1200 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 280 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 250 0 1 {name=l33 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1560 280 0 0 {name=l34 sig_type=std_logic lab=outn}
@@ -102,13 +102,13 @@ C {lab_pin.sym} 1600 470 0 1 {name=l53 sig_type=std_logic lab=st2}
 C {lab_pin.sym} 1560 500 0 0 {name=l54 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1600 530 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 500 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {clock switch, 4x diode} 1520 550 0 0 0.2 0.2 {}
+T {clock switch, 13x diode} 1520 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 500 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 470 0 1 {name=l57 sig_type=std_logic lab=sh2}
 C {lab_pin.sym} 1880 500 0 0 {name=l58 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1920 530 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 500 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {clock switch, 4x diode} 1840 550 0 0 0.2 0.2 {}
+T {clock switch, 13x diode} 1840 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=M14 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 690 0 1 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 720 0 0 {name=l62 sig_type=std_logic lab=mp}

@@ -56,37 +56,37 @@ C {lab_pin.sym} 280 310 0 0 {name=l26 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 320 340 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 310 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {tail b off when sel = 0} 240 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 310 0 0 {name=M8 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 310 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 280 0 1 {name=l29 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 600 310 0 0 {name=l30 sig_type=std_logic lab=biasa}
 C {lab_pin.sym} 640 340 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 310 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {tail 12x diode, swing on mp at slow-cold} 560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 310 0 0 {name=M9 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 8x diode, wide for low Vds} 560 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 310 0 0 {name=M9 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 280 0 1 {name=l33 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 920 310 0 0 {name=l34 sig_type=std_logic lab=biasb}
 C {lab_pin.sym} 960 340 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 310 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {tail 12x diode, swing on mp at slow-cold} 880 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 310 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 8x diode, wide for low Vds} 880 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 310 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 280 0 1 {name=l37 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1240 310 0 0 {name=l38 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1280 340 0 1 {name=l39 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 1280 310 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {pair a, narrow for less load on mp} 1200 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 310 0 0 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair a, low Vgs at 0.9 V input} 1200 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 310 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 280 0 1 {name=l41 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1560 310 0 0 {name=l42 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1600 340 0 1 {name=l43 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 1600 310 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {pair a, narrow for less load on mp} 1520 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 310 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair a, low Vgs at 0.9 V input} 1520 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 310 0 0 {name=M12 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 280 0 1 {name=l45 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1880 310 0 0 {name=l46 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1920 340 0 1 {name=l47 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1920 310 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {pair b, same as pair a} 1840 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 530 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 530 0 0 {name=M13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 500 0 1 {name=l49 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 280 530 0 0 {name=l50 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 320 560 0 1 {name=l51 sig_type=std_logic lab=tailb}
@@ -95,7 +95,7 @@ T {pair b, same as pair a} 240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 530 0 0 {name=R1 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 500 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 560 0 1 {name=l54 sig_type=std_logic lab=mp}
-T {2.4 k load, swing set by tail and mp load} 560 580 0 0 0.2 0.2 {}
+T {2.4 k load, about 0.8 V swing} 560 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 940 530 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 500 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 560 0 1 {name=l56 sig_type=std_logic lab=mn}
@@ -107,72 +107,32 @@ T {54 fF coupling into self-biased inverter} 1200 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1580 530 0 0 {name=R3 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1580 500 0 1 {name=l59 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1580 560 0 1 {name=l60 sig_type=std_logic lab=gate}
-T {20 k NMOS self-bias, corner 0.15 GHz} 1520 580 0 0 0.2 0.2 {}
+T {20 k bias feedback, corner 0.15 GHz} 1520 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 530 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 500 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 530 0 0 {name=l62 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 1880 530 0 0 {name=l62 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1920 560 0 1 {name=l63 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1920 530 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {gain stage, PMOS at the pb mirror} 1840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M15 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased gain stage} 1840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l65 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 280 750 0 0 {name=l66 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 320 780 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 750 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {self-biased, rests near the output inverter threshold} 240 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 750 0 0 {name=M16 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {self-biased gain stage} 240 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 750 0 0 {name=M16 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 720 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 750 0 0 {name=l70 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 640 780 0 1 {name=l71 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 600 750 0 0 {name=l70 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 640 780 0 1 {name=l71 sig_type=std_logic lab=out}
 C {lab_pin.sym} 640 750 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {push-pull, same densities as stage1} 560 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=M17 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 720 0 1 {name=l73 sig_type=std_logic lab=stage2}
+T {drives about 25 fF of tspc15 clock} 560 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 750 0 0 {name=M17 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 720 0 1 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 750 0 0 {name=l74 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 960 780 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 750 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {push-pull, trips at the stage1 rest level} 880 800 0 0 0.2 0.2 {}
+T {drives about 25 fF of tspc15 clock} 880 800 0 0 0.2 0.2 {}
 C {capa.sym} 1260 750 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 1260 720 0 1 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 780 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {wire estimate, clock to tspc15} 1200 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1580 750 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1580 720 0 1 {name=l79 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 1580 780 0 1 {name=l80 sig_type=std_logic lab=gatep}
-T {54 fF coupling to the PMOS gate} 1520 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 750 0 0 {name=R4 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 720 0 1 {name=l81 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1900 780 0 1 {name=l82 sig_type=std_logic lab=gatep}
-T {20 k PMOS bias feed} 1840 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 970 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 940 0 1 {name=l83 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 280 970 0 0 {name=l84 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 320 1000 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 970 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {1:1 copy of ib for the PMOS bias} 240 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 970 0 0 {name=M21 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 940 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 970 0 0 {name=l88 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 640 1000 0 1 {name=l89 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 640 970 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {PMOS diode, stage1 PMOS at 4x ib} 560 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 970 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 940 0 1 {name=l91 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 940 1000 0 1 {name=l92 sig_type=std_logic lab=gate3}
-T {37 fF coupling to the stage2 PMOS} 880 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 970 0 0 {name=R5 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 940 0 1 {name=l93 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1260 1000 0 1 {name=l94 sig_type=std_logic lab=gate3}
-T {20 k PMOS bias feed} 1200 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 970 0 0 {name=M22 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 940 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1560 970 0 0 {name=l96 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1600 1000 0 1 {name=l97 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1600 970 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {drives about 25 fF of tspc15 clock} 1520 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 970 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 940 0 1 {name=l99 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1880 970 0 0 {name=l100 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1920 1000 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 970 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {drives about 25 fF of tspc15 clock} 1840 1020 0 0 0.2 0.2 {}

@@ -81,9 +81,6 @@ ccount cntalone 0 5f
 .control
 set num_threads=1
 option method=trap
-* bleed every node to ground; the operating point at slow-cold otherwise
-* fails to converge on the bias block, depending on the netlist order
-option rshunt=1e10
 set failures = 0
 
 * bias currents taken by cmldiv2 and divmux

@@ -15,7 +15,7 @@ A stack of load, data pair, clock pair and tail does not fit under 1.2 V when th
 
 The clock pairs have no tail. Each tank side reaches its clock gates through a 37 fF MIM (C1, C2), and the gates
 are biased through 10.5 kOhm rppd resistors (R1, R2) from the 50 uA diode M2. Each clock switch (4 um) then
-mirrors the 1 um diode at 4:1 when the input is at rest, so the latch current still follows ib. The series MIM also
+mirrors the diode at 13:1 when the input is at rest, so the latch current still follows ib. The series MIM also
 keeps the load on the tank small.
 
 | Figure | Value | Source |

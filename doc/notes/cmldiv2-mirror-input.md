@@ -35,18 +35,15 @@ corners (chain of the fbdiv block testbench, schematic, real bias block).
 With a narrow diode the switch gates rest near 0.9 V, and at fast-hot-low (thresholds near
 0.3 V) both clock switches stay on through the whole cycle, so the latches stay balanced. With a
 wider diode the latch current falls, so the swing at ss_hot drops below what divmux needs, and
-at slow-cold with 0.45 um the latches no longer divide. With 0.3 um the chain passed tt, ss_hot and ff_cold, and
-cmldiv2 took 41 of the 56.5 uA at ss_hot because the bias output runs out of headroom above the
-0.95 V pin. Every divmux failure in the table comes from the smaller latch swing of a wider
-diode. With the reworked divmux (see the note on divmux at slow-cold) the diode is 1 um, and the
-chain divides at every corner and both crossings.
+at slow-cold with 0.45 um the latches no longer divide. The schematic keeps 0.3 um, which passes
+tt, ss_hot and ff_cold, and takes 41 of the 56.5 uA at ss_hot because the bias output runs out
+of headroom above the 0.95 V pin. A divider that meets both crossings needs a clock bias that is
+set apart from the latch current, for example a separate bias diode for the clock-switch gates.
 
 | Corner | ib taken | ib pin | cmldiv2 supply at 7.5 GHz | fbdiv block testbench |
 |---|---|---|---|---|
-| tt | TT_IB | TT_PIN | TT_ICML | TT_PASS |
-| ss_hot | 54.6 uA of 56.5 | 0.75 V | 1.06 mA | passes |
-| ff_cold | FF_IB | FF_PIN | FF_ICML | FF_PASS |
-| slow-cold | 30.2 uA of 30.9 | 0.73 V | 0.92 mA | passes |
-| fast-hot-low | 76.6 uA of 78.7 | 0.68 V | 1.40 mA | passes |
-
-Every figure is from the schematic with the 1 um diode, on the real bias block.
+| tt | 46.0 uA of 49.0 | 0.91 V | 1.99 mA | passes |
+| ss_hot | 41.0 uA of 56.5 | 0.95 V | 1.55 mA | passes |
+| ff_cold | 45.1 uA of 46.6 | 0.85 V | | passes |
+| slow-cold | 29.0 uA of 30.9 | 0.90 V | 1.49 mA | cmldiv2 divides, divmux fails |
+| fast-hot-low | 61.2 uA of 78.7 | 0.90 V | 1.89 mA | cmldiv2 does not divide |

@@ -50,54 +50,31 @@ of up to 29 mV are a fifth of the 0.15 V by which the thresholds sit inside the 
 
 The tank is driven at 0.85 V peak differential through 30 Ohm per side. A chain run divides when
 cmldiv2 gives exactly 2 tank cycles in each of 9 output periods and tspc15 exactly 15 divmux
-cycles in each of 2 periods after rst. cmldiv2 has a 1 um mirror diode, and divmux converts with
-a split-bias gain stage and a push-pull stage (see the note on divmux at slow-cold).
-
-| Figure | slow-cold | fast-hot-low | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Chain at 6.9, 7.5 and 8.1 GHz | divides | divides | TT_CHAIN | divides | FF_CHAIN |
-| ib taken by cmldiv2, of the bias output | 30.2 of 30.9 uA | 76.6 of 78.7 uA | TT_IB | 54.6 of 56.5 uA | FF_IB |
-| cmldiv2 ib pin | 0.73 V | 0.68 V | TT_PIN | 0.75 V | FF_PIN |
-| divmux output at 7.5 GHz | -0.04 to 1.23 V | -0.03 to 1.20 V | TT_CLK | -0.03 to 1.21 V | FF_CLK |
-| cmldiv2 supply at 7.5 GHz | 0.92 mA | 1.40 mA | TT_ICML | 1.06 mA | FF_ICML |
-| divmux and tspc15 at 7.5 GHz | 0.96 mW | 1.71 mW | TT_P | 1.28 mW | FF_P |
-| tspc15 alone, highest clock divided | 5 GHz | 6 GHz or more | TT_F15 | 4.5 GHz | FF_F15 |
-| tspc15 from the 17 wrong states | 17 recovered | 17 recovered | 17 recovered | 17 recovered | FF_WS |
-| tspc8 alone, cycles per period | 8 | 8 | 8 | 8 | FF_T8 |
-
-The runs are in /tmp/runs/chain/fb_CORNER (schematic, real bias block). The testbench bleeds
-every node to ground through 10 GOhm (`rshunt`), because with the new divmux the operating point
-at slow-cold failed on the bias block (every node NaN) for some netlist orders of the same
-devices, while it converged for others. The bleed moves no figure above.
-
-The wider diode lowers the rest bias of the clock switches, so they turn off for part of each
-cycle at fast-hot-low and the latches divide there. It also leaves the bias output enough
-headroom, so cmldiv2 takes 97 % or more of its current at every corner and crossing. The latch
-swing at ss_hot falls to about 0.3 V a side, which the present divmux converts.
-
-The tank load moves with the clock-switch bias. In a small-signal deck of cmldiv2 alone at tt
-(7.5 GHz, 0.6 V input common mode) the input capacitance is CIN_NEW a side with 48.2 uA, the
-current it now takes at tt, against CIN_OLD with the 0.3 um diode and 46 uA.
-
-### Earlier schematic at the crossings
-
-With a 0.3 um diode and the two-inverter divmux the chain did not divide at either crossing.
+cycles in each of 2 periods after rst. The cmldiv2 mirror diode is 0.3 um, as in the schematic.
 
 | Figure | slow-cold | fast-hot-low |
 |---|---|---|
 | ib taken by cmldiv2, its pin | 29.0 uA, 0.90 V | 61.2 uA, 0.90 V |
 | cmldiv2 at 6.9, 7.5 and 8.1 GHz | divides | latches stay balanced, no division |
 | divmux output at 7.5 GHz | 0.41 to 0.70 V, no CMOS clock | 0.55 to 0.62 V (no input) |
+| tspc15 alone, highest clock divided | 5 GHz (5.5 GHz fails) | 6 GHz or more |
+| tspc15 from the 17 wrong states | 17 recovered | 17 recovered |
+| tspc8 alone, cycles per period | 8 | 8 |
 
-At slow-cold divmux gave no CMOS clock. At fast-hot-low the clock switches of cmldiv2 rested
-near 0.9 V with thresholds near 0.3 V, so both stayed on and the latches stayed balanced.
+The chain does not divide at either crossing. At slow-cold divmux gives no CMOS clock (see the
+note on divmux at slow-cold). At fast-hot-low the clock switches of cmldiv2 rest near 0.9 V with
+thresholds near 0.3 V, so both stay on and the latches stay balanced. A wider mirror diode makes
+cmldiv2 divide at fast-hot-low but loses slow-cold and ss_hot (see the note on the cmldiv2 mirror
+input). tspc15 and tspc8 alone divide at both crossings; the fast-hot-low figures of tspc15 and
+tspc8 come from a run with a 0.45 um diode in cmldiv2, which those parts of the testbench do not
+use.
 
 ### Shared clock tail in cmldiv2
 
 cmldiv2 was also run with the sources of its four clock switches joined at one tail NMOS whose
 gate is the ib diode (17 MOS devices), so the clock pair steers a mirrored current instead of
 resting as two switches biased on. The runs used a chain-only deck taken from this testbench
-(schematic, real bias block, one tank frequency a run). The shared tail is not in the
+(schematic, real bias block, one tank frequency a run). None of these changes is in the
 schematic.
 
 | Tail | fast-hot-low, 7.5 GHz | ss_hot (8.1 GHz unless given) | cmldiv2 input, tt, small signal at 7.5 GHz |
@@ -115,19 +92,45 @@ needs less input (see the note on divmux at slow-cold).
 Taking the clock-switch gates to vdd instead of ib, with the 8 um tail, left the latches
 balanced at fast-hot-low (ap 0.89 to 0.91 V).
 
+At the corners, with the 0.3 um diode, the testbench passes at tt, ss_hot and ff_cold: the chain divides
+at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt), 4.5 GHz (ss_hot, 5 GHz
+fails) and 6 GHz or more (ff_cold), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt,
+1.06 mW at ss_hot and 1.20 mW at ff_cold.
+
 ## Attempts
 
-Each attempt ran in a chain-only deck taken from the fbdiv block testbench (schematic, real bias
-block, one tank frequency a run, /tmp/runs/chain) unless the block testbench is named.
+The attempts ran in a chain-only deck taken from the fbdiv block testbench (schematic, real bias
+block, one tank frequency a run, /tmp/runs/chain) unless the block testbench is named. None of
+them is in the schematic.
 
-1. cmldiv2 with the 8 um shared tail and the earlier divmux, rerun: cmldiv2 divides at
-   fast-hot-low, ss_hot and slow-cold at 7.5 GHz, but the tail sits at 0.15 V and the latch
-   outputs swing only 0.88 to 1.00 V at ss_hot, so divmux gives no CMOS clock at ss_hot or
-   slow-cold. Not kept.
-2. cmldiv2 with a 1 um diode and the earlier divmux: cmldiv2 divides at slow-cold, ss_hot and
-   fast-hot-low (latch outputs 0.73 to 1.05 V at ss_hot), takes 54.6 uA at ss_hot, and the chain
-   divides at fast-hot-low. divmux fails at slow-cold (output 0.40 to 0.71 V) and at ss_hot (7.5
-   and 8.1 GHz). The diode is kept, and divmux is reworked in the attempts of the note on divmux
-   at slow-cold.
-3. With the divmux of that note (attempt 7 there), the fbdiv block testbench passes at slow-cold,
-   fast-hot-low, ss_hot, TT_ATTEMPT. Met at both crossings.
+1. The 8 um shared tail with the present divmux, rerun: cmldiv2 divides at fast-hot-low, ss_hot
+   and slow-cold at 7.5 GHz, but the tail sits at 0.15 V and the latch outputs swing only 0.88 to
+   1.00 V at ss_hot, so divmux gives no CMOS clock at ss_hot or slow-cold.
+2. A 1 um mirror diode with the present divmux: cmldiv2 divides at slow-cold, ss_hot and
+   fast-hot-low (latch outputs 0.73 to 1.05 V at ss_hot) and takes 54.6 uA at ss_hot with its pin
+   at 0.75 V, and the chain divides at fast-hot-low. divmux fails at slow-cold (output 0.40 to
+   0.71 V) and at ss_hot (7.5 and 8.1 GHz).
+3. The 1 um diode with the split-bias divmux with a push-pull stage (attempt 7 in the note on
+   divmux at slow-cold): the fbdiv block testbench passes at slow-cold, fast-hot-low, tt and
+   ss_hot, with `option rshunt=1e10` added because its operating point at slow-cold otherwise
+   failed on the bias block for some netlist orders (runs /tmp/runs/chain/fb_CORNER, figures
+   below). ff_cold was not run. The input capacitance of cmldiv2 moves from 12.32 fF to 12.33 fF
+   a side (small-signal deck of cmldiv2 alone at tt, 7.5 GHz, 46 and 48.2 uA). The loop bench at
+   ss_hot then stopped before its first transient, because the operating point of the whole
+   transistor deck does not converge (/tmp/runs/chain/loop_ss_hot). Not kept.
+
+| Attempt 3, fbdiv block testbench | slow-cold | fast-hot-low | tt | ss_hot |
+|---|---|---|---|---|
+| Chain at 6.9, 7.5 and 8.1 GHz | divides | divides | divides | divides |
+| ib taken by cmldiv2, of the bias output | 30.2 of 30.9 uA | 76.6 of 78.7 uA | 48.3 of 49.0 uA | 54.6 of 56.5 uA |
+| cmldiv2 ib pin | 0.73 V | 0.68 V | 0.70 V | 0.75 V |
+| divmux output at 7.5 GHz | -0.04 to 1.23 V | -0.03 to 1.20 V | -0.04 to 1.29 V | -0.03 to 1.21 V |
+| cmldiv2 supply at 7.5 GHz | 0.92 mA | 1.40 mA | 1.21 mA | 1.06 mA |
+| divmux and tspc15 at 7.5 GHz | 0.96 mW | 1.71 mW | 1.44 mW | 1.28 mW |
+| tspc15 alone, highest clock divided | 5 GHz | 6 GHz or more | 6 GHz or more | 4.5 GHz |
+| tspc15 from the 17 wrong states, tspc8 | 17, 8 | 17, 8 | 17, 8 | 17, 8 |
+
+The 1 um diode lowers the rest bias of the clock switches, so they turn off for part of each
+cycle at fast-hot-low and the latches divide there, and it leaves the bias output enough headroom
+for cmldiv2 to take 97 % or more of its current. It only works with a divmux that converts about
+0.3 V a side, and the one found so far breaks the operating point of the whole deck.

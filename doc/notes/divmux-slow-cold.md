@@ -63,57 +63,56 @@ tspc15 takes 3.6 uA, which means it does not count. At ss_hot (8.1 GHz) the outp
 converges ("timestep too small" at xbias.nbias). The bench runs an operating point first, so
 that failure would also stop the testbench.
 
-The split-bias converter gave the gain that slow-cold needs, but nothing set the rest level of
-its first inverter, and a 20 kOhm feedback resistor from that inverter's output to its NMOS gate
-(PMOS gate left at the mirror bias) gave fewer than two fb edges at ss_hot and 8.1 GHz.
+## Next step
 
-The attempts below ran with cmldiv2 on a 1 um mirror diode (latch outputs about 0.3 V a side at
-ss_hot), in the chain-only deck unless the fbdiv block testbench is named.
+The split-bias converter gives the gain that slow-cold needs, but it needs a rest level held at
+the output inverter's threshold over the corners. A 20 kOhm feedback resistor from the first
+inverter's output to its NMOS gate (in place of the feed from ib), with the PMOS gate left at
+the mirror bias, was run once. At ss_hot and 8.1 GHz the output swung 0.14 to 1.06 V and tspc15
+took 0.14 mA, but fb gave fewer than two rising edges after rst. At slow-cold the operating point of the bias block
+failed again, also with the present cmldiv2. That failure has to be cleared for every divmux load before the testbench can
+judge any converter at slow-cold.
 
-1. NMOS self-biased through 20 kOhm from the stage output, PMOS gate coupled from mp and fed from
-   a PMOS diode at 1x ib (stage PMOS 6 um at 4x ib), output inverter DC-coupled: the stage swings
-   0.35 to 1.02 V at slow-cold from 0.26 V on mp, but it rests at 0.68 to 0.72 V over the corners
-   and crossings against an output inverter threshold of 0.57 to 0.64 V, and out stays at 0.0 to
+## Attempts with a 1 um cmldiv2 diode
+
+These ran with cmldiv2 on a 1 um mirror diode (latch outputs about 0.3 V a side at ss_hot), in the
+chain-only deck of the notes on the feedback chain at the crossings unless the fbdiv block
+testbench is named. The first stage's NMOS is self-biased through 20 kOhm from its output, and
+its PMOS gate is coupled from mp and fed through 20 kOhm from a 1.5 um PMOS diode that carries a
+1:1 copy of ib, so both devices run at a set current density with more overdrive than an
+inverter held at its own threshold.
+
+1. First stage 6 um PMOS and 3 um NMOS, output inverter DC-coupled: the stage swings 0.35 to
+   1.02 V at slow-cold from 0.26 V on mp, but it rests at 0.68 to 0.72 V over the corners and
+   crossings against an output inverter threshold of 0.57 to 0.64 V, and out stays at 0.0 to
    0.32 V.
 2. As 1 with a 6 um NMOS, which brings the rest level within 0.05 V of the threshold everywhere:
    out 0.0 to 0.44 V at slow-cold, because the output inverter cannot follow.
-3. As 2, the stage coupled into a self-biased 3 um / 1.5 um inverter before the output inverter:
-   that inverter swings only 0.37 to 0.80 V at slow-cold from 0.6 V at its gate.
+3. As 2, coupled into a self-biased 3 um / 1.5 um inverter before the output inverter: that
+   inverter swings only 0.37 to 0.80 V at slow-cold from 0.6 V at its gate.
 4. As 2, the output inverter replaced by a push-pull stage whose NMOS gate is DC-coupled to the
-   first stage and whose PMOS gate is coupled and fed from the PMOS diode, so both devices run at
-   the first stage's current densities and the stage trips at its rest level: out 0.05 to 0.89 V
-   at slow-cold and 0.03 to 1.03 V at ss_hot (8.1 GHz), but tspc15 counts 20 on the slow edges.
+   first stage and whose PMOS gate is coupled through 37 fF and fed from the PMOS diode, so both
+   devices run at the first stage's densities: out 0.05 to 0.89 V at slow-cold and 0.03 to 1.03 V
+   at ss_hot (8.1 GHz), but tspc15 counts 20 on the slow edges.
 5. As 4, with the push-pull stage at 4 um a side driving a 6 um / 3 um output inverter: the chain
    divides at ss_hot (8.1 GHz) and slow-cold (7.5 GHz), but the fbdiv block testbench fails at
    slow-cold and 8.1 GHz, where mp swings only 0.23 V.
-6. mp carries both coupling capacitors and the first stage's Miller load, and swings 0.23 V while
-   mn swings 0.5 V. A 4 um pair alone, or with a 4 um first stage, leaves mp at 0.23 to 0.28 V.
-   A 12x tail with 1.6 kOhm loads fails at slow-cold (8.1 GHz).
-7. As 5 with a 4 um select pair and a 12x tail on the 2.4 kOhm loads: the chain divides at
-   slow-cold, ss_hot and fast-hot-low at 8.1 GHz (mp 0.66 to 0.96 V at slow-cold and 0.39 to
-   0.74 V at ss_hot). The fbdiv block testbench passes at slow-cold, fast-hot-low, ss_hot,
-   TT_ATTEMPT. This is the schematic.
+6. mp carries both coupling capacitors and the first stage's Miller load, and swings 0.23 V where
+   mn swings 0.5 V. A 4 um select pair alone, or with a 4 um first stage, leaves mp at 0.23 to
+   0.28 V. A 12x tail with 1.6 kOhm loads fails at slow-cold (8.1 GHz).
+7. As 5 with a 4 um select pair and a 12x tail on the 2.4 kOhm loads (21 MOS devices instead of
+   17): the fbdiv block testbench passes at slow-cold, fast-hot-low, tt and ss_hot (figures in
+   the note on the feedback chain at the crossings), and divmux with tspc15 takes 1.44 mW at tt.
+   The push-pull output has no DC level of its own, because two current sources meet there, and
+   the operating point of the whole transistor deck of the loop bench at ss_hot does not converge
+   with it (timestep too small at the oscillator's vtune). With the previous divmux, or with the
+   1 um diode alone, the same deck converges in 9 to 12 s.
+8. As 7 with the push-pull PMOS self-biased from its own output through 20 kOhm: the whole deck
+   converges (16 s), but the output rests at 0.46 V at ss_hot and slow-cold, below the output
+   inverter's threshold, and the chain fails at slow-cold (8.1 GHz). A 6 um NMOS in the output
+   inverter also fails there. A 100 kOhm rhigh from the push-pull output back to the first stage
+   leaves the output at 0.84 V and fails there too.
 
-Two variants aimed at the operating point were run as well. The push-pull PMOS self-biased from
-its own output instead of the PMOS diode rests at 0.46 V at ss_hot and slow-cold, below the
-output inverter's threshold, and the chain fails at slow-cold (8.1 GHz). A 100 kOhm rhigh from the
-push-pull output back to the first stage leaves the rest level near 0.84 V and also fails there.
-
-## Fix
-
-The select pairs are 4 um wide on a 12x tail with 2.4 kOhm loads. mp drives the first stage
-through two 54 fF MIMs: the NMOS gate (6 um) is self-biased from the stage output through
-20 kOhm, and the PMOS gate (6 um) is fed through 20 kOhm from a 1.5 um PMOS diode that carries a
-1:1 copy of ib. Both devices then run at a set current density with more overdrive than an
-inverter held at its own threshold, and the stage rests at the NMOS gate voltage of that density.
-The push-pull stage (4 um a side) takes its NMOS gate from the first stage and its PMOS gate
-through a 37 fF MIM from the same PMOS diode, so it trips at the first stage's rest level. A 6 um /
-3 um inverter drives tspc15. The block holds 21 MOS devices instead of 17.
-
-| Corner | out at 7.5 GHz | divmux supply | divmux and tspc15 | Source |
-|---|---|---|---|---|
-| slow-cold | -0.04 to 1.23 V | 0.63 mA | 0.96 mW | schematic, fbdiv block testbench |
-| fast-hot-low | -0.03 to 1.20 V | 1.24 mA | 1.71 mW | schematic, fbdiv block testbench |
-| tt | TT_CLK | TT_IMUX | TT_P | schematic, fbdiv block testbench |
-| ss_hot | -0.03 to 1.21 V | 0.91 mA | 1.28 mW | schematic, fbdiv block testbench |
-| ff_cold | FF_CLK | FF_IMUX | FF_P | schematic, fbdiv block testbench |
+The next step is a push-pull stage with a DC level of its own that sits at the output inverter's
+threshold, for example the self-biased PMOS of attempt 8 with the output inverter's threshold
+set by a replica of that stage.
