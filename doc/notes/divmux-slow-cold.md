@@ -110,7 +110,8 @@ inverter held at its own threshold.
 8. As 7 with the push-pull PMOS self-biased from its own output through 20 kOhm: the whole deck
    converges (16 s), but the output rests at 0.46 V at ss_hot and slow-cold, below the output
    inverter's threshold, and the chain fails at slow-cold (8.1 GHz). A 6 um NMOS in the output
-   inverter also fails there. A 100 kOhm rhigh from the push-pull output back to the first stage
+   inverter also fails there, and so does an 8 um push-pull PMOS over a 3 um NMOS (rest 0.57 V
+   at ss_hot), with a 3 um output NMOS (out 0.12 to 1.13 V) or a 4 um one (tspc15 counts 20). A 100 kOhm rhigh from the push-pull output back to the first stage
    leaves the output at 0.84 V and fails there too.
 
 The next step is a push-pull stage with a DC level of its own that sits at the output inverter's
