@@ -96,3 +96,41 @@ At the corners, with the 0.3 um diode, the testbench passes at tt, ss_hot and ff
 at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt), 4.5 GHz (ss_hot, 5 GHz
 fails) and 6 GHz or more (ff_cold), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt,
 1.06 mW at ss_hot and 1.20 mW at ff_cold.
+
+## Attempts
+
+The attempts ran in a chain-only deck taken from the fbdiv block testbench (schematic, real bias
+block, one tank frequency a run, /tmp/runs/chain) unless the block testbench is named. None of
+them is in the schematic.
+
+1. The 8 um shared tail with the present divmux, rerun: cmldiv2 divides at fast-hot-low, ss_hot
+   and slow-cold at 7.5 GHz, but the tail sits at 0.15 V and the latch outputs swing only 0.88 to
+   1.00 V at ss_hot, so divmux gives no CMOS clock at ss_hot or slow-cold.
+2. A 1 um mirror diode with the present divmux: cmldiv2 divides at slow-cold, ss_hot and
+   fast-hot-low (latch outputs 0.73 to 1.05 V at ss_hot) and takes 54.6 uA at ss_hot with its pin
+   at 0.75 V, and the chain divides at fast-hot-low. divmux fails at slow-cold (output 0.40 to
+   0.71 V) and at ss_hot (7.5 and 8.1 GHz).
+3. The 1 um diode with the split-bias divmux with a push-pull stage (attempt 7 in the note on
+   divmux at slow-cold): the fbdiv block testbench passes at slow-cold, fast-hot-low, tt and
+   ss_hot, with `option rshunt=1e10` added because its operating point at slow-cold otherwise
+   failed on the bias block for some netlist orders (runs /tmp/runs/chain/fb_CORNER, figures
+   below). ff_cold was not run. The input capacitance of cmldiv2 moves from 12.32 fF to 12.33 fF
+   a side (small-signal deck of cmldiv2 alone at tt, 7.5 GHz, 46 and 48.2 uA). The loop bench at
+   ss_hot then stopped before its first transient, because the operating point of the whole
+   transistor deck does not converge (/tmp/runs/chain/loop_ss_hot). Not kept.
+
+| Attempt 3, fbdiv block testbench | slow-cold | fast-hot-low | tt | ss_hot |
+|---|---|---|---|---|
+| Chain at 6.9, 7.5 and 8.1 GHz | divides | divides | divides | divides |
+| ib taken by cmldiv2, of the bias output | 30.2 of 30.9 uA | 76.6 of 78.7 uA | 48.3 of 49.0 uA | 54.6 of 56.5 uA |
+| cmldiv2 ib pin | 0.73 V | 0.68 V | 0.70 V | 0.75 V |
+| divmux output at 7.5 GHz | -0.04 to 1.23 V | -0.03 to 1.20 V | -0.04 to 1.29 V | -0.03 to 1.21 V |
+| cmldiv2 supply at 7.5 GHz | 0.92 mA | 1.40 mA | 1.21 mA | 1.06 mA |
+| divmux and tspc15 at 7.5 GHz | 0.96 mW | 1.71 mW | 1.44 mW | 1.28 mW |
+| tspc15 alone, highest clock divided | 5 GHz | 6 GHz or more | 6 GHz or more | 4.5 GHz |
+| tspc15 from the 17 wrong states, tspc8 | 17, 8 | 17, 8 | 17, 8 | 17, 8 |
+
+The 1 um diode lowers the rest bias of the clock switches, so they turn off for part of each
+cycle at fast-hot-low and the latches divide there, and it leaves the bias output enough headroom
+for cmldiv2 to take 97 % or more of its current. It only works with a divmux that converts about
+0.3 V a side, and the one found so far breaks the operating point of the whole deck.

@@ -72,3 +72,48 @@ the mirror bias, was run once. At ss_hot and 8.1 GHz the output swung 0.14 to 1.
 took 0.14 mA, but fb gave fewer than two rising edges after rst. At slow-cold the operating point of the bias block
 failed again, also with the present cmldiv2. That failure has to be cleared for every divmux load before the testbench can
 judge any converter at slow-cold.
+
+## Attempts with a 1 um cmldiv2 diode
+
+These ran with cmldiv2 on a 1 um mirror diode (latch outputs about 0.3 V a side at ss_hot), in the
+chain-only deck of the notes on the feedback chain at the crossings unless the fbdiv block
+testbench is named. The first stage's NMOS is self-biased through 20 kOhm from its output, and
+its PMOS gate is coupled from mp and fed through 20 kOhm from a 1.5 um PMOS diode that carries a
+1:1 copy of ib, so both devices run at a set current density with more overdrive than an
+inverter held at its own threshold.
+
+1. First stage 6 um PMOS and 3 um NMOS, output inverter DC-coupled: the stage swings 0.35 to
+   1.02 V at slow-cold from 0.26 V on mp, but it rests at 0.68 to 0.72 V over the corners and
+   crossings against an output inverter threshold of 0.57 to 0.64 V, and out stays at 0.0 to
+   0.32 V.
+2. As 1 with a 6 um NMOS, which brings the rest level within 0.05 V of the threshold everywhere:
+   out 0.0 to 0.44 V at slow-cold, because the output inverter cannot follow.
+3. As 2, coupled into a self-biased 3 um / 1.5 um inverter before the output inverter: that
+   inverter swings only 0.37 to 0.80 V at slow-cold from 0.6 V at its gate.
+4. As 2, the output inverter replaced by a push-pull stage whose NMOS gate is DC-coupled to the
+   first stage and whose PMOS gate is coupled through 37 fF and fed from the PMOS diode, so both
+   devices run at the first stage's densities: out 0.05 to 0.89 V at slow-cold and 0.03 to 1.03 V
+   at ss_hot (8.1 GHz), but tspc15 counts 20 on the slow edges.
+5. As 4, with the push-pull stage at 4 um a side driving a 6 um / 3 um output inverter: the chain
+   divides at ss_hot (8.1 GHz) and slow-cold (7.5 GHz), but the fbdiv block testbench fails at
+   slow-cold and 8.1 GHz, where mp swings only 0.23 V.
+6. mp carries both coupling capacitors and the first stage's Miller load, and swings 0.23 V where
+   mn swings 0.5 V. A 4 um select pair alone, or with a 4 um first stage, leaves mp at 0.23 to
+   0.28 V. A 12x tail with 1.6 kOhm loads fails at slow-cold (8.1 GHz).
+7. As 5 with a 4 um select pair and a 12x tail on the 2.4 kOhm loads (21 MOS devices instead of
+   17): the fbdiv block testbench passes at slow-cold, fast-hot-low, tt and ss_hot (figures in
+   the note on the feedback chain at the crossings), and divmux with tspc15 takes 1.44 mW at tt.
+   The push-pull output has no DC level of its own, because two current sources meet there, and
+   the operating point of the whole transistor deck of the loop bench at ss_hot does not converge
+   with it (timestep too small at the oscillator's vtune). With the previous divmux, or with the
+   1 um diode alone, the same deck converges in 9 to 12 s.
+8. As 7 with the push-pull PMOS self-biased from its own output through 20 kOhm: the whole deck
+   converges (16 s), but the output rests at 0.46 V at ss_hot and slow-cold, below the output
+   inverter's threshold, and the chain fails at slow-cold (8.1 GHz). A 6 um NMOS in the output
+   inverter also fails there, and so does an 8 um push-pull PMOS over a 3 um NMOS (rest 0.57 V
+   at ss_hot), with a 3 um output NMOS (out 0.12 to 1.13 V) or a 4 um one (tspc15 counts 20). A 100 kOhm rhigh from the push-pull output back to the first stage
+   leaves the output at 0.84 V and fails there too.
+
+The next step is a push-pull stage with a DC level of its own that sits at the output inverter's
+threshold, for example the self-biased PMOS of attempt 8 with the output inverter's threshold
+set by a replica of that stage.
