@@ -52,18 +52,18 @@ C {lab_pin.sym} 1240 310 0 0 {name=l18 sig_type=std_logic lab=hold2}
 C {lab_pin.sym} 1280 340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 310 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {minimum inverter} 1200 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 310 0 0 {name=Mmidpassn l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 310 0 0 {name=Mmidpassn l=0.2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 280 0 1 {name=l21 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1560 310 0 0 {name=l22 sig_type=std_logic lab=hold2}
 C {lab_pin.sym} 1600 340 0 1 {name=l23 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1600 310 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {L 0.2 um against off leakage, 2 um for slow-cold} 1520 360 0 0 0.2 0.2 {}
+T {L 0.2 um against off leakage, 16 um to settle within 1 us at slow-cold} 1520 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 310 0 0 {name=Mmidpassp l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 280 0 1 {name=l25 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1880 310 0 0 {name=l26 sig_type=std_logic lab=hold2b}
 C {lab_pin.sym} 1920 340 0 1 {name=l27 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1920 310 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {L 0.2 um against off leakage, 4 um for slow-cold} 1840 360 0 0 0.2 0.2 {}
+T {4 um only, since its off leakage grows with width} 1840 360 0 0 0.2 0.2 {}
 T {hold1 to vlo, NMOS alone near vss} 240 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 530 0 0 {name=Mlopass l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 500 0 1 {name=l29 sig_type=std_logic lab=vctrl}

@@ -41,6 +41,15 @@ vhold1 hold1 0 pwl(0 0 14.05u 0 14.1u {vdd} 15.5u {vdd} 15.55u 0)
 vhold0 hold0 0 pwl(0 0 15.55u 0 15.6u {vdd} 17u {vdd} 17.05u 0)
 xlpf vctrl vmid vlo vhi hold2 hold1 hold0 vdd vss lpf
 
+* off leakage into vctrl with every hold line low, one filter copy at each level, its
+* source ramped below the supply so that no switch turns on, and settled by 11.9 us
+vleak03 leak03 0 pwl(0 0 7u 0.3)
+xlpfleak03 leak03 vmid vlo vhi vss vss vss vdd vss lpf
+vleak06 leak06 0 pwl(0 0 7u 0.6)
+xlpfleak06 leak06 vmid vlo vhi vss vss vss vdd vss lpf
+vleak09 leak09 0 pwl(0 0 7u 0.9)
+xlpfleak09 leak09 vmid vlo vhi vss vss vss vdd vss lpf
+
 .control
 set num_threads=1
 option method=trap
@@ -62,6 +71,9 @@ meas tran m_vwlo find v(vwlo) at=11.9u
 meas tran m_vwhi find v(vwhi) at=11.9u
 meas tran m_vdd find v(vdd) at=11.9u
 meas tran m_supply find i(vdd) at=11.9u
+meas tran m_leak03 find i(vleak03) at=11.9u
+meas tran m_leak06 find i(vleak06) at=11.9u
+meas tran m_leak09 find i(vleak09) at=11.9u
 
 * start-up on the ramp, filter settling and shut-down
 if m_vco lt 5u
@@ -124,6 +136,12 @@ let hold_hi_error_mv = (m_holdhi-m_vhihold)*1e3
 echo "hold_mid_error_mv = $&hold_mid_error_mv"
 echo "hold_lo_error_mv = $&hold_lo_error_mv"
 echo "hold_hi_error_mv = $&hold_hi_error_mv"
+let off_na_0v3 = m_leak03*1e9
+let off_na_0v6 = m_leak06*1e9
+let off_na_0v9 = m_leak09*1e9
+echo "off_na_0v3 = $&off_na_0v3"
+echo "off_na_0v6 = $&off_na_0v6"
+echo "off_na_0v9 = $&off_na_0v9"
 let vmid_dip_mv = (m_vmid-m_vmidload)*1e3
 echo "vmid_dip_mv = $&vmid_dip_mv"
 let off_supply_ua = -m_off*1e6
