@@ -25,12 +25,12 @@ C {lab_pin.sym} 920 60 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 960 90 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 60 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {minimum inverter} 880 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 60 0 0 {name=Mupnandp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 60 0 0 {name=Mupnandp1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 60 0 0 {name=l10 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1280 90 0 1 {name=l11 sig_type=std_logic lab=upswitchb}
 C {lab_pin.sym} 1280 60 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {up and en, drives the PMOS switch} 1200 110 0 0 0.2 0.2 {}
+T {weak, delays the up switch's turn-off to meet the down switch's} 1200 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 60 0 0 {name=Mupnandp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 60 0 0 {name=l14 sig_type=std_logic lab=en}
@@ -73,18 +73,18 @@ C {lab_pin.sym} 1560 280 0 0 {name=l38 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1600 310 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 280 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {NAND} 1520 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 280 0 0 {name=Mdninvp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 280 0 0 {name=Mdninvp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 250 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 280 0 0 {name=l42 sig_type=std_logic lab=dnnand}
 C {lab_pin.sym} 1920 310 0 1 {name=l43 sig_type=std_logic lab=dnswitch}
 C {lab_pin.sym} 1920 280 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {drives the NMOS switch} 1840 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=Mdninvn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=Mdninvn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l45 sig_type=std_logic lab=dnswitch}
 C {lab_pin.sym} 280 500 0 0 {name=l46 sig_type=std_logic lab=dnnand}
 C {lab_pin.sym} 320 530 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {inverter} 240 550 0 0 0.2 0.2 {}
+T {fast, keeps the down switch close behind the up switch} 240 550 0 0 0.2 0.2 {}
 T {mirror from ib} 560 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 500 0 0 {name=Mdiode l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 470 0 1 {name=l49 sig_type=std_logic lab=ib}
@@ -110,18 +110,18 @@ C {lab_pin.sym} 1880 500 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1920 530 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 500 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {1:1, 50 uA into the PMOS diode} 1840 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=Mreferenceen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=Mreferenceen l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 690 0 1 {name=l65 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 720 0 0 {name=l66 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 750 0 1 {name=l67 sig_type=std_logic lab=referencestack}
 C {lab_pin.sym} 320 720 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {opens the reference branch when off} 240 770 0 0 0.2 0.2 {}
+T {opens the reference branch when off, wide so Mreference sees the drain voltage of Msink} 240 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 720 0 0 {name=Mpdiode l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 690 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 720 0 0 {name=l70 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 640 750 0 1 {name=l71 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 640 750 0 1 {name=l71 sig_type=std_logic lab=pdiodedrain}
 C {lab_pin.sym} 640 720 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {50 uA PMOS diode} 560 770 0 0 0.2 0.2 {}
+T {50 uA PMOS diode, gate below the replica switch} 560 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 720 0 0 {name=Mpoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 690 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 720 0 0 {name=l74 sig_type=std_logic lab=en}
@@ -178,3 +178,47 @@ C {sg13g2_pr/cap_cmim.sym} 620 1160 0 0 {name=Cnbias model=cap_cmim w=58u l=58u 
 C {lab_pin.sym} 620 1130 0 1 {name=l105 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 1190 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {5 pF} 560 1210 0 0 0.2 0.2 {}
+T {replica of the up switch at a tenth of its current} 1840 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1160 0 0 {name=Mpreplica l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1130 0 1 {name=l107 sig_type=std_logic lab=pdiodedrain}
+C {lab_pin.sym} 1880 1160 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1190 0 1 {name=l109 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1920 1160 0 1 {name=l110 sig_type=std_logic lab=vdd}
+T {same drop as Mupswitch, so Mpdiode and Msource share their drain voltage near vctrl = pbias} 1840 1210 0 0 0.2 0.2 {}
+T {current steering while up and dn are low} 240 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1380 0 0 {name=Mupinvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1350 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1380 0 0 {name=l112 sig_type=std_logic lab=upswitchb}
+C {lab_pin.sym} 320 1410 0 1 {name=l113 sig_type=std_logic lab=upswitch}
+C {lab_pin.sym} 320 1380 0 1 {name=l114 sig_type=std_logic lab=vdd}
+T {minimum inverter} 240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1380 0 0 {name=Mupinvn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1350 0 1 {name=l115 sig_type=std_logic lab=upswitch}
+C {lab_pin.sym} 600 1380 0 0 {name=l116 sig_type=std_logic lab=upswitchb}
+C {lab_pin.sym} 640 1410 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1380 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {minimum inverter} 560 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1380 0 0 {name=Mupdump l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1350 0 1 {name=l119 sig_type=std_logic lab=sourcedrain}
+C {lab_pin.sym} 920 1380 0 0 {name=l120 sig_type=std_logic lab=upswitch}
+C {lab_pin.sym} 960 1410 0 1 {name=l121 sig_type=std_logic lab=updump}
+C {lab_pin.sym} 960 1380 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {as Mupswitch} 880 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1380 0 0 {name=Mupdumpload l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1350 0 1 {name=l123 sig_type=std_logic lab=updump}
+C {lab_pin.sym} 1240 1380 0 0 {name=l124 sig_type=std_logic lab=updump}
+C {lab_pin.sym} 1280 1410 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1380 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {about 0.6 V at 0.5 mA, holds sourcedrain near its level in a pulse} 1200 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1380 0 0 {name=Mdndump l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 1350 0 1 {name=l127 sig_type=std_logic lab=dndump}
+C {lab_pin.sym} 1560 1380 0 0 {name=l128 sig_type=std_logic lab=dnnand}
+C {lab_pin.sym} 1600 1410 0 1 {name=l129 sig_type=std_logic lab=sinkdrain}
+C {lab_pin.sym} 1600 1380 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {as Mdnswitch} 1520 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1380 0 0 {name=Mdndumpload l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1350 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 1380 0 0 {name=l132 sig_type=std_logic lab=dndump}
+C {lab_pin.sym} 1920 1410 0 1 {name=l133 sig_type=std_logic lab=dndump}
+C {lab_pin.sym} 1920 1380 0 1 {name=l134 sig_type=std_logic lab=vdd}
+T {as Msource, about vdd - 0.6 V at 0.5 mA} 1840 1430 0 0 0.2 0.2 {}
