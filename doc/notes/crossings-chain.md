@@ -13,11 +13,14 @@ with the currents taken from the real bias block.
 | Start-up on the 10 us ramp, 90 % of final | 8.8 us | 9.2 us |
 | vlo, vwlo | 0.284 V, 0.427 V | 0.287 V, 0.429 V |
 | vdd - vwhi, vdd - vhi | 0.428 V, 0.286 V | 0.426 V, 0.284 V |
-| Filter held to vmid, 99 % reached after | 3.67 us | 0.93 us |
-| Hold error after 2 us at vmid, 1.5 us at vlo, 1.5 us at vhi | -13.1, 0.6, -5.9 mV | -0.2, 0.1, -0.8 mV |
+| Filter held to vmid, 99 % reached after | 0.77 us | 0.36 us |
+| Hold error after 2 us at vmid, 1.5 us at vlo, 1.5 us at vhi | -0.4, 0.6, -5.9 mV | 0.1, 0.1, -0.8 mV |
+| Filter off leakage at vctrl 0.3, 0.6, 0.9 V | 0.000, 0.000, -0.001 nA | 0.88, 0.48, 0.13 nA |
 
-The bias starts at both crossings. At slow-cold the vmid switch has little gate drive at mid-rail,
-so the filter takes 3.7 us to settle within 1 % of vmid.
+The bias starts at both crossings. The vmid switch has little gate drive at mid-rail at
+slow-cold, so its NMOS is 16 um wide, and the filter settles within 1 % of vmid inside the
+logic's 1 us hold (see the note on the filter's hold lines). With the earlier 2 um NMOS it took
+3.67 us at slow-cold.
 
 ## pfd and cp (pfdcp block testbench)
 
@@ -25,12 +28,13 @@ so the filter takes 3.7 us to settle within 1 % of vmid.
 |---|---|---|
 | Reset delay, dn rising to reset rising | 512 ps | 525 ps |
 | Up pulse, ref and fb aligned | 725 ps | 673 ps |
-| Pump current, fb 1 ns late and 1 ns early | 69 uA, -83 uA | 167 uA, -213 uA |
+| Pump current, fb 1 ns late and 1 ns early | 77.6 uA, -77.8 uA | 201.3 uA, -189.6 uA |
 | Off leakage at vctrl 0.3, 0.6, 0.9 V | 0.0006, 0.0001, -0.0002 nA | 1.03, 0.63, -0.04 nA |
 
 Both work at the crossings. The pump current follows the bias current (0.6 to 1.6 times over the
-crossings), and the up current is 17 to 22 % below the down current since the up switch was made
-narrower against off leakage.
+crossings). Up and down currents agree within 6 % at both crossings since the pump steers its
+current while idle and its PMOS diode sees the up switch's drop (see the note on the pump's off
+leakage). Before that the up current was 17 to 22 % below the down current.
 
 ## vwin (vwin block testbench)
 
