@@ -209,7 +209,7 @@ C {lab_pin.sym} 1280 1350 0 1 {name=l123 sig_type=std_logic lab=updump}
 C {lab_pin.sym} 1240 1380 0 0 {name=l124 sig_type=std_logic lab=updump}
 C {lab_pin.sym} 1280 1410 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1380 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {about 0.6 V at 0.5 mA, holds sourcedrain near its level in a pulse} 1200 1430 0 0 0.2 0.2 {}
+T {diode, holds sourcedrain near its level in a pulse} 1200 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1380 0 0 {name=Mdndump l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 1350 0 1 {name=l127 sig_type=std_logic lab=dndump}
 C {lab_pin.sym} 1560 1380 0 0 {name=l128 sig_type=std_logic lab=dnnand}
@@ -221,4 +221,4 @@ C {lab_pin.sym} 1920 1350 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 1380 0 0 {name=l132 sig_type=std_logic lab=dndump}
 C {lab_pin.sym} 1920 1410 0 1 {name=l133 sig_type=std_logic lab=dndump}
 C {lab_pin.sym} 1920 1380 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {as Msource, about vdd - 0.6 V at 0.5 mA} 1840 1430 0 0 0.2 0.2 {}
+T {diode as Msource, holds sinkdrain near its level in a pulse} 1840 1430 0 0 0.2 0.2 {}
