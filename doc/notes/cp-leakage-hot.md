@@ -73,6 +73,11 @@ Source: schematic, pfdcp block testbench at each corner. The pump current follow
 linearly from 0.1 to 2 ns at every corner (247 to 268 uA at 2 ns at tt, ss_hot and ff_cold). The off
 leakage is unchanged (0.81, 0.53 and 0.24 nA at ss_hot, 1.03 nA at 0.3 V at fast-hot-low).
 
+The loop bench at tt with this pump and the 16 um vmid switch in the filter locks, with an
+agreement of 23.5 % between the settling run and the model, as before, and 42.3 s of CPU per
+reference cycle on the whole deck of 451 MOS devices while the machine ran about seven other
+simulations (schematic, loop bench at tt).
+
 Before these changes the figures were as follows (schematic, pfdcp block testbench).
 
 | Corner | Pump current, fb 1 ns late | fb 1 ns early | ref and fb aligned |
