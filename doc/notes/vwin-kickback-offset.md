@@ -18,9 +18,7 @@ At slow-cold the NMOS inputs at vwlo (0.43 V) work below threshold, the decision
 not finish within the decision pulse, and the latches keep their old state. The low threshold
 then sits 25.5 mV above vwlo with 35.6 mV of hysteresis. At fast-hot-low the low threshold sits
 29.3 mV below vwlo with little hysteresis, so that offset does not come from speed (schematic,
-vwin block testbench at both crossings). A likely cause, not yet checked, is the idle reference
-input on q: its source node is left floating between decisions, and at low thresholds it charges
-towards vwhi less a threshold and feeds q during the next decision.
+vwin block testbench at both crossings). The idle reference input on q sets it (attempt 3).
 
 ## Attempts
 
@@ -38,3 +36,10 @@ at fast-hot-low.
    shortened testbench gave a low offset of 7.9 and 1.5 mV and 17.5 and 14.0 mV of hysteresis at
    slow-cold (schematic). It was not run at the other corners or for the alternate-cycle charge,
    and it cannot move the offset at fast-hot-low.
+3. Diagnosis at fast-hot-low on the shortened testbench. With the drain of the idle vwhi input
+   moved from q to vss the low offset became +52.7 mV, and with the source nodes of all three
+   inputs pulled to vdd during reset it became -40.3 mV (schematic). The idle input, whose gate
+   at vwhi keeps its channel inverted at the fast corner, loads q more than the off dummy
+   (gate at vss) loads p. A dummy on p that matches it, such as off-tail copies with their gates
+   on vwhi and vwlo and a matching copy on q with its gate on vctrl, was not tried, and the
+   schematic is unchanged.
