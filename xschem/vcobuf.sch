@@ -66,11 +66,11 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 1200 270 0 0 {name=l33 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1200 330 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {cascode gate bypass} 1260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l35 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1500 330 0 0 {name=l36 sig_type=std_logic lab=vbn}
-T {gate bias divider, vbn about 0.85 V, 1 ns} 1560 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias divider, vbn about 0.9 V, 0.8 kOhm so both gates settle in 2.7 ns} 1560 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1800 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {gate bias divider} 1860 260 0 0 0.2 0.2 {}
@@ -140,6 +140,10 @@ C {lab_pin.sym} 1480 900 0 0 {name=l74 sig_type=std_logic lab=gpd}
 C {lab_pin.sym} 1520 870 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 900 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {dummy of M10, no current} 1560 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C8 model=cap_cmim w=9.7e-6 l=9.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 870 0 0 {name=l81 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1800 930 0 0 {name=l82 sig_type=std_logic lab=gpd}
+T {neutralizes the gate-drain charge of M10, about 140 fF} 1860 860 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1170 0 0 {name=l77 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 1230 0 0 {name=l78 sig_type=std_logic lab=vss}
