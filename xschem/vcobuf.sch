@@ -50,12 +50,12 @@ C {lab_pin.sym} 280 300 0 0 {name=l22 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 330 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {en inverter} 360 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 270 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {drives cascode gate to vdd when on} 660 260 0 0 0.2 0.2 {}
+T {drives cascode gate to vdd when on, wide enough for the 0.24 mA divider} 660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 880 300 0 0 {name=l30 sig_type=std_logic lab=enb}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1480 900 0 0 {name=l74 sig_type=std_logic lab=gpd}
 C {lab_pin.sym} 1520 870 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 900 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {dummy of M10, no current} 1560 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C8 model=cap_cmim w=9.7e-6 l=9.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C8 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 0 {name=l81 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1800 930 0 0 {name=l82 sig_type=std_logic lab=gpd}
 T {neutralizes the gate-drain charge of M10, about 140 fF} 1860 860 0 0 0.2 0.2 {}
