@@ -21,4 +21,4 @@ ct is then 0.62 V peak at tt with 4.2 mA from vdd (divider bench, schematic, tt 
 
 ## Remaining hazard
 
-M10 is not cascoded. Its gate-drain capacitance couples x, and through C5 also ct, back to inp. With en = 0, ct still shows about 0.15 V peak at 7.5 GHz fed from inp this way, and the divider stays off. The reverse path from ct to the oscillator tank is through the same capacitance. Check it in the vco bench with vcobuf and the divider attached before the oscillator is closed in the loop.
+M10 is not cascoded. Its gate-drain capacitance couples x, and through C5 also ct, back to inp. With en = 0, ct still shows about 0.15 V peak at 7.5 GHz fed from inp this way, and the divider stays off. The reverse path from ct to the oscillator tank is through the same capacitance. Check it in the vco bench with vcobuf and the divider attached before the oscillator is closed in the loop. C8, a MIM from x to the dummy PMOS's gate, now makes that charge common to both tank sides (see Oscillator: pull of the state changes after hand-off).
