@@ -27,7 +27,8 @@ Plan review
      - Partly met. The ct coil resonates the centre tap and vcobuf supplies real power. The divider
        bench prints ct_peak_v and vcobuf_ma at every corner: 0.40 to 0.48 V peak at 3.6 to 5.2 mA
        over the corners and crossings, short of the plan's 0.6 V, while the start-up margin holds
-       at every corner but fast-hot-low. Pending as vcobuf_ct_swing.
+       at every corner but fast-hot-low. The neutralized vcobuf gives 0.426 V at ss_hot (0.457 V
+       before). Pending as vcobuf_ct_swing.
    * - 2
      - 100 fF hold capacitors switched onto the tank pull the oscillator by about 2 % in each
        track phase, a spur far above the limit.
@@ -73,8 +74,10 @@ Plan review
      - cmldiv2 stays on after start-up, and every later state change must move the oscillator
        by at most 0.2 MHz.
      - Partly met. cmldiv2 stays on after start-up. The vco bench measures the pull of sel (at most
-       0.14 MHz); the divider stopping pulls by 4 to 10 MHz, over the 0.15 MHz allowed. Pending as
-       vco_pull_divider.
+       0.14 MHz). A MIM in vcobuf (C8) now makes the gate-drain charge of its PMOS common to both
+       tank sides, and the divider stopping pulled by 0.028 MHz at ss_hot (vco bench, with C8 at
+       9.7 um); the vco bench has not been rerun on the final C8 and cascode-gate switch, and at tt
+       and ff_cold no trim code stops the divider. Pending as vco_pull_divider.
    * - 8
      - With no code dividing, a count window never ends and the IP hangs.
      - medium
@@ -162,12 +165,13 @@ status column names the bench that covers each fix today and what it showed.
      - medium
      - Within 0.5 MHz of the final value 10 ns after start, and every state change after hand-off
        pulls by at most 0.15 MHz.
-     - Partly met. vcobuf's bias nodes now settle in about 1 ns and the oscillator's tail gate in
-       about 10 ns, but 10 ns after start the oscillator is still 2.92, 0.43 and 4.61 MHz from its
-       final frequency at tt, ss_hot and ff_cold (vco bench on the joined blocks, settle_mhz). The
-       divider stopping pulls it by 2.2 MHz at ss_hot, and at tt and ff_cold no trim code stops the
-       divider; sel and the gm cell's enable pull by at most 0.06 MHz. Pending as
-       loop_settling_drift and vco_pull_divider.
+     - Partly met. 10 ns after start the oscillator is 0.30 MHz from its final frequency at ss_hot
+       (vco bench, settle_mhz), and was 2.92 and 4.61 MHz at tt and ff_cold before vcobuf's gate bias
+       was made stiffer. The slow node is the oscillator's varactor gate bias (vgate), which settles
+       with about 30 ns; with it held ideal, the tt error at 10 ns falls to about 1.5 MHz (deck by
+       hand). The divider stopping pulled by 0.028 MHz at ss_hot once vcobuf's PMOS was neutralized;
+       sel and the gm cell's enable pull by at most 0.06 MHz. Pending as loop_settling_drift and
+       vco_pull_divider.
    * - 16
      - A fixed band falls by 35.7 MHz from -40 to 125 C, while 50 mV is left past a vwin threshold,
        so a band accepted cold loses lock hot.
@@ -308,9 +312,9 @@ The revised plan was read again and its cases worked by hand; nothing was simula
      - low
      - Every state change after hand-off pulls by at most 0.15 MHz.
      - Partly met. The vco bench measures the pull of sel (at most 0.14 MHz) and of the gm cell's
-       enable (at most 0.13 MHz in the pd bench); the divider stopping pulls by 4 to 10 MHz. The
-       model does not yet take the pulls from block runs. Pending as vco_pull_divider and
-       model_state_pull.
+       enable (at most 0.13 MHz in the pd bench); the divider stopping pulled by 0.028 MHz at ss_hot
+       with vcobuf's PMOS neutralized, and is not measured at tt and ff_cold. The model does not yet
+       take the pulls from block runs. Pending as vco_pull_divider and model_state_pull.
 
 Corner and crossing runs of the first cut
 -----------------------------------------

@@ -11,3 +11,7 @@ The 0.6 V figure was set for a pair whose gates sat at 0 V DC, which conducts on
 ## Status
 
 The divider starts with a margin of at least 1.5 at the ct swing that vcobuf really gives at every corner and crossing run so far, which is what the ct swing was meant to secure. Raising ct to 0.6 V would need about 1.5 times the real power into ct, beyond the 5 mA budget.
+
+## Attempts
+
+1. The neutralizing MIM C8 (see Oscillator: pull of the state changes after hand-off) and the stiffer gate bias were checked for their effect on ct in the divider bench at ss_hot, the corner with the least buffer current (schematic, run /tmp/runs/vcobuf/divider_ss_hot). ct fell from 0.457 to 0.426 V peak while vcobuf's current rose from 3.52 to 3.71 mA. C8 loads x with the part of its swing that gpd does not follow, which detunes the L match of C5 and the ct coil. Code 3 still divides from 6.879 to 7.810 GHz (6.841 to 7.859 GHz before) and starts with 1.5 times the tank's loss added. The isolation fix therefore does not raise ct, and it costs about 0.03 V of it.
