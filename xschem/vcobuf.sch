@@ -69,7 +69,7 @@ T {cascode gate bypass} 1260 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l35 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1500 330 0 0 {name=l36 sig_type=std_logic lab=vbn}
-T {gate bias divider, vbn about 0.9 V, 0.8 kOhm so both gates settle in 2.7 ns} 1560 260 0 0 0.2 0.2 {}
+T {gate bias divider, vbn about 0.9 V from 0.8 kOhm, so both gates settle in about 3 ns} 1560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1800 330 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -81,7 +81,7 @@ T {ac coupling, 600 fF} 60 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 300 630 0 0 {name=l42 sig_type=std_logic lab=g1}
-T {gate bias, 2 kOhm, settles in about 1 ns} 360 560 0 0 0.2 0.2 {}
+T {gate bias, 2 kOhm} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M8 l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 600 0 0 {name=l44 sig_type=std_logic lab=g1}
