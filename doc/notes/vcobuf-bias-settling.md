@@ -25,8 +25,8 @@ The remaining slow drift of about 1.3 MHz over 34 ns does not come from vcobuf's
 
 1. A 40 ns run of the vco bench circuit at tt (band 8, vctrl 0.6 V, 2.5 ps steps, schematic, every node saved, deck by hand under /tmp/runs/vcobuf/diag_tt) was read as mean levels over 2 ns windows. The frequency still rose by 0.16 to 0.19 MHz/ns at the end of the run, so the settling figure at 10 ns follows a time constant far above 40 ns. The node that moves with it is the oscillator's varactor gate bias (vgate in the oscillator, with gvp and gvn), which fell from 1.0136 V at 7 ns to 0.9994 V at 39 ns and was still falling by 0.35 mV/ns. Its replica drives about 3.6 pF (C10, C11, C12 and the varactor gates) from about 8 kOhm (R12 and R13 in parallel, with M44 and R11), a time constant of about 30 ns. A change of the tank's common level at start-up is coupled onto these gates and then recovers at that rate. With vgate held by an ideal 1.0 V source in the same deck, the frequency was within 0.01 MHz of its final value from 25 ns on, and the window at 11 ns was 1.77 MHz off.
 
-   The rest of that error settled with about 3.6 ns. In vcobuf, vbn (the gate bias of M8 and of its dummy) took about 5 ns, because both gates charge through their 2 kOhm resistors and the 1.6 kOhm divider in series. With vbn also held by an ideal source, the window at 11 ns was 1.09 MHz off. R2 and R3 are now twice as wide (0.8 kOhm at vbn, 0.24 mA), and the switch M6 that feeds them is 8 um instead of 4 um so that vcas keeps its level. With the wider divider alone the window at 11 ns was 1.46 MHz off with vgate held. The rest follows the oscillator's own vtune (about 4 ns) and the off plates of band bit 3 (about 8 ns).
+   The rest of that error settled with about 3.6 ns. In vcobuf, vbn (the gate bias of M8 and of its dummy) took about 5 ns, because both gates charge through their 2 kOhm resistors and the 1.6 kOhm divider in series. With vbn also held by an ideal source, the window at 11 ns was 1.09 MHz off. R2 and R3 are now twice as wide (0.8 kOhm at vbn, 0.24 mA), and the switch M6 that feeds them is 8 um instead of 4 um so that vcas keeps its level. With the wider resistors (C8 at 10.1 um, M6 at 4 um) the window at 11 ns was 1.46 MHz off with vgate held. The rest follows the oscillator's own vtune (about 4 ns) and the off plates of band bit 3 (about 8 ns).
 
-   In the vco bench with the wider divider (M6 still 4 um, C8 at 9.7 um), settle_mhz is 0.298 MHz at ss_hot (run /tmp/runs/vcobuf/vco_ss_hot), against 0.43 MHz before.
+   In the vco bench with the wider resistors (M6 still 4 um, C8 at 9.7 um), settle_mhz is 0.298 MHz at ss_hot (run /tmp/runs/vcobuf/vco_ss_hot), against 0.43 MHz before.
 
 The slow node at tt and ff_cold lies in the oscillator. Its varactor gate bias needs an output impedance about ten times lower (for example R11 to R13 one tenth and M44 ten times wider, about 0.4 mA), or a follower, to settle within about 3 ns. That change lies outside vcobuf, and it has been neither made nor simulated.
