@@ -50,12 +50,12 @@ C {lab_pin.sym} 280 300 0 0 {name=l22 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 330 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {en inverter} 360 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 270 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {drives cascode gate to vdd when on} 660 260 0 0 0.2 0.2 {}
+T {drives cascode gate to vdd when on, wide enough for the 0.24 mA divider} 660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 880 300 0 0 {name=l30 sig_type=std_logic lab=enb}
@@ -66,11 +66,11 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 1200 270 0 0 {name=l33 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1200 330 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {cascode gate bypass} 1260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l35 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1500 330 0 0 {name=l36 sig_type=std_logic lab=vbn}
-T {gate bias divider, vbn about 0.85 V, 1 ns} 1560 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias divider, vbn about 0.9 V from 0.8 kOhm, so both gates settle in about 3 ns} 1560 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1800 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {gate bias divider} 1860 260 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ T {ac coupling, 600 fF} 60 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 300 630 0 0 {name=l42 sig_type=std_logic lab=g1}
-T {gate bias, 2 kOhm, settles in about 1 ns} 360 560 0 0 0.2 0.2 {}
+T {gate bias, 2 kOhm} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M8 l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 600 0 0 {name=l44 sig_type=std_logic lab=g1}
@@ -140,6 +140,10 @@ C {lab_pin.sym} 1480 900 0 0 {name=l74 sig_type=std_logic lab=gpd}
 C {lab_pin.sym} 1520 870 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 900 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {dummy of M10, no current} 1560 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C8 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 870 0 0 {name=l81 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1800 930 0 0 {name=l82 sig_type=std_logic lab=gpd}
+T {neutralizes the gate-drain charge of M10, about 140 fF} 1860 860 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1170 0 0 {name=l77 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 1230 0 0 {name=l78 sig_type=std_logic lab=vss}
