@@ -107,10 +107,10 @@ T {keeps start-up off while disabled} 1520 790 0 0 0.2 0.2 {}
 T {mirror outputs} 1840 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 960 0 0 {name=Mout1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 960 0 0 {name=l54 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 280 960 0 0 {name=l54 sig_type=std_logic lab=pvco}
 C {lab_pin.sym} 320 990 0 1 {name=l55 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 320 960 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {50 uA, 1:1 with Mcore4} 240 1010 0 0 0.2 0.2 {}
+T {50 uA at 27 C, 1:1 with Mvco4 of the oscillator core} 240 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 960 0 0 {name=Mout2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 930 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 960 0 0 {name=l58 sig_type=std_logic lab=pbias}
@@ -211,3 +211,74 @@ C {sg13g2_pr/cap_cmim.sym} 1580 1620 0 0 {name=Cvwhi model=cap_cmim w=26u l=26u 
 C {lab_pin.sym} 1580 1590 0 1 {name=l113 sig_type=std_logic lab=vwhi}
 C {lab_pin.sym} 1580 1650 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {1 pF against comparator kickback} 1520 1670 0 0 0.2 0.2 {}
+T {oscillator core} 240 1820 0 0 0.3 0.3 {}
+T {A second beta multiplier feeds ib_vco alone. Its degeneration is mostly rsil, whose +3100 ppm/K offsets the fall of the mobility, so the oscillator current rises by about 14 % from -40 to 125 C at tt where the main core's rises by 84 % and pulls the band down with it.} 240 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1960 0 0 {name=Mvco3 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1930 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1960 0 0 {name=l202 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 320 1990 0 1 {name=l203 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 320 1960 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {same as Mcore3} 240 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1960 0 0 {name=Mvco4 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1930 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1960 0 0 {name=l206 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 640 1990 0 1 {name=l207 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 640 1960 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {diode, same as Mcore4} 560 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1960 0 0 {name=Mvco1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1930 0 1 {name=l209 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 920 1960 0 0 {name=l210 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 960 1990 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 1960 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {unit diode} 880 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1960 0 0 {name=Mvco2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1930 0 1 {name=l213 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 1240 1960 0 0 {name=l214 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 1280 1990 0 1 {name=l215 sig_type=std_logic lab=degvco}
+C {lab_pin.sym} 1280 1960 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {K = 4 against Mvco1} 1200 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1580 1960 0 0 {name=Rvco1 w=1e-6 l=270e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 1930 0 1 {name=l217 sig_type=std_logic lab=degvco}
+C {lab_pin.sym} 1580 1990 0 1 {name=l218 sig_type=std_logic lab=degmid}
+T {about 1.9 kOhm, sets the temperature slope} 1520 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 1960 0 0 {name=Rvco2 w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1930 0 1 {name=l219 sig_type=std_logic lab=degmid}
+C {lab_pin.sym} 1900 1990 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {about 0.7 kOhm, with Rvco1 sets 50 uA at tt} 1840 2010 0 0 0.2 0.2 {}
+C {capa.sym} 300 2180 0 0 {name=Cwire2 m=1 value=20f}
+C {lab_pin.sym} 300 2150 0 1 {name=l221 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 300 2210 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {wire estimate} 240 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2180 0 0 {name=Mvcooffp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2150 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 2180 0 0 {name=l224 sig_type=std_logic lab=en}
+C {lab_pin.sym} 640 2210 0 1 {name=l225 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 640 2180 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {holds Mout1 off} 560 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2180 0 0 {name=Mvcooffn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2150 0 1 {name=l227 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 920 2180 0 0 {name=l228 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 960 2210 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 2180 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {holds the core off} 880 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Mvcostart1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 2400 0 0 {name=l232 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 2430 0 1 {name=l233 sig_type=std_logic lab=kickvco}
+C {lab_pin.sym} 320 2400 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {start-up, as for the main core} 240 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2400 0 0 {name=Mvcostart2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2370 0 1 {name=l235 sig_type=std_logic lab=kickvco}
+C {lab_pin.sym} 600 2400 0 0 {name=l236 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 640 2430 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 2400 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=Mvcostart3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2370 0 1 {name=l239 sig_type=std_logic lab=pvco}
+C {lab_pin.sym} 920 2400 0 0 {name=l240 sig_type=std_logic lab=kickvco}
+C {lab_pin.sym} 960 2430 0 1 {name=l241 sig_type=std_logic lab=nvco}
+C {lab_pin.sym} 960 2400 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2400 0 0 {name=Mvcostart4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 1 {name=l243 sig_type=std_logic lab=kickvco}
+C {lab_pin.sym} 1240 2400 0 0 {name=l244 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1280 2430 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 2400 0 1 {name=l246 sig_type=std_logic lab=vss}
