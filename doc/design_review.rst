@@ -174,11 +174,14 @@ status column names the bench that covers each fix today and what it showed.
      - high
      - vwin thresholds inward by the drift, and a fine range of at least one step plus twice the
        drift at every process corner.
-     - Open. With the real bias block a fixed band drifts by 109, 70 and 132 MHz from -40 to 125 C
-       at tt, ss_hot and ff_cold, because the bias current rises with temperature (19 MHz with an
-       ideal 50 uA at tt), so the window margin is -58, +4.6 and -90 MHz (vco bench on the joined
-       blocks, drift_mhz and window_margin_mhz). vwlo and vwhi are separate outputs of the bias
-       block at 0.45 V and vdd - 0.45 V. Pending as review_band_drift.
+     - Partly met. The oscillator's current comes from its own bias core, whose rsil degeneration
+       cuts its rise from -40 to 125 C to 14 % at tt, so a fixed band drifts by 43.9, 28.1 and
+       43.5 MHz at tt, ss_hot and ff_cold and the window margin is +46.0, +100.4 and +73.7 MHz (vco
+       bench on the joined blocks, drift_mhz and window_margin_mhz). The tt run's band sweep held
+       three outlying runs, so its band overlap failed there. vwlo and vwhi (0.375 and 0.625 of
+       vdd from the bias block) lie inside the bench's threshold range at ss_hot and ff_cold, but
+       at tt vwhi lies 15 mV above it. The drift over the supply is not measured. Pending as
+       review_band_drift.
    * - 17
      - The oscillator pushes by about -0.7 GHz/V, so 10 mV of 250 MHz ripple on vdd gives a spur
        near the limit.
@@ -439,8 +442,10 @@ for them. Each is entered here in short form, with what the design now does.
      - high
      - Measure the drift of a fixed band over temperature and supply, widen the fine range and
        move the vwin thresholds inward to leave room for it at both ends.
-     - Open. The vco bench shows a fixed band drifting by 70 to 132 MHz from -40 to 125 C with the
-       real bias block, so no vwin threshold pair leaves margin at tt and ff_cold. Pending as
+     - Partly met. With the oscillator's current from its own bias core a fixed band drifts by 28
+       to 44 MHz from -40 to 125 C, leaving a window margin of +46.0, +100.4 and +73.7 MHz at tt,
+       ss_hot and ff_cold (vco bench on the joined blocks), but the tt run's band overlap failed on
+       three outlying sweep runs. The drift over the supply is not measured. Pending as
        review_band_drift.
    * - R5
      - After trim, a divider fault and a loss of lock give the same count difference, and the
