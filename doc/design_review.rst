@@ -179,10 +179,11 @@ status column names the bench that covers each fix today and what it showed.
      - vwin thresholds inward by the drift, and a fine range of at least one step plus twice the
        drift at every process corner.
      - Open. With the real bias block a fixed band drifts by 109, 70 and 132 MHz from -40 to 125 C
-       at tt, ss_hot and ff_cold, because the bias current rises with temperature (19 MHz with an
-       ideal 50 uA at tt), so the window margin is -58, +4.6 and -90 MHz (vco bench on the joined
-       blocks, drift_mhz and window_margin_mhz). vwlo and vwhi are separate outputs of the bias
-       block at 0.45 V and vdd - 0.45 V. Pending as review_band_drift.
+       at tt, ss_hot and ff_cold, because the bias current rises with temperature, so the window
+       margin is -58, +4.6 and -90 MHz (vco bench on the joined blocks). A trial bias core with
+       rsil degeneration for the oscillator alone gave +46.0, +100.4 and +73.7 MHz, but its tt
+       band sweep held three outlying runs (band overlap -3918 %), so it is not in the schematic.
+       vwlo and vwhi are separate outputs of the bias block. Pending as review_band_drift.
    * - 17
      - The oscillator pushes by about -0.7 GHz/V, so 10 mV of 250 MHz ripple on vdd gives a spur
        near the limit.
@@ -446,8 +447,10 @@ for them. Each is entered here in short form, with what the design now does.
      - high
      - Measure the drift of a fixed band over temperature and supply, widen the fine range and
        move the vwin thresholds inward to leave room for it at both ends.
-     - Open. The vco bench shows a fixed band drifting by 70 to 132 MHz from -40 to 125 C with the
-       real bias block, so no vwin threshold pair leaves margin at tt and ff_cold. Pending as
+     - Open. A fixed band drifts by 70 to 132 MHz from -40 to 125 C with the real bias block. A
+       trial bias core for the oscillator cut that to 28 to 44 MHz with positive window margins at
+       every corner (vco bench on the joined blocks), but its tt band sweep held three outlying
+       runs, so it is not in the schematic. Three attempts are recorded. Pending as
        review_band_drift.
    * - R5
      - After trim, a divider fault and a loss of lock give the same count difference, and the
