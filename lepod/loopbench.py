@@ -379,8 +379,8 @@ def corner_blocks(bench, kvco, vctrl):
     blocks = modelbench.Bench(bench.corner, bench.folder / "blocks", bench.includes, bench.vdd)
     level = modelbench.levels(blocks)
     bench.detector = modelbench.detector(blocks, level, vctrl)
-    dividing, _, _, bench.sampler_gain = modelbench.trim_codes(blocks, bench.band,
-                                                               vctrl + TRIM_DETUNE / kvco)
+    bench.sampler_gain = modelbench.sampler_share(blocks, bench.band, vctrl + TRIM_DETUNE / kvco)
+    dividing, _, _ = modelbench.trim_codes(blocks, bench.band, vctrl)
     bench.trim = choose_trim(dividing)
     log("  trim code %d from dividing codes %s"
         % (bench.trim, [code for code, ok in enumerate(dividing) if ok]))

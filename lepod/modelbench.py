@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from lepod import blocks, deck, measure, model
-from lepod.divjudge import choose_trim
+from lepod.divjudge import choose_trim, judge_division
 from lepod.loopbench import CORNER_VDD, includes_for
 from lepod.rawfile import read_plots, read_raw
 
@@ -32,14 +32,20 @@ SWEEP_SKIP = 0.5e-9
 # Held differential inputs of the detector, in volts
 HELD_INPUTS = [0.0, 0.03, -0.03, 0.08, -0.08, 0.15, -0.15, 0.25, -0.25, 0.4, -0.4, 0.6, -0.6]
 
-# Divider trim, one code a reference cycle from 1 ns after an edge; a code divides when the last
-# part of its dwell holds two tank cycles a divider cycle and the divider swings. The run sits
-# 25 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
+# Divider trim. Each code runs on its own from an operating point, with the pair started by the
+# small kick as in the loop, and divides when the divider bench's judgement passes from
+# TRIM_JUDGE_FROM on. The pair holds division several codes past those from which it starts, so
+# a code is never judged under a divider that a code before it started.
+TRIM_STOP = 12e-9
+TRIM_JUDGE_FROM = 6e-9
+TRIM_LEAST_SWING = 0.4
+
+# Sampled share of the swing, one trim code a reference cycle from 1 ns after an edge. The run
+# sits 25 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
 TRIM_START = 3e-9
 TRIM_DETUNE = 25e6
 TRIM_DWELL = 4e-9
 TRIM_JUDGED = 2e-9
-DIVIDER_SWING = 0.1
 
 # Impulse sensitivity: kicks about 12 cycles apart, each 0.382 of a cycle later in its cycle, so
 # that the kicks spread over the cycle whatever the oscillator's drift over the run
@@ -222,29 +228,57 @@ def detector(bench, level, vctrl):
     return Detector(np.array(inputs), charge, width, start - edge)
 
 
+def start_deck(path, includes, vdd, band, vctrl, stop, raw):
+    """Every trim code in its own run from an operating point, the divider kicked at its start."""
+    lines = blocks.header("model bench: divider start at each trim code", includes)
+    lines += blocks.oscillator(vdd)
+    lines += blocks.code_sources("band", 4, [0.0], [band], vdd)
+    lines += blocks.code_sources("trim", 3, [0.0], [0], vdd)
+    lines.append("vctl vctrl 0 %.6g" % vctrl)
+    lines += blocks.start_kicks()
+    tran = "tran %.4g %.6g 0 %.4g" % (blocks.OSCILLATOR_STEP, stop, blocks.OSCILLATOR_STEP)
+    analysis = ["set appendwrite"]
+    for code in range(TRIM_CODES):
+        analysis += ["alter vtrim%d dc = %.6g" % (bit, vdd * ((code >> bit) & 1))
+                     for bit in range(3)]
+        analysis += [tran, "write %s v(tp) v(tn) v(dp) v(dn) v(ct) v(outp) v(outn)" % raw]
+    blocks.write(path, lines + blocks.control([], analysis))
+
+
 def trim_codes(bench, band, vctrl):
-    """Which trim codes divide near 7.5 GHz, and the sampler's share of the swing."""
-    log("divider: trim codes 0 to 7 at band %d, vctrl %.3f V" % (band, vctrl))
+    """Which trim codes start the divider and divide at vctrl, and each code's run."""
+    log("divider: trim codes 0 to 7 each from its own start, band %d, vctrl %.3f V"
+        % (band, vctrl))
+    raw = bench.path("trim_start.raw")
+    raw.unlink(missing_ok=True)
+    start_deck(bench.path("trim_start.sp"), bench.includes, bench.vdd, band, vctrl, TRIM_STOP,
+               raw.name)
+    bench.run("trim_start")
+    runs = read_plots(raw)
+    if len(runs) != TRIM_CODES:
+        raise SystemExit("the trim start wrote %d runs for %d codes" % (len(runs), TRIM_CODES))
+    dividing = []
+    for code, run in enumerate(runs):
+        time, tp, tn = run["time"], run["v(tp)"], run["v(tn)"]
+        tank = measure.differential_crossings(time, tp, tn)
+        drive = measure.frequency(tank[tank >= TRIM_JUDGE_FROM])
+        result = judge_division(time, run["v(dp)"], run["v(dn)"], drive, TRIM_JUDGE_FROM,
+                                TRIM_LEAST_SWING)
+        dividing.append(result.divides)
+        log("  code %d at %.4f GHz: %s (swing %.3f to %.3f V)"
+            % (code, drive / 1e9, result.reason, result.swing_min, result.swing_max))
+    return dividing, runs, [TRIM_STOP] * TRIM_CODES
+
+
+def sampler_share(bench, band, vctrl):
+    """The sampler's share of the swing, from one sample of the tank a reference cycle."""
+    log("sampler: held input against the tank's phase at band %d, vctrl %.3f V" % (band, vctrl))
     ends = blocks.trim_deck(bench.path("trim.sp"), bench.includes, bench.vdd, band, vctrl,
                             TRIM_START, TRIM_DWELL, "trim.raw")
     bench.run("trim")
     raw = read_raw(bench.path("trim.raw"))
     time, tp, tn = raw["time"], raw["v(tp)"], raw["v(tn)"]
     tank = measure.differential_crossings(time, tp, tn)
-    dividing = []
-    for code, end in enumerate(ends):
-        start = end - TRIM_JUDGED
-        inside = (time >= start) & (time <= end)
-        swing = np.ptp((raw["v(dp)"] - raw["v(dn)"])[inside]) / 2
-        try:
-            divided = measure.differential_crossings(time[inside], raw["v(dp)"][inside],
-                                                     raw["v(dn)"][inside])
-            ratio = (np.sum((tank >= divided[0]) & (tank < divided[-1]))
-                     / max(divided.size - 1, 1))
-        except measure.MeasureError:
-            ratio = 0.0
-        dividing.append(bool(swing > DIVIDER_SWING and abs(ratio - 2) < 0.05))
-        log("  code %d: %.2f tank cycles a divider cycle, %.3f V swing" % (code, ratio, swing))
 
     # Held input against the tank's phase at the sampling edge of each dwell
     sampling = measure.crossings(time, raw["v(clks)"], "falling", bench.vdd / 2)
@@ -269,7 +303,7 @@ def trim_codes(bench, band, vctrl):
     gain, lock_phase, _ = measure.sine_fit(phases, held)
     log("  sampled share of the swing %.3f, zero %.1f deg after a rising crossing"
         % (gain, np.degrees(lock_phase)))
-    return dividing, raw, ends, gain
+    return gain
 
 
 @dataclass
@@ -599,12 +633,13 @@ def main(argv=None):
         detuned, _ = lock_point(swept, level, index, F_VCO + TRIM_DETUNE)
     except SystemExit:
         detuned, _ = lock_point(swept, level, index, F_VCO - TRIM_DETUNE)
-    dividing, trim_raw, trim_windows, sampler_gain = trim_codes(bench, band, detuned)
+    sampler_gain = sampler_share(bench, band, detuned)
+    dividing, trim_runs, trim_windows = trim_codes(bench, band, vctrl)
     trim = choose_trim(dividing)
     sampled = sampler_gain * np.interp(vctrl, [level.vlo, level.vmid, level.vhi],
                                        swept.amplitude[index])
     log("sampled slope %.3f V/rad" % sampled)
-    crossing = output_crossing(trim_raw, trim_windows[trim])
+    crossing = output_crossing(trim_runs[trim], trim_windows[trim])
     kicked = sensitivity(bench, band, trim, vctrl, swept.frequency[index, 1])
 
     # Loop values, gm code as the logic chooses it
