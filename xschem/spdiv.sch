@@ -41,10 +41,10 @@ C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5e-6 l=16e-6 model=rppd body=vss
 C {lab_pin.sym} 300 270 0 0 {name=l15 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 300 330 0 0 {name=l16 sig_type=std_logic lab=gn}
 T {gate bias} 360 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=13.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 600 330 0 0 {name=l18 sig_type=std_logic lab=dn}
-T {fixed tank cap, bank centre at 3.75 GHz at tt} 660 260 0 0 0.2 0.2 {}
+T {fixed tank cap, every code divides at fast-hot-low} 660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C4 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l19 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 900 330 0 0 {name=l20 sig_type=std_logic lab=a0}
