@@ -107,7 +107,7 @@ def choose_trim(dividing):
         raise MeasureError(f"dividing codes {codes} are not contiguous")
     last = TRIM_CODES - 1
     if low == 0 and high == last:
-        return last // 2
+        return TRIM_CODES // 2
     if low == 0:
         return max(low, high - 1)
     if high == last:
