@@ -2,7 +2,7 @@
 
 ## Design
 
-spdiv is a pair of sg13_lv_nmos (40 um, 0.13 um, sources at vss) across the divider coil, with no supply pin. Each gate takes the opposite drain through an 18 x 18 um MIM and is biased from vlo through 8 kOhm. The only drive is vcobuf at the coil's centre tap. The ct coil (1.0 nH, from ct to vss) keeps ct, dp and dn at 0 V DC, so no DC current flows in the pair and all of its power comes from the 7.5 GHz swing at ct. The tank holds C1 (20 x 12 um MIM) across dp-dn and a 3-bit binary bank. Each bit is a pair of MIMs from dp and dn to the drain and source of an NMOS switch whose gate is the trim bit. The plates are biased through 20 kOhm from a small inverter on vhi, so an off switch has its plates at vhi. A higher code adds capacitance and lowers the divider's frequency by about 2.5 % a step.
+spdiv is a pair of sg13_lv_nmos (40 um, 0.13 um, sources at vss) across the divider coil, with no supply pin. Each gate takes the opposite drain through an 18 x 18 um MIM and is biased from vlo through 8 kOhm. The only drive is vcobuf at the coil's centre tap. The ct coil (1.0 nH, from ct to vss) keeps ct, dp and dn at 0 V DC, so no DC current flows in the pair and all of its power comes from the 7.5 GHz swing at ct. The tank holds C1 (20 x 13.2 um MIM) across dp-dn and a 3-bit binary bank. Each bit is a pair of MIMs from dp and dn to the drain and source of an NMOS switch whose gate is the trim bit. The plates are biased through 20 kOhm from a small inverter on vhi, so an off switch has its plates at vhi. A higher code adds capacitance and lowers the divider's frequency by about 2.5 % a step.
 
 vcobuf takes inp through a MIM onto M8 (120 um), whose source is held by a 2.4 pF MIM and fed by a 4.5 mA tail mirrored 90:1 from ib. The M9 cascode carries the current to x, where M10 (PMOS, 240 um, gate also coupled from inp) pushes in the other half cycle. x drives ct through C5 (16 x 16 um), which forms an L match with the ct coil. inn carries matching dummy loads. Every bias node settles in about 1 ns (see the note on vcobuf's self-bias).
 
