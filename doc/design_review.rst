@@ -223,7 +223,9 @@ status column names the bench that covers each fix today and what it showed.
      - Every parameter measured at the corner in the same run.
      - Met in the loop and model benches, but for the start. The loop bench measures the detector's
        charge against held input at every gm code, the sampler's share of the swing and the trim
-       code at the corner in the same run, with the model bench's block decks; the model bench
+       code at the corner in the same run, with the model bench's block decks, where each trim code
+       starts on its own as in the transistor run (at ss_hot the loop keeps code 2 and spdiv
+       divides, 15 cycles a reference cycle); the model bench
        takes every parameter at the corner. The settling run's start is placed 20 ps from the tt
        lock point, because the lock point moves by up to 7 ps between corners (lock_start_placement
        on the pending list).

@@ -22,4 +22,6 @@ Both columns come from the model bench's block decks at ss_hot (band 8 near 7.5 
 
 Each code now runs in its own transient from an operating point, with the divider kicked at its start as in the loop's decks. A code divides when the divider bench's judgement passes from 6 to 12 ns, with the tank's own frequency as the drive. The stepped run is kept for the sampler's share of the swing alone. With this measurement the trim run at ss_hot found codes 0 to 4 and kept code 3, as the divider bench does (block decks at ss_hot by hand, schematic, before the MIM change). It costs about 430 s of CPU at ss_hot, against 106 s for the stepped run.
 
+With the fixed tank MIM at 20 x 13.2 um, `signoff sim signoff/lepod.toml loop --corner ss_hot` found codes 0 to 3 dividing and kept code 2, the code that the divider bench keeps there. In the transistor run spdiv gave 15 cycles in every reference cycle, with ct at 0.459 V peak and vcobuf at 3.55 mA, and the loop locked (schematic).
+
 The logic's trim search also steps the code under a running divider, so on silicon it can count a code that holds but does not start, and the divider will not restart at that code after the search. The logic is not changed here.
