@@ -144,10 +144,11 @@ status column names the bench that covers each fix today and what it showed.
      - high
      - A start-up margin of at least 1.5 against 2RC/L at ss_hot and slow-cold at the real ct
        amplitude.
-     - Partly met. spdiv cross-couples a 40 um pair through MIMs with the gates biased from vlo, on
-       a 3.2 nH coil. The start-up margin against 2RC/L is at least 1.5 at tt, ss_hot, ff_cold and
-       slow-cold, and between 1 and 1.5 at fast-hot-low (divider bench, schematic). Pending as
-       divider_fast_hot_low.
+     - Met on the schematic. spdiv cross-couples a 40 um pair through MIMs with the gates biased
+       from vlo, on a 3.2 nH coil, with its fixed tank MIM sized so that every code divides at
+       fast-hot-low. The start-up margin against 2RC/L is at least 1.5 at tt, ss_hot, slow-cold
+       and fast-hot-low, and 2 at ff_cold with code 3; code 4, which the logic keeps there, was
+       not run alone (divider bench, schematic).
    * - 14
      - Off trim switches conduct at every negative peak (dp reaches -0.79 V with the gate at 0 V),
        so the trim step and the tank loss move with swing and temperature.
