@@ -15,7 +15,8 @@ class LoopValues:
 
     Without a measured characteristic the detector gives gm * amplitude * sin(phase) during the
     pulse, clipped at the current limit. With one, the charge of each pulse follows the measured
-    charge against held input, and the held input is amplitude * sin(phase) about lock.
+    charge against held input, and the held input is amplitude * sin(phase) about lock, with the
+    sign that makes the loop hold there.
     """
 
     kvco_hz_per_v: float
@@ -73,8 +74,11 @@ class LoopValues:
             return -np.clip(self.gm_s * sample, -self.current_limit_a, self.current_limit_a)
         held, slope, sign = self._lock
         angle = np.arcsin(np.clip(held / self.amplitude_v, -1, 1))
-        sample = self.amplitude_v * np.sin(angle + phase_rad)
-        return -sign * np.interp(sample, self.held_v, self.charge_c) / self.pulse_s
+
+        # The loop holds only where the held input falls as the oscillator leads if the charge
+        # rises with it, so a lead reads the characteristic below the lock point, a lag above
+        sample = self.amplitude_v * np.sin(angle - sign * phase_rad)
+        return np.interp(sample, self.held_v, self.charge_c) / self.pulse_s
 
 
 def characteristic_zero(held_v, charge_c):

@@ -176,6 +176,21 @@ def test_measured_detector_corrects_either_polarity(slope_sign):
     assert values.kpd_a_per_rad == pytest.approx(4e-15 / 0.3 * 0.6 * F_REF, rel=1e-9)
 
 
+@pytest.mark.parametrize("slope_sign", [1.0, -1.0])
+def test_each_side_of_lock_reads_its_own_side_of_the_characteristic(slope_sign):
+    # Twice the charge below the zero: a lead must draw on the steep side when the charge rises
+    # with the held input, and on the shallow side when it falls
+    held = np.linspace(-0.6, 0.6, 13)
+    charge = slope_sign * 4e-15 * np.where(held < 0, 2, 1) * held / 0.3
+    values = model.LoopValues(kvco_hz_per_v=300e6, amplitude_v=0.6, gm_s=0, pulse_s=0.4e-9,
+                              pulse_delay_s=0.5e-9, held_v=held, charge_c=charge)
+    lead = values.pulse_current(0.5) * values.pulse_s
+    lag = values.pulse_current(-0.5) * values.pulse_s
+    steep = 4e-15 * 2 * 0.6 * np.sin(0.5) / 0.3
+    assert lead == pytest.approx(-steep if slope_sign > 0 else -steep / 2, rel=1e-9)
+    assert lag == pytest.approx(steep / 2 if slope_sign > 0 else steep, rel=1e-9)
+
+
 def test_detector_offset_moves_the_lock_point():
     held, charge = detector_table(zero=0.06)
     values = model.LoopValues(kvco_hz_per_v=300e6, amplitude_v=0.6, gm_s=0, pulse_s=0.4e-9,
