@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from lepod import deck, judge, measure
-from lepod.loopmodel import LoopValues, bandwidth_and_margin, settling_cycles, simulate
+from lepod.loopmodel import (LoopValues, bandwidth_and_margin, characteristic_zero,
+                             settling_cycles, simulate)
 from lepod.rawfile import read_raw
 
 LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "sampler", "gmcell", "pulser", "lpf", "vwin",
@@ -70,9 +71,9 @@ SETTLE_REF = 4e-9
 # the step; 5 ps still gives 27 points a cycle on the sampler's track phase.
 SETTLE_MAX_STEP = 5e-12
 # Sampling edge after the lock crossing at lock, as the first whole loop settled at tt, and with
-# the detector's stand-ins; a run measures its own lock point, so these only place its start,
-# which lies START_OFFSET beyond, give or take START_MARGIN. The lock point moves by up to 7 ps
-# between corners, so START_OFFSET keeps the start at least LEAST_START away at every corner.
+# the detector's stand-ins. A run on the transistor detector places its start from the lock
+# point of its own block runs instead, START_OFFSET beyond it, give or take START_MARGIN; the
+# run then measures where it locks.
 LOCK_LAG = 6e-12
 STANDIN_LOCK_LAG = 5e-12
 START_OFFSET = 20e-12
@@ -379,11 +380,29 @@ def corner_blocks(bench, kvco, vctrl):
     blocks = modelbench.Bench(bench.corner, bench.folder / "blocks", bench.includes, bench.vdd)
     level = modelbench.levels(blocks)
     bench.detector = modelbench.detector(blocks, level, vctrl)
-    dividing, _, _, bench.sampler_gain = modelbench.trim_codes(blocks, bench.band,
-                                                               vctrl + TRIM_DETUNE / kvco)
+    dividing, trim_raw, ends, bench.sampler_gain = modelbench.trim_codes(
+        blocks, bench.band, vctrl + TRIM_DETUNE / kvco)
+    bench.share = modelbench.sampled_share(trim_raw, ends, bench.vdd)
     bench.trim = choose_trim(dividing)
     log("  trim code %d from dividing codes %s"
         % (bench.trim, [code for code, ok in enumerate(dividing) if ok]))
+
+
+def corner_lock_lag(share, values, period=1 / F_VCO):
+    """Sampling edge after the lock crossing at lock, from the block runs at the corner.
+
+    The held input, gain * sin(p - zero) + offset of the swing at a phase p after a rising
+    crossing of tp - tn, reaches the detector's zero there with a slope against the sign of the
+    charge's slope, so that the loop holds.
+    """
+    held, _, sign = characteristic_zero(values.held_v, values.charge_c)
+    swing = values.amplitude_v / share.gain
+    angle = np.arcsin(np.clip((held / swing - share.offset) / share.gain, -1, 1))
+    phase = share.zero + (np.pi - angle if sign > 0 else angle)
+
+    # The lock crossing is the falling crossing of tp - tn, half a period after the rising one
+    lag = (phase - np.pi) / (2 * np.pi) * period
+    return (lag + period / 2) % period - period / 2
 
 
 def project(timed, cpu):
@@ -447,8 +466,11 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settle.gm_code = bench.gm_code
     cycles = timed.cycles
 
-    # Start the settling run away from the expected lock point; the behavioural oscillator's
-    # lock crossings fall at odd half periods
+    # Start the settling run away from the lock point of the block runs; the behavioural
+    # oscillator's lock crossings fall at odd half periods
+    settle.lock_lag = bench.lock_lag = corner_lock_lag(bench.share, values)
+    log("  lock point from the block runs: sampling edge %.1f ps after the lock crossing"
+        % (settle.lock_lag * 1e12))
     crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
     delay = crossing + settle.lock_lag + START_OFFSET - sample_delay - edge_offset
     log("settling run: behavioural oscillator and dividers, %d cycles" % cycles)
@@ -460,6 +482,7 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settling = judge.judge_settling(lock_crossings, opposite, edges, period, N, 10, 1e-12,
                                     LEAST_START)
     lock_error = settling.errors[-1]
+    settle_lag = judge.unwrap([lock_error + sample_delay], period, 0.0)[0]
     settle_correction = judge.judge_correction(
         *settle.corrections(raw, edges, settling.errors), lock_error)
 
@@ -506,6 +529,8 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         ("settle_last10_count_max", settling.lock.count_max),
         ("settle_cycles", settling.counts.size),
         ("settle_lock_error_ps", lock_error * 1e12),
+        ("lock_lag_ps", bench.lock_lag * 1e12),
+        ("settle_lock_lag_ps", settle_lag * 1e12),
         ("settle_correction_judged", settle_correction.judged),
         ("settle_correction_wrong", settle_correction.wrong),
         ("agreement_pct", difference),
@@ -544,6 +569,8 @@ def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
         raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
 
     # Place the first ref edge a set distance from the expected lock point
+    if {"sampler", "gmcell"} <= set(transistors):
+        bench.lock_lag = corner_lock_lag(bench.share, values)
     edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
     ref_delay = bench.first_edge(raw, REF_DELAY, f_lock,
                                  bench.lock_lag + START_OFFSET - sample_delay)

@@ -246,10 +246,28 @@ def trim_codes(bench, band, vctrl):
         dividing.append(bool(swing > DIVIDER_SWING and abs(ratio - 2) < 0.05))
         log("  code %d: %.2f tank cycles a divider cycle, %.3f V swing" % (code, ratio, swing))
 
+    share = sampled_share(raw, ends, bench.vdd)
+    log("  sampled share of the swing %.3f, zero %.1f deg after a rising crossing"
+        % (share.gain, np.degrees(share.zero)))
+    return dividing, raw, ends, share.gain
+
+
+@dataclass
+class Share:
+    gain: float
+    zero: float
+    offset: float
+
+
+def sampled_share(raw, ends, vdd):
+    """Held input over the swing against the tank's phase after a rising crossing, as a sine."""
+    time, tp, tn = raw["time"], raw["v(tp)"], raw["v(tn)"]
+    tank = measure.differential_crossings(time, tp, tn)
+
     # Held input against the tank's phase at the sampling edge of each dwell
-    sampling = measure.crossings(time, raw["v(clks)"], "falling", bench.vdd / 2)
-    pulse_on = measure.crossings(time, raw["v(pulse)"], "rising", bench.vdd / 2)
-    pulse_off = measure.crossings(time, raw["v(pulse)"], "falling", bench.vdd / 2)
+    sampling = measure.crossings(time, raw["v(clks)"], "falling", vdd / 2)
+    pulse_on = measure.crossings(time, raw["v(pulse)"], "rising", vdd / 2)
+    pulse_off = measure.crossings(time, raw["v(pulse)"], "falling", vdd / 2)
     phases, held = [], []
     for end in ends:
         edges = sampling[(sampling > end - blocks.T_REF + 1.5e-9) & (sampling < end)]
@@ -266,10 +284,7 @@ def trim_codes(bench, band, vctrl):
     turned = np.ptp(np.unwrap(phases))
     if turned < np.pi:
         raise SystemExit("the sampled phase turned by only %.2f rad over the trim dwells" % turned)
-    gain, lock_phase, _ = measure.sine_fit(phases, held)
-    log("  sampled share of the swing %.3f, zero %.1f deg after a rising crossing"
-        % (gain, np.degrees(lock_phase)))
-    return dividing, raw, ends, gain
+    return Share(*measure.sine_fit(phases, held))
 
 
 @dataclass
