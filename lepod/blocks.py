@@ -183,36 +183,39 @@ def sweep_deck(path, includes, vdd, bands, controls, raw):
     return SWEEP_FIRST, stop
 
 
-def detector_deck(path, includes, vdd, vctrl, hold, points, raw):
-    """gm cell from the real pulser, one held input and gm code a reference cycle.
+def detector_deck(path, includes, vdd, vctrl, swing, detune, codes, cycles, raw):
+    """gm cell behind the sampler, which samples a sine of the tank's swing, a code at a time.
 
-    points lists (code, held differential input); each is applied 2 ns after a reference
-    edge, in the track phase, so a whole pulse falls inside it.
+    The sine runs detune above 7.5 GHz, so the sampled phase turns by detune * T_REF in each
+    reference cycle, and the gm cell sees the held input and the track phase as in the loop.
+    Each code holds for cycles reference cycles from 2 ns after a reference edge; the first
+    reference edge comes at 2 ns.
     """
-    times = [0.0] + [2e-9 + 2e-9 + k * T_REF for k in range(len(points))]
-    inputs = [0.0] + [held for _, held in points]
-    codes = [points[0][0]] + [code for code, _ in points]
-    lines = header("model bench: detector charge against held input", includes)
+    times = [0.0] + [2e-9 + 2e-9 + k * cycles * T_REF for k in range(1, len(codes))]
+    frequency = F_VCO + detune
+    lines = header("model bench: detector charge against sampled phase", includes)
     lines += supplies(vdd)
     lines += [
         reference(2e-9, vdd),
         instance("pulser", "pulser", ref="ref", clks="clks", clksb="clksb", pulse="pulse",
                  clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
-        # sampler's load on the clocks
-        "vtp tp 0 %.6g" % (vdd / 2), "vtn tn 0 %.6g" % (vdd / 2),
-        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="sp",
-                 hn="sn", vdd="vdd", vss="0"),
-        level_source("vhp", "hp", times, [hold + held / 2 for held in inputs]),
-        level_source("vhn", "hn", times, [hold - held / 2 for held in inputs]),
+        # The sine starts at its mean, so the sampler's coupling capacitors start settled
+        "btp tp 0 v = %.6g + %.6g * sin(%.10g * time)" % (vdd / 2, swing / 2,
+                                                           2 * 3.141592653589793 * frequency),
+        "btn tn 0 v = %.6g - %.6g * sin(%.10g * time)" % (vdd / 2, swing / 2,
+                                                           2 * 3.141592653589793 * frequency),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
+                 hn="hn", vdd="vdd", vss="0"),
         instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="pulse", en="vdd", gm1="gm1",
                  gm0="gm0", vctrl="vctrl", ib="ib_gm", vdd="vdd", vss="0"),
         "vctrl vctrl 0 %.6g" % vctrl,
     ]
     lines += code_sources("gm", 2, times, codes, vdd)
-    stop = times[-1] + T_REF
+    stop = 2e-9 + (len(codes) * cycles + 1) * T_REF + 0.5e-9
     tran = "tran %.4g %.6g 0 %.4g" % (DETECTOR_STEP, stop, DETECTOR_STEP)
-    write(path, lines + control(["v(ref)", "v(clks)", "v(pulse)", "i(vctrl)"], [tran], raw))
-    return times[1:] + [stop]
+    write(path, lines + control(["v(ref)", "v(clks)", "v(pulse)", "i(vctrl)", "v(hp)", "v(hn)"],
+                                [tran], raw))
+    return frequency, stop
 
 
 def trim_deck(path, includes, vdd, band, vctrl, start, dwell, raw):

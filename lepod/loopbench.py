@@ -371,25 +371,25 @@ def estimate(bench, kvco, raw, swing):
 
 
 def corner_blocks(bench, kvco, vctrl):
-    """Detector charge against held input, the sampler's share of the swing and the trim code,
-    each measured at this corner by the model bench's block decks."""
+    """The sampler's share of the swing, the trim code and the detector's charge against held
+    input, each measured at this corner by the model bench's block decks."""
     # Imported here because the model bench takes its includes from this module
     from lepod import modelbench
     from lepod.divjudge import choose_trim
 
     blocks = modelbench.Bench(bench.corner, bench.folder / "blocks", bench.includes, bench.vdd)
-    level = modelbench.levels(blocks)
-    bench.detector = modelbench.detector(blocks, level, vctrl)
     dividing, trim_raw, ends, bench.sampler_gain = modelbench.trim_codes(
         blocks, bench.band, vctrl + TRIM_DETUNE / kvco)
     bench.share = modelbench.sampled_share(trim_raw, ends, bench.vdd)
+    bench.detector = modelbench.detector(blocks, vctrl, bench.share.swing)
     bench.trim = choose_trim(dividing)
     log("  trim code %d from dividing codes %s"
         % (bench.trim, [code for code, ok in enumerate(dividing) if ok]))
 
 
 def corner_lock_lag(share, values, period=1 / F_VCO):
-    """Sampling edge after the lock crossing at lock, from the block runs at the corner.
+    """Sampling edge after the lock crossing at lock on the transistor oscillator, from the
+    trim run's sampled share and the detector's zero at the corner.
 
     The held input, gain * sin(p - zero) + offset of the swing at a phase p after a rising
     crossing of tp - tn, reaches the detector's zero there with a slope against the sign of the
@@ -466,10 +466,11 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settle.gm_code = bench.gm_code
     cycles = timed.cycles
 
-    # Start the settling run away from the lock point of the block runs; the behavioural
-    # oscillator's lock crossings fall at odd half periods
-    settle.lock_lag = bench.lock_lag = corner_lock_lag(bench.share, values)
-    log("  lock point from the block runs: sampling edge %.1f ps after the lock crossing"
+    # Start the settling run away from the lock point that the detector run found on its sine,
+    # as the behavioural oscillator gives; its lock crossings fall at odd half periods
+    lag = (bench.detector.lock_phase[bench.gm_code] - np.pi) / (2 * np.pi) * period
+    settle.lock_lag = bench.lock_lag = (lag + period / 2) % period - period / 2
+    log("  lock point from the detector run: sampling edge %.1f ps after the lock crossing"
         % (settle.lock_lag * 1e12))
     crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
     delay = crossing + settle.lock_lag + START_OFFSET - sample_delay - edge_offset

@@ -29,8 +29,16 @@ SEED = 1
 # Sweep: frequency over each control level after the vctrl step has settled
 SWEEP_SKIP = 0.5e-9
 
-# Held differential inputs of the detector, in volts
-HELD_INPUTS = [0.0, 0.03, -0.03, 0.08, -0.08, 0.15, -0.15, 0.25, -0.25, 0.4, -0.4, 0.6, -0.6]
+# Detector: the sampled phase turns by a 21st of a cycle in each reference cycle, a whole turn
+# at each gm code after one cycle for the code change, slowly enough that each cycle starts
+# close to where the last one left the gm cell
+DETECTOR_DETUNE = F_REF / 21
+DETECTOR_CYCLES = 22
+DETECTOR_SETTLE = 1
+# Held voltage read just after the sampling edge, before the gm cell moves the hold nodes
+HELD_AFTER_EDGE = 50e-12
+HELD_POINTS = 25
+LOCK_SIDE = 0.47 * np.pi
 
 # Divider trim, one code a reference cycle from 1 ns after an edge; a code divides when the last
 # part of its dwell holds two tank cycles a divider cycle and the divider swings. The run sits
@@ -188,38 +196,96 @@ class Detector:
     charge: np.ndarray
     pulse: float
     delay: float
+    lock_phase: np.ndarray
 
 
-def detector(bench, level, vctrl):
-    """Charge per pulse against held input at every gm code, and the pulse's timing."""
-    log("detector: %d held inputs at each gm code, vctrl %.3f V" % (len(HELD_INPUTS), vctrl))
-    inputs = sorted(HELD_INPUTS)
-    points = [(code, held) for code in range(GM_CODES) for held in inputs]
-    times = blocks.detector_deck(bench.path("detector.sp"), bench.includes, bench.vdd, vctrl,
-                                 level.hold, points, "detector.raw")
+def detector(bench, vctrl, swing):
+    """Charge per cycle against held input at every gm code, on the side of the sampled sine
+    where the loop holds, and the pulse's timing.
+
+    The gm cell is driven by the sampler, so it sees the track phase and the hold as in the loop.
+    The held input is the sine fitted to the held voltage just after each sampling edge, where the
+    sampler's share is taken, and the charge is everything from one sampling edge to the next.
+    """
+    log("detector: a turn of the sampled phase at each gm code, %.3f V swing, vctrl %.3f V"
+        % (swing, vctrl))
+    codes = list(range(GM_CODES))
+    frequency, _ = blocks.detector_deck(bench.path("detector.sp"), bench.includes, bench.vdd,
+                                        vctrl, swing, DETECTOR_DETUNE, codes, DETECTOR_CYCLES,
+                                        "detector.raw")
     bench.run("detector")
     raw = read_raw(bench.path("detector.raw"))
     time = raw["time"]
     current = raw["i(vctrl)"]
-    charge = np.array([np.trapezoid(current[(time >= a) & (time <= b)],
-                                    time[(time >= a) & (time <= b)])
-                       for a, b in zip(times[:-1], times[1:])])
-    charge = charge.reshape(GM_CODES, len(inputs))
-
-    # Time the pulse from the sampling edge, in the last cycle
+    difference = raw["v(hp)"] - raw["v(hn)"]
     sampling = measure.crossings(time, raw["v(clks)"], "falling", bench.vdd / 2)
+    if sampling.size < GM_CODES * DETECTOR_CYCLES + 2:
+        raise SystemExit("the detector run holds %d sampling edges, not %d"
+                         % (sampling.size, GM_CODES * DETECTOR_CYCLES + 2))
+
+    # Sampled phase, held input and charge of each cycle; edge j > 0 belongs to code (j - 1) // cycles
+    sides = []
+    for code in codes:
+        edges = np.arange(code * DETECTOR_CYCLES + 1 + DETECTOR_SETTLE,
+                          (code + 1) * DETECTOR_CYCLES + 1)
+        phases = (2 * np.pi * frequency * sampling[edges]) % (2 * np.pi)
+        held = np.interp(sampling[edges] + HELD_AFTER_EDGE, time, difference)
+        charge = np.array([np.trapezoid(current[(time >= sampling[j]) & (time <= sampling[j + 1])],
+                                        time[(time >= sampling[j]) & (time <= sampling[j + 1])])
+                           for j in edges])
+        sides.append(lock_side(phases, held, charge))
+    reach = min(min(side[0][-1], -side[0][0]) for side in sides)
+    grid = np.linspace(-reach, reach, HELD_POINTS)
+    charge = np.array([np.interp(grid, held, charge) for held, charge, _ in sides])
+    for code in codes:
+        log("  code %d: %s fC" % (code, " ".join("%.1f" % (q * 1e15) for q in charge[code][::3])))
+    log("  held inputs %s V" % " ".join("%.3f" % value for value in grid[::3]))
+
+    # Time the pulse from the sampling edge, in the last whole cycle
     on = measure.crossings(time, raw["v(pulse)"], "rising", bench.vdd / 2)
     off = measure.crossings(time, raw["v(pulse)"], "falling", bench.vdd / 2)
-    edge = sampling[-1]
+    edge = sampling[-2]
     start = on[on > edge][0]
     width = off[off > start][0] - start
     if not 0.1e-9 < width < 2e-9:
         raise SystemExit("gate pulse of %.3f ns" % (width * 1e9))
-    for code in range(GM_CODES):
-        log("  code %d: %s fC" % (code, " ".join("%.1f" % (q * 1e15) for q in charge[code])))
     log("  pulse %.3f ns, starting %.0f ps after the sampling edge"
         % (width * 1e9, (start - edge) * 1e12))
-    return Detector(np.array(inputs), charge, width, start - edge)
+    return Detector(grid, charge, width, start - edge, np.array([side[2] for side in sides]))
+
+
+def lock_side(phases, held, charge):
+    """Charge against held input over the half of the sampled sine where the loop holds, and
+    the phase of its charge zero after a rising crossing of the sine.
+
+    That half is centred on the held input's zero where the charge falls as the phase grows,
+    which is a lead of the oscillator. The held input is the fitted sine, so that it increases
+    along the half; returned in that order.
+    """
+    gain, zero, _ = measure.sine_fit(phases, held)
+    step = 1e-3
+    centres = np.array([zero, zero + np.pi])
+    slopes = np.diff(measure.periodic_interpolate(
+        phases, charge, np.concatenate([centres - step, centres + step]), harmonics=3)
+        .reshape(2, 2), axis=0)[0]
+    centre = centres[np.argmin(slopes)]
+    if slopes.min() >= 0:
+        raise SystemExit("the detector's charge does not fall with the sampled phase at a zero "
+                         "of the held input")
+    offset = (phases - centre + np.pi) % (2 * np.pi) - np.pi
+    inside = np.abs(offset) < LOCK_SIDE
+    fitted = gain * np.sin(phases[inside] - zero)
+    order = np.argsort(fitted)
+    if inside.sum() < 5:
+        raise SystemExit("only %d sampled phases fall on the lock side" % inside.sum())
+    along = np.argsort(offset[inside])
+    falling = -charge[inside][along]
+    if not falling[0] < 0 < falling[-1]:
+        raise SystemExit("the detector's charge does not cross zero on the lock side")
+    lock = centre + np.interp(0.0, falling, offset[inside][along])
+    log("  sampled share %.3f of the swing with the gm cell, charge zero %.1f deg after a "
+        "rising crossing" % (gain, np.degrees(lock % (2 * np.pi))))
+    return fitted[order], charge[inside][order], lock % (2 * np.pi)
 
 
 def trim_codes(bench, band, vctrl):
@@ -257,6 +323,7 @@ class Share:
     gain: float
     zero: float
     offset: float
+    swing: float
 
 
 def sampled_share(raw, ends, vdd):
@@ -268,7 +335,7 @@ def sampled_share(raw, ends, vdd):
     sampling = measure.crossings(time, raw["v(clks)"], "falling", vdd / 2)
     pulse_on = measure.crossings(time, raw["v(pulse)"], "rising", vdd / 2)
     pulse_off = measure.crossings(time, raw["v(pulse)"], "falling", vdd / 2)
-    phases, held = [], []
+    phases, held, swings = [], [], []
     for end in ends:
         edges = sampling[(sampling > end - blocks.T_REF + 1.5e-9) & (sampling < end)]
         if edges.size != 1:
@@ -281,10 +348,11 @@ def sampled_share(raw, ends, vdd):
         swing = measure.amplitude(time, tp, tn, edge - 1e-9, edge)
         phases.append(2 * np.pi * (edge - before[-1]) / period)
         held.append(np.interp((on + off) / 2, time, raw["v(hp)"] - raw["v(hn)"]) / swing)
+        swings.append(swing)
     turned = np.ptp(np.unwrap(phases))
     if turned < np.pi:
         raise SystemExit("the sampled phase turned by only %.2f rad over the trim dwells" % turned)
-    return Share(*measure.sine_fit(phases, held))
+    return Share(*measure.sine_fit(phases, held), float(np.mean(swings)))
 
 
 @dataclass
@@ -609,15 +677,15 @@ def main(argv=None):
     kvco = kvco_bands[index]
     log("band %d: %.4f GHz at vmid, Kvco %.1f MHz/V from vlo to vhi, %.1f MHz/V at %.3f V"
         % (band, swept.frequency[index, 1] / 1e9, kvco / 1e6, kvco_lock / 1e6, vctrl))
-    table = detector(bench, level, vctrl)
     try:
         detuned, _ = lock_point(swept, level, index, F_VCO + TRIM_DETUNE)
     except SystemExit:
         detuned, _ = lock_point(swept, level, index, F_VCO - TRIM_DETUNE)
     dividing, trim_raw, trim_windows, sampler_gain = trim_codes(bench, band, detuned)
     trim = choose_trim(dividing)
-    sampled = sampler_gain * np.interp(vctrl, [level.vlo, level.vmid, level.vhi],
-                                       swept.amplitude[index])
+    swing = np.interp(vctrl, [level.vlo, level.vmid, level.vhi], swept.amplitude[index])
+    table = detector(bench, vctrl, swing)
+    sampled = sampler_gain * swing
     log("sampled slope %.3f V/rad" % sampled)
     crossing = output_crossing(trim_raw, trim_windows[trim])
     kicked = sensitivity(bench, band, trim, vctrl, swept.frequency[index, 1])

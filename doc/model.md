@@ -15,7 +15,11 @@ also prints the continuous form's figures (bandwidth_ct_mhz, phase_margin_ct_deg
 The detector is sinusoidal: the held input is As·sin(φ) about the lock point, with As the sampled
 slope, and the charge of each pulse follows the gm cell's measured charge against held input,
 limit included. The lock point is the charge zero nearest 0 V, so an offset of the gm cell moves
-it, and Kpd is the slope there.
+it, and Kpd is the slope there. The loop holds only where a lead lowers the charge, so when the
+charge rises with the held input, a lead takes the held input below the lock point and a lag
+above it. The model reads each side of lock on its own side of the characteristic, which matters
+because the gm cell gives more charge below its zero than above (at code 1 at tt, −17.7 fC at
+−0.4 V against +11.3 fC at +0.4 V).
 
 ## Parameters
 
@@ -26,12 +30,18 @@ which simulates the blocks at the corner first and takes every parameter from th
 |---|---|---|
 | vmid, vlo, vhi, hold level, pump current | operating point of bias, sampler and cp | levels |
 | f at vlo, vmid, vhi for every band, tank amplitude | oscillator with coil and loads, each band from its own operating point | sweep |
-| charge per pulse against held input, each gm code; pulse width and delay | pulser and gm cell with the held input stepped | detector |
+| charge per cycle against held input, each gm code; pulse width and delay | pulser, sampler and gm cell on a sine of the tank's swing, whose sampled phase turns once at each code | detector |
 | dividing trim codes, divider and buffer slew; sampled share of the swing | oscillator chain with each trim code in turn, the reference running, 25 MHz from 7.5 GHz so that the sampled phase turns | trim |
 | impulse sensitivity function | 24 differential charge kicks of 10 fC in one run | isf |
 | tank current noise at 24 bias points over a cycle, coil noise | `.noise` with the tank held by sources | oscillator_noise |
 | R, C1, C2; filter, pump (off) and gm cell noise; sampler kT/C | `.ac` and `.noise` at the lock vctrl | loop_noise |
 | divider and buffer noise at their crossing | `.noise` at the crossing levels | output_noise |
+
+The gm cell is measured behind the sampler, because a held input stepped by a source left out the
+track phase, the gm cell's pull on the hold nodes and the held common mode, and gave charges that
+did not hold in the loop. Only the half of the sampled sine where the loop holds enters the
+table, and its held input is the fitted sine just after the sampling edge, where the trim run
+takes the sampled share.
 
 Each band starts from its own operating point because the bank's plates are biased through
 large resistors and settle over tens of ns after a band change. Frequencies read with a 2.6 ps step are corrected for trap integration by (ωh)²/12. Kvco as the
@@ -77,7 +87,11 @@ frequency lock) to the model's slowest settling from hand-off, over 32 starting 
 frequency error of ±0.5 MHz, and says so in its output.
 
 The loop bench compares the transistor loop with `model.step_response`, which gives the phase
-error at each reference edge after a phase step or a frequency step from a given state.
+error at each reference edge after a phase step or a frequency step from a given state. It places
+the settling run's start 20 ps from the lock point of its own block runs at the corner: the
+sampled share's zero from the trim run, moved to the gm cell's charge zero on the side where the
+loop holds. It prints that point as lock_lag_ps and the point where the settling run locked as
+settle_lock_lag_ps, both as the sampling edge's delay after the falling crossing of tp − tn.
 
 ## Results
 
