@@ -294,3 +294,18 @@ def test_device_noise_takes_each_device_total_once():
     found = modelbench.device_noise(plot)
     assert found == {"n.xvco.xm3.nsg13_lv_nmos": pytest.approx([9.0]),
                      "n.xbias.xrdegen.nr1": pytest.approx([16.0])}
+
+
+@pytest.mark.parametrize("slope_sign", [1.0, -1.0])
+def test_detector_table_takes_the_half_turn_where_the_loop_holds(slope_sign):
+    phases = (0.3 + 2 * np.pi * np.arange(21) / 21) % (2 * np.pi)
+    held = 0.5 * np.sin(phases - 0.5)
+    charge = slope_sign * 40e-15 * (held - 0.05)
+    table_held, table_charge, lock = modelbench.lock_side(phases, held, charge)
+    assert np.all(np.diff(table_held) > 0)
+    assert np.all(slope_sign * np.diff(table_charge) > 0)
+
+    # The charge falls as the phase grows through its zero at a held input of 0.05 V
+    centre = 0.5 + np.pi if slope_sign > 0 else 0.5
+    expected = centre - slope_sign * np.arcsin(0.1)
+    assert (lock - expected + np.pi) % (2 * np.pi) - np.pi == pytest.approx(0.0, abs=0.01)

@@ -97,7 +97,10 @@ settle_lock_lag_ps, both as the sampling edge's delay after the falling crossing
 
 The figures below come from `signoff sim signoff/lepod.toml model --corner CORNER` on the
 schematic netlists of this tree, one corner at a time. They are model figures, and they follow
-the circuits, which are still being repaired.
+the circuits, which are still being repaired. They were made with the earlier detector run, whose
+held inputs were stepped by sources, and the model bench has not been rerun since the gm cell is
+measured behind the sampler, so Kpd, the gm code and every figure that follows from them are due
+to change.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
