@@ -88,10 +88,12 @@ frequency error of ±0.5 MHz, and says so in its output.
 
 The loop bench compares the transistor loop with `model.step_response`, which gives the phase
 error at each reference edge after a phase step or a frequency step from a given state. It places
-the settling run's start 20 ps from the lock point of its own block runs at the corner: the
-sampled share's zero from the trim run, moved to the gm cell's charge zero on the side where the
-loop holds. It prints that point as lock_lag_ps and the point where the settling run locked as
-settle_lock_lag_ps, both as the sampling edge's delay after the falling crossing of tp − tn.
+the settling run's start 20 ps from the lock point of its own detector run at the corner, the
+phase of the sine where the chosen gm code's charge crosses zero on the side where the loop holds,
+because the settling run's oscillator is such a sine. It prints that point as lock_lag_ps and
+the point where the settling run locked as settle_lock_lag_ps, both as the sampling edge's delay
+after the falling crossing of tp − tn. The whole loop (`--full`) places its start from the trim
+run's sampled share instead, which was taken on the transistor oscillator.
 
 ## Results
 
