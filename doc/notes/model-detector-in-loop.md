@@ -52,3 +52,13 @@ the stepped one.
 In the same waveforms the sampling edge comes 214.4 and 212.5 ps after the reference edge in
 alternate cycles, so the phase that the sampler sees alternates by 1.8 ps at 125 MHz. The model
 leaves this out.
+
+## Attempts
+
+1. The loop bench with the detector run behind the sampler, the new reading and the start placed
+   from the detector run's lock point, by hand at tt and ss_hot (`loop_tt_fix2`, `loop_ss_hot`).
+   The model agreed with the settling run within 5.2 % of the start at tt and 10.9 % at ss_hot,
+   against 23.5 % and 48.5 % before. At tt the detector run put the lock point 12.8 ps after the
+   lock crossing and the settling run locked at 11.9 ps. The starts lay 24.2 and 23.2 ps from
+   lock against the 20 ps aimed, because the behavioural oscillator's crossings fall 3.35 ps
+   before the odd half periods that the bench assumes (tt). ff_cold has not been rerun.
