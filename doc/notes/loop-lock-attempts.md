@@ -150,3 +150,14 @@ the 10 cycles while each pair corrected against it, so the transistor oscillator
 3 MHz from the fitted stand-in once the reference starts. The model from the same start differs
 from the settling run by 24 to 51 % of the start (agreement_pct); the transistor loop crosses
 zero after about 13 cycles at tt where the model takes about 20.
+
+## Two runs with the gm cell measured behind the sampler
+
+The model's miss came from the detector run, which stepped the gm cell's inputs with sources (note
+on the detector measured outside its loop). With the gm cell measured behind the sampler, the
+bench chose gm code 0 at tt and ss_hot, and the model agreed with the settling run within 5.2 %
+of the start at tt and 10.9 % at ss_hot (loop bench by hand). At tt the loop locked: the settling
+run started 24.2 ps from lock and held its last 10 cycles within 0.185 ps, and the transistor run
+counted 30 in every cycle with the right correction in all 9 pairs judged, at 38.0 s of CPU per
+reference cycle. ss_hot locked the same way (start 23.2 ps, last 10 cycles within 0.165 ps, 9
+pairs right, 35.2 s of CPU per cycle), with spdiv still at 30 cycles a reference cycle at trim 5.

@@ -58,7 +58,8 @@ leaves this out.
 1. The loop bench with the detector run behind the sampler, the new reading and the start placed
    from the detector run's lock point, by hand at tt and ss_hot (`loop_tt_fix2`, `loop_ss_hot`).
    The model agreed with the settling run within 5.2 % of the start at tt and 10.9 % at ss_hot,
-   against 23.5 % and 48.5 % before. At tt the detector run put the lock point 12.8 ps after the
-   lock crossing and the settling run locked at 11.9 ps. The starts lay 24.2 and 23.2 ps from
+   against 23.5 % and 48.5 % before, and both corners locked. The detector run put the lock point
+   12.8 ps after the lock crossing at tt and 14.5 ps at ss_hot, and the settling runs locked at
+   11.9 and 14.6 ps. The starts lay 24.2 and 23.2 ps from
    lock against the 20 ps aimed, because the behavioural oscillator's crossings fall 3.35 ps
    before the odd half periods that the bench assumes (tt). ff_cold has not been rerun.
