@@ -50,3 +50,41 @@ well short of the 10 ps planned, because the sampled slope is steepest at the ze
 the oscillator's gain in band 8 between 0.6 and 0.75 V is only 30 MHz/V, so no gm code reaches
 the crossover and the hold-in is 0.21 MHz; that figure follows the oscillator's varactor at
 slow-cold more than the detector.
+
+## After the sampler, pulser and gm cell changes
+
+A trial schematic had 60 fF coupling capacitors, wider pulser clock drivers with the divider on
+its own buffer, and gm cell outputs 1.75 times wider (see the notes on the sampler's
+switch level, the pulser's alternating edge and the gm cell's offset). Its pd bench ran its
+cycles in rising order of offset and swept to 24 ps. None of it is in the schematic (attempt 1 below). The table above holds the earlier circuit.
+Only tt has been run again so far (signoff sim, /tmp/runs/detector/pd_tt2, schematic):
+
+| Figure at tt | Before | After |
+|---|---|---|
+| oscillator at vctrl 0.6 V, band 8 | 7.524 GHz | 7.548 GHz |
+| As near the held zero | 1.06 V/rad | 0.591 V/rad |
+| Kpd, codes 0 to 3 (uA/rad) | 6.0, 8.1, 10.3, 14.2 | 4.6, 5.7, 7.8, 10.8 |
+| gm deviation from linear at 0.3 V held | 0.5 % | 5.2 % |
+| linear phase range (10 %) | 3.2 ps | 9.1 ps |
+| code nearest 4.3 MHz crossover, its fc | 1, 4.41 MHz | 0, 4.57 MHz |
+| hold-in at that code | 0.66 MHz | 1.98 MHz |
+| charge at zero held input, vctrl 0.3, 0.6, 0.9 V | -6.9, -7.6, -7.1 fC | -9.3, -10.3, -10.0 fC |
+| gate pulse, start after the sampling edge | 0.395 ns, 1.00 ns | 0.393 ns, 1.01 ns |
+| pull when the gm cell is enabled | 0.13 MHz | -0.01 MHz |
+
+The "before" oscillator figure comes from the open-loop run of the pd bench on the earlier
+circuit (/tmp/runs/detector/pd_tt_base, whose sweep did not finish), the rest from the table
+above.
+
+## Attempts
+
+1. A smaller sampled share of the swing, sharper sampling clocks and a wider gm cell output,
+   recorded as attempt 3 in the note on the gm cell's offset. At tt the linear phase range
+   rose from 3.2 to 9.1 ps and the hold-in from 0.66 to 1.98 MHz (pd bench, schematic). At
+   ss_hot the same circuit is worse than before (signoff sim, /tmp/runs/detector/pd_ss_hot,
+   schematic): linear range 2.9 ps (8.1 before), gm deviation 45.6 % at 0.3 V held (6.6 %),
+   Kpd 3.4, 3.8, 5.3 and 2.1 uA/rad over codes 0 to 3, so code 3 has lost its gain, hold-in
+   0.56 MHz at code 1 (1.15 MHz before), and a charge at zero held input of -26.4, -11.1 and
+   +6.2 fC at vctrl 0.3, 0.6 and 0.9 V, which changes sign with vctrl again. The wider output
+   stage is the likely cause, since the sampled slope As is 0.567 V/rad there, close to tt's.
+   ff_cold and both crossings have not been run. Not met.

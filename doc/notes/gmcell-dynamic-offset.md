@@ -43,3 +43,45 @@ between pulses cut the gain to a fifth. A steering output with stiff gate levels
 step. The phase range needs either a lower sampled slope at the crossing (a smaller coupling
 capacitor or hold capacitor ratio) or a gm cell gain that falls with the held input as the
 slope does; either moves As, so the loop must be re-centred with it.
+
+## Attempts
+
+1. Steering each output's current between vctrl and a rail through a pair of cascodes, in the gm
+   cell alone on recorded hold nodes (described under Fix). It lost its gain at slow-cold and
+   gave offsets of 5 to 18 fC at the hot corners.
+2. Clamping the switched source nodes to the rails between pulses (described under Fix). It cut
+   the gain to a fifth.
+3. The offset traced to the charge window, and the sampled phase made linear. A transient of the
+   sampler, gm cell, pulser and bias block on an ideal 7.5 GHz tank of 0.915 V peak, with the
+   reference stepped by 1.5 or 3 ps a cycle (schematic, tt), reproduced the pd bench's -7.5 fC
+   at zero held input. The output current settles neither within the window nor within the
+   cycle. The sink's turn-off draws about -20 uA for 0.4 ns after the pulse, and the source's
+   switched node then relaxes into vctrl at 6 uA falling to about 1.7 uA at the next pulse. Over
+   a whole reference cycle the charge at zero held input was +0.3 fC and the charge per held volt
+   35 fC/V. The held input was the larger part of the phase nonlinearity. Its slope was
+   40 mV/ps at the zero, and on the positive side it fell 10 % below the line by 6.4 to 7.1 ps
+   against 11 ps on the negative side, where the hold node that falls drops below 0 V. Three
+   changes were tried together in a trial schematic: a 60 fF coupling capacitor in place of 150 fF (a smaller share of
+   the swing), clock drivers three times wider with the pulser's divider on its own buffer (see
+   the note on the pulser's alternating edge), and output devices and Cbalance 1.75 times wider
+   in the gm cell to restore the loop gain. In the same transient the held slope became
+   23.9 mV/ps, the charge in the window stayed within 10 % of linear from -17.9 to +11.0 ps, the
+   window charge at zero held input was -10.0 fC, the whole-cycle charge +1.1 fC, and the
+   whole-cycle charge per held volt 48.2 fC/V. As times charge per volt, and so Kpd, came out at
+   0.81 of the old cell's. The pd bench was changed to count each cycle's charge from the middle
+   of one track phase to the next, with its own output-level steps bridged. At tt (signoff sim,
+   /tmp/runs/detector/pd_tt, schematic) that failed: the sweep's targets landed 4.5 ps late, so
+   the gain pairs did not bracket the held zero, and the whole-cycle charges scattered from cycle
+   to cycle (-8.6 and +0.9 fC at the same held input for codes 0 and 1). The source's tail
+   carries 3 to 7 fC into the next cycle, and a step of the bench's output level puts about
+   110 fF times the step into the output. The charge window was restored. In that run the window
+   charge at zero held input was about -10 fC at output levels 0.3, 0.6 and 0.9 V alike. Not
+   met: the outputs' tails must settle within a few hundred ps of the pulse before the window
+   offset can close, and the bench can count whole cycles only with a settling cycle before each
+   point. With the three circuit changes the loop bench at tt (signoff sim,
+   /tmp/runs/detector/loop_tt, schematic) locked, chose gm code 0 for an estimated 5.79 MHz
+   (Kpd 5.11 to 9.31 uA/rad over the codes, sampled share of the swing 0.452), agreed with the
+   model within 21.6 % of the start against 20 %, and took 36.9 s of CPU a reference cycle on a
+   loaded machine. At ss_hot the pd bench (/tmp/runs/detector/pd_ss_hot) gave -26.4, -11.1 and
+   +6.2 fC at vctrl 0.3, 0.6 and 0.9 V and a gm deviation of 45.6 % at 0.3 V held, so the
+   wider output stage fails at ss_hot and must not be kept as it is. None of the three changes is in the schematic.

@@ -48,3 +48,20 @@ The ac runs hold the floating hold or dummy node at vbias through 1 MOhm in the 
 operation, where each node is refreshed in every cycle. The loss is about 50 uS higher with the
 dummy tracking (424 against 372 uS at tt), which the replica's channel adds. If the gm cell's
 input pair changes size, you must retune the replica and the dummy MIM with the same ac run.
+
+## Trial with a 60 fF coupling capacitor
+
+At 150 fF the held input was not a linear function of the sampling phase: at tt its slope was
+40 mV/ps at the zero and 10 % below the line by 6.4 to 7.1 ps on the side where the falling hold
+node goes below 0 V (detector transient on an ideal 7.5 GHz tank, schematic). A trial
+schematic with 60 fF coupling capacitors (6.32 um square) gave the switches a smaller share of the swing. In
+the same transient the held slope is 23.9 mV/ps and the held input stays within 10 % of linear
+to 12.2 ps on that side. The tank load tables above were measured with 150 fF and were not run
+again. The oscillator at vctrl 0.6 V in band 8 rose from 7.524 to 7.548 GHz at tt (open-loop runs
+of the pd bench before and after, schematic).
+
+Each sample also keeps a few per cent of the one before. At the start of the track phase the
+hold capacitor shares its charge with the coupling node, which recovers through Rfeedp and
+Rfeedn with a time constant of about 2 ns, as long as the track phase. A pd bench that runs its cycles in rising order of offset avoids that carry, and was
+used for the trial. The trial is not in the schematic, because the gm cell change made with it
+failed at ss_hot (see the note on the gm cell's offset).
