@@ -278,9 +278,10 @@ The revised plan was read again and its cases worked by hand; nothing was simula
      - high
      - Kvco points at 0.3 V and vdd - 0.3 V, separate from vwin's thresholds, with a count
        difference of at least 7.
-     - Partly met. The logic counts at vlo and vhi (0.3 V and vdd - 0.3 V), apart from vwin's
-       thresholds vwlo and vwhi. A replay of its count windows on ideal edges reads Kvco within 15
-       % at 150 MHz/V and above, and 18 % at 120 MHz/V (logic bench). Pending as review_kvco_count.
+     - Met. The logic counts at vlo and vhi (0.3 V and vdd - 0.3 V), apart from vwin's
+       thresholds vwlo and vwhi, over windows of 16 pairs 176 edges apart. A replay of those windows
+       on ideal edges reads Kvco within 11.5 % at 85 MHz/V and 0.6 % at 500 MHz/V (test in the
+       pytest suite), and the logic bench's kvco_min and kvco_max cases choose gm 3 and 0.
    * - 27
      - Hold-in is fc times the linear input range over As, so a 2 MHz hold-in conflicts with the
        bandwidth row.

@@ -38,23 +38,23 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Loop locked, two runs | 1 | 1 | 1 | 1 | loop bench, joined |
 | Settling run: start from lock, last 10 cycles' span | 17.2 ps, 0.133 ps | 12.9 ps, 0.076 ps | 18.2 ps, 0.116 ps | | loop bench, joined, 93, 101 and 97 cycles, oscillator and dividers as stand-ins fitted at the corner |
 | Transistor run: counts, pairs judged, wrong corrections | 30, 9, 0 | 30, 9, 0 | 30, 9, 0 | | loop bench, joined, 10 cycles from 6 ps off lock |
-| Divider cycles in a reference cycle in the transistor run | 15 | 30 (not dividing) | 15 | | loop bench, joined |
+| Divider cycles in a reference cycle in the transistor run | 15 | 15 (trim 2) | 15 | | loop bench, joined; ss_hot after the trim decks started each code on its own |
 | Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 3, 0, 453 MHz/V | 8, 5, 2, 477 MHz/V | 10, 3, 0, 469 MHz/V | | loop bench, joined |
-| Model agreement with the settling run | 24.0 % (miss) | 51.0 % (miss) | 31.9 % (miss) | at most 20 % | loop bench, joined |
+| Model agreement with the settling run | 5.2 % | 10.9 % | 31.9 % (miss) before the change, not run since | at most 20 % | loop bench by hand, with the gm cell measured behind the sampler (tt, ss_hot) |
 | CPU per reference cycle, whole deck of 444 MOS | 21.1 s | 17.6 s | 21.0 s | | loop bench, joined, with up to nine simulations on the machine |
 | Oscillator lowest and highest frequency | 7.044, 8.018 GHz | 7.045, 8.121 GHz | 7.030, 7.915 GHz | at most 7.35, at least 7.65 GHz | vco bench, joined |
 | Least band overlap | 324 % | 253 % | 408 % | at least 30 % | vco bench, joined |
 | Kvco near 7.5 GHz, pushing | 438 MHz/V, -625 MHz/V | 454 MHz/V, -894 MHz/V | 438 MHz/V, -534 MHz/V | | vco bench, joined |
 | Drift of a fixed band, -40 to 125 C, window margin left | -109 MHz, -58 MHz (miss) | -70 MHz, +4.6 MHz | -132 MHz, -90 MHz (miss) | | vco bench, joined; the plan needs a margin of at least 0 |
-| Frequency error 10 ns after start, worst pull after hand-off | 2.92 MHz, 0.04 MHz | 0.43 MHz, 2.2 MHz (divider stopped) | 4.61 MHz, 0.03 MHz | | vco bench, joined; the plan allows 0.5 and 0.15 MHz; at tt and ff_cold no trim code stops the divider |
-| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.841 to 7.859 GHz (code 3) | 7.181 to 8.979 GHz (code 2) | 7.35 to 7.65 GHz | divider bench, ss_hot and ff_cold joined |
-| ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.457 V, 3.52 mA | 0.457 V, 4.42 mA | | divider bench, ss_hot and ff_cold joined |
+| Frequency error 10 ns after start, worst pull after hand-off | 2.92 MHz, 0.04 MHz | 0.30 MHz, 0.028 MHz (divider stopped, vcobuf neutralized) | 4.61 MHz, 0.03 MHz | | vco bench, joined; the plan allows 0.5 and 0.15 MHz; at tt and ff_cold no trim code stops the divider |
+| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.785 to 7.787 GHz (code 2) | 7.181 to 8.979 GHz (code 2) | 7.35 to 7.65 GHz | divider bench, joined; ss_hot with the larger fixed tank MIM, tt and ff_cold before it |
+| ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.426 V, 3.71 mA | 0.457 V, 4.42 mA | | divider bench, joined; ss_hot with the neutralized vcobuf, tt and ff_cold before it |
 | Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
 | Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | 0.130, 0.086 ps | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
 | Bandwidth, phase margin | 4.66 MHz, 63.4 deg | 3.91 MHz, 63.5 deg | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
-| Cold-start lock time | 16.1 us | 16.2 us | 15.9 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant |
+| Cold-start lock time | 23.3 us | 16.2 us before the longer Kvco windows | 15.9 us before the longer Kvco windows | at most 30 us | model bench, joined, the RTL in Icarus around the plant; tt by hand with the longer Kvco windows |
 | Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | fails, loop runs 7.6 MHz off (miss) | at most -42 dBc | spur bench, joined (ff_cold in CI's signoff run); -60.3 dBc at tt before the blocks were joined |
 | Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
@@ -67,8 +67,8 @@ hand above take the corner headers in `benches/corners/` and signoff its own, an
 differ in places (gm code 1 at tt and trim 2 at ff_cold in CI). The five items that failed are on
 the pending list: reference_spur, model_agreement and the three flow rows.
 
-At ss_hot the divider does not divide in the loop's transistor run at the trim code that the
-loop's own trim run chose (5), while the divider bench keeps code 3 there and divides. The rows
+That CI run predates the changes of the rows marked above: the gm cell measured behind the sampler, each trim code started on its own, the
+neutralized vcobuf, the larger fixed tank MIM in spdiv, the steered pump, the wider vmid switch and the longer Kvco windows. The rows
 and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
