@@ -31,7 +31,8 @@ which simulates the blocks at the corner first and takes every parameter from th
 | vmid, vlo, vhi, hold level, pump current | operating point of bias, sampler and cp | levels |
 | f at vlo, vmid, vhi for every band, tank amplitude | oscillator with coil and loads, each band from its own operating point | sweep |
 | charge per cycle against held input, each gm code; pulse width and delay | pulser, sampler and gm cell on a sine of the tank's swing, whose sampled phase turns once at each code | detector |
-| dividing trim codes, divider and buffer slew; sampled share of the swing | oscillator chain with each trim code in turn, the reference running, 25 MHz from 7.5 GHz so that the sampled phase turns | trim |
+| sampled share of the swing | oscillator chain with each trim code in turn, the reference running, 25 MHz from 7.5 GHz so that the sampled phase turns | trim |
+| dividing trim codes, divider and buffer slew | oscillator chain at the lock vctrl, each trim code in its own run from an operating point with the divider kicked at its start | trim_start |
 | impulse sensitivity function | 24 differential charge kicks of 10 fC in one run | isf |
 | tank current noise at 24 bias points over a cycle, coil noise | `.noise` with the tank held by sources | oscillator_noise |
 | R, C1, C2; filter, pump (off) and gm cell noise; sampler kT/C | `.ac` and `.noise` at the lock vctrl | loop_noise |
