@@ -49,9 +49,11 @@ TRIM_JUDGE_FROM = 6e-9
 TRIM_LEAST_SWING = 0.4
 
 # Sampled share of the swing, one trim code a reference cycle from 1 ns after an edge. The run
-# sits 25 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells.
+# sits 50 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells;
+# the trim steps pull the tank by several MHz, and at 25 MHz the phase turned by only 2.56 rad
+# at ss_hot.
 TRIM_START = 3e-9
-TRIM_DETUNE = 25e6
+TRIM_DETUNE = 50e6
 TRIM_DWELL = 4e-9
 TRIM_JUDGED = 2e-9
 
