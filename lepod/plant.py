@@ -137,7 +137,7 @@ class Plant:
         self.v2 = parameters.vmid
         self.up = False
         self.down = False
-        self.fb_pending = False
+        self.fb_next = None
         self.cnt_delay_s = cnt_delay_s
         self.sel_delay_s = 0.15e-9
         # Bench-side stimuli beyond the parameter file
@@ -240,25 +240,41 @@ class Plant:
         self.cycle += 1
         return result
 
+    def _feedback_edges(self, chain_start, f_start, helper):
+        """Feedback edge times in the coming reference period, each edge index exactly once."""
+        if not helper:
+            self.fb_next = None
+            return []
+        if f_start <= 0:
+            return []
+        if self.fb_next is None:
+            self.fb_next = _crossings(chain_start, chain_start, FB_CYCLES, self.fb_phase).start
+
+        # Edges the chain passed unannounced belong to the reference edge
+        times = []
+        while self.fb_next * FB_CYCLES + self.fb_phase <= chain_start:
+            times.append(0)
+            self.fb_next += 1
+
+        # Predict the rest at the start frequency. The true chain can fall short of an edge
+        # announced here when the frequency drops within the period, so the index moves on
+        # anyway and the edge is never announced twice.
+        while True:
+            at = int(round((self.fb_next * FB_CYCLES + self.fb_phase - chain_start) / f_start * 1e12))
+            if at >= self.period_ps:
+                return times
+            times.append(at)
+            self.fb_next += 1
+
     def _advance(self, controls, f_start, chain_start, helper, sampling, offset_hz):
         p = self.p
         band = controls.band
         period = self.period_ps
         events = {0: ["ref"]}
 
-        # Feedback edges from the chain at the start frequency. An edge on the period boundary
-        # belongs to the next reference edge.
-        if self.fb_pending:
-            events[0].append("fb")
-        self.fb_pending = False
-        if helper and f_start > 0:
-            end = chain_start + f_start * self.t_ref
-            for index in _crossings(chain_start, end, FB_CYCLES, self.fb_phase):
-                at = int(round((index * FB_CYCLES + self.fb_phase - chain_start) / f_start * 1e12))
-                if at >= period:
-                    self.fb_pending = True
-                else:
-                    events.setdefault(at, []).append("fb")
+        # Feedback edges of the helper
+        for at in self._feedback_edges(chain_start, f_start, helper):
+            events.setdefault(at, []).append("fb")
 
         pulse_current = 0.0
         if sampling and self.offset_sampling == 0.0:

@@ -118,3 +118,32 @@ def test_parameter_file_must_be_exact():
                    dict(data, vdd="1.2")):
         with pytest.raises(ValueError):
             Parameters.from_dict(broken)
+
+
+@pytest.mark.parametrize("band, start", [(7, 54.2), (8, 3.9), (9, 61.9)])
+def test_helper_sees_each_feedback_edge_once(band, start):
+    # Release the helper from vhi, so the frequency moves within many periods
+    plant = Plant(parameters(), start_cycles=start)
+    for _ in range(20):
+        plant.step(running(band=band, hold=0b001))
+    announced = []
+    feedback_edges = plant._feedback_edges
+
+    def counted(chain_start, f_start, helper):
+        times = feedback_edges(chain_start, f_start, helper)
+        announced.append(len(times))
+        return times
+
+    plant._feedback_edges = counted
+    controls = running(band=band, hold=0, en_cp=1, en_pfd=1)
+    first = None
+    for _ in range(2500):
+        chain = plant.chain
+        plant.step(controls)
+        if first is None:
+            first = chain
+        passed = sum(1 for index in range(int(first // 30) - 1, int(plant.chain // 30) + 2)
+                     if first < index * 30 + plant.fb_phase <= plant.chain)
+        # An edge is announced one period early or late at most, and never twice
+        assert abs(sum(announced) - passed) <= 1
+    assert plant.step(controls).frequency_hz == pytest.approx(F_LOCK, abs=0.2e6)
