@@ -136,7 +136,7 @@ after reset). It exits non-zero when a simulator is missing or stops before ever
 The plant is stepped once per reference cycle. The oscillator runs at
 f_vmid_hz[band] + kvco_hz_per_v[band]·(vctrl − vmid). The filter and phase follow the state space of
 lepod/loopmodel.py, driven by the pump through a PFD on the feedback edges while en_cp and en_pfd are
-on, and by the sampled current of the gm cell while en_gm is on. A hold line clamps vctrl to its level.
+on (each feedback edge reaches the PFD exactly once, even when the frequency moves within a cycle), and by the sampled current of the gm cell while en_gm is on. A hold line clamps vctrl to its level.
 cnt edges come from the oscillator phase divided by 240 with sub-cycle timing. With sel = 1 and a trim
 code that does not divide, the counter chain stops, or counts at twice the rate when the divider follows
 its drive.
