@@ -22,7 +22,7 @@ zero held input); the ff_cold run used the fixed bench.
 | Kpd, codes 0 to 3 (uA/rad) | 6.0, 8.1, 10.3, 14.2 | 4.2, 5.7, 7.1, 9.8 | 6.3, 8.3, 11.1, 15.2 | 3.8, 6.9, 8.4, 11.5 | 4.7, 6.3, 8.1, 11.2 |
 | gm deviation from linear at 0.3 V held | 0.5 % | 6.6 % | 2.8 % | 4.9 % | 14.6 % |
 | linear phase range (10 %) | 3.2 ps | 8.1 ps | 6.6 ps | 3.9 ps | 6.1 ps |
-| code nearest 4.3 MHz crossover, its fc | 1, 4.41 MHz | 7.535 GHzC | 7.508 GHz (band 10)C | 3, 1.15 MHz | 1, 4.47 MHz |
+| code nearest 4.3 MHz crossover, its fc | 1, 4.41 MHz | not recorded (an editing slip lost both cells; the pd bench prints code and fc) | not recorded | 3, 1.15 MHz | 1, 4.47 MHz |
 | hold-in at that code | 0.66 MHz | 1.15 MHz | 1.64 MHz | 0.21 MHz | 1.25 MHz |
 | charge at zero held input, vctrl 0.3, 0.6, 0.9 V | -6.9, -7.6, -7.1 fC | -11.0, -9.9, -4.0 fC | -5.4, -6.0, -6.1 fC | -4.9, -5.5, -5.0 fC | -15.0, -10.8, -2.5 fC |
 | gate pulse, start after the sampling edge | 0.395 ns, 1.00 ns | 0.414 ns, 1.11 ns | 0.373 ns, 0.92 ns | 0.452 ns, 1.19 ns | 0.345 ns, 0.89 ns |
