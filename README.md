@@ -40,7 +40,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Transistor run: counts, pairs judged, wrong corrections | 30, 9, 0 | 30, 9, 0 | 30, 9, 0 | | loop bench, joined, 10 cycles from 6 ps off lock |
 | Divider cycles in a reference cycle in the transistor run | 15 | 15 (trim 2) | 15 | | loop bench, joined; ss_hot after the trim decks started each code on its own |
 | Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 3, 0, 453 MHz/V | 8, 5, 2, 477 MHz/V | 10, 3, 0, 469 MHz/V | | loop bench, joined |
-| Model agreement with the settling run | 5.2 % | 10.9 % | 31.9 % (miss) before the change, not run since | at most 20 % | loop bench by hand, with the gm cell measured behind the sampler (tt, ss_hot) |
+| Model agreement with the settling run | 4.9 % | 10.9 % | 31.9 % (miss) before the change, not run since | at most 20 % | loop bench with the gm cell measured behind the sampler; tt in CI's run of d2a7192, ss_hot by hand |
 | CPU per reference cycle, whole deck of 444 MOS | 21.1 s | 17.6 s | 21.0 s | | loop bench, joined, with up to nine simulations on the machine |
 | Oscillator lowest and highest frequency | 7.044, 8.018 GHz | 7.045, 8.121 GHz | 7.030, 7.915 GHz | at most 7.35, at least 7.65 GHz | vco bench, joined |
 | Least band overlap | 324 % | 253 % | 408 % | at least 30 % | vco bench, joined |
@@ -54,22 +54,27 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
 | Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | 0.130, 0.086 ps | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
 | Bandwidth, phase margin | 4.66 MHz, 63.4 deg | 3.91 MHz, 63.5 deg | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
-| Cold-start lock time | 23.3 us | 16.2 us before the longer Kvco windows | 15.9 us before the longer Kvco windows | at most 30 us | model bench, joined, the RTL in Icarus around the plant; tt by hand with the longer Kvco windows |
+| Cold-start lock time | 23.3 us | 16.2 us before the longer Kvco windows | 23.05 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant; tt in CI's run of d2a7192, ff_cold by hand on that run's parameters with the mended plant |
 | Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | fails, loop runs 7.6 MHz off (miss) | at most -42 dBc | spur bench, joined (ff_cold in CI's signoff run); -60.3 dBc at tt before the blocks were joined |
 | Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
-CI's signoff run of commit adbce5c (schematic), whose circuits and benches are the ones committed
-here, passed 17 of its 22 spec items: the loop locked at tt, ss_hot and ff_cold (settling start
-17.3, 12.9 and 18.2 ps from lock, agreement 23.5, 48.5 and 31.3 %, 17.6, 14.3 and 14.7 s of CPU per
-reference cycle), and the vco, divider, duty, model, power and logic rows were met. The runs by
-hand above take the corner headers in `benches/corners/` and signoff its own, and their choices
-differ in places (gm code 1 at tt and trim 2 at ff_cold in CI). The five items that failed are on
-the pending list: reference_spur, model_agreement and the three flow rows.
+CI's signoff run of commit d2a7192 (schematic, a clean clone with an empty HOME, on a machine that
+also ran up to three other simulations) locked the loop at tt with the model within 4.9 % of the
+settling run (gm code 0, band 8, trim 4, 41.3 s of CPU per reference cycle), and the settling run at
+ss_hot agreed within 9.2 %. The model bench at tt gave 0.125 ps of jitter, 5.04 MHz and 63.1 deg,
+and a cold start of 23.26 us. That run failed on four things, each mended after it and checked by
+hand but not by a second whole CI run:
 
-That CI run predates the changes of the rows marked above: the gm cell measured behind the sampler, each trim code started on its own, the
-neutralized vcobuf, the larger fixed tank MIM in spdiv, the steered pump, the wider vmid switch and the longer Kvco windows. The rows
-and parts that are not met yet are listed in `signoff/pending`, which CI prints.
+| Failure in that run | Mend |
+|---|---|
+| vco bench timed out at 30 minutes at every corner, spur bench at 30 | vco and spur get 45 minutes, pd 30 |
+| model bench at ss_hot stopped in its share run (phase turned 2.56 rad) | share run 50 MHz from 7.5 GHz; by hand at ss_hot it read 0.532 (doc/notes/model-share-detune.md) |
+| cold start at ff_cold took 46.35 us with one restart | the plant sent a feedback edge twice; fixed, 23.05 us by hand on that run's parameters (doc/notes/logic-helper-edge-repeat.md) |
+| model bench took 48 of its 50 minutes at tt | model gets 60 minutes |
+
+The runs by hand in the table take the corner headers in `benches/corners/` and signoff its own.
+The rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
