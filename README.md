@@ -40,7 +40,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Transistor run: counts, pairs judged, wrong corrections | 30, 9, 0 | 30, 9, 0 | 30, 9, 0 | | loop bench, joined, 10 cycles from 6 ps off lock |
 | Divider cycles in a reference cycle in the transistor run | 15 | 15 (trim 2) | 15 | | loop bench, joined; ss_hot after the trim decks started each code on its own |
 | Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 3, 0, 453 MHz/V | 8, 5, 2, 477 MHz/V | 10, 3, 0, 469 MHz/V | | loop bench, joined |
-| Model agreement with the settling run | 4.9 % | 10.9 % | 31.9 % (miss) before the change, not run since | at most 20 % | loop bench with the gm cell measured behind the sampler; tt in CI's run of d2a7192, ss_hot by hand |
+| Model agreement with the settling run | 4.9 % | 9.2 % | 21.0 % (miss) | at most 20 % | loop bench with the gm cell measured behind the sampler, CI's run of d2a7192 |
 | CPU per reference cycle, whole deck of 444 MOS | 21.1 s | 17.6 s | 21.0 s | | loop bench, joined, with up to nine simulations on the machine |
 | Oscillator lowest and highest frequency | 7.044, 8.018 GHz | 7.045, 8.121 GHz | 7.030, 7.915 GHz | at most 7.35, at least 7.65 GHz | vco bench, joined |
 | Least band overlap | 324 % | 253 % | 408 % | at least 30 % | vco bench, joined |
@@ -61,8 +61,9 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 
 CI's signoff run of commit d2a7192 (schematic, a clean clone with an empty HOME, on a machine that
 also ran up to three other simulations) locked the loop at tt with the model within 4.9 % of the
-settling run (gm code 0, band 8, trim 4, 41.3 s of CPU per reference cycle), and the settling run at
-ss_hot agreed within 9.2 %. The model bench at tt gave 0.125 ps of jitter, 5.04 MHz and 63.1 deg,
+settling run (gm code 0, band 8, trim 4, 41.3 s of CPU per reference cycle), and locked at ss_hot
+and ff_cold too (agreement 9.2 and 21.0 %, 36.3 and 37.2 s per cycle). The model agreement at
+ff_cold misses 20 % and stays pending. The model bench at tt gave 0.125 ps of jitter, 5.04 MHz and 63.1 deg,
 and a cold start of 23.26 us. That run failed on four things, each mended after it and checked by
 hand but not by a second whole CI run:
 
