@@ -47,16 +47,16 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Kvco near 7.5 GHz, pushing | 438 MHz/V, -625 MHz/V | 454 MHz/V, -894 MHz/V | 438 MHz/V, -534 MHz/V | | vco bench, joined |
 | Drift of a fixed band, -40 to 125 C, window margin left | -109 MHz, -58 MHz (miss) | -70 MHz, +4.6 MHz | -132 MHz, -90 MHz (miss) | | vco bench, joined; the plan needs a margin of at least 0 |
 | Frequency error 10 ns after start, worst pull after hand-off | 2.92 MHz, 0.04 MHz | 0.30 MHz, 0.028 MHz (divider stopped, vcobuf neutralized) | 4.61 MHz, 0.03 MHz | | vco bench, joined; the plan allows 0.5 and 0.15 MHz; at tt and ff_cold no trim code stops the divider |
-| Divider range with the kept code | 6.797 to 8.398 GHz (code 3) | 6.785 to 7.787 GHz (code 2) | 7.181 to 8.979 GHz (code 2) | 7.35 to 7.65 GHz | divider bench, joined; ss_hot with the larger fixed tank MIM, tt and ff_cold before it |
+| Divider range with the kept code | 6.615 to 7.812 GHz | 6.823 to 7.742 GHz | 6.785 to 8.222 GHz | 7.35 to 7.65 GHz | divider bench, CI's run of d2a7192 |
 | ct amplitude, vcobuf current | 0.478 V, 4.18 mA | 0.426 V, 3.71 mA | 0.457 V, 4.42 mA | | divider bench, joined; ss_hot with the neutralized vcobuf, tt and ff_cold before it |
-| Duty and swing at the serializer input | 49.98 %, 810 mVpp | 49.99 %, 716 mVpp | 49.98 %, 735 mVpp | 47 to 53 %, at least 400 mVpp | duty bench; 16 mismatch samples at tt gave 49.11 to 50.60 % |
+| Duty and swing at the serializer input | 49.99 %, 776 mVpp | 49.99 %, 693 mVpp | 49.99 %, 754 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of d2a7192; 20 mismatch samples at tt gave 49.51 to 51.20 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
 | Jitter at 3.75 GHz, with and without the reference | 0.123, 0.066 ps | 0.130, 0.086 ps | 0.121, 0.060 ps | at most 1.5 ps | model bench, joined, an estimate |
 | Bandwidth, phase margin | 4.66 MHz, 63.4 deg | 3.91 MHz, 63.5 deg | 4.68 MHz, 63.2 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, joined |
 | Cold-start lock time | 23.3 us | 16.2 us before the longer Kvco windows | 23.05 us | at most 30 us | model bench, joined, the RTL in Icarus around the plant; tt in CI's run of d2a7192, ff_cold by hand on that run's parameters with the mended plant |
 | Reference spur | fails, loop runs 5.9 MHz off (miss) | fails, loop runs 3.3 MHz off (miss) | fails, loop runs 7.6 MHz off (miss) | at most -42 dBc | spur bench, joined (ff_cold in CI's signoff run); -60.3 dBc at tt before the blocks were joined |
-| Power, transistor deck | 18.9 mW | | | at most 36 mW | power bench, joined, every block on with the pump and pfd as at start-up; the logic's power is not included |
+| Power, transistor deck | 20.1 mW | | | at most 36 mW | power bench, CI's run of d2a7192, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
 CI's signoff run of commit d2a7192 (schematic, a clean clone with an empty HOME, on a machine that
@@ -64,8 +64,8 @@ also ran up to three other simulations) locked the loop at tt with the model wit
 settling run (gm code 0, band 8, trim 4, 41.3 s of CPU per reference cycle), and locked at ss_hot
 and ff_cold too (agreement 9.2 and 21.0 %, 36.3 and 37.2 s per cycle). The model agreement at
 ff_cold misses 20 % and stays pending. The model bench at tt gave 0.125 ps of jitter, 5.04 MHz and 63.1 deg,
-and a cold start of 23.26 us. That run failed on four things, each mended after it and checked by
-hand but not by a second whole CI run:
+and a cold start of 23.26 us. Besides the model agreement at ff_cold, which stays pending, that run
+failed on four things, each mended after it and checked by hand but not by a second whole CI run:
 
 | Failure in that run | Mend |
 |---|---|
