@@ -70,7 +70,7 @@ failed on four things, each mended after it and checked by hand but not by a sec
 | Failure in that run | Mend |
 |---|---|
 | vco bench timed out at 30 minutes at every corner, spur bench at 30 | vco and spur get 45 minutes, pd 30 |
-| model bench at ss_hot stopped in its share run (phase turned 2.56 rad) | share run 50 MHz from 7.5 GHz; by hand at ss_hot it read 0.532 (doc/notes/model-share-detune.md) |
+| model bench at ss_hot stopped in its share run (phase turned 2.56 rad) | share run 50 MHz from 7.5 GHz; the model bench at ss_hot by hand (signoff sim) then read a share of 0.532 and met its rows: 0.131 ps, 4.13 MHz, 63.3 deg, 23.28 us (doc/notes/model-share-detune.md) |
 | cold start at ff_cold took 46.35 us with one restart | the plant sent a feedback edge twice; fixed, 23.05 us by hand on that run's parameters (doc/notes/logic-helper-edge-repeat.md) |
 | model bench took 48 of its 50 minutes at tt | model gets 60 minutes |
 
