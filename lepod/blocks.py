@@ -1,5 +1,6 @@
 # Block decks of the model bench
 
+import math
 from pathlib import Path
 
 from lepod.deck import ROOT
@@ -201,9 +202,9 @@ def detector_deck(path, includes, vdd, vctrl, swing, detune, codes, cycles, raw)
                  clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
         # The sine starts at its mean, so the sampler's coupling capacitors start settled
         "btp tp 0 v = %.6g + %.6g * sin(%.10g * time)" % (vdd / 2, swing / 2,
-                                                           2 * 3.141592653589793 * frequency),
+                                                           2 * math.pi * frequency),
         "btn tn 0 v = %.6g - %.6g * sin(%.10g * time)" % (vdd / 2, swing / 2,
-                                                           2 * 3.141592653589793 * frequency),
+                                                           2 * math.pi * frequency),
         instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
                  hn="hn", vdd="vdd", vss="0"),
         instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="pulse", en="vdd", gm1="gm1",

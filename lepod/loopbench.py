@@ -400,6 +400,12 @@ def corner_lock_lag(share, values, period=1 / F_VCO):
     angle = np.arcsin(np.clip((held / swing - share.offset) / share.gain, -1, 1))
     phase = share.zero + (np.pi - angle if sign > 0 else angle)
 
+    return lag_after_lock_crossing(phase, period)
+
+
+def lag_after_lock_crossing(phase, period=1 / F_VCO):
+    """Sampling edge after the lock crossing, within half a period, for a sampling phase after
+    a rising crossing of tp - tn."""
     # The lock crossing is the falling crossing of tp - tn, half a period after the rising one
     lag = (phase - np.pi) / (2 * np.pi) * period
     return (lag + period / 2) % period - period / 2
@@ -468,8 +474,8 @@ def two_runs(bench, kvco, vctrl_lock, folder):
 
     # Start the settling run away from the lock point that the detector run found on its sine,
     # as the behavioural oscillator gives; its lock crossings fall at odd half periods
-    lag = (bench.detector.lock_phase[bench.gm_code] - np.pi) / (2 * np.pi) * period
-    settle.lock_lag = bench.lock_lag = (lag + period / 2) % period - period / 2
+    settle.lock_lag = bench.lock_lag = lag_after_lock_crossing(
+        bench.detector.lock_phase[bench.gm_code], period)
     log("  lock point from the detector run: sampling edge %.1f ps after the lock crossing"
         % (settle.lock_lag * 1e12))
     crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
