@@ -90,3 +90,72 @@ def test_multiplier_case_is_found():
 def test_substrate_tied(leaf):
     # A resistor body left on the symbol's default global net floats in simulation
     assert not any("sub!" in line for line in statements(leaf))
+
+
+def devices(lines):
+    """Name, nodes, model and parameters of each subcircuit instance."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if line[0] not in "xX":
+            continue
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        found.append((words[0], plain[:-1], plain[-1], parameters))
+    return found
+
+
+def bank_areas(lines):
+    """Tank MIM area (um2) that each band bit switches, through its inverter and switch."""
+    parts = devices(lines)
+    mos = [part for part in parts if re.fullmatch(r"sg13_lv_[np]mos", part[2])]
+    areas = {}
+    for bit in range(4):
+        band = "band%d" % bit
+        inverter = {nodes[0] for _, nodes, _, _ in mos if nodes[1] == band}
+        assert len(inverter) == 1, "%s drives %s, not one inverter output" % (band, inverter)
+        switches = [nodes for _, nodes, _, _ in mos if nodes[1] in inverter]
+        assert len(switches) == 1, "%s gates %d switches" % (inverter, len(switches))
+        plates = {switches[0][0], switches[0][2]}
+        biased = {nodes[1] for name, nodes, model, _ in parts
+                  if model == "rppd" and nodes[0] in plates}
+        assert biased == {band}, "the plates of %s are biased from %s" % (band, biased)
+        areas[bit] = sum(float(values["w"]) * float(values["l"]) * 1e12
+                         for _, nodes, model, values in parts
+                         if model == "cap_cmim" and set(nodes) & plates
+                         and set(nodes) & {"tp", "tn"})
+    return areas
+
+
+def binary_weighting_errors(areas, tolerance=0.1):
+    """Bits whose switched area is not twice the next lower bit's."""
+    return ["bit %d switches %.1f um2 against %.1f for bit %d"
+            % (bit, areas[bit], areas[bit - 1], bit - 1)
+            for bit in range(1, 4) if abs(areas[bit] / areas[bit - 1] / 2 - 1) > tolerance]
+
+
+def swap_words(lines, first, second):
+    swapped = {first: second, second: first}
+    return [" ".join(swapped.get(word, word) for word in line.split()) for line in lines]
+
+
+def test_band_bank_binary_weighted():
+    areas = bank_areas(statements("vco"))
+    print("switched MIM area by band bit:", areas)
+    assert not binary_weighting_errors(areas)
+
+
+@pytest.mark.parametrize("first, second", [("band0", "band1"), ("band1", "band0"),
+                                           ("band2", "band3")])
+def test_swapped_band_bits_are_found(first, second):
+    # Swap two bits of the built bank wherever they are named: the inverters and plate
+    # resistors then follow the other bit, so its plates carry the wrong weight
+    print("swapping", first, "and", second, "in the bank")
+    lines = swap_words(statements("vco"), first, second)
+    assert binary_weighting_errors(bank_areas(lines))
+
+
+def test_weighting_tolerance_holds_a_halved_step():
+    assert binary_weighting_errors({0: 20.0, 1: 40.0, 2: 80.0, 3: 80.0})
+    assert binary_weighting_errors({0: 40.0, 1: 40.0, 2: 80.0, 3: 160.0})
+    assert not binary_weighting_errors({0: 20.4, 1: 39.7, 2: 78.7, 3: 157.2})
