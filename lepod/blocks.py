@@ -9,7 +9,8 @@ from lepod.ports import PORTS
 T_REF = 4e-9
 F_VCO = 7.5e9
 OSCILLATOR_STEP = 2.6e-12
-ISF_STEP = 1e-12
+# The ISF at its 24 bias points moved by 0.6 % from a 1 ps step to 2 ps (tt), at 60 % of the CPU
+ISF_STEP = 2e-12
 DETECTOR_STEP = 5e-12
 SWEEP_FIRST = 2.5e-9
 SWEEP_DWELL = 1.5e-9
@@ -74,6 +75,17 @@ def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
     """
     tp, tn = tank
     lines = supplies(vdd)
+
+    # With the reference held low the pulser only holds the sampler's clocks at vdd and 0,
+    # so ties stand in for its 64 MOS and a resistor loads its bias output
+    if ref is None:
+        clocks = {"clks": "vdd", "clksb": "0"}
+        pulser = ["ribpulser ib_pulser 0 5k"]
+    else:
+        clocks = {"clks": "clks", "clksb": "clksb"}
+        pulser = [instance("pulser", "pulser", ref="ref", clks="clks", clksb="clksb",
+                           pulse="pulse", clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+                  ref]
     lines += [
         instance("vco", "vco", tp=tp, tn=tn, vctrl="vctrl", band3="band3", band2="band2",
                  band1="band1", band0="band0", en="vdd", ib="ib_vco", vdd="vdd", vss="0"),
@@ -86,18 +98,15 @@ def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
         instance("outbuf", "outbuf", inp="dp", inn="dn", outp="outp", outn="outn",
                  ib="ib_outbuf", vdd="vdd", vss="0"),
         "xload outp outn vdd 0 serload",
-        instance("pulser", "pulser", ref="ref", clks="clks", clksb="clksb", pulse="pulse",
-                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
-        instance("sampler", "sampler", vp=tp, vn=tn, clks="clks", clksb="clksb", hp="hp",
-                 hn="hn", vdd="vdd", vss="0"),
+        instance("sampler", "sampler", vp=tp, vn=tn, clks=clocks["clks"],
+                 clksb=clocks["clksb"], hp="hp", hn="hn", vdd="vdd", vss="0"),
         instance("cmldiv2", "cmldiv2", inp=tp, inn=tn, outp="cdp", outn="cdn", en="vdd",
                  ib="ib_cmldiv", vdd="vdd", vss="0"),
         instance("divmux", "divmux", ap="cdp", an="cdn", bp="outp", bn="outn", sel="0",
                  out="div2", ib="ib_divmux", vdd="vdd", vss="0"),
         # tspc15 input estimate
         "cdiv2 div2 0 5f",
-        ref or "vref ref 0 0",
-    ]
+    ] + pulser
     if coil:
         lines.append("xlosc %s %s osc_tap 0 osc_coil" % (tp, tn))
     return lines
