@@ -84,6 +84,7 @@ LEAST_START = 10e-12
 TANK_KICK = "ikick xcore.tp xcore.tn pulse(0 20m 10p 10p 10p 50p 1)"
 DIVIDER_KICK = "ikickdiv xcore.dp xcore.dn pulse(0 0.2m 10p 10p 10p 50p 1)"
 # Filter as drawn in its schematic (R about 2.7 kOhm, C1 four 100 um MIMs, C2 one)
+# Filter's design values, until the corner's own are measured
 LPF_R = 2.7e3
 LPF_C1 = 60e-12
 LPF_C2 = 3e-12
@@ -106,6 +107,7 @@ class Bench:
         self.trim = TRIM[corner]
         self.gm_code = 1
         self.lock_lag = LOCK_LAG
+        self.filter = (LPF_R, LPF_C1, LPF_C2)
         self.deck_options = {}
         self.window = VCTRL_WINDOW
         self.cpu_total = 0.0
@@ -238,7 +240,7 @@ class Bench:
     def corrections(self, raw, edges, errors):
         """Mean phase error and filter charge added over each two cycles from the edges."""
         charges = judge.filter_charges(raw["time"], raw["v(xcore.vctrl)"],
-                                       raw["v(xcore.xlpf.zero)"], edges, LPF_C1, LPF_C2,
+                                       raw["v(xcore.xlpf.zero)"], edges, *self.filter[1:],
                                        CHARGE_WINDOW)
         return judge.paired_corrections(errors[:edges.size], charges)
 
@@ -371,8 +373,9 @@ def estimate(bench, kvco, raw, swing):
 
 
 def corner_blocks(bench, kvco, vctrl):
-    """The sampler's share of the swing, the trim code and the detector's charge against held
-    input, each measured at this corner by the model bench's block decks."""
+    """The sampler's share of the swing, the trim code, the detector's charge against held
+    input and the filter's values, each measured at this corner by the model bench's block
+    decks."""
     # Imported here because the model bench takes its includes from this module
     from lepod import modelbench
     from lepod.divjudge import choose_trim
@@ -385,6 +388,11 @@ def corner_blocks(bench, kvco, vctrl):
     bench.trim = choose_trim(dividing)
     log("  trim code %d from dividing codes %s"
         % (bench.trim, [code for code, ok in enumerate(dividing) if ok]))
+
+    # The resistor and capacitors move with the corner's process, so the model and the
+    # correction's charge take the filter as measured here
+    measured = modelbench.loop_noise(blocks, modelbench.levels(blocks), vctrl, 1)
+    bench.filter = (measured.r, measured.c1, measured.c2)
 
 
 def corner_lock_lag(share, values, period=1 / F_VCO):
@@ -427,11 +435,10 @@ def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
 
     table = bench.detector
     sampled = bench.sampler_gain * swing
-    filter_values = (LPF_R, LPF_C1, LPF_C2)
     bench.gm_code = modelbench.choose_gm(table, sampled, pulse_width, pulse_delay, kvco,
-                                         filter_values)
+                                         bench.filter)
     return modelbench.detector_values(table, bench.gm_code, sampled, pulse_width, pulse_delay,
-                                      kvco, filter_values)
+                                      kvco, bench.filter)
 
 
 def common_figures(bench, kvco, timed):
@@ -440,6 +447,8 @@ def common_figures(bench, kvco, timed):
             ("kvco_mhz_per_v", kvco / 1e6), ("amplitude_v", timed.swing),
             ("pulse_ns", timed.pulse_width * 1e9), ("estimate_bandwidth_mhz", f_unity / 1e6),
             ("estimate_margin_deg", margin), ("estimate_cycles", timed.cycles),
+            ("lpf_r_ohm", bench.filter[0]), ("lpf_c1_pf", bench.filter[1] * 1e12),
+            ("lpf_c2_pf", bench.filter[2] * 1e12),
             ("cpu_s_per_cycle", timed.per_cycle), ("projected_cpu_s", timed.projected),
             ("mos_devices", bench.devices())]
 
@@ -466,7 +475,7 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     keep = [leaf for leaf in LEAVES if leaf not in OSCILLATOR_AND_DIVIDERS]
     settle = Bench(bench.corner, folder, includes_for(bench.corner, folder, keep, parameters),
                    bench.vdd, max_step=SETTLE_MAX_STEP)
-    settle.band, settle.trim = bench.band, bench.trim
+    settle.band, settle.trim, settle.filter = bench.band, bench.trim, bench.filter
     timed = estimate(bench, kvco, predicted, swing)
     values = timed.values
     settle.gm_code = bench.gm_code
