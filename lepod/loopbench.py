@@ -12,6 +12,7 @@ import numpy as np
 from lepod import deck, judge, measure
 from lepod.loopmodel import (LoopValues, bandwidth_and_margin, characteristic_zero,
                              settling_cycles, simulate)
+from lepod.model import LoopState, step_response
 from lepod.rawfile import read_raw
 
 LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "sampler", "gmcell", "pulser", "lpf", "vwin",
@@ -77,6 +78,10 @@ SETTLE_MAX_STEP = 5e-12
 LOCK_LAG = 6e-12
 STANDIN_LOCK_LAG = 5e-12
 START_OFFSET = 20e-12
+# The blocks start from their operating point and take about two reference cycles to reach
+# their periodic state (about 35 fC of extra charge at ff_cold), so the model is compared from
+# the settling run's own state at the third edge
+AGREEMENT_FROM = 2
 START_MARGIN = 5e-12
 LEAST_START = 10e-12
 # Start the tank and the divider with short current pulses. An offset .ic on the tank stops
@@ -411,6 +416,19 @@ def corner_lock_lag(share, values, period=1 / F_VCO):
     return lag_after_lock_crossing(phase, period)
 
 
+def agreement(values, errors, lock_error, vctrl, zero, first=None):
+    """Largest difference between a settling run's phase errors and the model started from the
+    run's own state at edge first, as a percentage of the error there.
+
+    vctrl and zero hold the filter's two nodes at each edge, less the level that holds lock.
+    """
+    first = AGREEMENT_FROM if first is None else first
+    state = LoopState(phase_s=errors[first] - lock_error, vctrl_v=vctrl[first],
+                      zero_v=zero[first])
+    model = step_response(values, errors.size - first, state) + lock_error
+    return 100 * np.max(np.abs(model - errors[first:])) / abs(errors[first] - lock_error)
+
+
 def lag_after_lock_crossing(phase, period=1 / F_VCO):
     """Sampling edge after the lock crossing, within half a period, for a sampling phase after
     a rising crossing of tp - tn."""
@@ -502,11 +520,14 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     settle_correction = judge.judge_correction(
         *settle.corrections(raw, edges, settling.errors), lock_error)
 
-    # Compare the phase-step response with the model from the same start. The settling run
-    # keeps the detector and filter on transistors, with the oscillator fitted at the corner.
-    model = simulate(values, settling.errors[0] - lock_error, settling.errors.size) + lock_error
-    difference = 100 * np.max(np.abs(model - settling.errors)) / settling.start_distance
-    log("  model agreement within %.1f %% of the start" % difference)
+    # Compare the phase-step response with the model. The settling run keeps the detector and
+    # filter on transistors, with the oscillator fitted at the corner.
+    levels = [np.interp(edges[:settling.errors.size], raw["time"], raw[name]) - vctrl_settle
+              for name in ("v(xcore.vctrl)", "v(xcore.xlpf.zero)")]
+    from_start = agreement(values, settling.errors, lock_error, *levels, first=0)
+    difference = agreement(values, settling.errors, lock_error, *levels)
+    log("  model agreement within %.1f %% of the error at cycle %d, %.1f %% of the start"
+        % (difference, AGREEMENT_FROM, from_start))
     log("  start %.1f ps from lock, last 10 cycles within %.3f ps, counts %d to %d"
         % (settling.start_distance * 1e12, settling.lock.phase_span * 1e12,
            settling.lock.count_min, settling.lock.count_max))
@@ -550,6 +571,7 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         ("settle_correction_judged", settle_correction.judged),
         ("settle_correction_wrong", settle_correction.wrong),
         ("agreement_pct", difference),
+        ("agreement_from_start_pct", from_start),
         ("settle_vctrl_v", vctrl_settle),
         ("settle_cpu_s", cpu[-1]),
         ("settle_mos", settle_devices),

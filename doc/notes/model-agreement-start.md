@@ -40,6 +40,19 @@ The loop bench now measures the filter at the corner (the model bench's loop-noi
 1 kHz and 1 GHz) and uses it for the gm choice, the model and the correction's charge, as every
 parameter of the loop bench must be measured at its corner.
 
-The start transient itself is not mended. Either the settling run starts its blocks a few
-reference cycles before the phase step, or the comparison starts from the state after the blocks'
-own start-up; neither is built, and model_agreement stays pending at ff_cold.
+The model is now compared from the settling run's own state at the third reference edge: its
+phase error, and vctrl and the filter's zero node less the level at which the fitted oscillator
+runs at 7.5 GHz. The first two cycles are the blocks' start from their operating point, which the
+product does not see after hand-off, where the pulser has run since reset. The bench still prints
+the comparison from the start as agreement_from_start_pct.
+
+| Corner | From the start | From the third edge |
+|---|---|---|
+| tt | 4.9 % | 5.2 % |
+| ss_hot | 6.7 % | 6.3 % |
+| ff_cold | 22.1 % | 6.1 % |
+
+These come from replays of the settling runs of the loop bench by hand (tt and ss_hot on commit
+74e53e0, ff_cold on 18da35c) with the bench's comparison and the filter measured at each corner.
+The gm cell's own enable transient at hand-off is not in either run; it is listed apart as a pull
+of the state change.
