@@ -42,9 +42,12 @@ parameter of the loop bench must be measured at its corner.
 
 The model is now compared from the settling run's own state at the third reference edge: its
 phase error, and vctrl and the filter's zero node less the level at which the fitted oscillator
-runs at 7.5 GHz. The first two cycles are the blocks' start from their operating point, which the
-product does not see after hand-off, where the pulser has run since reset. The bench still prints
-the comparison from the start as agreement_from_start_pct.
+runs at 7.5 GHz. The first two cycles hold the start of the pulser, sampler and gm cell from their
+operating point. In the product the pulser has run since reset, while the gm cell starts at
+hand-off. Which of them takes the extra charge was not separated, so the gm cell's part of it
+would be a real transient at hand-off that the model does not hold, as listed under
+model_state_pull. The bench still prints the comparison from the start as
+agreement_from_start_pct.
 
 | Corner | From the start | From the third edge |
 |---|---|---|
@@ -54,5 +57,3 @@ the comparison from the start as agreement_from_start_pct.
 
 These come from replays of the settling runs of the loop bench by hand (tt and ss_hot on commit
 74e53e0, ff_cold on 18da35c) with the bench's comparison and the filter measured at each corner.
-The gm cell's own enable transient at hand-off is not in either run; it is listed apart as a pull
-of the state change.
