@@ -228,8 +228,10 @@ status column names the bench that covers each fix today and what it showed.
      - high
      - Every parameter measured at the corner in the same run.
      - Met in the loop and model benches, but for the start. The loop bench measures the detector's
-       charge against held input at every gm code, the sampler's share of the swing and the trim
-       code at the corner in the same run, with the model bench's block decks, where each trim code
+       charge against held input at every gm code, the sampler's share of the swing, the filter's
+       resistor and capacitors (2447 Ohm, 54.05 pF and 2.722 pF at ff_cold against 2.7 kOhm, 60 pF
+       and 3 pF drawn) and the trim code at the corner in the same run, with the model bench's
+       block decks, where each trim code
        starts on its own as in the transistor run (at ss_hot the loop keeps code 2 and spdiv
        divides, 15 cycles a reference cycle); the model bench
        takes every parameter at the corner. The settling run's start is placed 20 ps from the tt
