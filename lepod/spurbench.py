@@ -14,7 +14,7 @@ from lepod.loopbench import (CORNER_VDD, F_VCO, N, PREDICT_REF, PREDICT_WINDOW,
 # Blocks that idle in lock and load no tank: their nets that the rest reads are tied to the
 # level they hold when off (the phase-frequency detector's outputs sit low).
 DROPPED = {"xdivmux", "xtspc15", "xtspc8", "xpfd"}
-TIES = {"up": "vss", "dn": "vss"}
+TIES = {"pump_up": "vss", "pump_dn": "vss"}
 CELLS = ["vco", "vcobuf", "spdiv", "outbuf", "cmldiv2", "sampler", "gmcell", "pulser", "lpf",
          "vwin", "cp", "bias"]
 

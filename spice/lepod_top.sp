@@ -35,7 +35,7 @@ xvwin vctrl vwlo vwhi clk125 low high vdd vss vwin
 xcmldiv2 tp tn cdp cdn en_div ib_cmldiv vdd vss cmldiv2
 xdivmux cdp cdn outp outn sel div2 ib_divmux vdd vss divmux
 xtspc15 div2 rst fb vdd vss tspc15
-xpfd ref fb up dn en_pfd vdd vss pfd
-xcp up dn en_cp vctrl ib_cp vdd vss cp
+xpfd ref fb pump_up pump_dn en_pfd vdd vss pfd
+xcp pump_up pump_dn en_cp vctrl ib_cp vdd vss cp
 xtspc8 fb rst cnt vdd vss tspc8
 .ends lepod_core

@@ -159,3 +159,18 @@ def test_weighting_tolerance_holds_a_halved_step():
     assert binary_weighting_errors({0: 20.0, 1: 40.0, 2: 80.0, 3: 80.0})
     assert binary_weighting_errors({0: 40.0, 1: 40.0, 2: 80.0, 3: 160.0})
     assert not binary_weighting_errors({0: 20.4, 1: 39.7, 2: 78.7, 3: 157.2})
+
+
+def top_instances():
+    lines = spice_statements(SPICE / "lepod_top.sp")
+    return [line.split() for line in lines if line[0] in "xX"]
+
+
+def test_pump_nets_join_only_the_detector_and_the_pump():
+    # A pump net that shares its name with another block's net joins the two blocks
+    instances = {words[0]: words for words in top_instances()}
+    for port in (3, 4):
+        net = instances["xpfd"][port]
+        users = sorted(words[0] for words in instances.values() if net in words[1:-1])
+        print(net, "joins", users)
+        assert users == ["xcp", "xpfd"]
