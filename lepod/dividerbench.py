@@ -17,18 +17,20 @@ ROOT = Path(__file__).resolve().parent.parent
 F_CENTRE = 7.5e9
 F_LOW_REQUIRED = 7.35e9
 F_HIGH_REQUIRED = 7.65e9
-# Bisection brackets; the outer ends must not divide
-F_LOW_OUTER = 6.0e9
-F_HIGH_OUTER = 9.6e9
-RESOLUTION = 4e6
+# Bisection brackets reach this share of twice the tank's resonance beyond it, widen while
+# their outer ends divide, and never pass the limits
+LOCK_REACH = 0.10
+F_LOW_LIMIT = 6.0e9
+F_HIGH_LIMIT = 9.6e9
+RESOLUTION = 5e6
 
 STEP = 2.6e-12
-STOP = 36e-9
 JUDGE_FROM = 22e-9
 # The duty bench reads the centre frequency alone, where the swing settles within 2 ns
-DUTY_STOP = 20e-9
 DUTY_FROM = 10e-9
 LEAST_SWING = 0.4
+# Output periods judged from the window start, a few more than the judge's least of 20
+WINDOW_PERIODS = 24
 
 # Oscillator run that sets the drive
 OSC_BAND = 8
@@ -42,6 +44,8 @@ MARGIN_FACTORS = (1.5, 2.0, 3.0)
 PAIRS = ["xdiv.xm1", "xdiv.xm2", "xout.xm1", "xout.xm2"]
 PLATES = ["a0", "b0", "a1", "b1", "a2", "b2"]
 PLATE_BIT = {"a0": 0, "b0": 0, "a1": 1, "b1": 1, "a2": 2, "b2": 2}
+SAVED = (["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"]
+         + ["v(xdiv.%s)" % plate for plate in PLATES])
 
 
 def bias_instance(name, connections):
@@ -100,22 +104,37 @@ class Chain:
             "xload outp outn vdd 0 serload",
         ]
 
-    def run(self, lines, control, raw=True):
+    def run(self, lines, control):
+        """Run a deck whose control lines come from control(name); return the log's text."""
         self.count += 1
         name = "run%03d" % self.count
         # Shunt every node with 10 GOhm: without it the operating point fails at slow-cold
         # and the oscillator's start-up kick is lost
         text = ["* LEPOD divider chain"] + lines + [
             ".options method=trap rshunt=1e10",
-            ".control", "set num_threads=1"] + control
-        text.append("rusage all")
-        if raw:
-            text.append("write %s.raw" % name)
-        text += [".endc", ".end"]
+            ".control", "set num_threads=1"] + control(name) + ["rusage all", ".endc", ".end"]
         path = self.folder / (name + ".sp")
         path.write_text("\n".join(text) + "\n")
         deck.run(path, self.folder, name + ".log")
-        return self.folder / (name + ".raw")
+        return name, (self.folder / (name + ".log")).read_text(errors="replace")
+
+    def transient(self, name, frequency, start):
+        """Control lines of a transient into name.raw that ends at its check if it cannot divide."""
+        check = divjudge.early_check_time(frequency, start)
+        stop = start + WINDOW_PERIODS * 2 / frequency
+        return ["stop when time > %.6g" % check,
+                "tran %.4g %.6g 0 %.4g" % (STEP, stop, STEP),
+                "let difference = v(dp) - v(dn)",
+                "meas tran early pp difference from=%.6g to=%.6g" % (start, check),
+                "delete all",
+                "if early lt %.6g" % LEAST_SWING,
+                "echo %s stopped early" % name,
+                "else", "resume", "end",
+                "write %s.raw %s" % (name, " ".join(SAVED))]
+
+    def record(self, name, log):
+        """Saved vectors of a transient, and whether it stopped at its check."""
+        return read_raw(self.folder / (name + ".raw")), ("%s stopped early" % name) in log
 
     # Oscillator
     def oscillator(self):
@@ -138,9 +157,10 @@ class Chain:
             "ccp cdp 0 10f", "ccn cdn 0 10f",
             ".ic v(tp)=0.9 v(tn)=0.3 v(dp)=0.05 v(dn)=-0.05",
         ]
-        raw = self.run(lines, ["save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
-                               "tran %.4g %.4g 0 %.4g" % (STEP, OSC_STOP, STEP)])
-        data = read_raw(raw)
+        name, _ = self.run(lines, lambda name: [
+            "save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
+            "tran %.4g %.4g 0 %.4g" % (STEP, OSC_STOP, STEP), "write %s.raw" % name])
+        data = read_raw(self.folder / (name + ".raw"))
         fit = divjudge.oscillator_drive(data["time"], data["v(tp)"], data["v(tn)"],
                                         data["i(vsp)"], data["i(vsn)"], data["i(vlp)"],
                                         OSC_FROM)
@@ -149,12 +169,12 @@ class Chain:
         return self.drive
 
     # Divider chain
-    def chain(self, frequency, code, stop=STOP, rloss=1e9, analysis="tran"):
+    def chain_lines(self, frequency, code, rloss):
         # The drive is not the oscillator itself but a source fitted to it at this corner in
         # the same run, so that the input frequency can be swept
         drive = self.drive
         bits = deck.bits(code, 3)
-        lines = self.common() + [
+        return self.common() + [
             ".param fin=%.9g emf=%.6g vcm=%.6g rs=%.6g code2=%d code1=%d code0=%d rloss=%.6g"
             % (frequency, drive["emf"], drive["common"], drive["source"], *bits, rloss),
             "vtp tpsrc 0 sin({vcm} {emf} {fin})",
@@ -162,22 +182,24 @@ class Chain:
             "rtp tpsrc tp {rs}",
             "rtn tnsrc tn {rs}",
         ] + self.divider_lines() + [".ic v(dp)=0.05 v(dn)=-0.05"]
+
+    def chain(self, frequency, code, rloss=1e9, analysis="tran", start=JUDGE_FROM):
+        lines = self.chain_lines(frequency, code, rloss)
         if analysis == "op":
             names = ["@n.%s.nsg13_lv_nmos[vth]" % device for device in PAIRS]
-            path = self.run(lines, ["op", "print %s" % " ".join(names)], raw=False)
-            text = (self.folder / (path.stem + ".log")).read_text()
+            name, text = self.run(lines, lambda name: ["op", "print %s" % " ".join(names)])
             values = {}
             for line in text.splitlines():
                 words = line.split("=")
                 if len(words) == 2 and words[0].strip() in names:
                     values[words[0].strip()] = float(words[1])
             if len(values) != len(names):
-                raise MeasureError("threshold voltages missing in %s" % path.stem)
-            return [values[name] for name in names]
+                raise MeasureError("threshold voltages missing in %s" % name)
+            return [values[device] for device in names]
         if analysis == "ac":
             table = self.folder / ("tank%03d.txt" % (self.count + 1))
-            self.run(lines, ["ac lin 301 2.5e9 5e9", "let z = mag(v(dp) - v(dn))",
-                             "wrdata %s z" % table], raw=False)
+            self.run(lines, lambda name: ["ac lin 301 2.5e9 5e9", "let z = mag(v(dp) - v(dn))",
+                                          "wrdata %s z" % table])
             values = np.loadtxt(table)
             if values.ndim != 2 or values.shape[0] < 100 or not np.all(np.isfinite(values)):
                 raise MeasureError("no tank impedance in %s" % table.name)
@@ -185,20 +207,37 @@ class Chain:
             if peak in (0, values.shape[0] - 1):
                 raise MeasureError("tank resonance lies outside 2.5 to 5 GHz")
             return values[peak, 1], values[peak, 0]
-        saved = ["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"]
-        saved += ["v(xdiv.%s)" % plate for plate in PLATES]
-        raw = self.run(lines, ["save %s" % " ".join(saved),
-                               "tran %.4g %.4g 0 %.4g" % (STEP, stop, STEP)])
-        return read_raw(raw)
+        name, log = self.run(lines, lambda name: ["save %s" % " ".join(SAVED)]
+                             + self.transient(name, frequency, start))
+        return self.record(name, log)
 
-    def divides(self, frequency, code, rloss=1e9, stop=STOP, start=JUDGE_FROM):
-        data = self.chain(frequency, code, stop=stop, rloss=rloss)
-        result = divjudge.judge_division(data["time"], data["v(dp)"], data["v(dn)"], frequency,
-                                         start, LEAST_SWING)
+    def scan(self, frequency, codes, start):
+        """Transients of several trim codes in one run, each code set by its trim sources."""
+        lines = self.chain_lines(frequency, codes[0], 1e9)
+
+        def control(name):
+            text = ["save %s" % " ".join(SAVED)]
+            for code in codes:
+                for bit, value in zip((2, 1, 0), deck.bits(code, 3)):
+                    text.append("alter vt%d = %.4g" % (bit, value * self.vdd))
+                text += self.transient("%s_%d" % (name, code), frequency, start)
+            return text
+
+        name, log = self.run(lines, control)
+        return [self.record("%s_%d" % (name, code), log) for code in codes]
+
+    def judge(self, record, frequency, code, start):
+        data, early = record
+        arguments = (data["time"], data["v(dp)"], data["v(dn)"], frequency, start, LEAST_SWING)
+        result = (divjudge.judge_early if early else divjudge.judge_division)(*arguments)
         print("  %.4f GHz code %d: %s (swing %.3f to %.3f V)" % (
             frequency / 1e9, code, result.reason, result.swing_min, result.swing_max),
             flush=True)
-        return result.divides, data
+        return result.divides
+
+    def divides(self, frequency, code, rloss=1e9, start=JUDGE_FROM):
+        record = self.chain(frequency, code, rloss=rloss, start=start)
+        return self.judge(record, frequency, code, start), record[0]
 
 
 def window_of(data, start=JUDGE_FROM):
@@ -222,12 +261,12 @@ def includes_from_environment():
         raise SystemExit("missing environment variable %s" % missing)
 
 
-def choose(chain, forced=None, stop=STOP, start=JUDGE_FROM):
+def choose(chain, forced=None, start=JUDGE_FROM):
     """Try every code at the centre frequency and keep one as the logic does."""
-    results, data = [], {}
-    for code in range(divjudge.TRIM_CODES):
-        ok, data[code] = chain.divides(F_CENTRE, code, stop=stop, start=start)
-        results.append(ok)
+    codes = list(range(divjudge.TRIM_CODES))
+    records = chain.scan(F_CENTRE, codes, start)
+    results = [chain.judge(record, F_CENTRE, code, start) for code, record in zip(codes, records)]
+    data = {code: record[0] for code, record in zip(codes, records)}
     code = divjudge.choose_trim(results) if forced is None else forced
     print("dividing codes at 7.5 GHz: %s" % " ".join(str(c) for c, ok in enumerate(results)
                                                     if ok), flush=True)
@@ -267,15 +306,15 @@ def divider(chain, forced=None):
     if plates:
         figures["trim_plate_min_v"] = min(plates)
 
-    # Locking edges by bisection; the outer ends must not divide
+    # Locking edges by bisection from brackets about twice the tank's resonance
     edges = {}
-    for name, outer in (("low", F_LOW_OUTER), ("high", F_HIGH_OUTER)):
-        ok, _ = chain.divides(outer, code)
-        if ok:
-            raise MeasureError("code %d still divides at %.3f GHz, past the bracket"
-                               % (code, outer / 1e9))
-        edges[name] = divjudge.bisect_edge(lambda f: chain.divides(f, code)[0], inside,
-                                           outer, RESOLUTION)
+    for name, sign, limit in (("low", -1, F_LOW_LIMIT), ("high", 1, F_HIGH_LIMIT)):
+        span = sign * (2 * resonance * (1 + sign * LOCK_REACH) - inside)
+        try:
+            edges[name] = divjudge.find_edge(lambda f: chain.divides(f, code)[0], inside,
+                                             limit, span, RESOLUTION)
+        except MeasureError as error:
+            raise MeasureError("code %d: %s" % (code, error))
     figures["lock_low_ghz"] = edges["low"] / 1e9
     figures["lock_high_ghz"] = edges["high"] / 1e9
     figures["range_margin_mhz"] = min(F_LOW_REQUIRED - edges["low"],
@@ -296,7 +335,7 @@ def divider(chain, forced=None):
 
 
 def duty(chain, forced=None):
-    code, data, results, plates = choose(chain, forced, DUTY_STOP, DUTY_FROM)
+    code, data, results, plates = choose(chain, forced, DUTY_FROM)
     if not results[code]:
         raise MeasureError("code %d does not divide at 7.5 GHz" % code)
     chosen = data[code]

@@ -1,5 +1,6 @@
 # Divider judgements
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,6 +8,8 @@ import numpy as np
 from lepod.measure import MeasureError, _samples, crossings
 
 TRIM_CODES = 8
+# Output periods from the window start after which a run that cannot divide may stop
+EARLY_PERIODS = 4
 
 
 @dataclass(frozen=True)
@@ -129,6 +132,73 @@ def bisect_edge(divides, inside, outside, resolution):
         else:
             outside = middle
     return inside
+
+
+def early_check_time(drive_hz, start, periods=EARLY_PERIODS):
+    """Time at which a run may stop when its output has not swung least_swing since start."""
+    if not drive_hz > 0:
+        raise MeasureError(f"drive frequency must be positive, got {drive_hz}")
+    return start + periods * 2.0 / drive_hz
+
+
+def judge_early(time, positive, negative, drive_hz, start, least_swing,
+                periods=EARLY_PERIODS):
+    """Judge a run that stopped soon after start because its output swung too little.
+
+    A window that divides crosses its mean in every output period from its start, so some
+    whole cycle of it lies within the first few periods and swings at least least_swing. A
+    record whose peak-to-peak from start stays below least_swing over that stretch cannot
+    divide, however long the run had gone on.
+    """
+    if not least_swing > 0:
+        raise MeasureError(f"least swing must be positive, got {least_swing}")
+    time, (positive, negative) = _samples(time, positive, negative)
+    check = early_check_time(drive_hz, start, periods)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"window start {start:.6g} s lies outside the record "
+                           f"{time[0]:.6g} to {time[-1]:.6g} s")
+    if time[-1] < check:
+        raise MeasureError(f"record ends at {time[-1]:.6g} s, before the check at {check:.6g} s")
+    window = time >= start
+    swing = float(np.ptp(positive[window] - negative[window]))
+    if swing >= least_swing:
+        raise MeasureError(f"record stops early at {time[-1]:.6g} s but swings {swing:.3g} V")
+    return Division(False, f"swing {swing:.3g} V below {least_swing:.3g} V by {check:.4g} s",
+                    0.0, swing, swing, 0)
+
+
+def bracket_width(span, resolution):
+    """Least resolution times a power of two that covers span.
+
+    Bisection over such a width ends on exactly the resolution.
+    """
+    if not resolution > 0:
+        raise MeasureError(f"resolution must be positive, got {resolution}")
+    width = resolution
+    while width < span:
+        width *= 2
+    return width
+
+
+def find_edge(divides, inside, limit, span, resolution):
+    """Edge from inside, which divides, toward limit, within resolution.
+
+    The bracket's outer end lies bracket_width(span, resolution) from inside. While that end
+    divides, it becomes the inside and the bracket doubles, but it never passes limit; the edge
+    is then found by bisect_edge. Raises when limit itself divides.
+    """
+    if limit == inside:
+        raise MeasureError(f"limit lies on the inside frequency {inside:.6g} Hz")
+    direction = math.copysign(1.0, limit - inside)
+    outer = inside + direction * bracket_width(span, resolution)
+    while True:
+        if (outer - limit) * direction >= 0:
+            outer = limit
+        if not divides(outer):
+            return bisect_edge(divides, inside, outer, resolution)
+        if outer == limit:
+            raise MeasureError(f"still divides at {limit / 1e9:.4g} GHz, the end of the search")
+        inside, outer = outer, outer + 2 * (outer - inside)
 
 
 def serializer_figures(time, positive, negative, start):

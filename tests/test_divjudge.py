@@ -192,3 +192,86 @@ def test_oscillator_drive_rejects_dead_or_reversed_tank():
     small = 0.6 + 0.01 * (positive - 0.6)
     with pytest.raises(MeasureError):
         divjudge.oscillator_drive(time, small, 1.2 - small, pin_p, pin_n, load, 1e-9)
+
+
+def test_early_check_time_counts_output_periods():
+    assert divjudge.early_check_time(DRIVE, 8e-9) == pytest.approx(8e-9 + 4 * 2 / DRIVE)
+
+
+def test_small_swing_stopped_early_fails():
+    print("a run stopped at its check with a small swing does not divide")
+    stop = divjudge.early_check_time(DRIVE, 8e-9) + 2 * STEP
+    result = divjudge.judge_early(*record(DRIVE / 2, 0.1, stop=stop), DRIVE, 8e-9, 0.3)
+    assert not result.divides
+    assert result.swing_max == pytest.approx(0.2, rel=0.02)
+
+
+def test_early_judgement_agrees_with_whole_window():
+    print("every run that the early check stops fails on the whole window too")
+    for amplitude in (0.05, 0.1, 0.14):
+        time, positive, negative = record(DRIVE / 2, amplitude)
+        assert not judge(time, positive, negative).divides
+        short = time <= divjudge.early_check_time(DRIVE, 8e-9) + STEP
+        assert not divjudge.judge_early(time[short], positive[short], negative[short], DRIVE,
+                                        8e-9, 0.3).divides
+
+
+def test_swinging_run_stopped_early_raises():
+    print("a run that swings enough cannot be judged from its first periods")
+    stop = divjudge.early_check_time(DRIVE, 8e-9) + 2 * STEP
+    with pytest.raises(MeasureError):
+        divjudge.judge_early(*record(DRIVE / 2, 0.4, stop=stop), DRIVE, 8e-9, 0.3)
+    with pytest.raises(MeasureError):
+        divjudge.judge_early(*record(DRIVE / 2, 0.1, stop=8.5e-9), DRIVE, 8e-9, 0.3)
+
+
+@pytest.mark.parametrize("span, width", [(0, 5e6), (5e6, 5e6), (5.1e6, 10e6),
+                                         (930e6, 1280e6), (1280e6, 1280e6)])
+def test_bracket_width_is_resolution_times_power_of_two(span, width):
+    assert divjudge.bracket_width(span, 5e6) == width
+
+
+def edge_search(edge, inside, limit, span):
+    tried = []
+
+    def divides(frequency):
+        tried.append(frequency)
+        return frequency >= edge if limit < inside else frequency <= edge
+
+    return divjudge.find_edge(divides, inside, limit, span, 5e6), tried
+
+
+@pytest.mark.parametrize("edge, limit, span, outer", [
+    (6.6152e9, 6.0e9, 930e6, 6.22e9), (7.8117e9, 9.6e9, 530e6, 8.14e9)])
+def test_edge_search_ends_on_resolution(edge, limit, span, outer):
+    print("edge search toward", "low" if limit < 7.5e9 else "high", "edge")
+    found, tried = edge_search(edge, 7.5e9, limit, span)
+    assert tried[0] == pytest.approx(outer)
+    assert abs(found - edge) <= 5e6
+    failed = [f for f in tried if (f < edge if limit < 7.5e9 else f > edge)]
+    assert min(abs(f - found) for f in failed) == pytest.approx(5e6)
+    assert len(tried) == 1 + round(np.log2(abs(outer - 7.5e9) / 5e6))
+
+
+@pytest.mark.parametrize("edge, limit", [(6.3e9, 6.0e9), (8.2e9, 9.6e9)])
+def test_edge_search_widens_past_dividing_end(edge, limit):
+    print("a bracket whose end divides widens until its end fails")
+    found, tried = edge_search(edge, 7.5e9, limit, 100e6)
+    assert abs(found - edge) <= 5e6
+    assert abs(tried[0] - 7.5e9) == pytest.approx(160e6)
+    assert abs(tried[1] - 7.5e9) == pytest.approx(480e6)
+
+
+@pytest.mark.parametrize("edge, limit", [(6.05e9, 6.0e9), (9.5e9, 9.6e9)])
+def test_edge_search_stops_at_limit(edge, limit):
+    print("the widening stops at the limit, which then closes the bracket")
+    found, tried = edge_search(edge, 7.5e9, limit, 100e6)
+    assert limit in tried
+    assert min(tried, key=lambda f: abs(f - limit)) == limit
+    assert abs(found - edge) <= 5e6
+
+
+@pytest.mark.parametrize("edge, limit", [(5.9e9, 6.0e9), (9.7e9, 9.6e9)])
+def test_edge_search_raises_when_limit_divides(edge, limit):
+    with pytest.raises(MeasureError):
+        edge_search(edge, 7.5e9, limit, 100e6)
