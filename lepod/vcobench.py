@@ -43,6 +43,10 @@ LONG_STOP = 30e-9
 SETTLE_FROM = 10e-9
 SETTLE_WINDOW = 2e-9
 FINAL_WINDOW = 6e-9
+# A state change pulls the tank by the same amount from about 10 ns on, while the tank itself
+# still drifts, so the pull runs stop early and are read against the settling run over the
+# same window
+PULL_STOP = 18e-9
 PUSH_DELTA = 0.03
 KVCO_SPAN = 0.1
 # Least peak differential amplitudes that count as oscillation and as division
@@ -148,6 +152,15 @@ def trap_corrected(frequency, step):
     return float(np.tan(np.pi * frequency * step) / (np.pi * step))
 
 
+def frequency_between(crossing_times, begin, end):
+    """Frequency over the crossings from begin to end."""
+    times = np.asarray(crossing_times, dtype=float)
+    inside = times[(times >= begin) & (times <= end)]
+    if inside.size < 3:
+        raise BenchError("fewer than 3 crossings from %.3g to %.3g s" % (begin, end))
+    return measure.frequency(inside)
+
+
 def windowed_frequency(crossing_times, start, stop, width):
     """Frequency over consecutive windows of the given width; centres and values."""
     times = np.asarray(crossing_times, dtype=float)
@@ -174,6 +187,7 @@ class Run:
     band: int
     stop: float = SWEEP_STOP
     step: float = SWEEP_STEP
+    window: float = SWEEP_WINDOW
     vdd: float | None = None
     en_gm: int = 1
     sel: int = 0
@@ -297,14 +311,13 @@ class Bench:
         """Frequency and swing over the window that ends the run; fail on a still tank."""
         time = raw["time"]
         stop = time[-1]
-        begin = stop - (FINAL_WINDOW if run.stop > 4 * FINAL_WINDOW else SWEEP_WINDOW)
+        begin = stop - run.window
         swing = measure.amplitude(time, raw["v(tp)"], raw["v(tn)"], begin, stop)
         if swing < LEAST_SWING:
             raise BenchError("%s: the tank swings %.3g V peak, below %.2g V, so it does not "
                              "oscillate" % (run.name, swing, LEAST_SWING))
         rising = measure.differential_crossings(time, raw["v(tp)"], raw["v(tn)"])
-        rising = rising[rising >= begin]
-        frequency = measure.frequency(rising)
+        frequency = frequency_between(rising, begin, stop)
         last = time >= begin
         supply = -float(np.mean(raw["i(vdd)"][last])) * 1e3
         return Result(frequency, swing, supply, raw if keep else None)
@@ -365,22 +378,76 @@ def includes_for(corner):
     return [str(deck.ROOT / "benches" / "corners" / (corner + ".spice"))] + cells
 
 
+def simulated(volts, curve):
+    """The control voltages and frequencies of a curve's simulated points (not NaN)."""
+    volts, curve = np.asarray(volts, dtype=float), np.asarray(curve, dtype=float)
+    if volts.shape != curve.shape or volts.ndim != 1:
+        raise BenchError("each temperature needs a frequency slot at every control voltage")
+    known = ~np.isnan(curve)
+    if np.count_nonzero(known) < 2 or not (known[0] and known[-1]):
+        raise BenchError("a curve needs both ends and 2 points or more")
+    if np.any(np.diff(curve[known]) <= 0):
+        raise BenchError("the frequency does not rise with vctrl at every temperature")
+    return volts[known], curve[known]
+
+
 def thresholds(volts, cold, hot, vlow, vhigh):
     """vwin thresholds that keep a band accepted at one end of the temperature range inside
-    vlow to vhigh at the other; each curve holds a band's frequencies at volts."""
-    volts, cold, hot = (np.asarray(values, dtype=float) for values in (volts, cold, hot))
-    if not volts.shape == cold.shape == hot.shape or volts.size < 2:
-        raise BenchError("each temperature needs a frequency at every control voltage")
-    for curve in (cold, hot):
-        if np.any(np.diff(curve) <= 0):
-            raise BenchError("the frequency does not rise with vctrl at every temperature")
+    vlow to vhigh at the other; each curve holds a band's frequencies at volts, NaN where not
+    simulated."""
+    cold, hot = simulated(volts, cold), simulated(volts, hot)
     lowest, highest = [], []
-    for accepted, other in ((cold, hot), (hot, cold)):
+    for (accepted_volts, accepted), (other_volts, other) in ((cold, hot), (hot, cold)):
         # Find the control voltage at which the accepting temperature gives the other's end
         # frequency; one beyond the curve closes the window at that end
-        lowest.append(np.interp(np.interp(vlow, volts, other), accepted, volts))
-        highest.append(np.interp(np.interp(vhigh, volts, other), accepted, volts))
+        lowest.append(np.interp(np.interp(vlow, other_volts, other), accepted, accepted_volts))
+        highest.append(np.interp(np.interp(vhigh, other_volts, other), accepted,
+                                 accepted_volts))
     return float(max(lowest)), float(min(highest))
+
+
+def drift_at(volts, cold, hot, vctrl):
+    """Hot minus cold frequency at vctrl, each curve interpolated over its simulated points."""
+    cold, hot = simulated(volts, cold), simulated(volts, hot)
+    return float(np.interp(vctrl, *hot) - np.interp(vctrl, *cold))
+
+
+def points_needed(volts, cold, hot, vctrl, vlow, vhigh):
+    """Indices of the points of each curve, cold then hot, that the drift at vctrl and the
+    thresholds read but that are not simulated yet (NaN).
+
+    Interpolation reads only the two points about a value, so a point outside every such pair
+    leaves the figures as they are with the whole curve. The ends and the pair about vctrl come
+    first; the pairs about the other curve's end frequencies follow once those are known.
+    """
+    volts = np.asarray(volts, dtype=float)
+    curves = [np.asarray(curve, dtype=float) for curve in (cold, hot)]
+    if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise BenchError("control voltages must rise")
+    if any(curve.shape != volts.shape for curve in curves):
+        raise BenchError("each temperature needs a frequency slot at every control voltage")
+    first = {0, volts.size - 1}
+    for value in (vlow, vctrl, vhigh):
+        above = int(np.searchsorted(volts, value, side="left"))
+        if above < volts.size and volts[above] == value:
+            first.add(above)
+        else:
+            first.update(index for index in (above - 1, above) if 0 <= index < volts.size)
+    missing = [sorted(index for index in first if np.isnan(curve[index])) for curve in curves]
+    if any(missing):
+        return missing
+    ends = [[np.interp(value, *simulated(volts, curve)) for value in (vlow, vhigh)]
+            for curve in curves]
+    for accepted, other in ((0, 1), (1, 0)):
+        curve = curves[accepted]
+        known = np.flatnonzero(~np.isnan(curve))
+        for value in ends[other]:
+            below = known[curve[known] <= value]
+            above = known[curve[known] > value]
+            if below.size and above.size:
+                missing[accepted] += [index for index in range(below[-1] + 1, above[0])
+                                      if index not in missing[accepted]]
+    return [sorted(indices) for indices in missing]
 
 
 def divides(raw, begin, least=LEAST_DIVIDER_SWING):
@@ -424,9 +491,9 @@ def measure_all(bench, figures, sweep_only=False):
     if sweep_only:
         runs = runs[:2]
     else:
-        runs += [Run("settle", v75, band, LONG_STOP, LONG_STEP),
-                 Run("gm_off", v75, band, LONG_STOP, LONG_STEP, en_gm=0),
-                 Run("sel_on", v75, band, LONG_STOP, LONG_STEP, sel=1)]
+        runs += [Run("settle", v75, band, LONG_STOP, LONG_STEP, FINAL_WINDOW),
+                 Run("gm_off", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, en_gm=0),
+                 Run("sel_on", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, sel=1)]
     log("band %d holds 7.5 GHz at %.3f V; Kvco, pushing, settling and pull runs" % (band, v75))
     results = bench.simulate("states", runs, keep=True)
     kvco = (results["kvco_above"].frequency - results["kvco_below"].frequency) / (above - below)
@@ -453,18 +520,21 @@ def measure_all(bench, figures, sweep_only=False):
     # code at the far end of the bank from the one that divides, started without its kick.
     far = 0 if bench.trim >= 4 else 7
     log("divider stopped at trim %d" % far)
-    stopped = bench.simulate("stopped", [Run("stopped", v75, band, LONG_STOP, LONG_STEP)],
+    stopped = bench.simulate("stopped", [Run("stopped", v75, band, PULL_STOP, LONG_STEP,
+                                             FINAL_WINDOW)],
                              divider_kick=False, keep=True, trim=far)["stopped"]
-    pulls = {"gm_cell_enable": final - results["gm_off"].frequency,
-             "sel": results["sel_on"].frequency - final}
+    reference = frequency_between(crossings, PULL_STOP - FINAL_WINDOW, PULL_STOP)
+    log("pulls read from %g to %g ns" % ((PULL_STOP - FINAL_WINDOW) * 1e9, PULL_STOP * 1e9))
+    pulls = {"gm_cell_enable": reference - results["gm_off"].frequency,
+             "sel": results["sel_on"].frequency - reference}
 
     # A divider that starts unkicked at the far code has no stopped state that the trim search
     # could reach, so that pull is reported as absent rather than measured
-    if divides(stopped.raw, LONG_STOP - FINAL_WINDOW) > 0.02:
+    if divides(stopped.raw, PULL_STOP - FINAL_WINDOW) > 0.02:
         log("note: the divider divides at trim %d without its kick, so no trim code stops it "
             "and the pull of a stopped divider is not measured" % far)
     else:
-        pulls["divider_stops"] = stopped.frequency - final
+        pulls["divider_stops"] = stopped.frequency - reference
     for name, value in pulls.items():
         log("  pull of %s: %+.3f MHz" % (name, value / 1e6))
         figures["pull_%s_mhz" % name] = value / 1e6
@@ -477,18 +547,29 @@ def measure_all(bench, figures, sweep_only=False):
     figures["vctrl_ripple_mv"] = float(np.ptp(held["v(vctrl)"][last])) * 1e3
     figures["vtune_ripple_mv"] = float(np.ptp(held["v(xvco.vtune)"][last])) * 1e3
 
-    # Measure the band's drift over temperature and the vwin thresholds that it leaves
+    # Measure the band's drift over temperature and the vwin thresholds that it leaves, on the
+    # points of the grid that the interpolation reads
     volts = np.linspace(vlow, vhigh, 5)
-    curves = {}
+    curves = {COLD: np.full(volts.size, np.nan), HOT: np.full(volts.size, np.nan)}
+    for round_number in range(1, volts.size + 1):
+        wanted = points_needed(volts, curves[COLD], curves[HOT], v75, vlow, vhigh)
+        if not any(wanted):
+            break
+        for temp, indices in zip((COLD, HOT), wanted):
+            if not indices:
+                continue
+            log("band %d at %g C, vctrl %s V" % (
+                band, temp, " ".join("%.3f" % volts[index] for index in indices)))
+            runs = [Run("t%d_%d" % (index, temp + 100), volts[index], band)
+                    for index in indices]
+            name = "temp%d" % (temp + 100) + ("" if round_number == 1 else "_%d" % round_number)
+            results = bench.simulate(name, runs, temp=temp)
+            for index, run in zip(indices, runs):
+                curves[temp][index] = trap_corrected(results[run.name].frequency, SWEEP_STEP)
     for temp in (COLD, HOT):
-        log("band %d at %g C" % (band, temp))
-        runs = [Run("t%d_%d" % (index, temp + 100), volt, band, stop=SWEEP_STOP)
-                for index, volt in enumerate(volts)]
-        results = bench.simulate("temp%d" % (temp + 100), runs, temp=temp)
-        curves[temp] = np.array([trap_corrected(results[run.name].frequency, SWEEP_STEP)
-                                 for run in runs])
-        log("  " + " ".join("%.4f" % (f / 1e9) for f in curves[temp]) + " GHz")
-    drift = float(np.interp(v75, volts, curves[HOT]) - np.interp(v75, volts, curves[COLD]))
+        log("  %g C: " % temp + " ".join("-" if np.isnan(f) else "%.4f" % (f / 1e9)
+                                        for f in curves[temp]) + " GHz")
+    drift = drift_at(volts, curves[COLD], curves[HOT], v75)
     vwlo, vwhi = thresholds(volts, curves[COLD], curves[HOT], vlow, vhigh)
     figures["drift_mhz"] = drift / 1e6
     figures["vwlo_v"] = vwlo

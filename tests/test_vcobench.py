@@ -5,8 +5,9 @@ import pytest
 
 from lepod import measure
 from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, divides,
-                            settle_error, thresholds, trap_corrected, window_margin,
-                            windowed_frequency, worst_pull)
+                            drift_at, frequency_between, points_needed, settle_error,
+                            thresholds, trap_corrected, window_margin, windowed_frequency,
+                            worst_pull)
 
 STEP = 60e6
 
@@ -140,6 +141,21 @@ def test_windowed_frequency_of_a_chirp():
     assert values[-1] == pytest.approx(7.502e9, abs=20e3)
 
 
+def test_frequency_between_reads_only_its_window():
+    print("a tank that steps from 7.500 to 7.502 GHz at 20 ns reads each side alone")
+    period_early, period_late = 1 / 7.500e9, 1 / 7.502e9
+    early = np.arange(0, 20e-9, period_early)
+    late = early[-1] + period_late * np.arange(1, int(20e-9 / period_late))
+    crossings = np.concatenate([early, late])
+    assert frequency_between(crossings, 12e-9, 18e-9) == pytest.approx(7.500e9, abs=20e3)
+    assert frequency_between(crossings, 24e-9, 30e-9) == pytest.approx(7.502e9, abs=20e3)
+
+
+def test_frequency_between_needs_crossings():
+    with pytest.raises(BenchError):
+        frequency_between(np.array([1e-9, 2e-9, 3e-9]), 1.5e-9, 4e-9)
+
+
 def test_windowed_frequency_needs_crossings():
     with pytest.raises(BenchError):
         windowed_frequency(np.array([1e-9, 2e-9]), 0, 4e-9, 2e-9)
@@ -225,3 +241,69 @@ def test_thresholds_need_rising_curves():
     volts = np.linspace(0.3, 0.9, 5)
     with pytest.raises(BenchError):
         thresholds(volts, 7.4e9 - volts * 1e8, 7.4e9 + volts * 1e8, 0.3, 0.9)
+
+
+def test_thresholds_skip_points_not_simulated():
+    print("NaN points outside the pairs read leave the thresholds as on whole curves")
+    volts = np.linspace(0.3, 0.9, 5)
+    cold = 7.4e9 + 300e6 * (volts - 0.3) - 100e6 * (volts - 0.6) ** 2
+    hot = cold - 30e6
+    whole = thresholds(volts, cold, hot, 0.3, 0.9)
+    cold[2], hot[3] = np.nan, np.nan
+    assert thresholds(volts, cold, hot, 0.3, 0.9) == (pytest.approx(whole[0]),
+                                                      pytest.approx(whole[1]))
+
+
+def test_thresholds_need_both_ends():
+    volts = np.linspace(0.3, 0.9, 5)
+    cold = 7.4e9 + 300e6 * (volts - 0.3)
+    hot = cold - 30e6
+    hot[0] = np.nan
+    with pytest.raises(BenchError):
+        thresholds(volts, cold, hot, 0.3, 0.9)
+
+
+# Temperature points
+
+def test_points_needed_first_takes_the_ends_and_the_pair_about_vctrl():
+    print("vctrl 0.599 V on a 0.3 to 0.9 V grid first needs points 0, 1, 2 and 4")
+    volts = np.linspace(0.3, 0.9, 5)
+    empty = np.full(5, np.nan)
+    assert points_needed(volts, empty, empty, 0.599, 0.3, 0.9) == [[0, 1, 2, 4], [0, 1, 2, 4]]
+    assert points_needed(volts, empty, empty, volts[2], 0.3, 0.9) == [[0, 2, 4], [0, 2, 4]]
+
+
+@pytest.mark.parametrize("hot_lower", [True, False])
+def test_points_needed_then_takes_the_pair_about_the_other_end(hot_lower):
+    print("a 30 MHz drift reads the 0.75 to 0.9 V pair of the higher curve; either order")
+    volts = np.linspace(0.3, 0.9, 5)
+    higher = 7.4e9 + 300e6 * (volts - 0.3) - 100e6 * (volts - 0.6) ** 2
+    lower = higher - 30e6
+    cold, hot = (higher, lower) if hot_lower else (lower, higher)
+    first = points_needed(volts, np.full(5, np.nan), np.full(5, np.nan), 0.5, 0.3, 0.9)
+    partial = [np.full(5, np.nan), np.full(5, np.nan)]
+    for curve, whole, indices in zip(partial, (cold, hot), first):
+        curve[indices] = whole[indices]
+    second = points_needed(volts, *partial, 0.5, 0.3, 0.9)
+    assert second == ([[3], []] if hot_lower else [[], [3]])
+    for curve, whole, indices in zip(partial, (cold, hot), second):
+        curve[indices] = whole[indices]
+    assert points_needed(volts, *partial, 0.5, 0.3, 0.9) == [[], []]
+    assert thresholds(volts, *partial, 0.3, 0.9) == (
+        pytest.approx(thresholds(volts, cold, hot, 0.3, 0.9)[0]),
+        pytest.approx(thresholds(volts, cold, hot, 0.3, 0.9)[1]))
+    assert drift_at(volts, *partial, 0.5) == pytest.approx(drift_at(volts, cold, hot, 0.5))
+    assert drift_at(volts, cold, hot, 0.5) == pytest.approx(-30e6 if hot_lower else 30e6)
+
+
+def test_points_needed_on_the_measured_tt_curves():
+    print("the tt curves of band 8 leave the 0.75 V point unread at both temperatures")
+    volts = np.linspace(0.3, 0.9, 5)
+    cold = np.array([7.4198, 7.4802, 7.5511, 7.6087, 7.6555]) * 1e9
+    hot = np.array([7.3213, 7.3789, 7.4368, 7.4851, 7.5251]) * 1e9
+    partial = [cold.copy(), hot.copy()]
+    for curve in partial:
+        curve[3] = np.nan
+    assert points_needed(volts, *partial, 0.59895, 0.3, 0.9) == [[], []]
+    assert thresholds(volts, *partial, 0.3, 0.9) == thresholds(volts, cold, hot, 0.3, 0.9)
+    assert drift_at(volts, *partial, 0.59895) == drift_at(volts, cold, hot, 0.59895)
