@@ -43,8 +43,8 @@ LONG_STOP = 30e-9
 SETTLE_FROM = 10e-9
 SETTLE_WINDOW = 2e-9
 FINAL_WINDOW = 6e-9
-# A state change pulls the tank by the same amount from about 10 ns on, while the tank itself
-# still drifts, so the pull runs stop early and are read against the settling run over the
+# A state change's pull holds within about 0.02 MHz from 16 ns on, while the tank itself still
+# drifts by MHz, so the pull runs stop early and are read against the settling run over the
 # same window
 PULL_STOP = 18e-9
 PUSH_DELTA = 0.03
@@ -551,10 +551,9 @@ def measure_all(bench, figures, sweep_only=False):
     # points of the grid that the interpolation reads
     volts = np.linspace(vlow, vhigh, 5)
     curves = {COLD: np.full(volts.size, np.nan), HOT: np.full(volts.size, np.nan)}
-    for round_number in range(1, volts.size + 1):
-        wanted = points_needed(volts, curves[COLD], curves[HOT], v75, vlow, vhigh)
-        if not any(wanted):
-            break
+    wanted = points_needed(volts, curves[COLD], curves[HOT], v75, vlow, vhigh)
+    round_number = 1
+    while any(wanted):
         for temp, indices in zip((COLD, HOT), wanted):
             if not indices:
                 continue
@@ -566,6 +565,8 @@ def measure_all(bench, figures, sweep_only=False):
             results = bench.simulate(name, runs, temp=temp)
             for index, run in zip(indices, runs):
                 curves[temp][index] = trap_corrected(results[run.name].frequency, SWEEP_STEP)
+        wanted = points_needed(volts, curves[COLD], curves[HOT], v75, vlow, vhigh)
+        round_number += 1
     for temp in (COLD, HOT):
         log("  %g C: " % temp + " ".join("-" if np.isnan(f) else "%.4f" % (f / 1e9)
                                         for f in curves[temp]) + " GHz")
