@@ -1,6 +1,5 @@
 # Loop model known answers
 
-import numpy as np
 import pytest
 
 from lepod.loopmodel import LoopValues, bandwidth_and_margin, settling_cycles, simulate

@@ -3,7 +3,6 @@
 import numpy as np
 import pytest
 
-from lepod import measure
 from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, divides,
                             drift_at, frequency_between, points_needed, settle_error,
                             thresholds, trap_corrected, window_margin, windowed_frequency,
