@@ -127,8 +127,8 @@ in `benches/blocks/`.
 1. Runs the transistor deck before its reference starts at vctrl 0.4 V and 0.6 V, measures the
    oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V.
 2. Measures, at the corner, the gm cell's charge per pulse against held input at every gm code,
-   the sampler's share of the tank swing and the dividing trim codes, with the model bench's block
-   decks, and keeps the trim code as the logic does.
+   the sampler's share of the tank swing, the dividing trim codes and the filter's resistor and
+   capacitors, with the model bench's block decks, and keeps the trim code as the logic does.
 3. Runs the deck up to just past a first ref edge at 12 ns, reads the frequency over the 4 ns
    before that edge, and steps vctrl once toward 7.5 GHz if it is more than 1 MHz off.
 4. Chooses the gm code whose bandwidth lies nearest 4.3 MHz, and sets the settling run's length
@@ -139,8 +139,10 @@ in `benches/blocks/`.
    and common level). The sampler, gm cell, pulser, filter, vwin, pfd, pump and bias stay on
    transistors. settle_locked is 1 when over the last 10 reference cycles every cycle holds
    exactly 30 oscillator cycles, the phase error moves by at most 1 ps, and the start lay at least
-   10 ps from the final phase error. agreement_pct compares this run with the model from the same
-   start.
+   10 ps from the final phase error. agreement_pct compares this run with the model started from
+   the run's own state at the third reference edge (phase error, vctrl and the filter's zero
+   node), after the blocks' start from their operating point; agreement_from_start_pct compares
+   it from the first edge (`doc/notes/model-agreement-start.md`).
 6. Transistor run: the whole deck for 10 reference cycles, its first ref edge 6 ps from the
    settling run's lock point. Every cycle must hold exactly 30 oscillator cycles, and every pair
    of cycles that starts at least 1.5 ps from lock must move the filter's charge against the
