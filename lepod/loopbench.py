@@ -88,8 +88,8 @@ LEAST_START = 10e-12
 # the first time step at ff_cold since the varactors were coupled through MIMs.
 TANK_KICK = "ikick xcore.tp xcore.tn pulse(0 20m 10p 10p 10p 50p 1)"
 DIVIDER_KICK = "ikickdiv xcore.dp xcore.dn pulse(0 0.2m 10p 10p 10p 50p 1)"
-# Filter as drawn in its schematic (R about 2.7 kOhm, C1 four 100 um MIMs, C2 one)
-# Filter's design values, until the corner's own are measured
+# Filter as drawn in its schematic (R about 2.7 kOhm, C1 four 100 um MIMs, C2 one), until the
+# corner's own values are measured
 LPF_R = 2.7e3
 LPF_C1 = 60e-12
 LPF_C2 = 3e-12
