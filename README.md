@@ -62,8 +62,9 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 CI's signoff run of commit 254bf80 (schematic, a clean clone with an empty HOME, eight cores)
 met 18 of its 22 rows. It locked the loop at every corner with the model within 6.0 % of the
 settling run, and failed only on rows that stay pending: the reference spur, whose loop runs
-off lock, and the three rows of the logic's OpenROAD flow, which is not built. The spec check took
-2972 s.
+off lock, and the three rows of the logic's OpenROAD flow, which is not built. Its three faults
+were each caught. The spec check took 2972 s and the faults 1586 s, 76 minutes for the whole of
+.ci/run.
 
 The runs by hand in the table take the corner headers in `benches/corners/` and signoff its own.
 The rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
