@@ -38,8 +38,11 @@ Plan review
      - Open on the joined blocks. The spur bench measures the oscillator's phase in lock with the
        sampler, dummy, gm cell, filter and the pump off. Before the blocks were joined it read
        -60.3 dBc at tt; on the joined blocks its loop runs 3 to 6 MHz from 7.5 GHz once the
-       reference starts, so the bench fails at tt and ss_hot (lepod:spec:reference_spur on the
-       pending list).
+       reference starts, so the bench fails at every corner (lepod:spec:reference_spur on the
+       pending list). Part of that was a net clash in the top level, where the pump's dn was the
+       divider's dn and the bench grounded it; with the pump on nets of its own the loop still
+       runs 4.8 MHz off at tt (CI's run of 254bf80), from the tank's drift at a fixed vctrl, the
+       reference's pull when it starts and a first sampling edge placed from the stand-in's lag.
    * - 3
      - A pulse made of gate delays spreads the loop gain so far that the bandwidth leaves
        2.5 to 7.5 MHz at the slow and fast corners.
