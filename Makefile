@@ -43,8 +43,14 @@ $(BUILD):
 test: all deps
 	$(PYTHON) -m pytest -q tests
 
-loop: all deps
-	$(PYTHON) -m lepod.loopbench --corner tt --full --plot doc/lock_transient.png
+# Run the whole transistor loop at each corner, about an hour each, and plot its lock transient
+LOOP_CORNERS := tt ss_hot ff_cold
+
+loop: $(addprefix loop-,$(LOOP_CORNERS))
+
+loop-%: all deps
+	$(PYTHON) -m lepod.loopbench --corner $* --full --folder $(BUILD)/loop/$* \
+	  --plot doc/lock_transient_$*.png > $(BUILD)/loop-$*.log
 
 RTL := rtl/lepod_cnt_sampler.sv rtl/lepod_window.sv rtl/lepod_lock_detect.sv rtl/lepod_logic.sv
 

@@ -33,17 +33,33 @@ def control_nets(band, trim, gm, overrides=None):
     state.update(zip(["trim2", "trim1", "trim0"], bits(trim, 3)))
     state.update(zip(["gm1", "gm0"], bits(gm, 2)))
     state.update(overrides or {})
-    return ["vdd" if state[name] else "0" for name in CONTROLS]
+
+    # A control given as a net name follows that net, a source of the bench's
+    return [state[name] if isinstance(state[name], str) else ("vdd" if state[name] else "0")
+            for name in CONTROLS]
+
+
+def reference_pwl(vdd, delay, stop, step_from=None, step=0.0, period=4e-9, edge=100e-12):
+    """The reference's square wave as a PWL, its edges from step_from on moved by step."""
+    points = [(0.0, 0.0)]
+    start = delay
+    while start < stop:
+        moved = start + (step if step_from is not None and start >= step_from - 1e-15 else 0.0)
+        points += [(moved, 0.0), (moved + edge, vdd), (moved + period / 2, vdd),
+                   (moved + period / 2 + edge, 0.0)]
+        start += period
+    return "pwl(" + " ".join("%.6g %.4g" % point for point in points) + ")"
 
 
 def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_name,
                initial, overrides=None, max_step_s=2.6e-12, saved=SAVED, pauses=(), top=TOP,
-               core="lepod_core", core_nets=(), supply=None, extra=()):
+               core="lepod_core", core_nets=(), supply=None, extra=(), reference=None):
     """Write a deck of the core with its serializer load, ref through 100 Ohm.
 
     At each time in pauses the run stops to report its CPU time so far, then goes on. top is
     the file that defines core, core_nets are appended to its instance, supply replaces the
-    level of both supply sources (a ripple) and extra lines go in before the initial state.
+    level of both supply sources (a ripple), reference replaces the reference's pulse and extra
+    lines go in before the initial state.
     """
     tran = "tran %.4g %.6g 0 %.4g" % (max_step_s, stop_s, max_step_s)
     analysis = []
@@ -60,7 +76,8 @@ def write_deck(path, includes, vdd, band, trim, gm, ref_delay_s, stop_s, raw_nam
         ".param tdref=%.6g" % ref_delay_s,
         "vdd vdd 0 %s" % (supply or "%.4g" % vdd),
         "vbuf vddbuf 0 %s" % (supply or "%.4g" % vdd),
-        "vref refsrc 0 pulse(0 %.4g %.6g 100p 100p 1.9n 4n)" % (vdd, ref_delay_s),
+        "vref refsrc 0 %s" % (reference or "pulse(0 %.4g %.6g 100p 100p 1.9n 4n)"
+                              % (vdd, ref_delay_s)),
         "rref refsrc ref 100",
         "xcore vdd vddbuf 0 ref outp outn %s clk125 cnt low high %s%s"
         % (" ".join(control_nets(band, trim, gm, overrides)),

@@ -17,6 +17,8 @@ class SettlingJudgement:
     lock: measure.LockJudgement
     start_distance: float
     least_start: float
+    remaining: float
+    dividers: "DividerJudgement | None"
     locked: bool
 
 
@@ -53,8 +55,10 @@ def farther_crossings(first, second, edges):
 
 
 def judge_settling(lock_crossings, opposite_crossings, edges, period, ratio=30, cycles=10,
-                   tolerance=1e-12, least_start=10e-12):
-    """Locked when the last cycles count exactly and hold still, after a distant start.
+                   tolerance=1e-12, least_start=10e-12, fb=None, cnt=None, fit_cycles=20,
+                   slowest=0.98):
+    """Locked when the last cycles count exactly, hold still and approach no further than the
+    tolerance, after a distant start, and with fb and cnt given, the dividers count too.
 
     Phase errors are taken at each reference edge against the crossing that the detector locks
     to, and referred to the last one; cycles are counted on the set clear of the edges.
@@ -64,9 +68,18 @@ def judge_settling(lock_crossings, opposite_crossings, edges, period, ratio=30, 
     counts = measure.cycle_counts(counted, edges)
     lock = measure.judge_lock(counts, errors, ratio=ratio, cycles=cycles, tolerance=tolerance)
     start_distance = float(abs(errors[0] - errors[-1]))
+    remaining = remaining_approach(errors, fit_cycles, slowest)
+
+    # Judge the dividers over the same last cycles
+    dividers = None
+    if fb is not None or cnt is not None:
+        last = np.asarray(edges, dtype=float)[-(cycles + 1):]
+        dividers = judge_dividers(counted, fb, cnt, last, ratio)
+    locked = (lock.locked and start_distance >= least_start and remaining <= tolerance
+              and (dividers is None or dividers.exact))
     return SettlingJudgement(errors=errors, counts=counts, lock=lock,
                              start_distance=start_distance, least_start=least_start,
-                             locked=lock.locked and start_distance >= least_start)
+                             remaining=remaining, dividers=dividers, locked=locked)
 
 
 def window_mean(time, signal, start, stop):
@@ -127,3 +140,94 @@ def judge_correction(errors, charges, lock_error, least_offset=1.5e-12, least_ju
     misses = int(np.count_nonzero(wrong))
     return CorrectionJudgement(offsets=offsets, charges=charges, judged=count, wrong=misses,
                                right_sign=count >= least_judged and misses == 0)
+
+
+@dataclass(frozen=True)
+class DividerJudgement:
+    """Feedback and counter edges over a run's reference cycles."""
+
+    fb_per_cycle: np.ndarray
+    fb_periods: np.ndarray
+    cnt_spacing: np.ndarray
+    cnt_edges: int
+    exact: bool
+
+
+@dataclass(frozen=True)
+class ApproachJudgement:
+    """Where a run started and ended against the lock point."""
+
+    start_offset: float
+    end_offset: float
+    nearer: bool
+
+
+def events_per_cycle(events, edges):
+    """Events in each interval [edge k, edge k+1) of the reference."""
+    events = np.asarray(events, dtype=float)
+    edges = measure._events(edges, "reference edges", 2)
+    return np.diff(np.searchsorted(events, edges, side="left"))
+
+
+def judge_dividers(oscillator, fb, cnt, edges, ratio=30, prescale=8):
+    """One fb edge in every reference cycle, ratio oscillator cycles in every fb period inside
+    the edges, and a cnt edge every prescale fb edges with no longer gap at either end."""
+    edges = measure._events(edges, "reference edges", 2)
+    fb = np.asarray(fb, dtype=float)
+    cnt = np.asarray(cnt, dtype=float)
+    per_cycle = events_per_cycle(fb, edges)
+
+    # Count the oscillator over whole fb periods inside the window
+    inside = fb[(fb >= edges[0]) & (fb < edges[-1])]
+    periods = (measure.cycle_counts(oscillator, inside) if inside.size >= 2
+               else np.zeros(0, dtype=int))
+
+    # Place each cnt edge among the fb edges inside the window
+    counted = cnt[(cnt >= edges[0]) & (cnt < edges[-1])]
+    places = np.searchsorted(inside, counted, side="left")
+    spacing = np.diff(places)
+    gaps_ok = (counted.size > 0 and places[0] <= prescale
+               and inside.size - places[-1] <= prescale)
+    exact = bool(np.all(per_cycle == 1) and periods.size == inside.size - 1
+                 and periods.size > 0 and np.all(periods == ratio)
+                 and np.all(spacing == prescale) and gaps_ok)
+    return DividerJudgement(fb_per_cycle=per_cycle, fb_periods=periods, cnt_spacing=spacing,
+                            cnt_edges=int(counted.size), exact=exact)
+
+
+def remaining_approach(errors, cycles=20, slowest=0.98):
+    """Distance from the last phase error to the level that its last cycles approach.
+
+    The last errors are fitted with a + b r^k + c (-1)^k, r at most slowest a cycle. The
+    alternating term takes out the half-rate pattern of the pulser's divider. A tail that
+    still drifts fits r at its bound and reads a distance of its slope times r/(1 - r).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 6:
+        raise MeasureError("need at least 6 phase errors to fit their approach")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors hold NaN or infinite values")
+    if not 0 < slowest < 1:
+        raise MeasureError(f"the slowest ratio must lie between 0 and 1, got {slowest}")
+    tail = errors[-cycles:]
+    index = np.arange(tail.size)
+    scale = max(float(np.max(np.abs(tail - tail[-1]))), 1e-15)
+    best = None
+    for ratio in np.linspace(0, slowest, 197):
+        basis = np.column_stack([np.ones(tail.size), ratio ** index, (-1.0) ** index])
+        coefficients, *_ = np.linalg.lstsq(basis, (tail - tail[-1]) / scale, rcond=None)
+        residual = float(np.sum((basis @ coefficients - (tail - tail[-1]) / scale) ** 2))
+        if best is None or residual < best[0] - 1e-12:
+            best = (residual, ratio, coefficients)
+    _, ratio, (_, decaying, _) = best
+    return float(abs(decaying * ratio ** index[-1]) * scale)
+
+
+def judge_approach(errors, lock_error):
+    """A run judged from where it started: it must end nearer the lock point."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("need at least 2 finite phase errors")
+    start = float(errors[0] - lock_error)
+    end = float(errors[-1] - lock_error)
+    return ApproachJudgement(start_offset=start, end_offset=end, nearer=abs(end) < abs(start))

@@ -67,6 +67,22 @@ PRESET_RUNS = 2
 CLEAR_OF_EDGE = 20e-12
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP = 6e-12
+# Transistor runs hold the gm cell off while the varactor bias and the buffers settle with the
+# reference running, because .ic sets voltages but not the varactors' charge; the loop closes
+# at the first reference edge after WARM_UP, with the gm cell enabled ENABLE_LEAD before it,
+# between two pulses.
+WARM_UP = 100e-9
+REF_START = 2e-9
+DRIFT_WINDOW = 10e-9
+DRIFT_LIMIT = 0.5e6
+# A run placed from another's record counts as placed when it starts within these shares of its
+# aimed offset, on the aimed side
+PLACED = (0.3, 2.0)
+ENABLE_LEAD = 2e-9
+ENABLE_EDGE = 50e-12
+# Reference edges before the dividers are judged, while the tank's swing builds up
+DIVIDER_FROM = 4
+PHASE_STEP = 10e-12
 SETTLE_REF = 4e-9
 # The behavioural oscillator integrates its phase exactly, so its frequency does not depend on
 # the step; 5 ps still gives 27 points a cycle on the sampler's track phase.
@@ -218,10 +234,11 @@ class Bench:
         return measure.differential_crossings(raw["time"], raw["v(%s)" % first],
                                               raw["v(%s)" % second])
 
-    def pulse_timing(self, raw):
-        # Time the sampling edge and the gate pulse against the first ref edge
+    def pulse_timing(self, raw, after=0.0):
+        # Time the sampling edge and the gate pulse against the first ref edge after a time
         time = raw["time"]
         ref = measure.crossings(time, raw["v(ref)"], "rising", self.vdd / 2)
+        ref = ref[ref >= after]
         clks = measure.crossings(time, raw["v(xcore.clks)"], "falling", self.vdd / 2)
         pulse_on = measure.crossings(time, raw["v(xcore.pulse)"], "rising", self.vdd / 2)
         pulse_off = measure.crossings(time, raw["v(xcore.pulse)"], "falling", self.vdd / 2)
@@ -269,6 +286,11 @@ class Bench:
         period = 1 / frequency
         base = clean[-1] + error
         return ref_delay + base + round((edge - base) / period) * period - edge
+
+    def divided(self, raw):
+        """Rising edges of fb and cnt."""
+        return [measure.crossings(raw["time"], raw[name], "rising", self.vdd / 2)
+                for name in ("v(xcore.fb)", "v(cnt)")]
 
     def reference_edges(self, raw, limit=None):
         edges = measure.crossings(raw["time"], raw["v(ref)"], "rising", self.vdd / 2)
@@ -331,8 +353,7 @@ def main(argv=None):
     corner_blocks(bench, kvco, vctrl_lock)
 
     if args.full:
-        return whole_loop(bench, kvco, vctrl_lock, time_slice(bench, kvco, vctrl_lock),
-                          transistors, args.plot)
+        return whole_loop(bench, kvco, vctrl_lock, transistors, args.plot)
     if set(transistors) != set(LEAVES):
         raise SystemExit("the two-run scheme needs every leaf on transistors; use --full")
     report(two_runs(bench, kvco, vctrl_lock, folder))
@@ -352,22 +373,9 @@ class Slice:
     projected: float
 
 
-def time_slice(bench, kvco, vctrl_lock):
-    """CPU per reference cycle over 20 ns of the closed loop, and the loop estimate."""
-    raw, cpu = bench.simulate("slice", vctrl_lock, SLICE_DELAY + SLICE_LENGTH, SLICE_DELAY,
-                              pauses=(SLICE_DELAY,))
-    if len(cpu) != 2:
-        raise SystemExit("the slice reported %d CPU times, not 2" % len(cpu))
-    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
-                              SLICE_DELAY - 3e-9, SLICE_DELAY)
-    timed = estimate(bench, kvco, raw, swing)
-    project(timed, cpu)
-    return timed
-
-
-def estimate(bench, kvco, raw, swing):
+def estimate(bench, kvco, raw, swing, after=0.0):
     """Choose gm and the loop's length from the gain, detector, swing and pulse at the corner."""
-    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
+    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw, after)
     values = choose_gm(bench, kvco, swing, pulse_width, pulse_delay)
     f_unity, margin = bandwidth_and_margin(values)
     settle = settling_cycles(values, START_OFFSET + START_MARGIN)
@@ -471,33 +479,212 @@ def common_figures(bench, kvco, timed):
             ("mos_devices", bench.devices())]
 
 
+@dataclass
+class WarmUp:
+    """A transistor run held open loop, the gm cell off, while its slow nodes settle with the
+    reference running; figures are read about the reference edge where a judged run would
+    enable the gm cell."""
+
+    vctrl: float
+    raw: dict
+    enable: float
+    frequency: float
+    drift: float
+    swing: float
+    common: float
+    error: float
+    delay: float = REF_START
+
+
+def cycle_frequency(raw, crossings, centre):
+    """Mean frequency over the reference cycle centred on a time, kicks included."""
+    inside = crossings[(crossings > centre - T_REF / 2) & (crossings < centre + T_REF / 2)]
+    return measure.frequency(inside)
+
+
+def held_open(bench, raw, vctrl, delay, enable):
+    """Figures of a run held open up to its enable edge: the frequency over the reference
+    cycle that ends ENABLE_LEAD before it, swing, common level and the phase error there."""
+    crossings = bench.crossings(raw)
+    edges = bench.reference_edges(raw)
+    edge = edges[np.argmin(np.abs(edges - enable))]
+    level = (raw["v(xcore.tp)"] + raw["v(xcore.tn)"]) / 2
+    before = edge - ENABLE_LEAD - T_REF
+    return WarmUp(vctrl=vctrl, raw=raw, enable=edge, delay=delay,
+                  frequency=cycle_frequency(raw, crossings, before + T_REF / 2), drift=np.nan,
+                  swing=measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
+                                          before, edge - ENABLE_LEAD),
+                  common=judge.window_mean(raw["time"], level, before, edge - ENABLE_LEAD),
+                  error=measure.phase_error(crossings, [edge])[0])
+
+
+def warm_up(bench, name, vctrl):
+    """Run the transistor deck open loop to the enable edge and on through the drift window,
+    the drift read over whole reference cycles at a fixed vctrl."""
+    enable = REF_START + np.ceil((WARM_UP - REF_START) / T_REF) * T_REF
+    raw, cpu = bench.simulate(name, vctrl, enable + DRIFT_WINDOW + 0.5e-9, REF_START,
+                              overrides={"en_gm": 0})
+    warm = held_open(bench, raw, vctrl, REF_START, enable)
+    crossings = bench.crossings(raw)
+    centres = warm.enable + T_REF / 2 + np.arange(0, DRIFT_WINDOW - T_REF + 1e-12, T_REF / 2)
+    frequencies = [cycle_frequency(raw, crossings, centre) for centre in centres]
+    warm.drift = float(np.max(frequencies) - np.min(frequencies))
+    log("  %s: %.5f GHz at %.4f V before the enable edge at %.1f ns, drift %.3f MHz over the "
+        "next %.0f ns, %.3f V peak, %.0f s" % (name, warm.frequency / 1e9, vctrl, warm.enable * 1e9,
+                                               warm.drift / 1e6, DRIFT_WINDOW * 1e9, warm.swing,
+                                               cpu[-1]))
+    return warm
+
+
+def settling_run(settle, values, vctrl_settle, sample_delay, edge_offset, period):
+    """Settle from START_OFFSET off lock, then step the reference by PHASE_STEP once settled."""
+    before = settling_cycles(values, START_OFFSET + START_MARGIN) + 10 + MARGIN_CYCLES
+    after = settling_cycles(values, PHASE_STEP) + 10 + MARGIN_CYCLES
+    crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
+    delay = crossing + settle.lock_lag + START_OFFSET - sample_delay - edge_offset
+    stop = delay + (before + after) * T_REF + 0.5e-9
+    step_from = delay + before * T_REF
+    log("settling run: behavioural oscillator and dividers, %d cycles, then a %.0f ps step of the "
+        "reference and %d cycles" % (before, PHASE_STEP * 1e12, after))
+    reference = deck.reference_pwl(settle.vdd, delay, stop, step_from, PHASE_STEP)
+    raw, cpu = settle.simulate("settle", vctrl_settle, stop, delay, reference=reference)
+
+    # Judge lock before the step and again at the end
+    lock_crossings = settle.crossings(raw)
+    opposite = settle.crossings(raw, opposite=True)
+    edges = settle.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
+    fb, cnt = settle.divided(raw)
+    if edges.size < before + after + 1:
+        raise SystemExit("the settling run holds %d reference edges, not %d"
+                         % (edges.size, before + after + 1))
+    settled = judge.judge_settling(lock_crossings, opposite, edges[:before], period, N, 10,
+                                   1e-12, LEAST_START, fb, cnt)
+    stepped = judge.judge_settling(lock_crossings, opposite, edges[before:], period, N, 10,
+                                   1e-12, PHASE_STEP / 2, fb, cnt)
+    return raw, cpu, edges, before, settled, stepped
+
+
+def step_agreement(values, errors, lock_error, vctrl, zero, step=PHASE_STEP):
+    """Largest difference between the run's phase errors after a reference step and the model
+    started from the run's own state at the step, as a percentage of the step.
+
+    vctrl and zero hold the filter's two nodes at each edge from the step on, less the level
+    that holds lock.
+    """
+    state = LoopState(phase_s=errors[0] - lock_error, vctrl_v=vctrl[0], zero_v=zero[0])
+    model = step_response(values, errors.size, state) + lock_error
+    return 100 * np.max(np.abs(model - errors)) / step, model
+
+
+def place(warm, target, frequency, period):
+    """Reference delay that puts the enable edge target after its lock crossing, from an
+    earlier run held open to that edge: at another frequency the tank's phase there moves by
+    the frequency change over the time since it started."""
+    predicted = warm.error + warm.enable * (frequency - warm.frequency) / F_VCO
+    shift = (target - predicted + period / 2) % period - period / 2
+    return warm.delay + shift
+
+
+@dataclass
+class TransistorRun:
+    """A transistor run judged from its enable edge, and its own record held open to it."""
+
+    passed: bool
+    approach: judge.ApproachJudgement
+    per_cycle: float
+    figures: list
+    record: WarmUp
+
+
+def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
+    """Whole deck from its operating point, gm cell enabled between two pulses ENABLE_LEAD
+    before the enable edge, which is placed offset from the lock point from an earlier run held
+    open to it; ten cycles judged."""
+    frequency = earlier.frequency + kvco * (vctrl - earlier.vctrl)
+    delay = place(earlier, lock_error + offset, frequency, period)
+    enable = earlier.enable - earlier.delay + delay
+    stop = enable + TRANSISTOR_CYCLES * T_REF + 0.5e-9
+    switch = enable - ENABLE_LEAD
+    drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
+                                                                bench.vdd)
+    log("transistor run %s: enable edge at %.1f ns, %.1f ps from the lock point, %d cycles "
+        "judged" % (name, enable * 1e9, offset * 1e12, TRANSISTOR_CYCLES))
+    raw, cpu = bench.simulate(name, vctrl, stop, delay, pauses=(enable, enable + SLICE_LENGTH),
+                              overrides={"en_gm": "en_gm_drive"}, extra=[drive])
+    if len(cpu) != 3:
+        raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu))
+    record = held_open(bench, raw, vctrl, delay, enable)
+
+    # Judge the cycles from the enable edge
+    lock_crossings = bench.crossings(raw)
+    opposite = bench.crossings(raw, opposite=True)
+    edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
+    first = int(np.argmin(np.abs(edges - enable)))
+    judged = edges[first:first + TRANSISTOR_CYCLES + 1]
+    if judged.size < TRANSISTOR_CYCLES + 1:
+        raise SystemExit("the transistor run holds %d reference edges from the enable edge, "
+                         "not %d" % (judged.size, TRANSISTOR_CYCLES + 1))
+    errors = judge.unwrap(measure.phase_error(lock_crossings, judged), period, lock_error)
+    counted = judge.farther_crossings(lock_crossings, opposite, judged)
+    counts = measure.cycle_counts(counted, judged)
+    fb, cnt = bench.divided(raw)
+    dividers = judge.judge_dividers(counted, fb, cnt,
+                                    edges[DIVIDER_FROM:first + TRANSISTOR_CYCLES + 1])
+    correction = judge.judge_correction(*bench.corrections(raw, judged, errors), lock_error)
+    approach = judge.judge_approach(errors, lock_error)
+    per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
+    log("  start %+.2f ps, end %+.2f ps from lock; counts %d to %d; fb %s a cycle, cnt every %s"
+        " fb edges; %d pairs judged, %d wrong; %.3f MHz off before the enable; %.1f s a "
+        "reference cycle" % (approach.start_offset * 1e12, approach.end_offset * 1e12,
+                             counts.min(), counts.max(),
+                             "/".join(str(value) for value in sorted(set(dividers.fb_per_cycle))),
+                             "/".join(str(value) for value in sorted(set(dividers.cnt_spacing)))
+                             or "none", correction.judged, correction.wrong,
+                             (record.frequency - F_VCO) / 1e6, per_cycle))
+    passed = bool(np.all(counts == N) and dividers.exact and approach.nearer
+                  and correction.right_sign)
+    figures = [("locked", int(passed)), ("start_offset_ps", approach.start_offset * 1e12),
+               ("end_offset_ps", approach.end_offset * 1e12), ("count_min", int(counts.min())),
+               ("count_max", int(counts.max())), ("dividers_exact", int(dividers.exact)),
+               ("cnt_edges", dividers.cnt_edges), ("correction_judged", correction.judged),
+               ("correction_wrong", correction.wrong),
+               ("preset_error_mhz", (record.frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
+               ("cpu_s", cpu[-1])]
+    return TransistorRun(passed, approach, per_cycle, figures, record)
+
+
+def placed(run, offset):
+    """The enable edge landed on the aimed side of lock, near the aimed offset."""
+    start = run.approach.start_offset * np.sign(offset)
+    return PLACED[0] * abs(offset) <= start <= PLACED[1] * abs(offset)
+
+
 def two_runs(bench, kvco, vctrl_lock, folder):
-    """Settling run with behavioural oscillator and dividers, then ten cycles on transistors."""
+    """Settling run with behavioural oscillator and dividers, a reference step in it, then two
+    transistor runs started either side of lock once the tank has settled."""
     period = 1 / F_VCO
 
-    # Preset vctrl and read the pulser's timing, open loop up to the first ref edge
-    log("open loop to the first ref edge: band %d" % bench.band)
-    predicted, vctrl_preset, f_preset, swing = bench.predict(vctrl_lock, kvco)
-    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(predicted)
-    edge_offset = edge - PREDICT_REF
-    mean_level = (predicted["v(xcore.tp)"] + predicted["v(xcore.tn)"]) / 2
-    common_mode = judge.window_mean(predicted["time"], mean_level, PREDICT_REF - PREDICT_WINDOW,
-                                    PREDICT_REF)
-    log("  %.3f V peak about %.3f V, sample %.1f ps after ref, pulse %.3f ns"
-        % (swing, common_mode, sample_delay * 1e12, pulse_width * 1e9))
+    # Hold the loop open with the reference running until the tank has settled
+    log("warm-up: band %d, the gm cell held off for %.0f ns with the reference running"
+        % (bench.band, WARM_UP * 1e9))
+    warm = warm_up(bench, "warm", vctrl_lock)
+    vctrl_preset = warm.vctrl + (F_VCO - warm.frequency) / kvco
+    _, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(warm.raw,
+                                                                   warm.enable - T_REF / 2)
+    edge_offset = bench.reference_edges(warm.raw)[0] - REF_START
+    log("  sample %.1f ps after ref, pulse %.3f ns" % (sample_delay * 1e12, pulse_width * 1e9))
 
-    # Fit the behavioural oscillator to the transistor one at this corner
-    vctrl_settle = vctrl_preset + (F_VCO - f_preset) / kvco
+    # Fit the behavioural oscillator to the settled transistor one at this corner
+    vctrl_settle = warm.vctrl + (F_VCO - warm.frequency) / kvco
     parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - vctrl_settle), "fstep": 0,
-                          "kvco": kvco, "amplitude": swing, "common": common_mode}}
+                          "kvco": kvco, "amplitude": warm.swing, "common": warm.common}}
     keep = [leaf for leaf in LEAVES if leaf not in OSCILLATOR_AND_DIVIDERS]
     settle = Bench(bench.corner, folder, includes_for(bench.corner, folder, keep, parameters),
                    bench.vdd, max_step=SETTLE_MAX_STEP)
     settle.band, settle.trim, settle.filter = bench.band, bench.trim, bench.filter
-    timed = estimate(bench, kvco, predicted, swing)
+    timed = estimate(bench, kvco, warm.raw, warm.swing, warm.enable - T_REF / 2)
     values = timed.values
     settle.gm_code = bench.gm_code
-    cycles = timed.cycles
 
     # Start the settling run away from the lock point that the detector run found on its sine,
     # as the behavioural oscillator gives; its lock crossings fall at odd half periods
@@ -505,139 +692,159 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         bench.detector.lock_phase[bench.gm_code], period)
     log("  lock point from the detector run: sampling edge %.1f ps after the lock crossing"
         % (settle.lock_lag * 1e12))
-    crossing = (round(SETTLE_REF / period - 0.5) + 0.5) * period
-    delay = crossing + settle.lock_lag + START_OFFSET - sample_delay - edge_offset
-    log("settling run: behavioural oscillator and dividers, %d cycles" % cycles)
     settle_devices = settle.devices()
-    raw, cpu = settle.simulate("settle", vctrl_settle, delay + cycles * T_REF + 0.5e-9, delay)
-    lock_crossings = settle.crossings(raw)
-    opposite = settle.crossings(raw, opposite=True)
-    edges = settle.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
-    settling = judge.judge_settling(lock_crossings, opposite, edges, period, N, 10, 1e-12,
-                                    LEAST_START)
-    lock_error = settling.errors[-1]
-    settle_lag = judge.unwrap([lock_error + sample_delay], period, 0.0)[0]
+    raw, cpu, edges, before, settled, stepped = settling_run(
+        settle, values, vctrl_settle, sample_delay, edge_offset, period)
+    lock_error = settled.errors[-1]
     settle_correction = judge.judge_correction(
-        *settle.corrections(raw, edges, settling.errors), lock_error)
+        *settle.corrections(raw, edges[:before], settled.errors), lock_error)
+    log("  start %.1f ps from lock, last 10 cycles within %.3f ps, %.3f ps still to go"
+        % (settled.start_distance * 1e12, settled.lock.phase_span * 1e12,
+           settled.remaining * 1e12))
+    log("  after the step: last 10 cycles within %.3f ps, %.3f ps still to go"
+        % (stepped.lock.phase_span * 1e12, stepped.remaining * 1e12))
 
-    # Compare the phase-step response with the model. The settling run keeps the detector and
-    # filter on transistors, with the oscillator fitted at the corner.
-    levels = [np.interp(edges[:settling.errors.size], raw["time"], raw[name]) - vctrl_settle
+    # Compare the response to the step with the model
+    step_edges = edges[before:]
+    errors = judge.unwrap(measure.phase_error(settle.crossings(raw), step_edges), period,
+                          lock_error)
+    levels = [np.interp(step_edges, raw["time"], raw[name]) - vctrl_settle
               for name in ("v(xcore.vctrl)", "v(xcore.xlpf.zero)")]
-    from_start = agreement(values, settling.errors, lock_error, *levels, first=0)
-    difference = agreement(values, settling.errors, lock_error, *levels)
-    log("  model agreement within %.1f %% of the error at cycle %d, %.1f %% of the start"
-        % (difference, AGREEMENT_FROM, from_start))
-    log("  start %.1f ps from lock, last 10 cycles within %.3f ps, counts %d to %d"
-        % (settling.start_distance * 1e12, settling.lock.phase_span * 1e12,
-           settling.lock.count_min, settling.lock.count_max))
+    difference, _ = step_agreement(values, errors, lock_error, *levels)
+    log("  model agreement from the %.0f ps reference step on the settling run: %.1f %% of the "
+        "step" % (PHASE_STEP * 1e12, difference))
 
-    # Place the transistor run's first ref edge a small step from the lock point
-    delay = bench.first_edge(predicted, PREDICT_REF, f_preset, lock_error + TRANSISTOR_STEP)
-    stop = delay + TRANSISTOR_CYCLES * T_REF + 0.5e-9
-    log("transistor run: %d cycles from %.1f ps off the lock point, the first 20 ns timed"
-        % (TRANSISTOR_CYCLES, TRANSISTOR_STEP * 1e12))
-    raw, cpu_transistor = bench.simulate("transistor", vctrl_preset, stop, delay,
-                                         pauses=(delay, delay + SLICE_LENGTH))
-    if len(cpu_transistor) != 3:
-        raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu_transistor))
-    project(timed, cpu_transistor)
-    lock_crossings = bench.crossings(raw)
-    opposite = bench.crossings(raw, opposite=True)
-    edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
-    edges = edges[:TRANSISTOR_CYCLES + 1]
-    if edges.size < TRANSISTOR_CYCLES + 1:
-        raise SystemExit("the transistor run holds %d reference edges, not %d"
-                         % (edges.size, TRANSISTOR_CYCLES + 1))
-    errors = judge.unwrap(measure.phase_error(lock_crossings, edges), period, lock_error)
-    counts = measure.cycle_counts(judge.farther_crossings(lock_crossings, opposite, edges), edges)
-    correction = judge.judge_correction(*bench.corrections(raw, edges, errors), lock_error)
-    counts_exact = bool(np.all(counts == N))
-    log("  counts %d to %d, %d cycle pairs judged away from lock, %d with a wrong correction"
-        % (counts.min(), counts.max(), correction.judged, correction.wrong))
+    # Transistor runs either side of the lock point, the second placed from the first's own
+    # record at the same vctrl, and the first run again from the second's if it missed its side
+    above = transistor_run(bench, "transistor_above", warm, vctrl_preset, kvco, lock_error,
+                           TRANSISTOR_STEP, period)
+    below = transistor_run(bench, "transistor_below", above.record, vctrl_preset, kvco,
+                           lock_error, -TRANSISTOR_STEP, period)
+    if not placed(above, TRANSISTOR_STEP):
+        log("  the first run started %.2f ps from lock; run it again from the second's record"
+            % (above.approach.start_offset * 1e12))
+        above = transistor_run(bench, "transistor_above_again", below.record, vctrl_preset, kvco,
+                               lock_error, TRANSISTOR_STEP, period)
+    runs = {"above": above, "below": below}
+    per_cycle = np.mean([run.per_cycle for run in runs.values()])
+    timed.per_cycle = per_cycle
+    timed.projected = per_cycle * (WARM_UP / T_REF + timed.cycles + settling_cycles(
+        values, PHASE_STEP) + 10)
+    log("whole loop at %.1f s a reference cycle: %.0f s projected from the operating point "
+        "through lock and a step" % (per_cycle, timed.projected))
+    opposite_sides = above.approach.start_offset * below.approach.start_offset < 0
+    drift_ok = warm.drift <= DRIFT_LIMIT
 
-    locked = settling.locked and counts_exact and correction.right_sign
-    return [
+    locked = (settled.locked and stepped.locked and opposite_sides and drift_ok
+              and above.passed and below.passed)
+    figures = [
         ("locked", int(locked)),
-        ("settle_locked", int(settling.locked)),
-        ("settle_start_distance_ps", settling.start_distance * 1e12),
-        ("settle_last10_span_ps", settling.lock.phase_span * 1e12),
-        ("settle_last10_count_min", settling.lock.count_min),
-        ("settle_last10_count_max", settling.lock.count_max),
-        ("settle_cycles", settling.counts.size),
+        ("drift_mhz", warm.drift / 1e6),
+        ("warm_error_mhz", (warm.frequency - F_VCO) / 1e6),
+        ("warm_vctrl_v", warm.vctrl),
+        ("settle_locked", int(settled.locked)),
+        ("settle_start_distance_ps", settled.start_distance * 1e12),
+        ("settle_last10_span_ps", settled.lock.phase_span * 1e12),
+        ("settle_remaining_ps", settled.remaining * 1e12),
+        ("settle_last10_count_min", settled.lock.count_min),
+        ("settle_last10_count_max", settled.lock.count_max),
+        ("settle_dividers_exact", int(settled.dividers.exact)),
+        ("settle_cycles", before),
         ("settle_lock_error_ps", lock_error * 1e12),
         ("lock_lag_ps", bench.lock_lag * 1e12),
-        ("settle_lock_lag_ps", settle_lag * 1e12),
         ("settle_correction_judged", settle_correction.judged),
         ("settle_correction_wrong", settle_correction.wrong),
+        ("step_locked", int(stepped.locked)),
+        ("step_last10_span_ps", stepped.lock.phase_span * 1e12),
+        ("step_remaining_ps", stepped.remaining * 1e12),
+        ("step_cycles", edges.size - 1 - before),
         ("agreement_pct", difference),
-        ("agreement_from_start_pct", from_start),
         ("settle_vctrl_v", vctrl_settle),
         ("settle_cpu_s", cpu[-1]),
         ("settle_mos", settle_devices),
-        ("transistor_count_min", int(counts.min())),
-        ("transistor_count_max", int(counts.max())),
-        ("transistor_start_offset_ps", (errors[0] - lock_error) * 1e12),
-        ("transistor_end_offset_ps", (errors[-1] - lock_error) * 1e12),
-        ("transistor_correction_judged", correction.judged),
-        ("transistor_correction_wrong", correction.wrong),
-        ("transistor_preset_error_mhz", (f_preset - F_VCO) / 1e6),
-        ("transistor_vctrl_v", vctrl_preset),
-        ("transistor_cpu_s", cpu_transistor[-1]),
-        ("common_mode_v", common_mode),
-    ] + common_figures(bench, kvco, timed) + [
-        ("transistor_" + name, value) for name, value in bench.divider(raw)]
+        ("common_mode_v", warm.common),
+    ]
+    for side, run in runs.items():
+        figures += [("transistor_%s_%s" % (side, name), value) for name, value in run.figures]
+    return figures + common_figures(bench, kvco, timed) + [
+        ("transistor_" + name, value) for name, value in bench.divider(above.record.raw)]
 
 
-def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
-    """The whole loop from a preset state."""
-    corner = bench.corner
+def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
+    """The whole loop from its operating point: held open while the tank settles, closed
+    START_OFFSET from the lock point that the detector runs give, settled, then a reference
+    step of PHASE_STEP and settled again."""
+    period = 1 / F_VCO
+    log("warm-up: band %d, the gm cell held off for %.0f ns with the reference running"
+        % (bench.band, WARM_UP * 1e9))
+    warm = warm_up(bench, "warm", vctrl_lock)
+    vctrl_preset = warm.vctrl + (F_VCO - warm.frequency) / kvco
+    _, sample_delay, _, _ = bench.pulse_timing(warm.raw, warm.enable - T_REF / 2)
+    timed = estimate(bench, kvco, warm.raw, warm.swing, warm.enable - T_REF / 2)
     values = timed.values
-    cycles = timed.cycles
+    before = timed.cycles
+    after = settling_cycles(values, PHASE_STEP) + 10 + MARGIN_CYCLES
 
-    # Refine the lock point; step the band when it leaves the window
-    for step in range(MAX_BAND_STEPS):
-        found = bench.refine(vctrl_lock, kvco)
-        if found:
-            raw, vctrl_lock, f_lock, swing = found
-            break
-        bench.step_band(kvco, vctrl_lock)
-        kvco, vctrl_lock = bench.find_band()
-    else:
-        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps" % MAX_BAND_STEPS)
-
-    # Place the first ref edge a set distance from the expected lock point
+    # Close the loop START_OFFSET from the lock point, stepping the reference once settled
     if {"sampler", "gmcell"} <= set(transistors):
         bench.lock_lag = corner_lock_lag(bench.share, values)
-    edge, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(raw)
-    ref_delay = bench.first_edge(raw, REF_DELAY, f_lock,
-                                 bench.lock_lag + START_OFFSET - sample_delay)
-    stop = ref_delay + cycles * T_REF + 0.5e-9
-    log("open loop at lock: %.5f GHz, %.3f V peak, sample %.1f ps after ref, pulse %.3f ns"
-        % (f_lock / 1e9, swing, sample_delay * 1e12, pulse_width * 1e9))
+    target = bench.lock_lag - sample_delay + START_OFFSET
+    delay = place(warm, target, warm.frequency + kvco * (vctrl_preset - warm.vctrl), period)
+    enable = warm.enable - warm.delay + delay
+    step_from = enable + before * T_REF
+    stop = step_from + after * T_REF + 0.5e-9
+    switch = enable - ENABLE_LEAD
+    drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
+                                                                bench.vdd)
+    log("whole loop: enable edge at %.1f ns, %d cycles, a %.0f ps step of the reference, %d "
+        "cycles" % (enable * 1e9, before, PHASE_STEP * 1e12, after))
+    reference = deck.reference_pwl(bench.vdd, delay, stop, step_from, PHASE_STEP)
+    raw, cpu = bench.simulate("loop", vctrl_preset, stop, delay, reference=reference,
+                              pauses=(enable, enable + SLICE_LENGTH),
+                              overrides={"en_gm": "en_gm_drive"}, extra=[drive])
+    timed.per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
+    timed.projected = cpu[-1]
 
-    # Run the whole loop
-    raw, cpu = bench.simulate("loop", vctrl_lock, stop, ref_delay)
-    time = raw["time"]
+    # Judge lock before the step and at the end
     oscillator = bench.crossings(raw)
     opposite = bench.crossings(raw, opposite=True)
-    ref_edges = bench.reference_edges(raw, min(oscillator[-1], opposite[-1]))
-    judgement = judge.judge_settling(oscillator, opposite, ref_edges, 1 / F_VCO, N, 10, 1e-12,
-                                     LEAST_START)
-    errors = judgement.errors
+    edges = bench.reference_edges(raw, min(oscillator[-1], opposite[-1]))
+    first = int(np.argmin(np.abs(edges - enable)))
+    step_edge = first + before
+    edges = edges[first:]
+    if edges.size < before + after + 1:
+        raise SystemExit("the whole loop holds %d reference edges from the enable edge, not %d"
+                         % (edges.size, before + after + 1))
+    fb, cnt = bench.divided(raw)
+    settled = judge.judge_settling(oscillator, opposite, edges[:before], period, N, 10, 1e-12,
+                                   LEAST_START, fb, cnt)
+    stepped = judge.judge_settling(oscillator, opposite, edges[before:], period, N, 10, 1e-12,
+                                   PHASE_STEP / 2, fb, cnt)
+    lock_error = settled.errors[-1]
+    errors = judge.unwrap(measure.phase_error(oscillator, edges), period, lock_error)
+    levels = [np.interp(edges[before:], raw["time"], raw[name])
+              - np.interp(edges[before - 1], raw["time"], raw[name])
+              for name in ("v(xcore.vctrl)", "v(xcore.xlpf.zero)")]
+    difference, model = step_agreement(values, errors[before:], lock_error, *levels)
+    log("  locked before the step %s (last 10 within %.3f ps, %.3f ps to go), after %s "
+        "(%.3f ps, %.3f ps); model agreement from the step %.1f %%"
+        % (settled.locked, settled.lock.phase_span * 1e12, settled.remaining * 1e12,
+           stepped.locked, stepped.lock.phase_span * 1e12, stepped.remaining * 1e12,
+           difference))
+    locked = settled.locked and stepped.locked and warm.drift <= DRIFT_LIMIT
 
-    # Compare with the loop estimate from the same start
-    model = simulate(values, errors[0] - errors[-1], errors.size) + errors[-1]
-    difference = 100 * np.max(np.abs(model - errors)) / judgement.start_distance
-
-    report([("locked", int(judgement.locked)), ("start_error_ps", errors[0] * 1e12),
-            ("final_error_ps", errors[-1] * 1e12),
-            ("start_distance_ps", judgement.start_distance * 1e12),
-            ("last10_span_ps", judgement.lock.phase_span * 1e12),
-            ("last10_count_min", judgement.lock.count_min),
-            ("last10_count_max", judgement.lock.count_max),
-            ("cycles", judgement.counts.size), ("vctrl_lock_v", vctrl_lock),
-            ("agreement_pct", difference), ("cpu_s", cpu[-1])]
+    report([("locked", int(locked)), ("drift_mhz", warm.drift / 1e6),
+            ("start_error_ps", (errors[0] - lock_error) * 1e12),
+            ("settle_locked", int(settled.locked)),
+            ("start_distance_ps", settled.start_distance * 1e12),
+            ("last10_span_ps", settled.lock.phase_span * 1e12),
+            ("remaining_ps", settled.remaining * 1e12),
+            ("dividers_exact", int(settled.dividers.exact)),
+            ("step_locked", int(stepped.locked)),
+            ("step_last10_span_ps", stepped.lock.phase_span * 1e12),
+            ("step_remaining_ps", stepped.remaining * 1e12),
+            ("agreement_pct", difference), ("cycles", before + after),
+            ("step_edge", step_edge), ("vctrl_v", vctrl_preset), ("cpu_s", cpu[-1])]
            + common_figures(bench, kvco, timed) + bench.divider(raw))
 
     if plot_path:
@@ -647,7 +854,9 @@ def whole_loop(bench, kvco, vctrl_lock, timed, transistors, plot_path):
             source = "schematic of " + ", ".join(transistors) + ", the rest stand-ins"
         else:
             source = "behavioural stand-ins"
-        plot(plot_path, ref_edges, errors, model, time, raw["v(xcore.vctrl)"], corner, source)
+        model = np.concatenate([np.full(before, np.nan), model])
+        plot(plot_path, edges, errors - lock_error, model - lock_error, raw["time"],
+             raw["v(xcore.vctrl)"], bench.corner, source)
     return 0
 
 
@@ -664,7 +873,7 @@ def plot(path, edges, errors, model, time, vctrl, corner, source):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(edges * 1e9, errors * 1e12, "o-", markersize=3, label=source)
-    top.plot(edges * 1e9, model * 1e12, "--", label="loop estimate")
+    top.plot(edges * 1e9, model * 1e12, "--", label="model from the step")
     top.set_ylabel("phase error (ps)")
     top.legend()
     top.grid(True)

@@ -245,3 +245,27 @@ def test_ripple_and_extra_lines_reach_the_deck(tmp_path):
     assert "vsense_vco vdd vdd_vco 0" in lines
     core = next(line for line in lines if line.startswith("xcore "))
     assert core.endswith(" clk125 cnt low high vdd_vco lepod_core_split")
+
+
+def test_control_follows_a_named_net():
+    nets = deck.control_nets(8, 3, 1, {"en_gm": "en_gm_drive"})
+    assert nets[deck.CONTROLS.index("en_gm")] == "en_gm_drive"
+    assert nets[deck.CONTROLS.index("en_vco")] == "vdd"
+
+
+def test_reference_steps_from_its_edge():
+    text = deck.reference_pwl(1.2, 1e-9, 9e-9, step_from=5e-9, step=10e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    rising = [times[k] for k in range(1, len(times)) if levels[k] == 1.2 and levels[k - 1] == 0]
+    print("rising edges end at", rising)
+    assert rising == pytest.approx([1.1e-9, 5.11e-9], abs=1e-15)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert max(levels) == 1.2 and min(levels) == 0
+
+
+def test_reference_without_a_step_is_periodic():
+    text = deck.reference_pwl(1.2, 2e-9, 14e-9)
+    values = [float(word) for word in text[4:-1].split()]
+    starts = [values[k] for k in range(2, len(values), 8)]
+    assert starts == pytest.approx([2e-9, 6e-9, 10e-9], abs=1e-15)

@@ -98,12 +98,31 @@ def test_settling_needs_last_cycles_still(span, locked):
     errors[-11:] += np.linspace(0, span, 11)
 
     judgement = settle(errors)
-    print("last 10 cycles move %.2f ps: span %.4f ps, locked %s"
-          % (span / PS, judgement.lock.phase_span / PS, judgement.locked))
+    print("last 10 cycles move %.2f ps: span %.4f ps, still to go %.2f ps, locked %s"
+          % (span / PS, judgement.lock.phase_span / PS, judgement.remaining / PS,
+             judgement.locked))
 
-    assert judgement.locked is locked
+    # A steady ramp is a tail still moving, whatever its span
+    assert judgement.lock.locked is locked
+    assert judgement.remaining > 1 * PS
+    assert not judgement.locked
     assert judgement.lock.phase_span == pytest.approx(abs(span), abs=0.01 * PS)
     np.testing.assert_array_equal(judgement.counts, RATIO)
+
+
+@pytest.mark.parametrize("swing, locked", [(0.9 * PS, True), (1.2 * PS, False)],
+                         ids=["within", "beyond"])
+def test_settling_takes_the_half_rate_pattern(swing, locked):
+    errors = settling_errors(2 * PS, 15 * PS)
+    errors[-21:] += swing / 2 * (-1.0) ** np.arange(21)
+
+    judgement = settle(errors)
+    print("last cycles alternate by %.2f ps: span %.4f ps, still to go %.3f ps, locked %s"
+          % (swing / PS, judgement.lock.phase_span / PS, judgement.remaining / PS,
+             judgement.locked))
+
+    assert judgement.remaining < 0.05 * PS
+    assert judgement.locked is locked
 
 
 @pytest.mark.parametrize("first, second", [(1.2 * PS, -0.1 * PS), (-0.1 * PS, 1.2 * PS)],
@@ -674,3 +693,166 @@ def test_correction_rejects_bad_input():
         judge.judge_correction([], [], 0.0)
     with pytest.raises(MeasureError):
         judge.judge_correction(errors.reshape(3, 1), charges.reshape(3, 1), 0.0)
+
+
+# Dividers, approach and the settled tail
+
+def dividers(lock, edges, skip=(), period=RATIO, prescale=8, first=5):
+    """fb edges every period lock crossings from the first edge, without those in skip, and
+    cnt edges every prescale fb edges from fb edge first."""
+    start = np.searchsorted(lock, edges[0]) + 3
+    fb = lock[start::period] + 40 * PS
+    fb = np.delete(fb, [k for k in skip if k < fb.size])
+    cnt = fb[first % prescale::prescale] + 30 * PS
+    return fb, cnt
+
+
+def test_dividers_count_exactly():
+    lock, _, edges = oscillator(np.full(21, 2 * PS))
+    fb, cnt = dividers(lock, edges)
+
+    judgement = judge.judge_dividers(lock, fb, cnt, edges)
+    print("fb per cycle %s, periods %s, cnt spacing %s"
+          % (judgement.fb_per_cycle, judgement.fb_periods, judgement.cnt_spacing))
+
+    assert judgement.exact
+    np.testing.assert_array_equal(judgement.fb_per_cycle, 1)
+    np.testing.assert_array_equal(judgement.fb_periods, RATIO)
+    np.testing.assert_array_equal(judgement.cnt_spacing, 8)
+    assert judgement.cnt_edges == 2
+
+
+@pytest.mark.parametrize("missing", [0, 6, 19], ids=["first", "middle", "last"])
+def test_dividers_fail_on_a_missing_fb_edge(missing):
+    lock, _, edges = oscillator(np.full(21, 2 * PS))
+    fb, cnt = dividers(lock, edges, skip=[missing])
+
+    judgement = judge.judge_dividers(lock, fb, cnt, edges)
+    print("fb edge %d missing: fb per cycle %s" % (missing, judgement.fb_per_cycle))
+
+    assert not judgement.exact
+    assert np.count_nonzero(judgement.fb_per_cycle == 0) == 1
+
+
+@pytest.mark.parametrize("period", [29, 31])
+def test_dividers_fail_on_a_wrong_ratio(period):
+    lock, _, edges = oscillator(np.full(21, 2 * PS))
+    fb, cnt = dividers(lock, edges, period=period)
+
+    judgement = judge.judge_dividers(lock, fb, cnt, edges)
+    print("fb every %d crossings: periods %s" % (period, judgement.fb_periods))
+
+    assert not judgement.exact
+
+
+@pytest.mark.parametrize("prescale, first", [(7, 5), (9, 5), (8, 0)],
+                         ids=["short", "long", "early"])
+def test_dividers_judge_the_counter(prescale, first):
+    lock, _, edges = oscillator(np.full(21, 2 * PS))
+    fb, cnt = dividers(lock, edges, prescale=prescale, first=first)
+
+    judgement = judge.judge_dividers(lock, fb, cnt, edges)
+    print("cnt every %d fb edges from edge %d: spacing %s, exact %s"
+          % (prescale, first, judgement.cnt_spacing, judgement.exact))
+
+    assert judgement.exact is (prescale == 8)
+
+
+def test_dividers_fail_without_a_counter_edge():
+    lock, _, edges = oscillator(np.full(21, 2 * PS))
+    fb, _ = dividers(lock, edges)
+
+    judgement = judge.judge_dividers(lock, fb, np.zeros(0), edges)
+
+    assert judgement.cnt_edges == 0
+    assert not judgement.exact
+
+
+def test_settling_judges_the_dividers():
+    errors = settling_errors(2 * PS, 15 * PS)
+    lock, opposite, edges = oscillator(errors)
+    fb, cnt = dividers(lock, edges)
+    fb_short, cnt_short = dividers(lock, edges, skip=[36])
+
+    good = judge.judge_settling(lock, opposite, edges, T_OSC, fb=fb, cnt=cnt)
+    bad = judge.judge_settling(lock, opposite, edges, T_OSC, fb=fb_short, cnt=cnt_short)
+    print("dividers exact %s, with a missing fb edge %s"
+          % (good.dividers.exact, bad.dividers.exact))
+
+    assert good.locked
+    assert not bad.locked
+    assert bad.lock.locked
+
+
+def test_settling_fails_a_loop_off_lock():
+    # 2 MHz off 7.5 GHz moves the phase by 1.07 ps a reference cycle, with 30 counts in each
+    drift = 2e6 / F_OSC * T_REF
+    errors = 2 * PS + drift * np.arange(41)
+    errors -= errors[-1] - 2 * PS
+
+    judgement = settle(errors)
+    print("2 MHz off: counts %d to %d, span %.2f ps, locked %s"
+          % (judgement.lock.count_min, judgement.lock.count_max,
+             judgement.lock.phase_span / PS, judgement.locked))
+
+    np.testing.assert_array_equal(judgement.counts, RATIO)
+    assert judgement.lock.phase_span == pytest.approx(10 * drift, rel=1e-3)
+    assert not judgement.locked
+
+
+@pytest.mark.parametrize("ratio, remaining, locked", [
+    (0.987, 6.0 * PS, False),
+    (0.96, 2.04 * PS, False),
+    (0.9, 0.16 * PS, True),
+], ids=["slow-tail", "settling", "settled"])
+def test_settling_fails_a_tail_still_settling(ratio, remaining, locked):
+    cycles = np.arange(100)
+    errors = 2 * PS + 10 * PS * ratio ** (cycles - 60) * (cycles >= 60) + 10 * PS * (cycles < 60)
+    errors[:60] = 2 * PS + 20 * PS
+
+    judgement = settle(errors)
+    true_remaining = abs(errors[-1] - 2 * PS)
+    print("tail ratio %.3f: %.2f ps still to go, read %.2f ps, span %.3f ps, locked %s"
+          % (ratio, true_remaining / PS, judgement.remaining / PS,
+             judgement.lock.phase_span / PS, judgement.locked))
+
+    assert true_remaining == pytest.approx(remaining, rel=0.05)
+    assert judgement.locked is locked
+    if not locked:
+        assert judgement.remaining > 1 * PS
+
+
+@pytest.mark.parametrize("slowest", [0, 1, 1.5])
+def test_remaining_approach_rejects_bad_input(slowest):
+    with pytest.raises(MeasureError):
+        judge.remaining_approach(np.zeros(20), slowest=slowest)
+    with pytest.raises(MeasureError):
+        judge.remaining_approach(np.zeros(5))
+    with pytest.raises(MeasureError):
+        judge.remaining_approach(np.array([0, 1, 2, np.nan, 4, 5, 6.0]))
+
+
+@pytest.mark.parametrize("start, end, nearer", [
+    (6 * PS, 2 * PS, True),
+    (-6 * PS, -2 * PS, True),
+    (6 * PS, -7 * PS, False),
+    (-6 * PS, -9 * PS, False),
+], ids=["above", "below", "overshoot", "away"])
+def test_approach_must_end_nearer(start, end, nearer):
+    lock_error = 3 * PS
+    errors = lock_error + np.linspace(start, end, 11)
+
+    judgement = judge.judge_approach(errors, lock_error)
+    print("start %+.1f ps, end %+.1f ps: nearer %s"
+          % (judgement.start_offset / PS, judgement.end_offset / PS, judgement.nearer))
+
+    assert judgement.nearer is nearer
+    assert judgement.start_offset == pytest.approx(start)
+    assert judgement.end_offset == pytest.approx(end)
+
+
+def test_approach_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        judge.judge_approach([1.0], 0)
+    with pytest.raises(MeasureError):
+        judge.judge_approach([1.0, np.inf], 0)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lepod.loopbench import agreement, corner_lock_lag
+from lepod.loopbench import REF_START, WarmUp, corner_lock_lag, place, step_agreement
 from lepod.model import LoopState, LoopValues, step_response
 from lepod.modelbench import Share
 
@@ -35,35 +35,52 @@ def test_detector_offset_moves_the_lag():
     assert lag == pytest.approx((0.5 - np.arcsin(0.2)) / (2 * np.pi) * PERIOD, rel=1e-6)
 
 
-def settling(values, first, start=20e-12, lock=3e-12, cycles=60):
-    """Errors that the model gives from a state at edge first, after disturbed cycles before it."""
-    state = LoopState(phase_s=start, vctrl_v=-5e-3, zero_v=-0.5e-3)
-    tail = step_response(values, cycles - first, state) + lock
-    head = np.linspace(30e-12, 25e-12, first) + lock
-    vctrl = np.concatenate([np.zeros(first), [-5e-3], np.full(cycles - first - 1, np.nan)])
-    zero = np.concatenate([np.zeros(first), [-0.5e-3], np.full(cycles - first - 1, np.nan)])
-    return np.concatenate([head, tail]), lock, vctrl, zero
+def stepped(values, step=10e-12, lock=3e-12, cycles=60, vctrl=-1e-3, zero=-0.2e-3):
+    """Errors that the model gives after a reference step, from a state at the step edge."""
+    state = LoopState(phase_s=step, vctrl_v=vctrl, zero_v=zero)
+    return step_response(values, cycles, state) + lock, lock
 
 
-def test_model_from_its_own_state_agrees_exactly():
-    print("model against its own response from the third edge")
+def test_model_from_its_own_step_agrees_exactly():
+    print("model against its own response to a 10 ps step")
     loop = values(1.0)
-    errors, lock, vctrl, zero = settling(loop, 2)
-    assert agreement(loop, errors, lock, vctrl, zero, first=2) == pytest.approx(0, abs=1e-9)
+    errors, lock = stepped(loop)
+    difference, model = step_agreement(loop, errors, lock, [-1e-3], [-0.2e-3])
+    assert difference == pytest.approx(0, abs=1e-9)
+    np.testing.assert_allclose(model, errors, atol=1e-18)
 
 
 @pytest.mark.parametrize("bump", [2e-12, -2e-12])
-def test_largest_difference_is_a_share_of_the_error_at_the_first_edge(bump):
+def test_largest_difference_is_a_share_of_the_step(bump):
     loop = values(1.0)
-    errors, lock, vctrl, zero = settling(loop, 2)
+    errors, lock = stepped(loop)
     errors[20] += bump
-    assert agreement(loop, errors, lock, vctrl, zero, first=2) == pytest.approx(10.0, rel=1e-9)
+    difference, _ = step_agreement(loop, errors, lock, [-1e-3], [-0.2e-3])
+    print("a %+.0f ps bump reads %.1f %%" % (bump * 1e12, difference))
+    assert difference == pytest.approx(20.0, rel=1e-9)
 
 
-def test_disturbed_first_cycles_count_only_from_the_start():
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_a_loop_of_another_gain_disagrees(gain):
     loop = values(1.0)
-    errors, lock, vctrl, zero = settling(loop, 2)
-    zero[:] = np.where(np.isnan(zero), 0, zero)
-    vctrl[:] = np.where(np.isnan(vctrl), 0, vctrl)
-    assert agreement(loop, errors, lock, vctrl, zero, first=0) > 10
-    assert agreement(loop, errors, lock, vctrl, zero, first=2) == pytest.approx(0, abs=1e-9)
+    other = values(1.0)
+    other.kvco_hz_per_v *= gain
+    errors, lock = stepped(other)
+    difference, _ = step_agreement(loop, errors, lock, [-1e-3], [-0.2e-3])
+    print("Kvco times %.1f: %.1f %% of the step" % (gain, difference))
+    assert difference > 20
+
+
+@pytest.mark.parametrize("target, frequency, shift", [
+    (5e-12, 7.5e9, 3e-12),
+    (-60e-12, 7.5e9, -62e-12),
+    (70e-12, 7.5e9, 68e-12 - PERIOD),
+    (5e-12, 7.5e9 + 0.5e6, 3e-12 - 60e-9 * 0.5e6 / 7.5e9),
+], ids=["near", "below", "wrapped", "faster"])
+def test_place_puts_the_enable_edge_on_target(target, frequency, shift):
+    warm = WarmUp(vctrl=0.5, raw={}, enable=60e-9, frequency=7.5e9, drift=0, swing=1,
+                  common=0.6, error=2e-12)
+    delay = place(warm, target, frequency, PERIOD)
+    print("target %.1f ps at %.4f GHz: shift %.2f ps" % (target * 1e12, frequency / 1e9,
+                                                          (delay - REF_START) * 1e12))
+    assert delay - REF_START == pytest.approx(shift, abs=1e-16)
