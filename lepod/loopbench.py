@@ -78,6 +78,8 @@ DRIFT_LIMIT = 0.5e6
 # A run placed from another's record counts as placed when it starts within these shares of its
 # aimed offset, on the aimed side
 PLACED = (0.3, 2.0)
+# Least vctrl step between the warm-up runs that measures the settled gain
+LEAST_GAIN_STEP = 5e-3
 ENABLE_LEAD = 2e-9
 ENABLE_EDGE = 50e-12
 # Reference edges before the dividers are judged, while the tank's swing builds up
@@ -536,6 +538,22 @@ def warm_up(bench, name, vctrl):
     return warm
 
 
+def settled_gain(bench, kvco, vctrl):
+    """Two warm-up runs, the second at the first's 7.5 GHz point by the band's gain: the gain
+    between them with the reference running, the second run, and the 7.5 GHz point from both."""
+    log("warm-up: band %d, the gm cell held off for %.0f ns with the reference running"
+        % (bench.band, WARM_UP * 1e9))
+    first = warm_up(bench, "warm0", vctrl)
+    second = warm_up(bench, "warm1", vctrl + (F_VCO - first.frequency) / kvco)
+    if abs(second.vctrl - first.vctrl) >= LEAST_GAIN_STEP:
+        kvco = (second.frequency - first.frequency) / (second.vctrl - first.vctrl)
+    if kvco <= 0:
+        raise SystemExit("the settled oscillator's gain is not positive: %.4g Hz/V" % kvco)
+    vctrl = second.vctrl + (F_VCO - second.frequency) / kvco
+    log("  settled gain %.1f MHz/V, 7.5 GHz at %.4f V" % (kvco / 1e6, vctrl))
+    return second, vctrl, kvco
+
+
 def settling_run(settle, values, vctrl_settle, sample_delay, edge_offset, period):
     """Settle from START_OFFSET off lock, then step the reference by PHASE_STEP once settled."""
     before = settling_cycles(values, START_OFFSET + START_MARGIN) + 10 + MARGIN_CYCLES
@@ -664,18 +682,16 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     transistor runs started either side of lock once the tank has settled."""
     period = 1 / F_VCO
 
-    # Hold the loop open with the reference running until the tank has settled
-    log("warm-up: band %d, the gm cell held off for %.0f ns with the reference running"
-        % (bench.band, WARM_UP * 1e9))
-    warm = warm_up(bench, "warm", vctrl_lock)
-    vctrl_preset = warm.vctrl + (F_VCO - warm.frequency) / kvco
+    # Hold the loop open with the reference running until the tank has settled, twice
+    warm, vctrl_preset, kvco_local = settled_gain(bench, kvco, vctrl_lock)
     _, sample_delay, pulse_delay, pulse_width = bench.pulse_timing(warm.raw,
                                                                    warm.enable - T_REF / 2)
     edge_offset = bench.reference_edges(warm.raw)[0] - REF_START
     log("  sample %.1f ps after ref, pulse %.3f ns" % (sample_delay * 1e12, pulse_width * 1e9))
 
     # Fit the behavioural oscillator to the settled transistor one at this corner
-    vctrl_settle = warm.vctrl + (F_VCO - warm.frequency) / kvco
+    kvco_open, kvco = kvco, kvco_local
+    vctrl_settle = vctrl_preset
     parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - vctrl_settle), "fstep": 0,
                           "kvco": kvco, "amplitude": warm.swing, "common": warm.common}}
     keep = [leaf for leaf in LEAVES if leaf not in OSCILLATOR_AND_DIVIDERS]
@@ -715,17 +731,20 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         "step" % (PHASE_STEP * 1e12, difference))
 
     # Transistor runs either side of the lock point, the second placed from the first's own
-    # record at the same vctrl, and the first run again from the second's if it missed its side
-    above = transistor_run(bench, "transistor_above", warm, vctrl_preset, kvco, lock_error,
-                           TRANSISTOR_STEP, period)
-    below = transistor_run(bench, "transistor_below", above.record, vctrl_preset, kvco,
-                           lock_error, -TRANSISTOR_STEP, period)
-    if not placed(above, TRANSISTOR_STEP):
-        log("  the first run started %.2f ps from lock; run it again from the second's record"
-            % (above.approach.start_offset * 1e12))
-        above = transistor_run(bench, "transistor_above_again", below.record, vctrl_preset, kvco,
-                               lock_error, TRANSISTOR_STEP, period)
-    runs = {"above": above, "below": below}
+    # record at the same vctrl. The sampler pulls the open tank by an amount that follows the
+    # reference's phase, so a run that missed its side is run once more from its own record.
+    runs = {}
+    earlier = warm
+    for side, offset in (("above", TRANSISTOR_STEP), ("below", -TRANSISTOR_STEP)):
+        run = transistor_run(bench, "transistor_" + side, earlier, vctrl_preset, kvco, lock_error,
+                             offset, period)
+        if not placed(run, offset):
+            log("  started %.2f ps from lock against %.1f ps aimed; run again from its own record"
+                % (run.approach.start_offset * 1e12, offset * 1e12))
+            run = transistor_run(bench, "transistor_%s_again" % side, run.record, vctrl_preset,
+                                 kvco, lock_error, offset, period)
+        runs[side] = earlier = run
+    above, below = runs["above"], runs["below"]
     per_cycle = np.mean([run.per_cycle for run in runs.values()])
     timed.per_cycle = per_cycle
     timed.projected = per_cycle * (WARM_UP / T_REF + timed.cycles + settling_cycles(
@@ -740,6 +759,7 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     figures = [
         ("locked", int(locked)),
         ("drift_mhz", warm.drift / 1e6),
+        ("open_kvco_mhz_per_v", kvco_open / 1e6),
         ("warm_error_mhz", (warm.frequency - F_VCO) / 1e6),
         ("warm_vctrl_v", warm.vctrl),
         ("settle_locked", int(settled.locked)),
@@ -775,10 +795,7 @@ def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
     START_OFFSET from the lock point that the detector runs give, settled, then a reference
     step of PHASE_STEP and settled again."""
     period = 1 / F_VCO
-    log("warm-up: band %d, the gm cell held off for %.0f ns with the reference running"
-        % (bench.band, WARM_UP * 1e9))
-    warm = warm_up(bench, "warm", vctrl_lock)
-    vctrl_preset = warm.vctrl + (F_VCO - warm.frequency) / kvco
+    warm, vctrl_preset, kvco = settled_gain(bench, kvco, vctrl_lock)
     _, sample_delay, _, _ = bench.pulse_timing(warm.raw, warm.enable - T_REF / 2)
     timed = estimate(bench, kvco, warm.raw, warm.swing, warm.enable - T_REF / 2)
     values = timed.values

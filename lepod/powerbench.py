@@ -90,14 +90,17 @@ def main(argv=None):
         if counts.min() < DIVIDED[0] or counts.max() > DIVIDED[1]:
             raise SystemExit("%s gives %d to %d cycles a reference cycle, not about %d"
                              % (name, counts.min(), counts.max(), N // 2))
-    feedback = measure.crossings(raw["time"], raw["v(xcore.fb)"], "rising", vdd / 2)
+    # Count the tank over every fb period, and fb over every cnt period, after the reference
+    # starts; the helper may still pull the tank, so fb edges a reference cycle are not judged
+    feedback, counter = bench.divided(raw)
+    after_start = bench.reference_edges(raw)
+    dividers = judge.judge_dividers(bench.crossings(raw), feedback, counter, after_start)
+    if (dividers.fb_periods.size == 0 or np.any(dividers.fb_periods != N)
+            or dividers.cnt_edges == 0 or np.any(dividers.cnt_spacing != 8)):
+        raise SystemExit("the feedback dividers count %s oscillator cycles a fb period and %s fb "
+                         "edges a cnt period" % (sorted(set(dividers.fb_periods)),
+                                                 sorted(set(dividers.cnt_spacing))))
     feedback = feedback[(feedback >= start) & (feedback < stop)]
-    if abs(feedback.size - AVERAGE_CYCLES) > 1:
-        raise SystemExit("the feedback divider gives %d edges in %d reference cycles"
-                         % (feedback.size, AVERAGE_CYCLES))
-    counter = measure.crossings(raw["time"], raw["v(cnt)"], "rising", vdd / 2)
-    if not np.any((counter >= PREDICT_REF) & (counter < raw["time"][-1])):
-        raise SystemExit("the counter divider gives no edge after the reference starts")
 
     # Average each block's supply current. power_mw is the transistor deck alone until the
     # logic's power from OpenSTA on its synthesised netlist is added.

@@ -114,42 +114,66 @@ in `benches/blocks/`.
 
 ## The loop bench
 
-`python3 -m lepod.loopbench` shows lock by the specification's two runs at every corner:
+`python3 -m lepod.loopbench` shows lock by the specification's two runs at every corner. The
+whole transistor loop from its operating point needs about 25 reference cycles held open, about
+90 to lock and about 70 after the phase step, some 185 cycles in all, which at the 12.6 to 18.4 s
+of CPU per cycle that CI measured comes to 39 to 57 minutes of one core at each corner, over the
+30 minutes past which the specification lets two runs serve. The choice is fixed at every corner,
+not made at run time, so that CI does the same work on every machine. The bench prints
+cpu_s_per_cycle and projected_cpu_s (the whole loop's CPU at that rate) to show it.
+
+Every transistor run is judged only once the tank has settled. After the operating point the
+varactor gate bias vgate drifts with a tail of 60 to 80 ns and moves the tank by several MHz, and
+.ic cannot seed the varactors' charge (`doc/notes/loop-settled-start.md`). Each transistor run
+therefore starts from its operating point with the reference running from 2 ns and the gm cell
+held off, so that the filter holds vctrl, and the loop closes at the first reference edge after
+100 ns: the gm cell is enabled 2 ns before that edge, between two gate pulses. The bench prints
+the drift over the 10 ns after that edge at the fixed vctrl as drift_mhz, which must stay within
+0.5 MHz.
 
 1. Runs the transistor deck before its reference starts at vctrl 0.4 V and 0.6 V, measures the
    oscillator gain, and steps the band until the 7.5 GHz point lies between 0.35 and 0.65 V.
 2. Measures, at the corner, the gm cell's charge per pulse against held input at every gm code,
    the sampler's share of the tank swing, the dividing trim codes and the filter's resistor and
    capacitors, with the model bench's block decks, and keeps the trim code as the logic does.
-3. Runs the deck up to just past a first ref edge at 12 ns, reads the frequency over the 4 ns
-   before that edge, and steps vctrl once toward 7.5 GHz if it is more than 1 MHz off.
+3. Warm-up: two runs held open to 110 ns, the second at the first's 7.5 GHz point. Their
+   frequencies before the enable edge give the settled gain and the 7.5 GHz point with the
+   reference's pull in them, and the second gives the swing, common level and drift.
 4. Chooses the gm code whose bandwidth lies nearest 4.3 MHz, and sets the settling run's length
-   from the model with the measured characteristic, so that the loop has settled within 1 ps ten
-   reference cycles before the end, plus five cycles.
+   from the model with the measured characteristic.
 5. Settling run: the oscillator and the dividers are the stand-ins of `spice/behavioural.sp`, the
-   oscillator's fitted to the transistor runs above (frequency and gain about the preset, swing
-   and common level). The sampler, gm cell, pulser, filter, vwin, pfd, pump and bias stay on
-   transistors. settle_locked is 1 when over the last 10 reference cycles every cycle holds
-   exactly 30 oscillator cycles, the phase error moves by at most 1 ps, and the start lay at least
-   10 ps from the final phase error. agreement_pct compares this run with the model started from
-   the run's own state at the third reference edge (phase error, vctrl and the filter's zero
-   node), after the blocks' start from their operating point; agreement_from_start_pct compares
-   it from the first edge (`doc/notes/model-agreement-start.md`).
-6. Transistor run: the whole deck for 10 reference cycles, its first ref edge 6 ps from the
-   settling run's lock point. Every cycle must hold exactly 30 oscillator cycles, and every pair
-   of cycles that starts at least 1.5 ps from lock must move the filter's charge against the
-   phase error. The first 20 ns are timed for `cpu_s_per_cycle`.
+   oscillator's fitted to the warm-up (settled gain, 7.5 GHz point, swing and common level). The
+   sampler, gm cell, pulser, filter, vwin, pfd, pump and bias stay on transistors. It starts 20 ps
+   from the lock point that the detector runs give and runs until the model has it settled within
+   1 ps, plus 15 cycles, then the reference steps by 10 ps and it runs as long again.
+   settle_locked and step_locked judge the last 10 reference cycles before the step and at the
+   end. agreement_pct is the largest difference between this run's phase errors after the step
+   and the model's, started from the run's own state at the step (phase error, vctrl and the
+   filter's zero node), as a share of the step.
+6. Transistor runs: the whole deck, held open as in the warm-up, its enable edge placed 6 ps
+   above the settling run's lock point in one run and 6 ps below it in the other, each judged
+   over 10 reference cycles from that edge. The second run is placed from the first's own record
+   at the same vctrl, and the first is run again from the second's if it missed its side. The
+   first 20 ns after the enable edge are timed for cpu_s_per_cycle.
 
-locked is 1 when both runs pass. Figures name their run by the prefix settle_ or transistor_.
-The judgements are product code in `lepod/judge.py`, with known-answer tests in both orders in
-`tests/test_judge.py`. Two runs serve at every corner because the whole loop takes about 100
-cycles at 17 to 21 s of CPU each, over 30 minutes of one core, and its preset runs add more. The
-bench always takes the two runs rather than choosing by a measured time, so that CI does the same
-work on every machine.
+A run is locked when each of its judged reference cycles holds exactly 30 oscillator cycles and
+one fb edge, every fb period holds 30 oscillator cycles, and cnt gives one edge every eight fb
+edges with no longer gap at either end. The settling run must also hold its phase error within
+1 ps over the last 10 cycles, with its remaining approach (a fit of the last 20 cycles to a
+decaying and an alternating term) within 1 ps, after a start at least 10 ps away. Each transistor
+run must end nearer the lock point than it started, the two must start on opposite sides, and
+every pair of cycles that starts at least 1.5 ps from lock must move the filter's charge against
+the phase error. locked is 1 when all of these hold and drift_mhz is within 0.5 MHz. Figures name
+their run by the prefixes warm_, settle_, step_ and transistor_above_ or transistor_below_. The
+judgements are product code in `lepod/judge.py`, with known-answer tests in `tests/test_judge.py`
+that fail a loop 2 MHz off lock, a missing fb edge, a run that moves away from lock and a tail
+still settling.
 
-`make loop` runs the whole loop at tt (`--full`); `doc/notes/loop-lock-attempts.md` records its
-results, failures included, and `doc/lock_transient.png` is the plot of its third attempt, on the
-first cut of the blocks.
+`make loop` runs the whole transistor loop at tt, ss_hot and ff_cold (`--full`, about an hour of
+one core each): the same warm-up, the loop closed 20 ps from the detector's lock point, settled,
+a 10 ps step of the reference and settled again, with agreement_pct from the step on transistors.
+It writes `doc/lock_transient_<corner>.png`, and `doc/notes/loop-lock-attempts.md` records its
+runs, failures included.
 
 ## Layout of the repository
 
