@@ -11,7 +11,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES)))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists deps test loop logic logic-synth phase-noise clean
+.PHONY: all netlists deps test loop logic logic-synth phase-noise vco-extra clean
 
 all: netlists $(BUILD)/.spiceinit
 
@@ -58,6 +58,20 @@ logic: deps logic-synth
 # Run the model bench at tt and plot its phase noise by source
 phase-noise: all deps
 	$(PYTHON) -m lepod.modelbench --corner tt --plot doc/phase_noise.png
+
+# Run the oscillator's trim search, settling, pull, held-filter and drift runs at three
+# corners, two at a time, each logged under build/vco_extra
+VCO_EXTRA_CORNERS := tt ss_hot ff_cold
+
+vco-extra: all deps
+	$(MAKE) -k -j2 $(addprefix vco-extra-,$(VCO_EXTRA_CORNERS))
+
+vco-extra-%: SHELL := /bin/bash
+vco-extra-%:
+	@mkdir -p $(BUILD)/vco_extra
+	@echo "vco extra at $*, logged in $(BUILD)/vco_extra/$*.log"
+	set -o pipefail; $(PYTHON) -m lepod.vcobench --extra --corner $* 2>&1 \
+	  | tee $(BUILD)/vco_extra/$*.log | sed -u 's/^/$*: /'
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from lepod import blocks, deck, measure, model
-from lepod.divjudge import choose_trim, judge_division
+from lepod.divjudge import choose_trim, early_check_time, judge_division, judge_early
 from lepod.loopbench import CORNER_VDD, includes_for
 from lepod.rawfile import read_plots, read_raw
 
@@ -47,6 +47,10 @@ LOCK_SIDE = 0.47 * np.pi
 TRIM_STOP = 12e-9
 TRIM_JUDGE_FROM = 6e-9
 TRIM_LEAST_SWING = 0.4
+# A code whose divider has not swung TRIM_LEAST_SWING within a few output periods of
+# TRIM_JUDGE_FROM cannot pass the judgement, so its run stops there. The check time comes from
+# 7.5 GHz in the deck and in the judgement alike, so that the stopped record always reaches it.
+TRIM_CHECK = early_check_time(F_VCO, TRIM_JUDGE_FROM)
 
 # Sampled share of the swing, one trim code a reference cycle from 1 ns after an edge. The run
 # sits 50 MHz from 7.5 GHz so that the sampled phase turns through the cycle over the dwells;
@@ -296,8 +300,12 @@ def lock_side(phases, held, charge):
     return fitted[order], charge[inside][order], lock % (2 * np.pi)
 
 
-def start_deck(path, includes, vdd, band, vctrl, stop, raw):
-    """Every trim code in its own run from an operating point, the divider kicked at its start."""
+def start_deck(path, includes, vdd, band, vctrl, stop, raw, check=TRIM_CHECK):
+    """Every trim code in its own run from an operating point, the divider kicked at its start.
+
+    A run stops at check when the divider has not swung TRIM_LEAST_SWING since TRIM_JUDGE_FROM,
+    and echoes whether it stopped.
+    """
     lines = blocks.header("model bench: divider start at each trim code", includes)
     lines += blocks.oscillator(vdd)
     lines += blocks.code_sources("band", 4, [0.0], [band], vdd)
@@ -309,33 +317,56 @@ def start_deck(path, includes, vdd, band, vctrl, stop, raw):
     for code in range(TRIM_CODES):
         analysis += ["alter vtrim%d dc = %.6g" % (bit, vdd * ((code >> bit) & 1))
                      for bit in range(3)]
-        analysis += [tran, "write %s v(tp) v(tn) v(dp) v(dn) v(ct) v(outp) v(outn)" % raw]
+        analysis += [
+            "stop when time > %.6g" % check,
+            tran,
+            "let difference = v(dp) - v(dn)",
+            "meas tran early pp difference from=%.6g to=%.6g" % (TRIM_JUDGE_FROM, check),
+            "delete all",
+            "if early lt %.6g" % TRIM_LEAST_SWING,
+            "echo result stopped%d 1" % code,
+            "else",
+            "echo result stopped%d 0" % code,
+            "resume",
+            "end",
+            "write %s v(tp) v(tn) v(dp) v(dn) v(ct) v(outp) v(outn)" % raw]
     blocks.write(path, lines + blocks.control([], analysis))
 
 
 def trim_codes(bench, band, vctrl):
-    """Which trim codes start the divider and divide at vctrl, and each code's run."""
+    """Which trim codes start the divider and divide at vctrl, each code's run and the end of
+    its judged window."""
     log("divider: trim codes 0 to 7 each from its own start, band %d, vctrl %.3f V"
         % (band, vctrl))
     raw = bench.path("trim_start.raw")
     raw.unlink(missing_ok=True)
     start_deck(bench.path("trim_start.sp"), bench.includes, bench.vdd, band, vctrl, TRIM_STOP,
                raw.name)
-    bench.run("trim_start")
+    results = bench.run("trim_start")
+    stopped = bench.require(results, ["stopped%d" % code for code in range(TRIM_CODES)],
+                            "trim_start")
     runs = read_plots(raw)
     if len(runs) != TRIM_CODES:
         raise SystemExit("the trim start wrote %d runs for %d codes" % (len(runs), TRIM_CODES))
-    dividing = []
-    for code, run in enumerate(runs):
+    dividing, windows = [], []
+    for code, (run, early) in enumerate(zip(runs, stopped)):
         time, tp, tn = run["time"], run["v(tp)"], run["v(tn)"]
         tank = measure.differential_crossings(time, tp, tn)
         drive = measure.frequency(tank[tank >= TRIM_JUDGE_FROM])
-        result = judge_division(time, run["v(dp)"], run["v(dn)"], drive, TRIM_JUDGE_FROM,
-                                TRIM_LEAST_SWING)
+
+        # Judge a stopped run by its swing up to the check, a whole run by every cycle
+        if early:
+            result = judge_early(time, run["v(dp)"], run["v(dn)"], F_VCO, TRIM_JUDGE_FROM,
+                                 TRIM_LEAST_SWING)
+            windows.append(float(time[-1]))
+        else:
+            result = judge_division(time, run["v(dp)"], run["v(dn)"], drive, TRIM_JUDGE_FROM,
+                                    TRIM_LEAST_SWING)
+            windows.append(TRIM_STOP)
         dividing.append(result.divides)
         log("  code %d at %.4f GHz: %s (swing %.3f to %.3f V)"
             % (code, drive / 1e9, result.reason, result.swing_min, result.swing_max))
-    return dividing, runs, [TRIM_STOP] * TRIM_CODES
+    return dividing, runs, windows
 
 
 def sampler_share(bench, band, vctrl):

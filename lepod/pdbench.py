@@ -7,16 +7,25 @@ from pathlib import Path
 
 import numpy as np
 
-from lepod import deck, detector, measure
+from lepod import deck, detector, measure, modelbench
+from lepod.divjudge import choose_trim
 from lepod.ports import PORTS
 from lepod.rawfile import read_raw
+from lepod.vcobench import log_cpu
 
-LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "cmldiv2", "sampler", "gmcell", "pulser", "lpf",
-          "bias"]
+LEAVES = ["vco", "vcobuf", "spdiv", "outbuf", "cmldiv2", "divmux", "sampler", "gmcell",
+          "pulser", "lpf", "bias"]
 CORNER_VDD = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26, "slow_cold": 1.14,
               "fast_hot_low": 1.14}
-BAND = {"tt": 8, "ss_hot": 8, "ff_cold": 10, "slow_cold": 8, "fast_hot_low": 8}
-TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7, "slow_cold": 3, "fast_hot_low": 3}
+
+# Band search from the logic's first band, stepped until the 7.5 GHz point lies inside the
+# window, at the trim code that the logic holds until its trim search
+F_VCO = 7.5e9
+FIRST_BAND = 8
+BAND_SEARCH_TRIM = 4
+BAND_WINDOW = (0.35, 0.65)
+BAND_STEP = 65e6
+MAX_BAND_STEPS = 5
 
 N = 30
 T_REF = 4e-9
@@ -78,8 +87,9 @@ class Bench:
         self.folder = Path(folder)
         self.includes = includes
         self.vdd = vdd
-        self.band = BAND.get(corner, 8)
-        self.trim = TRIM.get(corner, 3)
+        self.band = FIRST_BAND
+        self.trim = BAND_SEARCH_TRIM
+        self.cpu = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -198,7 +208,65 @@ class Bench:
     def run(self, name, *args, **kwargs):
         path = self.write(name, *args, **kwargs)
         cpu = deck.run(path, self.folder, name + ".log")
+        self.cpu += cpu[-1]
         return read_raw(self.folder / (name + ".raw")), cpu[-1]
+
+    def open_pair(self, prefix):
+        """Open-loop runs at VCTRL_OSC, with the reference from FIRST_EDGE, and VCTRL_OSC +
+        VCTRL_STEP: the first's raw, frequency and swing, and the oscillator's gain."""
+        stop = FIRST_EDGE + 1.5e-9
+        raw, _ = self.run(prefix + "open", VCTRL_OSC, stop, ref_delay=FIRST_EDGE)
+        frequency, swing = oscillator(raw)
+        high, _ = oscillator(self.run(prefix + "open_high", VCTRL_OSC + VCTRL_STEP,
+                                      FIRST_EDGE)[0])
+        kvco = (high - frequency) / VCTRL_STEP
+        if kvco <= 0:
+            raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
+        return raw, frequency, swing, kvco
+
+    def find_band(self):
+        """Step the band until its 7.5 GHz point lies inside the window; the open pair of the
+        band found and its 7.5 GHz point."""
+        for _ in range(MAX_BAND_STEPS):
+            log("pd: band %d at vctrl %.2f and %.2f V, trim %d" % (
+                self.band, VCTRL_OSC, VCTRL_OSC + VCTRL_STEP, self.trim))
+            pair = self.open_pair("band%02d_" % self.band)
+            vctrl_lock = lock_control(pair[1], pair[3])
+            log("  %.4f GHz, Kvco %.1f MHz/V, 7.5 GHz at %.3f V"
+                % (pair[1] / 1e9, pair[3] / 1e6, vctrl_lock))
+            following = next_band(self.band, vctrl_lock, pair[3])
+            if following is None:
+                return pair, vctrl_lock
+            self.band = following
+        raise SystemExit("no band holds 7.5 GHz inside the window after %d steps"
+                         % MAX_BAND_STEPS)
+
+
+def lock_control(frequency, kvco, vctrl=VCTRL_OSC, target=F_VCO):
+    """Control voltage at the target on the line through frequency at vctrl with slope kvco."""
+    if not np.isfinite(frequency) or not np.isfinite(kvco):
+        raise SystemExit("the band's frequency or gain is missing")
+    if kvco <= 0:
+        raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
+    return vctrl + (target - frequency) / kvco
+
+
+def next_band(band, vctrl_lock, kvco, window=BAND_WINDOW, step=BAND_STEP, target=F_VCO):
+    """None when the target lies inside the window, else the band to try next.
+
+    The step covers the bands that the frequency error at the window's middle spans, at least
+    one; a higher band runs faster.
+    """
+    if not np.isfinite(vctrl_lock) or not kvco > 0:
+        raise SystemExit("the band's 7.5 GHz point or gain is missing")
+    if window[0] <= vctrl_lock <= window[1]:
+        return None
+    middle = target - (vctrl_lock - sum(window) / 2) * kvco
+    steps = int(round((target - middle) / step)) or (1 if middle < target else -1)
+    following = min(15, max(0, band + steps))
+    if following == band:
+        raise SystemExit("7.5 GHz lies beyond the end band %d" % band)
+    return following
 
 
 def table(variable, steps):
@@ -300,7 +368,7 @@ def filter_values(bench):
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
-    deck.run(path, bench.folder, "lpf.log")
+    bench.cpu += deck.run(path, bench.folder, "lpf.log")[-1]
     values = {}
     for line in (bench.folder / "lpf.log").read_text().splitlines():
         words = line.split()
@@ -346,20 +414,27 @@ def main(argv=None):
     folder = Path(args.folder or deck.ROOT / "build" / "pd" / corner)
     bench = Bench(corner, folder, includes_for(corner, folder), vdd)
 
-    # Oscillator gain, enable pull and the pulser's delay, before any gate pulse
-    log("pd: oscillator at vctrl %.2f and %.2f V, gm cell on and off" % (
-        VCTRL_OSC, VCTRL_OSC + VCTRL_STEP))
-    stop = FIRST_EDGE + 1.5e-9
-    raw, _ = bench.run("open", VCTRL_OSC, stop, ref_delay=FIRST_EDGE)
-    f_open, swing = oscillator(raw)
+    # Find the band and choose the trim code at the corner, as the logic does
+    pair, vctrl_lock = bench.find_band()
+    blocks = modelbench.Bench(corner, folder / "blocks", bench.includes, vdd)
+    dividing, _, _ = modelbench.trim_codes(blocks, bench.band, vctrl_lock)
+    bench.cpu += log_cpu(blocks.path("trim_start.log"))
+    trim = choose_trim(dividing)
+    log("pd: trim code %d from dividing codes %s"
+        % (trim, [code for code, ok in enumerate(dividing) if ok]))
+
+    # Oscillator gain, enable pull and the pulser's delay at that code, before any gate pulse
+    if trim != bench.trim:
+        bench.trim = trim
+        log("pd: oscillator at vctrl %.2f and %.2f V, trim %d" % (
+            VCTRL_OSC, VCTRL_OSC + VCTRL_STEP, trim))
+        pair = bench.open_pair("")
+    raw, f_open, swing, kvco = pair
     ref_edge = measure.crossings(raw["time"], raw["v(ref)"], "rising", vdd / 2)[0]
     sample = measure.crossings(raw["time"], raw["v(clks)"], "falling", vdd / 2)
     sample_delay = sample[sample > ref_edge][0] - ref_edge
-    high, _ = oscillator(bench.run("open_high", VCTRL_OSC + VCTRL_STEP, FIRST_EDGE)[0])
+    log("pd: gm cell off")
     disabled, _ = oscillator(bench.run("open_disabled", VCTRL_OSC, FIRST_EDGE, en_gm=False)[0])
-    kvco = (high - f_open) / VCTRL_STEP
-    if kvco <= 0:
-        raise SystemExit("oscillator gain is not positive: %.4g Hz/V" % kvco)
     log("  %.4f GHz, %.3f V peak, Kvco %.1f MHz/V, sample %.1f ps after ref"
         % (f_open / 1e9, swing, kvco / 1e6, sample_delay * 1e12))
 
@@ -390,7 +465,8 @@ def main(argv=None):
     # with the offset
     gain = roles == "gain"
     slope_v = np.polyfit(radians[gain], held[gain], 1)[0]
-    figures = [("band", bench.band), ("f_osc_ghz", f_open / 1e9), ("swing_v", swing),
+    figures = [("band", bench.band), ("trim_code", bench.trim), ("f_osc_ghz", f_open / 1e9),
+               ("swing_v", swing),
                ("held_lag_ps", held_zero * 1e12),
                ("kvco_mhz_per_v", kvco / 1e6),
                ("gm_enable_pull_mhz", (f_open - disabled) / 1e6),
@@ -447,7 +523,7 @@ def main(argv=None):
     figures += [("pulse_ns", float(np.mean(widths[settled])) * 1e9),
                 ("pulse_spread_ps", float(np.ptp(widths[settled])) * 1e12),
                 ("pulse_start_ns", float(np.mean(starts[settled])) * 1e9),
-                ("sweep_cpu_s", cpu)]
+                ("sweep_cpu_s", cpu), ("cpu_s", bench.cpu)]
     report(figures)
     return 0
 

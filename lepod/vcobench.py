@@ -20,8 +20,8 @@ CORNERS = {
     "slow_cold": (1.14, -40),
     "fast_hot_low": (1.14, 125),
 }
-# Divider trim that divides at each corner, as the loop bench presets it
-TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 7, "slow_cold": 2, "fast_hot_low": 7}
+# Trim code that the logic holds from reset through its band search
+BAND_SEARCH_TRIM = 4
 
 CELLS = ["vco", "vcobuf", "spdiv", "outbuf", "sampler", "gmcell", "cmldiv2", "divmux", "lpf",
          "bias"]
@@ -197,7 +197,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def testbench(includes, vdd, temp=None, trim=3, divider_kick=True, held=False):
+def testbench(includes, vdd, temp=None, trim=BAND_SEARCH_TRIM, divider_kick=True, held=False):
     """The oscillator with its coil and real loads, currents from the bias block.
 
     vctrl comes from a source, or with held set from the loop filter held at vmid.
@@ -283,7 +283,8 @@ class Bench:
         self.includes = includes
         self.vdd = vdd
         self.temp = temp
-        self.trim = TRIM.get(corner, 3)
+        self.trim = BAND_SEARCH_TRIM
+        self.cpu = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(self.folder)
 
@@ -295,7 +296,7 @@ class Bench:
         lines += control(runs, self.vdd)
         path = self.folder / (name + ".sp")
         path.write_text("\n".join(lines) + "\n")
-        deck.run(path, self.folder, name + ".log")
+        self.cpu += deck.run(path, self.folder, name + ".log")[-1]
         text = (self.folder / (name + ".log")).read_text(errors="replace")
         wanted = self.temp if temp is None else temp
         used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
@@ -344,8 +345,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LEPOD oscillator bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--sweep-only", action="store_true",
-                        help="development aid: the band sweep and Kvco alone")
+    parser.add_argument("--extra", action="store_true",
+                        help="also the trim search, settling, pull, held-filter and drift runs, "
+                             "which judge no row")
     args = parser.parse_args(argv)
 
     corner = args.corner
@@ -354,15 +356,18 @@ def main(argv=None):
     default_vdd, default_temp = CORNERS.get(corner, (None, None))
     vdd = float(os.environ.get("SIGNOFF_VDD", default_vdd))
     temp = float(os.environ.get("SIGNOFF_TEMP", default_temp))
-    folder = args.folder or str(deck.ROOT / "build" / "vco" / corner)
+    folder = args.folder or str(deck.ROOT / "build" / ("vco_extra" if args.extra else "vco")
+                                / corner)
     bench = Bench(corner, folder, includes_for(corner), vdd, temp)
     figures = {}
     try:
-        measure_all(bench, figures, args.sweep_only)
+        measure_all(bench, figures, args.extra)
     except (BenchError, measure.MeasureError, RuntimeError) as error:
+        figures["cpu_s"] = bench.cpu
         for name, value in figures.items():
             print("%s = %.6g" % (name, value))
         raise SystemExit("vco bench failed: %s" % error)
+    figures["cpu_s"] = bench.cpu
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0
@@ -460,7 +465,7 @@ def divides(raw, begin, least=LEAST_DIVIDER_SWING):
     return np.count_nonzero(divided >= begin) / np.count_nonzero(tank >= begin)
 
 
-def measure_all(bench, figures, sweep_only=False):
+def measure_all(bench, figures, extra=False):
     """Fill figures as each is measured, so a failure still leaves the earlier ones."""
     vdd = bench.vdd
     vlow, vmid, vhigh = EDGE, vdd / 2, vdd - EDGE
@@ -488,22 +493,59 @@ def measure_all(bench, figures, sweep_only=False):
     runs = [Run("kvco_below", below, band), Run("kvco_above", above, band),
             Run("push_low", v75, band, vdd=vdd - PUSH_DELTA),
             Run("push_high", v75, band, vdd=vdd + PUSH_DELTA)]
-    if sweep_only:
-        runs = runs[:2]
-    else:
-        runs += [Run("settle", v75, band, LONG_STOP, LONG_STEP, FINAL_WINDOW),
-                 Run("gm_off", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, en_gm=0),
-                 Run("sel_on", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, sel=1)]
-    log("band %d holds 7.5 GHz at %.3f V; Kvco, pushing, settling and pull runs" % (band, v75))
-    results = bench.simulate("states", runs, keep=True)
+    log("band %d holds 7.5 GHz at %.3f V; Kvco and pushing runs" % (band, v75))
+    results = bench.simulate("states", runs)
     kvco = (results["kvco_above"].frequency - results["kvco_below"].frequency) / (above - below)
     figures["kvco_mhz_per_v"] = kvco / 1e6
-    if sweep_only:
-        return figures
     figures["pushing_mhz_per_v"] = (results["push_high"].frequency
                                     - results["push_low"].frequency) / (2 * PUSH_DELTA) / 1e6
+    if extra:
+        after_handoff(bench, figures, band, v75, flow, fhigh, steps)
+    return figures
 
-    # Judge settling at a fixed vctrl
+
+def chosen_trim(bench, band, vctrl):
+    """Trim code that the logic keeps at this corner, from each code's own start."""
+    # Imported here because the model bench pulls in the loop bench, which the band rows
+    # do not need
+    from lepod import modelbench
+    from lepod.divjudge import choose_trim
+
+    blocks = modelbench.Bench(bench.corner, bench.folder / "blocks", bench.includes, bench.vdd)
+    dividing, _, _ = modelbench.trim_codes(blocks, band, vctrl)
+    bench.cpu += log_cpu(blocks.path("trim_start.log"))
+    trim = choose_trim(dividing)
+    log("trim code %d from dividing codes %s"
+        % (trim, [code for code, ok in enumerate(dividing) if ok]))
+    return trim
+
+
+def log_cpu(path):
+    """Analysis CPU that an ngspice log reports last."""
+    values = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                        Path(path).read_text(errors="replace"))
+    if not values:
+        raise BenchError("%s reports no analysis time" % Path(path).name)
+    return float(values[-1])
+
+
+def after_handoff(bench, figures, band, v75, flow, fhigh, steps):
+    """Settling, pulls, held-filter ripple and drift at the trim code chosen at the corner."""
+    vdd = bench.vdd
+    vlow, vhigh = EDGE, vdd - EDGE
+
+    # Choose the trim code as the logic does after the band search
+    bench.trim = chosen_trim(bench, band, v75)
+    figures["trim_code"] = bench.trim
+
+    # Run settling and the gm cell and sel changes at a fixed vctrl
+    runs = [Run("settle", v75, band, LONG_STOP, LONG_STEP, FINAL_WINDOW),
+            Run("gm_off", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, en_gm=0),
+            Run("sel_on", v75, band, PULL_STOP, LONG_STEP, FINAL_WINDOW, sel=1)]
+    log("settling and pull runs at trim %d" % bench.trim)
+    results = bench.simulate("handoff", runs, keep=True)
+
+    # Judge settling
     settle = results["settle"].raw
     crossings = measure.differential_crossings(settle["time"], settle["v(tp)"], settle["v(tn)"])
     centres, values = windowed_frequency(crossings, SETTLE_WINDOW, LONG_STOP, SETTLE_WINDOW)
@@ -579,7 +621,6 @@ def measure_all(bench, figures, sweep_only=False):
     if abs(ratio - 0.5) > 0.05:
         raise BenchError("the divider gives %.3f cycles per oscillator cycle, not 0.5, so the "
                          "pull of its stopping was not measured" % ratio)
-    return figures
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from lepod.vcobench import (BenchError, band_figures, band_holding, control_for, divides,
-                            drift_at, frequency_between, points_needed, settle_error,
+from lepod.vcobench import (BenchError, band_figures, band_holding, chosen_trim, control_for,
+                            divides, drift_at, frequency_between, points_needed, settle_error,
                             thresholds, trap_corrected, window_margin, windowed_frequency,
                             worst_pull)
 
@@ -306,3 +306,47 @@ def test_points_needed_on_the_measured_tt_curves():
     assert points_needed(volts, *partial, 0.59895, 0.3, 0.9) == [[], []]
     assert thresholds(volts, *partial, 0.3, 0.9) == thresholds(volts, cold, hot, 0.3, 0.9)
     assert drift_at(volts, *partial, 0.59895) == drift_at(volts, cold, hot, 0.59895)
+
+
+# Trim code after hand-off
+
+class TrimBench:
+    def __init__(self, folder):
+        self.corner = "tt"
+        self.folder = folder
+        self.includes = ["corner.spice"]
+        self.vdd = 1.2
+        self.cpu = 10.0
+
+
+@pytest.mark.parametrize("dividing, trim", [
+    ([False, True, True, True, True, False, False, False], 2),
+    ([False, False, False, True, True, True, True, True], 4),
+    ([True, True, True, True, False, False, False, False], 2),
+])
+def test_chosen_trim_follows_the_dividing_codes(tmp_path, monkeypatch, dividing, trim):
+    print("the code kept is the logic's choice from the codes that start at the corner")
+    from lepod import modelbench
+
+    def trim_codes(blocks, band, vctrl):
+        assert (band, vctrl) == (9, 0.55)
+        blocks.path("trim_start.log").write_text("Total analysis time (seconds) = 32.5\n")
+        return dividing, [], []
+
+    monkeypatch.setattr(modelbench, "trim_codes", trim_codes)
+    bench = TrimBench(tmp_path)
+    assert chosen_trim(bench, 9, 0.55) == trim
+    assert bench.cpu == pytest.approx(42.5)
+
+
+def test_chosen_trim_without_a_dividing_code_fails(tmp_path, monkeypatch):
+    from lepod import modelbench
+    from lepod.measure import MeasureError
+
+    def trim_codes(blocks, band, vctrl):
+        blocks.path("trim_start.log").write_text("Total analysis time (seconds) = 1\n")
+        return [False] * 8, [], []
+
+    monkeypatch.setattr(modelbench, "trim_codes", trim_codes)
+    with pytest.raises(MeasureError):
+        chosen_trim(TrimBench(tmp_path), 9, 0.55)
