@@ -505,7 +505,7 @@ def measure_all(bench, figures, extra=False):
 
 
 def chosen_trim(bench, band, vctrl):
-    """Trim code that the logic keeps at this corner, from each code's own start."""
+    """Trim code that the logic keeps at this corner, and whether each code starts the divider."""
     # Imported here because the model bench pulls in the loop bench, which the band rows
     # do not need
     from lepod import modelbench
@@ -517,7 +517,21 @@ def chosen_trim(bench, band, vctrl):
     trim = choose_trim(dividing)
     log("trim code %d from dividing codes %s"
         % (trim, [code for code, ok in enumerate(dividing) if ok]))
-    return trim
+    return trim, dividing
+
+
+def stopping_code(dividing, trim):
+    """Code farthest from trim among those that do not start the divider, the higher of two
+    equally far; None when every code starts it."""
+    dividing = [bool(value) for value in dividing]
+    if len(dividing) != 8:
+        raise BenchError("need 8 trim results, got %d" % len(dividing))
+    if not 0 <= trim < 8 or not dividing[trim]:
+        raise BenchError("trim code %d does not divide" % trim)
+    idle = [code for code, ok in enumerate(dividing) if not ok]
+    if not idle:
+        return None
+    return max(idle, key=lambda code: (abs(code - trim), code))
 
 
 def log_cpu(path):
@@ -535,7 +549,7 @@ def after_handoff(bench, figures, band, v75, flow, fhigh, steps):
     vlow, vhigh = EDGE, vdd - EDGE
 
     # Choose the trim code as the logic does after the band search
-    bench.trim = chosen_trim(bench, band, v75)
+    bench.trim, dividing = chosen_trim(bench, band, v75)
     figures["trim_code"] = bench.trim
 
     # Run settling and the gm cell and sel changes at a fixed vctrl
@@ -558,25 +572,29 @@ def after_handoff(bench, figures, band, v75, flow, fhigh, steps):
     ratio = divides(settle, LONG_STOP - FINAL_WINDOW)
     figures["divider_ratio"] = ratio
 
-    # Measure the pull of each state change after hand-off. The divider is stopped by a trim
-    # code at the far end of the bank from the one that divides, started without its kick.
-    far = 0 if bench.trim >= 4 else 7
-    log("divider stopped at trim %d" % far)
-    stopped = bench.simulate("stopped", [Run("stopped", v75, band, PULL_STOP, LONG_STEP,
-                                             FINAL_WINDOW)],
-                             divider_kick=False, keep=True, trim=far)["stopped"]
+    # Measure the pull of each state change after hand-off
     reference = frequency_between(crossings, PULL_STOP - FINAL_WINDOW, PULL_STOP)
     log("pulls read from %g to %g ns" % ((PULL_STOP - FINAL_WINDOW) * 1e9, PULL_STOP * 1e9))
     pulls = {"gm_cell_enable": reference - results["gm_off"].frequency,
              "sel": results["sel_on"].frequency - reference}
 
-    # A divider that starts unkicked at the far code has no stopped state that the trim search
-    # could reach, so that pull is reported as absent rather than measured
-    if divides(stopped.raw, PULL_STOP - FINAL_WINDOW) > 0.02:
-        log("note: the divider divides at trim %d without its kick, so no trim code stops it "
-            "and the pull of a stopped divider is not measured" % far)
+    # Stop the divider at the code farthest from the chosen one among those that did not start
+    # it, started without its kick. Where every code starts it, or that code divides unkicked,
+    # the trim search has no stopped state to reach, so that pull is reported as absent.
+    far = stopping_code(dividing, bench.trim)
+    if far is None:
+        log("note: every trim code starts the divider, so none stops it and the pull of a "
+            "stopped divider is not measured")
     else:
-        pulls["divider_stops"] = stopped.frequency - reference
+        log("divider stopped at trim %d" % far)
+        stopped = bench.simulate("stopped", [Run("stopped", v75, band, PULL_STOP, LONG_STEP,
+                                                 FINAL_WINDOW)],
+                                 divider_kick=False, keep=True, trim=far)["stopped"]
+        if divides(stopped.raw, PULL_STOP - FINAL_WINDOW) > 0.02:
+            log("note: the divider divides at trim %d without its kick, so no trim code stops "
+                "it and the pull of a stopped divider is not measured" % far)
+        else:
+            pulls["divider_stops"] = stopped.frequency - reference
     for name, value in pulls.items():
         log("  pull of %s: %+.3f MHz" % (name, value / 1e6))
         figures["pull_%s_mhz" % name] = value / 1e6

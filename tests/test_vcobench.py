@@ -5,8 +5,8 @@ import pytest
 
 from lepod.vcobench import (BenchError, band_figures, band_holding, chosen_trim, control_for,
                             divides, drift_at, frequency_between, points_needed, settle_error,
-                            thresholds, trap_corrected, window_margin, windowed_frequency,
-                            worst_pull)
+                            stopping_code, thresholds, trap_corrected, window_margin,
+                            windowed_frequency, worst_pull)
 
 STEP = 60e6
 
@@ -335,7 +335,7 @@ def test_chosen_trim_follows_the_dividing_codes(tmp_path, monkeypatch, dividing,
 
     monkeypatch.setattr(modelbench, "trim_codes", trim_codes)
     bench = TrimBench(tmp_path)
-    assert chosen_trim(bench, 9, 0.55) == trim
+    assert chosen_trim(bench, 9, 0.55) == (trim, dividing)
     assert bench.cpu == pytest.approx(42.5)
 
 
@@ -350,3 +350,33 @@ def test_chosen_trim_without_a_dividing_code_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(modelbench, "trim_codes", trim_codes)
     with pytest.raises(MeasureError):
         chosen_trim(TrimBench(tmp_path), 9, 0.55)
+
+
+# Code that stops the divider
+
+@pytest.mark.parametrize("dividing, trim, far", [
+    ([True] * 6 + [False] * 2, 4, 7),
+    ([False] * 2 + [True] * 6, 3, 0),
+    ([True] * 4 + [False] * 4, 2, 7),
+    ([False] + [True] * 6 + [False], 4, 0),
+    ([False] + [True] * 6 + [False], 3, 7),
+])
+def test_stopping_code_is_the_farthest_that_does_not_start(dividing, trim, far):
+    print("the divider is stopped at the idle code farthest from the chosen one, either side")
+    assert stopping_code(dividing, trim) == far
+
+
+def test_stopping_code_on_a_tie_takes_the_higher():
+    print("codes 0 and 6 lie 3 codes from code 3, so code 6 stops the divider")
+    assert stopping_code([False, True, True, True, True, True, False, True], 3) == 6
+
+
+def test_no_stopping_code_where_every_code_starts():
+    assert stopping_code([True] * 8, 4) is None
+
+
+@pytest.mark.parametrize("dividing, trim", [([True] * 7, 3), ([True] * 4 + [False] * 4, 5),
+                                            ([True] * 8, 8)])
+def test_stopping_code_needs_a_whole_table_and_a_dividing_trim(dividing, trim):
+    with pytest.raises(BenchError):
+        stopping_code(dividing, trim)
