@@ -26,4 +26,4 @@ The sweep decks before and after differ in the trim sources alone. The moves of 
 
 All figures come from the schematic, in `signoff sim signoff/lepod.toml vco` runs of d2839b9 (before, trim 3 and 2) and b330cd5 (after, trim 4). At ff_cold, where the table held code 7, the sweep at code 4 gave 7.0198 GHz, 7.8749 GHz and 399.3 % (`make vco-extra` run of 49202da) against 7.015 GHz, 7.875 GHz and 399 % in CI's run of 254bf80.
 
-In the pd bench at tt the search kept band 8, whose 7.5 GHz point lies at 0.598 V, and codes 0 to 5 divided, so code 4 replaced code 3. Detector gain at gm code 0 went from 5.45 to 5.38 uA/rad, linear range from 4.10 to 4.13 ps, hold-in from 0.967 to 0.966 MHz and the pulse stayed at 0.395 ns (schematic, `signoff sim signoff/lepod.toml pd` runs of d2839b9 and b330cd5 at tt). The pd bench was not run at the other corners.
+In the pd bench at tt the search kept band 8, whose 7.5 GHz point lies at 0.598 V, and codes 0 to 5 divided, so code 4 replaced code 3. Detector gain at gm code 0 went from 5.45 to 5.38 uA/rad, linear range from 4.10 to 4.13 ps, hold-in from 0.967 to 0.966 MHz and the pulse stayed at 0.395 ns (schematic, `signoff sim signoff/lepod.toml pd` runs of d2839b9 and b330cd5 at tt). At ss_hot the search kept band 8 and chose code 2, the codes of the old tables, with a hold-in of 0.919 MHz and a linear range of 4.91 ps. At ff_cold it stepped from band 8, whose 7.5 GHz point lay at 0.767 V, to band 10 at 0.540 V, and chose code 4 where the table held 7, with a hold-in of 1.593 MHz and a linear range of 6.60 ps (schematic, `signoff sim signoff/lepod.toml pd` run of a739522; no run before the change at these corners).
