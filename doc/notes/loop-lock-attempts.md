@@ -161,3 +161,30 @@ run started 24.2 ps from lock and held its last 10 cycles within 0.185 ps, and t
 counted 30 in every cycle with the right correction in all 9 pairs judged, at 38.0 s of CPU per
 reference cycle. ss_hot locked the same way (start 23.2 ps, last 10 cycles within 0.165 ps, 9
 pairs right, 35.2 s of CPU per cycle), with spdiv still at 30 cycles a reference cycle at trim 5.
+
+## Two runs from a settled start (tt)
+
+The transistor runs now start from their operating point with the reference running and the gm
+cell held off until the first reference edge after 100 ns (note on the settled start). Loop bench
+by hand at tt, schematic, run /work/scratch/loop_tt2, on a machine with about eight simulations
+at once:
+
+| Figure | Value |
+|---|---|
+| Warm-up: 7.5 GHz point, settled gain, drift over 10 ns | 0.5722 V, 417.7 MHz/V (425.3 before settling), 0.321 MHz |
+| Settling run: start, last 10 cycles' span, remaining approach | 25.6 ps, 0.215 ps, 0.673 ps |
+| After the 10 ps step: span, remaining approach | 0.209 ps, 0.449 ps |
+| agreement_pct from the step, settling run | 10.0 % |
+| Transistor run above: start, end from the settling run's lock point | +6.83 ps, +5.69 ps |
+| Transistor run below: start, end | -7.10 ps, +1.04 ps |
+| Both runs: counts, fb edges, cnt spacing, pairs judged, wrong | 30, 1 a cycle, 8, 9 and 8, 0 |
+| Frequency before the enable edge, above and below | +0.409, -0.146 MHz |
+| CPU per reference cycle, whole deck | 13.9 s |
+
+Both runs end nearer the settling run's lock point, but the run from below crosses it and the run
+from above moves slowly, so the transistor loop locks about 2 to 4 ps above the stand-in's lock
+point. The two runs held the same vctrl and differed only in the reference's delay, yet their
+frequencies before the enable edge differ by 0.55 MHz: the sampler pulls the open tank by an
+amount that follows the sampling phase, which the stand-in, a source behind 2 Ohm, cannot show.
+A first run of this scheme with one warm-up (run /work/scratch/loop_tt) took the lock point from
+the first cycle after the step by an indexing slip, fixed before the run above.
