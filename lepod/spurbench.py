@@ -1,179 +1,343 @@
 # Reference spur bench
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lepod import deck, judge, measure, spur
-from lepod.loopbench import (CORNER_VDD, F_VCO, N, PREDICT_REF, PREDICT_WINDOW,
-                             PRESET_TOLERANCE, T_REF, Bench, includes_for, log, report)
+from lepod.loopmodel import bandwidth_and_margin
+from lepod.loopbench import (CORNER_VDD, F_VCO, N, T_REF, Bench, choose_gm, corner_blocks,
+                             includes_for, log, report)
 
-# Blocks that idle in lock and load no tank: their nets that the rest reads are tied to the
-# level they hold when off (the phase-frequency detector's outputs sit low).
-DROPPED = {"xdivmux", "xtspc15", "xtspc8", "xpfd"}
-TIES = {"pump_up": "vss", "pump_dn": "vss"}
-CELLS = ["vco", "vcobuf", "spdiv", "outbuf", "cmldiv2", "sampler", "gmcell", "pulser", "lpf",
-         "vwin", "cp", "bias"]
+F_REF = 1 / T_REF
+# The pulser's half-rate divider repeats its pattern every two reference cycles
+PATTERN = 2 * T_REF
 
-SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks)",
-         "v(xcore.pulse)", "v(xcore.dp)", "v(xcore.dn)"]
+# Kick part: the blocks that load the tank, on transistors, with the gm cell off. The pump
+# only loads vctrl, and its off-state leak would move the fixed vctrl.
+KICK_DROPPED = {"xdivmux", "xtspc15", "xtspc8", "xpfd", "xcp"}
+KICK_SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks)",
+              "v(xcore.pulse)"]
 
-# Trap integration slows the tank by (w h)^2/12, so every run that presets the oscillator
-# uses the measuring step.
-STEP = 1e-12
-PRESET_RUNS = 4
-# Window for the 7.5 GHz point of the gain runs (3 to 6 ns). By 12 ns the tank runs faster and
-# the preset lands about 50 mV lower, so the window is kept off the low end of vctrl, where the
-# gm cell's output stage is weakest. It spans more than a band step at ss_hot (0.27 V).
-VCTRL_WINDOW = (0.45, 0.75)
-# First band tried: the measuring step runs the tank about one band above the loop bench's
-# coarse step
-FIRST_BAND = {"tt": 7, "ss_hot": 7, "ff_cold": 9}
+# Loop part: the oscillator and its dividers as fitted stand-ins, the sampling loop on
+# transistors. The detector is dropped and holds the pump's inputs low, as when off.
+LOOP_TRANSISTORS = ["pulser", "sampler", "gmcell", "cp", "lpf", "vwin", "bias", "pfd"]
+LOOP_DROPPED = {"xdivmux", "xtspc15", "xtspc8", "xpfd"}
+LOOP_TIES = {"pump_up": "vss", "pump_dn": "vss"}
+LOOP_SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks)"]
 
-# Reference cycles, by count
-SETTLE_CYCLES = 6
-CLEAN_CYCLES = 8
-RIPPLE_SETTLE_CYCLES = 1
+# Trap integration slows the tank by (w h)^2/12, so the presets and the kick run share one step
+KICK_STEP = 1e-12
+BAND_STEP = 2.6e-12
+LOOP_STEP = 5e-12
+
+# Reference from the first nanosecond, so the pulser and sampler load the tank throughout
+REF_START = 1e-9
+
+# Short presets of the fixed vctrl, read over two reference cycles before their stop. The
+# second lies at least PRESET_SPREAD from the first, so the pair also gives the local gain.
+PRESET_STOP = 21e-9
+PRESET_READ = 8e-9
+PRESET_SPREAD = 0.025
+
+# Kick run, in reference cycles from REF_START. The varactor gate bias settles over tens of
+# ns and moves the tank by several MHz at a fixed vctrl, so the window starts late.
+KICK_SETTLE = 16
+KICK_CYCLES = 6
+RIPPLE_SETTLE = 1
 RIPPLE_CYCLES = 4
 RIPPLE_V = 0.01
-F_REF = 250e6
 
-# Least differential tank swing, peak
+# Drift of the tank over the window's first 10 ns, read from means over two reference cycles
+DRIFT_GAP = 10e-9
+DRIFT_LENGTH = 2 * T_REF
+DRIFT_LIMIT = 0.5e6
+KICK_OFFSET_LIMIT = 2e6
+
+# Loop run: the first sampling edge on the detector's lock point, then cycles to settle,
+# LOCK_CYCLES judged and read, and the ripple window
+LOOP_FIRST_EDGE = 4e-9
+LOOP_SETTLE = 20
+LOCK_CYCLES = 10
+
 LEAST_SWING = 0.2
-# Largest mean frequency error over a window. A loop that holds its phase stays well inside;
-# counts alone pass a tank that drifts through several picoseconds a cycle without a slip yet.
-LOCK_OFFSET = 2e6
+DIVISION = 2
+
+
+def ripple(vdd, start):
+    """Supply with the ripple from start, on both vdd sources."""
+    return "sin(%.4g %.4g %.6g %.6g 0 0)" % (vdd, RIPPLE_V, F_REF, start)
+
+
+def tank_crossings(raw):
+    return spur.zero_crossings(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"])
 
 
 def phase_spur(raw, start, cycles, modulation=F_REF):
     """Sideband of the tank's phase over whole reference cycles from start."""
-    crossings = spur.zero_crossings(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"])
-    periods = cycles * modulation / F_REF
-    return spur.sideband(crossings, F_VCO, modulation, start, periods)
+    return spur.sideband(tank_crossings(raw), F_VCO, modulation, start,
+                         cycles * modulation / F_REF, PATTERN)
 
 
-def lock_counts(bench, raw, start, cycles):
-    """Oscillator cycles in each reference cycle of the window."""
-    edges = bench.reference_edges(raw)
-    edges = edges[edges >= start - 1e-12][:cycles + 1]
-    if edges.size < cycles + 1:
-        raise SystemExit("the run holds %d reference edges after %.3f ns, not %d"
-                         % (edges.size, start * 1e9, cycles + 1))
-    counted = judge.farther_crossings(bench.crossings(raw), bench.crossings(raw, opposite=True),
-                                      edges)
-    return edges, measure.cycle_counts(counted, edges)
+def control_spur(raw, kvco, start, cycles, modulation=F_REF):
+    """Sideband that vctrl's ripple gives the oscillator over whole reference cycles."""
+    return spur.control_sideband(raw["time"], raw["v(xcore.vctrl)"], kvco, modulation, start,
+                                 cycles * modulation / F_REF, PATTERN)
 
 
-def worst_sum(first, second):
-    """Sideband of two phase modulations added in phase, the worst ripple phase."""
-    return spur.Sideband(first.frequency, abs(first.amplitude) + abs(second.amplitude),
-                         first.crossings, first.carrier)
+def block_cpu(folder):
+    """CPU of the block decks that the corner's measurements ran in folder."""
+    total = 0.0
+    for path in sorted(Path(folder).glob("*.log")):
+        times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                           path.read_text(errors="replace"))
+        if not times:
+            raise SystemExit("block run %s reported no CPU time" % path.name)
+        total += float(times[-1])
+    return total
+
+
+def sampling_timing(raw, vdd, start, stop):
+    """Sampling edge after each ref edge, gate pulse's delay and width, ref edges, in a window.
+
+    The pulser's half-rate divider moves alternate edges, so each figure is the mean over an
+    even count of reference cycles.
+    """
+    time = raw["time"]
+    ref = measure.crossings(time, raw["v(ref)"], "rising", vdd / 2)
+    ref = ref[(ref >= start) & (ref < stop)]
+    ref = ref[:ref.size // 2 * 2]
+    if ref.size < 2:
+        raise SystemExit("the window %.1f to %.1f ns holds %d reference edges"
+                         % (start * 1e9, stop * 1e9, ref.size))
+    clks = measure.crossings(time, raw["v(xcore.clks)"], "falling", vdd / 2)
+    samples = np.array([clks[clks > edge][0] for edge in ref])
+    timing = [samples - ref]
+    if "v(xcore.pulse)" in raw:
+        on = measure.crossings(time, raw["v(xcore.pulse)"], "rising", vdd / 2)
+        off = measure.crossings(time, raw["v(xcore.pulse)"], "falling", vdd / 2)
+        starts = np.array([on[on > sample][0] for sample in samples])
+        timing += [starts - samples, np.array([off[off > begin][0] - begin
+                                               for begin in starts])]
+    return [float(np.mean(values)) for values in timing], ref, samples
+
+
+def sample_lag(bench, raw, samples):
+    """Mean time from the lock crossing before each sampling edge to the edge."""
+    lock = bench.crossings(raw)
+    period = 1 / F_VCO
+    lags = [sample - lock[lock < sample][-1] for sample in samples]
+    return float(judge.unwrap(lags, period, 0.0).mean())
+
+
+def preset(bench, vctrl, name):
+    """Mean tank frequency and swing over the reads before the preset run's stop."""
+    raw, cpu = bench.simulate(name, vctrl, PRESET_STOP, REF_START)
+    start = PRESET_STOP - 0.5e-9 - PRESET_READ
+    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"], start,
+                              start + PRESET_READ)
+    if swing < LEAST_SWING:
+        raise SystemExit("the tank swings %.3f V in %s, below %.2f V" % (swing, name, LEAST_SWING))
+    frequency = spur.mean_frequency(tank_crossings(raw), F_VCO, start, PRESET_READ)
+    log("  %s: %.5f GHz at %.4f V, %.3f V peak, %.0f s" % (name, frequency / 1e9, vctrl,
+                                                           swing, cpu[-1]))
+    return frequency
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LEPOD reference spur in lock")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
-    parser.add_argument("--no-reference", action="store_true",
-                        help="development aid: hold ref low to read the method's floor")
+    parser.add_argument("--step", type=float, default=KICK_STEP,
+                        help="largest time step of the presets and the kick run, s")
     args = parser.parse_args(argv)
 
     corner = args.corner
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_VDD[corner]))
     folder = Path(args.folder or deck.ROOT / "build" / "spur" / corner)
     folder.mkdir(parents=True, exist_ok=True)
-    top = folder / "core.sp"
-    deck.partial_core(top, DROPPED, TIES)
-    bench = Bench(corner, folder, includes_for(corner, folder), vdd, max_step=args.step)
-    bench.deck_options = {"top": top, "saved": SAVED}
-    log("spur bench at %s: lepod_core without %s" % (corner, ", ".join(sorted(DROPPED))))
+    kick_top = folder / "kick_core.sp"
+    deck.partial_core(kick_top, KICK_DROPPED, {})
+    kick = Bench(corner, folder, includes_for(corner, folder), vdd, max_step=BAND_STEP)
+    kick.deck_options = {"top": kick_top, "saved": KICK_SAVED, "overrides": {"en_gm": 0}}
+    cpu = {}
+    log("spur bench at %s: kick deck without %s, gm cell off"
+        % (corner, ", ".join(sorted(KICK_DROPPED))))
 
-    # Find the band and its gain at the measuring step, no reference
-    bench.window = VCTRL_WINDOW
-    bench.band = FIRST_BAND.get(corner, bench.band)
-    kvco, vctrl = bench.find_band()
+    # Find the band, then the detector, sampler share, trim and filter at the corner
+    band_gain, vctrl = kick.find_band()
+    cpu["bands"] = kick.cpu_total
+    corner_blocks(kick, band_gain, vctrl)
+    cpu["blocks"] = block_cpu(kick.folder / "blocks")
 
-    # Preset vctrl by secant steps from the frequency before the first ref edge
-    log("preset at a %.2f ps step, first ref edge at %.0f ns" % (args.step * 1e12,
-                                                                PREDICT_REF * 1e9))
-    slope, previous = kvco, None
-    for run in range(PRESET_RUNS):
-        predicted, frequency, swing = bench.open_loop("preset%d" % run, vctrl,
-                                                      PREDICT_REF + 2e-9, PREDICT_WINDOW,
-                                                      PREDICT_REF)
-        log("  %.5f GHz at %.4f V, %.3f V peak" % (frequency / 1e9, vctrl, swing))
-        if swing < LEAST_SWING:
-            raise SystemExit("the tank swings %.3f V, below %.2f V" % (swing, LEAST_SWING))
-        if abs(frequency - F_VCO) < PRESET_TOLERANCE:
-            break
-        if previous:
-            slope = (frequency - previous[1]) / (vctrl - previous[0])
-        if slope <= 0:
-            raise SystemExit("the oscillator's gain near %.3f V is not positive" % vctrl)
-        previous = (vctrl, frequency)
-        vctrl += (F_VCO - frequency) / slope
-    else:
-        raise SystemExit("the preset stays %.3f MHz from 7.5 GHz after %d runs"
-                         % ((frequency - F_VCO) / 1e6, PRESET_RUNS))
-    edge, sample_delay, _, pulse_width = bench.pulse_timing(predicted)
+    # Preset the fixed vctrl and read the local gain, reference running
+    kick.max_step = args.step
+    log("presets at a %.2f ps step, reference from %.0f ns, read over %.0f ns before %.0f ns"
+        % (args.step * 1e12, REF_START * 1e9, PRESET_READ * 1e9, PRESET_STOP * 1e9))
+    first = preset(kick, vctrl, "preset0")
+    step = (F_VCO - first) / band_gain
+    second_vctrl = vctrl + math.copysign(max(abs(step), PRESET_SPREAD), step)
+    second = preset(kick, second_vctrl, "preset1")
+    kvco = (second - first) / (second_vctrl - vctrl)
+    if kvco <= 0:
+        raise SystemExit("the oscillator's gain near %.3f V is not positive" % vctrl)
+    kick_vctrl = second_vctrl + (F_VCO - second) / kvco
+    log("  local gain %.1f MHz/V, fixed vctrl %.4f V" % (kvco / 1e6, kick_vctrl))
+    cpu["presets"] = kick.cpu_total - cpu["bands"]
 
-    # Place the first sampling edge on the lock point
-    delay = bench.first_edge(predicted, PREDICT_REF, frequency, bench.lock_lag - sample_delay)
-    clean_start = delay + SETTLE_CYCLES * T_REF
-    ripple_on = clean_start + CLEAN_CYCLES * T_REF
-    ripple_start = ripple_on + RIPPLE_SETTLE_CYCLES * T_REF
+    # Run the kick deck until the tank settles, then a clean window and a ripple window
+    clean_start = REF_START + KICK_SETTLE * T_REF
+    ripple_on = clean_start + KICK_CYCLES * T_REF
+    ripple_start = ripple_on + RIPPLE_SETTLE * T_REF
     stop = ripple_start + (RIPPLE_CYCLES + 0.5) * T_REF
-    supply = "sin(%.4g %.4g %.6g %.6g 0 0)" % (vdd, RIPPLE_V, F_REF, ripple_on)
-    cycles = SETTLE_CYCLES + CLEAN_CYCLES + RIPPLE_SETTLE_CYCLES + RIPPLE_CYCLES
-    log("lock run: %d reference cycles, %.0f mV of ripple on vdd from cycle %d"
-        % (cycles, RIPPLE_V * 1e3, SETTLE_CYCLES + CLEAN_CYCLES))
-    if args.no_reference:
-        delay = 1.0
-    raw, cpu = bench.simulate("lock", vctrl, stop, delay, supply=supply)
-
-    # Require a running tank and exact counts in both windows
-    swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"],
-                              clean_start, ripple_start + RIPPLE_CYCLES * T_REF)
+    log("kick run: %.0f ns, clean window from %.0f ns, %.0f mV of ripple from %.0f ns"
+        % (stop * 1e9, clean_start * 1e9, RIPPLE_V * 1e3, ripple_on * 1e9))
+    raw, run_cpu = kick.simulate("kick", kick_vctrl, stop, REF_START,
+                                 supply=ripple(vdd, ripple_on))
+    cpu["kick"] = run_cpu[-1]
+    log("  %.0f s of CPU" % cpu["kick"])
+    time = raw["time"]
+    clean_stop = clean_start + KICK_CYCLES * T_REF
+    swing = measure.amplitude(time, raw["v(xcore.tp)"], raw["v(xcore.tn)"], clean_start,
+                              clean_stop)
     if swing < LEAST_SWING:
         raise SystemExit("the tank swings %.3f V, below %.2f V" % (swing, LEAST_SWING))
-    counts = []
-    if not args.no_reference:
-        for start, length in ((clean_start, CLEAN_CYCLES), (ripple_start, RIPPLE_CYCLES)):
-            _, window = lock_counts(bench, raw, start, length)
-            counts.append(window)
-        counts = np.concatenate(counts)
-        if not np.all(counts == N):
-            raise SystemExit("the loop is not locked: %d to %d oscillator cycles a reference "
-                             "cycle" % (counts.min(), counts.max()))
+    common = judge.window_mean(time, (raw["v(xcore.tp)"] + raw["v(xcore.tn)"]) / 2,
+                               clean_start, clean_stop)
+    crossings = tank_crossings(raw)
+    drift = spur.frequency_drift(crossings, F_VCO, clean_start, DRIFT_GAP, DRIFT_LENGTH)
+    kick_clean = phase_spur(raw, clean_start, KICK_CYCLES)
+    kick_half = phase_spur(raw, clean_start, KICK_CYCLES, F_REF / 2)
+    kick_rippled = phase_spur(raw, ripple_start, RIPPLE_CYCLES)
+    kick_ripple = kick_rippled - kick_clean
+    vctrl_levels = [judge.window_mean(time, raw["v(xcore.vctrl)"], start, start + T_REF)
+                    for start in (clean_start, clean_stop - T_REF)]
+    (sample_delay, pulse_delay, pulse_width), ref_edges, samples = sampling_timing(
+        raw, vdd, clean_start, clean_stop)
+    edge_offset = float(np.mean((ref_edges - REF_START) % T_REF))
+    kick_lag = sample_lag(kick, raw, samples)
+    offset = kick_clean.carrier - F_VCO
+    log("  %.3f V peak about %.3f V, %+.3f MHz from 7.5 GHz, drift %+.3f MHz over %.0f ns"
+        % (swing, common, offset / 1e6, drift / 1e6, DRIFT_GAP * 1e9))
+    log("  sampling edge %.1f ps after ref, %.1f ps after the lock crossing; pulse %.3f ns"
+        % (sample_delay * 1e12, kick_lag * 1e12, pulse_width * 1e9))
+    if abs(drift) > DRIFT_LIMIT:
+        raise SystemExit("the tank drifts %.3f MHz over %.0f ns at the fixed vctrl, over %.1f MHz"
+                         % (drift / 1e6, DRIFT_GAP * 1e9, DRIFT_LIMIT / 1e6))
+    if abs(offset) > KICK_OFFSET_LIMIT:
+        raise SystemExit("the kick window runs %.3f MHz from 7.5 GHz, over %.1f MHz"
+                         % (offset / 1e6, KICK_OFFSET_LIMIT / 1e6))
 
-    # Sidebands of the phase, referred to the divided output
-    clean = phase_spur(raw, clean_start, CLEAN_CYCLES)
-    half = phase_spur(raw, clean_start, CLEAN_CYCLES, F_REF / 2)
-    rippled = phase_spur(raw, ripple_start, RIPPLE_CYCLES)
-    supply_only = spur.Sideband(F_REF, rippled.amplitude - clean.amplitude, rippled.crossings,
-                                rippled.carrier)
-    for name, window in (("clean", clean), ("ripple", rippled)):
-        if abs(window.carrier - F_VCO) > LOCK_OFFSET and not args.no_reference:
-            raise SystemExit("the loop is not holding its phase: the %s window runs %.3f MHz "
-                             "from 7.5 GHz" % (name, (window.carrier - F_VCO) / 1e6))
-    vctrl_mean = judge.window_mean(raw["time"], raw["v(xcore.vctrl)"], clean_start, ripple_on)
-    report([("spur_dbc", clean.dbc(2)),
-            ("spur_ripple_dbc", worst_sum(clean, supply_only).dbc(2)),
-            ("spur_ripple_run_dbc", rippled.dbc(2)),
-            ("ripple_own_dbc", supply_only.dbc(2)),
-            ("spur_half_rate_dbc", half.dbc(2)),
-            ("spur_vco_dbc", clean.dbc(1)),
-            ("phase_peak_fs", clean.peak_rad / (2 * np.pi * F_VCO) * 1e15),
-            ("carrier_offset_khz", (clean.carrier - F_VCO) / 1e3),
-            ("band", bench.band), ("kvco_mhz_per_v", kvco / 1e6),
-            ("preset_error_mhz", (frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
-            ("vctrl_mean_v", vctrl_mean), ("swing_v", swing),
-            ("pulse_ns", pulse_width * 1e9), ("sample_delay_ps", sample_delay * 1e12),
-            ("step_ps", args.step * 1e12), ("cycles", cycles), ("cpu_s", cpu[-1]), ("cpu_total_s", bench.cpu_total)])
+    # Fit the stand-in to the settled tank: gain, swing, common level and its 7.5 GHz point
+    lock_vctrl = kick_vctrl - offset / kvco
+    parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - lock_vctrl), "fstep": 0,
+                          "kvco": kvco, "amplitude": swing, "common": common}}
+    values = choose_gm(kick, kvco, swing, pulse_width, pulse_delay)
+    lock_phase = kick.detector.lock_phase[kick.gm_code]
+    bandwidth, _ = bandwidth_and_margin(values)
+    log("  gm code %d for %.2f MHz, detector's lock point %.1f deg after a rising crossing"
+        % (kick.gm_code, bandwidth / 1e6, np.degrees(lock_phase)))
+
+    # Place the loop run's first sampling edge on the lock point; the stand-in rises through
+    # zero at whole periods
+    period = 1 / F_VCO
+    sample_time = (math.ceil(LOOP_FIRST_EDGE / period) + lock_phase / (2 * np.pi)) * period
+    delay = sample_time - sample_delay - edge_offset
+    loop_folder = folder / "loop"
+    loop_top = loop_folder / "loop_core.sp"
+    loop_folder.mkdir(parents=True, exist_ok=True)
+    deck.partial_core(loop_top, LOOP_DROPPED, LOOP_TIES)
+    loop = Bench(corner, loop_folder,
+                 includes_for(corner, loop_folder, LOOP_TRANSISTORS, parameters), vdd,
+                 max_step=LOOP_STEP)
+    loop.band, loop.trim, loop.gm_code, loop.filter = kick.band, kick.trim, kick.gm_code, \
+        kick.filter
+    loop.deck_options = {"top": loop_top, "saved": LOOP_SAVED}
+    cycles = LOOP_SETTLE + LOCK_CYCLES
+    lock_start = delay + LOOP_SETTLE * T_REF
+    loop_ripple_on = delay + cycles * T_REF
+    loop_ripple_start = loop_ripple_on + RIPPLE_SETTLE * T_REF
+    stop = loop_ripple_start + (RIPPLE_CYCLES + 0.5) * T_REF
+    log("loop run: stand-in at %.1f MHz/V, 7.5 GHz at %.4f V, %d cycles to lock, %d judged, "
+        "ripple from %.0f ns" % (kvco / 1e6, lock_vctrl, LOOP_SETTLE, LOCK_CYCLES,
+                                 loop_ripple_on * 1e9))
+    raw, run_cpu = loop.simulate("lock", lock_vctrl, stop, delay,
+                                 supply=ripple(vdd, loop_ripple_on))
+    cpu["loop"] = run_cpu[-1]
+    log("  %.0f s of CPU" % cpu["loop"])
+
+    # Judge lock over the last clean cycles
+    edges = loop.reference_edges(raw)
+    edges = edges[edges < loop_ripple_on + T_REF / 2][:cycles + 1]
+    if edges.size < cycles + 1:
+        raise SystemExit("the loop run holds %d reference edges before the ripple, not %d"
+                         % (edges.size, cycles + 1))
+    settling = judge.judge_settling(loop.crossings(raw), loop.crossings(raw, opposite=True),
+                                    edges, period, N, LOCK_CYCLES, 1e-12, 0.0)
+    log("  counts %d to %d, last %d cycles within %.3f ps, start %.1f ps from lock"
+        % (settling.lock.count_min, settling.lock.count_max, LOCK_CYCLES,
+           settling.lock.phase_span * 1e12, settling.start_distance * 1e12))
+    if not settling.lock.locked:
+        raise SystemExit("the loop is not locked over its last %d clean cycles" % LOCK_CYCLES)
+    loop_clean = control_spur(raw, kvco, lock_start, LOCK_CYCLES)
+    loop_half = control_spur(raw, kvco, lock_start, LOCK_CYCLES, F_REF / 2)
+    loop_rippled = control_spur(raw, kvco, loop_ripple_start, RIPPLE_CYCLES)
+    loop_ripple = loop_rippled - control_spur(raw, kvco, loop_ripple_on - RIPPLE_CYCLES * T_REF,
+                                              RIPPLE_CYCLES)
+    (loop_sample_delay,), _, loop_samples = sampling_timing(raw, vdd, edges[-LOCK_CYCLES - 1],
+                                                            edges[-1])
+    loop_lag = sample_lag(loop, raw, loop_samples)
+    vctrl_mean = judge.window_mean(raw["time"], raw["v(xcore.vctrl)"], lock_start,
+                                   lock_start + LOCK_CYCLES * T_REF)
+
+    # Add the parts in their worst phase, referred to the divided output
+    total = spur.worst_sum(loop_clean, kick_clean)
+    half = spur.worst_sum(loop_half, kick_half)
+    ripple_own = spur.worst_sum(kick_ripple, loop_ripple)
+    rippled = spur.worst_sum(loop_clean, kick_clean, kick_ripple, loop_ripple)
+    cpu_total = sum(cpu.values())
+    report([("spur_dbc", total.dbc(DIVISION)),
+            ("spur_loop_dbc", loop_clean.dbc(DIVISION)),
+            ("spur_kick_dbc", kick_clean.dbc(DIVISION)),
+            ("spur_half_rate_dbc", half.dbc(DIVISION)),
+            ("spur_half_rate_loop_dbc", loop_half.dbc(DIVISION)),
+            ("spur_half_rate_kick_dbc", kick_half.dbc(DIVISION)),
+            ("spur_ripple_dbc", rippled.dbc(DIVISION)),
+            ("ripple_own_dbc", ripple_own.dbc(DIVISION)),
+            ("ripple_kick_dbc", kick_ripple.dbc(DIVISION)),
+            ("ripple_loop_dbc", loop_ripple.dbc(DIVISION)),
+            ("spur_vco_dbc", total.dbc(1)),
+            ("kick_drift_mhz", drift / 1e6),
+            ("kick_offset_mhz", offset / 1e6),
+            ("kick_vctrl_v", kick_vctrl),
+            ("kick_vctrl_move_mv", (vctrl_levels[1] - vctrl_levels[0]) * 1e3),
+            ("kick_sample_lag_ps", kick_lag * 1e12),
+            ("band", kick.band), ("trim", kick.trim), ("gm_code", kick.gm_code),
+            ("band_kvco_mhz_per_v", band_gain / 1e6),
+            ("standin_kvco_mhz_per_v", kvco / 1e6),
+            ("standin_vctrl_v", lock_vctrl),
+            ("standin_amplitude_v", swing),
+            ("standin_common_v", common),
+            ("estimate_bandwidth_mhz", bandwidth / 1e6),
+            ("locked", int(settling.lock.locked)),
+            ("lock_count_min", settling.lock.count_min),
+            ("lock_count_max", settling.lock.count_max),
+            ("lock_span_ps", settling.lock.phase_span * 1e12),
+            ("lock_start_distance_ps", settling.start_distance * 1e12),
+            ("lock_sample_lag_ps", loop_lag * 1e12),
+            ("lock_vctrl_mean_v", vctrl_mean),
+            ("sample_delay_ps", sample_delay * 1e12),
+            ("lock_sample_delay_ps", loop_sample_delay * 1e12),
+            ("pulse_ns", pulse_width * 1e9),
+            ("step_ps", args.step * 1e12),
+            ("cpu_bands_s", cpu["bands"]), ("cpu_blocks_s", cpu["blocks"]),
+            ("cpu_presets_s", cpu["presets"]), ("cpu_kick_s", cpu["kick"]),
+            ("cpu_loop_s", cpu["loop"]), ("cpu_total_s", cpu_total)])
     return 0
 
 
