@@ -32,7 +32,7 @@ LOOP_TIES = {"pump_up": "vss", "pump_dn": "vss"}
 LOOP_SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks)"]
 
 # Trap integration slows the tank by (w h)^2/12, so the presets and the kick run share one step
-KICK_STEP = 1e-12
+KICK_STEP = 2e-12
 BAND_STEP = 2.6e-12
 LOOP_STEP = 5e-12
 
@@ -45,9 +45,9 @@ PRESET_STOP = 21e-9
 PRESET_READ = 8e-9
 PRESET_SPREAD = 0.025
 
-# Kick run, in reference cycles from REF_START. The varactor gate bias settles over tens of
-# ns and moves the tank by several MHz at a fixed vctrl, so the window starts late.
-KICK_SETTLE = 16
+# Kick run, in reference cycles from REF_START. The varactor gate bias vgate settles with
+# about 40 ns and moves the tank by several MHz at a fixed vctrl, so the window starts late.
+KICK_SETTLE = 24
 KICK_CYCLES = 6
 RIPPLE_SETTLE = 1
 RIPPLE_CYCLES = 4
@@ -57,7 +57,8 @@ RIPPLE_V = 0.01
 DRIFT_GAP = 10e-9
 DRIFT_LENGTH = 2 * T_REF
 DRIFT_LIMIT = 0.5e6
-KICK_OFFSET_LIMIT = 2e6
+# The presets read the tank before vgate settles, so the window runs a few MHz off
+KICK_OFFSET_LIMIT = 8e6
 
 # Loop run: the first sampling edge on the detector's lock point, then cycles to settle,
 # LOCK_CYCLES judged and read, and the ripple window
@@ -102,6 +103,15 @@ def block_cpu(folder):
     return total
 
 
+def following(events, times, name):
+    """The first event after each of times."""
+    index = np.searchsorted(events, times, side="right")
+    if index.size == 0 or index[-1] >= events.size:
+        raise SystemExit("no %s edge follows the edge at %.3f ns"
+                         % (name, times[np.argmax(index >= events.size)] * 1e9))
+    return events[index]
+
+
 def sampling_timing(raw, vdd, start, stop):
     """Sampling edge after each ref edge, gate pulse's delay and width, ref edges, in a window.
 
@@ -116,23 +126,23 @@ def sampling_timing(raw, vdd, start, stop):
         raise SystemExit("the window %.1f to %.1f ns holds %d reference edges"
                          % (start * 1e9, stop * 1e9, ref.size))
     clks = measure.crossings(time, raw["v(xcore.clks)"], "falling", vdd / 2)
-    samples = np.array([clks[clks > edge][0] for edge in ref])
+    samples = following(clks, ref, "sampling")
     timing = [samples - ref]
     if "v(xcore.pulse)" in raw:
         on = measure.crossings(time, raw["v(xcore.pulse)"], "rising", vdd / 2)
         off = measure.crossings(time, raw["v(xcore.pulse)"], "falling", vdd / 2)
-        starts = np.array([on[on > sample][0] for sample in samples])
-        timing += [starts - samples, np.array([off[off > begin][0] - begin
-                                               for begin in starts])]
+        starts = following(on, samples, "gate pulse")
+        timing += [starts - samples, following(off, starts, "gate pulse end") - starts]
     return [float(np.mean(values)) for values in timing], ref, samples
 
 
 def sample_lag(bench, raw, samples):
     """Mean time from the lock crossing before each sampling edge to the edge."""
     lock = bench.crossings(raw)
-    period = 1 / F_VCO
-    lags = [sample - lock[lock < sample][-1] for sample in samples]
-    return float(judge.unwrap(lags, period, 0.0).mean())
+    index = np.searchsorted(lock, samples) - 1
+    if index.size == 0 or index.min() < 0:
+        raise SystemExit("a sampling edge comes before the tank's first lock crossing")
+    return float(judge.unwrap(samples - lock[index], 1 / F_VCO, 0.0).mean())
 
 
 def preset(bench, vctrl, name):

@@ -342,3 +342,72 @@ def test_raw_file_without_the_tank_fails(tmp_path):
 
     with pytest.raises(KeyError):
         spurbench.phase_spur(read_raw(path), 4e-9, 8)
+
+
+# Sampling edges and gate pulses
+
+def timing_record(cycles=6, delay=250e-12, alternation=2e-12, pulse_delay=1.1e-9,
+                  width=0.4e-9, vdd=1.2):
+    """ref, clks and pulse as piecewise-linear edges of 20 ps, every other sample late."""
+    time = np.arange(0, (cycles + 1) * 4e-9, 1e-12)
+    ref = np.zeros_like(time)
+    clks = np.full_like(time, vdd)
+    pulse = np.zeros_like(time)
+    for k in range(cycles + 1):
+        edge = 1e-9 + k * 4e-9
+        sample = edge + delay + (alternation if k % 2 else 0.0)
+        ref += vdd * np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * (time < edge + 2e-9)
+        clks -= vdd * np.clip((time - sample) / 20e-12 + 0.5, 0, 1) * (time < sample + 1e-9)
+        begin = sample + pulse_delay
+        pulse += vdd * (np.clip((time - begin) / 20e-12 + 0.5, 0, 1)
+                        - np.clip((time - begin - width) / 20e-12 + 0.5, 0, 1))
+    return {"time": time, "v(ref)": ref, "v(xcore.clks)": clks, "v(xcore.pulse)": pulse}
+
+
+def test_sampling_timing_is_the_mean_over_pairs_of_cycles():
+    raw = timing_record()
+
+    (delay, pulse_delay, width), ref, samples = spurbench.sampling_timing(raw, 1.2, 0.5e-9,
+                                                                         24.5e-9)
+
+    print("sampling %.2f ps after ref, pulse %.1f ps later, %.1f ps wide, %d edges"
+          % (delay * 1e12, pulse_delay * 1e12, width * 1e12, ref.size))
+    assert ref.size == 6
+    assert delay == pytest.approx(251e-12, abs=0.05e-12)
+    assert pulse_delay == pytest.approx(1.1e-9, abs=0.1e-12)
+    assert width == pytest.approx(0.4e-9, abs=0.1e-12)
+    assert np.allclose(samples - ref, [250e-12, 252e-12] * 3, atol=0.05e-12)
+
+
+def test_sampling_timing_without_a_following_edge_fails():
+    raw = timing_record()
+    raw["v(xcore.clks)"] = np.where(raw["time"] > 15e-9, 1.2, raw["v(xcore.clks)"])
+
+    with pytest.raises(SystemExit):
+        spurbench.sampling_timing(raw, 1.2, 0.5e-9, 24.5e-9)
+    with pytest.raises(SystemExit):
+        spurbench.sampling_timing(timing_record(), 1.2, 30e-9, 40e-9)
+
+
+class Crossings:
+    """Stands in for the bench's lock crossings."""
+
+    def __init__(self, times):
+        self.times = times
+
+    def crossings(self, raw):
+        return self.times
+
+
+@pytest.mark.parametrize("lag", [12e-12, -20e-12])
+def test_sample_lag_is_folded_about_the_lock_crossing(lag):
+    period = 1 / F0
+    lock = np.arange(1, 2000) * period
+    samples = np.array([300, 330, 360]) * period + lag
+
+    found = spurbench.sample_lag(Crossings(lock), None, samples)
+
+    print("lag %.1f ps read %.3f ps" % (lag * 1e12, found * 1e12))
+    assert found == pytest.approx(lag, abs=1e-15)
+    with pytest.raises(SystemExit):
+        spurbench.sample_lag(Crossings(lock[500:]), None, samples)
