@@ -43,7 +43,11 @@ REF_START = 1e-9
 # second lies at least PRESET_SPREAD from the first, so the pair also gives the local gain.
 PRESET_STOP = 21e-9
 PRESET_READ = 8e-9
+PRESET_START = PRESET_STOP - 0.5e-9 - PRESET_READ
 PRESET_SPREAD = 0.025
+# The presets read the tank before vgate settles. A coarse run to the kick window gives the
+# move still to come, which the step hardly changes, while its own frequency reads low.
+AIM_STEP = 4e-12
 
 # Kick run, in reference cycles from REF_START. The varactor gate bias vgate settles with
 # about 40 ns and moves the tank by several MHz at a fixed vctrl, so the window starts late.
@@ -57,8 +61,8 @@ RIPPLE_V = 0.01
 DRIFT_GAP = 10e-9
 DRIFT_LENGTH = 2 * T_REF
 DRIFT_LIMIT = 0.5e6
-# The presets read the tank before vgate settles, so the window runs a few MHz off
-KICK_OFFSET_LIMIT = 8e6
+# Largest mean offset of the kick window from 7.5 GHz
+KICK_OFFSET_LIMIT = 3e6
 
 # Loop run: the first sampling edge on the detector's lock point, then cycles to settle,
 # LOCK_CYCLES judged and read, and the ripple window
@@ -145,18 +149,22 @@ def sample_lag(bench, raw, samples):
     return float(judge.unwrap(samples - lock[index], 1 / F_VCO, 0.0).mean())
 
 
-def preset(bench, vctrl, name):
-    """Mean tank frequency and swing over the reads before the preset run's stop."""
-    raw, cpu = bench.simulate(name, vctrl, PRESET_STOP, REF_START)
-    start = PRESET_STOP - 0.5e-9 - PRESET_READ
+def tank_frequency(raw, start, name):
+    """Mean tank frequency over a preset read from start, the tank required to swing."""
     swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"], start,
                               start + PRESET_READ)
     if swing < LEAST_SWING:
         raise SystemExit("the tank swings %.3f V in %s, below %.2f V" % (swing, name, LEAST_SWING))
-    frequency = spur.mean_frequency(tank_crossings(raw), F_VCO, start, PRESET_READ)
-    log("  %s: %.5f GHz at %.4f V, %.3f V peak, %.0f s" % (name, frequency / 1e9, vctrl,
-                                                           swing, cpu[-1]))
-    return frequency
+    return spur.mean_frequency(tank_crossings(raw), F_VCO, start, PRESET_READ), swing
+
+
+def preset(bench, vctrl, name, stop=PRESET_STOP):
+    """Mean tank frequency over the presets' read, and the run."""
+    raw, cpu = bench.simulate(name, vctrl, stop, REF_START)
+    frequency, swing = tank_frequency(raw, PRESET_START, name)
+    log("  %s: %.5f GHz at %.4f V from %.1f ns, %.3f V peak, %.0f s"
+        % (name, frequency / 1e9, vctrl, PRESET_START * 1e9, swing, cpu[-1]))
+    return frequency, raw
 
 
 def main(argv=None):
@@ -189,19 +197,29 @@ def main(argv=None):
     kick.max_step = args.step
     log("presets at a %.2f ps step, reference from %.0f ns, read over %.0f ns before %.0f ns"
         % (args.step * 1e12, REF_START * 1e9, PRESET_READ * 1e9, PRESET_STOP * 1e9))
-    first = preset(kick, vctrl, "preset0")
+    first, _ = preset(kick, vctrl, "preset0")
     step = (F_VCO - first) / band_gain
     second_vctrl = vctrl + math.copysign(max(abs(step), PRESET_SPREAD), step)
-    second = preset(kick, second_vctrl, "preset1")
+    second, _ = preset(kick, second_vctrl, "preset1")
     kvco = (second - first) / (second_vctrl - vctrl)
     if kvco <= 0:
         raise SystemExit("the oscillator's gain near %.3f V is not positive" % vctrl)
-    kick_vctrl = second_vctrl + (F_VCO - second) / kvco
-    log("  local gain %.1f MHz/V, fixed vctrl %.4f V" % (kvco / 1e6, kick_vctrl))
     cpu["presets"] = kick.cpu_total - cpu["bands"]
 
-    # Run the kick deck until the tank settles, then a clean window and a ripple window
+    # Read the tank's move from the presets' read to the kick window at a coarse step
     clean_start = REF_START + KICK_SETTLE * T_REF
+    kick.max_step = AIM_STEP
+    early, raw = preset(kick, second_vctrl, "aim", clean_start + PRESET_READ + 0.5e-9)
+    late, _ = tank_frequency(raw, clean_start, "aim")
+    settling = late - early
+    kick.max_step = args.step
+    kick_vctrl = second_vctrl + (F_VCO - second - settling) / kvco
+    cpu["aim"] = kick.cpu_total - cpu["bands"] - cpu["presets"]
+    log("  %.5f GHz from %.0f ns at a %.0f ps step, %+.3f MHz from the early read; local gain "
+        "%.1f MHz/V, fixed vctrl %.4f V" % (late / 1e9, clean_start * 1e9, AIM_STEP * 1e12,
+                                           settling / 1e6, kvco / 1e6, kick_vctrl))
+
+    # Run the kick deck until the tank settles, then a clean window and a ripple window
     ripple_on = clean_start + KICK_CYCLES * T_REF
     ripple_start = ripple_on + RIPPLE_SETTLE * T_REF
     stop = ripple_start + (RIPPLE_CYCLES + 0.5) * T_REF
@@ -325,6 +343,7 @@ def main(argv=None):
             ("kick_drift_mhz", drift / 1e6),
             ("kick_offset_mhz", offset / 1e6),
             ("kick_vctrl_v", kick_vctrl),
+            ("kick_settling_mhz", settling / 1e6),
             ("kick_vctrl_move_mv", (vctrl_levels[1] - vctrl_levels[0]) * 1e3),
             ("kick_sample_lag_ps", kick_lag * 1e12),
             ("band", kick.band), ("trim", kick.trim), ("gm_code", kick.gm_code),
@@ -346,7 +365,8 @@ def main(argv=None):
             ("pulse_ns", pulse_width * 1e9),
             ("step_ps", args.step * 1e12),
             ("cpu_bands_s", cpu["bands"]), ("cpu_blocks_s", cpu["blocks"]),
-            ("cpu_presets_s", cpu["presets"]), ("cpu_kick_s", cpu["kick"]),
+            ("cpu_presets_s", cpu["presets"]), ("cpu_aim_s", cpu["aim"]),
+            ("cpu_kick_s", cpu["kick"]),
             ("cpu_loop_s", cpu["loop"]), ("cpu_total_s", cpu_total)])
     return 0
 
