@@ -31,7 +31,7 @@ LOOP_DROPPED = {"xdivmux", "xtspc15", "xtspc8", "xpfd"}
 LOOP_TIES = {"pump_up": "vss", "pump_dn": "vss"}
 LOOP_SAVED = ["v(ref)", "v(xcore.tp)", "v(xcore.tn)", "v(xcore.vctrl)", "v(xcore.clks)"]
 
-# Trap integration slows the tank by (w h)^2/12, so the presets and the kick run share one step
+# Trap integration slows the tank by (w h)^2/12, so the aim and kick runs share one step
 KICK_STEP = 2e-12
 BAND_STEP = 2.6e-12
 LOOP_STEP = 5e-12
@@ -39,15 +39,10 @@ LOOP_STEP = 5e-12
 # Reference from the first nanosecond, so the pulser and sampler load the tank throughout
 REF_START = 1e-9
 
-# Short presets of the fixed vctrl, read over two reference cycles before their stop. The
-# second lies at least PRESET_SPREAD from the first, so the pair also gives the local gain.
-PRESET_STOP = 21e-9
-PRESET_READ = 8e-9
-PRESET_START = PRESET_STOP - 0.5e-9 - PRESET_READ
-PRESET_SPREAD = 0.025
-# The presets read the tank before vgate settles. A coarse run to the kick window gives the
-# move still to come, which the step hardly changes, while its own frequency reads low.
-AIM_STEP = 4e-12
+# The aim run reads the tank over the kick window's first two reference cycles. When the aim
+# moves vctrl by at least GAIN_SPREAD, the two windows also give the local gain.
+WINDOW_READ = 8e-9
+GAIN_SPREAD = 0.008
 
 # Kick run, in reference cycles from REF_START. The varactor gate bias vgate settles with
 # about 40 ns and moves the tank by several MHz at a fixed vctrl, so the window starts late.
@@ -149,22 +144,13 @@ def sample_lag(bench, raw, samples):
     return float(judge.unwrap(samples - lock[index], 1 / F_VCO, 0.0).mean())
 
 
-def tank_frequency(raw, start, name):
-    """Mean tank frequency over a preset read from start, the tank required to swing."""
+def window_frequency(raw, start, name):
+    """Mean tank frequency and swing over the read from start, the tank required to swing."""
     swing = measure.amplitude(raw["time"], raw["v(xcore.tp)"], raw["v(xcore.tn)"], start,
-                              start + PRESET_READ)
+                              start + WINDOW_READ)
     if swing < LEAST_SWING:
         raise SystemExit("the tank swings %.3f V in %s, below %.2f V" % (swing, name, LEAST_SWING))
-    return spur.mean_frequency(tank_crossings(raw), F_VCO, start, PRESET_READ), swing
-
-
-def preset(bench, vctrl, name, stop=PRESET_STOP):
-    """Mean tank frequency over the presets' read, and the run."""
-    raw, cpu = bench.simulate(name, vctrl, stop, REF_START)
-    frequency, swing = tank_frequency(raw, PRESET_START, name)
-    log("  %s: %.5f GHz at %.4f V from %.1f ns, %.3f V peak, %.0f s"
-        % (name, frequency / 1e9, vctrl, PRESET_START * 1e9, swing, cpu[-1]))
-    return frequency, raw
+    return spur.mean_frequency(tank_crossings(raw), F_VCO, start, WINDOW_READ), swing
 
 
 def main(argv=None):
@@ -172,7 +158,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--step", type=float, default=KICK_STEP,
-                        help="largest time step of the presets and the kick run, s")
+                        help="largest time step of the aim and kick runs, s")
     args = parser.parse_args(argv)
 
     corner = args.corner
@@ -193,31 +179,17 @@ def main(argv=None):
     corner_blocks(kick, band_gain, vctrl)
     cpu["blocks"] = block_cpu(kick.folder / "blocks")
 
-    # Preset the fixed vctrl and read the local gain, reference running
+    # Aim the fixed vctrl from a run that reaches the kick window, reference running
     kick.max_step = args.step
-    log("presets at a %.2f ps step, reference from %.0f ns, read over %.0f ns before %.0f ns"
-        % (args.step * 1e12, REF_START * 1e9, PRESET_READ * 1e9, PRESET_STOP * 1e9))
-    first, _ = preset(kick, vctrl, "preset0")
-    step = (F_VCO - first) / band_gain
-    second_vctrl = vctrl + math.copysign(max(abs(step), PRESET_SPREAD), step)
-    second, _ = preset(kick, second_vctrl, "preset1")
-    kvco = (second - first) / (second_vctrl - vctrl)
-    if kvco <= 0:
-        raise SystemExit("the oscillator's gain near %.3f V is not positive" % vctrl)
-    cpu["presets"] = kick.cpu_total - cpu["bands"]
-
-    # Read the tank's move from the presets' read to the kick window at a coarse step
     clean_start = REF_START + KICK_SETTLE * T_REF
-    kick.max_step = AIM_STEP
-    early, raw = preset(kick, second_vctrl, "aim", clean_start + PRESET_READ + 0.5e-9)
-    late, _ = tank_frequency(raw, clean_start, "aim")
-    settling = late - early
-    kick.max_step = args.step
-    kick_vctrl = second_vctrl + (F_VCO - second - settling) / kvco
-    cpu["aim"] = kick.cpu_total - cpu["bands"] - cpu["presets"]
-    log("  %.5f GHz from %.0f ns at a %.0f ps step, %+.3f MHz from the early read; local gain "
-        "%.1f MHz/V, fixed vctrl %.4f V" % (late / 1e9, clean_start * 1e9, AIM_STEP * 1e12,
-                                           settling / 1e6, kvco / 1e6, kick_vctrl))
+    log("aim run at a %.2f ps step, reference from %.0f ns, read over %.0f ns from %.0f ns"
+        % (args.step * 1e12, REF_START * 1e9, WINDOW_READ * 1e9, clean_start * 1e9))
+    raw, run_cpu = kick.simulate("aim", vctrl, clean_start + WINDOW_READ + 0.5e-9, REF_START)
+    cpu["aim"] = run_cpu[-1]
+    aimed, swing = window_frequency(raw, clean_start, "the aim run")
+    kick_vctrl = vctrl + (F_VCO - aimed) / band_gain
+    log("  %.5f GHz at %.4f V, %.3f V peak, %.0f s; fixed vctrl %.4f V"
+        % (aimed / 1e9, vctrl, swing, cpu["aim"], kick_vctrl))
 
     # Run the kick deck until the tank settles, then a clean window and a ripple window
     ripple_on = clean_start + KICK_CYCLES * T_REF
@@ -250,6 +222,18 @@ def main(argv=None):
     edge_offset = float(np.mean((ref_edges - REF_START) % T_REF))
     kick_lag = sample_lag(kick, raw, samples)
     offset = kick_clean.carrier - F_VCO
+
+    # Take the local gain from the two settled windows, unless they lie too close
+    read, _ = window_frequency(raw, clean_start, "the kick run")
+    if abs(kick_vctrl - vctrl) >= GAIN_SPREAD:
+        kvco = (read - aimed) / (kick_vctrl - vctrl)
+        gain_source = "the aim and kick windows"
+    else:
+        kvco = band_gain
+        gain_source = "the band runs, the aim lying within %.0f mV" % (GAIN_SPREAD * 1e3)
+    if kvco <= 0:
+        raise SystemExit("the oscillator's gain near %.3f V is not positive" % kick_vctrl)
+    log("  Kvco %.1f MHz/V from %s" % (kvco / 1e6, gain_source))
     log("  %.3f V peak about %.3f V, %+.3f MHz from 7.5 GHz, drift %+.3f MHz over %.0f ns"
         % (swing, common, offset / 1e6, drift / 1e6, DRIFT_GAP * 1e9))
     log("  sampling edge %.1f ps after ref, %.1f ps after the lock crossing; pulse %.3f ns"
@@ -305,12 +289,12 @@ def main(argv=None):
     if edges.size < cycles + 1:
         raise SystemExit("the loop run holds %d reference edges before the ripple, not %d"
                          % (edges.size, cycles + 1))
-    settling = judge.judge_settling(loop.crossings(raw), loop.crossings(raw, opposite=True),
+    judgement = judge.judge_settling(loop.crossings(raw), loop.crossings(raw, opposite=True),
                                     edges, period, N, LOCK_CYCLES, 1e-12, 0.0)
     log("  counts %d to %d, last %d cycles within %.3f ps, start %.1f ps from lock"
-        % (settling.lock.count_min, settling.lock.count_max, LOCK_CYCLES,
-           settling.lock.phase_span * 1e12, settling.start_distance * 1e12))
-    if not settling.lock.locked:
+        % (judgement.lock.count_min, judgement.lock.count_max, LOCK_CYCLES,
+           judgement.lock.phase_span * 1e12, judgement.start_distance * 1e12))
+    if not judgement.lock.locked:
         raise SystemExit("the loop is not locked over its last %d clean cycles" % LOCK_CYCLES)
     loop_clean = control_spur(raw, kvco, lock_start, LOCK_CYCLES)
     loop_half = control_spur(raw, kvco, lock_start, LOCK_CYCLES, F_REF / 2)
@@ -343,7 +327,7 @@ def main(argv=None):
             ("kick_drift_mhz", drift / 1e6),
             ("kick_offset_mhz", offset / 1e6),
             ("kick_vctrl_v", kick_vctrl),
-            ("kick_settling_mhz", settling / 1e6),
+            ("aim_offset_mhz", (aimed - F_VCO) / 1e6),
             ("kick_vctrl_move_mv", (vctrl_levels[1] - vctrl_levels[0]) * 1e3),
             ("kick_sample_lag_ps", kick_lag * 1e12),
             ("band", kick.band), ("trim", kick.trim), ("gm_code", kick.gm_code),
@@ -353,11 +337,11 @@ def main(argv=None):
             ("standin_amplitude_v", swing),
             ("standin_common_v", common),
             ("estimate_bandwidth_mhz", bandwidth / 1e6),
-            ("locked", int(settling.lock.locked)),
-            ("lock_count_min", settling.lock.count_min),
-            ("lock_count_max", settling.lock.count_max),
-            ("lock_span_ps", settling.lock.phase_span * 1e12),
-            ("lock_start_distance_ps", settling.start_distance * 1e12),
+            ("locked", int(judgement.lock.locked)),
+            ("lock_count_min", judgement.lock.count_min),
+            ("lock_count_max", judgement.lock.count_max),
+            ("lock_span_ps", judgement.lock.phase_span * 1e12),
+            ("lock_start_distance_ps", judgement.start_distance * 1e12),
             ("lock_sample_lag_ps", loop_lag * 1e12),
             ("lock_vctrl_mean_v", vctrl_mean),
             ("sample_delay_ps", sample_delay * 1e12),
@@ -365,7 +349,7 @@ def main(argv=None):
             ("pulse_ns", pulse_width * 1e9),
             ("step_ps", args.step * 1e12),
             ("cpu_bands_s", cpu["bands"]), ("cpu_blocks_s", cpu["blocks"]),
-            ("cpu_presets_s", cpu["presets"]), ("cpu_aim_s", cpu["aim"]),
+            ("cpu_aim_s", cpu["aim"]),
             ("cpu_kick_s", cpu["kick"]),
             ("cpu_loop_s", cpu["loop"]), ("cpu_total_s", cpu_total)])
     return 0

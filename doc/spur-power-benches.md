@@ -21,16 +21,20 @@ divmux, the phase-frequency detector and the pump, which load no tank. The gm ce
    at every gm code, the dividing trim codes and the filter at the corner. The trim code is kept
    as the logic keeps it.
 3. Two preset runs of 21 ns with the reference running from 1 ns read the tank over the 8 ns
-   before their stop. They give the local gain (Kvco) and the fixed vctrl for 7.5 GHz.
-4. The kick run lasts 143 ns. The varactor gate bias vgate settles with about 40 ns, so the
-   clean window starts at 97 ns and lasts 6 reference cycles. Then 10 mV (peak) of 250 MHz
-   ripple is added to vdd and vddbuf, and after one more cycle 4 cycles are measured.
+   before their stop. They give the local gain (Kvco) and the 7.5 GHz point at that time.
+4. The varactor gate bias vgate settles with about 40 ns and moves the tank by several MHz, so
+   a coarse run at a 4 ps step goes on to the kick window and reads the tank's move from the
+   presets' read to the window. The fixed vctrl is aimed at 7.5 GHz less that move.
+5. The kick run lasts 143 ns. Its clean window starts at 97 ns and lasts 6 reference cycles.
+   Then 10 mV (peak) of 250 MHz ripple is added to vdd and vddbuf, and after one more cycle
+   4 cycles are measured.
 
 The presets and the kick run share a largest step of 2 ps, because trap integration slows the
-tank by about (ωh)²/12 and the preset must hold in the kick run. At ss_hot the kick's sidebands
+tank by about (ωh)²/12 and the preset must hold in the kick run. The coarse run's own frequency
+reads low, but the move between two of its times hardly depends on the step. At ss_hot the kick's sidebands
 at a 2 ps step lay within 0.45 dB of those at 1 ps (development runs of the bench, schematic).
 
-The bench fails when the tank swings less than 0.2 V, when the window runs more than 8 MHz from
+The bench fails when the tank swings less than 0.2 V, when the window runs more than 3 MHz from
 7.5 GHz, and when the tank drifts by more than 0.5 MHz over the window's first 10 ns
 (kick_drift_mhz, the mean frequency over two reference cycles 10 ns after the window's start
 minus that at its start).
@@ -69,10 +73,11 @@ before the ripple, referred to the same reference phase.
 | ripple_own_dbc, ripple_kick_dbc, ripple_loop_dbc | the ripple's own sideband, in both parts and in each |
 | spur_vco_dbc | spur_dbc at 7.5 GHz |
 | kick_drift_mhz, kick_offset_mhz | the tank's drift over the window's first 10 ns and its mean offset from 7.5 GHz |
+| kick_settling_mhz | the tank's move from the presets' read to the window, from the coarse run |
 | kick_sample_lag_ps, lock_sample_lag_ps | sampling edge after the lock crossing in the kick window and in lock |
 | standin_kvco_mhz_per_v, standin_vctrl_v, standin_amplitude_v, standin_common_v | the stand-in's fit |
 | locked, lock_span_ps, lock_count_min, lock_count_max | the lock judgement over the loop's 10 judged cycles |
-| cpu_bands_s, cpu_blocks_s, cpu_presets_s, cpu_kick_s, cpu_loop_s, cpu_total_s | ngspice CPU of each step |
+| cpu_bands_s, cpu_blocks_s, cpu_presets_s, cpu_aim_s, cpu_kick_s, cpu_loop_s, cpu_total_s | ngspice CPU of each step |
 
 ## Power
 

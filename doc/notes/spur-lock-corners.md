@@ -26,3 +26,8 @@ The bench now fails when a window's mean frequency lies more than 2 MHz from 7.5
 the counts alone passed these runs. The circuit repairs are open: the oscillator must settle
 within 0.5 MHz 10 ns after start, and the dummy must balance the tank load at every corner. Once
 they are in, the spur bench needs no change to start in lock at those corners.
+
+The rebuilt bench no longer locks the transistor tank (see Spur bench: reference spur in lock).
+Its loop locks to the oscillator's stand-in fitted at the corner, and the sampler's kick is read
+on the settled transistor tank with the loop open, so the tank's drift and the dummy's imbalance
+enter the kick's sideband rather than the lock.

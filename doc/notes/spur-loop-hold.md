@@ -34,6 +34,12 @@ keeps its 12 ns start and the row stays pending. What is left is the tank's own 
 vctrl (loop_settling_drift), the reference's pull when it starts, and a first sampling edge placed
 from the stand-in's lag rather than the detector's lock point at the corner.
 
+The bench has since been rebuilt in two parts (see Spur bench: reference spur in lock). Its
+loop runs on the oscillator's stand-in fitted at the corner with the reference running, starts
+on the detector's lock point at the gm code chosen at the corner, and is judged locked before its
+sidebands are read. The tank's own drift and the reference's pull are met in a separate kick run
+on the transistor tank, whose window starts after vgate has settled.
+
 ## Attempts
 
 1. The detector kept in the deck with fb tied low: the sign-off netlist of the spur bench holds no
