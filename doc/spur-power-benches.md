@@ -20,19 +20,19 @@ divmux, the phase-frequency detector and the pump, which load no tank. The gm ce
 2. The model bench's block decks measure the sampler's share of the swing, the detector's charge
    at every gm code, the dividing trim codes and the filter at the corner. The trim code is kept
    as the logic keeps it.
-3. Two preset runs of 21 ns with the reference running from 1 ns read the tank over the 8 ns
-   before their stop. They give the local gain (Kvco) and the 7.5 GHz point at that time.
-4. The varactor gate bias vgate settles with about 40 ns and moves the tank by several MHz, so
-   a coarse run at a 4 ps step goes on to the kick window and reads the tank's move from the
-   presets' read to the window. The fixed vctrl is aimed at 7.5 GHz less that move.
-5. The kick run lasts 143 ns. Its clean window starts at 97 ns and lasts 6 reference cycles.
+3. The varactor gate bias vgate settles with about 40 ns and moves the tank by several MHz at a
+   fixed vctrl, so a run that stops early cannot aim the kick run. The aim run goes on to the
+   kick window at the band's 7.5 GHz point, with the reference running from 1 ns, and reads
+   the tank over the window's first two reference cycles. The fixed vctrl is stepped from there
+   to 7.5 GHz with the band's gain.
+4. The kick run lasts 143 ns. Its clean window starts at 97 ns and lasts 6 reference cycles.
    Then 10 mV (peak) of 250 MHz ripple is added to vdd and vddbuf, and after one more cycle
-   4 cycles are measured.
+   4 cycles are measured. The same read as the aim run's, at the new vctrl, gives the local
+   gain (Kvco) between the two settled windows.
 
-The presets and the kick run share a largest step of 2 ps, because trap integration slows the
-tank by about (ωh)²/12 and the preset must hold in the kick run. The coarse run's own frequency
-reads low, but the move between two of its times hardly depends on the step. At ss_hot the kick's sidebands
-at a 2 ps step lay within 0.45 dB of those at 1 ps (development runs of the bench, schematic).
+The aim and kick runs share a largest step of 2 ps, because trap integration slows the tank by
+about (ωh)²/12 and the aim must hold in the kick run. At ss_hot the kick's sidebands at 2 ps lay
+within 0.45 dB of those at 1 ps (development runs of the bench, schematic).
 
 The bench fails when the tank swings less than 0.2 V, when the window runs more than 3 MHz from
 7.5 GHz, and when the tank drifts by more than 0.5 MHz over the window's first 10 ns
@@ -45,7 +45,7 @@ The loop run keeps the pulser, sampler, gm cell, pump (off), filter, vwin and bi
 The oscillator, vcobuf, spdiv, outbuf and cmldiv2 are the stand-ins of `spice/behavioural.sp`,
 and the oscillator's is fitted to the kick run: its gain is the presets' Kvco, its swing and
 common level are the tank's in the clean window, and its 7.5 GHz point is the fixed vctrl less
-the window's offset from 7.5 GHz. The gm code is chosen from the detector measured at the corner,
+the window's offset from 7.5 GHz over Kvco. The gm code is chosen from the detector measured at the corner,
 for the bandwidth nearest 4.3 MHz, as the loop bench chooses it.
 
 The first sampling edge is placed on the detector's lock point at that gm code, from the
@@ -73,11 +73,11 @@ before the ripple, referred to the same reference phase.
 | ripple_own_dbc, ripple_kick_dbc, ripple_loop_dbc | the ripple's own sideband, in both parts and in each |
 | spur_vco_dbc | spur_dbc at 7.5 GHz |
 | kick_drift_mhz, kick_offset_mhz | the tank's drift over the window's first 10 ns and its mean offset from 7.5 GHz |
-| kick_settling_mhz | the tank's move from the presets' read to the window, from the coarse run |
+| aim_offset_mhz | the aim run's frequency over the window's first two reference cycles, from 7.5 GHz |
 | kick_sample_lag_ps, lock_sample_lag_ps | sampling edge after the lock crossing in the kick window and in lock |
 | standin_kvco_mhz_per_v, standin_vctrl_v, standin_amplitude_v, standin_common_v | the stand-in's fit |
 | locked, lock_span_ps, lock_count_min, lock_count_max | the lock judgement over the loop's 10 judged cycles |
-| cpu_bands_s, cpu_blocks_s, cpu_presets_s, cpu_aim_s, cpu_kick_s, cpu_loop_s, cpu_total_s | ngspice CPU of each step |
+| cpu_bands_s, cpu_blocks_s, cpu_aim_s, cpu_kick_s, cpu_loop_s, cpu_total_s | ngspice CPU of each step |
 
 ## Power
 

@@ -32,13 +32,21 @@ sampling edge walks through the tank's cycle, by 3.9 ps a reference cycle at ff_
 
 ## Fix
 
-The kick window starts at 97 ns (24 reference cycles). A coarse run at a 4 ps step, from the
-operating point to the end of the window's first 8 ns, reads the tank's move from the presets'
-read to the window, and the fixed vctrl is aimed at 7.5 GHz less that move. Trap integration
-reads the coarse run's own frequency low, but the move between two times of one run hardly
-depends on the step. The presets and the kick run use a 2 ps step to keep the bench's CPU down.
-At ss_hot the kick's sidebands at 2 ps lay within 0.45 dB of those at 1 ps, with the window
-0.6 to 0.8 MHz from 7.5 GHz (development runs /tmp/runs/spur/ss1 and ss2, schematic).
+The kick window starts at 97 ns (24 reference cycles). The short presets are gone. An aim run of
+the same deck at the same step goes on to the window's first two reference cycles at the band's
+7.5 GHz point, and the fixed vctrl is stepped from its reading with the band's gain. The two
+settled windows also give the local gain. The aim and kick runs use a 2 ps step to keep the
+bench's CPU down. At ss_hot the kick's sidebands at 2 ps lay within 0.45 dB of those at 1 ps,
+with the window 0.6 to 0.8 MHz from 7.5 GHz (development runs /tmp/runs/spur/ss1 and ss2,
+schematic).
+
+## Attempts
+
+1. A coarse run at a 4 ps step from the second short preset's vctrl to the window read the move
+   still to come (+8.11 MHz at ff_cold), and the kick window then ran 0.28 MHz from 7.5 GHz
+   with a drift of 0.25 MHz over 10 ns (run /tmp/runs/spur/ff2). The coarse run took 206 s of
+   CPU against about 230 s at 2 ps, because the reference's edges hold the step down, so a run
+   at the kick's own step replaced both it and the presets.
 
 The circuit repair, a varactor gate bias that settles within a few ns, stays open as the
 oscillator's settling item.
