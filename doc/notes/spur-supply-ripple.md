@@ -18,6 +18,16 @@ about 0.76 GHz/V at 250 MHz, close to the -0.7 GHz/V found at DC. The loop canno
 ## Fix
 
 Open. The oscillator needs less pushing: more tail headroom, or a supply-independent reference
-for the varactor and the tail. The spur bench prints the ripple's own sideband
-(ripple_own_dbc) and its worst-phase sum with the reference spur (spur_ripple_dbc) at every
-corner, so a repair can be judged there.
+for the varactor and the tail. The rebuilt spur bench adds the ripple's own sideband, read on the
+settled transistor tank and in the locked loop, to both parts of the reference spur in their
+worst phase (see Spur bench: reference spur in lock).
+
+| Corner | Ripple's own sideband | Added to the reference spur | Run |
+|---|---|---|---|
+| tt | -43.74 dBc | -42.36 dBc | /tmp/runs/spur/tt4 |
+| ss_hot | -43.96 dBc | -41.96 dBc (miss) | /tmp/runs/spur/ss4 |
+| ff_cold | -44.10 dBc | -43.14 dBc | /tmp/runs/spur/ff3 |
+
+The runs are `signoff sim signoff/lepod.toml spur --corner X` (schematic, 2 ps step). In each the
+kick part's own ripple sideband is within 0.09 dB of the total, and the loop's is below
+-84 dBc.
