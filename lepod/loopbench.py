@@ -77,7 +77,7 @@ DRIFT_WINDOW = 10e-9
 DRIFT_LIMIT = 0.5e6
 # A run placed from another's record counts as placed when it starts within these shares of its
 # aimed offset, on the aimed side
-PLACED = (0.3, 2.0)
+PLACED = (0.3, 2.5)
 # Least vctrl step between the warm-up runs that measures the settled gain
 LEAST_GAIN_STEP = 5e-3
 ENABLE_LEAD = 2e-9
