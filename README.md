@@ -83,7 +83,8 @@ netlists from the schematics first.
 | `make all deps && signoff sim signoff/lepod.toml BENCH --corner tt` | Runs one signoff bench at one corner (loop, vco, divider, duty, pd, spur, power, model, logic). |
 | `make logic` | Checks that Yosys reads the RTL and runs the logic bench in Icarus and Verilator. |
 | `make phase-noise` | Runs the model bench at tt and writes `doc/phase_noise.png`. |
-| `make loop` | Runs the whole closed transistor loop at tt and writes `doc/lock_transient.png` (about an hour). |
+| `make loop` | Runs the whole closed transistor loop at tt, ss_hot and ff_cold and writes `doc/lock_transient_<corner>.png` (about an hour of one core each). |
+| `make vco-extra` | Runs the oscillator's settling, pull, held-filter and drift runs at tt, ss_hot and ff_cold, which judge no row. |
 
 ## Sign-off
 
@@ -104,10 +105,10 @@ in `benches/blocks/`.
 | Bench | Module | What it runs |
 |---|---|---|
 | loop | `lepod.loopbench` | the specification's two runs at the corner, below |
-| vco | `lepod.vcobench` | the oscillator with its coil and real loads, every band at three control levels, pushing, settling, pulls and drift |
+| vco | `lepod.vcobench` | the oscillator with its coil and real loads, every band at three control levels, Kvco and pushing; `make vco-extra` adds settling, pulls, the held filter and drift over temperature (`doc/notes/vco-extra-runs.md`) |
 | divider, duty | `lepod.dividerbench` | vcobuf, ct coil, spdiv, outbuf and the serializer load, driven by a source fitted to the real oscillator at the corner; the trim chosen as the logic chooses it and both edges bisected |
 | pd | `lepod.pdbench` | pulser, sampler and gm cell on the real oscillator; gain, linear range, hold-in and pulse |
-| spur | `lepod.spurbench` | the loop in lock without the feedback dividers, the oscillator's phase sidebands, and 10 mV of supply ripple |
+| spur | `lepod.spurbench` | the sampling loop on transistors locked to the fitted oscillator stand-in, and the sampler's kick on the settled transistor tank at a fixed vctrl, each with 10 mV of supply ripple (`doc/notes/spur-in-lock.md`) |
 | power | `lepod.powerbench` | the whole deck with every block on, each block's supply read apart |
 | model | `lepod.modelbench` | block runs at the corner, then the phase-domain model (`doc/model.md`) |
 | logic | `lepod.logicbench` | the RTL around the loop plant in Icarus and Verilator, and a reset test (`doc/logic.md`) |
