@@ -5,11 +5,17 @@ Feedback divider chain
 .include ../../build/divmux.spice
 .include ../../build/tspc15.spice
 .include ../../build/tspc8.spice
+.include ../../build/pfd.spice
 
 * part 0 is the chain on the bias block, part 1 tspc15 alone, part 2 tspc8 alone;
 * each run holds only the devices of its part
 .param part=0 fin=7.5g held=1
 .param fast0=0 fast1=0 count0=0 count1=0 count2=0
+
+* tank swing, peak differential: the oscillator's least over its bands at each corner
+.param tank_tt=0.913 tank_ss_hot=0.849 tank_ff_cold=0.927 tank_slow_cold=0.732
+.param tank_fast_hot_low=0.982
+.param tank={tank_tt}
 
 vdd vdd 0 {vdd}
 
@@ -34,22 +40,24 @@ xdcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 vibcml ibcmlbias ibcml 0
 vibmux ibmuxbias ibmux 0
 
-* tank drive, 0.85 V peak differential through 30 Ohm per side, below the
-* oscillator's least swing over the corners
-vtankp tankp 0 sin(0.6 0.425 {fin})
-vtankn tankn 0 sin(0.6 -0.425 {fin})
-rtankp tankp inp 30
-rtankn tankn inn 30
+* tank drive through 118 Ohm a side, half the 236 Ohm of the 0.5 nH, Q 10 tank at resonance
+vtankp tankp 0 sin(0.6 {tank/2} {fin})
+vtankn tankn 0 sin(0.6 {-tank/2} {fin})
+rtankp tankp inp 118
+rtankn tankn inn 118
 
-* chain
-* rst is held until the divmux coupling has settled, about 5 ns at ss_hot
+* chain with the loads of the top level: the helper's pfd and tspc8 on fb, the logic on cnt
+* rst is held until the divmux couplings have settled
+* The pfd is held off, as in lock. Enabled with fb high and ref low it holds no operating
+* point at slow-cold.
 xcml inp inn ap an en ibcml vddcml 0 cmldiv2
 vbp bp 0 0.9
 vbn bn 0 0.8
 xmux ap an bp bn sel clk ibmux vddmux 0 divmux
 vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 xt15 clk rst fb vddt15 0 tspc15
-cpfd fb 0 5f
+vref ref 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+xpfd ref fb up dn 0 vdd 0 pfd
 xt8 fb rst cnt vddt8 0 tspc8
 clogic cnt 0 5f
 
@@ -78,6 +86,10 @@ xcount slow rcount cntalone vddcount 0 tspc8
 ccount cntalone 0 5f
 .endif
 
+* Shunt every node with 10 GOhm, as the whole deck does: the operating point of the chain
+* at slow-cold fails without it
+.options rshunt=1e10
+
 .control
 set num_threads=1
 option method=trap
@@ -100,64 +112,96 @@ foreach ghz 6.9 7.5 8.1
   let fhz = $ghz*1e9
   alterparam fin=$&fhz
   reset
-  let stop = 6e-9 + 3.3*30/($ghz*1e9)
+
+  * rst falls at 5.05 ns; run on for two and a quarter cnt periods
+  let stop = 5.1e-9 + 2.25*240/fhz
   tran 2p $&stop 0 2p
   let th = v(vdd)[0]/2
+  let fhz = $ghz*1e9
   let n = length(time)
+  let stop = time[n-1]
   let tnext = time[1,n-1]
+  let tankrise = ((v(inp)-v(inn))[1,n-1] gt 0) * ((v(inp)-v(inn))[0,n-2] le 0)
+  let tankfall = ((v(inp)-v(inn))[1,n-1] lt 0) * ((v(inp)-v(inn))[0,n-2] ge 0)
 
-  * tank cycles in each cmldiv2 period
-  let tankedge = ((v(inp)-v(inn))[1,n-1] gt 0) * ((v(inp)-v(inn))[0,n-2] le 0)
-  let clkedge = (v(clk)[1,n-1] gt th) * (v(clk)[0,n-2] le th)
-  let cml_low = 100
-  let cml_high = 0
-  let cml_periods = 0
-  let k = 4
-  while k le 12
-    let t0 = -1
-    let t1 = -1
-    meas tran t0 when v(ap)=v(an) rise=$&k
-    let kk = k + 1
-    meas tran t1 when v(ap)=v(an) rise=$&kk
-    if t1 gt t0
-      let c = floor(mean(tankedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
-      let cml_periods = cml_periods + 1
-      let cml_low = (c lt cml_low) ? c : cml_low
-      let cml_high = (c gt cml_high) ? c : cml_high
-    end
-    let k = k + 1
-  end
-
-  * divmux clock cycles in each tspc15 period, after rst
-  let div15_low = 100
-  let div15_high = 0
-  let div15_periods = 0
+  * tank cycles in every fb period after rst, counted on the tank crossings farther from the
+  * edge that starts it, so that an edge beside a crossing does not count one cycle twice
+  set fb_counts = ""
+  let fb_low = 1000
+  let fb_high = 0
+  let fb_periods = 0
   let k = 1
-  while k le 2
+  let more = 1
+  while more eq 1
     let t0 = -1
     let t1 = -1
     meas tran t0 when v(fb)=$&th rise=$&k from=5.1n
     let kk = k + 1
     meas tran t1 when v(fb)=$&th rise=$&kk from=5.1n
-    if t1 gt t0
-      let c = floor(mean(clkedge * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
-      let div15_periods = div15_periods + 1
-      let div15_low = (c lt div15_low) ? c : div15_low
-      let div15_high = (c gt div15_high) ? c : div15_high
+    if t1 gt t0 and t0 gt 0
+      let ta = t0 + 5e-12
+      meas tran va find v(inp) at=$&t0
+      meas tran vb find v(inp) at=$&ta
+      let rising = vb gt va
+      let farther = rising*tankfall + (1 - rising)*tankrise
+      let c = floor(mean(farther * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
+      set fb_counts = "$fb_counts $&c"
+      let fb_periods = fb_periods + 1
+      let fb_low = (c lt fb_low) ? c : fb_low
+      let fb_high = (c gt fb_high) ? c : fb_high
+      let k = k + 1
+    else
+      let more = 0
     end
-    let k = k + 1
   end
-  if cml_periods eq 9 and cml_low eq 2 and cml_high eq 2 and div15_periods eq 2 and div15_low eq 15 and div15_high eq 15
+
+  * tank cycles in every cnt period from the first fb edge after rst on; releasing rst while
+  * fb is high flips tspc8 once without a clock edge
+  let fb_first = 1
+  meas tran fb_first when v(fb)=$&th rise=1 from=5.1n
+  set cnt_counts = ""
+  let cnt_low = 1000
+  let cnt_high = 0
+  let cnt_periods = 0
+  let k = 1
+  let more = 1
+  while more eq 1
+    let t0 = -1
+    let t1 = -1
+    meas tran t0 when v(cnt)=$&th rise=$&k from=$&fb_first
+    let kk = k + 1
+    meas tran t1 when v(cnt)=$&th rise=$&kk from=$&fb_first
+    if t1 gt t0 and t0 gt 0
+      let ta = t0 + 5e-12
+      meas tran va find v(inp) at=$&t0
+      meas tran vb find v(inp) at=$&ta
+      let rising = vb gt va
+      let farther = rising*tankfall + (1 - rising)*tankrise
+      let c = floor(mean(farther * (tnext gt t0) * (tnext le t1)) * length(tnext) + 0.5)
+      set cnt_counts = "$cnt_counts $&c"
+      let cnt_periods = cnt_periods + 1
+      let cnt_low = (c lt cnt_low) ? c : cnt_low
+      let cnt_high = (c gt cnt_high) ? c : cnt_high
+      let k = k + 1
+    else
+      let more = 0
+    end
+  end
+  echo "fbdiv: tank cycles per fb period:$fb_counts"
+  echo "fbdiv: tank cycles per cnt period:$cnt_counts"
+
+  * every whole fb period that fits after rst, less one for the phase of the first edge
+  let fb_least = floor((stop - 5.1e-9)*fhz/30) - 1
+  if fb_periods ge fb_least and fb_low eq 30 and fb_high eq 30 and cnt_periods ge 1 and cnt_low eq 240 and cnt_high eq 240
     echo "fbdiv: chain divides at $ghz GHz"
   else
-    echo "fbdiv: FAIL chain at $ghz GHz: cmldiv2 $&cml_periods periods of $&cml_low to $&cml_high, tspc15 $&div15_periods periods of $&div15_low to $&div15_high"
+    echo "fbdiv: FAIL chain at $ghz GHz: $&fb_periods fb periods of $&fb_low to $&fb_high, $&cnt_periods cnt periods of $&cnt_low to $&cnt_high"
     let count = $failures + 1
     set failures = "$&count"
   end
 
   * clock swing and block currents at the middle of the range
   if $ghz eq 7.5
-    let stop = time[n-1]
     meas tran clk_high max v(clk) from=6n to=$&stop
     meas tran clk_low min v(clk) from=6n to=$&stop
     meas tran i_cmldiv2 avg i(vcml) from=6n to=$&stop
@@ -167,6 +211,12 @@ foreach ghz 6.9 7.5 8.1
     let i_divmux_ma = i_divmux*1e3
     let i_tspc15_ma = i_tspc15*1e3
     let p_divmux_tspc15_mw = (i_divmux + i_tspc15)*v(vdd)[0]*1e3
+    echo "fb_periods = $&fb_periods"
+    echo "fb_cycles_min = $&fb_low"
+    echo "fb_cycles_max = $&fb_high"
+    echo "cnt_periods = $&cnt_periods"
+    echo "cnt_cycles_min = $&cnt_low"
+    echo "cnt_cycles_max = $&cnt_high"
     echo "clk_high_v = $&clk_high"
     echo "clk_low_v = $&clk_low"
     echo "i_cmldiv2_ma = $&i_cmldiv2_ma"
