@@ -229,8 +229,10 @@ C {sg13g2_pr/rppd.sym} 1190 140 0 0 {name=R3 w=0.5u l=38u model=rppd body=vss sp
 T {20 k self-bias} 1100 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M15 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1260 -40 0 0 {name=R5 w=1u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1.5 k, 0.3 mA: rests at its own Vgs,} 1030 -75 0 0 0.2 0.2 {}
-T {so its current and gain follow the corner} 1030 -55 0 0 0.2 0.2 {}
+T {1.5 k, 0.3 mA,} 1275 -80 0 0 0.2 0.2 {}
+T {rests at its Vgs,} 1275 -62 0 0 0.2 0.2 {}
+T {so current and gain} 1275 -44 0 0 0.2 0.2 {}
+T {follow the corner} 1275 -26 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M17 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of the first stage, rests at the same level} 1300 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1420 -40 0 0 {name=R6 w=1u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
