@@ -71,3 +71,12 @@ def test_uneven_fb_periods_are_counted_one_by_one():
     counts = fbdeck.counts_between(time, tank(time), edges)
     print(counts)
     assert counts.tolist() == [34, 34, 30]
+
+
+def test_chain_leaves_keep_their_device_counts():
+    from lepod.deck import device_counts
+    build = BLOCKS.parent.parent / "build"
+    leaves = {"cmldiv2": 16, "divmux": 23, "tspc15": 61, "tspc8": 37}
+    counts = device_counts([build / (leaf + ".spice") for leaf in leaves])
+    print(counts)
+    assert {leaf: counts[leaf] for leaf in leaves} == leaves

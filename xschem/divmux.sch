@@ -147,7 +147,7 @@ N 1940 180 1940 260 {}
 N 1940 260 1960 260 {}
 N 2000 130 2000 180 {}
 N 2000 180 2000 230 {}
-N 2000 180 2080 180 {}
+N 2000 180 2120 180 {}
 N 2000 -100 2000 70 {}
 N 2000 100 2020 100 {}
 N 2020 70 2020 100 {}
@@ -156,9 +156,24 @@ N 2000 290 2000 500 {}
 N 2000 260 2020 260 {}
 N 2020 260 2020 290 {}
 N 2000 290 2020 290 {}
-N 2080 180 2080 210 {}
-N 2080 180 2160 180 {}
-N 2080 270 2080 500 {}
+N 2120 100 2140 100 {}
+N 2120 100 2120 180 {}
+N 2120 180 2120 260 {}
+N 2120 260 2140 260 {}
+N 2180 130 2180 180 {}
+N 2180 180 2180 230 {}
+N 2180 180 2260 180 {}
+N 2180 -100 2180 70 {}
+N 2180 100 2200 100 {}
+N 2200 70 2200 100 {}
+N 2180 70 2200 70 {}
+N 2180 290 2180 500 {}
+N 2180 260 2200 260 {}
+N 2200 260 2200 290 {}
+N 2180 290 2200 290 {}
+N 2260 180 2260 210 {}
+N 2260 180 2340 180 {}
+N 2260 270 2260 500 {}
 N 20 -100 140 -100 {}
 N 140 -100 620 -100 {}
 N 620 -100 980 -100 {}
@@ -167,6 +182,7 @@ N 1260 -100 1420 -100 {}
 N 1420 -100 1620 -100 {}
 N 1620 -100 1820 -100 {}
 N 1820 -100 2000 -100 {}
+N 2000 -100 2180 -100 {}
 N 20 500 140 500 {}
 N 140 500 220 500 {}
 N 220 500 320 500 {}
@@ -178,13 +194,14 @@ N 1260 500 1420 500 {}
 N 1420 500 1620 500 {}
 N 1620 500 1820 500 {}
 N 1820 500 2000 500 {}
-N 2000 500 2080 500 {}
+N 2000 500 2180 500 {}
+N 2180 500 2260 500 {}
 C {ipin.sym} 520 200 0 0 {name=p5 lab=ap}
 C {ipin.sym} 780 200 0 0 {name=p6 lab=an}
 C {ipin.sym} 860 200 0 0 {name=p7 lab=bp}
 C {ipin.sym} 1080 200 0 0 {name=p8 lab=bn}
 C {ipin.sym} 20 60 0 0 {name=p3 lab=sel}
-C {opin.sym} 2160 180 0 1 {name=p9 lab=out}
+C {opin.sym} 2340 180 0 1 {name=p9 lab=out}
 C {ipin.sym} 180 290 0 0 {name=p4 lab=ib}
 C {iopin.sym} 20 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 20 500 0 0 {name=p2 lab=vss}
@@ -244,16 +261,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M16 l=0.13u w=3u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} 1540 20 0 0 {name=R7 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {20 k} 1480 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M18 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {taper to the output stage} 1740 340 0 0 0.2 0.2 {}
+T {8u PMOS puts the threshold above the rest of stage3:} 1700 400 0 0 0.2 0.2 {}
+T {duty near 50 % at slow-cold, and out rests high,} 1700 420 0 0 0.2 0.2 {}
+T {so tspc15 has an operating point} 1700 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M19 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8u PMOS: threshold above the rest of stage3,} 1740 400 0 0 0.2 0.2 {}
-T {so out rests low and tspc15 has an operating point} 1740 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 100 0 0 {name=M20 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives about 25 fF of tspc15 clock} 1920 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 260 0 0 {name=M21 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {with 80 ps edges at slow-cold} 1920 360 0 0 0.2 0.2 {}
-C {capa.sym} 2080 240 0 0 {name=Cw1 m=1 value=5f}
-T {wire estimate to tspc15} 2100 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 100 0 0 {name=M20 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper} 1960 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 260 0 0 {name=M21 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 100 0 0 {name=M22 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives about 25 fF of tspc15 clock} 2080 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 260 0 0 {name=M23 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {with 80 ps edges at slow-cold} 2080 360 0 0 0.2 0.2 {}
+C {capa.sym} 2260 240 0 0 {name=Cw1 m=1 value=5f}
+T {wire estimate to tspc15} 2280 250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 320 300 0 0 {name=w1 sig_type=std_logic lab=biasa}
 C {lab_wire.sym} 820 385 0 0 {name=w2 sig_type=std_logic lab=biasb}
 C {lab_wire.sym} 1150 200 0 0 {name=w3 sig_type=std_logic lab=gate1}
@@ -264,5 +284,6 @@ C {lab_wire.sym} 1260 80 0 0 {name=w7 sig_type=std_logic lab=stage1}
 C {lab_wire.sym} 1420 100 0 0 {name=w8 sig_type=std_logic lab=stage2}
 C {lab_wire.sym} 1620 180 0 0 {name=w9 sig_type=std_logic lab=stage3}
 C {lab_wire.sym} 1820 180 0 0 {name=w10 sig_type=std_logic lab=stage4}
-C {lab_wire.sym} 650 230 0 0 {name=w11 sig_type=std_logic lab=taila}
-C {lab_wire.sym} 950 230 0 0 {name=w12 sig_type=std_logic lab=tailb}
+C {lab_wire.sym} 2000 180 0 0 {name=w11 sig_type=std_logic lab=stage5}
+C {lab_wire.sym} 650 230 0 0 {name=w12 sig_type=std_logic lab=taila}
+C {lab_wire.sym} 950 230 0 0 {name=w13 sig_type=std_logic lab=tailb}
