@@ -271,7 +271,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1980 260 0 0 {name=M21 l=0.13u w=3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 100 0 0 {name=M22 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drives about 25 fF of tspc15 clock} 2080 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 260 0 0 {name=M23 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {with 80 ps edges at slow-cold} 2080 360 0 0 0.2 0.2 {}
+T {with 25 ps edges at slow-cold} 2080 360 0 0 0.2 0.2 {}
 C {capa.sym} 2260 240 0 0 {name=Cw1 m=1 value=5f}
 T {wire estimate to tspc15} 2280 250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 320 300 0 0 {name=w1 sig_type=std_logic lab=biasa}

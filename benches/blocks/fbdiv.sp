@@ -86,8 +86,7 @@ xcount slow rcount cntalone vddcount 0 tspc8
 ccount cntalone 0 5f
 .endif
 
-* Shunt every node with 10 GOhm, as the whole deck does: the operating point of the chain
-* at slow-cold fails without it
+* shunt every node with 10 GOhm, as the whole deck does
 .options rshunt=1e10
 
 .control
