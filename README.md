@@ -151,24 +151,24 @@ the drift over the 10 ns after that edge at the fixed vctrl as drift_mhz, which 
    end. agreement_pct is the largest difference between this run's phase errors after the step
    and the model's, started from the run's own state at the step (phase error, vctrl and the
    filter's zero node), as a share of the step.
-6. Transistor runs: the whole deck, held open as in the warm-up, its enable edge placed 6 ps
-   above the settling run's lock point in one run and 6 ps below it in the other, each judged
-   over 10 reference cycles from that edge. The second run is placed from the first's own record
-   at the same vctrl, and the first is run again from the second's if it missed its side. The
-   first 20 ns after the enable edge are timed for cpu_s_per_cycle.
+6. Transistor run: the whole deck, held open as in the warm-up, its enable edge placed 6 ps
+   above the settling run's lock point from the warm-up's record. Ten reference cycles are
+   judged from that edge, then the reference steps by -12 ps, which puts the loop on the other
+   side of lock, and ten more are judged. If the run missed its side it is run once more, placed
+   from its own record. The first 20 ns after the enable edge are timed for cpu_s_per_cycle.
 
 A run is locked when each of its judged reference cycles holds exactly 30 oscillator cycles and
 one fb edge, every fb period holds 30 oscillator cycles, and cnt gives one edge every eight fb
 edges with no longer gap at either end. The settling run must also hold its phase error within
 1 ps over the last 10 cycles, with its remaining approach (a fit of the last 20 cycles to a
-decaying and an alternating term) within 1 ps, after a start at least 10 ps away. Each transistor
-run must end nearer the lock point than it started, the two must start on opposite sides, and
-every pair of cycles that starts at least 1.5 ps from lock must move the filter's charge against
-the phase error. locked is 1 when all of these hold and drift_mhz is within 0.5 MHz. Figures name
-their run by the prefixes warm_, settle_, step_ and transistor_above_ or transistor_below_. The
-judgements are product code in `lepod/judge.py`, with known-answer tests in `tests/test_judge.py`
-that fail a loop 2 MHz off lock, a missing fb edge, a run that moves away from lock and a tail
-still settling.
+decaying and an alternating term) within 1 ps, after a start at least 10 ps away. Each half of
+the transistor run must end nearer the lock point than it started, the two halves must start on
+opposite sides, and every pair of cycles that starts at least 1.5 ps from lock must move the
+filter's charge against the phase error. locked is 1 when all of these hold and drift_mhz is within 0.5 MHz. Figures name
+their run by the prefixes warm_, settle_, step_ and transistor_ (first_ and second_ for its
+halves). The judgements are product code in `lepod/judge.py`, with known-answer tests in
+`tests/test_judge.py` that fail a loop 2 MHz off lock, a missing fb edge, a run that moves away
+from lock and a tail still settling.
 
 `make loop` runs the whole transistor loop at tt, ss_hot and ff_cold (`--full`, about an hour of
 one core each): the same warm-up, the loop closed 20 ps from the detector's lock point, settled,
