@@ -159,10 +159,11 @@ status column names the bench that covers each fix today and what it showed.
      - Off trim switches conduct at every negative peak (dp reaches -0.79 V with the gate at 0 V),
        so the trim step and the tank loss move with swing and temperature.
      - high
-     - Off plates held at a positive level within the device ratings.
+     - Off plates held at a positive level.
      - Met on the schematic. Off plates are held at vhi by a small inverter per bit powered from
        vhi; the lowest off plate stays at 0.18 to 0.37 V at every corner and crossing (divider
-       bench, trim_plate_min_v).
+       bench, trim_plate_min_v). The plate-to-gate voltage is not yet checked against the kit's
+       rating (finding 45).
    * - 15
      - At a fixed vctrl the oscillator moves by 3.4 to 8.3 MHz over 10 to 46 ns after start, ten
        times the detector's hold-in.
@@ -217,7 +218,9 @@ status column names the bench that covers each fix today and what it showed.
        main and dummy hold nodes alike, and the dummy is retuned with a gate replica of the gm cell
        input (tank load within 0.46 fF at every corner and crossing, ac of sampler and gm cell).
    * - 21
-     - 549 MOS devices cost 38 to 47 s of CPU a reference cycle, and 348 of them idle in lock.
+     - 549 MOS devices cost 38 to 47 s of CPU a reference cycle, and 348 of them sit in blocks
+       that do no work in lock (the dividers, which still toggle, the pfd, pulser, vwin and hold
+       decode).
      - high
      - Fewer devices in the pfd, pulser, divide-by-15, vwin and hold decode, and the CPU per cycle
        printed at every corner.
@@ -385,7 +388,7 @@ Each block bench of the first cut was run at tt, ss_hot, ff_cold and the two cro
      - high
      - Each signoff bench drives its block from its real neighbour at the corner, with the real
        bias block.
-     - Met. The vco, divider, duty, pd, spur, model and loop benches drive each block from its real
+     - Partly met. The vco, pd, spur, model and loop benches drive each block from its real
        neighbour at the corner and take currents from the real bias block. The divider and duty
        benches drive vcobuf from a source fitted to the real oscillator's swing, level and loss at
        the corner in the same run, because their bisection needs a swept frequency.
@@ -469,3 +472,130 @@ for them. Each is entered here in short form, with what the design now does.
        divider fault and keeps lock; a wrong one sets lol and restarts from the band search.
      - Met. When the count fails with sel = 1 the logic sets sel = 0 and counts again (logic bench
        cases divider_fault_in_run and lock_lost_in_run).
+
+Review of the corners
+---------------------
+
+The landed tree was read after its corner work, with a short run of the divider chain at ss_hot,
+short model and Icarus runs on copies, CI's run of the tree and two whole transistor loops (tt
+and ss_hot) by the ``make loop`` method on a copy. Each finding was checked against the code or
+a run before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status today
+   * - 39
+     - The transistor run started 12 ns after the operating point, while the varactor gate bias
+       still moved the tank by 2 to 4 MHz, beside a stand-in fitted before the reference ran.
+       It walked 4 to 18 ps from lock over its 10 cycles and the judge still passed it.
+     - high
+     - Judge transistor runs only once settled, fit the stand-in with the reference running, and
+       judge starts on both sides of lock that both end nearer it.
+     - STATUS39
+   * - 40
+     - agreement_pct compared the model with the settling run from its third edge, normalised by
+       the error there, not from a step.
+     - high
+     - A phase step of the reference on a loop in lock, compared from the step as a share of the
+       step, on transistors where the whole loop runs.
+     - STATUS40
+   * - 41
+     - The phase margin leaves out the oscillator's tuning network (about 4 kOhm into 1 pF at
+       vctrl), which takes it to 54.3 to 55.3 deg at the corners' crossover.
+     - high
+     - Measure the impedance at vctrl with the oscillator attached, carry the tuning network in
+       the model and the stand-in, and resize until every corner holds 55 deg.
+     - Open. The model bench still measures the filter alone.
+   * - 42
+     - The cold start ends about 5 us into qualification, before the trim search, whose
+       divider-stop pull moves the phase by 2.5 ps at tt.
+     - high
+     - The plant takes the measured pull of every state change and the cold start runs through
+       the trim search.
+     - Open, pending as model_state_pull and logic_trim_start.
+   * - 43
+     - Hand-off by a 1 us timer left 1.33 MHz of error at a Kvco of 180 MHz/V, past the measured
+       hold-in.
+     - high
+     - Hand off only once the helper has settled within the hold-in, by a lock detector on the
+       PFD's pulses or a wait sized from the helper's model.
+     - Open.
+   * - 44
+     - vcobuf's cascode sits in triode at ss_hot and its stack loses 28 % of the set current.
+     - high
+     - Take the diode Vsg out of the DC stack and print Vds - Vdsat of the stack.
+     - Open, pending as vcobuf_ct_swing.
+   * - 45
+     - Off bank switches see about 1.6 V from plate to gate, and no figure is checked against
+       the kit's rating.
+     - medium
+     - Print the largest plate and gate-drain voltages at ff_cold against the rating, and move
+       off plates where they exceed it.
+     - Open.
+   * - 46
+     - The sampler's off switches conduct at the tank's trough at fast-hot-low, and the hold
+       droops about 4 mV.
+     - medium
+     - Raise the sampler's input common level and print the hold droop at fast-hot-low.
+     - Open.
+   * - 47
+     - The divider and duty rows are driven by a fitted sine, not the oscillator, and divmux's
+       second input does not load outbuf.
+     - medium
+     - Confirm both divider points and the duty figure with the transistor oscillator driving
+       vcobuf, and load outbuf with divmux.
+     - Open.
+   * - 48
+     - Benches read constants of an earlier state: the vco bench's trim codes, the spur bench's
+       gm code and lock lag, and no bench judged the dividers at ss_hot or ff_cold.
+     - medium
+     - Choose trim, gm and the lock point at the corner in every bench, and judge one fb edge a
+       reference cycle and one cnt edge in eight wherever the dividers run.
+     - STATUS48
+   * - 49
+     - The noise path is untested: halving kT/C or dropping a source leaves every model test
+       passing, and two sources are missing.
+     - medium
+     - Closed-form tests and the pulser's clock jitter and spdiv's own noise as sources.
+     - Open.
+   * - 50
+     - Statements that runs contradict, among them blocks said to idle in lock, the ct shortfall
+       put on the budget and CPU figures from a loaded machine.
+     - low
+     - Correct each from its run.
+     - STATUS50
+   * - 51
+     - CI takes 76 minutes against the 30 aimed at.
+     - medium
+     - Move figures that judge no row to make targets, stop non-starting codes early and keep
+       faults on the shortest bench.
+     - STATUS51
+   * - 52
+     - At ss_hot the feedback divider miscounts in the whole loop (no fb edge in 16 of 98
+       reference cycles) because divmux swings only 0.08 to 0.98 V.
+     - high
+     - divmux gives a full CMOS swing at ss_hot and slow-cold, or tspc15 takes the level it
+       gets, and tspc15 is benched from its real driver.
+     - STATUS52
+   * - 53
+     - Lock was judged on a tail still moving 0.05 ps a cycle with 3.9 ps left to go.
+     - medium
+     - Judge the remaining approach from a fit of the last cycles, within 1 ps.
+     - STATUS53
+   * - 54
+     - vctrl and the phase alternate every reference cycle, a 125 MHz sideband that no row
+       measures.
+     - medium
+     - Report the 125 MHz sidebands beside the reference spur.
+     - STATUS54
+   * - 55
+     - spdiv's drains swing 0.6 V below vss and forward-bias their junctions.
+     - low
+     - Print the peak junction current and ring the pair with a substrate tie in the layout.
+     - Open.

@@ -93,7 +93,7 @@ C {lab_pin.sym} 920 570 0 0 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 880 600 0 0 {name=l48 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 920 630 0 0 {name=l49 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 920 600 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {cascode, isolates the tank from ct} 960 560 0 0 0.2 0.2 {}
+T {cascode; in triode at ss_hot (Vds 0.12 V), where it isolates little} 960 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l51 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1200 630 0 0 {name=l52 sig_type=std_logic lab=gp}

@@ -1,8 +1,9 @@
-# Device count of the blocks that idle in lock
+# Device count of the blocks that do no work in lock
 
 The CPU time of a whole transistor loop follows its device count (see the note on the loop's CPU
 time), and the dividers, pfd, vwin and the hold switches run in every loop run although they do no
-work in lock. Their MOS devices were cut as follows, counted through the hierarchy of the built
+work in lock. The dividers (cmldiv2, divmux, tspc15 and tspc8) still toggle in lock, so their
+devices cost CPU at every time point; the pfd, vwin and hold switches mostly sit still. Their MOS devices were cut as follows, counted through the hierarchy of the built
 netlists by `lepod.deck.device_counts`, kit cells included.
 
 | Block | Before | After | Change |

@@ -62,4 +62,5 @@ leaves this out.
    12.8 ps after the lock crossing at tt and 14.5 ps at ss_hot, and the settling runs locked at
    11.9 and 14.6 ps. The starts lay 24.2 and 23.2 ps from
    lock against the 20 ps aimed, because the behavioural oscillator's crossings fall 3.35 ps
-   before the odd half periods that the bench assumes (tt). ff_cold has not been rerun.
+   before the odd half periods that the bench assumes (tt). ff_cold was not rerun by hand here;
+   CI's run of 254bf80 later gave its figures.
