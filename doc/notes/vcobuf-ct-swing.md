@@ -10,7 +10,7 @@ The 0.6 V figure was set for a pair whose gates sat at 0 V DC, which conducts on
 
 ## Status
 
-The divider starts with a margin of at least 1.5 at the ct swing that vcobuf really gives at every corner and crossing run so far, which is what the ct swing was meant to secure. Raising ct to 0.6 V would need about 1.5 times the real power into ct, beyond the 5 mA budget.
+The divider starts with a margin of at least 1.5 at the ct swing that vcobuf really gives at every corner and crossing run so far, which is what the ct swing was meant to secure. The shortfall is not the 5 mA budget: at ss_hot the diode-biased PMOS M10 takes one Vsg from the top of the stack, so the cascode M9 sits in triode (Vds 0.115 V against a Vdsat of 0.24 V) and the stack loses 28 % of its set current (corner review, finding 44). Taking that Vsg out of the DC stack comes first.
 
 ## Attempts
 
