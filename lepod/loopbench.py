@@ -123,7 +123,7 @@ class Bench:
     def __init__(self, corner, folder, includes, vdd, max_step=2.6e-12):
         self.corner = corner
         self.max_step = max_step
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.includes = includes
         self.vdd = vdd
         self.band = BAND[corner]
