@@ -557,7 +557,11 @@ a run before it was recorded.
      - medium
      - Choose trim, gm and the lock point at the corner in every bench, and judge one fb edge a
        reference cycle and one cnt edge in eight wherever the dividers run.
-     - STATUS48
+     - Met in the loop, spur, vco and pd benches, which choose band, trim, gm code and lock point
+       at the corner in their own runs (loop bench, spur bench, signoff sim of a5d9277, vco and pd
+       benches, signoff sim of a739522). The loop bench judges one fb edge a reference cycle,
+       30 oscillator cycles a fb period and one cnt edge every eight fb edges in every run where
+       the dividers toggle, and the power bench judges the fb and cnt periods.
    * - 49
      - The noise path is untested: halving kT/C or dropping a source leaves every model test
        passing, and two sources are missing.
@@ -569,13 +573,20 @@ a run before it was recorded.
        put on the budget and CPU figures from a loaded machine.
      - low
      - Correct each from its run.
-     - STATUS50
+     - Corrected: the note on device counts says that the dividers toggle in lock, the
+       serializer tail is 11:1, vcobuf's cascode is marked as in triode at ss_hot, the ct
+       shortfall is put on the stack's headroom, finding 14 no longer claims a rating that no
+       bench checks, finding 36 is partly met, and the README's CPU figures come from runs that
+       name them.
    * - 51
      - CI takes 76 minutes against the 30 aimed at.
      - medium
      - Move figures that judge no row to make targets, stop non-starting codes early and keep
        faults on the shortest bench.
-     - STATUS51
+     - Open, pending as ci_time. The vco bench's settling, pull, held and drift runs moved
+       to ``make vco-extra`` (vco bench 442 to 284 s of CPU at tt), trim codes that do not start
+       stop at an early check, and the spur bench now passes its row, but the loop bench's
+       settled start costs more than its former 12 ns preset.
    * - 52
      - At ss_hot the feedback divider miscounts in the whole loop (no fb edge in 16 of 98
        reference cycles) because divmux swings only 0.08 to 0.98 V.
@@ -593,7 +604,9 @@ a run before it was recorded.
        measures.
      - medium
      - Report the 125 MHz sidebands beside the reference spur.
-     - STATUS54
+     - Measured. The spur bench prints spur_half_rate_dbc beside the row: -63.9, -65.3 and
+       -68.9 dBc at tt, ss_hot and ff_cold (signoff sim of a5d9277). The pulser's own inverter
+       stays open as pulser_clock_alternation.
    * - 55
      - spdiv's drains swing 0.6 V below vss and forward-bias their junctions.
      - low
