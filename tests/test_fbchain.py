@@ -23,12 +23,13 @@ fbdeck = load("fbdeck")
 
 def test_deck_takes_the_corner_header_and_tank():
     text = (".include ../corners/tt.spice\n.include ../../build/divmux.spice\n"
-            ".param tank={tank_tt}\n")
+            ".param tank={tank_tt}\n.param outbuf={outbuf_tt}\n")
     deck = corner.deck_at(text, "slow_cold")
     print(deck)
     assert str(BLOCKS.parent / "corners" / "slow_cold.spice") in deck
     assert "tt.spice" not in deck
     assert ".param tank={tank_slow_cold}" in deck
+    assert ".param outbuf={outbuf_slow_cold}" in deck
     assert str(BLOCKS.parent.parent / "build" / "divmux.spice") in deck
 
 
@@ -42,6 +43,7 @@ def test_fb_and_bench_tank_tables_cover_every_corner():
     for name in corner.CORNERS:
         print("checking", name)
         assert "tank_%s=" % name in text
+        assert "outbuf_%s=" % name in text
         assert (BLOCKS.parent / "corners" / (name + ".spice")).exists()
 
 

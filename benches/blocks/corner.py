@@ -12,12 +12,12 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "slow_cold", "fast_hot_low"]
 
 
 def deck_at(text, corner):
-    """The testbench text with the corner's header and, where it has one, its tank swing."""
+    """The testbench text with the corner's header and its parameters named *_tt set to the corner's."""
     header = ".include ../corners/tt.spice"
     if header not in text:
         raise ValueError("the testbench does not include the tt header")
     text = text.replace(header, ".include %s" % (HERE.parent / "corners" / (corner + ".spice")))
-    text = text.replace("tank={tank_tt}", "tank={tank_%s}" % corner)
+    text = re.sub(r"=\{(\w+)_tt\}", lambda match: "={%s_%s}" % (match.group(1), corner), text)
     return text.replace("../../build/", str(HERE.parent.parent / "build") + "/")
 
 

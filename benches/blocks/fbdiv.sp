@@ -17,6 +17,11 @@ Feedback divider chain
 .param tank_fast_hot_low=0.982
 .param tank={tank_tt}
 
+* outbuf's swing on divmux's unselected pair, peak to peak differential, at half the tank frequency
+.param outbuf_tt=0.776 outbuf_ss_hot=0.693 outbuf_ff_cold=0.754 outbuf_slow_cold=0.529
+.param outbuf_fast_hot_low=0.489
+.param outbuf={outbuf_tt}
+
 vdd vdd 0 {vdd}
 
 .if (part == 0)
@@ -51,8 +56,9 @@ rtankn tankn inn 118
 * The pfd is held off, as in lock. Enabled with fb high and ref low it holds no operating
 * point at slow-cold.
 xcml inp inn ap an en ibcml vddcml 0 cmldiv2
-vbp bp 0 0.9
-vbn bn 0 0.8
+* The unselected pair couples outbuf's swing into mp and mn. Held at DC, it hid a miscount at ss_hot.
+vbp bp 0 sin(0.85 {outbuf/4} {fin/2} 0 0 90)
+vbn bn 0 sin(0.85 {-outbuf/4} {fin/2} 0 0 90)
 xmux ap an bp bn sel clk ibmux vddmux 0 divmux
 vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 xt15 clk rst fb vddt15 0 tspc15

@@ -101,6 +101,14 @@ at 6.9, 7.5 and 8.1 GHz, tspc15 alone divides up to 6.5 GHz (tt), 4.5 GHz (ss_ho
 fails) and 6 GHz or more (ff_cold), all 17 wrong states are left, and tspc8 counts 8. divmux and tspc15 take 1.01 mW at tt,
 1.06 mW at ss_hot and 1.20 mW at ff_cold.
 
+### With the present divmux
+
+divmux now converts with two resistor-loaded gain stages, and the fbdiv block testbench drives the
+chain with the oscillator's swing at each corner and outbuf's swing on the unselected pair. The
+chain divides at slow-cold at 6.9, 7.5 and 8.1 GHz. At fast-hot-low it divides at 7.5 and
+8.1 GHz, but at 6.9 GHz cmldiv2's latches stay balanced. See divmux: a clock that tspc15 counts at
+every corner.
+
 ## Attempts
 
 The attempts ran in a chain-only deck taken from the fbdiv block testbench (schematic, real bias

@@ -40,3 +40,9 @@ reset until the clock has run for about 5 ns.
 | ff_cold | -0.04 V, 1.32 V | 15, 15 | 1.84 mA | schematic, fbdiv block testbench |
 
 The sel = 1 path (outbuf pair) has not been simulated yet. The testbench holds bp and bn at 0.9 V and 0.8 V.
+
+## Replaced
+
+This converter miscounted at ss_hot in the whole transistor deck, where outbuf drives the
+unselected pair. It has been replaced by resistor-loaded gain stages (see divmux: a clock that
+tspc15 counts at every corner).

@@ -9,7 +9,8 @@ period. Both runs are the whole-deck chain check described below, on the schemat
 fix (band 8, vctrl preset 0.5 V, gm cell on, reference running, 60 ns).
 
 The fbdiv block testbench had passed at ss_hot because it drove tspc15 alone with full-swing
-25 ps edges and drove the chain from a stiff 0.85 V source.
+25 ps edges, drove the chain from a stiff 0.85 V source, and held divmux's unselected pair, which
+outbuf drives in the top level, at DC.
 
 ## Cause
 
@@ -17,8 +18,10 @@ divmux converted cmldiv2's CML output with an inverter held at its own threshold
 feedback resistor, then one output inverter. At ss_hot that inverter has a gain of about 1.8 at
 3.75 GHz. In a chain-only deck driven like the oscillator (see the testbench below), 0.53 V on mp
 became 0.18 to 0.95 V at the first inverter and 0.07 to 0.99 V at the output, as in the whole
-deck. At slow-cold an inverter at its own threshold runs near weak inversion and has no gain, and
-the output swung 0.43 to 0.70 V.
+deck. outbuf's 3.75 GHz swing on the unselected pair also reaches mp and mn through that pair's
+gate-drain capacitance, and with it the old chain miscounts at 7.5 GHz (see the testbench below).
+At slow-cold an inverter at its own threshold runs near weak inversion and has no gain, and the
+output swung 0.43 to 0.70 V.
 
 ## Fix
 
@@ -68,30 +71,49 @@ chain still divides at slow-cold and 8.1 GHz (below).
 The chain part is now the judge. It runs cmldiv2, divmux, tspc15 and tspc8 on the real bias
 block, with the pfd (held off, as in lock) and tspc8 on fb and 5 fF on cnt. The tank drive is the
 oscillator's least swing over its bands at the corner (vco bench, see the note on the oscillator
-at the crossings) through 118 Ohm a side, half the tank's 236 Ohm at resonance. rst falls at
-5.05 ns, and each run lasts two and a quarter cnt periods after that. Every fb period after rst
-must hold exactly 30 tank cycles and every cnt period exactly 240. A cnt period is counted from
-the first fb edge after rst on, because releasing rst while fb is high flips tspc8 once without a
-clock edge, so the first cnt period after rst is 233 to 239 cycles long.
+at the crossings) through 118 Ohm a side, half the tank's 236 Ohm at resonance. divmux's
+unselected pair takes outbuf's swing at the serializer input (duty bench, CI's run of 254bf80, and
+Divider at the corners and crossings for slow-cold and fast-hot-low) as a sine at half the tank
+frequency about 0.85 V. rst falls at 5.05 ns, and each run lasts two and a quarter cnt periods
+after that. Every fb period after rst must hold exactly 30 tank cycles and every cnt period
+exactly 240, counted on the tank crossings farther from the period's first edge. A cnt period is
+counted from the first fb edge after rst on, because releasing rst while fb is high flips tspc8
+once without a clock edge, so the first cnt period after rst is 233 to 239 cycles long.
 
 Run it at a corner with `python3 benches/blocks/corner.py fbdiv.sp CORNER`.
 
-| Corner | Tank swing | fb periods, cycles | cnt periods, cycles | divmux output | divmux current, divmux and tspc15 power | Chain |
-|---|---|---|---|---|---|---|
-| tt | 0.913 V | 17, all 30 | 1, 240 | -0.05 to 1.29 V | 1.59 mA, 2.22 mW | divides |
-| ss_hot | 0.849 V | 17, all 30 | 1, 240 | -0.04 to 1.22 V | 1.39 mA, 1.84 mW | divides |
-| ff_cold | 0.927 V | 17, all 30 | 1, 240 | -0.05 to 1.33 V | 1.81 mA, 2.64 mW | divides |
-| slow-cold | 0.732 V | 17, all 30 | 1, 240 | -0.07 to 1.26 V | 1.14 mA, 1.55 mW | divides |
-FHL_ROW
+| Corner | Tank swing | outbuf swing | fb periods, cycles | cnt periods, cycles | divmux output | divmux current, divmux and tspc15 power | Chain |
+|---|---|---|---|---|---|---|---|
+| tt | 0.913 V | 0.776 V | 17, all 30 | 1, 240 | -0.06 to 1.28 V | 1.72 mA, 2.37 mW | divides |
+| ss_hot | 0.849 V | 0.693 V | 17, all 30 | 1, 240 | -0.06 to 1.24 V | 1.50 mA, 1.96 mW | divides |
+| ff_cold | 0.927 V | 0.754 V | 17, all 30 | 1, 240 | -0.06 to 1.34 V | 1.94 mA, 2.81 mW | divides |
+| slow-cold | 0.732 V | 0.529 V | 17, all 30 | 1, 240 | -0.09 to 1.28 V | 1.27 mA, 1.71 mW | divides |
+| fast-hot-low | 0.982 V | 0.489 V | 17, all 30 | 1, 240 | -0.04 to 1.20 V | 1.91 mA, 2.48 mW | divides at 7.5 and 8.1 GHz, not at 6.9 GHz |
 
-Every row holds 6.9, 7.5 and 8.1 GHz; the fb and cnt columns hold the 7.5 GHz run and the
-others gave the same counts. The currents are at 7.5 GHz. Runs /tmp/runs/fbchain/fbdiv4, schematic.
+The fb and cnt columns hold the 7.5 GHz run. Every other run that divided gave the same counts,
+17 fb periods of 30 and one cnt period of 240. The currents are at 7.5 GHz. The chain part ran in
+/tmp/runs/fbchain/fbdiv6 (schematic). At slow-cold and 8.1 GHz the output's 20 to 80 % rise takes
+25 ps (chain-only deck), against 76 ps at ss_hot before the fix.
+
+At fast-hot-low and 6.9 GHz fb gives no edge because cmldiv2 does not divide: its outputs stay
+between 0.75 and 0.80 V with the tank at 0.982 V peak (chain-only deck, 16 ns). This is the
+balanced-latch fault of cmldiv2 described in the note on its mirror input, not the converter.
+
 Before the fix divmux and tspc15 took 1.01 mW at tt, 1.06 mW at ss_hot and 1.20 mW at ff_cold
-(see the note on the feedback chain at the crossings), so the two gain stages cost about 0.8 to
-1.4 mW.
+(see the note on the feedback chain at the crossings), so the gain stages cost about 0.9 to
+1.6 mW.
 
-tspc15 alone still divides up to 4.5 GHz at ss_hot and 5 GHz at slow-cold, and leaves all 17
-wrong states. tspc8 alone counts 8.
+The testbench catches the old divmux. At ss_hot it gave 30 cycles in every fb period at 6.9 GHz,
+36 to 40 in each of 13 periods at 7.5 GHz, as in the whole deck, and 50 to 56 at 8.1 GHz, with
+its output at 0.07 to 0.98 V (run /tmp/runs/fbchain/fbdiv6/old_ss_hot). With bp and bn held at DC
+it had divided at 6.9 and 7.5 GHz, so outbuf's swing on the unselected pair, which couples into
+mp and mn, is part of the fault.
+
+The parts on tspc15 and tspc8 alone do not use bp and bn. They ran with the same netlists in
+/tmp/runs/fbchain/fbdiv5, where the testbench still held bp and bn at DC and every chain run gave
+the counts above except fast-hot-low at 6.9 GHz. tspc15 alone divides up to 6 GHz or more at tt,
+ff_cold and fast-hot-low, 4.5 GHz at ss_hot and 5 GHz at slow-cold, and leaves all 17 wrong states
+at every corner. tspc8 alone counts 8.
 
 ## The whole deck
 
@@ -144,5 +166,7 @@ schematic.
    and 36. Both together, the fix, divide there.
 7. cmldiv2 on a 1 um mirror diode, which would take 54.6 uA at ss_hot, with the divmux of
    attempt 6: the chain divided at ss_hot (8.1 GHz) and fast-hot-low (7.5 GHz) but not at
-   slow-cold (8.1 GHz), where the latch outputs swing only 0.32 V. It was not tried with the
-   present divmux.
+   slow-cold (8.1 GHz), where the latch outputs swing only 0.32 V. With the present divmux the
+   same diode divided at fast-hot-low and 6.9 GHz and at slow-cold and 8.1 GHz (chain-only deck,
+   16 ns each, 30 cycles in each fb period). It has not been run at the other corners and
+   frequencies, in the testbench or in the whole deck, so cmldiv2 keeps its 0.3 um diode.

@@ -117,3 +117,10 @@ inverter held at its own threshold.
 The next step is a push-pull stage with a DC level of its own that sits at the output inverter's
 threshold, for example the self-biased PMOS of attempt 8 with the output inverter's threshold
 set by a replica of that stage.
+
+## Outcome
+
+Two resistor-loaded NMOS stages, each resting at its own Vgs, give the gain that slow-cold needs
+without a rest level to hold, and a self-biased inverter after a second coupling capacitor
+recentres the swing. The chain now divides at slow-cold at 6.9, 7.5 and 8.1 GHz (see divmux: a
+clock that tspc15 counts at every corner).
