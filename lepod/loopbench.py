@@ -605,104 +605,93 @@ def place(warm, target, frequency, period):
 
 @dataclass
 class TransistorRun:
-    """A transistor run judged from its enable edge in two halves, and its own record held open
-    to that edge."""
+    """A transistor run judged over TRANSISTOR_CYCLES from its enable edge, and its own record
+    held open to that edge."""
 
     passed: bool
-    halves: list
+    approach: judge.ApproachJudgement
     per_cycle: float
     figures: list
     record: WarmUp
 
 
-def judge_half(bench, raw, lock_crossings, opposite, judged, lock_error, period):
-    """Counts, correction and approach over the reference cycles between the judged edges."""
+def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
+    """Whole deck from its operating point, the gm cell enabled between two pulses ENABLE_LEAD
+    before the enable edge, which is placed offset from the lock point from an earlier run held
+    open to it; TRANSISTOR_CYCLES are judged from that edge."""
+    frequency = earlier.frequency + kvco * (vctrl - earlier.vctrl)
+    delay = place(earlier, lock_error + offset, frequency, period)
+    enable = earlier.enable - earlier.delay + delay
+    stop = enable + TRANSISTOR_CYCLES * T_REF + 0.5e-9
+    switch = enable - ENABLE_LEAD
+    drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
+                                                                bench.vdd)
+    log("transistor run %s: enable edge at %.1f ns, %+.1f ps from the lock point, %d cycles "
+        "judged" % (name, enable * 1e9, offset * 1e12, TRANSISTOR_CYCLES))
+    raw, cpu = bench.simulate(name, vctrl, stop, delay, pauses=(enable, enable + SLICE_LENGTH),
+                              overrides={"en_gm": "en_gm_drive"}, extra=[drive])
+    if len(cpu) != 3:
+        raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu))
+    record = held_open(bench, raw, vctrl, delay, enable)
+
+    # Judge the cycles from the enable edge
+    lock_crossings = bench.crossings(raw)
+    opposite = bench.crossings(raw, opposite=True)
+    edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
+    first = int(np.argmin(np.abs(edges - enable)))
+    if edges.size < first + TRANSISTOR_CYCLES + 1:
+        raise SystemExit("the transistor run holds %d reference edges from the enable edge, "
+                         "not %d" % (edges.size - first, TRANSISTOR_CYCLES + 1))
+    judged = edges[first:first + TRANSISTOR_CYCLES + 1]
     errors = judge.unwrap(measure.phase_error(lock_crossings, judged), period, lock_error)
     counted = judge.farther_crossings(lock_crossings, opposite, judged)
     counts = measure.cycle_counts(counted, judged)
     correction = judge.judge_correction(*bench.corrections(raw, judged, errors), lock_error)
     approach = judge.judge_approach(errors, lock_error)
-    return counts, correction, approach, counted
-
-
-def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
-    """Whole deck from its operating point, the gm cell enabled between two pulses ENABLE_LEAD
-    before the enable edge, which is placed offset from the lock point from an earlier run held
-    open to it. Ten cycles are judged, then the reference steps by twice the offset toward the
-    other side at the next edge and ten cycles from there are judged."""
-    frequency = earlier.frequency + kvco * (vctrl - earlier.vctrl)
-    delay = place(earlier, lock_error + offset, frequency, period)
-    enable = earlier.enable - earlier.delay + delay
-    step_from = enable + (TRANSISTOR_CYCLES + 1) * T_REF
-    stop = step_from + TRANSISTOR_CYCLES * T_REF + 0.5e-9
-    switch = enable - ENABLE_LEAD
-    drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
-                                                                bench.vdd)
-    reference = deck.reference_pwl(bench.vdd, delay, stop, step_from - T_REF / 2, -2 * offset)
-    log("transistor run %s: enable edge at %.1f ns, %.1f ps from the lock point, %d cycles "
-        "judged, a %.0f ps step of the reference, %d more" % (
-            name, enable * 1e9, offset * 1e12, TRANSISTOR_CYCLES, -2 * offset * 1e12,
-            TRANSISTOR_CYCLES))
-    raw, cpu = bench.simulate(name, vctrl, stop, delay, pauses=(enable, enable + SLICE_LENGTH),
-                              overrides={"en_gm": "en_gm_drive"}, extra=[drive],
-                              reference=reference)
-    if len(cpu) != 3:
-        raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu))
-    record = held_open(bench, raw, vctrl, delay, enable)
-
-    # Judge each half from its first edge
-    lock_crossings = bench.crossings(raw)
-    opposite = bench.crossings(raw, opposite=True)
-    edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
-    first = int(np.argmin(np.abs(edges - enable)))
-    if edges.size < first + 2 * TRANSISTOR_CYCLES + 2:
-        raise SystemExit("the transistor run holds %d reference edges from the enable edge, "
-                         "not %d" % (edges.size - first, 2 * TRANSISTOR_CYCLES + 2))
-    halves = []
-    counted = None
-    for half in range(2):
-        start = first + half * (TRANSISTOR_CYCLES + 1)
-        counts, correction, approach, counted_half = judge_half(
-            bench, raw, lock_crossings, opposite, edges[start:start + TRANSISTOR_CYCLES + 1],
-            lock_error, period)
-        counted = counted_half if counted is None else counted
-        halves.append((counts, correction, approach))
-        log("  half %d: start %+.2f ps, end %+.2f ps from lock; counts %d to %d; %d pairs "
-            "judged, %d wrong" % (half + 1, approach.start_offset * 1e12,
-                                  approach.end_offset * 1e12, counts.min(), counts.max(),
-                                  correction.judged, correction.wrong))
     fb, cnt = bench.divided(raw)
     dividers = judge.judge_dividers(counted, fb, cnt,
-                                    edges[DIVIDER_FROM:first + 2 * TRANSISTOR_CYCLES + 2])
+                                    edges[DIVIDER_FROM:first + TRANSISTOR_CYCLES + 1])
     per_cycle = (cpu[1] - cpu[0]) / (SLICE_LENGTH / T_REF)
-    log("  fb %s a cycle, cnt every %s fb edges; %.3f MHz off before the enable; %.1f s a "
-        "reference cycle" % ("/".join(str(value) for value in sorted(set(dividers.fb_per_cycle))),
-                             "/".join(str(value) for value in sorted(set(dividers.cnt_spacing)))
-                             or "none", (record.frequency - F_VCO) / 1e6, per_cycle))
+    log("  start %+.2f ps, end %+.2f ps from lock; counts %d to %d; %d pairs judged, %d wrong; "
+        "fb %s a cycle, cnt every %s fb edges; %.3f MHz off before the enable; %.1f s a "
+        "reference cycle" % (
+            approach.start_offset * 1e12, approach.end_offset * 1e12, counts.min(),
+            counts.max(), correction.judged, correction.wrong,
+            "/".join(str(value) for value in sorted(set(dividers.fb_per_cycle))),
+            "/".join(str(value) for value in sorted(set(dividers.cnt_spacing))) or "none",
+            (record.frequency - F_VCO) / 1e6, per_cycle))
 
-    # Both halves must end nearer lock, from opposite sides
-    sides = halves[0][2].start_offset * halves[1][2].start_offset < 0
-    passed = bool(sides and dividers.exact and all(
-        np.all(counts == N) and approach.nearer and correction.right_sign
-        for counts, correction, approach in halves))
+    passed = bool(dividers.exact and np.all(counts == N) and approach.nearer
+                  and correction.right_sign)
     figures = [("locked", int(passed)), ("dividers_exact", int(dividers.exact)),
                ("cnt_edges", dividers.cnt_edges),
+               ("start_offset_ps", approach.start_offset * 1e12),
+               ("end_offset_ps", approach.end_offset * 1e12),
+               ("count_min", int(counts.min())), ("count_max", int(counts.max())),
+               ("correction_judged", correction.judged),
+               ("correction_wrong", correction.wrong),
                ("preset_error_mhz", (record.frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
                ("cpu_s", cpu[-1])]
-    for label, (counts, correction, approach) in zip(("first", "second"), halves):
-        figures += [("%s_start_offset_ps" % label, approach.start_offset * 1e12),
-                    ("%s_end_offset_ps" % label, approach.end_offset * 1e12),
-                    ("%s_count_min" % label, int(counts.min())),
-                    ("%s_count_max" % label, int(counts.max())),
-                    ("%s_correction_judged" % label, correction.judged),
-                    ("%s_correction_wrong" % label, correction.wrong)]
-    return TransistorRun(passed, halves, per_cycle, figures, record)
+    return TransistorRun(passed, approach, per_cycle, figures, record)
 
 
 def placed(run, offset):
     """The enable edge landed on the aimed side of lock, near the aimed offset."""
-    start = run.halves[0][2].start_offset * np.sign(offset)
+    start = run.approach.start_offset * np.sign(offset)
     return PLACED[0] * abs(offset) <= start <= PLACED[1] * abs(offset)
+
+
+def placed_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
+    """A transistor run placed from an earlier record and, if it missed its side or its
+    distance, once more from its own record: the sampler pulls the open tank by an amount that
+    follows the reference's phase, which the placing record held elsewhere."""
+    run = transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period)
+    if not placed(run, offset):
+        log("  started %+.2f ps from lock against %+.1f ps aimed; run again from its own record"
+            % (run.approach.start_offset * 1e12, offset * 1e12))
+        run = transistor_run(bench, name + "_again", run.record, vctrl, kvco, lock_error,
+                             offset, period)
+    return run
 
 
 def two_runs(bench, kvco, vctrl_lock, folder):
@@ -758,24 +747,21 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     log("  model agreement from the %.0f ps reference step on the settling run: %.1f %% of the "
         "step" % (PHASE_STEP * 1e12, difference))
 
-    # Transistor run from one side of lock, stepped to the other. The sampler pulls the open
-    # tank by an amount that follows the reference's phase, so a run that missed its side is
-    # run once more from its own record.
-    run = transistor_run(bench, "transistor", warm, vctrl_preset, kvco, lock_error,
-                         TRANSISTOR_STEP, period)
-    if not placed(run, TRANSISTOR_STEP):
-        log("  started %.2f ps from lock against %.1f ps aimed; run again from its own record"
-            % (run.halves[0][2].start_offset * 1e12, TRANSISTOR_STEP * 1e12))
-        run = transistor_run(bench, "transistor_again", run.record, vctrl_preset, kvco,
-                             lock_error, TRANSISTOR_STEP, period)
-    timed.per_cycle = run.per_cycle
-    timed.projected = run.per_cycle * (WARM_UP / T_REF + timed.cycles + settling_cycles(
+    # Transistor runs from either side of lock, the second placed from the first's record
+    above = placed_run(bench, "above", warm, vctrl_preset, kvco, lock_error, TRANSISTOR_STEP,
+                       period)
+    below = placed_run(bench, "below", above.record, vctrl_preset, kvco, lock_error,
+                       -TRANSISTOR_STEP, period)
+    sides = above.approach.start_offset * below.approach.start_offset < 0
+    timed.per_cycle = per_cycle = above.per_cycle
+    timed.projected = per_cycle * (WARM_UP / T_REF + timed.cycles + settling_cycles(
         values, PHASE_STEP) + 10)
     log("whole loop at %.1f s a reference cycle: %.0f s projected from the operating point "
         "through lock and a step" % (per_cycle, timed.projected))
     drift_ok = warm.drift <= DRIFT_LIMIT
 
-    locked = settled.locked and stepped.locked and drift_ok and run.passed
+    locked = bool(settled.locked and stepped.locked and drift_ok and sides
+                  and above.passed and below.passed)
     figures = [
         ("locked", int(locked)),
         ("drift_mhz", warm.drift / 1e6),
@@ -804,9 +790,11 @@ def two_runs(bench, kvco, vctrl_lock, folder):
         ("settle_mos", settle_devices),
         ("common_mode_v", warm.common),
     ]
-    figures += [("transistor_" + name, value) for name, value in run.figures]
+    figures += [("transistor_sides", int(sides))]
+    for label, run in (("above", above), ("below", below)):
+        figures += [("transistor_%s_%s" % (label, name), value) for name, value in run.figures]
     return figures + common_figures(bench, kvco, timed) + [
-        ("transistor_" + name, value) for name, value in bench.divider(run.record.raw)]
+        ("transistor_" + name, value) for name, value in bench.divider(above.record.raw)]
 
 
 def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):

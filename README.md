@@ -151,22 +151,22 @@ the drift over the 10 ns after that edge at the fixed vctrl as drift_mhz, which 
    end. agreement_pct is the largest difference between this run's phase errors after the step
    and the model's, started from the run's own state at the step (phase error, vctrl and the
    filter's zero node), as a share of the step.
-6. Transistor run: the whole deck, held open as in the warm-up, its enable edge placed 6 ps
-   above the settling run's lock point from the warm-up's record. Ten reference cycles are
-   judged from that edge, then the reference steps by -12 ps, which puts the loop on the other
-   side of lock, and ten more are judged. If the run missed its side it is run once more, placed
-   from its own record. The first 20 ns after the enable edge are timed for cpu_s_per_cycle.
+6. Transistor runs: the whole deck, held open as in the warm-up, twice. The first run's enable
+   edge is placed 6 ps above the settling run's lock point from the warm-up's record, the
+   second's 6 ps below it from the first run's record, and ten reference cycles are judged from
+   each enable edge. A run that missed its side is run once more, placed from its own record.
+   The first 20 ns after the first run's enable edge are timed for cpu_s_per_cycle.
 
-A run is locked when each of its judged reference cycles holds exactly 30 oscillator cycles and
-one fb edge, every fb period holds 30 oscillator cycles, and cnt gives one edge every eight fb
-edges with no longer gap at either end. The settling run must also hold its phase error within
-1 ps over the last 10 cycles, with its remaining approach (a fit of the last 20 cycles to a
-decaying and an alternating term) within 1 ps, after a start at least 10 ps away. Each half of
-the transistor run must end nearer the lock point than it started, the two halves must start on
-opposite sides, and every pair of cycles that starts at least 1.5 ps from lock must move the
-filter's charge against the phase error. locked is 1 when all of these hold and drift_mhz is within 0.5 MHz. Figures name
-their run by the prefixes warm_, settle_, step_ and transistor_ (first_ and second_ for its
-halves). The judgements are product code in `lepod/judge.py`, with known-answer tests in
+A run is locked when each of its judged reference cycles holds exactly 30 oscillator cycles and one
+fb edge, every fb period holds 30 oscillator cycles, and cnt gives one edge every eight fb edges
+with no longer gap at either end. The settling run must also hold its phase error within 1 ps over
+the last 10 cycles, with its remaining approach (a fit of the last 20 cycles to a decaying and an
+alternating term) within 1 ps, after a start at least 10 ps away. Each transistor run must end
+nearer the lock point than it started, the two must start on opposite sides, and every pair of
+cycles that starts at least 1.5 ps from lock must move the filter's charge against the phase error.
+locked is 1 when all of these hold and drift_mhz is within 0.5 MHz. Figures name their run by the
+prefixes warm_, settle_, step_ and transistor_ (transistor_above_ and transistor_below_ for its two
+runs). The judgements are product code in `lepod/judge.py`, with known-answer tests in
 `tests/test_judge.py` that fail a loop 2 MHz off lock, a missing fb edge, a run that moves away
 from lock and a tail still settling.
 
