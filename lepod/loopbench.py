@@ -815,8 +815,10 @@ def whole_loop(bench, kvco, vctrl_lock, transistors, plot_path):
     target = bench.lock_lag - sample_delay + START_OFFSET
     delay = place(warm, target, warm.frequency + kvco * (vctrl_preset - warm.vctrl), period)
     enable = warm.enable - warm.delay + delay
-    step_from = enable + before * T_REF
-    stop = step_from + after * T_REF + 0.5e-9
+    # The reference's edges lag its nominal start by the pulser's input delay, so the step
+    # goes in half a cycle ahead of the edge that it moves
+    step_from = enable + (before - 0.5) * T_REF
+    stop = step_from + (after + 0.5) * T_REF + 0.5e-9
     switch = enable - ENABLE_LEAD
     drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
                                                                 bench.vdd)
