@@ -188,3 +188,36 @@ frequencies before the enable edge differ by 0.55 MHz: the sampler pulls the ope
 amount that follows the sampling phase, which the stand-in, a source behind 2 Ohm, cannot show.
 A first run of this scheme with one warm-up (run /work/scratch/loop_tt) took the lock point from
 the first cycle after the step by an indexing slip, fixed before the run above.
+
+## One transistor run stepped to the other side
+
+To save a second warm-up the bench tried one transistor run: its enable edge placed 6 ps above
+the settling run's lock point, ten cycles judged, then the reference stepped by -12 ps and ten
+more cycles judged. Loop bench by hand on the resistor-loaded divmux, schematic, runs
+/work/scratch/loop3_<corner>, six simulations on the machine:
+
+| Corner | First half: start, end | Second half: start, end | Counts, pairs judged, wrong | fb, cnt |
+|---|---|---|---|---|
+| tt | +6.47, +5.41 ps | -6.75, +0.02 ps | 30, 9 and 9, 0 | 1 a cycle, every 8 |
+| ss_hot | +12.85, +7.04 ps | -5.92, -6.02 ps | 30, 9 and 9, 0 | 1 a cycle, every 8 |
+| ff_cold | +4.60, -0.80 ps | -12.82, -3.16 ps | 30, 4 and 9, 0 | 1 a cycle, every 8 |
+
+At ss_hot the second half ended 0.1 ps farther from lock than it started, so it would have read
+locked = 0 (the run stopped before its figures on a name slip in the CPU line). Cause: the step
+came while the first half was still falling toward lock, with the filter holding the frequency
+that carried it there, so after the step the phase went on falling for several cycles before the
+loop turned it. The second half judged the first half's momentum, not the loop's pull from its
+side. Fix: two transistor runs, each from its own settled start, the second placed from the
+first's record, as the architecture's two-run scheme has it.
+
+## Whole loop with a step one edge late
+
+The first `make loop` of this kind at ss_hot (run build/loop/ss_hot on the resistor-loaded divmux,
+schematic) locked before the step: it started 21.0 ps from lock and held its last 10 of 93 cycles
+within 0.141 ps, with 0.024 ps still to go, one fb edge a cycle and cnt every eight. The step
+went in at the nominal time of the edge it was meant to move, but the measured reference edge
+lags its nominal start by the pulser's input delay, so the step moved the next edge. The stepped
+part was then judged from a start 0 ps away (step_locked 0) and agreement_pct read 102.9 %, the
+model started from the unstepped edge. After the step the phase fell from +10.2 ps to -4.3 ps
+before returning, and after 56 cycles it was at -0.5 ps. The step now goes in half a cycle ahead
+of the edge that it moves, as in the settling run.
