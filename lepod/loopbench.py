@@ -67,6 +67,10 @@ PRESET_RUNS = 2
 CLEAR_OF_EDGE = 20e-12
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP = 6e-12
+# The gm cell's first pulses after its enable carry a start charge of their own (about -6 fC at
+# tt and -50 fC at ff_cold over the first two cycles), a hand-off event, so the transistor run's
+# judged cycles start this many reference cycles after the enable edge, with the loop in lock
+GM_START = 3
 # Transistor runs hold the gm cell off while the varactor bias and the buffers settle with the
 # reference running, because .ic sets voltages but not the varactors' charge; the loop closes
 # at the first reference edge after WARM_UP, with the gm cell enabled ENABLE_LEAD before it,
@@ -618,30 +622,42 @@ class TransistorRun:
 def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
     """Whole deck from its operating point, the gm cell enabled between two pulses ENABLE_LEAD
     before the enable edge, which is placed offset from the lock point from an earlier run held
-    open to it; TRANSISTOR_CYCLES are judged from that edge."""
+    open to it; TRANSISTOR_CYCLES are judged from GM_START cycles after that edge."""
     frequency = earlier.frequency + kvco * (vctrl - earlier.vctrl)
     delay = place(earlier, lock_error + offset, frequency, period)
     enable = earlier.enable - earlier.delay + delay
-    stop = enable + TRANSISTOR_CYCLES * T_REF + 0.5e-9
+    stop = enable + (GM_START + TRANSISTOR_CYCLES) * T_REF + 0.5e-9
     switch = enable - ENABLE_LEAD
     drive = "ven_gm en_gm_drive 0 pwl(0 0 %.6g 0 %.6g %.4g)" % (switch, switch + ENABLE_EDGE,
                                                                 bench.vdd)
     log("transistor run %s: enable edge at %.1f ns, %+.1f ps from the lock point, %d cycles "
-        "judged" % (name, enable * 1e9, offset * 1e12, TRANSISTOR_CYCLES))
+        "judged from %d cycles after it" % (name, enable * 1e9, offset * 1e12,
+                                             TRANSISTOR_CYCLES, GM_START))
     raw, cpu = bench.simulate(name, vctrl, stop, delay, pauses=(enable, enable + SLICE_LENGTH),
                               overrides={"en_gm": "en_gm_drive"}, extra=[drive])
     if len(cpu) != 3:
         raise SystemExit("the transistor run reported %d CPU times, not 3" % len(cpu))
     record = held_open(bench, raw, vctrl, delay, enable)
 
-    # Judge the cycles from the enable edge
+    # The gm cell's start, then the judged cycles
     lock_crossings = bench.crossings(raw)
     opposite = bench.crossings(raw, opposite=True)
     edges = bench.reference_edges(raw, min(lock_crossings[-1], opposite[-1]))
-    first = int(np.argmin(np.abs(edges - enable)))
+    enabled = int(np.argmin(np.abs(edges - enable)))
+    first = enabled + GM_START
     if edges.size < first + TRANSISTOR_CYCLES + 1:
         raise SystemExit("the transistor run holds %d reference edges from the enable edge, "
-                         "not %d" % (edges.size - first, TRANSISTOR_CYCLES + 1))
+                         "not %d" % (edges.size - enabled, GM_START + TRANSISTOR_CYCLES + 1))
+    start_edges = edges[enabled:first + 1]
+    start_errors = judge.unwrap(measure.phase_error(lock_crossings, start_edges), period,
+                                lock_error)
+    start_charge = np.diff(judge.filter_charges(
+        raw["time"], raw["v(xcore.vctrl)"], raw["v(xcore.xlpf.zero)"], start_edges,
+        *bench.filter[1:], CHARGE_WINDOW))
+    log("  gm cell's start: %+.2f ps from lock at the enable edge, %+.2f ps after %d cycles; "
+        "filter charge %s fC a cycle" % (
+            (start_errors[0] - lock_error) * 1e12, (start_errors[-1] - lock_error) * 1e12,
+            GM_START, " ".join("%+.1f" % (value * 1e15) for value in start_charge)))
     judged = edges[first:first + TRANSISTOR_CYCLES + 1]
     errors = judge.unwrap(measure.phase_error(lock_crossings, judged), period, lock_error)
     counted = judge.farther_crossings(lock_crossings, opposite, judged)
@@ -670,6 +686,8 @@ def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period
                ("count_min", int(counts.min())), ("count_max", int(counts.max())),
                ("correction_judged", correction.judged),
                ("correction_wrong", correction.wrong),
+               ("enable_offset_ps", (start_errors[0] - lock_error) * 1e12),
+               ("start_charge_fc", float(np.sum(start_charge)) * 1e15),
                ("preset_error_mhz", (record.frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
                ("cpu_s", cpu[-1])]
     return TransistorRun(passed, approach, per_cycle, figures, record)
