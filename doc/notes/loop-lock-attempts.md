@@ -221,3 +221,30 @@ part was then judged from a start 0 ps away (step_locked 0) and agreement_pct re
 model started from the unstepped edge. After the step the phase fell from +10.2 ps to -4.3 ps
 before returning, and after 56 cycles it was at -0.5 ps. The step now goes in half a cycle ahead
 of the edge that it moves, as in the settling run.
+
+## Two transistor runs, and the gm cell's start
+
+With two transistor runs, each judged from its enable edge (loop bench by hand, schematic, runs
+/work/scratch/loop4_<corner>, six simulations on the machine), tt and ss_hot locked and ff_cold
+did not:
+
+| Corner | Above: start, end | Below: start, end | Pairs judged, wrong | drift_mhz | agreement_pct (settling run) | CPU a cycle | locked |
+|---|---|---|---|---|---|---|---|
+| tt | +6.77, +5.53 ps | -7.06, +0.93 ps | 9 and 8, 0 | 0.321 | 9.4 % | 14.2 s | 1 |
+| ss_hot | +12.39, +6.76 ps | -13.41, -7.84 ps | 9 and 9, 0 | 0.145 | 11.5 % | 13.7 s | 1 |
+| ff_cold | +4.31, -0.89 ps | -6.35, -4.14 ps | 4 and 9, 0 and 2 | 0.156 | 6.8 % | 15.5 s | 0 |
+
+Every cycle counted 30, fb gave one edge a cycle and cnt one every eight fb edges. At ff_cold the
+run from below drifted from -6.35 to -7.88 ps over its first four cycles, and its first two pairs
+of cycles moved the filter's charge by -21.4 and -7.2 fC where the later pairs at the same phase
+moved it by +11 to +13 fC. The run from above took -38 and -29 fC in its first two pairs against
+about -7 fC that its phase called for. The same first pairs at tt and ss_hot carried about -5 to
+-9 fC beyond their phase's share.
+
+Cause: the gm cell's first pulses after its enable carry a start charge of their own, about
+-50 fC over the first two cycles at ff_cold, worth 2 to 3 ps of phase through the filter's
+proportional path. It is a hand-off event, not the loop in lock, and the judged cycles started at
+the enable edge. Fix: the gm cell is still enabled at the placed edge, but the ten judged cycles
+start three cycles later, with the loop in lock; the bench prints the start charge and the phase
+at the enable edge. The start charge itself is not in the model's hand-off (pending as
+model_state_pull).
