@@ -41,7 +41,7 @@ locked: every one of the last 10 cycles held exactly 30 oscillator cycles, the p
 by 0.593 ps over them, and the start lay 50.2 ps from the final phase error. The divider divided
 in every cycle (15 divider cycles a reference cycle) with ct at 0.637 V peak and vcobuf at
 4.14 mA. The run took 3365 s of CPU (43.9 s a reference cycle over its 20 ns slice).
-`doc/lock_transient.png` is its plot.
+Its plot has since been replaced by the plots of the whole loop at each corner (below).
 
 The start lay 50 ps away, not 13 ps, because the lock sits about 6 ps after the falling crossing
 of tp - tn and not at the rising crossing that attempt 1 had inferred from a run that had not
@@ -78,8 +78,7 @@ still moved by 1.216 ps, so locked = 0. The phase approached lock at about 0.15 
 slower than the loop estimate (largest difference 108 % of the start), which takes the gm cell's
 gain and current limit from its block bench at vctrl 0.6 V and an ideal bias current. The run cost
 1849 s of CPU after three 62 ns open-loop runs. Measuring the detector at the corner in the same
-run, as the corner work plans, would set a run long enough; `doc/lock_transient.png` stays the
-plot of attempt 3.
+run, as the corner work plans, would set a run long enough.
 
 # Two runs in place of the whole loop
 
@@ -248,3 +247,43 @@ the enable edge. Fix: the gm cell is still enabled at the placed edge, but the t
 start three cycles later, with the loop in lock; the bench prints the start charge and the phase
 at the enable edge. The start charge itself is not in the model's hand-off (pending as
 model_state_pull).
+
+## The whole loop at every corner
+
+`make loop` on the resistor-loaded divmux (runs build/loop/<corner>, schematic, every leaf on
+transistors, 457 MOS; up to six simulations on the machine). Each run is held open to its enable
+edge near 102 ns, closed 20 ps from the detector's lock point, settled, stepped by 10 ps on the
+reference half a cycle ahead of the edge it moves, and settled again. The plots are
+`doc/lock_transient_tt.png`, `doc/lock_transient_ss_hot.png` and `doc/lock_transient_ff_cold.png`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| drift_mhz over 10 ns at a fixed vctrl | 0.321 | 0.145 | 0.156 |
+| Settling: start, last 10 cycles' span, remaining approach | 16.7 ps, 0.174 ps, 0.196 ps | 21.0 ps, 0.141 ps, 0.024 ps | 17.5 ps, 0.077 ps, 0.057 ps |
+| After the step: last 10 cycles' span, remaining approach | 0.139 ps, 0.002 ps | 0.628 ps, 0.299 ps | 0.095 ps, 0.025 ps |
+| Cycles before and after the step | 92, 61 | 93, 56 | 92, 70 |
+| Every judged cycle 30, fb one a cycle, cnt every eight | yes | yes | yes |
+| agreement_pct from the step, on transistors | 27.7 % (miss) | 35.1 % (miss) | 16.3 % |
+| CPU, whole run | 2906 s | 2523 s | 3022 s |
+
+Each run took 42 to 50 minutes of one core, over the 30 minutes past which the two-run scheme
+serves, as the bench's projection from CI's CPU per cycle said.
+
+The model misses the transistor loop's step response at tt and ss_hot. After the step the
+transistor loop's phase holds near +10 ps for about three cycles while vctrl already falls, then
+undershoots to -3.5 ps (tt) and -4.3 ps (ss_hot), where the model started from the run's own
+state turns at once and undershoots to about -1.2 ps. Reading the tank's frequency in each
+reference cycle of the tt run against vctrl's mean over it, the frequency follows vctrl's fall
+of 4.5 mV after the step with a lag of about four reference cycles (from +0.12 MHz to -0.99 MHz
+three cycles after the step and -1.8 MHz after eight, against -2.0 MHz that the settled gain
+gives for the same change of vctrl). Neither the model nor the settling run's stand-in carries
+that lag: the stand-in is a source behind 2 Ohm, and the model's filter leaves out the
+oscillator's tuning network (review of the corners, finding 41). The lag is longer than the
+4 ns of the 4 kOhm into 1 pF that the finding names, and its source at the varactors (their
+control node's RC or vgate's bias) has not been separated. The settling run's agreement (6.8 to
+11.5 %) shows the model's filter and detector, not the oscillator's tuning path. The gap stays
+pending as agreement_transistor_step.
+
+At ff_cold the enable edge dropped vctrl by about 10 mV within one cycle, the gm cell's start
+charge (see above), before the loop turned.
