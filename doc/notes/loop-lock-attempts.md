@@ -285,5 +285,6 @@ control node's RC or vgate's bias) has not been separated. The settling run's ag
 11.5 %) shows the model's filter and detector, not the oscillator's tuning path. The gap stays
 pending as agreement_transistor_step.
 
-At ff_cold the enable edge dropped vctrl by about 10 mV within one cycle, the gm cell's start
-charge (see above), before the loop turned.
+At ff_cold vctrl's mean over a reference cycle fell from 0.5153 V before the enable edge to
+0.5035 V two cycles after it, the gm cell's start charge (see above) on top of the 17.5 ps
+start's own correction.
