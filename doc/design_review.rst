@@ -504,7 +504,12 @@ a run before it was recorded.
      - high
      - A phase step of the reference on a loop in lock, compared from the step as a share of the
        step, on transistors where the whole loop runs.
-     - STATUS40
+     - Met on the settling run, which the two-run scheme fixes at every corner: 9.4, 11.5 and
+       6.8 % of the step at tt, ss_hot and ff_cold (loop bench by hand, schematic with the
+       oscillator and dividers as stand-ins). The whole transistor loop (``make loop``) differs
+       from the model by 27.7, 35.1 and 16.3 %, because the tank follows vctrl with a lag of about
+       four reference cycles that the model leaves out (finding 41); pending as
+       agreement_transistor_step.
    * - 41
      - The phase margin leaves out the oscillator's tuning network (about 4 kOhm into 1 pF at
        vctrl), which takes it to 54.3 to 55.3 deg at the corners' crossover.
@@ -593,12 +598,20 @@ a run before it was recorded.
      - high
      - divmux gives a full CMOS swing at ss_hot and slow-cold, or tspc15 takes the level it
        gets, and tspc15 is benched from its real driver.
-     - STATUS52
+     - Met at tt, ss_hot and ff_cold. divmux converts through resistor-loaded gain stages
+       (-0.06 to 1.24 V at ss_hot), and the fbdiv testbench drives the chain from the
+       oscillator's swing with outbuf's swing on the unselected pair, in which the old divmux
+       miscounts. The whole transistor loop held one fb edge a cycle, 30 oscillator cycles a
+       fb period and one cnt edge every eight at every corner (``make loop``, 149 to 162 cycles).
+       At fast-hot-low and 6.9 GHz cmldiv2 still does not divide, pending as chain_crossings.
    * - 53
      - Lock was judged on a tail still moving 0.05 ps a cycle with 3.9 ps left to go.
      - medium
      - Judge the remaining approach from a fit of the last cycles, within 1 ps.
-     - STATUS53
+     - Met. The judge fits the last 20 cycles to a constant, a decaying and an alternating
+       term and requires the remaining approach within 1 ps; its tests fail a tail still
+       settling. The settling runs left 0.42 to 0.67 ps and the whole transistor loops 0.002 to
+       0.30 ps (loop bench by hand and ``make loop``, schematic).
    * - 54
      - vctrl and the phase alternate every reference cycle, a 125 MHz sideband that no row
        measures.
