@@ -79,9 +79,10 @@ WARM_UP = 100e-9
 REF_START = 2e-9
 DRIFT_WINDOW = 10e-9
 DRIFT_LIMIT = 0.5e6
-# A run placed from another's record counts as placed when it starts within these shares of its
-# aimed offset, on the aimed side
-PLACED = (0.3, 2.5)
+# A run placed from another's record counts as placed when its judged cycles start within these
+# shares of the aimed offset, on the aimed side; nearer than 0.7 of 6 ps a loop that settles in
+# a few cycles leaves fewer than three pairs of cycles to judge the correction by
+PLACED = (0.7, 2.5)
 # Least vctrl step between the warm-up runs that measures the settled gain
 LEAST_GAIN_STEP = 5e-3
 ENABLE_LEAD = 2e-9
@@ -614,6 +615,7 @@ class TransistorRun:
 
     passed: bool
     approach: judge.ApproachJudgement
+    enable_offset: float
     per_cycle: float
     figures: list
     record: WarmUp
@@ -690,25 +692,36 @@ def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period
                ("start_charge_fc", float(np.sum(start_charge)) * 1e15),
                ("preset_error_mhz", (record.frequency - F_VCO) / 1e6), ("vctrl_v", vctrl),
                ("cpu_s", cpu[-1])]
-    return TransistorRun(passed, approach, per_cycle, figures, record)
+    return TransistorRun(passed, approach, start_errors[0] - lock_error, per_cycle, figures,
+                         record)
 
 
 def placed(run, offset):
-    """The enable edge landed on the aimed side of lock, near the aimed offset."""
+    """The judged cycles start on the aimed side of lock, near the aimed offset."""
     start = run.approach.start_offset * np.sign(offset)
     return PLACED[0] * abs(offset) <= start <= PLACED[1] * abs(offset)
 
 
+def enable_aim(offset, enable_offset, start_offset):
+    """Offset to aim the enable edge at so that the judged cycles start offset from lock, from
+    an earlier run that moved from enable_offset at its enable edge to start_offset at its
+    judged start while the gm cell started."""
+    return offset + enable_offset - start_offset
+
+
 def placed_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period):
-    """A transistor run placed from an earlier record and, if it missed its side or its
-    distance, once more from its own record: the sampler pulls the open tank by an amount that
-    follows the reference's phase, which the placing record held elsewhere."""
+    """A transistor run placed from an earlier record and, if its judged cycles missed their side
+    or their distance, once more from its own record, aimed past the phase that the gm cell's
+    start moved: the sampler pulls the open tank by an amount that follows the reference's
+    phase, which the placing record held elsewhere."""
     run = transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period)
     if not placed(run, offset):
-        log("  started %+.2f ps from lock against %+.1f ps aimed; run again from its own record"
-            % (run.approach.start_offset * 1e12, offset * 1e12))
-        run = transistor_run(bench, name + "_again", run.record, vctrl, kvco, lock_error,
-                             offset, period)
+        aim = enable_aim(offset, run.enable_offset, run.approach.start_offset)
+        log("  judged from %+.2f ps against %+.1f ps aimed; run again from its own record, the "
+            "enable edge aimed at %+.2f ps" % (run.approach.start_offset * 1e12, offset * 1e12,
+                                              aim * 1e12))
+        run = transistor_run(bench, name + "_again", run.record, vctrl, kvco, lock_error, aim,
+                             period)
     return run
 
 

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from lepod.loopbench import REF_START, WarmUp, corner_lock_lag, place, step_agreement
+from lepod.loopbench import (REF_START, WarmUp, corner_lock_lag, enable_aim, place,
+                             step_agreement)
 from lepod.model import LoopState, LoopValues, step_response
 from lepod.modelbench import Share
 
@@ -84,3 +85,12 @@ def test_place_puts_the_enable_edge_on_target(target, frequency, shift):
     print("target %.1f ps at %.4f GHz: shift %.2f ps" % (target * 1e12, frequency / 1e9,
                                                           (delay - REF_START) * 1e12))
     assert delay - REF_START == pytest.approx(shift, abs=1e-16)
+
+
+@pytest.mark.parametrize("offset, enable_offset, start_offset, aim", [
+    (6e-12, 4.31e-12, 2.50e-12, 7.81e-12),     # gm cell's start pulled the phase down
+    (-6e-12, -6.35e-12, -7.62e-12, -4.73e-12),  # the same pull from below
+    (6e-12, 6.0e-12, 6.0e-12, 6.0e-12),         # no start charge
+])
+def test_enable_aim_makes_up_the_start(offset, enable_offset, start_offset, aim):
+    assert enable_aim(offset, enable_offset, start_offset) == pytest.approx(aim, abs=1e-18)
