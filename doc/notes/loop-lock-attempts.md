@@ -288,3 +288,26 @@ pending as agreement_transistor_step.
 At ff_cold vctrl's mean over a reference cycle fell from 0.5153 V before the enable edge to
 0.5035 V two cycles after it, the gm cell's start charge (see above) on top of the 17.5 ps
 start's own correction.
+
+## Judged from three cycles after the enable
+
+With the judged cycles starting three reference cycles after each enable edge (loop bench by
+hand, schematic, runs /work/scratch/loop5_<corner>, up to six simulations on the machine):
+
+| Corner | Above: phase at enable, judged start, end | Below: phase at enable, judged start, end | Pairs judged, wrong | locked |
+|---|---|---|---|---|
+| tt | +6.77, +6.98, +5.00 ps | -7.06, -6.58, +4.51 ps | 9 and 7, 0 | 1 |
+| ss_hot | +12.39, +12.10, +4.20 ps | -13.41, -13.78, -3.83 ps | 9 and 9, 0 | 1 |
+| ff_cold | +4.31, +2.50, -0.61 ps | -6.35, -7.62, -1.15 ps | 1 and 9, 0 | 0 |
+
+The filter's charge in the three cycles after the enable edge was -11.5, -26.5 and -2.6 fC
+(above) and -7.2, -14.2 and +6.9 fC (below) at ff_cold, against -7.9, -8.1, -4.8 and +1.1, +4.5,
++6.8 fC at tt. At ff_cold the run from above was judged from +2.50 ps, which counted as placed
+(at least 0.3 of the 6 ps aimed), and the loop reached lock within four cycles, so only one pair
+of cycles started 1.5 ps or more from lock, against the three that the correction judge needs.
+Cause: the gm cell's start carried the phase 1.8 ps toward lock before the judged cycles, and the
+placing took no account of it. Fix: a run counts as placed only when its judged cycles start at
+least 0.7 of the aimed offset away, and a run that is not placed is run again from its own
+record with its enable edge aimed past the phase that the gm cell's start moved (7.81 ps for this
+run). At tt the run from below crossed the settling run's lock point and ended 4.51 ps above it,
+so the transistor loop locks 3 to 5 ps above the stand-in's lock point there.
