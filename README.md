@@ -155,9 +155,10 @@ the drift over the 10 ns after that edge at the fixed vctrl as drift_mhz, which 
    edge is placed 6 ps above the settling run's lock point from the warm-up's record, the
    second's 6 ps below it from the first run's record. The gm cell's first pulses after its
    enable carry a start charge of their own, a hand-off event printed as start_charge_fc, so ten
-   reference cycles are judged from the third edge after each enable edge. A run that missed
-   its side is run once more, placed from its own record. The first 20 ns after the first run's
-   enable edge are timed for cpu_s_per_cycle.
+   reference cycles are judged from the third edge after each enable edge. A run whose judged
+   cycles start on the wrong side or nearer than 0.7 of the aim is run once more, placed from
+   its own record with its enable edge aimed past the phase that the gm cell's start moved. The
+   first 20 ns after the first run's enable edge are timed for cpu_s_per_cycle.
 
 A run is locked when each of its judged reference cycles holds exactly 30 oscillator cycles and one
 fb edge, every fb period holds 30 oscillator cycles, and cnt gives one edge every eight fb edges
