@@ -497,7 +497,15 @@ a run before it was recorded.
      - high
      - Judge transistor runs only once settled, fit the stand-in with the reference running, and
        judge starts on both sides of lock that both end nearer it.
-     - STATUS39
+     - Met at tt, ss_hot and ff_cold. Every transistor run is held open with the reference
+       running until the first reference edge after 100 ns and prints drift_mhz over the next
+       10 ns at a fixed vctrl (0.15 to 0.32 MHz against 0.5). The stand-in is fitted to two
+       such warm-ups. The whole transistor loop from its operating point locked at every corner
+       and again after a 10 ps step (``make loop``, schematic, 149 to 162 cycles, plots
+       ``doc/lock_transient_<corner>.png``). It takes 42 to 50 minutes of one core, so the
+       loop bench runs the two-run scheme at every corner: two transistor runs placed 6 ps
+       either side of lock, judged from three cycles after the gm cell's enable, each ending
+       nearer lock (loop bench, CI's run, figures in the README).
    * - 40
      - agreement_pct compared the model with the settling run from its third edge, normalised by
        the error there, not from a step.
