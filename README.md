@@ -42,21 +42,21 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Filter R, C1, C2 at the corner | 2691 Ohm, 60.07 pF, 3.023 pF | 2950 Ohm, 66.09 pF, 3.324 pF | 2447 Ohm, 54.05 pF, 2.722 pF | | loop bench, AC run of the filter |
 | Model agreement with the settling run, from the third edge (from the start) | 5.3 % (5.0 %) | 6.0 % (7.0 %) | 5.7 % (21.7 %) | at most 20 % | loop bench, CI's run of 254bf80 |
 | CPU per reference cycle, whole deck of 451 MOS | 18.4 s | 12.6 s | 13.5 s | | loop bench, CI's run of 254bf80, up to eight simulations on the machine |
-| Oscillator lowest and highest frequency | 7.027, 7.973 GHz | 7.032, 8.071 GHz | 7.015, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of 254bf80 |
-| Least band overlap | 312 % | 242 % | 399 % | at least 30 % | vco bench, CI's run of 254bf80 |
-| Kvco near 7.5 GHz, pushing | 379 MHz/V, -626 MHz/V | 379 MHz/V, -896 MHz/V | 367 MHz/V, -503 MHz/V | | vco bench, CI's run of 254bf80 |
-| Drift of a fixed band, -40 to 125 C, window margin left | -114 MHz, -77 MHz (miss) | -86 MHz, -37 MHz (miss) | -128 MHz, -87 MHz (miss) | | vco bench, CI's run of 254bf80; the plan needs a margin of at least 0 |
-| Frequency error 10 ns after start, worst pull after hand-off | 2.32 MHz (miss), 0.76 MHz (miss, divider stopped at trim 7) | 0.26 MHz, 0.047 MHz | 3.70 MHz (miss), 0.10 MHz | | vco bench, CI's run of 254bf80; the plan allows 0.5 and 0.15 MHz; at ff_cold no trim code stops the divider |
-| Divider range with the kept code | 6.615 to 7.810 GHz | 6.825 to 7.740 GHz | 6.786 to 8.220 GHz | 7.35 to 7.65 GHz | divider bench, CI's run of 254bf80 |
-| ct amplitude, vcobuf current, start-up margin | 0.431 V, 4.29 mA, 2 | 0.428 V, 3.72 mA, 1.5 | 0.446 V, 4.52 mA, 2 | | divider bench, CI's run of 254bf80 |
-| Duty and swing at the serializer input | 49.99 %, 776 mVpp | 49.99 %, 693 mVpp | 49.98 %, 754 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of 254bf80; 20 mismatch samples at tt gave 49.51 to 51.20 % |
+| Oscillator lowest and highest frequency | 7.026, 7.972 GHz | 7.032, 8.071 GHz | 7.020, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of 825a12e |
+| Least band overlap | 312 % | 242 % | 399 % | at least 30 % | vco bench, CI's run of 825a12e |
+| Kvco near 7.5 GHz, pushing | 382 MHz/V, -632 MHz/V | 378 MHz/V, -893 MHz/V | 359 MHz/V, -486 MHz/V | | vco bench, CI's run of 825a12e |
+| Drift of a fixed band, -40 to 125 C, window margin left | -115 MHz, -78 MHz (miss) | -86 MHz, -37 MHz (miss) | -126 MHz, -84 MHz (miss) | | `make vco-extra`, run of 49202da, at trim codes 4, 2 and 4; the plan needs a margin of at least 0 |
+| Frequency error 10 ns after start, worst pull after hand-off | 2.33 MHz (miss), +0.085 MHz | 0.27 MHz, -0.020 MHz | 3.61 MHz (miss), not measured | | `make vco-extra`, run of 49202da; the plan allows 0.5 and 0.15 MHz; at ff_cold every trim code starts the divider, so no stopped-divider pull exists there |
+| Divider range with the kept code | 6.615 to 7.810 GHz | 6.825 to 7.740 GHz | 6.786 to 8.220 GHz | 7.35 to 7.65 GHz | divider bench, CI's run of 825a12e |
+| ct amplitude, vcobuf current, start-up margin | 0.431 V, 4.29 mA, 2 | 0.428 V, 3.72 mA, 1.5 | 0.446 V, 4.52 mA, 2 | | divider bench, CI's run of 825a12e |
+| Duty and swing at the serializer input | 49.99 %, 776 mVpp | 49.99 %, 693 mVpp | 49.98 %, 754 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of 825a12e; 20 mismatch samples at tt gave 49.51 to 51.20 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
-| Jitter at 3.75 GHz, with and without the reference | 0.125, 0.070 ps | 0.132, 0.086 ps | 0.120, 0.067 ps | at most 1.5 ps | model bench, CI's run of 254bf80, an estimate |
-| Bandwidth, phase margin | 4.62 MHz, 63.4 deg | 4.11 MHz, 63.3 deg | 3.97 MHz, 62.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of 254bf80 |
-| Cold-start lock time | 23.28 us | 23.25 us | 23.04 us | at most 30 us | model bench, CI's run of 254bf80, the RTL in Icarus around the plant |
-| Reference spur | fails, loop runs 4.8 MHz off (miss) | fails (miss) | fails (miss) | at most -42 dBc | spur bench, CI's run of 254bf80; -60.3 dBc at tt before the blocks were joined |
-| Power, transistor deck | 19.9 mW | | | at most 36 mW | power bench, CI's run of 254bf80, every block on with the pump and pfd as at start-up; the logic's power is not included |
+| Jitter at 3.75 GHz, with and without the reference | 0.125, 0.070 ps | 0.132, 0.086 ps | 0.120, 0.067 ps | at most 1.5 ps | model bench, CI's run of 825a12e, an estimate |
+| Bandwidth, phase margin | 4.62 MHz, 63.4 deg | 4.12 MHz, 63.3 deg | 3.96 MHz, 62.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of 825a12e; the filter alone, without the oscillator's tuning path (finding 41) |
+| Cold-start lock time | 23.28 us | 23.25 us | 23.04 us | at most 30 us | model bench, CI's run of 825a12e, the RTL in Icarus around the plant |
+| Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -59.0, -63.9, -42.4 dBc | -55.7, -65.3, -42.0 dBc (ripple miss) | -62.8, -68.9, -43.1 dBc | at most -42 dBc | spur bench, CI's run of 825a12e, referred to 3.75 GHz |
+| Power, transistor deck | 21.3 mW | | | at most 36 mW | power bench, CI's run of 825a12e, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
 
 CI's signoff run of commit 254bf80 (schematic, a clean clone with an empty HOME, eight cores)
