@@ -250,7 +250,7 @@ model_state_pull).
 
 ## The whole loop at every corner
 
-`make loop` on the resistor-loaded divmux (runs build/loop/<corner>, schematic, every leaf on
+`make loop` on commit 1f5e103 with the resistor-loaded divmux (runs build/loop/<corner>, schematic, every leaf on
 transistors, 457 MOS; up to six simulations on the machine). Each run is held open to its enable
 edge near 102 ns, closed 20 ps from the detector's lock point, settled, stepped by 10 ps on the
 reference half a cycle ahead of the edge it moves, and settled again. The plots are
