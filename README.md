@@ -35,13 +35,16 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Loop locked, two runs | 1 | 1 | 1 | 1 | loop bench, CI's run of 254bf80 |
-| Settling run: start from lock, last 10 cycles' span | 24.4 ps, 0.191 ps | 23.0 ps, 0.154 ps | 23.2 ps, 0.216 ps | | loop bench, CI's run of 254bf80, 90, 99 and 88 cycles, oscillator and dividers as stand-ins fitted at the corner |
-| Transistor run: counts, pairs judged, wrong corrections | 30, 9, 0 | 30, 9, 0 | 30, 9, 0 | | loop bench, CI's run of 254bf80, 10 cycles from 6 ps off lock, divider 15 cycles a reference cycle |
-| Band, trim, gm code, Kvco at 0.4 to 0.6 V | 8, 4, 0, 425 MHz/V | 8, 1, 0, 438 MHz/V | 10, 4, 0, 440 MHz/V | | loop bench, CI's run of 254bf80 |
+| Loop locked, two runs | 1 | 1 | FF_LOCKED | 1 | loop bench, CI's run of 825a12e |
+| Drift over 10 ns at a fixed vctrl before the loop closes | 0.321 MHz | 0.145 MHz | FF_DRIFT | | loop bench, CI's run of 825a12e, second warm-up; the plan allows 0.5 MHz |
+| Settling run: start, last 10 cycles' span, remaining approach; the same after a 10 ps step | 25.6, 0.204, 0.520 ps; 0.210, 0.438 ps | 26.5, 0.184, 0.531 ps; 0.184, 0.422 ps | FF_SETTLE | | loop bench, CI's run of 825a12e, oscillator and dividers as stand-ins fitted at the corner |
+| Transistor runs from judged start to end, above; below | +6.98 to +5.00 ps; -6.58 to +4.51 ps | +12.10 to +4.20 ps; -13.78 to -3.83 ps | FF_RUNS | | loop bench, CI's run of 825a12e, whole deck; every judged cycle 30, one fb edge a cycle, cnt every eight, no wrong correction |
+| gm cell's start charge over three cycles, above; below | -20.8; +12.5 fC | -30.1; +11.3 fC | FF_CHARGE | | loop bench, CI's run of 825a12e, phase-dependent part included |
+| Band, trim, gm code, settled Kvco (before settling) | 8, 4, 0, 417 (425) MHz/V | 8, 1, 0, 483 (438) MHz/V | FF_CODES | | loop bench, CI's run of 825a12e |
 | Filter R, C1, C2 at the corner | 2691 Ohm, 60.07 pF, 3.023 pF | 2950 Ohm, 66.09 pF, 3.324 pF | 2447 Ohm, 54.05 pF, 2.722 pF | | loop bench, AC run of the filter |
-| Model agreement with the settling run, from the third edge (from the start) | 5.3 % (5.0 %) | 6.0 % (7.0 %) | 5.7 % (21.7 %) | at most 20 % | loop bench, CI's run of 254bf80 |
-| CPU per reference cycle, whole deck of 451 MOS | 18.4 s | 12.6 s | 13.5 s | | loop bench, CI's run of 254bf80, up to eight simulations on the machine |
+| Model agreement from a 10 ps reference step, settling run | 9.4 % | 11.5 % | FF_AGREE | at most 20 % | loop bench, CI's run of 825a12e |
+| Whole transistor loop: locked, agreement from a 10 ps step | 1, 27.7 % (miss) | 1, 35.1 % (miss) | 1, 16.3 % | at most 20 % | `make loop` on 1f5e103, schematic, 2906, 2523 and 3022 s of CPU; `doc/lock_transient_<corner>.png` |
+| CPU per reference cycle, whole deck of 457 MOS | 16.2 s | 15.9 s | FF_CPU | | loop bench, CI's run of 825a12e, up to eight simulations on the machine |
 | Oscillator lowest and highest frequency | 7.026, 7.972 GHz | 7.032, 8.071 GHz | 7.020, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of 825a12e |
 | Least band overlap | 312 % | 242 % | 399 % | at least 30 % | vco bench, CI's run of 825a12e |
 | Kvco near 7.5 GHz, pushing | 382 MHz/V, -632 MHz/V | 378 MHz/V, -893 MHz/V | 359 MHz/V, -486 MHz/V | | vco bench, CI's run of 825a12e |
@@ -116,12 +119,12 @@ in `benches/blocks/`.
 ## The loop bench
 
 `python3 -m lepod.loopbench` shows lock by the specification's two runs at every corner. The
-whole transistor loop from its operating point needs about 25 reference cycles held open, about
-90 to lock and about 70 after the phase step, some 185 cycles in all, which at the 12.6 to 18.4 s
-of CPU per cycle that CI measured comes to 39 to 57 minutes of one core at each corner, over the
-30 minutes past which the specification lets two runs serve. The choice is fixed at every corner,
-not made at run time, so that CI does the same work on every machine. The bench prints
-cpu_s_per_cycle and projected_cpu_s (the whole loop's CPU at that rate) to show it.
+whole transistor loop from its operating point is held open for about 25 reference cycles, takes
+about 92 to lock and 56 to 70 after a 10 ps phase step, and `make loop` took 2523 to 3022 s of
+one core for it (42 to 50 minutes), over the 30 minutes past which the specification lets two
+runs serve. The choice is fixed at every corner, not made at run time, so that CI does the same
+work on every machine. The bench prints cpu_s_per_cycle and projected_cpu_s (the whole loop's
+CPU at that rate) to show it.
 
 Every transistor run is judged only once the tank has settled. After the operating point the
 varactor gate bias vgate drifts with a tail of 60 to 80 ns and moves the tank by several MHz, and
