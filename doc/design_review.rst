@@ -599,7 +599,8 @@ a run before it was recorded.
      - Open, pending as ci_time. The vco bench's settling, pull, held and drift runs moved
        to ``make vco-extra`` (vco bench 442 to 284 s of CPU at tt), trim codes that do not start
        stop at an early check, and the spur bench now passes its row, but the loop bench's
-       settled start costs more than its former 12 ns preset.
+       settled start and two transistor runs take 48 to 66 minutes a corner, and CI's run of
+       825a12e took 107 minutes.
    * - 52
      - At ss_hot the feedback divider miscounts in the whole loop (no fb edge in 16 of 98
        reference cycles) because divmux swings only 0.08 to 0.98 V.
