@@ -610,8 +610,8 @@ def place(warm, target, frequency, period):
 
 @dataclass
 class TransistorRun:
-    """A transistor run judged over TRANSISTOR_CYCLES from its enable edge, and its own record
-    held open to that edge."""
+    """A transistor run judged over TRANSISTOR_CYCLES from GM_START cycles after its enable edge,
+    and its own record held open to that edge."""
 
     passed: bool
     approach: judge.ApproachJudgement
@@ -650,18 +650,17 @@ def transistor_run(bench, name, earlier, vctrl, kvco, lock_error, offset, period
     if edges.size < first + TRANSISTOR_CYCLES + 1:
         raise SystemExit("the transistor run holds %d reference edges from the enable edge, "
                          "not %d" % (edges.size - enabled, GM_START + TRANSISTOR_CYCLES + 1))
-    start_edges = edges[enabled:first + 1]
-    start_errors = judge.unwrap(measure.phase_error(lock_crossings, start_edges), period,
-                                lock_error)
+    all_errors = judge.unwrap(measure.phase_error(
+        lock_crossings, edges[enabled:first + TRANSISTOR_CYCLES + 1]), period, lock_error)
+    start_errors, errors = all_errors[:GM_START + 1], all_errors[GM_START:]
     start_charge = np.diff(judge.filter_charges(
-        raw["time"], raw["v(xcore.vctrl)"], raw["v(xcore.xlpf.zero)"], start_edges,
+        raw["time"], raw["v(xcore.vctrl)"], raw["v(xcore.xlpf.zero)"], edges[enabled:first + 1],
         *bench.filter[1:], CHARGE_WINDOW))
     log("  gm cell's start: %+.2f ps from lock at the enable edge, %+.2f ps after %d cycles; "
         "filter charge %s fC a cycle" % (
             (start_errors[0] - lock_error) * 1e12, (start_errors[-1] - lock_error) * 1e12,
             GM_START, " ".join("%+.1f" % (value * 1e15) for value in start_charge)))
     judged = edges[first:first + TRANSISTOR_CYCLES + 1]
-    errors = judge.unwrap(measure.phase_error(lock_crossings, judged), period, lock_error)
     counted = judge.farther_crossings(lock_crossings, opposite, judged)
     counts = measure.cycle_counts(counted, judged)
     correction = judge.judge_correction(*bench.corrections(raw, judged, errors), lock_error)

@@ -1,9 +1,11 @@
 # Loop bench placement from the block runs
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from lepod.loopbench import (REF_START, WarmUp, corner_lock_lag, enable_aim, place,
+from lepod.loopbench import (REF_START, WarmUp, corner_lock_lag, enable_aim, place, placed,
                              step_agreement)
 from lepod.model import LoopState, LoopValues, step_response
 from lepod.modelbench import Share
@@ -94,3 +96,15 @@ def test_place_puts_the_enable_edge_on_target(target, frequency, shift):
 ])
 def test_enable_aim_makes_up_the_start(offset, enable_offset, start_offset, aim):
     assert enable_aim(offset, enable_offset, start_offset) == pytest.approx(aim, abs=1e-18)
+
+
+@pytest.mark.parametrize("start, offset, expected", [
+    (6.98e-12, 6e-12, True),     # tt's run from above in CI's run of 825a12e
+    (2.50e-12, 6e-12, False),    # ff_cold's first run from above: too near to judge
+    (-6.58e-12, 6e-12, False),   # landed on the wrong side
+    (-7.36e-12, -6e-12, True),   # ff_cold's run from below
+    (16e-12, 6e-12, False),      # placed far past its aim
+])
+def test_placed_needs_the_aimed_side_and_distance(start, offset, expected):
+    run = SimpleNamespace(approach=SimpleNamespace(start_offset=start))
+    assert placed(run, offset) == expected
