@@ -377,3 +377,57 @@ def output_noise_deck(path, includes, vdd, trim, ct, divider_level, f_out):
         analysis += ["noise %s %s dec 10 1e6 %.6g" % (output, source, 4 * f_out),
                      "echo result %s_noise $&onoise_total" % name]
     write(path, lines + control([], analysis))
+
+
+# The pulser's path from ref to the sampling edge, each stage as (input, output)
+PULSER_STAGES = [("ref", "r1"), ("r1", "r2"), ("r2", "c1"), ("c1", "c2"), ("c2", "clks")]
+PULSER_EDGE = 1e-9
+PULSER_STEP = 0.5e-12
+
+
+def pulser_noise_deck(path, includes, vdd, stage, raw, high=1e12):
+    """The pulser's clock path: one reference edge, or one stage's noise at its trip point.
+
+    With stage None the reference steps through 100 Ohm and the raw file holds every stage's
+    output on the way to the sampling edge. With a stage number, that stage's input is held by a
+    source on the pulser's internal node, ref high as after the edge; a DC sweep of the source
+    finds the level that puts the stage's output at vdd/2, and the noise run there writes the
+    stage's output noise. The pulser drives a sampler and a gm cell, as in the loop.
+    """
+    lines = header("model bench: pulser clock path at the sampling edge", includes)
+    lines += supplies(vdd)
+    held_ref = stage == 0
+    ref = "ref" if stage is None or held_ref else "vdd"
+    lines += [
+        "vtp tp 0 %.6g" % (vdd / 2), "vtn tn 0 %.6g" % (vdd / 2), "vctrl vctrl 0 %.6g" % (vdd / 2),
+        instance("pulser", "pulser", ref=ref, clks="clks", clksb="clksb", pulse="pulse",
+                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
+                 hn="hn", vdd="vdd", vss="0"),
+        instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="pulse", en="vdd", gm1="0",
+                 gm0="vdd", vctrl="vctrl", ib="ib_gm", vdd="vdd", vss="0"),
+    ]
+
+    # Port nets keep their names, the pulser's own nets take the instance's
+    def node(net):
+        return net if net in ("ref", "clks") else "xpulser." + net
+
+    if stage is None:
+        lines += ["vrefsrc refsrc 0 pulse(0 %.6g %.6g 100p 100p 1.9n 4n)" % (vdd, PULSER_EDGE),
+                  "rref refsrc ref 100"]
+        saves = ["v(%s)" % node(net) for net in ["ref"] + [out for _, out in PULSER_STAGES]]
+        analysis = ["tran %.4g %.6g 0 %.4g" % (PULSER_STEP, PULSER_EDGE + 1e-9, PULSER_STEP),
+                    "write %s %s" % (raw, " ".join(saves))]
+        write(path, lines + control([], analysis))
+        return
+
+    # Start from a rail, where the operating point is a logic state, and sweep to the trip
+    net_in, net_out = PULSER_STAGES[stage]
+    lines.append("vhold %s 0 dc 0 ac 1" % node(net_in))
+    analysis = ["dc vhold 0 %.6g 1m" % vdd,
+                "meas dc trip when v(%s)=%.6g" % (node(net_out), vdd / 2),
+                "echo result trip $&trip",
+                "alter vhold dc = $&trip", "op",
+                "echo result level $&v(%s)" % node(net_out)]
+    analysis += noise_analysis("v(%s)" % node(net_out), "vhold", "dec 20 1e6 %.6g" % high, raw)
+    write(path, lines + control([], analysis))

@@ -349,3 +349,35 @@ def gated_current_noise(white_a2, flicker_a2, duty):
     White noise keeps its share of the time; slow noise is scaled by the duty as a current.
     """
     return duty * np.asarray(white_a2) + duty ** 2 * np.asarray(flicker_a2)
+
+
+def sampling_jitter_noise(sigma_s, f_vco, f_ref):
+    """Detector-input phase spectrum of an independent timing error of sigma on each sample."""
+    return 2 * (2 * np.pi * f_vco * sigma_s) ** 2 / f_ref
+
+
+def tank_phase_noise(f_hz, current_a2, capacitance_f, amplitude_v):
+    """Free-running phase spectrum of an LC tank from its white differential current noise.
+
+    The tank's own swing is a sine, so its ISF is cos over the charge swing C * A, and the
+    white current converts through the mean of the ISF squared, a half.
+    """
+    charge = capacitance_f * amplitude_v
+    w = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    return current_a2 / (2 * charge ** 2 * w ** 2)
+
+
+def injection_locked_noise(f_hz, s_free, f_lock):
+    """Own phase noise that an injection-locked oscillator passes: high-pass at its lock range."""
+    f = np.asarray(f_hz, dtype=float)
+    return np.asarray(s_free, dtype=float) * f ** 2 / (f ** 2 + f_lock ** 2)
+
+
+def jitter_by_source(f_hz, spectra, f_carrier, reference="ref"):
+    """RMS jitter of each source, their total as powers, and the total without the reference."""
+    jitter = {name: integrated_jitter(f_hz, spectrum, f_carrier)
+              for name, spectrum in spectra.items()}
+    total = float(np.sqrt(sum(value ** 2 for value in jitter.values())))
+    without = float(np.sqrt(sum(value ** 2 for name, value in jitter.items()
+                                if name != reference)))
+    return jitter, total, without
