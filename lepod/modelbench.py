@@ -434,6 +434,8 @@ def output_crossing(raw, window):
     t = time[inside]
     dp, dn, ct = raw["v(dp)"][inside], raw["v(dn)"][inside], raw["v(ct)"][inside]
     out = raw["v(outp)"][inside] - raw["v(outn)"][inside]
+    if not all(np.all(np.isfinite(signal)) for signal in (t, dp, dn, ct, out)):
+        raise SystemExit("the trim run's record holds non-finite values at the crossing")
     rising = measure.differential_crossings(t, dp, dn)
     slope = np.gradient(dp - dn, t)
     out_rising = measure.crossings(t, out, "rising", 0.0)
@@ -784,11 +786,7 @@ def main(argv=None):
                  for name, spectrum in model.loop_noise(values, offsets, sources).items()}
     at_output["divider"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_divider, F_OUT))
     at_output["buffer"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_buffer, F_OUT))
-    jitter = {name: model.integrated_jitter(offsets, spectrum, F_OUT)
-              for name, spectrum in at_output.items()}
-    total = np.sqrt(sum(value ** 2 for value in jitter.values()))
-    without_reference = np.sqrt(sum(value ** 2 for name, value in jitter.items()
-                                    if name != "ref"))
+    jitter, total, without_reference = model.jitter_by_source(offsets, at_output, F_OUT)
     if args.plot:
         plot_noise(args.plot, offsets, at_output, corner)
 
