@@ -580,7 +580,12 @@ a run before it was recorded.
        passing, and two sources are missing.
      - medium
      - Closed-form tests and the pulser's clock jitter and spdiv's own noise as sources.
-     - Open.
+     - Partly met. tests/test_noise.py checks the sampler's kT/C in band (28.3 fF and 0.6 V/rad
+       give -144.9 dBc/Hz at 7.5 GHz, and a halved kT/C fails), each source's transfer in and out
+       of band, that every source is in the total, and sampled_share, output_crossing and
+       first_edge on synthetic records with known answers and garbled inputs. The two missing
+       sources have tested forms but are not in the model bench's sum yet (pending as
+       noise_sources).
    * - 50
      - Statements that runs contradict, among them blocks said to idle in lock, the ct shortfall
        put on the budget and CPU figures from a loaded machine.
