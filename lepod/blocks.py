@@ -377,3 +377,122 @@ def output_noise_deck(path, includes, vdd, trim, ct, divider_level, f_out):
         analysis += ["noise %s %s dec 10 1e6 %.6g" % (output, source, 4 * f_out),
                      "echo result %s_noise $&onoise_total" % name]
     write(path, lines + control([], analysis))
+
+
+# Pulser clock path from ref to the sampling edge, each stage as (input, output)
+PULSER_STAGES = [("ref", "r1"), ("r1", "r2"), ("r2", "c1"), ("c1", "c2"), ("c2", "clks")]
+PULSER_STEP = 0.5e-12
+PULSER_EDGES = (1e-9, 5e-9)
+PULSER_TRIP_STEP = 20e-3
+
+
+def pulser_node(net):
+    # Port nets keep their names, the pulser's own nets take the instance's
+    return net if net in ("ref", "clks") else "xpulser." + net
+
+
+def pulser_loads(ref):
+    """The pulser with the sampler and gm cell that it drives in the loop."""
+    return [
+        "vtp tp 0 %.6g" % 0.6, "vtn tn 0 %.6g" % 0.6, "vgctrl gctrl 0 %.6g" % 0.6,
+        instance("pulser", "pulser", ref=ref, clks="clks", clksb="clksb", pulse="pulse",
+                 clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
+        instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
+                 hn="hn", vdd="vdd", vss="0"),
+        instance("gmcell", "gmcell", hp="hp", hn="hn", pulse="pulse", en="vdd", gm1="0",
+                 gm0="vdd", vctrl="gctrl", ib="ib_gm", vdd="vdd", vss="0"),
+    ]
+
+
+def pulser_edge_deck(path, includes, vdd, raw):
+    """Two rising reference edges through the clock path, every stage's output saved."""
+    lines = header("model bench: pulser clock path edges", includes)
+    lines += supplies(vdd)
+    lines += pulser_loads("ref")
+    lines += ["vrefsrc refsrc 0 pulse(0 %.6g %.6g 100p 100p 1.9n 4n)" % (vdd, PULSER_EDGES[0]),
+              "rref refsrc ref 100"]
+    saves = ["v(%s)" % pulser_node(net) for net in ["ref"] + [out for _, out in PULSER_STAGES]]
+    stop = PULSER_EDGES[1] + 1e-9
+    tran = "tran %.4g %.6g 0 %.4g" % (PULSER_STEP, stop, PULSER_STEP)
+    write(path, lines + control(saves, [tran], raw))
+
+
+def pulser_noise_deck(path, includes, vdd, stage, raw):
+    """One stage of the clock path at its trip point: the input level and the output noise.
+
+    A source on the stage's input node overrides the stage before it. A DC sweep from 0 V finds
+    the input level that puts the output at vdd/2, the stage's trip point, and the noise run
+    there writes the output noise from 10 kHz.
+    """
+    net_in, net_out = PULSER_STAGES[stage]
+    lines = header("model bench: pulser stage %d noise at its trip point" % stage, includes)
+    lines += supplies(vdd)
+    lines += pulser_loads("ref" if stage == 0 else "vdd")
+    lines.append("vhold %s 0 dc 0 ac 1" % pulser_node(net_in))
+    out = "v(%s)" % pulser_node(net_out)
+
+    # With clks held between the rails some nodes of the pulser and the sampler lose their DC
+    # path, and without rshunt each sweep point fell back to gmin and source stepping
+    lines.append(".options rshunt=1e9")
+
+    # The sweep's coarse step is interpolated to within a few mV of vdd/2 at the output; finer
+    # steps cost more than the downstream stages' convergence at each point
+    analysis = [
+        "dc vhold 0 %.6g %.6g" % (vdd, PULSER_TRIP_STEP),
+        "meas dc trip when %s=%.6g" % (out, vdd / 2),
+        "echo result trip $&trip",
+        "alter vhold dc = $&trip",
+        "op",
+        "echo result level $&%s" % out,
+        "noise %s vhold dec 20 1e4 1e12" % out,
+        "setplot previous",
+        "write %s onoise_spectrum inoise_spectrum" % raw,
+    ]
+    write(path, lines + control([], analysis))
+
+
+def divider_tank_deck(path, includes, vdd, ct, trim, points, f_out, raw):
+    """spdiv's tank at every trim code, and the pair's noise current over a cycle.
+
+    The AC runs drive dp and dn with opposite unit currents, ct held at its level at the
+    crossing and the coil setting dp = dn, as in the divider noise run. A second spdiv at the
+    kept code has dp and dn held by sources at each point of the cycle, read as currents, and
+    a copy of the coil between two held nodes gives the coil's own noise.
+    """
+    lines = header("model bench: divider tank and pair noise", includes)
+    lines += supplies(vdd)
+    lines += [
+        "vct ct 0 dc %.6g" % ct,
+        "xldiv dp dn ct 0 div_coil",
+        "idrive dn dp dc 0 ac 1",
+        instance("spdiv", "spdiv", dp="dp", dn="dn", trim2="trim2", trim1="trim1",
+                 trim0="trim0", vlo="vlo", vhi="vhi", vss="0"),
+        "vfp fp 0 dc %.6g ac 1" % points[0][0], "vfn fn 0 dc %.6g" % points[0][1],
+        "hsp sp 0 vfp 1", "hsn sn 0 vfn 1",
+        instance("held", "spdiv", dp="fp", dn="fn", trim2="kept2", trim1="kept1",
+                 trim0="kept0", vlo="vlo", vhi="vhi", vss="0"),
+        "xlcoil cp cn coil_tap 0 div_coil",
+        "vtap coil_tap 0 dc 0",
+        "vcp cp 0 dc 0 ac 1", "vcn cn 0 dc 0", "hcp scp 0 vcp 1", "hcn scn 0 vcn 1",
+    ]
+    lines += code_sources("trim", 3, [0.0], [0], vdd)
+    lines += code_sources("kept", 3, [0.0], [trim], vdd)
+    analysis = ["set appendwrite"]
+    for code in range(8):
+        analysis += ["alter vtrim%d dc = %.6g" % (bit, vdd * ((code >> bit) & 1))
+                     for bit in range(3)]
+        analysis += ["ac lin 301 %.6g %.6g" % (0.7 * f_out, 1.4 * f_out),
+                     "let susceptance = imag(1 / (v(dp) - v(dn)))",
+                     "let slope = deriv(susceptance)",
+                     "meas ac resonance%d when susceptance=0 rise=1" % code,
+                     "meas ac slope%d find slope at=$&resonance%d" % (code, code),
+                     "echo result resonance%d $&resonance%d" % (code, code),
+                     "echo result slope%d $&slope%d" % (code, code)]
+
+    # A single-point sweep writes no integrated plot, so each sweep has two points
+    sweep = "lin 2 %.6g %.6g" % (f_out, f_out * 1.001)
+    analysis += noise_analysis("v(scp,scn)", "vcp", sweep, raw)
+    for positive, negative in points:
+        analysis += ["alter vfp dc = %.6g" % positive, "alter vfn dc = %.6g" % negative]
+        analysis += noise_analysis("v(sp,sn)", "vfp", sweep, raw)
+    write(path, lines + control([], analysis))

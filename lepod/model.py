@@ -381,3 +381,60 @@ def jitter_by_source(f_hz, spectra, f_carrier, reference="ref"):
     without = float(np.sqrt(sum(value ** 2 for name, value in jitter.items()
                                 if name != reference)))
     return jitter, total, without
+
+
+def clock_path_jitter(noise_v2, slews_v_per_s):
+    """Timing error of an edge through a chain of stages: each stage's noise over its slew,
+    summed as powers."""
+    noise = np.asarray(noise_v2, dtype=float)
+    slews = np.abs(np.asarray(slews_v_per_s, dtype=float))
+    if noise.shape != slews.shape or np.any(noise < 0) or np.any(slews == 0):
+        raise ValueError("need one non-negative noise and one non-zero slew a stage")
+    return float(np.sqrt(np.sum(noise / slews ** 2)))
+
+
+def slow_delay_noise(s_delay, f_vco):
+    """Detector-input phase spectrum of a sampling delay that drifts slowly (s^2/Hz)."""
+    return (2 * np.pi * f_vco) ** 2 * np.asarray(s_delay, dtype=float)
+
+
+def cycle_current_noise(phases, current_a2):
+    """White current noise of a tank at points over its cycle, weighted as its ISF weights it.
+
+    phases run from the rising zero crossing of the tank's voltage, where the ISF, a cosine,
+    peaks. The result is the stationary noise that tank_phase_noise converts alike.
+    """
+    phases = np.asarray(phases, dtype=float)
+    current = np.asarray(current_a2, dtype=float)
+    return float(2 * np.mean(np.cos(phases) ** 2 * current))
+
+
+def lock_corner(free_hz, dividing, kept):
+    """Corner of an injection-locked divider's own noise, from its codes' free frequencies.
+
+    A lock edge lies halfway between the last dividing code and the first that does not
+    divide, or half a step beyond a bank end that divides. The corner is sqrt(d1 * d2) for the
+    kept code's distances to the two edges, Adler's sqrt(f_lock^2 - detuning^2) with the
+    centre of the lock range taken between the edges. Returns the low edge, the high edge and
+    the corner.
+    """
+    free = np.asarray(free_hz, dtype=float)
+    dividing = [bool(value) for value in dividing]
+    if free.size != len(dividing) or free.size < 2 or not dividing[kept]:
+        raise ValueError("need a free frequency for each code, the kept code among the dividing")
+    order = np.argsort(free)
+    free, dividing = free[order], [dividing[k] for k in order]
+    position = int(np.nonzero(order == kept)[0][0])
+    edges = []
+    for direction in (-1, 1):
+        k = position
+        while 0 <= k + direction < free.size and dividing[k + direction]:
+            k += direction
+        neighbour = k + direction
+        if 0 <= neighbour < free.size:
+            edges.append((free[k] + free[neighbour]) / 2)
+        else:
+            edges.append(free[k] + (free[k] - free[k - direction]) / 2)
+    low, high = edges
+    corner = np.sqrt((high - free[position]) * (free[position] - low))
+    return float(low), float(high), float(corner)

@@ -620,6 +620,203 @@ def output_noise(bench, trim, crossing):
     return sigma_divider, sigma_buffer
 
 
+# Pulser clock path. Noise above the floor at 100 MHz is taken as a slow delay drift, the rest
+# of each stage's noise from 10 kHz as independent errors of each sampling edge.
+PULSER_FLOOR_AT = 100e6
+
+
+@dataclass
+class PulserNoise:
+    sigma: float
+    stage_sigma: np.ndarray
+    slow_delay: np.ndarray
+
+
+def edge_slews(record, nets, vdd, after):
+    """Slew of each net at vdd/2 on the way from the first rising crossing of the first net
+    after a time, stage by stage with alternating edges; and the last crossing."""
+    time = record["time"]
+    direction, at, slews = "rising", after, []
+    for net in nets:
+        try:
+            crossings = measure.crossings(time, record[net], direction, vdd / 2)
+        except measure.MeasureError:
+            crossings = np.array([])
+        later = crossings[crossings > at]
+        if later.size == 0:
+            raise SystemExit("no %s crossing of %s after %.3g s" % (direction, net, at))
+        at = float(later[0])
+        slews.append(abs(float(np.interp(at, time, np.gradient(record[net], time)))))
+        direction = "falling" if direction == "rising" else "rising"
+    return np.array(slews), at
+
+
+def band_power(frequency, density, low, high):
+    """Integral of a noise density squared over low to high, on the given points."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise SystemExit("noise spectrum holds fewer than 2 points from %.3g to %.3g Hz"
+                         % (low, high))
+    return float(np.trapezoid(power[inside], frequency[inside]))
+
+
+def split_stage_noise(frequency, output, referred, offsets, floor_at=PULSER_FLOOR_AT):
+    """A stage's input-referred excess over its floor at the offsets (V^2/Hz), and the rest of
+    its output noise power from the spectrum's first point (V^2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    out_power = np.asarray(output, dtype=float) ** 2
+    in_power = np.asarray(referred, dtype=float) ** 2
+    slow = []
+    for power in (out_power, in_power):
+        excess = np.clip(power - float(np.interp(floor_at, frequency, power)), 0, None)
+        excess[frequency > floor_at] = 0.0
+        slow.append(excess)
+    total = band_power(frequency, output, frequency[0], frequency[-1])
+    rest = total - float(np.trapezoid(slow[0], frequency))
+    at_offsets = np.interp(np.log(offsets), np.log(frequency), slow[1], left=slow[1][0],
+                           right=0.0)
+    return at_offsets, rest
+
+
+def pulser_noise(bench, offsets):
+    """Timing error of the sampling edge from the clock path's stages.
+
+    Each stage's input is held at the level that puts its output at vdd/2, and its output
+    noise there, over its slew at vdd/2 in a transient of two reference edges, is its timing
+    error; the stages add as powers. This is the small-signal estimate. It treats each stage
+    as sitting at its trip point long enough for its noise to settle at the high gain there,
+    while the edge passes through in a few tens of ps, so it overstates the white part,
+    likely by a small factor. The slow part (flicker above the floor at 100 MHz) holds still
+    while an edge passes, so it is taken referred to the stage's input over the input's slew,
+    as a delay drift that the detector passes as phase. The weak cross-coupling of the two
+    clock paths holds c2 away from its trip point while c1 is held, so that stage is taken at
+    the held point. The reference's own edge is the 100 ps edge of the loop bench's source.
+    """
+    log("pulser: clock path noise at each stage's trip point and two sampling edges")
+    nets = ["ref"] + [out for _, out in blocks.PULSER_STAGES]
+    raw = bench.path("pulser_edges.raw")
+    raw.unlink(missing_ok=True)
+    blocks.pulser_edge_deck(bench.path("pulser_edges.sp"), bench.includes, bench.vdd, raw.name)
+    bench.run("pulser_edges")
+    record = read_raw(raw)
+    record = {net: record["v(%s)" % blocks.pulser_node(net)] for net in nets} | {
+        "time": record["time"]}
+    slews = np.array([edge_slews(record, nets, bench.vdd, edge)[0]
+                      for edge in blocks.PULSER_EDGES])
+
+    white, slow = [], []
+    for stage in range(len(blocks.PULSER_STAGES)):
+        name = "pulser_stage%d" % stage
+        raw = bench.path(name + ".raw")
+        raw.unlink(missing_ok=True)
+        blocks.pulser_noise_deck(bench.path(name + ".sp"), bench.includes, bench.vdd, stage,
+                                 raw.name)
+        trip, level = bench.require(bench.run(name), ["trip", "level"], name)
+        if abs(level - bench.vdd / 2) > 0.02:
+            raise SystemExit("%s: output at %.3f V at the trip point, not vdd/2" % (name, level))
+        plot = spectra(read_plots(raw), name)[0]
+        at_offsets, rest = split_stage_noise(plot["frequency"], plot["onoise_spectrum"],
+                                             plot["inoise_spectrum"], offsets)
+        slow.append(at_offsets)
+        white.append(rest)
+        log("  stage %d: trip %.3f V, %.3g mV rms, slew %s V/ns"
+            % (stage, trip, np.sqrt(rest) * 1e3,
+               " and ".join("%.1f" % (value * 1e-9) for value in slews[:, stage + 1])))
+
+    # Mean square over the two edges, which load r2 differently
+    outputs, inputs = slews[:, 1:], slews[:, :-1]
+    stage_sigma = np.sqrt(np.mean(np.array(white)[None, :] / outputs ** 2, axis=0))
+    sigma = float(np.sqrt(np.mean([model.clock_path_jitter(white, edge) ** 2
+                                   for edge in outputs])))
+    slow_delay = np.sum(np.array(slow) * np.mean(1 / inputs ** 2, axis=0)[:, None], axis=0)
+    log("  %.1f fs a sampling edge (stages %s fs)"
+        % (sigma * 1e15, " ".join("%.1f" % (value * 1e15) for value in stage_sigma)))
+    return PulserNoise(sigma, stage_sigma, slow_delay)
+
+
+# spdiv's own tank: points over its cycle at the kept code
+DIVIDER_POINTS = 12
+
+
+@dataclass
+class DividerTank:
+    phases: np.ndarray
+    points: list
+    amplitude: float
+
+
+def divider_cycle(raw, window, count=DIVIDER_POINTS):
+    """dp and dn at points over the last whole cycle of the judged window, from a rising
+    crossing of dp - dn, and the peak of dp - dn over the window."""
+    time, dp, dn = raw["time"], raw["v(dp)"], raw["v(dn)"]
+    start = window - TRIM_JUDGED
+    rising = measure.differential_crossings(time, dp, dn)
+    rising = rising[(rising >= start) & (rising <= window)]
+    if rising.size < 4:
+        raise SystemExit("the divider crosses %d times in its judged window" % rising.size)
+    period = float(np.mean(np.diff(rising)))
+    phases = 2 * np.pi * np.arange(count) / count
+    instants = rising[-2] + phases / (2 * np.pi) * period
+    points = [(float(np.interp(t, time, dp)), float(np.interp(t, time, dn))) for t in instants]
+    return DividerTank(phases, points, measure.amplitude(time, dp, dn, start, window))
+
+
+@dataclass
+class DividerNoise:
+    spectrum: np.ndarray
+    capacitance: float
+    amplitude: float
+    current_a2: float
+    coil_a2: float
+    low_edge: float
+    high_edge: float
+    corner: float
+
+
+def divider_noise(bench, trim, dividing, run, window, crossing, offsets):
+    """spdiv's own phase noise at 3.75 GHz, passed above its injection-lock corner.
+
+    The tank's capacitance and each code's free frequency come from the AC resonance at the
+    crossing's bias, which stands in for the free-running frequency; the lock edges lie
+    between the codes that divide at 7.5 GHz in the trim runs and those that do not. Where
+    every code on one side divides, the edge is half a step past the bank end, which can only
+    put it nearer than it is, so the corner is then low and the noise passed high.
+    """
+    tank = divider_cycle(run, window)
+    log("divider: tank at every trim code and pair noise at %d points over a cycle, code %d"
+        % (len(tank.points), trim))
+    raw = bench.path("divider_tank.raw")
+    raw.unlink(missing_ok=True)
+    blocks.divider_tank_deck(bench.path("divider_tank.sp"), bench.includes, bench.vdd,
+                             crossing.ct, trim, tank.points, F_OUT, raw.name)
+    results = bench.run("divider_tank")
+    free = bench.require(results, ["resonance%d" % code for code in range(TRIM_CODES)],
+                         "divider_tank")
+    slope = bench.require(results, ["slope%d" % trim], "divider_tank")[0]
+    capacitance = slope / (4 * np.pi)
+    low, high, corner = model.lock_corner(free, dividing, trim)
+
+    plots = spectra(read_plots(raw, repeats=True), "divider")
+    if len(plots) != 1 + len(tank.points):
+        raise SystemExit("divider noise run wrote %d spectra, not %d"
+                         % (len(plots), 1 + len(tank.points)))
+    # Differential share of each noise current: (i_p - i_n) / 2
+    coil = float(plots[0]["onoise_spectrum"][0] ** 2 / 4)
+    pair = np.array([plot["onoise_spectrum"][0] ** 2 / 4 for plot in plots[1:]])
+    current = model.cycle_current_noise(tank.phases, pair) + coil
+    free_running = model.tank_phase_noise(offsets, current, capacitance, tank.amplitude)
+    spectrum = model.injection_locked_noise(offsets, free_running, corner)
+    log("  free at codes 0 to 7: %s GHz; lock edges %.3f and %.3f GHz, corner %.0f MHz"
+        % (" ".join("%.3f" % (f / 1e9) for f in free), low / 1e9, high / 1e9, corner / 1e6))
+    log("  C %.0f fF, amplitude %.3f V, noise %.3g A^2/Hz (coil %.3g); free-running L(1 MHz) "
+        "%.1f dBc/Hz" % (capacitance * 1e15, tank.amplitude, current, coil,
+                          model.phase_to_ssb(model.tank_phase_noise(1e6, current, capacitance,
+                                                                    tank.amplitude))))
+    return DividerNoise(spectrum, capacitance, tank.amplitude, current, coil, low, high, corner)
+
+
 def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_):
     r, c1, c2 = filter_values_
     charge = table.charge[code]
@@ -771,6 +968,9 @@ def main(argv=None):
     offsets = offsets_grid()
     oscillator, free_running = oscillator_noise(bench, band, trim, vctrl, kicked, offsets)
     sigma_divider, sigma_buffer = output_noise(bench, trim, crossing)
+    pulser = pulser_noise(bench, offsets)
+    spdiv = divider_noise(bench, trim, dividing, trim_runs[trim], trim_windows[trim], crossing,
+                          offsets)
     duty = values.pulse_s / values.t_ref_s
     gm_flicker = np.clip(noise.gm_a2 - noise.gm_white_a2, 0, None)
     sources = {
@@ -781,11 +981,14 @@ def main(argv=None):
             noise.gm_white_a2, gm_flicker, duty), offsets)),
         "pump": ("current", interpolate(noise.frequency, noise.pump_a2, offsets)),
         "filter": ("vctrl", interpolate(noise.frequency, noise.filter_v2, offsets)),
+        "pulser": ("detector", model.sampling_jitter_noise(pulser.sigma, F_VCO, F_REF)
+                   + model.slow_delay_noise(pulser.slow_delay, F_VCO)),
     }
     at_output = {name: spectrum / 4
                  for name, spectrum in model.loop_noise(values, offsets, sources).items()}
     at_output["divider"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_divider, F_OUT))
     at_output["buffer"] = np.full_like(offsets, model.edge_jitter_spectrum(sigma_buffer, F_OUT))
+    at_output["spdiv"] = spdiv.spectrum
     jitter, total, without_reference = model.jitter_by_source(offsets, at_output, F_OUT)
     if args.plot:
         plot_noise(args.plot, offsets, at_output, corner)
@@ -825,6 +1028,7 @@ def main(argv=None):
         ("pulse_ns", values.pulse_s * 1e9), ("delay_ns", values.delay_s * 1e9),
         ("lpf_r_ohm", noise.r), ("lpf_c1_pf", noise.c1 * 1e12), ("lpf_c2_pf", noise.c2 * 1e12),
         ("isf_rms_rad_per_pc", float(np.sqrt(np.mean(kicked.isf ** 2))) * 1e-12),
+        ("pulser_sigma_fs", pulser.sigma * 1e15), ("spdiv_corner_mhz", spdiv.corner / 1e6),
     ] + list(free_running.items())
     log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "
         "no periodic noise analysis and its devices are silent in transient")

@@ -238,3 +238,120 @@ def test_first_edge_lands_after_a_lock_crossing():
     del raw["v(ref)"]
     with pytest.raises(KeyError):
         bench.first_edge(raw, 2e-9, f, 10e-12)
+
+
+def test_clock_path_jitter_adds_stages_as_powers():
+    # 2 mV over 20 V/ns and 1 mV over 10 V/ns: 100 fs each, 141 fs together
+    sigma = model.clock_path_jitter([4e-6, 1e-6], [20e9, -10e9])
+    assert sigma == pytest.approx(np.sqrt(2) * 100e-15, rel=1e-9)
+    assert model.clock_path_jitter([4e-6], [10e9]) == pytest.approx(200e-15, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.clock_path_jitter([4e-6, 1e-6], [20e9])
+
+
+def test_slow_delay_noise_known_answer():
+    # 1e-30 s^2/Hz of delay at 7.5 GHz: (2 pi 7.5e9)^2 * 1e-30 = 2.22e-9 rad^2/Hz
+    assert model.slow_delay_noise(1e-30, F_VCO) == pytest.approx(2.2207e-9, rel=1e-4)
+
+
+def test_cycle_current_noise_weights_by_the_isf():
+    phases = 2 * np.pi * np.arange(12) / 12
+    assert model.cycle_current_noise(phases, np.full(12, 3e-23)) == pytest.approx(3e-23)
+
+    # Noise only at the crossing counts twice its share, only at the peak not at all
+    at_crossing = np.zeros(12)
+    at_crossing[0] = 1.2e-22
+    assert model.cycle_current_noise(phases, at_crossing) == pytest.approx(2e-23)
+    at_peak = np.zeros(12)
+    at_peak[3] = 1.2e-22
+    assert model.cycle_current_noise(phases, at_peak) == pytest.approx(0.0, abs=1e-40)
+
+
+def test_lock_corner_from_dividing_codes():
+    # Codes 0 to 7 run from 3.95 down to 3.25 GHz; 0 to 5 divide, 4 is kept at 3.55 GHz. The
+    # low edge lies halfway to code 6, the high edge half a step past code 0.
+    free = 3.95e9 - 0.1e9 * np.arange(8)
+    low, high, corner = model.lock_corner(free, [True] * 6 + [False] * 2, 4)
+    assert low == pytest.approx(3.40e9)
+    assert high == pytest.approx(4.00e9)
+    assert corner == pytest.approx(np.sqrt(0.45e9 * 0.15e9), rel=1e-9)
+
+
+def test_lock_corner_is_adler_when_centred():
+    # Edges at 3.75 -+ 0.3 GHz, kept code 0.1 GHz off centre: sqrt(0.3^2 - 0.1^2)
+    free = np.array([4.2e9, 4.0e9, 3.85e9, 3.65e9, 3.5e9, 3.3e9])
+    low, high, corner = model.lock_corner(free, [False, True, True, True, True, False], 2)
+    assert (low, high) == pytest.approx((3.4e9, 4.1e9))
+    free = np.array([4.1e9, 3.95e9, 3.85e9, 3.6e9, 3.55e9, 3.4e9])
+    low, high, corner = model.lock_corner(free, [False, True, True, True, True, False], 2)
+    assert (low, high) == pytest.approx((3.475e9, 4.025e9))
+    assert corner == pytest.approx(np.sqrt((4.025e9 - 3.85e9) * (3.85e9 - 3.475e9)))
+
+
+def test_lock_corner_needs_a_dividing_kept_code():
+    with pytest.raises(ValueError):
+        model.lock_corner(np.linspace(4e9, 3.3e9, 8), [True] * 4 + [False] * 4, 5)
+
+
+def test_divider_noise_form_known_answer():
+    # 1e-22 A^2/Hz into 0.6 pF at 0.5 V: 1e-22 / (2 (0.3 pC)^2 (2 pi 1 MHz)^2) = 1.41e-11,
+    # -111.5 dBc/Hz; a 200 MHz corner passes (1/200)^2 of it at 1 MHz
+    free = model.tank_phase_noise(1e6, 1e-22, 0.6e-12, 0.5)
+    assert model.phase_to_ssb(free) == pytest.approx(-111.5, abs=0.05)
+    passed = model.injection_locked_noise(1e6, free, 200e6)
+    assert model.phase_to_ssb(passed) == pytest.approx(-111.5 - 46.02, abs=0.05)
+
+
+def chain_record(slews, crossings, vdd=1.2):
+    """Ramps through vdd/2 at the given times and slews, alternately rising and falling."""
+    time = np.arange(0, 3e-9, 0.1e-12)
+    record = {"time": time}
+    for k, (slew, at) in enumerate(zip(slews, crossings)):
+        sign = 1 if k % 2 == 0 else -1
+        record["n%d" % k] = np.clip(vdd / 2 + sign * slew * (time - at), 0, vdd)
+    return record
+
+
+def test_edge_slews_follow_the_chain():
+    slews = [12e9, 27e9, 21e9, 22e9, 21e9, 42e9]
+    crossings = [1.05e-9, 1.08e-9, 1.12e-9, 1.15e-9, 1.19e-9, 1.22e-9]
+    record = chain_record(slews, crossings)
+    found, last = modelbench.edge_slews(record, ["n%d" % k for k in range(6)], 1.2, 0.9e-9)
+    assert found == pytest.approx(slews, rel=0.01)
+    assert last == pytest.approx(1.22e-9, abs=0.2e-12)
+
+    # A stage that never switches after the edge stops the bench
+    record["n3"] = np.zeros_like(record["time"])
+    with pytest.raises(SystemExit):
+        modelbench.edge_slews(record, ["n%d" % k for k in range(6)], 1.2, 0.9e-9)
+
+
+def test_split_stage_noise_known_answer():
+    # Output floor 1e-14 V^2/Hz to 1 GHz plus 1e-9/f of flicker, a gain of 5 to the input
+    frequency = np.logspace(4, 12, 161)
+    output = np.where(frequency <= 1e9, 1e-14, 1e-14 * (1e9 / frequency) ** 2) + 1e-9 / frequency
+    referred = output / 25
+    offsets = np.array([1e4, 1e5, 1e6])
+    slow, rest = modelbench.split_stage_noise(frequency, np.sqrt(output), np.sqrt(referred),
+                                              offsets)
+    floor = 1e-14 + 1e-17
+    expected = (1e-9 / offsets + 1e-14 - floor) / 25
+    assert slow == pytest.approx(expected, rel=0.01)
+    total = np.trapezoid(output, frequency)
+    flicker = np.trapezoid(np.clip(output - floor, 0, None)[frequency <= 1e8],
+                           frequency[frequency <= 1e8])
+    assert rest == pytest.approx(total - flicker, rel=1e-6)
+    assert rest == pytest.approx(1e-14 * 2e9, rel=0.05)
+
+
+def test_divider_cycle_points_and_amplitude():
+    f_out, amplitude, level = 3.75e9, 0.54, -0.2
+    time = np.arange(0, 12e-9, 0.5e-12)
+    w = 2 * np.pi * f_out
+    raw = {"time": time, "v(dp)": level + amplitude / 2 * np.sin(w * time),
+           "v(dn)": level - amplitude / 2 * np.sin(w * time)}
+    tank = modelbench.divider_cycle(raw, 12e-9 - 1e-12, count=4)
+    assert tank.amplitude == pytest.approx(amplitude, rel=0.002)
+    differences = [positive - negative for positive, negative in tank.points]
+    assert differences == pytest.approx([0.0, amplitude, 0.0, -amplitude], abs=0.005)
+    assert tank.points[1][0] == pytest.approx(level + amplitude / 2, abs=0.003)
