@@ -37,6 +37,9 @@ which simulates the blocks at the corner first and takes every parameter from th
 | tank current noise at 24 bias points over a cycle, coil noise | `.noise` with the tank held by sources | oscillator_noise |
 | R, C1, C2; filter, pump (off) and gm cell noise; sampler kT/C | `.ac` and `.noise` at the lock vctrl | loop_noise |
 | divider and buffer noise at their crossing | `.noise` at the crossing levels | output_noise |
+| each clock stage's trip level and output noise from 10 kHz, input-referred noise | DC sweep of the stage's input, then `.noise` there, pulser with sampler and gm cell | pulser_stage0 to pulser_stage4 |
+| slew of ref and every clock stage's output at vdd/2 on two sampling edges | pulser with sampler and gm cell, two rising reference edges of 100 ps | pulser_edges |
+| spdiv's resonance and capacitance at every trim code, pair noise current at 12 points over a cycle, coil noise | `.ac` at the crossing's bias, `.noise` with dp and dn held | divider_tank |
 
 The gm cell is measured behind the sampler, because a held input stepped by a source left out the
 track phase, the gm cell's pull on the hold nodes and the held common mode, and gave charges that
@@ -69,11 +72,36 @@ common-mode response of the tank is not included.
 | gmcell | gm cell output noise, gated by the pulse duty, over Kpd² | G/(1+G) |
 | pump | leakage noise of the pump, which is off in lock, over Kpd² | G/(1+G) |
 | filter | open-circuit noise at vctrl, times (2π·Kvco/ω)² | 1/(1+G) |
+| pulser | timing error of each sampling edge times (2π·f_vco)², one independent sample a cycle, plus the slow delay drift | G/(1+G) |
 | divider, buffer | noise at the crossing over the slew, an independent error on each edge | none |
+| spdiv | the tank's own phase noise, free running | f²/(f² + f_c²) |
 
 The output is the oscillator's phase divided by 2. jitter_ps integrates every source from 10 kHz
 to 100 MHz at 3.75 GHz and adds them as powers; jitter_noref_ps leaves the reference out. The
-divider's own noise is taken as if it were free of its injection lock, which overstates it.
+divider row takes spdiv's noise at the crossing as if it were free of its injection lock, and the
+spdiv row counts the tank's noise again with the lock, so the two overlap and the sum is high.
+
+The pulser's sampling edge comes from five inverting stages (ref to r1, r2, c1, c2 and clks).
+Each stage's input is held at the level that puts its output at vdd/2, and its output noise there
+over the output's slew at vdd/2 is its timing error. The stages add as powers, and the error is
+the root mean square over two edges, because the divider on r2 loads every other edge. This
+small-signal estimate assumes that a stage sits at its trip point until its noise has settled at
+the high gain there, while a real edge passes in a few tens of ps, so it overstates the white
+part by a small factor. The flicker above the noise floor at 100 MHz holds still while an edge
+passes, so it is referred to the stage's input and divided by the input's slew, and enters as a
+slow drift of the sampling delay. The weak cross-coupling of the two clock paths holds c2 off its
+trip point while c1 is held, so that stage is taken at the held point. The reference's edge is
+the 100 ps edge of the benches' source.
+
+spdiv's own noise is that of its tank: the pair's differential noise current at 12 points over
+the cycle of the kept code's trim run, weighted by the tank's ISF (a cosine from the rising zero
+crossing), plus the coil's noise, converted on the tank's capacitance and differential amplitude.
+The capacitance is half the slope of the susceptance at the tank's AC resonance at the crossing's
+bias, and that resonance stands in for each code's free-running frequency. The lock edges lie
+halfway between the last code that divides at 7.5 GHz in the trim runs and the first that does
+not, or half a step past a bank end whose code divides, which puts that edge too near. The
+corner f_c is the geometric mean of the kept code's distances to the two edges, Adler's
+sqrt(f_lock² − Δf²) with the lock range centred between the edges.
 
 `make phase-noise` runs the bench at tt and writes doc/phase_noise.png, the phase noise of each
 source at 3.75 GHz.
