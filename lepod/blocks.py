@@ -394,7 +394,7 @@ def pulser_node(net):
 def pulser_loads(ref):
     """The pulser with the sampler and gm cell that it drives in the loop."""
     return [
-        "vtp tp 0 %.6g" % 0.6, "vtn tn 0 %.6g" % 0.6, "vgctrl gctrl 0 %.6g" % 0.6,
+        "vtp tp 0 0.6", "vtn tn 0 0.6", "vgctrl gctrl 0 0.6",
         instance("pulser", "pulser", ref=ref, clks="clks", clksb="clksb", pulse="pulse",
                  clk125="clk125", ib="ib_pulser", vdd="vdd", vss="0"),
         instance("sampler", "sampler", vp="tp", vn="tn", clks="clks", clksb="clksb", hp="hp",
@@ -409,8 +409,7 @@ def pulser_edge_deck(path, includes, vdd, raw):
     lines = header("model bench: pulser clock path edges", includes)
     lines += supplies(vdd)
     lines += pulser_loads("ref")
-    lines += ["vrefsrc refsrc 0 pulse(0 %.6g %.6g 100p 100p 1.9n 4n)" % (vdd, PULSER_EDGES[0]),
-              "rref refsrc ref 100"]
+    lines.append(reference(PULSER_EDGES[0], vdd))
     saves = ["v(%s)" % pulser_node(net) for net in ["ref"] + [out for _, out in PULSER_STAGES]]
     stop = PULSER_EDGES[1] + 1e-9
     tran = "tran %.4g %.6g 0 %.4g" % (PULSER_STEP, stop, PULSER_STEP)
@@ -435,8 +434,7 @@ def pulser_noise_deck(path, includes, vdd, stage, raw):
     # path, and without rshunt each sweep point fell back to gmin and source stepping
     lines.append(".options rshunt=1e9")
 
-    # The sweep's coarse step is interpolated to within a few mV of vdd/2 at the output; finer
-    # steps cost more than the downstream stages' convergence at each point
+    # Interpolated, the coarse sweep puts the output within a few mV of vdd/2
     analysis = [
         "dc vhold 0 %.6g %.6g" % (vdd, PULSER_TRIP_STEP),
         "meas dc trip when %s=%.6g" % (out, vdd / 2),
