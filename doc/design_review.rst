@@ -580,12 +580,18 @@ a run before it was recorded.
        passing, and two sources are missing.
      - medium
      - Closed-form tests and the pulser's clock jitter and spdiv's own noise as sources.
-     - Partly met. tests/test_noise.py checks the sampler's kT/C in band (28.3 fF and 0.6 V/rad
+     - Met. tests/test_noise.py checks the sampler's kT/C in band (28.3 fF and 0.6 V/rad
        give -144.9 dBc/Hz at 7.5 GHz, and a halved kT/C fails), each source's transfer in and out
        of band, that every source is in the total, and sampled_share, output_crossing and
-       first_edge on synthetic records with known answers and garbled inputs. The two missing
-       sources have tested forms but are not in the model bench's sum yet (pending as
-       noise_sources).
+       first_edge on synthetic records with known answers and garbled inputs. The model bench
+       now sums the pulser's sampling-edge jitter (each clock stage's noise at its trip point
+       over its slew, 157, 256 and 106 fs an edge) and spdiv's own tank noise passed above its
+       injection-lock corner (219, 178 and 332 MHz from the AC resonance of every trim code and
+       the trim runs' dividing codes). They give 45, 69 and 29 fs and 7, 10 and 5 fs of the
+       0.133, 0.149 and 0.124 ps at tt, ss_hot and ff_cold (model bench by hand on 5980674,
+       runs /work/scratch/noise/model_<corner>, schematic block runs, about 30 s of CPU added a
+       corner). The clock-path figure is a small-signal upper estimate, as the model guide
+       says. Their forms and readers have known-answer tests.
    * - 50
      - Statements that runs contradict, among them blocks said to idle in lock, the ct shortfall
        put on the budget and CPU figures from a loaded machine.

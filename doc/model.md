@@ -157,3 +157,18 @@ to change.
 | oscillator L(1 MHz) at 7.5 GHz, free running (dBc/Hz) | −108.9 | −110.1 | −108.7 |
 
 The spread of Kpd·R·Kvco over the three corners is 1.89:1.
+
+The pulser and spdiv rows were added later and come from runs of the model bench by hand on
+5980674 (runs /work/scratch/noise/model_<corner>, schematic block runs), with the gm cell measured
+behind the sampler. Their totals are in the Results of the README.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps | 0.133 | 0.149 | 0.124 |
+| jitter_noref_ps | 0.084 | 0.111 | 0.073 |
+| jitter_pulser_ps | 0.045 | 0.069 | 0.029 |
+| jitter_spdiv_ps | 0.0074 | 0.0104 | 0.0053 |
+| pulser_sigma_fs, a sampling edge | 157.3 | 255.5 | 105.8 |
+| spdiv_corner_mhz | 219 | 178 | 332 |
+| spdiv trim code, tank C, differential amplitude | 4, 603 fF, 0.536 V | 2, 595 fF, 0.483 V | 4, 554 fF, 0.581 V |
+| spdiv free-running L(1 MHz) at 3.75 GHz (dBc/Hz) | −111.1 | −109.8 | −110.6 |
