@@ -590,7 +590,9 @@ a run before it was recorded.
        the trim runs' dividing codes). They give 45, 69 and 29 fs and 7, 10 and 5 fs of the
        0.133, 0.149 and 0.124 ps at tt, ss_hot and ff_cold (model bench by hand on 5980674,
        runs /work/scratch/noise/model_<corner>, schematic block runs, about 30 s of CPU added a
-       corner). The clock-path figure is a small-signal upper estimate, as the model guide
+       corner), and signoff sim of the model bench at tt on e74d1d2 gave the same 0.1333 ps
+       with the jitter row met. The clock-path figure is a small-signal upper estimate, as the
+       model guide
        says. Their forms and readers have known-answer tests.
    * - 50
      - Statements that runs contradict, among them blocks said to idle in lock, the ct shortfall
