@@ -592,8 +592,7 @@ a run before it was recorded.
        runs /work/scratch/noise/model_<corner>, schematic block runs, about 30 s of CPU added a
        corner), and signoff sim of the model bench at tt on e74d1d2 gave the same 0.1333 ps
        with the jitter row met. The clock-path figure is a small-signal upper estimate, as the
-       model guide
-       says. Their forms and readers have known-answer tests.
+       model guide says. Their forms and readers have known-answer tests.
    * - 50
      - Statements that runs contradict, among them blocks said to idle in lock, the ct shortfall
        put on the budget and CPU figures from a loaded machine.
