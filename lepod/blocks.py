@@ -377,3 +377,27 @@ def output_noise_deck(path, includes, vdd, trim, ct, divider_level, f_out):
         analysis += ["noise %s %s dec 10 1e6 %.6g" % (output, source, 4 * f_out),
                      "echo result %s_noise $&onoise_total" % name]
     write(path, lines + control([], analysis))
+
+
+def tuning_deck(path, includes, vdd, band, trim, vctrl, frequencies):
+    """AC at the oscillator's operating point: the current into vctrl and vtune per volt of vctrl.
+
+    The source that holds vctrl at its lock level also drives it, so the impedance looking into
+    vctrl is 1 / -i(vctl). The frequencies stay far below the tank's, where the unstable
+    operating point of the core does not reach the control path.
+    """
+    lines = header("model bench: oscillator's tuning network at vctrl", includes)
+    lines += oscillator(vdd)
+    lines += code_sources("band", 4, [0.0], [band], vdd)
+    lines += code_sources("trim", 3, [0.0], [trim], vdd)
+    lines.append("vctl vctrl 0 dc %.6g ac 1" % vctrl)
+    analysis = []
+    for k, frequency in enumerate(frequencies):
+        analysis += ["ac lin 1 %.6g %.6g" % (frequency, frequency),
+                     "let current_real = real(-i(vctl))", "let current_imag = imag(-i(vctl))",
+                     "let vtune_real = real(v(xvco.vtune))",
+                     "let vtune_imag = imag(v(xvco.vtune))"]
+        analysis += ["echo result %s%d $&%s" % (name, k, name)
+                     for name in ("current_real", "current_imag", "vtune_real", "vtune_imag")]
+        analysis.append("setplot const")
+    write(path, lines + control([], analysis))

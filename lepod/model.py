@@ -17,6 +17,9 @@ class LoopValues:
     pulse, clipped at the current limit. With one, the charge of each pulse follows the measured
     charge against held input, and the held input is amplitude * sin(phase) about lock, with the
     sign that makes the loop hold there.
+
+    The oscillator's tuning network loads vctrl with tuning_r_ohm in series with tuning_c_f,
+    and Kvco acts on the voltage across that capacitor (vtune). Both at 0 leave the filter alone.
     """
 
     kvco_hz_per_v: float
@@ -30,6 +33,8 @@ class LoopValues:
     f_ref_hz: float = 250e6
     n: int = 30
     current_limit_a: float = np.inf
+    tuning_r_ohm: float = 0.0
+    tuning_c_f: float = 0.0
     held_v: np.ndarray | None = field(default=None, repr=False)
     charge_c: np.ndarray | None = field(default=None, repr=False)
 
@@ -104,25 +109,71 @@ def filter_impedance(values, f_hz):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
+def tuning_impedance(values, f_hz):
+    """Tuning network looking in from vctrl, infinite without its capacitor."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    if values.tuning_c_f == 0:
+        return np.full(s.shape, np.inf, dtype=complex)
+    return values.tuning_r_ohm + 1 / (s * values.tuning_c_f)
+
+
+def tuning_transfer(values, f_hz):
+    """vtune per vctrl."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    return 1 / (1 + s * values.tuning_r_ohm * values.tuning_c_f)
+
+
+def control_impedance(values, f_hz):
+    """vctrl per current in: the filter in parallel with the tuning network."""
+    filter_z = filter_impedance(values, f_hz)
+    if values.tuning_c_f == 0:
+        return filter_z
+    tuning_z = tuning_impedance(values, f_hz)
+    return filter_z * tuning_z / (filter_z + tuning_z)
+
+
 def open_loop_gain(values, f_hz):
-    """Continuous form Kpd * Z(s) * Kvco / s * exp(-s * Td)."""
+    """Continuous form Kpd * Z(s) * H(s) * Kvco / s * exp(-s * Td), H from vctrl to vtune."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     kv = 2 * np.pi * values.kvco_hz_per_v
-    return (values.kpd_a_per_rad * filter_impedance(values, f_hz) * kv / s
-            * np.exp(-s * values.delay_s))
+    return (values.kpd_a_per_rad * control_impedance(values, f_hz)
+            * tuning_transfer(values, f_hz) * kv / s * np.exp(-s * values.delay_s))
 
 
 def state_space(values):
-    """Filter and oscillator as dx/dt = A x + B i, x = (C1 voltage, vctrl, phase in rad)."""
+    """Filter and oscillator as dx/dt = A x + B i, x = (C1 voltage, vctrl, phase in rad[, vtune]).
+
+    vtune is a fourth state when the tuning network has a resistor; without one its capacitor
+    sits on vctrl beside C2.
+    """
     r, c1, c2 = values.r_ohm, values.c1_f, values.c2_f
     kv = 2 * np.pi * values.kvco_hz_per_v
+    r_tune, c_tune = values.tuning_r_ohm, values.tuning_c_f
+    if r_tune == 0 or c_tune == 0:
+        c2 = c2 + c_tune
+        a = np.array([
+            [-1 / (r * c1), 1 / (r * c1), 0.0],
+            [1 / (r * c2), -1 / (r * c2), 0.0],
+            [0.0, kv, 0.0],
+        ])
+        return a, np.array([0.0, 1 / c2, 0.0])
+
+    # vctrl carries the filter and the network, Kvco acts on vtune
     a = np.array([
-        [-1 / (r * c1), 1 / (r * c1), 0.0],
-        [1 / (r * c2), -1 / (r * c2), 0.0],
-        [0.0, kv, 0.0],
+        [-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+        [1 / (r * c2), -1 / (r * c2) - 1 / (r_tune * c2), 0.0, 1 / (r_tune * c2)],
+        [0.0, 0.0, 0.0, kv],
+        [0.0, 1 / (r_tune * c_tune), 0.0, -1 / (r_tune * c_tune)],
     ])
-    b = np.array([0.0, 1 / c2, 0.0])
-    return a, b
+    return a, np.array([0.0, 1 / c2, 0.0, 0.0])
+
+
+def initial_state(values, state, phase_rad):
+    """State vector of a LoopState: vtune starts at vctrl unless given."""
+    x = [state.zero_v, state.vctrl_v, phase_rad]
+    if state_space(values)[0].shape[0] == 4:
+        x.append(state.vctrl_v if state.vtune_v is None else state.vtune_v)
+    return np.array(x, dtype=float)
 
 
 def segment(a_matrix, b_vector, duration):
@@ -153,7 +204,7 @@ def sampled_open_loop_gain(values, f_hz):
     z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) * values.t_ref_s)
     out = np.empty(z.shape, dtype=complex)
     for k, point in np.ndenumerate(z):
-        out[k] = gain * np.linalg.solve(point * np.eye(3) - e, f)[2]
+        out[k] = gain * np.linalg.solve(point * np.eye(e.shape[0]) - e, f)[2]
     return out
 
 
@@ -198,6 +249,7 @@ class LoopState:
     phase_s: float = 0.0
     vctrl_v: float = 0.0
     zero_v: float = 0.0
+    vtune_v: float | None = None
 
 
 def step_response(values, cycles, state=None, phase_step_s=0.0, frequency_step_hz=0.0):
@@ -210,16 +262,19 @@ def step_response(values, cycles, state=None, phase_step_s=0.0, frequency_step_h
     w_vco = 2 * np.pi * values.f_vco_hz
     a, b = state_space(values)
 
-    # Carry the oscillator's offset as a fourth, constant state
-    a4 = np.zeros((4, 4))
-    a4[:3, :3] = a
-    a4[2, 3] = 2 * np.pi * frequency_step_hz
-    b4 = np.append(b, 0.0)
-    before = segment(a4, b4, values.pulse_delay_s)
-    during = segment(a4, b4, values.pulse_s)
-    after = segment(a4, b4, values.t_ref_s - values.pulse_delay_s - values.pulse_s)
+    # Carry the oscillator's offset as a last, constant state
+    size = a.shape[0]
+    extended = np.zeros((size + 1, size + 1))
+    extended[:size, :size] = a
+    extended[2, size] = 2 * np.pi * frequency_step_hz
+    b_extended = np.append(b, 0.0)
+    before = segment(extended, b_extended, values.pulse_delay_s)
+    during = segment(extended, b_extended, values.pulse_s)
+    after = segment(extended, b_extended,
+                    values.t_ref_s - values.pulse_delay_s - values.pulse_s)
 
-    x = np.array([state.zero_v, state.vctrl_v, (state.phase_s + phase_step_s) * w_vco, 1.0])
+    phase = (state.phase_s + phase_step_s) * w_vco
+    x = np.append(initial_state(values, state, phase), 1.0)
     errors = np.empty(cycles)
     for k in range(cycles):
         errors[k] = x[2] / w_vco
@@ -305,7 +360,8 @@ def loop_noise(values, f_hz, sources):
         elif kind == "current":
             out[name] = spectrum / values.kpd_a_per_rad ** 2 * np.abs(low_pass) ** 2
         elif kind == "vctrl":
-            out[name] = spectrum * (kv / (2 * np.pi * f)) ** 2 * np.abs(high_pass) ** 2
+            out[name] = (spectrum * np.abs(tuning_transfer(values, f)) ** 2
+                         * (kv / (2 * np.pi * f)) ** 2 * np.abs(high_pass) ** 2)
         elif kind in ("oscillator", "output"):
             out[name] = spectrum * (np.abs(high_pass) ** 2 if kind == "oscillator" else 1.0)
         else:

@@ -70,6 +70,14 @@ ISF_STRIDE = 0.382
 ISF_CHARGE = 10e-15
 NOISE_OFFSETS = (1e4, 1e8)
 
+# Tuning network: AC from well below the loop's bandwidth to far above the reference. A fit is
+# poor when its admittance misses the measured one by more than TUNING_ADMITTANCE of the whole
+# admittance at vctrl (filter and network), or its vtune transfer misses by more than
+# TUNING_TRANSFER, at any point.
+TUNING_FREQUENCIES = np.logspace(6, 9, 13)
+TUNING_ADMITTANCE = 0.03
+TUNING_TRANSFER = 0.03
+
 # Cold start, with the sequence's own parts taken from the plan's budget until the logic runs
 HANDOFF_FREQUENCY_ERROR = 0.5e6
 HANDOFF_PHASES = 32
@@ -604,6 +612,83 @@ def filter_values(frequency, impedance):
     return float(r), float(c1), float(c2)
 
 
+@dataclass
+class Tuning:
+    r: float
+    c: float
+    admittance_error: float
+    transfer_error: float
+
+    @property
+    def pole(self):
+        return 1 / (2 * np.pi * self.r * self.c)
+
+
+def tuning_fit(frequency, admittance, transfer, filter_set):
+    """Series R into shunt C from the admittance into vctrl and the transfer to vtune.
+
+    Each point is weighted by how much the network's admittance there counts beside the
+    filter's, so that the fit is tightest where the network moves the loop.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.size < 3 or not (np.all(np.isfinite(admittance))
+                                  and np.all(np.isfinite(transfer))):
+        raise SystemExit("the tuning network's AC run is missing or not finite")
+    r_filter, c1, c2 = filter_set
+    s = 2j * np.pi * frequency
+    filter_admittance = s * c2 + 1 / (r_filter + 1 / (s * c1))
+    total = np.abs(admittance + filter_admittance)
+
+    # Weighted least squares on Z = R + 1 / (s C), linear in R and 1 / C
+    impedance = 1 / admittance
+    weight = (np.abs(admittance) ** 2 / total) ** 2
+    omega = 2 * np.pi * frequency
+    r = float(np.sum(weight * impedance.real) / np.sum(weight))
+    inverse_c = float(-np.sum(weight * impedance.imag / omega) / np.sum(weight / omega ** 2))
+    if not (r > 0 and inverse_c > 0):
+        raise SystemExit("the tuning network reads R %.3g Ohm, 1/C %.3g per F, not a series RC"
+                         % (r, inverse_c))
+    c = 1 / inverse_c
+
+    # Judge the fit where the loop sees it
+    fitted = 1 / (r + 1 / (s * c))
+    admittance_error = float(np.max(np.abs(fitted - admittance) / total))
+    transfer_error = float(np.max(np.abs(1 / (1 + s * r * c) - transfer)))
+    result = Tuning(r, c, admittance_error, transfer_error)
+    if admittance_error > TUNING_ADMITTANCE or transfer_error > TUNING_TRANSFER:
+        raise SystemExit("series %.0f Ohm into %.3f pF fits the tuning network poorly: "
+                         "admittance off by %.1f %% of vctrl's, vtune transfer off by %.3f"
+                         % (r, c * 1e12, 100 * admittance_error, transfer_error))
+    return result
+
+
+def tuning_network(bench, band, trim, vctrl, filter_set):
+    """The oscillator's load at vctrl and its transfer to vtune, at the lock vctrl."""
+    log("oscillator: tuning network by AC at vctrl %.3f V, band %d, trim %d"
+        % (vctrl, band, trim))
+    frequencies = TUNING_FREQUENCIES
+    blocks.tuning_deck(bench.path("tuning.sp"), bench.includes, bench.vdd, band, trim, vctrl,
+                       frequencies)
+    results = bench.run("tuning")
+    names = ["%s%d" % (name, k) for k in range(frequencies.size)
+             for name in ("current_real", "current_imag", "vtune_real", "vtune_imag")]
+    values = np.array(bench.require(results, names, "tuning")).reshape(-1, 4)
+    admittance = values[:, 0] + 1j * values[:, 1]
+    transfer = values[:, 2] + 1j * values[:, 3]
+    fit = tuning_fit(frequencies, admittance, transfer, filter_set)
+    for frequency, y, h in zip(frequencies[::3], admittance[::3], transfer[::3]):
+        z = 1 / y
+        log("  %.4g MHz: %.0f Ohm, %.3f pF; vtune %.3f at %.1f deg"
+            % (frequency / 1e6, z.real, -1e12 / (2 * np.pi * frequency * z.imag), abs(h),
+               np.degrees(np.angle(h))))
+    log("  series %.0f Ohm into %.3f pF, pole %.1f MHz; fit within %.2f %% of vctrl's "
+        "admittance and %.4f of the transfer"
+        % (fit.r, fit.c * 1e12, fit.pole / 1e6, 100 * fit.admittance_error, fit.transfer_error))
+    return fit
+
+
 def output_noise(bench, trim, crossing):
     """Timing error of each divider and buffer edge from noise at the crossing over slew."""
     log("divider and buffer noise at the crossing (ct %.3f V, dp = dn = %.3f V)"
@@ -620,7 +705,7 @@ def output_noise(bench, trim, crossing):
     return sigma_divider, sigma_buffer
 
 
-def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_):
+def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_, tuning=None):
     r, c1, c2 = filter_values_
     charge = table.charge[code]
     slope = np.gradient(charge, table.held)
@@ -628,14 +713,17 @@ def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_):
                             gm_s=float(np.max(np.abs(slope))) / pulse, pulse_s=pulse,
                             pulse_delay_s=delay, r_ohm=r, c1_f=c1, c2_f=c2, f_ref_hz=F_REF, n=N,
                             current_limit_a=float(np.max(np.abs(charge))) / pulse,
-                            held_v=table.held, charge_c=charge)
+                            held_v=table.held, charge_c=charge,
+                            tuning_r_ohm=tuning.r if tuning else 0.0,
+                            tuning_c_f=tuning.c if tuning else 0.0)
 
 
-def choose_gm(table, sampled, pulse, delay, kvco, filter_values_):
+def choose_gm(table, sampled, pulse, delay, kvco, filter_values_, tuning=None):
     """gm code whose bandwidth, with Kvco as the logic measures it, lies nearest 4.3 MHz."""
     distances = {}
     for code in range(GM_CODES):
-        values = detector_values(table, code, sampled, pulse, delay, kvco, filter_values_)
+        values = detector_values(table, code, sampled, pulse, delay, kvco, filter_values_,
+                                 tuning)
         bandwidth, _ = model.bandwidth_and_margin(values)
         distances[code] = abs(np.log(bandwidth / TARGET_BANDWIDTH))
         log("  gm code %d: Kpd %.2f uA/rad, %.2f MHz" % (code, values.kpd_a_per_rad * 1e6,
@@ -760,12 +848,20 @@ def main(argv=None):
     # Loop values, gm code as the logic chooses it
     first = loop_noise(bench, level, vctrl, 1)
     filter_set = (first.r, first.c1, first.c2)
+    tuning = tuning_network(bench, band, trim, vctrl, filter_set)
     log("gm code from Kvco %.1f MHz/V" % (kvco / 1e6))
-    gm = choose_gm(table, sampled, table.pulse, table.delay, kvco, filter_set)
+    gm = choose_gm(table, sampled, table.pulse, table.delay, kvco, filter_set, tuning)
     noise = first if gm == 1 else loop_noise(bench, level, vctrl, gm)
-    values = detector_values(table, gm, sampled, table.pulse, table.delay, kvco_lock, filter_set)
+    values = detector_values(table, gm, sampled, table.pulse, table.delay, kvco_lock, filter_set,
+                             tuning)
     bandwidth, margin = model.sampled_bandwidth_and_margin(values)
     bandwidth_ct, margin_ct = model.bandwidth_and_margin(values)
+
+    # The filter alone, for comparison
+    alone = detector_values(table, gm, sampled, table.pulse, table.delay, kvco_lock, filter_set)
+    bandwidth_filter, margin_filter = model.sampled_bandwidth_and_margin(alone)
+    log("filter alone: %.3f MHz, %.2f deg; with the tuning network: %.3f MHz, %.2f deg"
+        % (bandwidth_filter / 1e6, margin_filter, bandwidth / 1e6, margin))
 
     # Noise by source at the oscillator, then at 3.75 GHz
     offsets = offsets_grid()
@@ -824,6 +920,8 @@ def main(argv=None):
         ("kpd_r_kvco_mhz", values.kpd_a_per_rad * values.r_ohm * kvco_lock / 1e6),
         ("pulse_ns", values.pulse_s * 1e9), ("delay_ns", values.delay_s * 1e9),
         ("lpf_r_ohm", noise.r), ("lpf_c1_pf", noise.c1 * 1e12), ("lpf_c2_pf", noise.c2 * 1e12),
+        ("tuning_r_ohm", tuning.r), ("tuning_c_pf", tuning.c * 1e12),
+        ("tuning_pole_mhz", tuning.pole / 1e6), ("phase_margin_filter_deg", margin_filter),
         ("isf_rms_rad_per_pc", float(np.sqrt(np.mean(kicked.isf ** 2))) * 1e-12),
     ] + list(free_running.items())
     log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "

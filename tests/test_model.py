@@ -309,3 +309,122 @@ def test_detector_table_takes_the_half_turn_where_the_loop_holds(slope_sign):
     centre = 0.5 + np.pi if slope_sign > 0 else 0.5
     expected = centre - slope_sign * np.arcsin(0.1)
     assert (lock - expected + np.pi) % (2 * np.pi) - np.pi == pytest.approx(0.0, abs=0.01)
+
+
+def tt_filter_at(crossover, tuning_r=0.0, tuning_c=0.0):
+    """The tt filter with its gain set for the crossover without a tuning network."""
+    values = model.LoopValues(kvco_hz_per_v=417e6, amplitude_v=0.5, gm_s=1e-4, pulse_s=0.4e-9,
+                              pulse_delay_s=-0.2e-9, r_ohm=2691, c1_f=60.07e-12,
+                              c2_f=3.023e-12)
+    for _ in range(40):
+        bandwidth, _ = model.bandwidth_and_margin(values)
+        values.gm_s *= (crossover / bandwidth) ** 1.3
+    values.tuning_r_ohm, values.tuning_c_f = tuning_r, tuning_c
+    return values
+
+
+def margin_loss(tuning_r, tuning_c):
+    _, alone = model.bandwidth_and_margin(tt_filter_at(4.6e6))
+    _, loaded = model.bandwidth_and_margin(tt_filter_at(4.6e6, tuning_r, tuning_c))
+    return alone - loaded
+
+
+def test_no_tuning_network_keeps_the_filter_margin():
+    values = tt_filter_at(4.6e6)
+    bandwidth, margin = model.bandwidth_and_margin(values)
+    print("filter alone: %.4f MHz, %.3f deg" % (bandwidth / 1e6, margin))
+    assert bandwidth == pytest.approx(4.6e6, rel=1e-4)
+
+    # Zero at 0.985 MHz, pole at 20.55 MHz
+    assert margin == pytest.approx(65.30, abs=0.01)
+    assert model.state_space(values)[0].shape == (3, 3)
+    _, sampled = model.sampled_bandwidth_and_margin(values)
+    assert sampled == pytest.approx(margin, abs=0.5)
+
+
+def test_tuning_network_costs_its_margin():
+    loss = margin_loss(4e3, 1e-12)
+    print("4 kOhm into 1 pF costs %.2f deg at 4.6 MHz" % loss)
+    assert 9.0 < loss < 10.5
+
+
+@pytest.mark.parametrize("tuning_r, tuning_c", [(8e3, 1e-12), (2e3, 1e-12), (4e3, 2e-12),
+                                                (4e3, 0.5e-12)])
+def test_tuning_network_loss_follows_r_and_c(tuning_r, tuning_c):
+    # A factor of 2 in either value moves the loss out of the 4 kOhm, 1 pF window
+    loss = margin_loss(tuning_r, tuning_c)
+    print("%.0f Ohm into %.2f pF costs %.2f deg" % (tuning_r, tuning_c * 1e12, loss))
+    assert not 9.0 < loss < 10.5
+    assert (loss > 10.5) == (tuning_r * tuning_c > 4e-9)
+
+
+def test_tuning_capacitor_without_resistor_joins_c2():
+    loaded = tt_filter_at(4.6e6, 0.0, 1e-12)
+    joined = tt_filter_at(4.6e6)
+    joined.gm_s = loaded.gm_s
+    joined.c2_f += 1e-12
+    assert model.bandwidth_and_margin(loaded) == pytest.approx(
+        model.bandwidth_and_margin(joined), rel=1e-9)
+    assert model.state_space(loaded)[0].shape == (3, 3)
+
+
+def test_state_space_carries_the_tuning_network():
+    # The sampled form steps the four-state space, the continuous form multiplies transfers
+    values = tt_filter_at(4.6e6, 4e3, 1e-12)
+    assert model.state_space(values)[0].shape == (4, 4)
+    continuous = model.bandwidth_and_margin(values)
+    sampled = model.sampled_bandwidth_and_margin(values)
+    print("continuous %.4f MHz, %.2f deg; sampled %.4f MHz, %.2f deg"
+          % (continuous[0] / 1e6, continuous[1], sampled[0] / 1e6, sampled[1]))
+    assert sampled[0] == pytest.approx(continuous[0], rel=0.01)
+    assert sampled[1] == pytest.approx(continuous[1], abs=0.5)
+
+
+def test_frequency_step_is_absorbed_through_the_tuning_network():
+    values = tt_filter_at(4.6e6, 4e3, 1e-12)
+    errors = model.step_response(values, 3000, frequency_step_hz=0.3e6)
+    assert errors[5] > errors[0]
+    assert abs(errors[-1]) < 1e-15
+
+    # vtune starts where it is given, so a vtune below vctrl slows the oscillator at first
+    state = model.LoopState(vctrl_v=0.0, vtune_v=-1e-3)
+    slowed = model.step_response(values, 3, state)
+    assert slowed[1] < 0
+
+
+def series_network(f, r, c, filter_set=(2691, 60.07e-12, 3.023e-12)):
+    s = 2j * np.pi * f
+    return 1 / (r + 1 / (s * c)), 1 / (1 + s * r * c), filter_set
+
+
+def test_tuning_fit_recovers_a_series_network():
+    f = modelbench.TUNING_FREQUENCIES
+    fit = modelbench.tuning_fit(f, *series_network(f, 4022, 1.067e-12))
+    print("fit %.1f Ohm, %.4f pF, pole %.2f MHz" % (fit.r, fit.c * 1e12, fit.pole / 1e6))
+    assert fit.r == pytest.approx(4022, rel=1e-6)
+    assert fit.c == pytest.approx(1.067e-12, rel=1e-6)
+    assert fit.pole == pytest.approx(37.09e6, rel=1e-3)
+
+
+def test_tuning_fit_fails_on_poor_data():
+    f = modelbench.TUNING_FREQUENCIES
+    admittance, transfer, filter_set = series_network(f, 4022, 1.067e-12)
+
+    # vtune read through a second pole at 40 MHz
+    with pytest.raises(SystemExit):
+        modelbench.tuning_fit(f, admittance, transfer / (1 + 1j * f / 40e6), filter_set)
+
+    # most of the capacitance behind a second resistor of 20 kOhm, vtune read as the series
+    # network nearest to it
+    s = 2j * np.pi * f
+    split = 1 / (4022 + 1 / (s * 0.3e-12 + 1 / (20e3 + 1 / (s * 0.77e-12))))
+    with pytest.raises(SystemExit, match="admittance off by 5"):
+        modelbench.tuning_fit(f, split, 1 / (1 + s * 6477 * 0.833e-12), filter_set)
+
+    # a failed measure, and a network with its sign swapped
+    broken = admittance.copy()
+    broken[4] = np.nan
+    with pytest.raises(SystemExit):
+        modelbench.tuning_fit(f, broken, transfer, filter_set)
+    with pytest.raises(SystemExit):
+        modelbench.tuning_fit(f, -admittance, transfer, filter_set)
