@@ -896,6 +896,7 @@ def main(argv=None):
         "kpd_a_per_rad": [], "current_limit_a": [],
         "amplitude_v": sampled, "pulse_s": table.pulse, "pulse_delay_s": table.delay,
         "f_ref_hz": F_REF, "n": N, "dividing_trim_codes": dividing, "seed": SEED,
+        "tuning_r_ohm": tuning.r, "tuning_c_f": tuning.c,
     }
     for code in range(GM_CODES):
         coded = detector_values(table, code, sampled, table.pulse, table.delay, kvco_lock,

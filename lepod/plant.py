@@ -14,6 +14,8 @@ FIELDS = {
     "kpd_a_per_rad": 4, "current_limit_a": 4, "amplitude_v": None, "pulse_s": None,
     "pulse_delay_s": None, "f_ref_hz": None, "n": None, "dividing_trim_codes": 8, "seed": None,
 }
+# The oscillator's tuning network, absent from older parameter files
+OPTIONAL = {"tuning_r_ohm": 0.0, "tuning_c_f": 0.0}
 
 # cmldiv2, tspc15 and tspc8 in oscillator cycles
 FB_CYCLES = 30
@@ -43,14 +45,18 @@ class Parameters:
     n: int
     dividing_trim_codes: list
     seed: int
+    tuning_r_ohm: float = 0.0
+    tuning_c_f: float = 0.0
 
     @classmethod
     def from_dict(cls, data):
         missing = sorted(set(FIELDS) - set(data))
-        extra = sorted(set(data) - set(FIELDS))
+        extra = sorted(set(data) - set(FIELDS) - set(OPTIONAL))
         if missing or extra:
             raise ValueError("parameters: missing %s, unknown %s" % (missing, extra))
-        for name, length in FIELDS.items():
+        for name, length in list(FIELDS.items()) + [(name, None) for name in OPTIONAL]:
+            if name not in data:
+                continue
             value = data[name]
             if length is None:
                 if isinstance(value, (list, dict, str, bool)) or value is None:
@@ -81,7 +87,8 @@ class Parameters:
                           gm_s=gm_s, pulse_s=self.pulse_s, pulse_delay_s=self.pulse_delay_s,
                           r_ohm=self.r_ohm, c1_f=self.c1_f, c2_f=self.c2_f,
                           f_ref_hz=self.f_ref_hz, n=self.n,
-                          current_limit_a=self.current_limit_a[gm])
+                          current_limit_a=self.current_limit_a[gm],
+                          tuning_r_ohm=self.tuning_r_ohm, tuning_c_f=self.tuning_c_f)
 
 
 @dataclass
@@ -135,6 +142,8 @@ class Plant:
         self.cnt_level = 0
         self.v1 = parameters.vmid
         self.v2 = parameters.vmid
+        self.vtune = parameters.vmid
+        self.states = 4 if parameters.tuning_r_ohm > 0 and parameters.tuning_c_f > 0 else 3
         self.up = False
         self.down = False
         self.fb_next = None
@@ -159,8 +168,8 @@ class Plant:
             a, b = state_space(self.p.loop_values(band, 0))
             self._spaces[band] = [segment(a, b, (1 << bit) * 1e-12) for bit in range(16)]
         powers = self._spaces[band]
-        matrix = np.eye(3)
-        vector = np.zeros(3)
+        matrix = np.eye(self.states)
+        vector = np.zeros(self.states)
         for bit in range(16):
             if duration_ps >> bit & 1:
                 step_matrix, step_vector = powers[bit]
@@ -198,7 +207,7 @@ class Plant:
         result.phase_error_s = self.phase_error_s()
 
         offset_hz = self.offset_sampling * p.n * p.f_ref_hz if sampling else 0.0
-        f_start = self.frequency(band, self.v2) + offset_hz
+        f_start = self.frequency(band, self.vtune) + offset_hz
         theta_start = self.theta
         chain_start = self.chain
         divides = self.dividing(controls, time_s)
@@ -208,6 +217,8 @@ class Plant:
             level = {0b100: p.vmid, 0b010: p.vlo, 0b001: p.vhi}[hold]
             self.v2 = level
             self.v1 = level + (self.v1 - level) * math.exp(-self.t_ref / (p.r_ohm * p.c1_f))
+            tau = p.tuning_r_ohm * p.tuning_c_f
+            self.vtune = level + (self.vtune - level) * math.exp(-self.t_ref / tau) if tau else level
             theta_end = theta_start + (self.frequency(band, level) + offset_hz) * self.t_ref
             self.up = self.down = False
         else:
@@ -287,7 +298,8 @@ class Plant:
             events.setdefault(start, []).append("pulse_on")
             events.setdefault(stop, []).append("pulse_off")
 
-        state = np.array([self.v1 - p.vmid, self.v2 - p.vmid, 0.0])
+        state = np.array([self.v1 - p.vmid, self.v2 - p.vmid, 0.0, self.vtune - p.vmid])
+        state = state[:self.states]
         pulse = False
         times = sorted(events) + [period]
         for begin, end in zip(times[:-1], times[1:]):
@@ -318,5 +330,6 @@ class Plant:
         # Pump output stops at the rails
         self.v1 = state[0] + p.vmid
         self.v2 = min(max(state[1] + p.vmid, 0.0), p.vdd)
+        self.vtune = min(max(state[3] + p.vmid, 0.0), p.vdd) if state.size == 4 else self.v2
         return (self.theta + (p.f_vmid_hz[band] + offset_hz) * self.t_ref
                 + state[2] / (2 * math.pi))

@@ -147,3 +147,34 @@ def test_helper_sees_each_feedback_edge_once(band, start):
         # An edge is announced one period early or late at most, and never twice
         assert abs(sum(announced) - passed) <= 1
     assert plant.step(controls).frequency_hz == pytest.approx(F_LOCK, abs=0.2e6)
+
+
+def test_tuning_network_delays_the_frequency_behind_vctrl():
+    # From vctrl 0.1 V above vtune with the loop idle, vtune takes charge from C2 with a
+    # time constant of 1 ns, so the first cycle runs between the two levels' frequencies
+    results = {}
+    for name, changes in [("alone", {}), ("network", dict(tuning_r_ohm=1e3, tuning_c_f=1e-12))]:
+        params = parameters(f_vmid_hz=exact_bands(), **changes)
+        plant = Plant(params, start_cycles=0.0)
+        plant.v1 = plant.v2 = params.vmid + 0.1
+        results[name] = (params, plant.step(running(hold=0)), plant)
+    params, alone, _ = results["alone"]
+    _, network, plant = results["network"]
+    kvco = params.kvco_hz_per_v[8]
+    print("alone %.4f MHz, network %.4f MHz above band 8"
+          % ((alone.frequency_hz - F_LOCK) / 1e6, (network.frequency_hz - F_LOCK) / 1e6))
+    assert alone.frequency_hz == pytest.approx(F_LOCK + 0.1 * kvco, rel=1e-9)
+    assert F_LOCK + 0.05 * kvco < network.frequency_hz < F_LOCK + 0.1 * kvco
+
+    # C2 gives vtune its share of charge, and C1 then pulls both back up through R
+    assert plant.vtune < plant.v2 < params.vmid + 0.1
+    assert plant.vtune == pytest.approx(plant.v2, abs=5e-3)
+
+
+def test_parameter_file_takes_the_tuning_network():
+    data = json.loads(CASE.read_text())
+    params = Parameters.from_dict(dict(data, tuning_r_ohm=1.1e3, tuning_c_f=0.7e-12))
+    values = params.loop_values(8, 1)
+    assert (values.tuning_r_ohm, values.tuning_c_f) == (1.1e3, 0.7e-12)
+    with pytest.raises(ValueError):
+        Parameters.from_dict(dict(data, tuning_r_ohm="1k"))
