@@ -136,6 +136,7 @@ class Bench:
         self.gm_code = 1
         self.lock_lag = LOCK_LAG
         self.filter = (LPF_R, LPF_C1, LPF_C2)
+        self.tuning = None
         self.deck_options = {}
         self.window = VCTRL_WINDOW
         self.cpu_total = 0.0
@@ -413,6 +414,7 @@ def corner_blocks(bench, kvco, vctrl):
     # correction's charge take the filter as measured here
     measured = modelbench.loop_noise(blocks, modelbench.levels(blocks), vctrl, 1)
     bench.filter = (measured.r, measured.c1, measured.c2)
+    bench.tuning = modelbench.tuning_network(blocks, bench.band, bench.trim, vctrl, bench.filter)
 
 
 def corner_lock_lag(share, values, period=1 / F_VCO):
@@ -469,9 +471,9 @@ def choose_gm(bench, kvco, swing, pulse_width, pulse_delay):
     table = bench.detector
     sampled = bench.sampler_gain * swing
     bench.gm_code = modelbench.choose_gm(table, sampled, pulse_width, pulse_delay, kvco,
-                                         bench.filter)
+                                         bench.filter, bench.tuning)
     return modelbench.detector_values(table, bench.gm_code, sampled, pulse_width, pulse_delay,
-                                      kvco, bench.filter)
+                                      kvco, bench.filter, bench.tuning)
 
 
 def common_figures(bench, kvco, timed):
@@ -482,6 +484,8 @@ def common_figures(bench, kvco, timed):
             ("estimate_margin_deg", margin), ("estimate_cycles", timed.cycles),
             ("lpf_r_ohm", bench.filter[0]), ("lpf_c1_pf", bench.filter[1] * 1e12),
             ("lpf_c2_pf", bench.filter[2] * 1e12),
+            ("tuning_r_ohm", bench.tuning.r if bench.tuning else 0.0),
+            ("tuning_c_pf", bench.tuning.c * 1e12 if bench.tuning else 0.0),
             ("cpu_s_per_cycle", timed.per_cycle), ("projected_cpu_s", timed.projected),
             ("mos_devices", bench.devices())]
 
@@ -740,11 +744,13 @@ def two_runs(bench, kvco, vctrl_lock, folder):
     kvco_open, kvco = kvco, kvco_local
     vctrl_settle = vctrl_preset
     parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - vctrl_settle), "fstep": 0,
-                          "kvco": kvco, "amplitude": warm.swing, "common": warm.common}}
+                          "kvco": kvco, "amplitude": warm.swing, "common": warm.common,
+                          "tuning_r": bench.tuning.r, "tuning_c": bench.tuning.c}}
     keep = [leaf for leaf in LEAVES if leaf not in OSCILLATOR_AND_DIVIDERS]
     settle = Bench(bench.corner, folder, includes_for(bench.corner, folder, keep, parameters),
                    bench.vdd, max_step=SETTLE_MAX_STEP)
     settle.band, settle.trim, settle.filter = bench.band, bench.trim, bench.filter
+    settle.tuning = bench.tuning
     timed = estimate(bench, kvco, warm.raw, warm.swing, warm.enable - T_REF / 2)
     values = timed.values
     settle.gm_code = bench.gm_code

@@ -248,7 +248,8 @@ def main(argv=None):
     # Fit the stand-in to the settled tank: gain, swing, common level and its 7.5 GHz point
     lock_vctrl = kick_vctrl - offset / kvco
     parameters = {"vco": {"fbottom": F_VCO + kvco * (0.6 - lock_vctrl), "fstep": 0,
-                          "kvco": kvco, "amplitude": swing, "common": common}}
+                          "kvco": kvco, "amplitude": swing, "common": common,
+                          "tuning_r": kick.tuning.r, "tuning_c": kick.tuning.c}}
     values = choose_gm(kick, kvco, swing, pulse_width, pulse_delay)
     lock_phase = kick.detector.lock_phase[kick.gm_code]
     bandwidth, _ = bandwidth_and_margin(values)
@@ -269,6 +270,7 @@ def main(argv=None):
                  max_step=LOOP_STEP)
     loop.band, loop.trim, loop.gm_code, loop.filter = kick.band, kick.trim, kick.gm_code, \
         kick.filter
+    loop.tuning = kick.tuning
     loop.deck_options = {"top": loop_top, "saved": LOOP_SAVED}
     cycles = LOOP_SETTLE + LOCK_CYCLES
     lock_start = delay + LOOP_SETTLE * T_REF

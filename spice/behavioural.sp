@@ -12,11 +12,15 @@
 .model sb_toggle d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=5p fall_delay=5p)
 .model sb_integrator int(in_offset=0 gain=1e9 out_lower_limit=-1e6 out_upper_limit=1e6 limit_range=1e-6 out_ic=0)
 
-* oscillator: phase integrated against 7.5 GHz, 80 MHz bands, 213 MHz/V
+* oscillator: phase integrated against 7.5 GHz, 80 MHz bands, 213 MHz/V, tuned
+* through the series R and shunt C that load vctrl
 .subckt vco tp tn vctrl band3 band2 band1 band0 en ib vdd vss
 + fbottom=6.9e9 fstep=80e6 kvco=213e6 amplitude=0.9 common=0.6
++ tuning_r=1.1e3 tuning_c=0.7e-12
+rtune vctrl vtune {tuning_r}
+ctune vtune vss {tuning_c}
 bcode code 0 v = 8*(v(band3)>0.6) + 4*(v(band2)>0.6) + 2*(v(band1)>0.6) + (v(band0)>0.6)
-bdev dev 0 v = 2*3.14159265*(fbottom + fstep*v(code) + kvco*(v(vctrl)-0.6) - 7.5e9)*1e-9
+bdev dev 0 v = 2*3.14159265*(fbottom + fstep*v(code) + kvco*(v(vtune)-0.6) - 7.5e9)*1e-9
 aint dev theta sb_integrator
 bp tpi 0 v = common + amplitude/2*sin(2*3.14159265*7.5e9*time + v(theta))
 bn tni 0 v = common - amplitude/2*sin(2*3.14159265*7.5e9*time + v(theta))

@@ -71,7 +71,12 @@ def test_standin_defaults_are_rewritten(tmp_path):
     assert line.split() == expected
     assert line != before
 
-    assert "kvco*(v(vctrl)-0.6)" in written
+    # The stand-in tunes through its own network, whose values are rewritten as the others
+    assert "kvco*(v(vtune)-0.6)" in written
+    assert "rtune vctrl vtune {tuning_r}" in written
+    tuned = tmp_path / "tuned.sp"
+    deck.standins(tuned, ["vco"], {"vco": {"tuning_r": 1234.0, "tuning_c": 0.6e-12}})
+    assert "tuning_r=1234 tuning_c=6e-13" in tuned.read_text()
     assert ".subckt lpf " in written and ".subckt gmcell " not in written
     assert ".model sb_switch " in written
 
