@@ -629,7 +629,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1350 -1060 0 0 {name=lv55 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 1350 -1000 0 0 {name=lv56 sig_type=std_logic lab=vss}
-T {vctrl RC of about 1.1 kOhm into 0.7 pF with the varactors (pole near 200 MHz) keeps the varactors' charge at twice the tank frequency off vctrl. At 4 kOhm into 1.1 pF the pole sat at 37 MHz and took about 12 deg of phase margin, so R14 and C13 are kept this small.} 1500 -1130 0 0 0.2 0.2 {}
+T {vctrl RC of about 1.1 kOhm into 0.6 pF with the varactors (pole near 230 MHz at tt) keeps the varactors' charge at twice the tank frequency off vctrl. At 4 kOhm into 1 pF the pole sat near 38 MHz and took 10 deg of phase margin, so R14 and C13 are kept this small.} 1500 -1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -1030 0 0 {name=R14
 w=0.5e-6
 l=1.9e-6
