@@ -4,12 +4,18 @@ The model (lepod/model.py) describes the sampling loop in the oscillator's phase
 7.5 GHz. The detector samples the tank once a reference cycle and its gm cell turns the held
 voltage into a charge during the gate pulse. The loop gain is
 
-    G(s) = Kpd · Z(s) · 2π·Kvco / s · exp(−s·Td)
+    G(s) = Kpd · Z(s) · H(s) · 2π·Kvco / s · exp(−s·Td)
 
-with Z(s) the filter (R in series with C1, C2 across) and Td the delay from the sampling edge to
-the middle of the gate pulse. The discrete form steps the filter and the oscillator exactly over
-the three parts of each reference cycle (before, during and after the pulse), so it carries the
-sampling itself. bandwidth_mhz and phase_margin_deg come from the discrete form, and the bench
+with Z(s) the impedance at vctrl, Td the delay from the sampling edge to the middle of the gate
+pulse and H(s) = 1 / (1 + s·Rt·Ct) the oscillator's tuning network from vctrl to the varactors'
+node vtune. Z(s) is the filter (R in series with C1, C2 across) in parallel with Rt in series with
+Ct. The bench measures Rt and Ct by AC with the oscillator attached at the lock vctrl, band and
+trim code (tuning_r_ohm, tuning_c_pf, tuning_pole_mhz), and it fails when the series network
+misses the measured admittance by more than 3 % of the whole admittance at vctrl, or the transfer
+to vtune by more than 0.03, at any point from 1 MHz to 1 GHz. It also prints the margin of the
+filter alone (phase_margin_filter_deg). The discrete form steps the filter, vtune and the
+oscillator exactly over the three parts of each reference cycle (before, during and after the
+pulse), so it carries the sampling itself. bandwidth_mhz and phase_margin_deg come from the discrete form, and the bench
 also prints the continuous form's figures (bandwidth_ct_mhz, phase_margin_ct_deg).
 
 The detector is sinusoidal: the held input is As·sin(φ) about the lock point, with As the sampled
