@@ -524,7 +524,11 @@ a run before it was recorded.
      - high
      - Measure the impedance at vctrl with the oscillator attached, carry the tuning network in
        the model and the stand-in, and resize until every corner holds 55 deg.
-     - Open. The model bench still measures the filter alone.
+     - Met. The model bench measures the network by AC with the oscillator attached at the
+       lock vctrl, and the model, the plant and the stand-in carry vtune. R14 and C13 were
+       shrunk, which moved the pole from 38.3 MHz to 229 to 246 MHz, and the margin is 60.1,
+       60.5 and 59.7 deg at tt, ss_hot and ff_cold (53.4 deg at tt before; model bench by
+       hand, schematic).
    * - 42
      - The cold start ends about 5 us into qualification, before the trim search, whose
        divider-stop pull moves the phase by 2.5 ps at tt.

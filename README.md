@@ -55,8 +55,8 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Duty and swing at the serializer input | 49.99 %, 776 mVpp | 49.99 %, 693 mVpp | 49.98 %, 754 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of 825a12e; 20 mismatch samples at tt gave 49.51 to 51.20 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
-| Jitter at 3.75 GHz, with and without the reference | 0.125, 0.070 ps | 0.132, 0.086 ps | 0.120, 0.067 ps | at most 1.5 ps | model bench, CI's run of 825a12e, an estimate |
-| Bandwidth, phase margin | 4.62 MHz, 63.4 deg | 4.12 MHz, 63.3 deg | 3.96 MHz, 62.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of 825a12e; the filter alone, without the oscillator's tuning path (finding 41) |
+| Jitter at 3.75 GHz, with and without the reference | 0.128, 0.075 ps | 0.132, 0.086 ps | 0.122, 0.070 ps | at most 1.5 ps | model bench, run by hand at each corner on 7391725, an estimate |
+| Bandwidth, phase margin | 4.44 MHz, 60.1 deg | 4.00 MHz, 60.5 deg | 3.87 MHz, 59.7 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, run by hand at each corner on 7391725, with the oscillator's tuning network measured at the lock vctrl (1122, 1223 and 1029 Ohm into 0.620, 0.559 and 0.629 pF) |
 | Cold-start lock time | 23.28 us | 23.25 us | 23.04 us | at most 30 us | model bench, CI's run of 825a12e, the RTL in Icarus around the plant |
 | Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -59.0, -63.9, -42.4 dBc | -55.7, -65.3, -42.0 dBc (ripple miss) | -62.8, -68.9, -43.1 dBc | at most -42 dBc | spur bench, CI's run of 825a12e, referred to 3.75 GHz |
 | Power, transistor deck | 21.3 mW | | | at most 36 mW | power bench, CI's run of 825a12e, every block on with the pump and pfd as at start-up; the logic's power is not included |
