@@ -41,5 +41,18 @@ The figures come from the model bench by hand on 7391725 (schematic), in
 | Lock time | 23.30 us | 23.25 us | 23.15 us |
 
 Every corner now holds at least 59.7 deg. Against the filter alone, the network still costs 2.8 to
-3.3 deg, mostly because its capacitance sits beside C2. The oscillator's bands moved by 1 to 3 MHz
-at tt in the model bench's sweep.
+3.3 deg, mostly because its capacitance sits beside C2.
+
+## Effect on the oscillator
+
+The smaller network moves the tank by a few MHz. The vco bench at tt on 7391725 (run
+`/work/scratch/tuning/vco_tt`, schematic) against CI's run of 825a12e gave:
+
+| Figure | Before | After |
+|---|---|---|
+| Lowest and highest frequency | 7.026, 7.972 GHz | 7.025, 7.972 GHz |
+| Least band overlap | 312 % | 316 % |
+| Kvco near 7.5 GHz, pushing | 382, -632 MHz/V | 388, -640 MHz/V |
+
+Band 8 holds 7.5 GHz at 0.610 V. The README's oscillator rows keep CI's run, because ss_hot and ff_cold have not been rerun in
+the vco bench.
