@@ -54,5 +54,5 @@ The smaller network moves the tank by a few MHz. The vco bench at tt on 7391725 
 | Least band overlap | 312 % | 316 % |
 | Kvco near 7.5 GHz, pushing | 382, -632 MHz/V | 388, -640 MHz/V |
 
-Band 8 holds 7.5 GHz at 0.610 V. The README's oscillator rows keep CI's run, because ss_hot and ff_cold have not been rerun in
-the vco bench.
+Band 8 holds 7.5 GHz at 0.610 V. The README's oscillator rows keep CI's run, because ss_hot and
+ff_cold have not been rerun in the vco bench.
