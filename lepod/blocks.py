@@ -66,12 +66,13 @@ def code_sources(prefix, width, times, codes, vdd):
     return lines
 
 
-def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
+def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None, buffer_enable="vdd", sel="0"):
     """The oscillator with its coil and every load that the loop gives it.
 
     vcobuf drives the ct coil and the divider, which drives outbuf into the serializer load;
     the sampler and its dummy hang on the tank with clocks from the pulser, and cmldiv2 is on,
     loaded by divmux. ref is a source line, or None for a reference held low (main tracking).
+    buffer_enable and sel name the nets of vcobuf's enable and divmux's select.
     """
     tp, tn = tank
     lines = supplies(vdd)
@@ -89,7 +90,7 @@ def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
     lines += [
         instance("vco", "vco", tp=tp, tn=tn, vctrl="vctrl", band3="band3", band2="band2",
                  band1="band1", band0="band0", en="vdd", ib="ib_vco", vdd="vdd", vss="0"),
-        instance("vcobuf", "vcobuf", inp=tp, inn=tn, ct="ct", en="vdd", ib="ib_vcobuf",
+        instance("vcobuf", "vcobuf", inp=tp, inn=tn, ct="ct", en=buffer_enable, ib="ib_vcobuf",
                  vdd="vddbuf", vss="0"),
         "xlct ct 0 0 ct_coil",
         "xldiv dp dn ct 0 div_coil",
@@ -102,7 +103,7 @@ def oscillator(vdd, tank=("tp", "tn"), coil=True, ref=None):
                  clksb=clocks["clksb"], hp="hp", hn="hn", vdd="vdd", vss="0"),
         instance("cmldiv2", "cmldiv2", inp=tp, inn=tn, outp="cdp", outn="cdn", en="vdd",
                  ib="ib_cmldiv", vdd="vdd", vss="0"),
-        instance("divmux", "divmux", ap="cdp", an="cdn", bp="outp", bn="outn", sel="0",
+        instance("divmux", "divmux", ap="cdp", an="cdn", bp="outp", bn="outn", sel=sel,
                  out="div2", ib="ib_divmux", vdd="vdd", vss="0"),
         # tspc15 input estimate
         "cdiv2 div2 0 5f",

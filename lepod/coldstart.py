@@ -34,13 +34,16 @@ def main(argv=None):
         return 1
     result = json.loads(result_path.read_text())
     if not result["locked"]:
-        print("cold start: no lock within %.0f us (state %s, %d restarts)"
-              % (options.limit_us, result["state"], result["restarts"]))
+        print("cold start: no lock within %.0f us (state %s, %d restarts, %s)"
+              % (options.limit_us, result["state"], result["restarts"], result["reason"]))
         return 1
     print("lock_time_us = %.3f" % result["lock_time_us"])
     print("handoff_us = %.3f" % result["handoff_us"])
-    print("band = %d" % result["band"])
-    print("gm = %d" % result["gm"])
+    if result["trim_done_us"] is not None:
+        print("trim_done_us = %.3f" % result["trim_done_us"])
+    print("last_change_us = %.3f" % result["last_change_us"])
+    for name in ("band", "gm", "trim", "sel"):
+        print("%s = %d" % (name, result[name]))
     return 0
 
 

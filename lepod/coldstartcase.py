@@ -8,7 +8,7 @@ import cocotb
 from lepod.logicloop import Loop
 from lepod.plant import Parameters
 
-SETTLED_US = 5.0
+LOCKED_STATES = ("qualify", "run")
 
 
 @cocotb.test()
@@ -18,15 +18,23 @@ async def cold_start(dut):
     loop = Loop(dut, params)
     await loop.start()
     await loop.run(seconds=limit_us * 1e-6,
-                   until=lambda l: l.status.state in ("qualify", "trim", "run")
-                   and l.settled_for_us() >= SETTLED_US)
-    locked = loop.status.state in ("qualify", "trim", "run") and loop.settled_for_us() >= SETTLED_US
+                   until=lambda l: l.status.state in LOCKED_STATES and l.settled_for_us() > 0)
+
+    # Judge the whole record once more at its end
+    judged = loop.judge(fresh=True)
+    lock_time = loop.lock_time_us(fresh=True)
+    locked = loop.status.state in LOCKED_STATES and lock_time is not None
     result = {
         "locked": locked,
-        "lock_time_us": loop.lock_time_us() if locked else None,
+        "lock_time_us": lock_time if locked else None,
         "handoff_us": loop.us(loop.handoff_ps) if loop.handoff_ps is not None else None,
+        "trim_done_us": loop.state_left_us("trim"),
+        "last_change_us": loop.changes_s[-1] * 1e6 if loop.changes_s else None,
+        "reason": judged.reason if judged is not None else "no judgement",
         "band": loop.controls.band,
         "gm": loop.controls.gm,
+        "trim": loop.controls.trim,
+        "sel": loop.controls.sel,
         "restarts": loop.max_restarts,
         "state": loop.status.state,
     }

@@ -231,3 +231,45 @@ def judge_approach(errors, lock_error):
     start = float(errors[0] - lock_error)
     end = float(errors[-1] - lock_error)
     return ApproachJudgement(start_offset=start, end_offset=end, nearer=abs(end) < abs(start))
+
+
+@dataclass(frozen=True)
+class LockTimeJudgement:
+    """Start of the last stretch within tolerance of the settled phase, or why there is none."""
+
+    lock_time_s: "float | None"
+    final_phase_s: "float | None"
+    last_change_s: "float | None"
+    reason: str
+
+
+def judge_lock_time(times, phases, sampling, changes, window, tolerance=1e-12):
+    """Lock time of a cold start from its phase error in each reference cycle.
+
+    The settled phase is the median over the last window, which must begin after the last
+    state change and stay within tolerance of that median, so a record that stops too soon
+    after a change has no lock time. A change that moves the phase by more than tolerance then
+    puts cycles outside it and so extends the lock time; a smaller one leaves it.
+    """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    sampling = np.asarray(sampling, dtype=bool)
+    if not times.size == phases.size == sampling.size or times.size < 2:
+        raise ValueError("times, phases and sampling must be records of one length")
+    last_change = max(changes) if len(changes) else None
+    end = times[-1]
+    settled = times > end - window
+    if last_change is not None and end - window < last_change:
+        return LockTimeJudgement(None, None, last_change,
+                                 "the record ends %.3g s after the last change, within the "
+                                 "%.3g s window" % (end - last_change, window))
+    if not sampling[settled].all():
+        return LockTimeJudgement(None, None, last_change, "the sampling loop is off in the window")
+    final = float(np.median(phases[settled]))
+    bad = ~sampling | (np.abs(phases - final) > tolerance)
+    if bad[settled].any():
+        return LockTimeJudgement(None, final, last_change,
+                                 "the phase leaves the tolerance within the window")
+    outside = np.nonzero(bad)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    return LockTimeJudgement(float(times[first]), final, last_change, "settled")

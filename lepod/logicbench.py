@@ -9,7 +9,8 @@ from pathlib import Path
 
 from lepod import logicsim
 
-CASES = ["normal_cold_start", "tie_above", "tie_below", "band_step", "kvco_low", "kvco_high",
+CASES = ["normal_cold_start", "handoff_slow", "handoff_fast", "tie_above", "tie_below",
+         "band_step", "kvco_low", "kvco_high",
          "kvco_min", "kvco_max",
          "edge_drift", "offset_above", "offset_below", "divider_silent", "divider_slow",
          "trim_impossible", "trim_low_end", "trim_top_end", "trim_all", "divider_fault_in_run",

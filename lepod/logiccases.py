@@ -13,6 +13,7 @@ from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_FORCE, REG_KVCO, REG_LOCK
                              REG_SETTING, Loop)
 from lepod.plant import CNT_CYCLES, Parameters
 
+HOLD_IN_HZ = 0.66e6
 CASES = Path(os.environ.get("LEPOD_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
 RESULTS = os.environ.get("LEPOD_LOGIC_RESULTS")
 SHORT_LOCK_CYCLES = 512
@@ -173,6 +174,36 @@ async def band_tie(dut, name, stepped=None):
     record(name, failures, loop=loop, outcomes=outcomes)
 
 
+async def handoff_case(dut, name):
+    params = parameters(name)
+    failures = []
+    outcomes = []
+    for start in (0.0, 101.7):
+        loop = await cold_start(dut, params, 60, start_cycles=start,
+                                until=lambda l: l.settled_for_us() > 1)
+        lock_time = lock_checks(loop, failures)
+        error = loop.handoff_error_hz
+        check(failures, error is not None, "start %.1f: no hand-off" % start)
+        if error is not None:
+            check(failures, abs(error) <= HOLD_IN_HZ / 2, "start %.1f: hand-off %.3f MHz off, "
+                  "past half the hold-in" % (start, error / 1e6))
+        check(failures, loop.status.state in ("qualify", "run"),
+              "start %.1f: ends in %s" % (start, loop.status.state))
+        check(failures, loop.controls.sel == 1, "start %.1f: sel is 0" % start)
+        outcomes.append((start, lock_time, None if error is None else round(error / 1e6, 4)))
+    record(name, failures, loop=loop, outcomes=outcomes)
+
+
+@cocotb.test()
+async def handoff_slow(dut):
+    await handoff_case(dut, "handoff_slow")
+
+
+@cocotb.test()
+async def handoff_fast(dut):
+    await handoff_case(dut, "handoff_fast")
+
+
 @cocotb.test()
 async def band_tie_above(dut):
     await band_tie(dut, "tie_above")
@@ -271,7 +302,7 @@ async def offset_case(dut, name, offset):
     loop = Loop(dut, params)
     loop.plant.offset_sampling = offset
     await loop.start()
-    await loop.run(seconds=75e-6)
+    await loop.run(seconds=120e-6, until=lambda l: l.max_restarts >= 1)
     failures = []
     check(failures, not loop.ever_lock, "lock set with a %.2f %% offset" % (offset * 100))
     check(failures, loop.ever_lol, "lol never set")
@@ -319,7 +350,7 @@ async def trim_impossible(dut):
     params = parameters("no_trim")
     loop = await cold_start(dut, params, 110, lock_cycles=SHORT_LOCK_CYCLES,
                             until=lambda l: l.status.trim_fail)
-    await loop.run(seconds=20e-6)
+    await loop.run(seconds=30e-6)
     failures = list(loop.setup_failures)
     status = loop.status
     check(failures, status.trim_fail, "trim_fail not set")

@@ -5,6 +5,7 @@ import heapq
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from lepod.judge import judge_lock_time
 from lepod.plant import Controls, Plant
 
 STATES = ["bias", "band", "kvco", "flock", "vwin", "qualify", "trim", "run", "recheck", "fault"]
@@ -18,6 +19,9 @@ REG_CONTROL = 0x4
 REG_FORCE = 0x5
 REG_LOCK_CYCLES = 0x6
 PHASE_TOLERANCE_S = 1e-12
+# The settled phase is read over this window, which must follow the last state change
+SETTLED_WINDOW_S = 5e-6
+JUDGE_EVERY = 32
 
 
 class Status:
@@ -50,8 +54,14 @@ class Loop:
         self.low = None
         self.high = None
         self.reset_release_ps = None
-        self.last_bad_ps = None
-        self.good_since_ps = None
+        self.times_s = []
+        self.phases_s = []
+        self.sampling = []
+        self.changes_s = []
+        self.judged = None
+        self.judged_cycle = None
+        self.frequency_hz = None
+        self.handoff_error_hz = None
         self.history = []
         self.first_lock_ps = None
         self.handoff_ps = None
@@ -111,7 +121,10 @@ class Loop:
                 self.unknown_outputs += 1
                 raise RuntimeError("output %s is unknown: %s" % (name, value))
             values[name] = int(value)
-        self.controls = Controls(**values)
+        controls = Controls(**values)
+        if controls != self.controls and self.reset_release_ps is not None:
+            self.changes_s.append(self.us(self.now_ps) * 1e-6)
+        self.controls = controls
         # Read data lags the address by a cycle, so skip a few words after a change
         word = dut.reg_rdata.value
         if self.status_skip:
@@ -154,7 +167,11 @@ class Loop:
                     dut.reg_we.value = 1
                     self.status_skip = 4
 
+            # Keep the frequency error of the cycle before the gm cell's first enable
+            if self.controls.en_gm and self.handoff_error_hz is None and self.frequency_hz:
+                self.handoff_error_hz = self.frequency_hz - self.parameters.n * self.parameters.f_ref_hz
             step = self.plant.step(self.controls)
+            self.frequency_hz = step.frequency_hz
             if step.low != self.low:
                 dut.low.value = int(step.low)
                 self.low = step.low
@@ -162,14 +179,11 @@ class Loop:
                 dut.high.value = int(step.high)
                 self.high = step.high
 
-            # Track the phase error for the lock time
+            # Record the phase error for the lock time
             if self.reset_release_ps is not None:
-                good = step.sampling and abs(step.phase_error_s) <= PHASE_TOLERANCE_S
-                if not good:
-                    self.last_bad_ps = now
-                    self.good_since_ps = None
-                elif self.good_since_ps is None:
-                    self.good_since_ps = now
+                self.times_s.append(self.us(now) * 1e-6)
+                self.phases_s.append(step.phase_error_s)
+                self.sampling.append(step.sampling)
 
             for edge_ps, level in step.edges:
                 heapq.heappush(self.pending, (self.origin_ps + edge_ps, level))
@@ -187,13 +201,40 @@ class Loop:
                 return True
         return False
 
-    def lock_time_us(self):
-        """Reset release to the start of the last stretch within 1 ps, or None."""
-        if self.good_since_ps is None:
+    def judge(self, fresh=False):
+        """Lock time judgement of the record so far, refreshed every JUDGE_EVERY cycles."""
+        cycle = self.plant.cycle
+        if fresh or self.judged is None or cycle - self.judged_cycle >= JUDGE_EVERY:
+            if len(self.times_s) < 2:
+                return None
+            last = self.changes_s[-1] if self.changes_s else 0.0
+            if self.times_s[-1] - last < SETTLED_WINDOW_S:
+                self.judged = None
+                self.judged_cycle = cycle
+                return None
+            self.judged = judge_lock_time(self.times_s, self.phases_s, self.sampling,
+                                          self.changes_s, SETTLED_WINDOW_S, PHASE_TOLERANCE_S)
+            self.judged_cycle = cycle
+        return self.judged
+
+    def lock_time_us(self, fresh=False):
+        """Reset release to the start of the last stretch within 1 ps of the settled phase, or
+        None while the record does not yet show it."""
+        judged = self.judge(fresh)
+        if judged is None or judged.lock_time_s is None:
             return None
-        return self.us(self.good_since_ps)
+        return judged.lock_time_s * 1e6
+
+    def state_left_us(self, state):
+        """Time at which the logic last left a state, or None."""
+        left = None
+        for (_, before, _), (time_us, after, _) in zip(self.history[:-1], self.history[1:]):
+            if before == state and after != state:
+                left = time_us
+        return left
 
     def settled_for_us(self):
-        if self.good_since_ps is None:
+        lock_time = self.lock_time_us()
+        if lock_time is None:
             return 0.0
-        return (self.now_ps - self.good_since_ps) * 1e-6
+        return self.us(self.now_ps) - lock_time

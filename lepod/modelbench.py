@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lepod import blocks, deck, measure, model
+from lepod import blocks, deck, measure, model, statepull
 from lepod.divjudge import choose_trim, early_check_time, judge_division, judge_early
 from lepod.loopbench import CORNER_VDD, includes_for
 from lepod.rawfile import read_plots, read_raw
@@ -797,15 +797,15 @@ def main(argv=None):
         "vdd": vdd, "vmid": level.vmid, "vlo": level.vlo, "vhi": level.vhi,
         "vwlo": level.vwlo, "vwhi": level.vwhi,
         "icp_a": level.icp, "r_ohm": noise.r, "c1_f": noise.c1, "c2_f": noise.c2,
-        "kpd_a_per_rad": [], "current_limit_a": [],
         "amplitude_v": sampled, "pulse_s": table.pulse, "pulse_delay_s": table.delay,
         "f_ref_hz": F_REF, "n": N, "dividing_trim_codes": dividing, "seed": SEED,
     }
-    for code in range(GM_CODES):
-        coded = detector_values(table, code, sampled, table.pulse, table.delay, kvco_lock,
-                                filter_set)
-        parameters["kpd_a_per_rad"].append(coded.kpd_a_per_rad)
-        parameters["current_limit_a"].append(coded.current_limit_a)
+    pulls = statepull.measure_pulls(bench, band, vctrl, trim, swing, table.lock_phase, log)
+    parameters.update({
+        "detector_held_v": [float(v) for v in table.held],
+        "detector_charge_c": [[float(q) for q in row] for row in table.charge],
+        "buffer_off_pull_hz": pulls.buffer_off_hz, "trim_pull_hz": pulls.trim_hz,
+        "sel_pull_hz": pulls.sel_hz, "gm_start_charge_c": pulls.gm_start_charge_c})
     parameters_path = Path(folder) / "coldstart.json"
     parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
     settle = settle_from_handoff(values)
@@ -825,6 +825,9 @@ def main(argv=None):
         ("pulse_ns", values.pulse_s * 1e9), ("delay_ns", values.delay_s * 1e9),
         ("lpf_r_ohm", noise.r), ("lpf_c1_pf", noise.c1 * 1e12), ("lpf_c2_pf", noise.c2 * 1e12),
         ("isf_rms_rad_per_pc", float(np.sqrt(np.mean(kicked.isf ** 2))) * 1e-12),
+        ("pull_buffer_off_mhz", pulls.buffer_off_hz / 1e6), ("pull_sel_mhz", pulls.sel_hz / 1e6),
+        ("pull_trim_worst_mhz", max(pulls.trim_hz, key=abs) / 1e6),
+        ("gm_start_charge_fc", pulls.gm_start_charge_c[gm] * 1e15),
     ] + list(free_running.items())
     log("note: jitter is an estimate from simulated sensitivities and device noise; ngspice has "
         "no periodic noise analysis and its devices are silent in transient")

@@ -11,9 +11,12 @@ from lepod.loopmodel import LoopValues, segment, state_space
 FIELDS = {
     "f_vmid_hz": 16, "kvco_hz_per_v": 16, "vdd": None, "vmid": None, "vlo": None, "vhi": None,
     "vwlo": None, "vwhi": None, "icp_a": None, "r_ohm": None, "c1_f": None, "c2_f": None,
-    "kpd_a_per_rad": 4, "current_limit_a": 4, "amplitude_v": None, "pulse_s": None,
-    "pulse_delay_s": None, "f_ref_hz": None, "n": None, "dividing_trim_codes": 8, "seed": None,
+    "detector_held_v": 0, "detector_charge_c": 4, "amplitude_v": None, "pulse_s": None,
+    "pulse_delay_s": None, "f_ref_hz": None, "n": None, "dividing_trim_codes": 8,
+    "buffer_off_pull_hz": None, "trim_pull_hz": 8, "sel_pull_hz": None, "gm_start_charge_c": 4,
+    "seed": None,
 }
+GM_CODES = 4
 
 # cmldiv2, tspc15 and tspc8 in oscillator cycles
 FB_CYCLES = 30
@@ -34,14 +37,18 @@ class Parameters:
     r_ohm: float
     c1_f: float
     c2_f: float
-    kpd_a_per_rad: list
-    current_limit_a: list
+    detector_held_v: list
+    detector_charge_c: list
     amplitude_v: float
     pulse_s: float
     pulse_delay_s: float
     f_ref_hz: float
     n: int
     dividing_trim_codes: list
+    buffer_off_pull_hz: float
+    trim_pull_hz: list
+    sel_pull_hz: float
+    gm_start_charge_c: list
     seed: int
 
     @classmethod
@@ -55,8 +62,14 @@ class Parameters:
             if length is None:
                 if isinstance(value, (list, dict, str, bool)) or value is None:
                     raise ValueError("parameter %s must be a number" % name)
-            elif not isinstance(value, list) or len(value) != length:
+            elif not isinstance(value, list) or (length and len(value) != length):
                 raise ValueError("parameter %s must be a list of %d" % (name, length))
+        held = data["detector_held_v"]
+        if len(held) < 2 or any(not b > a for a, b in zip(held[:-1], held[1:])):
+            raise ValueError("detector_held_v must rise through at least two points")
+        if any(not isinstance(row, list) or len(row) != len(held)
+               for row in data["detector_charge_c"]):
+            raise ValueError("each row of detector_charge_c must match detector_held_v")
         if not all(isinstance(v, bool) for v in data["dividing_trim_codes"]):
             raise ValueError("dividing_trim_codes must hold booleans")
         if int(data["n"]) != data["n"] or int(data["seed"]) != data["seed"]:
@@ -75,13 +88,35 @@ class Parameters:
     def t_ref_s(self):
         return 1.0 / self.f_ref_hz
 
+    def __post_init__(self):
+        # The loop holds where the charge falls with the sampled phase. A table that rises
+        # through its zero is read on the other half of the sine, so its held axis turns over.
+        held = np.asarray(self.detector_held_v, dtype=float)
+        charge = np.asarray(self.detector_charge_c, dtype=float)
+        centre = np.argmin(np.abs(held))
+        if np.mean(np.gradient(charge, held, axis=1)[:, centre]) > 0:
+            held, charge = -held[::-1], charge[:, ::-1]
+        self._held = held
+        self._charge = charge
+
+    def detector_charge(self, gm, held_v):
+        """Charge into vctrl per cycle at a held input; the table's end values beyond it."""
+        return float(np.interp(held_v, self._held, self._charge[gm]))
+
     def loop_values(self, band, gm):
-        gm_s = self.kpd_a_per_rad[gm] / (self.amplitude_v * self.pulse_s * self.f_ref_hz)
+        charge = self._charge[gm]
+        slope = np.gradient(charge, self._held)
         return LoopValues(kvco_hz_per_v=self.kvco_hz_per_v[band], amplitude_v=self.amplitude_v,
-                          gm_s=gm_s, pulse_s=self.pulse_s, pulse_delay_s=self.pulse_delay_s,
-                          r_ohm=self.r_ohm, c1_f=self.c1_f, c2_f=self.c2_f,
-                          f_ref_hz=self.f_ref_hz, n=self.n,
-                          current_limit_a=self.current_limit_a[gm])
+                          gm_s=float(np.max(np.abs(slope))) / self.pulse_s, pulse_s=self.pulse_s,
+                          pulse_delay_s=self.pulse_delay_s, r_ohm=self.r_ohm, c1_f=self.c1_f,
+                          c2_f=self.c2_f, f_ref_hz=self.f_ref_hz, n=self.n,
+                          current_limit_a=float(np.max(np.abs(charge))) / self.pulse_s)
+
+    def pull_hz(self, controls):
+        """Pull of vcobuf, the trim code and sel against the state in which f_vmid_hz was read."""
+        if not controls.en_buf:
+            return self.buffer_off_pull_hz
+        return self.trim_pull_hz[controls.trim] + (self.sel_pull_hz if controls.sel else 0.0)
 
 
 @dataclass
@@ -146,6 +181,9 @@ class Plant:
         self.chain_rate = 1.0
         self.follow_drive = False
         self.divider_dead_after_s = None
+        self.rng = rng
+        self.buffer_on = False
+        self.gm_on = False
         self._cache = {}
         self._spaces = {}
 
@@ -179,6 +217,8 @@ class Plant:
     def dividing(self, controls, time_s):
         if controls.sel == 0:
             return True
+        if not controls.en_buf:
+            return False
         if self.divider_dead_after_s is not None and time_s >= self.divider_dead_after_s:
             return False
         return bool(self.p.dividing_trim_codes[controls.trim])
@@ -198,6 +238,15 @@ class Plant:
         result.phase_error_s = self.phase_error_s()
 
         offset_hz = self.offset_sampling * p.n * p.f_ref_hz if sampling else 0.0
+        offset_hz += p.pull_hz(controls) if running else 0.0
+
+        # A restarted divider comes up in either phase of its output, which the chain sees
+        # through divmux when sel = 1
+        if running and controls.en_buf and controls.sel and not self.buffer_on:
+            self.chain += float(self.rng.integers(0, 2))
+        self.buffer_on = bool(running and controls.en_buf)
+        starting = sampling and not self.gm_on
+        self.gm_on = sampling
         f_start = self.frequency(band, self.v2) + offset_hz
         theta_start = self.theta
         chain_start = self.chain
@@ -212,7 +261,7 @@ class Plant:
             self.up = self.down = False
         else:
             theta_end = self._advance(controls, f_start, chain_start, helper, sampling,
-                                      offset_hz)
+                                      offset_hz, starting)
         if not running:
             theta_end = theta_start
         self.theta = theta_end
@@ -266,7 +315,7 @@ class Plant:
             times.append(at)
             self.fb_next += 1
 
-    def _advance(self, controls, f_start, chain_start, helper, sampling, offset_hz):
+    def _advance(self, controls, f_start, chain_start, helper, sampling, offset_hz, starting):
         p = self.p
         band = controls.band
         period = self.period_ps
@@ -278,10 +327,11 @@ class Plant:
 
         pulse_current = 0.0
         if sampling and self.offset_sampling == 0.0:
-            values = p.loop_values(band, controls.gm)
             sample = p.amplitude_v * math.sin(2 * math.pi * (self.theta - p.n * self.cycle))
-            pulse_current = -float(np.clip(values.gm_s * sample, -values.current_limit_a,
-                                           values.current_limit_a))
+            charge = p.detector_charge(controls.gm, sample)
+            if starting:
+                charge += p.gm_start_charge_c[controls.gm]
+            pulse_current = charge / p.pulse_s
             start = int(round(p.pulse_delay_s * 1e12))
             stop = int(round((p.pulse_delay_s + p.pulse_s) * 1e12))
             events.setdefault(start, []).append("pulse_on")

@@ -4,12 +4,18 @@ module lepod_logic #(
     parameter int BIAS_CYCLES   = 125,
     parameter int SETTLE_CYCLES = 16,
     parameter int LEVEL_CYCLES  = 100,
-    parameter int FLOCK_MIN     = 128,
+    parameter int FLOCK_WAIT_0  = 160,
+    parameter int FLOCK_WAIT_1  = 208,
+    parameter int FLOCK_WAIT_2  = 304,
+    parameter int FLOCK_WAIT_3  = 368,
+    parameter int FLOCK_WAIT_4  = 560,
+    parameter int FLOCK_WAIT_5  = 624,
     parameter int FLOCK_QUIET   = 128,
     parameter int FLOCK_LIMIT   = 1000,
-    parameter int TRIM_SETTLE   = 32,
-    parameter int TRIM_WINDOW   = 256,
-    parameter int BACK_WINDOW   = 128,
+    parameter int TRIM_STOP     = 4,
+    parameter int TRIM_SETTLE   = 4,
+    parameter int TRIM_WINDOW   = 32,
+    parameter int CHECK_SETTLE  = 32,
     parameter int LOCK_CYCLES   = 5120,
     parameter int GM_LIMIT_3    = 360,
     parameter int GM_LIMIT_2    = 510,
@@ -64,7 +70,7 @@ module lepod_logic #(
         P_SETTLE  = 3'd0,
         P_MEASURE = 3'd1,
         P_JUDGE   = 3'd2,
-        P_BACK    = 3'd3,
+        P_STOP    = 3'd3,
         P_CONFIRM = 3'd4
     } step_t;
 
@@ -85,6 +91,7 @@ module lepod_logic #(
     logic        lol;
     logic        trim_edge;
     logic        trim_fail;
+    logic        confirming;
     logic        count_fault;
     logic [3:0]  restarts;
 
@@ -188,6 +195,23 @@ module lepod_logic #(
             trim_choice = 3'((first + final_code) >> 1);
     end
 
+    // Helper settling before hand-off, sized for the lowest Kvco of each class of D
+    logic [15:0] flock_wait;
+
+    always_comb
+        if (kvco_count >= $signed(16'(GM_LIMIT_1)))
+            flock_wait = 16'(FLOCK_WAIT_0);
+        else if (kvco_count >= $signed(16'(GM_LIMIT_2)))
+            flock_wait = 16'(FLOCK_WAIT_1);
+        else if (kvco_count >= $signed(16'(GM_LIMIT_3)))
+            flock_wait = 16'(FLOCK_WAIT_2);
+        else if (kvco_count >= $signed(16'd270))
+            flock_wait = 16'(FLOCK_WAIT_3);
+        else if (kvco_count >= $signed(16'd180))
+            flock_wait = 16'(FLOCK_WAIT_4);
+        else
+            flock_wait = 16'(FLOCK_WAIT_5);
+
     // Judge a band window and the Kvco counts
     logic        band_slow;
     logic [3:0]  band_decided;
@@ -217,6 +241,7 @@ module lepod_logic #(
             lol              <= 1'b0;
             trim_edge        <= 1'b0;
             trim_fail        <= 1'b0;
+            confirming       <= 1'b0;
             count_fault      <= 1'b0;
             restarts         <= '0;
             window_start     <= 1'b0;
@@ -281,10 +306,18 @@ module lepod_logic #(
                                         band_value  <= band_decided;
                                         state       <= S_FAULT;
                                         count_fault <= 1'b1;
-                                    end else begin
+                                    end else if (trim_fail) begin
                                         band_value <= band_decided;
                                         state      <= S_KVCO;
                                         high_level <= 1'b0;
+                                    end else begin
+                                        band_value <= band_decided;
+                                        state      <= S_TRIM;
+                                        step       <= P_STOP;
+                                        trim_value <= 3'd0;
+                                        sel_value  <= 1'b1;
+                                        divides    <= '0;
+                                        confirming <= 1'b0;
                                     end
                                 end
                         endcase
@@ -327,7 +360,7 @@ module lepod_logic #(
 
                     // Helper settles on the pump
                     S_FLOCK:
-                        if ((timer >= 16'(FLOCK_MIN) && detector_held >= 16'(FLOCK_QUIET))
+                        if ((timer >= flock_wait && detector_held >= 16'(FLOCK_QUIET))
                                 || timer >= 16'(FLOCK_LIMIT)) begin
                             state <= S_VWIN;
                             timer <= '0;
@@ -349,40 +382,45 @@ module lepod_logic #(
                                 detector_restart <= 1'b1;
                             end else begin
                                 state            <= S_QUALIFY;
+                                sel_value        <= !trim_fail;
                                 detector_restart <= 1'b1;
                             end
                         end
 
-                    // Sampling loop alone, with lock once the difference holds
+                    // Sampling loop alone, with lock once the difference holds. A trip through
+                    // the divider is counted again on cmldiv2 before it is taken as a loss of lock.
                     S_QUALIFY:
                         if (timer >= 16'd2 && detector_trip) begin
-                            lol      <= 1'b1;
-                            state    <= S_BAND;
-                            step     <= P_SETTLE;
-                            timer    <= '0;
-                            bit_index  <= 2'd3;
-                            band_value <= 4'd8;
-                            stepped  <= 1'b0;
-                            if (restarts != 4'hf)
-                                restarts <= restarts + 4'd1;
-                        end else if (detector_held >= lock_cycles) begin
-                            lock  <= 1'b1;
                             timer <= '0;
-                            if (trim_fail) begin
-                                state            <= S_RUN;
-                                detector_restart <= 1'b1;
+                            if (sel_value) begin
+                                state     <= S_RECHECK;
+                                sel_value <= 1'b0;
                             end else begin
-                                state      <= S_TRIM;
+                                lol        <= 1'b1;
+                                state      <= S_BAND;
                                 step       <= P_SETTLE;
-                                trim_value <= 3'd0;
-                                sel_value  <= 1'b1;
-                                divides    <= '0;
+                                bit_index  <= 2'd3;
+                                band_value <= 4'd8;
+                                stepped    <= 1'b0;
+                                if (restarts != 4'hf)
+                                    restarts <= restarts + 4'd1;
                             end
+                        end else if (detector_held >= lock_cycles) begin
+                            lock             <= 1'b1;
+                            timer            <= '0;
+                            state            <= S_RUN;
+                            detector_restart <= 1'b1;
                         end
 
-                    // Try every trim code through the divider
+                    // Try every trim code through the divider with vctrl held at vmid. vcobuf
+                    // stops the divider before each code, so every code must start it.
                     S_TRIM:
                         case (step)
+                            P_STOP:
+                                if (timer >= 16'(TRIM_STOP - 1)) begin
+                                    step  <= P_SETTLE;
+                                    timer <= '0;
+                                end
                             P_SETTLE:
                                 if (timer >= 16'(TRIM_SETTLE - 1)) begin
                                     step             <= P_JUDGE;
@@ -390,71 +428,46 @@ module lepod_logic #(
                                     detector_restart <= 1'b1;
                                 end
                             P_JUDGE:
-                                if (timer >= 16'd2 && detector_trip) begin
-                                    step      <= P_BACK;
-                                    timer     <= '0;
-                                    sel_value <= 1'b0;
-                                end else if (detector_held >= 16'(TRIM_WINDOW)) begin
-                                    divides[trim_value] <= 1'b1;
-                                    timer               <= '0;
-                                    if (trim_value == 3'd7) begin
-                                        step <= P_CONFIRM;
-                                    end else begin
-                                        trim_value <= trim_value + 3'd1;
-                                        step       <= P_SETTLE;
-                                    end
-                                end
-                            // Count through cmldiv2 after a failing code, to tell it from a loss of lock
-                            P_BACK:
-                                if (timer == 16'(TRIM_SETTLE - 1)) begin
-                                    detector_restart <= 1'b1;
-                                end else if (timer >= 16'(TRIM_SETTLE + 1) && detector_trip) begin
-                                    lol        <= 1'b1;
-                                    lock       <= 1'b0;
-                                    state      <= S_BAND;
-                                    step       <= P_SETTLE;
-                                    timer      <= '0;
-                                    bit_index  <= 2'd3;
-                                    band_value <= 4'd8;
-                                    stepped    <= 1'b0;
-                                    if (restarts != 4'hf)
-                                        restarts <= restarts + 4'd1;
-                                end else if (timer >= 16'(TRIM_SETTLE + 1)
-                                        && detector_held >= 16'(BACK_WINDOW)) begin
+                                if ((timer >= 16'd2 && detector_trip)
+                                        || detector_held >= 16'(TRIM_WINDOW)) begin
                                     timer <= '0;
-                                    if (trim_value == 3'd7) begin
-                                        step <= P_CONFIRM;
-                                    end else begin
-                                        trim_value <= trim_value + 3'd1;
-                                        sel_value  <= 1'b1;
+                                    if (confirming) begin
+                                        // Count on cmldiv2 again for the Kvco windows
+                                        if (detector_trip) begin
+                                            trim_value <= 3'd4;
+                                            trim_fail  <= 1'b1;
+                                        end
+                                        sel_value  <= 1'b0;
+                                        state      <= S_KVCO;
                                         step       <= P_SETTLE;
-                                    end
-                                end
-                            // Keep the chosen code and confirm it once more
-                            default:
-                                if (timer == 16'd0) begin
-                                    trim_edge <= trim_found && trim_at_edge;
-                                    if (trim_found) begin
-                                        trim_value <= trim_choice;
-                                        sel_value  <= 1'b1;
+                                        high_level <= 1'b0;
                                     end else begin
-                                        trim_value       <= 3'd4;
-                                        sel_value        <= 1'b0;
-                                        trim_fail        <= 1'b1;
-                                        state            <= S_RUN;
-                                        detector_restart <= 1'b1;
+                                        divides[trim_value] <= !detector_trip;
+                                        if (trim_value == 3'd7) begin
+                                            step <= P_CONFIRM;
+                                        end else begin
+                                            trim_value <= trim_value + 3'd1;
+                                            step       <= P_STOP;
+                                        end
                                     end
-                                end else if (timer == 16'(TRIM_SETTLE)) begin
-                                    detector_restart <= 1'b1;
-                                end else if (timer >= 16'(TRIM_SETTLE + 2) && detector_trip) begin
-                                    state     <= S_RECHECK;
-                                    timer     <= '0;
-                                    sel_value <= 1'b0;
-                                end else if (timer >= 16'(TRIM_SETTLE + 2)
-                                        && detector_held >= 16'(TRIM_WINDOW)) begin
-                                    state            <= S_RUN;
-                                    detector_restart <= 1'b1;
                                 end
+                            // Keep the chosen code and start the divider on it once more
+                            default: begin
+                                timer     <= '0;
+                                trim_edge <= trim_found && trim_at_edge;
+                                if (trim_found) begin
+                                    trim_value <= trim_choice;
+                                    confirming <= 1'b1;
+                                    step       <= P_STOP;
+                                end else begin
+                                    trim_value <= 3'd4;
+                                    sel_value  <= 1'b0;
+                                    trim_fail  <= 1'b1;
+                                    state      <= S_KVCO;
+                                    step       <= P_SETTLE;
+                                    high_level <= 1'b0;
+                                end
+                            end
                         endcase
 
                     // Watch lock, and count again on cmldiv2 when the divider path fails
@@ -480,9 +493,9 @@ module lepod_logic #(
                     // A count on cmldiv2 that holds as long as lock qualification means that the
                     // divider failed and lock holds. A slow slip needs that long to show.
                     S_RECHECK:
-                        if (timer == 16'(TRIM_SETTLE - 1)) begin
+                        if (timer == 16'(CHECK_SETTLE - 1)) begin
                             detector_restart <= 1'b1;
-                        end else if (timer >= 16'(TRIM_SETTLE + 1) && detector_trip) begin
+                        end else if (timer >= 16'(CHECK_SETTLE + 1) && detector_trip) begin
                             lol        <= 1'b1;
                             lock       <= 1'b0;
                             state      <= S_BAND;
@@ -493,8 +506,9 @@ module lepod_logic #(
                             stepped    <= 1'b0;
                             if (restarts != 4'hf)
                                 restarts <= restarts + 4'd1;
-                        end else if (timer >= 16'(TRIM_SETTLE + 1) && detector_held >= lock_cycles) begin
+                        end else if (timer >= 16'(CHECK_SETTLE + 1) && detector_held >= lock_cycles) begin
                             trim_fail        <= 1'b1;
+                            lock             <= 1'b1;
                             state            <= S_RUN;
                             detector_restart <= 1'b1;
                         end
@@ -523,17 +537,16 @@ module lepod_logic #(
         end else begin
             en_bias <= 1'b1;
             en_vco  <= state != S_BIAS;
-            en_buf  <= state != S_BIAS;
+            en_buf  <= state != S_BIAS && !(state == S_TRIM && step == P_STOP);
             en_div  <= state != S_BIAS;
             rst     <= state == S_BIAS;
             en_cp   <= state == S_FLOCK || state == S_VWIN;
             en_pfd  <= state == S_FLOCK || state == S_VWIN;
-            en_gm   <= state == S_QUALIFY || state == S_TRIM || state == S_RUN
-                       || state == S_RECHECK;
+            en_gm   <= state == S_QUALIFY || state == S_RUN || state == S_RECHECK;
             case (state)
                 S_KVCO:                          hold <= high_level ? HOLD_VHI : HOLD_VLO;
                 S_FLOCK, S_VWIN, S_QUALIFY,
-                S_TRIM, S_RUN, S_RECHECK:        hold <= HOLD_OFF;
+                S_RUN, S_RECHECK:                hold <= HOLD_OFF;
                 default:                         hold <= HOLD_VMID;
             endcase
             band <= force_enable[0] ? force_band : band_value;

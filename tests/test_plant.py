@@ -12,7 +12,10 @@ F_LOCK = 7.5e9
 
 
 def parameters(**changes):
+    """The nominal case without pulls unless a test gives them."""
     data = json.loads(CASE.read_text())
+    data.update(buffer_off_pull_hz=0.0, trim_pull_hz=[0.0] * 8, sel_pull_hz=0.0,
+                gm_start_charge_c=[0.0] * 4)
     data.update(changes)
     return Parameters.from_dict(data)
 
@@ -147,3 +150,48 @@ def test_helper_sees_each_feedback_edge_once(band, start):
         # An edge is announced one period early or late at most, and never twice
         assert abs(sum(announced) - passed) <= 1
     assert plant.step(controls).frequency_hz == pytest.approx(F_LOCK, abs=0.2e6)
+
+
+def test_state_pulls_move_frequency():
+    print("vcobuf off, trim codes and sel each move the held frequency by their pull")
+    trims = [0.1e6 * code for code in range(8)]
+    params = parameters(f_vmid_hz=exact_bands(), buffer_off_pull_hz=0.5e6, trim_pull_hz=trims,
+                        sel_pull_hz=-0.2e6)
+    plant = Plant(params, start_cycles=0.5)
+    assert plant.step(running(trim=3)).frequency_hz == pytest.approx(F_LOCK + 0.3e6, abs=1)
+    assert plant.step(running(trim=6, sel=1)).frequency_hz == pytest.approx(F_LOCK + 0.4e6, abs=1)
+    assert plant.step(running(trim=6, en_buf=0)).frequency_hz == pytest.approx(F_LOCK + 0.5e6, abs=1)
+
+
+def test_stopped_buffer_silences_divider_path():
+    print("sel = 1 counts nothing while vcobuf is off, and counts again once it is on")
+    plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=0.5)
+    assert collect(plant, running(sel=1, trim=3, en_buf=0), 100) == []
+    assert len(collect(plant, running(sel=1, trim=3), 100)) > 0
+    assert len(collect(plant, running(sel=0, trim=3, en_buf=0), 100)) > 0
+
+
+def test_start_charge_moves_vctrl_once():
+    print("a -30 fC start charge at the gm cell's enable lowers vctrl by about 30 fC over C1 + C2")
+    charge = -30e-15
+    values = []
+    for start in (0.0, charge):
+        params = parameters(f_vmid_hz=exact_bands(), gm_start_charge_c=[start] * 4,
+                            detector_charge_c=[[0.0] * 25] * 4)
+        plant = Plant(params, start_cycles=0.0)
+        for _ in range(200):
+            plant.step(running(hold=0, en_gm=1))
+        values.append(plant.v1)
+    params = parameters()
+    assert values[1] - values[0] == pytest.approx(charge / (params.c1_f + params.c2_f), rel=0.02)
+
+
+def test_detector_table_limits_and_sign():
+    print("charge follows the table, holds its end values beyond it, and falls through its zero")
+    params = parameters()
+    held = params.detector_held_v
+    assert params.detector_charge(1, held[-1] * 3) == pytest.approx(params.detector_charge_c[1][-1])
+    assert params.detector_charge(1, held[0] * 3) == pytest.approx(params.detector_charge_c[1][0])
+    assert params.detector_charge(1, 0.01) < 0 < params.detector_charge(1, -0.01)
+    flipped = parameters(detector_charge_c=[[-q for q in row] for row in params.detector_charge_c])
+    assert flipped.detector_charge(1, 0.01) < 0 < flipped.detector_charge(1, -0.01)
