@@ -2,9 +2,10 @@
 
 The logic in rtl/ runs on clk125 (the reference divided by 2) and brings the loop from reset to lock.
 After reset it holds the bias on for 1 µs with the dividers in reset. It then searches the oscillator
-band with vctrl held at vmid, measures Kvco at vlo and vhi to choose the gm code, lets the
-frequency-locked helper settle, checks vctrl against the vwin thresholds, and hands over to the
-sampling loop. Once lock is qualified it searches the divider trim with sel = 1 and then watches lock.
+band with vctrl held at vmid, searches the divider trim through sel = 1 at the same vctrl, measures
+Kvco at vlo and vhi to choose the gm code, lets the frequency-locked helper settle for a wait sized
+from that Kvco, checks vctrl against the vwin thresholds, and hands over to the sampling loop with
+sel = 1. It then qualifies and watches lock. No state change follows the hand-off in a normal start.
 
 Every count uses cnt, the oscillator divided by 240 (31.25 MHz in lock). cnt is sampled on both edges
 of clk125, so each rising edge is placed within 4 ns.
@@ -15,13 +16,13 @@ of clk125, so each rising edge is placed within 4 ns.
 |---|---|---|---|
 | bias | 0 | en_bias on, rst high, hold at vmid | 125 cycles (1 µs) |
 | band | 1 | binary search on band[3:0], hold at vmid, sel = 0 | four windows done |
-| kvco | 2 | hold at vlo, then vhi, 0.8 µs of settling and one window each | both windows done |
-| flock | 3 | hold off, en_cp and en_pfd on | the count difference holds for 1 µs after at least 1 µs, or 8 µs pass |
+| trim | 6 | hold at vmid, sel = 1, every code started and counted, then the kept code started again | the kept code counts, or trim_fail |
+| kvco | 2 | hold at vlo, then vhi, sel = 0, 0.8 µs of settling and one window each | both windows done |
+| flock | 3 | hold off, en_cp and en_pfd on, sel = 0 | the wait for the Kvco class has passed and the count difference has held for 1 µs, or 8 µs pass |
 | vwin | 4 | low or high read once | one band step toward the rail, or hand-off |
-| qualify | 5 | cp and pfd off, gm cell on | lock after lock_cycles without a trip, or lol |
-| trim | 6 | every trim code counted through the divider with sel = 1 | the kept code is confirmed |
+| qualify | 5 | cp and pfd off, gm cell on, sel = 1 unless trim_fail | lock after lock_cycles without a trip; a trip through the divider goes to recheck, a trip on cmldiv2 sets lol |
 | run | 7 | lock watched | a trip |
-| recheck | 8 | sel = 0 and a new count | lock_cycles without a trip (divider fault), or a trip (lol) |
+| recheck | 8 | sel = 0 and a new count | lock_cycles without a trip (divider fault, lock set), or a trip (lol) |
 | fault | 9 | count_fault set, hold at vmid | a restart command or reset |
 
 A band window times a run of cnt edges. With P pairs of edges N edges apart, the window adds the time
@@ -55,9 +56,15 @@ within ±1 for any edge drift below 8 ns, and it trips at ±2, or when an edge i
 frequency error of 0.05 % drifts the edges by 8 to 16 ns within 32 µs, so lock_cycles defaults to
 5120 cycles (41 µs) and such an offset trips before lock is set.
 
-The trim search counts each code for 2 µs (256 cycles) after 32 cycles of settling. After a failing
-code, sel returns to 0 for a 1 µs count, and a trip there is taken as a loss of lock. The kept code
-follows these rules.
+The trim search runs with vctrl held at vmid, so the oscillator sits within one band step of 7.5 GHz
+and no loop is closed. Before each code, en_buf is low for 4 cycles (8 reference cycles), which
+stops the divider, and the code is set meanwhile. After en_buf returns, 4 cycles let the divider
+start, and the count difference then judges the code. A code divides when the difference holds for 32
+cycles (8 cnt edges). A silent divider trips within 6 cycles of a missing edge, and one that follows
+its drive at twice the rate trips at its second edge, so 32 cycles separate both from division. A
+code that holds division but cannot start it fails, because every code starts from a stopped divider.
+The search takes about 3.2 µs. The kept code is then started once more in the same way, and it must
+count again, or trim_fail is set. The kept code follows these rules.
 
 | Dividing codes | Kept code | trim_edge |
 |---|---|---|
@@ -67,10 +74,36 @@ follows these rules.
 | a run with failing codes on both sides | the middle of the run, rounded down | 0 |
 | none | 4, with sel = 0 and trim_fail set | 0 |
 
-Where several runs divide, the longest is used. When a count through the divider trips in run, sel
+Where several runs divide, the longest is used. The Kvco windows and the helper count on cmldiv2
+(sel = 0) while the kept code keeps the divider running. The hand-off sets sel = 1, so the sel pull
+acts together with the hand-off. When a count through the divider trips in qualify or run, sel
 returns to 0 and the count starts again. If it holds for lock_cycles, the divider is at fault:
 trim_fail is set, sel stays 0 and lock is kept. If it trips, lol is set and the logic restarts from the
 band search. A slow slip needs the full lock_cycles to show, so the recount is that long.
+
+## Hand-off
+
+The helper must bring the oscillator within the sampling loop's hold-in before the hand-off (0.66 MHz
+at tt and 1.15 MHz at ss_hot by the pd bench). The count difference cannot judge this, because it
+resolves about 1.6 % of a cnt period a µs. The flock state therefore waits for a time sized from the
+helper's model (`lepod/handoff.py`, the plant with the pump and PFD only) at its slowest case: the
+ss_hot filter (2950 Ω, 66.1 pF, 3.32 pF), a pump of 400 µA (20 % below nominal), and the lowest Kvco
+of each class of D below. The helper starts from vhi, where the Kvco count leaves vctrl, and the lock
+point lies at vwlo or vwhi. The wait is the time after which the frequency stays within 0.2 MHz of lock,
+plus 25 to 30 %.
+
+| D | Kvco class | Settling at its lowest Kvco | Wait (FLOCK_WAIT_n) |
+|---|---|---|---|
+| 721 and above | 400 MHz/V and above | 119 cycles | 160 cycles (1.28 µs) |
+| 510 to 720 | 283 to 400 MHz/V | 166 cycles | 208 cycles (1.66 µs) |
+| 360 to 509 | 200 to 283 MHz/V | 240 cycles | 304 cycles (2.43 µs) |
+| 270 to 359 | 150 to 200 MHz/V | 284 cycles | 368 cycles (2.94 µs) |
+| 180 to 269 | 100 to 150 MHz/V | 440 cycles | 560 cycles (4.48 µs) |
+| below 180 | below 100 MHz/V, down to 85 | 478 cycles | 624 cycles (4.99 µs) |
+
+`python3 -m lepod.handoff` prints the settling column, and tests/test_handoff.py fails when a wait
+falls below its settling or exceeds it by more than half. The count difference must also have held for
+128 cycles, and flock ends after 1000 cycles whatever the count.
 
 Every window has a time-out. A band or Kvco window that sees no first edge within 32 cycles, or runs
 for twice its nominal length, sends the logic to the fault state with count_fault set. The difference
@@ -134,34 +167,47 @@ line per case and simulator, then failures (failed cases) and reset_unknowns (ou
 after reset). It exits non-zero when a simulator is missing or stops before every case has reported.
 
 The plant is stepped once per reference cycle. The oscillator runs at
-f_vmid_hz[band] + kvco_hz_per_v[band]·(vctrl − vmid). The filter and phase follow the state space of
+f_vmid_hz[band] + kvco_hz_per_v[band]·(vctrl − vmid) plus the pull of the logic's state: buffer_off_pull_hz
+while en_buf is low, otherwise trim_pull_hz[trim] and, with sel = 1, sel_pull_hz. The model bench
+measures each pull at the corner against the state of its band sweep (trim 3, divider kicked) and
+the gm cell's start charge (gm_start_charge_c, the charge of its first three cycles beyond the settled
+charge), which the plant adds to the first pulse after en_gm rises. The filter and phase follow the state space of
 lepod/loopmodel.py, driven by the pump through a PFD on the feedback edges while en_cp and en_pfd are
-on (each feedback edge reaches the PFD exactly once, even when the frequency moves within a cycle), and by the sampled current of the gm cell while en_gm is on. A hold line clamps vctrl to its level.
+on (each feedback edge reaches the PFD exactly once, even when the frequency moves within a cycle), and by the gm cell while en_gm is on. The gm cell's charge per cycle follows the detector table that the
+model bench measures at the corner (detector_charge_c[gm] against detector_held_v), read at the held
+input amplitude_v·sin of the sampling phase. Beyond the table the end values hold, which is the
+detector's limit. A hold line clamps vctrl to its level.
 cnt edges come from the oscillator phase divided by 240 with sub-cycle timing. With sel = 1 and a trim
-code that does not divide, the counter chain stops, or counts at twice the rate when the divider follows
-its drive.
+code that does not divide, or with en_buf low, the counter chain stops, or counts at twice the rate when
+the divider follows its drive. A divider started with sel = 1 comes up in either phase of its output.
 
 To run a cold start on your own parameters, use
 
     python3 -m lepod.coldstart --parameters tests/cases/logic_nominal.json
 
-It prints lock_time_us (reset release to the start of the last stretch in which the phase error stays
-within 1 ps), handoff_us, band and gm, and exits non-zero when the loop has not locked within 80 µs.
-The parameter file holds exactly these fields, in SI units: f_vmid_hz (16), kvco_hz_per_v (16), vdd,
-vmid, vlo, vhi, vwlo, vwhi, icp_a, r_ohm, c1_f, c2_f, kpd_a_per_rad (4), current_limit_a (4),
-amplitude_v, pulse_s, pulse_delay_s, f_ref_hz, n, dividing_trim_codes (8 booleans) and seed.
+It prints lock_time_us, handoff_us, trim_done_us, last_change_us, band, gm, trim and sel, and exits
+non-zero when the loop has not locked within 80 µs. The run goes on until 5 µs after the last change
+of any logic output and until the last 5 µs stay within 1 ps of their median, the settled phase.
+lock_time_us runs from reset release to the start of the last stretch within 1 ps of the settled phase,
+so any state change that moves the phase by more than 1 ps extends it (`judge_lock_time` in
+lepod/judge.py, tests in tests/test_locktime.py). The parameter file holds exactly these fields, in SI
+units: f_vmid_hz (16), kvco_hz_per_v (16), vdd, vmid, vlo, vhi, vwlo, vwhi, icp_a, r_ohm, c1_f, c2_f,
+detector_held_v (rising), detector_charge_c (4 rows of its length), amplitude_v, pulse_s,
+pulse_delay_s, f_ref_hz, n, dividing_trim_codes (8 booleans), buffer_off_pull_hz, trim_pull_hz (8),
+sel_pull_hz, gm_start_charge_c (4) and seed.
 
 ## Bench cases
 
 | Case | Parameters | Checks |
 |---|---|---|
 | normal_cold_start | logic_nominal | lock time at most 30 µs, run state, lock, trim 3 with sel = 1, vctrl inside the vwin window |
+| handoff_slow, handoff_fast | 180 and 480 MHz/V, lock at 0.70 and 0.52 V, two starting phases | lock time at most 30 µs, hand-off within half the tt hold-in (0.33 MHz), sel = 1, no lol |
 | tie_above, tie_below | band 8 at 7.5 GHz ± 0.1 %, 200 MHz/V, three starting phases | band 8, lock, vctrl inside the window |
 | band_step | band 8 at 7.5 GHz + 0.35 %, 200 MHz/V | as above, and at least one phase takes the band step |
 | kvco_low, kvco_high | 180 and 420 MHz/V, four starting phases | Kvco from D within 15 %, gm as D and the true Kvco give |
 | kvco_min, kvco_max | 85 and 500 MHz/V, band 8 at 7.5 GHz − 25.35 MHz and − 1.5 MHz, starting phases that move the edges by 0 to 3 ns | as above, and gm 3 and 0 |
 | edge_drift | cnt delay swept by 7 ns peak to peak over 30 µs | lock set, no lol, no restart |
-| offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, lol and a restart |
+| offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, a recount on cmldiv2, lol and a restart |
 | divider_silent, divider_slow | counter chain stopped, or counting 0.8 of the edges | fault state with count_fault, band 15 for the slow chain |
 | trim_impossible | no code divides | trim_fail, sel = 0, lock kept, no restart |
 | trim_low_end, trim_top_end, trim_all | codes 0 to 4, 6 and 7 (failing codes follow the drive), and all | kept code and trim_edge by the rules above |
@@ -183,4 +229,7 @@ bench tests, 50 kHz steps of offset and 48 phases of each window). The cases kvc
 read within 1 % in the bench, because four starting phases seldom meet the worst alignment, which only
 the replay covers. The count assumes vhi − vlo = 0.6 V, so at 1.14 V the measured Kvco reads 10 % low.
 
-The plant has no pull from the trim code, sel or the gm enable.
+The synthetic cases share one set of pulls (vcobuf off +0.5 MHz, trim codes +0.30 to −0.76 MHz,
+sel +0.085 MHz, start charge −20 fC) and a detector table within 10 % of linear to 5 ps. The trim
+search judges each code at vmid, up to one band step from 7.5 GHz, while the model bench judges it at
+7.5 GHz.
