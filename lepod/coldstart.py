@@ -39,6 +39,7 @@ def main(argv=None):
         return 1
     print("lock_time_us = %.3f" % result["lock_time_us"])
     print("handoff_us = %.3f" % result["handoff_us"])
+    print("handoff_error_mhz = %.4f" % (result["handoff_error_hz"] / 1e6))
     if result["trim_done_us"] is not None:
         print("trim_done_us = %.3f" % result["trim_done_us"])
     print("last_change_us = %.3f" % result["last_change_us"])
