@@ -80,9 +80,12 @@ source at 3.75 GHz.
 
 ## Cold start and steps
 
-lock_time_us is the time from reset release to a phase error that stays within 1 ps. The bench
-writes the loop's parameters to coldstart.json in its folder and runs `python3 -m lepod.coldstart`
-on it when the logic is present, which closes the RTL's sequence around the plant. Without it, the
+lock_time_us is the time from reset release to the start of the last stretch in which the phase
+error stays within 1 ps of its settled value, counted past the trim search. The bench writes the
+loop's parameters to coldstart.json in its folder, with the detector table and the pulls of the
+logic's state changes that it measures at the corner (`lepod/statepull.py`: vcobuf off, each trim
+code, sel and the gm cell's start charge), and runs `python3 -m lepod.coldstart` on it when the
+logic is present, which closes the RTL's sequence around the plant. Without it, the
 bench adds the sequence's budget to hand-off (20.5 µs: bias, band search, loop gain and
 frequency lock) to the model's slowest settling from hand-off, over 32 starting phases and a
 frequency error of ±0.5 MHz, and says so in its output.
