@@ -186,8 +186,9 @@ To run a cold start on your own parameters, use
     python3 -m lepod.coldstart --parameters tests/cases/logic_nominal.json
 
 It prints lock_time_us, handoff_us, trim_done_us, last_change_us, band, gm, trim and sel, and exits
-non-zero when the loop has not locked within 80 µs. The run goes on until 5 µs after the last change
-of any logic output and until the last 5 µs stay within 1 ps of their median, the settled phase.
+non-zero when the loop has not locked within 80 µs. The run goes on until the trim search is over,
+5 µs have passed since the last change of any logic output, and the last 5 µs stay within 1 ps of
+their median, the settled phase.
 lock_time_us runs from reset release to the start of the last stretch within 1 ps of the settled phase,
 so any state change that moves the phase by more than 1 ps extends it (`judge_lock_time` in
 lepod/judge.py, tests in tests/test_locktime.py). The parameter file holds exactly these fields, in SI
