@@ -43,7 +43,7 @@ start of the last stretch within 1 ps of the settled phase.
 
 | Corner | lock_time_us | Hand-off | Error at hand-off | Run |
 |---|---|---|---|---|
-| tt | 25.62 µs | 25.48 µs | 0.0014 MHz | cold start on the parameters of /work/scratch/handoff/model_tt |
+| tt | 25.62 µs | 25.48 µs | 0.0014 MHz | model bench by hand on a79224e, run /work/scratch/handoff/model2_tt |
 
 Over seeds 2 to 6 the tt parameters gave 25.16 to 25.94 µs. A start charge of −50 fC or +50 fC in place
 of the measured −3.3 fC moved the tt lock time by less than 0.03 µs.
