@@ -9,8 +9,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
-from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_FORCE, REG_KVCO, REG_LOCK_CYCLES,
-                             REG_SETTING, Loop)
+from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_DIVIDES, REG_FORCE, REG_KVCO,
+                             REG_LOCK_CYCLES, REG_SETTING, Loop)
 from lepod.plant import CNT_CYCLES, Parameters
 
 HOLD_IN_HZ = 0.66e6
@@ -375,6 +375,35 @@ async def trim_rule(dut, name, follow_drive=False):
     check(failures, loop.controls.sel == 1, "sel is 0")
     check(failures, not loop.status.trim_fail, "trim_fail set")
     record(name, failures, loop=loop, trim=loop.controls.trim, trim_edge=loop.status.trim_edge)
+
+
+@cocotb.test()
+async def trim_hold_only(dut):
+    params = parameters("nominal")
+    loop = Loop(dut, params)
+    loop.plant.holding_codes = (0, 1, 6, 7)
+    await loop.start()
+    await loop.run(seconds=35e-6, until=lambda l: l.status.state == "flock")
+    failures = []
+    check(failures, loop.status.state == "flock", "state %s, not flock" % loop.status.state)
+    divides = await loop.read(REG_DIVIDES)
+    expected = sum(1 << code for code, ok in enumerate(params.dividing_trim_codes) if ok)
+    check(failures, divides == expected, "dividing codes %02x, expected %02x" % (divides, expected))
+    trim, edge = expected_trim(params.dividing_trim_codes)
+    check(failures, loop.controls.trim == trim, "trim %d, expected %d" % (loop.controls.trim, trim))
+    check(failures, loop.status.trim_edge == edge, "trim_edge %d" % loop.status.trim_edge)
+
+    # Every code, and the kept one once more, starts from a stopped divider
+    stops = 0
+    previous = None
+    for _, controls in loop.control_log:
+        if previous is not None and previous.en_buf and not controls.en_buf:
+            stops += 1
+        if previous is not None and controls.trim != previous.trim:
+            check(failures, not controls.en_buf, "trim stepped to %d with vcobuf on" % controls.trim)
+        previous = controls
+    check(failures, stops == 9, "%d divider stops, expected 9" % stops)
+    record("trim_hold_only", failures, loop=loop, divides=divides, stops=stops)
 
 
 @cocotb.test()

@@ -58,6 +58,7 @@ class Loop:
         self.phases_s = []
         self.sampling = []
         self.changes_s = []
+        self.control_log = []
         self.judged = None
         self.judged_cycle = None
         self.frequency_hz = None
@@ -124,6 +125,7 @@ class Loop:
         controls = Controls(**values)
         if controls != self.controls and self.reset_release_ps is not None:
             self.changes_s.append(self.us(self.now_ps) * 1e-6)
+            self.control_log.append((self.changes_s[-1], controls))
         self.controls = controls
         # Read data lags the address by a cycle, so skip a few words after a change
         word = dut.reg_rdata.value

@@ -182,6 +182,8 @@ class Plant:
         self.follow_drive = False
         self.divider_dead_after_s = None
         self.rng = rng
+        self.holding_codes = ()
+        self.spdiv_on = False
         self.buffer_on = False
         self.gm_on = False
         self._cache = {}
@@ -214,14 +216,20 @@ class Plant:
         wrapped = turns - round(turns)
         return wrapped / (self.p.n * self.p.f_ref_hz)
 
-    def dividing(self, controls, time_s):
-        if controls.sel == 0:
-            return True
+    def divider_runs(self, controls, time_s):
+        """spdiv divides at a code that starts it, or at a holding code that it reached while
+        dividing; a stopped vcobuf stops it."""
         if not controls.en_buf:
             return False
         if self.divider_dead_after_s is not None and time_s >= self.divider_dead_after_s:
             return False
-        return bool(self.p.dividing_trim_codes[controls.trim])
+        if self.p.dividing_trim_codes[controls.trim]:
+            return True
+        return self.spdiv_on and controls.trim in self.holding_codes
+
+    def dividing(self, controls, time_s):
+        self.spdiv_on = self.divider_runs(controls, time_s)
+        return controls.sel == 0 or self.spdiv_on
 
     def step(self, controls):
         p = self.p

@@ -217,6 +217,17 @@ module lepod_logic #(
     logic [3:0]  band_decided;
     logic signed [15:0] kvco_difference;
 
+    // Lock point from the two Kvco sums, against vwin's thresholds at a quarter and three
+    // quarters of the span from vlo to vhi (the bias ladder's ratios)
+    localparam int KVCO_TARGET = 22528;
+    logic signed [17:0] lock_offset;
+    logic               lock_below;
+    logic               lock_above;
+
+    assign lock_offset = 18'(sum_low) - 18'(KVCO_TARGET);
+    assign lock_below  = (lock_offset <<< 2) < 18'(kvco_difference);
+    assign lock_above  = (lock_offset <<< 2) > 18'(kvco_difference) + 18'(kvco_difference) * 18'sd2;
+
     assign band_slow       = window_sum >= (bit_index[1] ? 16'd1536 : 16'd6144);
     assign band_decided    = band_slow ? band_value : band_value & ~(4'd1 << bit_index);
     assign kvco_difference = $signed(sum_low - window_sum);
@@ -354,6 +365,16 @@ module lepod_logic #(
                                             gm_value <= 2'd0;
                                         state            <= S_FLOCK;
                                         detector_restart <= 1'b1;
+
+                                        // Step the band now when the lock point lies outside
+                                        // the window, so that the helper settles only once
+                                        if (!stepped && lock_below && band_value != 4'd0) begin
+                                            band_value <= band_value - 4'd1;
+                                            stepped    <= 1'b1;
+                                        end else if (!stepped && lock_above && band_value != 4'd15) begin
+                                            band_value <= band_value + 4'd1;
+                                            stepped    <= 1'b1;
+                                        end
                                     end
                                 end
                         endcase
@@ -427,9 +448,10 @@ module lepod_logic #(
                                     timer            <= '0;
                                     detector_restart <= 1'b1;
                                 end
+                            // The count held before the restart is still visible for a cycle
                             P_JUDGE:
-                                if ((timer >= 16'd2 && detector_trip)
-                                        || detector_held >= 16'(TRIM_WINDOW)) begin
+                                if (timer >= 16'd2
+                                        && (detector_trip || detector_held >= 16'(TRIM_WINDOW))) begin
                                     timer <= '0;
                                     if (confirming) begin
                                         // Count on cmldiv2 again for the Kvco windows

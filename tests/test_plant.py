@@ -195,3 +195,13 @@ def test_detector_table_limits_and_sign():
     assert params.detector_charge(1, 0.01) < 0 < params.detector_charge(1, -0.01)
     flipped = parameters(detector_charge_c=[[-q for q in row] for row in params.detector_charge_c])
     assert flipped.detector_charge(1, 0.01) < 0 < flipped.detector_charge(1, -0.01)
+
+
+def test_holding_code_needs_a_running_divider():
+    print("a code that holds division but cannot start it divides only when reached while dividing")
+    plant = Plant(parameters(f_vmid_hz=exact_bands()), start_cycles=0.5)
+    plant.holding_codes = (6,)
+    assert len(collect(plant, running(sel=1, trim=5), 100)) > 0
+    assert len(collect(plant, running(sel=1, trim=6), 100)) > 0
+    assert collect(plant, running(sel=1, trim=6, en_buf=0), 10) == []
+    assert collect(plant, running(sel=1, trim=6), 100) == []
