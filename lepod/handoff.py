@@ -5,9 +5,10 @@ from pathlib import Path
 
 from lepod.plant import Controls, Parameters, Plant
 
-# The helper's slowest case: the ss_hot filter, the pump 20 % below its 500 uA, and in each
-# class of the Kvco count D the lowest Kvco of the class (doc/logic.md)
-SLOWEST = {"icp_a": 400e-6, "r_ohm": 2950.0, "c1_f": 66.1e-12, "c2_f": 3.32e-12}
+# The helper's slowest case. Its decay rate goes as R·Icp·Kvco, so the ff_cold filter with the
+# least R, the pump 5 % below the least current the model bench measured at the three corners
+# (503 uA at ff_cold), and in each class of the Kvco count D the lowest Kvco of the class
+SLOWEST = {"icp_a": 480e-6, "r_ohm": 2447.0, "c1_f": 54.05e-12, "c2_f": 2.722e-12}
 CLASS_KVCO = [400e6, 283e6, 200e6, 150e6, 100e6, 85e6]
 LOCK_POINTS = ("vwlo", "vwhi")
 STARTS = (0.0, 15.1)

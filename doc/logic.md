@@ -17,9 +17,9 @@ of clk125, so each rising edge is placed within 4 ns.
 | bias | 0 | en_bias on, rst high, hold at vmid | 125 cycles (1 µs) |
 | band | 1 | binary search on band[3:0], hold at vmid, sel = 0 | four windows done |
 | trim | 6 | hold at vmid, sel = 1, every code started and counted, then the kept code started again | the kept code counts, or trim_fail |
-| kvco | 2 | hold at vlo, then vhi, sel = 0, 0.8 µs of settling and one window each | both windows done |
+| kvco | 2 | hold at vlo, then vhi, sel = 0, 0.8 µs of settling and one window each | both windows done, with one band step when the lock point lies outside the window |
 | flock | 3 | hold off, en_cp and en_pfd on, sel = 0 | the wait for the Kvco class has passed and the count difference has held for 1 µs, or 8 µs pass |
-| vwin | 4 | low or high read once | one band step toward the rail, or hand-off |
+| vwin | 4 | low or high read once | one band step toward the rail if none was taken, or hand-off |
 | qualify | 5 | cp and pfd off, gm cell on, sel = 1 unless trim_fail | lock after lock_cycles without a trip; a trip through the divider goes to recheck, a trip on cmldiv2 sets lol |
 | run | 7 | lock watched | a trip |
 | recheck | 8 | sel = 0 and a new count | lock_cycles without a trip (divider fault, lock set), or a trip (lol) |
@@ -44,6 +44,13 @@ sets gm as follows.
 | 510 to 720 | 283 to 400 MHz/V | 1 |
 | 721 and above | 400 MHz/V and above | 0 |
 
+The two sums also place the lock point. With S_lo the sum at vlo and 22528 (8·P·N) the sum at
+7.5 GHz, the lock point lies (S_lo − 22528)/D of the way from vlo to vhi. vwin's thresholds sit at a
+quarter and three quarters of that span, because the bias ladder sets all five levels. When
+4·(S_lo − 22528) is below D, the band steps down by one, and when it is above 3·D, up by one, before
+the helper starts. The helper then settles once, and the vwin state only confirms the window, with
+no second step.
+
 The Kvco windows are long because the cnt period is close to eight stamps. Near 7.5 GHz every edge
 then falls at almost the same point of the 4 ns grid, the stamp errors no longer average out, and one
 grid step can move a whole sum by up to P. Only the slide of the edges across the grid over the window
@@ -63,7 +70,7 @@ start, and the count difference then judges the code. A code divides when the di
 cycles (8 cnt edges). A silent divider trips within 6 cycles of a missing edge, and one that follows
 its drive at twice the rate trips at its second edge, so 32 cycles separate both from division. A
 code that holds division but cannot start it fails, because every code starts from a stopped divider.
-The search takes about 3.2 µs. The kept code is then started once more in the same way, and it must
+The search takes about 3 µs. The kept code is then started once more in the same way, and it must
 count again, or trim_fail is set. The kept code follows these rules.
 
 | Dividing codes | Kept code | trim_edge |
@@ -86,20 +93,21 @@ band search. A slow slip needs the full lock_cycles to show, so the recount is t
 The helper must bring the oscillator within the sampling loop's hold-in before the hand-off (0.66 MHz
 at tt and 1.15 MHz at ss_hot by the pd bench). The count difference cannot judge this, because it
 resolves about 1.6 % of a cnt period a µs. The flock state therefore waits for a time sized from the
-helper's model (`lepod/handoff.py`, the plant with the pump and PFD only) at its slowest case: the
-ss_hot filter (2950 Ω, 66.1 pF, 3.32 pF), a pump of 400 µA (20 % below nominal), and the lowest Kvco
-of each class of D below. The helper starts from vhi, where the Kvco count leaves vctrl, and the lock
-point lies at vwlo or vwhi. The wait is the time after which the frequency stays within 0.2 MHz of lock,
-plus 25 to 30 %.
+helper's model (`lepod/handoff.py`, the plant with the pump and PFD only) at its slowest case. The
+helper's decay rate goes as R·Icp·Kvco, so that case takes the ff_cold filter (2447 Ω, 54.05 pF,
+2.722 pF), a pump of 480 µA (5 % below the least of 503 to 548 µA that the model bench measured at tt,
+ss_hot and ff_cold), and the lowest Kvco of each class of D below. The helper starts from vhi, where
+the Kvco count leaves vctrl, and the lock point lies at vwlo or vwhi. The wait is the time after which
+the frequency stays within 0.2 MHz of lock, plus 18 to 40 %.
 
 | D | Kvco class | Settling at its lowest Kvco | Wait (FLOCK_WAIT_n) |
 |---|---|---|---|
-| 721 and above | 400 MHz/V and above | 119 cycles | 160 cycles (1.28 µs) |
-| 510 to 720 | 283 to 400 MHz/V | 166 cycles | 208 cycles (1.66 µs) |
-| 360 to 509 | 200 to 283 MHz/V | 240 cycles | 304 cycles (2.43 µs) |
-| 270 to 359 | 150 to 200 MHz/V | 284 cycles | 368 cycles (2.94 µs) |
-| 180 to 269 | 100 to 150 MHz/V | 440 cycles | 560 cycles (4.48 µs) |
-| below 180 | below 100 MHz/V, down to 85 | 478 cycles | 624 cycles (4.99 µs) |
+| 721 and above | 400 MHz/V and above | 114 cycles | 160 cycles (1.28 µs) |
+| 510 to 720 | 283 to 400 MHz/V | 177 cycles | 208 cycles (1.66 µs) |
+| 360 to 509 | 200 to 283 MHz/V | 250 cycles | 304 cycles (2.43 µs) |
+| 270 to 359 | 150 to 200 MHz/V | 294 cycles | 368 cycles (2.94 µs) |
+| 180 to 269 | 100 to 150 MHz/V | 442 cycles | 560 cycles (4.48 µs) |
+| below 180 | below 100 MHz/V, down to 85 | 481 cycles | 624 cycles (4.99 µs) |
 
 `python3 -m lepod.handoff` prints the settling column, and tests/test_handoff.py fails when a wait
 falls below its settling or exceeds it by more than half. The count difference must also have held for
