@@ -531,14 +531,14 @@ a run before it was recorded.
      - high
      - The plant takes the measured pull of every state change and the cold start runs through
        the trim search.
-     - Met at tt. The trim search runs at vmid after the band search, before the Kvco count, with
-       the divider stopped by vcobuf and restarted at each code, so no state change follows the
-       hand-off. The plant takes the model bench's pulls at the corner (vcobuf off +168.7 MHz, trim
-       codes up to +5.5 MHz against code 3, sel +0.029 MHz at tt) and the gm cell's start charge,
-       and the cold start runs to the end of the trim search: 25.62 us at tt against 71.8 us for
-       the previous sequence around the same plant (RTL in Icarus around the plant, model bench
-       parameters of run /work/scratch/handoff/model_tt, schematic;
-       doc/notes/logic-handoff-trim.md).
+     - Met at tt and ss_hot. The trim search runs at vmid after the band search, before the
+       Kvco count, with the divider stopped by vcobuf and restarted at each code, so no state
+       change follows the hand-off. The plant takes the model bench's pulls at the corner (vcobuf
+       off +168.7 MHz, trim codes up to +5.5 MHz against code 3, sel +0.029 MHz at tt) and the gm
+       cell's start charge, and the cold start runs to the end of the trim search: 26.49 and
+       26.30 us at tt and ss_hot, against 71.8 us for the previous sequence around the same
+       plant at tt (RTL in Icarus around the plant, parameters of the model bench runs
+       /work/scratch/handoff/model2_<corner>, schematic; doc/notes/logic-handoff-trim.md).
    * - 43
      - Hand-off by a 1 us timer left 1.33 MHz of error at a Kvco of 180 MHz/V, past the measured
        hold-in.
@@ -548,7 +548,7 @@ a run before it was recorded.
      - Met in the plant. The helper waits a time sized from the plant at the slowest helper for
        the lowest Kvco of each class of the Kvco count (doc/logic.md), and the plant reads the
        detector table measured at the corner. The logic bench cases at 180 and 480 MHz/V hand off
-       within 0.005 MHz of lock and lock at 26.9 and 25.6 us, where the previous wait handed off
+       within 0.012 MHz of lock and lock at 27.5 and 26.2 us, where the previous wait handed off
        2.74 MHz off at 180 MHz/V.
    * - 44
      - vcobuf's cascode sits in triode at ss_hot and its stack loses 28 % of the set current.
