@@ -219,6 +219,7 @@ sel_pull_hz, gm_start_charge_c (4) and seed.
 | offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, a recount on cmldiv2, lol and a restart |
 | divider_silent, divider_slow | counter chain stopped, or counting 0.8 of the edges | fault state with count_fault, band 15 for the slow chain |
 | trim_impossible | no code divides | trim_fail, sel = 0, lock kept, no restart |
+| trim_hold_only | codes 0, 1, 6 and 7 hold division but do not start | dividing codes 2 to 5 read back, kept code 3, nine divider stops, the code changed only while vcobuf is off |
 | trim_low_end, trim_top_end, trim_all | codes 0 to 4, 6 and 7 (failing codes follow the drive), and all | kept code and trim_edge by the rules above |
 | divider_fault_in_run | divider stops after the trim | trim_fail, sel = 0, lock kept, no restart |
 | lock_lost_in_run | 0.5 % offset after the trim | recheck, lol and a restart, no trim_fail |
