@@ -3,7 +3,8 @@
 The logic in rtl/ runs on clk125 (the reference divided by 2) and brings the loop from reset to lock.
 After reset it holds the bias on for 1 µs with the dividers in reset. It then searches the oscillator
 band with vctrl held at vmid, searches the divider trim through sel = 1 at the same vctrl, measures
-Kvco at vlo and vhi to choose the gm code, lets the frequency-locked helper settle for a wait sized
+Kvco at vlo and vhi to choose the gm code and place the lock point against the window, steps the
+band once if that point lies outside it, lets the frequency-locked helper settle for a wait sized
 from that Kvco, checks vctrl against the vwin thresholds, and hands over to the sampling loop with
 sel = 1. It then qualifies and watches lock. No state change follows the hand-off in a normal start.
 
