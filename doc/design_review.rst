@@ -531,13 +531,13 @@ a run before it was recorded.
      - high
      - The plant takes the measured pull of every state change and the cold start runs through
        the trim search.
-     - Met at tt and ss_hot. The trim search runs at vmid after the band search, before the
+     - Met at every corner. The trim search runs at vmid after the band search, before the
        Kvco count, with the divider stopped by vcobuf and restarted at each code, so no state
        change follows the hand-off. The plant takes the model bench's pulls at the corner (vcobuf
        off +168.7 MHz, trim codes up to +5.5 MHz against code 3, sel +0.029 MHz at tt) and the gm
-       cell's start charge, and the cold start runs to the end of the trim search: 26.49 and
-       26.30 us at tt and ss_hot, against 71.8 us for the previous sequence around the same
-       plant at tt (RTL in Icarus around the plant, parameters of the model bench runs
+       cell's start charge, and the cold start runs to the end of the trim search: 26.49, 26.30
+       and 26.96 us at tt, ss_hot and ff_cold, against 71.8 us for the previous sequence around
+       the same plant at tt (RTL in Icarus around the plant, parameters of the model bench runs
        /work/scratch/handoff/model2_<corner>, schematic; doc/notes/logic-handoff-trim.md).
    * - 43
      - Hand-off by a 1 us timer left 1.33 MHz of error at a Kvco of 180 MHz/V, past the measured

@@ -57,7 +57,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
 | Jitter at 3.75 GHz, with and without the reference | 0.125, 0.070 ps | 0.132, 0.086 ps | 0.120, 0.067 ps | at most 1.5 ps | model bench, CI's run of 825a12e, an estimate |
 | Bandwidth, phase margin | 4.62 MHz, 63.4 deg | 4.12 MHz, 63.3 deg | 3.96 MHz, 62.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of 825a12e; the filter alone, without the oscillator's tuning path (finding 41) |
-| Cold-start lock time, trim search included | 26.49 us | 26.30 us | not rerun | at most 30 us | the RTL in Icarus around the plant, on the detector table and state pulls that the model bench measured at the corner (runs /work/scratch/handoff/model2_<corner> of a79224e by hand, whose own cold start read 25.62 and 25.72 us before a fault in the trim judgement was fixed); CI's run of 825a12e read 23.28, 23.25 and 23.04 us before the trim search was counted |
+| Cold-start lock time, trim search included | 26.49 us | 26.30 us | 26.96 us | at most 30 us | the RTL in Icarus around the plant, on the detector table and state pulls that the model bench measured at the corner (runs /work/scratch/handoff/model2_<corner> of a79224e by hand, whose own cold start read 25.62, 25.72 and 25.81 us before a fault in the trim judgement was fixed); CI's run of 825a12e read 23.28, 23.25 and 23.04 us before the trim search was counted |
 | Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -59.0, -63.9, -42.4 dBc | -55.7, -65.3, -42.0 dBc (ripple miss) | -62.8, -68.9, -43.1 dBc | at most -42 dBc | spur bench, CI's run of 825a12e, referred to 3.75 GHz |
 | Power, transistor deck | 21.3 mW | | | at most 36 mW | power bench, CI's run of 825a12e, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |

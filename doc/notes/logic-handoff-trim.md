@@ -7,9 +7,9 @@ saw the trim search, which came after qualification and stepped the code while t
 step pulls the oscillator while the sampling loop holds it. With the pulls that the model bench now
 measures at tt (run /work/scratch/handoff/model_tt, schematic), the sequence of the previous logic
 around the same plant, run on to the end of its trim search, locked at 71.8 µs (hand-off at 22.8 µs,
-last state change at 75.0 µs). The pulls are large. Disabling vcobuf moves the tank by +168.7 MHz at
-tt and +161.4 MHz at ss_hot, because its input capacitance leaves the tank, and the trim codes move it
-by up to +5.5 MHz against code 3 at tt.
+last state change at 75.0 µs). The pulls are large. Disabling vcobuf moves the tank by +168.7, +161.4
+and +164.3 MHz at tt, ss_hot and ff_cold, because its input capacitance leaves the tank, and the trim
+codes move it by up to +5.5 MHz at tt and +6.5 MHz at ff_cold against code 3.
 
 The same search could keep a code that holds division but cannot start it, because the divider was
 never stopped between codes.
@@ -55,12 +55,13 @@ to 27.5 µs.
 
 The cold starts below are the RTL of the final logic in Icarus around the plant, on the parameters
 that the model bench measured at the corner (schematic). The model bench runs themselves ran the
-logic of a79224e, with the search's judgement fault above, and read 25.62 and 25.72 µs.
+logic of a79224e, with the search's judgement fault above, and read 25.62, 25.72 and 25.81 µs.
 
 | Corner | lock_time_us | Hand-off | Error at hand-off | Parameters from |
 |---|---|---|---|---|
 | tt | 26.49 µs | 26.35 µs | −0.0035 MHz | /work/scratch/handoff/model2_tt |
 | ss_hot | 26.30 µs | 25.99 µs | 0.0000 MHz | /work/scratch/handoff/model2_ss_hot |
+| ff_cold | 26.96 µs | 26.51 µs | −0.0022 MHz | /work/scratch/handoff/model2_ff_cold |
 
 The logic bench cases handoff_slow and handoff_fast (180 and 480 MHz/V, detector table within 10 %
 of linear to 5 ps, Icarus and Verilator) hand off within 0.012 MHz of lock and lock at 27.5 and
@@ -70,7 +71,8 @@ Over seeds 2 to 6 the tt parameters gave 25.16 to 25.94 µs with the logic of a7
 of −50 fC or +50 fC in place of the measured −3.3 fC moved the tt lock time by less than 0.03 µs.
 
 The start charge of the model bench (the gm cell behind the sampler on an ideal 7.5 GHz sine at the
-code's charge zero) is −3.1 to −3.8 fC at tt and −0.9 to −1.9 fC at ss_hot, smaller than the −20.8 fC
+code's charge zero) is −3.1 to −3.8 fC at tt, −0.9 to −1.9 fC at ss_hot and −1.4 fC at gm 0 at
+ff_cold, smaller than the −20.8 fC
 that the loop bench reads in its transistor runs over three cycles, phase-dependent part included.
 The plant moves the frequency at once at each state change, while the tank settles over tens of ns
 after vcobuf restarts. Both act before the hand-off or are covered by the sensitivity above. The
