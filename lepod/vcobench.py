@@ -52,6 +52,10 @@ KVCO_SPAN = 0.1
 # Least peak differential amplitudes that count as oscillation and as division
 LEAST_SWING = 0.3
 LEAST_DIVIDER_SWING = 0.1
+# Largest gate voltage of the lv devices, SG13G2 Process Specification, sections 2.1 and 2.2
+# (VGS at most 1.65 V at 125 C)
+LV_RATING = 1.65
+BANK_BITS = 4
 
 
 class BenchError(RuntimeError):
@@ -142,6 +146,38 @@ def worst_pull(pulls):
         raise BenchError("a pull is missing")
     name = list(pulls)[int(np.argmax(np.abs(values)))]
     return float(abs(pulls[name])), name
+
+
+def largest_difference(pairs):
+    """Largest magnitude of a - b over every pair of waveforms (a, b)."""
+    if not pairs:
+        raise BenchError("no waveforms to compare")
+    largest = 0.0
+    for first, second in pairs:
+        first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+        if first.shape != second.shape or first.size == 0:
+            raise BenchError("waveforms of a pair must have the same, non-zero length")
+        difference = np.abs(first - second)
+        if not np.all(np.isfinite(difference)):
+            raise BenchError("a waveform holds a non-finite sample")
+        largest = max(largest, float(difference.max()))
+    return largest
+
+
+def bank_pairs(raw, last):
+    """Plate and gate waveforms of every bank switch over the samples in last."""
+    pairs = []
+    for bit in range(BANK_BITS):
+        gate = raw["v(xvco.on%d)" % bit][last]
+        pairs += [(raw["v(xvco.plate%d%s)" % (bit, side)][last], gate) for side in "pn"]
+    return pairs
+
+
+def pair_pairs(raw, last, vdd):
+    """Gate-drain and gate-source waveforms of the oscillator's NMOS and PMOS pairs."""
+    tp, tn, tail = raw["v(tp)"][last], raw["v(tn)"][last], raw["v(xvco.tail)"][last]
+    supply = np.full(tp.shape, vdd)
+    return [(tp, tn), (supply, tp), (supply, tn), (tp, tail), (tn, tail)]
 
 
 def trap_corrected(frequency, step):
@@ -252,7 +288,10 @@ def testbench(includes, vdd, temp=None, trim=BAND_SEARCH_TRIM, divider_kick=True
 def control(runs, vdd):
     """Control lines that run each transient and write its raw file."""
     lines = [".control", "set num_threads=1", "set norefvalue",
-             "save v(tp) v(tn) v(dp) v(dn) v(vctrl) v(xvco.vtune) i(vdd) i(vbuf)"]
+             "save v(tp) v(tn) v(dp) v(dn) v(vctrl) v(xvco.vtune) v(xvco.tail) i(vdd) i(vbuf) "
+             + " ".join("v(xvco.plate%d%s)" % (bit, side) for bit in range(BANK_BITS)
+                        for side in "pn")
+             + " " + " ".join("v(xvco.on%d)" % bit for bit in range(BANK_BITS))]
     for run in runs:
         supply = run.vdd if run.vdd is not None else vdd
         levels = {"vdd": supply, "vbuf": supply, "ven_gm": supply * run.en_gm,
@@ -273,6 +312,8 @@ class Result:
     frequency: float
     swing: float
     supply_ma: float
+    bank_stress: float
+    pair_stress: float
     raw: object = None
 
 
@@ -321,7 +362,10 @@ class Bench:
         frequency = frequency_between(rising, begin, stop)
         last = time >= begin
         supply = -float(np.mean(raw["i(vdd)"][last])) * 1e3
-        return Result(frequency, swing, supply, raw if keep else None)
+        vdd = run.vdd if run.vdd is not None else self.vdd
+        bank = largest_difference(bank_pairs(raw, last))
+        pair = largest_difference(pair_pairs(raw, last, vdd))
+        return Result(frequency, swing, supply, bank, pair, raw if keep else None)
 
 
 def sweep(bench, vlow, vmid, vhigh):
@@ -471,7 +515,7 @@ def measure_all(bench, figures, extra=False):
     vlow, vmid, vhigh = EDGE, vdd / 2, vdd - EDGE
 
     # Sweep every band at the three control voltages
-    table, swings, _ = sweep(bench, vlow, vmid, vhigh)
+    table, swings, sweep_results = sweep(bench, vlow, vmid, vhigh)
     flow = np.array([trap_corrected(f, SWEEP_STEP) for f in table["low"]])
     fmid = np.array([trap_corrected(f, SWEEP_STEP) for f in table["mid"]])
     fhigh = np.array([trap_corrected(f, SWEEP_STEP) for f in table["high"]])
@@ -495,6 +539,15 @@ def measure_all(bench, figures, extra=False):
             Run("push_high", v75, band, vdd=vdd + PUSH_DELTA)]
     log("band %d holds 7.5 GHz at %.3f V; Kvco and pushing runs" % (band, v75))
     results = bench.simulate("states", runs)
+
+    # Compare the largest voltages across the bank switches and the pair with the kit's rating
+    everything = list(sweep_results.values()) + list(results.values())
+    figures["bank_stress_v"] = max(result.bank_stress for result in everything)
+    figures["pair_stress_v"] = max(result.pair_stress for result in everything)
+    for name in ("bank", "pair"):
+        value = figures["%s_stress_v" % name]
+        log("%s stress %.3f V, %s the %.2f V rating of the lv devices" % (
+            name, value, "within" if value <= LV_RATING else "over", LV_RATING))
     kvco = (results["kvco_above"].frequency - results["kvco_below"].frequency) / (above - below)
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["pushing_mhz_per_v"] = (results["push_high"].frequency

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from lepod.vcobench import (BenchError, band_figures, band_holding, chosen_trim, control_for,
-                            divides, drift_at, frequency_between, points_needed, settle_error,
+from lepod.vcobench import (LV_RATING, BenchError, band_figures, band_holding, bank_pairs,
+                            chosen_trim, control_for, divides, drift_at, frequency_between,
+                            largest_difference, pair_pairs, points_needed, settle_error,
                             stopping_code, thresholds, trap_corrected, window_margin,
                             windowed_frequency, worst_pull)
 
@@ -380,3 +381,86 @@ def test_no_stopping_code_where_every_code_starts():
 def test_stopping_code_needs_a_whole_table_and_a_dividing_trim(dividing, trim):
     with pytest.raises(BenchError):
         stopping_code(dividing, trim)
+
+
+# Voltage across the bank switches and the pair
+
+def tank_record(vdd=1.2, swing=0.4, common=0.67, tail=0.2, off_bits=(3, 1), plate=1.2,
+                plate_swing=0.35):
+    """A tank at 7.5 GHz with the bank's off bits parked at plate and its on bits at 0 V."""
+    time = np.linspace(0, 1e-9, 2001)
+    phase = 2 * np.pi * 7.5e9 * time
+    raw = {"time": time,
+           "v(tp)": common + swing * np.sin(phase),
+           "v(tn)": common - swing * np.sin(phase),
+           "v(xvco.tail)": np.full(time.size, tail)}
+    for bit in range(4):
+        off = bit in off_bits
+        raw["v(xvco.on%d)" % bit] = np.full(time.size, 0.0 if off else vdd)
+        level, ripple = (plate, plate_swing) if off else (0.0, 0.02)
+        raw["v(xvco.plate%dp)" % bit] = level + ripple * np.sin(phase)
+        raw["v(xvco.plate%dn)" % bit] = level - ripple * np.sin(phase)
+    return raw
+
+
+def test_rating_is_the_kits_gate_limit():
+    assert LV_RATING == pytest.approx(1.65)
+
+
+def test_largest_difference_takes_the_worst_pair():
+    print("the worst pair and the sign-free peak set the stress")
+    time = np.linspace(0, 1, 101)
+    quiet = (np.zeros(101), 0.1 * np.ones(101))
+    loud = (0.2 * np.ones(101), 0.2 + 1.3 * np.sin(2 * np.pi * time))
+    assert largest_difference([quiet, loud]) == pytest.approx(1.3, rel=1e-3)
+    assert largest_difference([quiet]) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("broken", ["empty", "length", "nan"])
+def test_largest_difference_fails_on_bad_records(broken):
+    pairs = {"empty": [],
+             "length": [(np.zeros(3), np.zeros(4))],
+             "nan": [(np.array([0.0, np.nan]), np.zeros(2))]}[broken]
+    with pytest.raises(BenchError):
+        largest_difference(pairs)
+
+
+def test_bank_stress_of_plates_parked_at_the_supply():
+    print("off plates at vdd with 0.35 V of swing stand 1.55 V from their grounded gate")
+    raw = tank_record()
+    last = raw["time"] >= 0
+    assert largest_difference(bank_pairs(raw, last)) == pytest.approx(1.55, abs=2e-3)
+
+
+def test_bank_stress_follows_the_plate_level():
+    print("parking the off plates at 0.6 vdd takes 0.48 V off the stress")
+    raw = tank_record(plate=0.72, off_bits=(0, 1, 2, 3))
+    last = raw["time"] >= 0
+    assert largest_difference(bank_pairs(raw, last)) == pytest.approx(1.07, abs=2e-3)
+
+
+def test_bank_stress_of_an_on_bit_is_its_gate_voltage():
+    raw = tank_record(off_bits=())
+    last = raw["time"] >= 0
+    assert largest_difference(bank_pairs(raw, last)) == pytest.approx(1.22, abs=2e-3)
+
+
+def test_bank_stress_reads_only_the_window():
+    raw = tank_record(plate=0.72, off_bits=(0, 1, 2, 3))
+    raw["v(xvco.plate1n)"][:100] = 3.0
+    last = raw["time"] >= raw["time"][200]
+    assert largest_difference(bank_pairs(raw, last)) == pytest.approx(1.07, abs=2e-3)
+
+
+def test_pair_stress_of_a_wide_swing_is_its_gate_drain_voltage():
+    print("0.55 V a side gives 1.1 V from gate to drain")
+    raw = tank_record(swing=0.55, common=0.75, tail=0.3)
+    last = raw["time"] >= 0
+    assert largest_difference(pair_pairs(raw, last, 1.2)) == pytest.approx(1.1, abs=2e-3)
+
+
+def test_pair_stress_counts_the_pmos_gate_source_voltage():
+    print("a low common mode puts the PMOS gate 1.2 V below the supply")
+    raw = tank_record(swing=0.3, common=0.3, tail=0.0)
+    last = raw["time"] >= 0
+    assert largest_difference(pair_pairs(raw, last, 1.5)) == pytest.approx(1.5, abs=2e-3)
