@@ -119,7 +119,9 @@ def bank_areas(lines):
         plates = {switches[0][0], switches[0][2]}
         biased = {nodes[1] for name, nodes, model, _ in parts
                   if model == "rppd" and nodes[0] in plates}
-        assert biased == {band}, "the plates of %s are biased from %s" % (band, biased)
+        # Off plates are held by a divider from the band line to vss
+        assert band in biased and biased <= {band, "vss"}, \
+            "the plates of %s are biased from %s" % (band, biased)
         areas[bit] = sum(float(values["w"]) * float(values["l"]) * 1e12
                          for _, nodes, model, values in parts
                          if model == "cap_cmim" and set(nodes) & plates

@@ -17,7 +17,7 @@ T {about 40 fF across the tank, sets band 8 near 7.5 GHz at tt} 340 -620 0 0 0.2
 T {Bank: a bit at 0 puts its pair of MIMs across the tank} 560 -360 0 0 0.2 0.2 {}
 T {LSB 4.5 um square, about 30 fF per side, upper bits trimmed to binary steps. Areas are 0.7 of the first bank, so the bands span about 7.0 to 8.0 GHz at tt.} 560 -330 0 0 0.2 0.2 {}
 T {switch width scales with its MIM} 560 -60 0 0 0.2 0.2 {}
-T {21 kOhm rppd holds the plates at vss (in) or vdd (out)} 560 100 0 0 0.2 0.2 {}
+T {21 kOhm rppd holds the plates at vss (in) or, with the 31 kOhm to vss below, at 0.6 vdd (out)} 560 100 0 0 0.2 0.2 {}
 T {bit inverters drive the switch gates} 560 400 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -1000 0 0 {name=p1 lab=tp}
 C {iopin.sym} -900 -970 0 0 {name=p2 lab=tn}
@@ -664,3 +664,84 @@ C {lab_pin.sym} 2100 -1000 0 0 {name=lv68 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2200 -1030 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 2200 -1060 0 0 {name=lv69 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2200 -1000 0 0 {name=lv70 sig_type=std_logic lab=vss}
+T {Off plates sit at 0.6 vdd, so the tank swing leaves them above vss and within the 1.65 V gate rating} 560 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R31
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 470 0 0 {name=l300 sig_type=std_logic lab=plate3p}
+C {lab_pin.sym} 600 530 0 0 {name=l301 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=R32
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 700 470 0 1 {name=l302 sig_type=std_logic lab=plate3n}
+C {lab_pin.sym} 700 530 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R33
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 470 0 0 {name=l304 sig_type=std_logic lab=plate2p}
+C {lab_pin.sym} 900 530 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=R34
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1000 470 0 1 {name=l306 sig_type=std_logic lab=plate2n}
+C {lab_pin.sym} 1000 530 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=R35
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1200 470 0 0 {name=l308 sig_type=std_logic lab=plate1p}
+C {lab_pin.sym} 1200 530 0 0 {name=l309 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=R36
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1300 470 0 1 {name=l310 sig_type=std_logic lab=plate1n}
+C {lab_pin.sym} 1300 530 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R37
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 470 0 0 {name=l312 sig_type=std_logic lab=plate0p}
+C {lab_pin.sym} 1500 530 0 0 {name=l313 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=R38
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1600 470 0 1 {name=l314 sig_type=std_logic lab=plate0n}
+C {lab_pin.sym} 1600 530 0 1 {name=l315 sig_type=std_logic lab=vss}
