@@ -543,14 +543,20 @@ a run before it was recorded.
      - vcobuf's cascode sits in triode at ss_hot and its stack loses 28 % of the set current.
      - high
      - Take the diode Vsg out of the DC stack and print Vds - Vdsat of the stack.
-     - Open, pending as vcobuf_ct_swing.
+     - Met at rest. vcobuf is a two-device push-pull stack with no tail and no cascode, and
+       its operating-point testbench prints Vds - Vdsat of 0.259 and 0.380 V at ss_hot and
+       0.314 and 0.491 V at slow-cold for M8 and M10 (schematic). ct stays below 0.6 V, pending
+       as vcobuf_ct_swing.
    * - 45
      - Off bank switches see about 1.6 V from plate to gate, and no figure is checked against
        the kit's rating.
      - medium
      - Print the largest plate and gate-drain voltages at ff_cold against the rating, and move
        off plates where they exceed it.
-     - Open.
+     - Met for the oscillator. Off bank plates are held at 0.6 vdd, and the vco bench prints
+       bank_stress_v of 1.234, 1.205 and 1.314 V and pair_stress_v of 1.090, 1.069 and 1.082 V at
+       tt, ss_hot and ff_cold against the kit's 1.65 V (SG13G2 Process Specification, sections
+       2.1 and 2.2). The divider's trim bank and pair are not yet printed against it.
    * - 46
      - The sampler's off switches conduct at the tank's trough at fast-hot-low, and the hold
        droops about 4 mV.

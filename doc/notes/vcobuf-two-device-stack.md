@@ -31,13 +31,32 @@ An off bank bit's plates were held at vdd through the 21 kOhm rppd from the band
 
 ## Results
 
-RESULTS
+Every figure below comes from the vco bench with `--extra` on the committed schematic (runs /work/scratch/vcobuf/vco_tt, vco_ss_hot and vco_ff_cold).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lowest and highest frequency | 7.082, 8.016 GHz | 7.089, 8.119 GHz | 7.068, 7.908 GHz | at most 7.35, at least 7.65 GHz |
+| Least band overlap | 272 % | 210 % | 349 % | at least 30 % |
+| Band and vctrl at 7.5 GHz | 7, 0.613 V | 6, 0.593 V | 8, 0.646 V | |
+| Dividing trim codes, code kept | 0 to 7, 4 | 0 to 4, 3 | 0 to 7, 4 | |
+| bank_stress_v | 1.234 V | 1.205 V | 1.314 V | 1.65 V |
+| pair_stress_v | 1.090 V | 1.069 V | 1.082 V | 1.65 V |
+| Pull of a stopped divider | not measured | +0.096 MHz (code 7) | not measured | 0.15 MHz |
+| Pull of the gm cell's enable, of sel | -0.003, +0.029 MHz | 0.000, +0.052 MHz | +0.016, +0.106 MHz | 0.15 MHz |
+| Error 10 ns after start | 4.67 MHz (miss) | 1.07 MHz (miss) | 5.95 MHz (miss) | 0.5 MHz |
+| Drift of the band, window margin | -102.1, -48.8 MHz (miss) | -77.1, -16.1 MHz (miss) | -110.6, -49.7 MHz (miss) | margin at least 0 |
+
+The bank now stands 0.29 to 0.36 V inside the rating, and the band rows hold. Settling after start is worse than with the cascoded buffer (2.33, 0.27 and 3.61 MHz in the run of 49202da), because the class AB current rises with the swing as the tank starts and the self-biased gate of M10 follows it. The drift's window margin improved by 20 to 35 MHz but still misses.
+
+With the divider running at the kept code in the same circuit, ct is 0.541, 0.515 and 0.601 V peak at tt, ss_hot and ff_cold, and the buffer takes 4.50, 4.03 and 5.17 mA (reference runs of 18 ns, runs /work/scratch/vcobuf/ct_<corner>), against 0.43 to 0.45 V before. ct still misses the plan's 0.6 V at tt and ss_hot, and ff_cold runs 3 % over the 5 mA budget.
 
 ## Reverse isolation
 
 The stopped-divider pull reads the oscillator with the divider running at the kept trim code against the divider started unkicked at the farthest code that did not start in the trim search. It is measured only where such a code exists.
 
-ISOLATION
+At ss_hot the divider stopped at code 7 pulls the oscillator by +0.096 MHz against the running divider at code 3, within the 0.15 MHz allowed. At tt and ff_cold every trim code starts the divider, so no code that the trim search can set stops it and the pull cannot be measured there. The pull rests on the balance of C8 and C9 against the overlap charge of M8 and M10, which the attempts below show moves by about 0.02 MHz per um2 of C8, so the figure is not yet shown to hold at the other corners.
+
+The stopped-divider pull stays in `--extra`. It needs the trim search (116 to 157 s of CPU) and two 18 ns runs on top of the 7 minutes of the band rows, about half as much again.
 
 ## Attempts
 
