@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lepod import deck, divjudge
+from lepod import deck, divjudge, divstress
 from lepod.measure import MeasureError
 from lepod.ports import PORTS
 from lepod.rawfile import read_raw
@@ -37,6 +37,19 @@ OSC_BAND = 8
 OSC_STOP = 7e-9
 OSC_FROM = 4e-9
 
+# Oscillator-driven points: the low and high points are aimed this far beyond the row's
+# frequencies, because the trap-corrected reading still runs about 1.6 MHz low, and each is
+# accepted within its span beyond them
+AIM_BEYOND = 10e6
+ACCEPT_SPAN = 30e6
+CENTRE_TOLERANCE = 15e6
+AIM_TRIES = 3
+SEARCH_STOP = 3.5e-9
+SEARCH_WINDOW = 1.5e-9
+SEARCH_BANDS = (4, 8, 12)
+CONTROL_EDGE = 0.3
+LEAST_TANK = 0.3
+
 # Extra tank loss for the start-up margin, as multiples of the tank's own conductance
 MARGIN_FACTORS = (1.5, 2.0, 3.0)
 
@@ -46,6 +59,7 @@ PLATES = ["a0", "b0", "a1", "b1", "a2", "b2"]
 PLATE_BIT = {"a0": 0, "b0": 0, "a1": 1, "b1": 1, "a2": 2, "b2": 2}
 SAVED = (["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"]
          + ["v(xdiv.%s)" % plate for plate in PLATES])
+TRIM_PINS = ("trim2", "trim1", "trim0")
 
 
 def bias_instance(name, connections):
@@ -77,16 +91,18 @@ class Chain:
         self.count = 0
         self.drive = None
 
-    def common(self):
+    def common(self, oscillator=False):
         lines = [".include %s" % name for name in self.includes]
         lines += [".include %s" % (ROOT / "spice" / "coils.sp"),
                   ".include %s" % (ROOT / "spice" / "serload.sp"),
                   "vdd vdd 0 %.4g" % self.vdd,
                   "vbuf vddbuf 0 %.4g" % self.vdd]
-        lines += bias_instance("bias", {"en": "vdd", "ib_vcobuf": "ib_buf",
-                                        "ib_outbuf": "ib_out", "ib_vco": "ib_vco",
-                                        "ib_cmldiv": "ib_cml", "vmid": "vmid", "vlo": "vlo",
-                                        "vhi": "vhi", "vdd": "vdd", "vss": "0"})
+        currents = {"en": "vdd", "ib_vcobuf": "ib_buf", "ib_outbuf": "ib_out", "ib_vco": "ib_vco",
+                    "ib_cmldiv": "ib_cml", "ib_divmux": "ib_mux", "vmid": "vmid", "vlo": "vlo",
+                    "vhi": "vhi", "vdd": "vdd", "vss": "0"}
+        if oscillator:
+            currents["ib_gm"] = "ib_gm"
+        lines += bias_instance("bias", currents)
         return lines
 
     def divider_lines(self):
@@ -102,7 +118,47 @@ class Chain:
             "iac dp dn dc 0 ac 1",
             "xout dp dn outp outn ib_out vdd 0 outbuf",
             "xload outp outn vdd 0 serload",
+            # Hold the selected input of divmux at CML levels, since no cmldiv2 runs here
+            "xmux cdp cdn outp outn 0 div2 ib_mux vdd 0 divmux",
+            "cdiv2 div2 0 5f",
+            "vcdp cdp 0 %.4g" % (self.vdd - 0.1),
+            "vcdn cdn 0 %.4g" % (self.vdd - 0.3),
         ]
+
+    def oscillator_lines(self, setting, code):
+        """The oscillator on its coil with its loads, driving vcobuf and the chain."""
+        lines = self.common(oscillator=True) + [
+            "xvco vp vn vctrl band3 band2 band1 band0 vdd ib_vco vdd 0 vco",
+            "vsp vp tp 0", "vsn vn tn 0",
+            "xosc tp tn otap 0 osc_coil",
+            "vlp tp lp 0", "vln tn ln 0",
+            "xbuf lp ln ct vdd ib_buf vddbuf 0 vcobuf",
+            "xct ct 0 0 ct_coil",
+            "xdc dp dn ct 0 div_coil",
+            spdiv_instance({"vss": "0"}),
+            "xout dp dn outp outn ib_out vdd 0 outbuf",
+            "xload outp outn vdd 0 serload",
+            "xmux cdp cdn outp outn 0 div2 ib_mux vdd 0 divmux",
+            "* tspc15 input, an estimate",
+            "cdiv2 div2 0 5f",
+            "xsampler tp tn vdd 0 hp hn vdd 0 sampler",
+            "xgm hp hn 0 vdd 0 0 vctrl ib_gm vdd 0 gmcell",
+            "xcml tp tn cdp cdn vdd ib_cml vdd 0 cmldiv2",
+            "vctl vctrl 0 %.6g" % setting.vctrl,
+        ]
+        lines += ["%s %s 0 %.4g" % (source, net, level)
+                  for source, net, level in self.levels(setting, code)]
+        # Start the tank and the divider with short current pulses, as the vco bench does
+        return lines + ["ikick tp tn pulse(0 20m 10p 10p 10p 50p 1)",
+                        "ikickdiv dp dn pulse(0 0.2m 10p 10p 10p 50p 1)"]
+
+    def levels(self, setting, code):
+        """Band and trim sources of a setting: source, net and level."""
+        band = [("vband%d" % k, "band%d" % k, self.vdd * bit)
+                for k, bit in zip((3, 2, 1, 0), deck.bits(setting.band, 4))]
+        trim = [("vt%d" % k, "trim%d" % k, self.vdd * bit)
+                for k, bit in zip((2, 1, 0), deck.bits(code, 3))]
+        return band + trim
 
     def run(self, lines, control):
         """Run a deck whose control lines come from control(name); return the log's text."""
@@ -118,7 +174,7 @@ class Chain:
         deck.run(path, self.folder, name + ".log")
         return name, (self.folder / (name + ".log")).read_text(errors="replace")
 
-    def transient(self, name, frequency, start):
+    def transient(self, name, frequency, start, saved=SAVED):
         """Control lines of a transient into name.raw that ends at its check if it cannot divide."""
         check = divjudge.early_check_time(frequency, start)
         stop = start + WINDOW_PERIODS * 2 / frequency
@@ -130,7 +186,7 @@ class Chain:
                 "if early lt %.6g" % LEAST_SWING,
                 "echo %s stopped early" % name,
                 "else", "resume", "end",
-                "write %s.raw %s" % (name, " ".join(SAVED))]
+                "write %s.raw %s" % (name, " ".join(saved))]
 
     def record(self, name, log):
         """Saved vectors of a transient, and whether it stopped at its check."""
@@ -138,25 +194,9 @@ class Chain:
 
     # Oscillator
     def oscillator(self):
-        """Run the oscillator at its middle band on vmid with the chain as its load."""
-        band = deck.bits(OSC_BAND, 4)
-        lines = self.common() + [
-            "xvco vp vn vmid %s vdd ib_vco vdd 0 vco" % " ".join(
-                "vdd" if bit else "0" for bit in band),
-            "vsp vp tp 0", "vsn vn tn 0",
-            "xosc tp tn otap 0 osc_coil",
-            "vlp tp lp 0", "vln tn ln 0",
-            "xbuf lp ln ct vdd ib_buf vddbuf 0 vcobuf",
-            "xct ct 0 0 ct_coil",
-            "xdc dp dn ct 0 div_coil",
-            spdiv_instance({"vss": "0", "trim2": "0", "trim1": "vdd", "trim0": "vdd"}),
-            "xout dp dn outp outn ib_out vdd 0 outbuf",
-            "xload outp outn vdd 0 serload",
-            "xsampler tp tn vdd 0 hp hn vdd 0 sampler",
-            "xcml tp tn cdp cdn vdd ib_cml vdd 0 cmldiv2",
-            "ccp cdp 0 10f", "ccn cdn 0 10f",
-            ".ic v(tp)=0.9 v(tn)=0.3 v(dp)=0.05 v(dn)=-0.05",
-        ]
+        """Run the oscillator at its middle band and vctrl with the chain as its load."""
+        setting = divstress.Setting(OSC_BAND, self.vdd / 2, 0.0)
+        lines = self.oscillator_lines(setting, 3)
         name, _ = self.run(lines, lambda name: [
             "save v(tp) v(tn) i(vsp) i(vsn) i(vlp) i(vln)",
             "tran %.4g %.4g 0 %.4g" % (STEP, OSC_STOP, STEP), "write %s.raw" % name])
@@ -167,6 +207,58 @@ class Chain:
         self.drive = dict(amplitude=fit.amplitude, emf=fit.emf, common=fit.common,
                           source=fit.source, frequency=fit.frequency)
         return self.drive
+
+    def search(self, code, targets):
+        """Band and vctrl for each target from short runs of the oscillator at the corner."""
+        vlow, vmid, vhigh = CONTROL_EDGE, self.vdd / 2, self.vdd - CONTROL_EDGE
+        runs = [(OSC_BAND, level) for level in (vlow, vmid, vhigh)]
+        runs += [(band, vmid) for band in SEARCH_BANDS if band != OSC_BAND]
+
+        def control(name):
+            text = ["save v(tp) v(tn)"]
+            for number, (band, level) in enumerate(runs):
+                setting = divstress.Setting(band, level, 0.0)
+                text += ["alter vctl dc = %.6g" % level]
+                text += ["alter %s dc = %.4g" % (source, value)
+                         for source, _, value in self.levels(setting, code)]
+                text += ["tran %.4g %.4g 0 %.4g" % (STEP, SEARCH_STOP, STEP),
+                         "write %s_%d.raw" % (name, number), "destroy all"]
+            return text
+
+        name, _ = self.run(self.oscillator_lines(divstress.Setting(OSC_BAND, vmid, 0.0), code),
+                           control)
+        found = []
+        for number, (band, level) in enumerate(runs):
+            data = read_raw(self.folder / ("%s_%d.raw" % (name, number)))
+            frequency, _ = divstress.tank_frequency(data["time"], data["v(tp)"], data["v(tn)"],
+                                                    SEARCH_STOP - SEARCH_WINDOW, STEP,
+                                                    LEAST_TANK)
+            print("  band %d at vctrl %.3f V: %.4f GHz" % (band, level, frequency / 1e9),
+                  flush=True)
+            found.append(frequency)
+        curve = found[:3]
+        centres = {OSC_BAND: found[1]}
+        centres.update((band, frequency) for (band, _), frequency in zip(runs[3:], found[3:]))
+        return [divstress.aim([vlow, vmid, vhigh], curve, OSC_BAND, centres, target)
+                for target in targets]
+
+    def driven(self, setting, code, frequency, start, saved, operating=()):
+        """A transient of the chain driven by the oscillator at a setting, with an early check.
+
+        operating names quantities that an operating point run before the transient prints.
+        """
+        lines = self.oscillator_lines(setting, code)
+        saved = ["v(tp)", "v(tn)"] + [name for name in saved if name not in ("v(tp)", "v(tn)")]
+
+        def control(name):
+            text = ["op", "print %s" % " ".join(operating)] if operating else []
+            return text + ["save %s" % " ".join(saved)] + self.transient(name, frequency, start,
+                                                                         saved)
+
+        name, log = self.run(lines, control)
+        values = printed(log, operating, name)
+        data, early = self.record(name, log)
+        return data, early, values
 
     # Divider chain
     def chain_lines(self, frequency, code, rloss):
@@ -185,17 +277,6 @@ class Chain:
 
     def chain(self, frequency, code, rloss=1e9, analysis="tran", start=JUDGE_FROM):
         lines = self.chain_lines(frequency, code, rloss)
-        if analysis == "op":
-            names = ["@n.%s.nsg13_lv_nmos[vth]" % device for device in PAIRS]
-            name, text = self.run(lines, lambda name: ["op", "print %s" % " ".join(names)])
-            values = {}
-            for line in text.splitlines():
-                words = line.split("=")
-                if len(words) == 2 and words[0].strip() in names:
-                    values[words[0].strip()] = float(words[1])
-            if len(values) != len(names):
-                raise MeasureError("threshold voltages missing in %s" % name)
-            return [values[device] for device in names]
         if analysis == "ac":
             table = self.folder / ("tank%03d.txt" % (self.count + 1))
             self.run(lines, lambda name: ["ac lin 301 2.5e9 5e9", "let z = mag(v(dp) - v(dn))",
@@ -240,6 +321,95 @@ class Chain:
         return self.judge(record, frequency, code, start), record[0]
 
 
+def printed(log, names, run):
+    """Values that a run's print lines gave for names, all or none."""
+    values = {}
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            values[words[0].strip()] = float(words[1])
+    if len(values) != len(names):
+        raise MeasureError("%d of %d operating quantities missing in %s"
+                           % (len(names) - len(values), len(names), run))
+    return values
+
+
+def vector(data, quantity):
+    """A saved device quantity, which ngspice writes as a current."""
+    name = "i(%s)" % quantity
+    return data[name] if name in data else data[quantity]
+
+
+class Devices:
+    """The MOS of vcobuf and spdiv as placed in the oscillator deck, read from the netlists."""
+
+    def __init__(self, includes):
+        vcobuf = dict(zip(PORTS["vcobuf"].split(), "lp ln ct vdd ib_buf vddbuf 0".split()))
+        spdiv = {port: port for port in PORTS["spdiv"].split()}
+        spdiv["vss"] = "0"
+        self.buffer = divstress.subcircuit_devices(includes, "vcobuf", "xbuf", vcobuf)
+        divider = divstress.subcircuit_devices(includes, "spdiv", "xdiv", spdiv)
+        self.trim = [device for device in divider if device.gate in TRIM_PINS]
+        self.pair = [device for device in divider if device.drain in ("dp", "dn")]
+        # PMOS junctions face vhi and are left out, because PSP gives their currents the
+        # opposite sign
+        self.junctions = [device for device in divider if "nmos" in device.model]
+        if not self.trim or not self.pair:
+            raise MeasureError("spdiv has no trim switch or no pair device on dp and dn")
+
+    def operating(self):
+        return [device.quantity(name) for device in self.buffer for name in ("ids", "vds", "vdss")]
+
+    def saved(self):
+        nets = {net for device in self.trim + self.pair
+                for net in (device.gate, device.drain, device.source) if net != "0"}
+        return (SAVED + ["v(%s)" % net for net in sorted(nets) if "v(%s)" % net not in SAVED]
+                + [device.quantity(name) for device in self.junctions for name in ("ijd", "ijs")])
+
+    def headroom(self, values, supply_current):
+        quantity = {name: {device.name: values[device.quantity(name)] for device in self.buffer}
+                    for name in ("ids", "vds", "vdss")}
+        return divstress.stack_headroom(quantity["ids"], quantity["vds"], quantity["vdss"],
+                                        supply_current)
+
+    def stress(self, data, start):
+        """Largest terminal voltages of the trim bank and the pair, and the junction peak."""
+        window = data["time"] >= start
+
+        def wave(net):
+            return np.zeros(np.count_nonzero(window)) if net == "0" else data["v(%s)" % net][window]
+
+        def largest(devices):
+            return max(divstress.terminal_stress(wave(device.gate), wave(device.drain),
+                                                 wave(device.source)) for device in devices)
+
+        junction = max(divstress.junction_peak(vector(data, device.quantity("ijd"))[window],
+                                               vector(data, device.quantity("ijs"))[window])
+                       for device in self.junctions)
+        return largest(self.trim), largest(self.pair), junction
+
+
+def oscillator_point(chain, code, setting, target, accepted, start, saved, operating=()):
+    """Run the oscillator-driven chain at target, moving vctrl until accepted(frequency) holds.
+
+    Returns the record, the oscillator's frequency and amplitude over the judged window,
+    whether the chain divides, the setting used and the operating point's values.
+    """
+    for _ in range(AIM_TRIES):
+        data, early, values = chain.driven(setting, code, target, start, saved, operating)
+        frequency, amplitude = divstress.tank_frequency(data["time"], data["v(tp)"],
+                                                        data["v(tn)"], start, STEP, LEAST_TANK)
+        print("  oscillator in band %d at vctrl %.4f V: %.4f GHz, %.3f V peak"
+              % (setting.band, setting.vctrl, frequency / 1e9, amplitude), flush=True)
+        if accepted(frequency):
+            divides = chain.judge((data, early), frequency, code, start)
+            return dict(data=data, frequency=frequency, amplitude=amplitude, divides=divides,
+                        setting=setting, values=values)
+        setting = divstress.corrected(setting, frequency, target, CONTROL_EDGE,
+                                      chain.vdd - CONTROL_EDGE)
+    raise MeasureError("the oscillator missed %.4f GHz in %d runs" % (target / 1e9, AIM_TRIES))
+
+
 def window_of(data, start=JUDGE_FROM):
     time = data["time"]
     return time >= start
@@ -275,7 +445,58 @@ def choose(chain, forced=None, start=JUDGE_FROM):
     return code, data, results, plates
 
 
-def divider(chain, forced=None):
+def driven_points(chain, code, figures, start=JUDGE_FROM):
+    """The chain driven by the oscillator at 7.5 GHz and just beyond both row frequencies."""
+    devices = Devices(chain.includes)
+    low_aim, high_aim = F_LOW_REQUIRED - AIM_BEYOND, F_HIGH_REQUIRED + AIM_BEYOND
+    print("band and vctrl search at trim %d" % code, flush=True)
+    settings = chain.search(code, [F_CENTRE, low_aim, high_aim])
+    saved = devices.saved()
+    operating = devices.operating() + ["i(vbuf)"]
+
+    # Centre point with the buffer's operating point
+    print("oscillator at %.4f GHz" % (F_CENTRE / 1e9), flush=True)
+    centre = oscillator_point(chain, code, settings[0], F_CENTRE,
+                              lambda f: abs(f - F_CENTRE) <= CENTRE_TOLERANCE, start, saved,
+                              operating)
+    if not centre["divides"]:
+        raise MeasureError("code %d does not divide with the oscillator at %.4f GHz"
+                           % (code, centre["frequency"] / 1e9))
+    window = window_of(centre["data"], start)
+    figures["osc_centre_ghz"] = centre["frequency"] / 1e9
+    figures["ct_peak_v"] = 0.5 * np.ptp(centre["data"]["v(ct)"][window])
+    figures["vcobuf_ma"] = 1e3 * abs(np.mean(centre["data"]["i(vbuf)"][window]))
+    headroom = devices.headroom(centre["values"], centre["values"]["i(vbuf)"])
+    for name, value in sorted(headroom.items()):
+        print("  %s: Vds - Vdsat %.3f V" % (name, value), flush=True)
+    figures["vcobuf_headroom_v"] = min(headroom.values())
+
+    # Both row frequencies, each just beyond
+    points = {"low": oscillator_point(chain, code, settings[1], low_aim,
+                                      lambda f: F_LOW_REQUIRED - ACCEPT_SPAN <= f
+                                      <= F_LOW_REQUIRED, start, saved),
+              "high": oscillator_point(chain, code, settings[2], high_aim,
+                                       lambda f: F_HIGH_REQUIRED <= f
+                                       <= F_HIGH_REQUIRED + ACCEPT_SPAN, start, saved)}
+    stress = [devices.stress(point["data"], start)
+              for point in [centre] + list(points.values())]
+    figures["trim_stress_v"] = max(values[0] for values in stress)
+    figures["pair_stress_v"] = max(values[1] for values in stress)
+    figures["junction_peak_ua"] = 1e6 * max(values[2] for values in stress)
+    for name, point in points.items():
+        figures["osc_band_%s" % name] = point["setting"].band
+        figures["osc_vctrl_%s_v" % name] = point["setting"].vctrl
+    failed = [name for name, point in points.items() if not point["divides"]]
+    if failed:
+        raise MeasureError("code %d does not divide with the oscillator at its %s point"
+                           % (code, " and ".join(failed)))
+    figures["lock_low_ghz"] = points["low"]["frequency"] / 1e9
+    figures["lock_high_ghz"] = points["high"]["frequency"] / 1e9
+    figures["range_margin_mhz"] = min(F_LOW_REQUIRED - points["low"]["frequency"],
+                                      points["high"]["frequency"] - F_HIGH_REQUIRED) / 1e6
+
+
+def divider(chain, figures, forced=None):
     if forced is None:
         code, data, results, plates = choose(chain)
     else:
@@ -284,6 +505,7 @@ def divider(chain, forced=None):
         ok, run = chain.divides(F_CENTRE, code)
         data, results = {code: run}, {code: ok}
         plates = [plate_minimum(run, code)] if ok else []
+    figures["trim_code"] = code
     rpeak, resonance = chain.chain(F_CENTRE / 2, code, analysis="ac")
     inside = F_CENTRE
     if not results[code]:
@@ -297,16 +519,14 @@ def divider(chain, forced=None):
     plates = [value for value in plates if value is not None]
     if not plates and forced is None:
         raise MeasureError("no dividing code has a switch off, so no plate is judged")
-    chosen = data[code]
-    window = window_of(chosen)
-    ct = chosen["v(ct)"][window]
-    figures = {"trim_code": code,
-               "ct_peak_v": 0.5 * np.ptp(ct),
-               "vcobuf_ma": 1e3 * abs(np.mean(chosen["i(vbuf)"][window]))}
     if plates:
         figures["trim_plate_min_v"] = min(plates)
 
-    # Locking edges by bisection from brackets about twice the tank's resonance
+    # Row figures from the oscillator itself
+    driven_points(chain, code, figures)
+
+    # Locking edges of the fitted source by bisection from brackets about twice the tank's
+    # resonance; they reach beyond the oscillator's range and judge no row
     edges = {}
     for name, sign, limit in (("low", -1, F_LOW_LIMIT), ("high", 1, F_HIGH_LIMIT)):
         span = sign * (2 * resonance * (1 + sign * LOCK_REACH) - inside)
@@ -315,16 +535,16 @@ def divider(chain, forced=None):
                                              limit, span, RESOLUTION)
         except MeasureError as error:
             raise MeasureError("code %d: %s" % (code, error))
-    figures["lock_low_ghz"] = edges["low"] / 1e9
-    figures["lock_high_ghz"] = edges["high"] / 1e9
-    figures["range_margin_mhz"] = min(F_LOW_REQUIRED - edges["low"],
-                                      edges["high"] - F_HIGH_REQUIRED) / 1e6
+    figures["fitted_low_ghz"] = edges["low"] / 1e9
+    figures["fitted_high_ghz"] = edges["high"] / 1e9
+    figures["fitted_margin_mhz"] = min(F_LOW_REQUIRED - edges["low"],
+                                       edges["high"] - F_HIGH_REQUIRED) / 1e6
 
     figures["tank_ohm"] = rpeak
     if forced is not None:
         return figures
 
-    # Start-up margin: the largest extra tank loss that still starts
+    # Start-up margin with the fitted source: the largest extra tank loss that still starts
     margin = 1.0
     for factor in MARGIN_FACTORS:
         if not chain.divides(inside, code, rloss=rpeak / (factor - 1))[0]:
@@ -334,17 +554,28 @@ def divider(chain, forced=None):
     return figures
 
 
-def duty(chain, forced=None):
-    code, data, results, plates = choose(chain, forced, DUTY_FROM)
+def duty(chain, figures, forced=None):
+    code, _, results, _ = choose(chain, forced, DUTY_FROM)
     if not results[code]:
         raise MeasureError("code %d does not divide at 7.5 GHz" % code)
-    chosen = data[code]
-    duty_pct, swing = divjudge.serializer_figures(chosen["time"], chosen["v(outp)"],
-                                                  chosen["v(outn)"], DUTY_FROM)
-    vth = chain.chain(F_CENTRE, code, analysis="op")
-    return {"trim_code": code, "duty_pct": duty_pct, "swing_mvpp": swing,
-            "spdiv_offset_mv": 1e3 * (vth[0] - vth[1]),
-            "outbuf_offset_mv": 1e3 * (vth[2] - vth[3])}
+    figures["trim_code"] = code
+    print("band and vctrl search at trim %d" % code, flush=True)
+    setting = chain.search(code, [F_CENTRE])[0]
+    names = ["@n.%s.nsg13_lv_nmos[vth]" % device for device in PAIRS]
+    point = oscillator_point(chain, code, setting, F_CENTRE,
+                             lambda f: abs(f - F_CENTRE) <= CENTRE_TOLERANCE, DUTY_FROM, SAVED,
+                             names)
+    if not point["divides"]:
+        raise MeasureError("code %d does not divide with the oscillator at %.4f GHz"
+                           % (code, point["frequency"] / 1e9))
+    data = point["data"]
+    figures["osc_centre_ghz"] = point["frequency"] / 1e9
+    figures["duty_pct"], figures["swing_mvpp"] = divjudge.serializer_figures(
+        data["time"], data["v(outp)"], data["v(outn)"], DUTY_FROM)
+    vth = [point["values"][name] for name in names]
+    figures["spdiv_offset_mv"] = 1e3 * (vth[0] - vth[1])
+    figures["outbuf_offset_mv"] = 1e3 * (vth[2] - vth[3])
+    return figures
 
 
 def main(argv=None):
@@ -357,15 +588,18 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     chain = Chain(folder, includes_from_environment(), vdd)
     deck.spiceinit(folder)
+    figures = {}
     try:
         drive = chain.oscillator()
-        print("oscillator %.4f GHz, %.3f V a side about %.3f V, source %.1f Ohm, emf %.3f V"
-              % (drive["frequency"] / 1e9, drive["amplitude"], drive["common"],
-                 drive["source"], drive["emf"]), flush=True)
-        figures = {"drive_v": drive["amplitude"]}
-        figures.update(divider(chain, args.trim) if args.bench == "divider"
-                       else duty(chain, args.trim))
+        print("fitted source: oscillator %.4f GHz, %.3f V a side about %.3f V, source %.1f Ohm, "
+              "emf %.3f V" % (drive["frequency"] / 1e9, drive["amplitude"], drive["common"],
+                              drive["source"], drive["emf"]), flush=True)
+        figures["drive_v"] = drive["amplitude"]
+        (divider if args.bench == "divider" else duty)(chain, figures, args.trim)
     except (MeasureError, RuntimeError) as error:
+        # Print what was measured before the failure, then fail
+        for name, value in figures.items():
+            print("%s = %.6g" % (name, value))
         print("error: %s" % error, file=sys.stderr)
         return 1
     for name, value in figures.items():
