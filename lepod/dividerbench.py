@@ -471,11 +471,18 @@ def driven_points(chain, code, figures, start=JUDGE_FROM):
         print("  %s: Vds - Vdsat %.3f V" % (name, value), flush=True)
     figures["vcobuf_headroom_v"] = min(headroom.values())
 
-    # Both row frequencies, each just beyond
-    points = {"low": oscillator_point(chain, code, settings[1], low_aim,
+    # Both row frequencies, each just beyond, aimed with the centre's drift since the search
+    # taken out, because the tank still moves by about 10 MHz from the search's window to the
+    # judged one
+    drift = centre["frequency"] - divstress.predicted(settings[0], centre["setting"], F_CENTRE)
+    print("  drift since the search %+.1f MHz" % (drift / 1e6), flush=True)
+    settings = [divstress.corrected(setting, aim + drift, aim, CONTROL_EDGE,
+                                    chain.vdd - CONTROL_EDGE)
+                for setting, aim in zip(settings[1:], (low_aim, high_aim))]
+    points = {"low": oscillator_point(chain, code, settings[0], low_aim,
                                       lambda f: F_LOW_REQUIRED - ACCEPT_SPAN <= f
                                       <= F_LOW_REQUIRED, start, saved),
-              "high": oscillator_point(chain, code, settings[2], high_aim,
+              "high": oscillator_point(chain, code, settings[1], high_aim,
                                        lambda f: F_HIGH_REQUIRED <= f
                                        <= F_HIGH_REQUIRED + ACCEPT_SPAN, start, saved)}
     stress = [devices.stress(point["data"], start)

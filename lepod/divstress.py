@@ -191,3 +191,10 @@ def corrected(setting, measured, target, lowest, highest):
         raise MeasureError("%.4f GHz needs vctrl %.3f V in band %d, beyond %.2f to %.2f V"
                            % (target / 1e9, vctrl, setting.band, lowest, highest))
     return Setting(setting.band, float(vctrl), setting.kvco)
+
+
+def predicted(aimed, used, target):
+    """Frequency that the search expects at the setting used, when aimed was set for target."""
+    if used.band != aimed.band:
+        raise MeasureError("band %d was aimed but band %d used" % (aimed.band, used.band))
+    return target + aimed.kvco * (used.vctrl - aimed.vctrl)

@@ -181,3 +181,13 @@ def test_corrected_moves_vctrl_toward_target():
         divstress.corrected(setting, 7.3e9, 7.5e9, 0.3, 0.9)
     with pytest.raises(MeasureError):
         divstress.corrected(divstress.Setting(8, 0.5, -400e6), 7.49e9, 7.5e9, 0.3, 0.9)
+
+
+def test_predicted_follows_the_correction():
+    print("a setting moved by 20 mV at 400 MHz/V is expected 8 MHz above its aim")
+    aimed = divstress.Setting(8, 0.50, 400e6)
+    used = divstress.Setting(8, 0.52, 400e6)
+    assert divstress.predicted(aimed, used, 7.5e9) == pytest.approx(7.508e9)
+    assert divstress.predicted(used, aimed, 7.5e9) == pytest.approx(7.492e9)
+    with pytest.raises(MeasureError):
+        divstress.predicted(aimed, divstress.Setting(9, 0.5, 400e6), 7.5e9)
