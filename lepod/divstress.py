@@ -34,9 +34,13 @@ def subcircuit_devices(paths, subcircuit, instance, connections):
     instance.net, as ngspice flattens it.
     """
     body, ports = None, None
+    paths = [Path(path) for path in paths]
     for path in paths:
-        text = Path(path).read_text(errors="replace").replace("\n+", " ")
+        text = path.read_text(errors="replace").replace("\n+", " ")
         for line in text.splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".include":
+                paths.append(path.parent / words[1].strip("\"'"))
             words = line.lower().split()
             if not words:
                 continue

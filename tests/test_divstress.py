@@ -36,6 +36,16 @@ def test_subcircuit_devices_flatten_nets(tmp_path):
     assert third.quantity("vdss") == "@n.xdiv.xm3.nsg13_lv_pmos[vdss]"
 
 
+def test_subcircuit_devices_follow_includes(tmp_path):
+    print("a cell given by .include, as the signoff netlist gives an extracted one")
+    (tmp_path / "pair.spice").write_text(NETLIST)
+    top = tmp_path / "cells.spice"
+    top.write_text('* cells\n.include "%s"\n' % (tmp_path / "pair.spice"))
+    devices = divstress.subcircuit_devices([top], "pair", "xdiv",
+                                           {"dp": "dp", "dn": "dn", "bias": "vlo", "vss": "0"})
+    assert len(devices) == 3
+
+
 def test_subcircuit_devices_refuse_missing_cell_or_port(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
