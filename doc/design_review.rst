@@ -563,7 +563,14 @@ a run before it was recorded.
      - medium
      - Confirm both divider points and the duty figure with the transistor oscillator driving
        vcobuf, and load outbuf with divmux.
-     - Open.
+     - Met at tt, ss_hot and ff_cold. The divider and duty benches drive vcobuf from the
+       transistor oscillator on its coil, with band and vctrl found at the corner for each point,
+       and divmux's unselected input loads outbuf. The divider divided with the oscillator at
+       7.343 and 7.662 GHz at tt, 7.337 and 7.663 GHz at ss_hot and FF47 at ff_cold, and the
+       duty was 50.00, 50.00 and 49.99 % (divider and duty benches by hand, schematic). The
+       fitted source now only bisects the edges beyond the oscillator's range, printed as
+       fitted_low_ghz and fitted_high_ghz, and still chooses the trim code, which must then
+       divide on the oscillator.
    * - 48
      - Benches read constants of an earlier state: the vco bench's trim codes, the spur bench's
        gm code and lock lag, and no bench judged the dividers at ss_hot or ff_cold.
@@ -638,4 +645,7 @@ a run before it was recorded.
      - spdiv's drains swing 0.6 V below vss and forward-bias their junctions.
      - low
      - Print the peak junction current and ring the pair with a substrate tie in the layout.
-     - Open.
+     - Printed. The divider bench reads PSP's junction currents of every NMOS in spdiv over its
+       three oscillator points and prints junction_peak_ua: 0.019 uA at tt, 4.96 uA at ss_hot
+       and FF55 at ff_cold (divider bench by hand, schematic). The substrate tie comes with the
+       spdiv layout.

@@ -28,8 +28,9 @@ A run divides when, over the last 14 ns of 36 ns (the duty bench uses the last 1
 
 | Figure | Meaning |
 |---|---|
-| lock_low_ghz, lock_high_ghz | locking edges of the kept code |
-| range_margin_mhz | the nearer of the two edges' distances beyond 7.35 and 7.65 GHz |
+| lock_low_ghz, lock_high_ghz | the transistor oscillator's frequencies just beyond 7.35 and 7.65 GHz at which the kept code divides (see the note on the divider's oscillator drive) |
+| range_margin_mhz | the nearer of those two frequencies' distances beyond 7.35 and 7.65 GHz |
+| fitted_low_ghz, fitted_high_ghz | locking edges of the kept code with the fitted source, beyond the oscillator's range |
 | trim_code | code kept |
 | ct_peak_v | half the peak-to-peak of ct at 7.5 GHz |
 | vcobuf_ma | current from vcobuf's supply at 7.5 GHz |
