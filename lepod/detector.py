@@ -121,6 +121,32 @@ def deviation_at(inputs, outputs, slope_span, at):
     return float(worst)
 
 
+def hold_droop(time, positive, negative, starts, stops):
+    """Change of each held side and of their difference between start and stop, per hold.
+
+    Each hold is read from its start, a settling time after the sampling edge, to its stop,
+    the gate pulse's start, by interpolation on the simulator's points.
+    """
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if time.ndim != 1 or positive.shape != time.shape or negative.shape != time.shape:
+        raise MeasureError("time and held sides must be matching 1-D vectors")
+    if starts.shape != stops.shape or starts.ndim != 1 or starts.size == 0:
+        raise MeasureError("need matching start and stop times for at least one hold")
+    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise MeasureError("held sides hold NaN or infinite values")
+    if np.any(stops <= starts):
+        raise MeasureError("a hold stops before it starts")
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise MeasureError("a hold lies outside the run")
+    side_p = np.interp(stops, time, positive) - np.interp(starts, time, positive)
+    side_n = np.interp(stops, time, negative) - np.interp(starts, time, negative)
+    return side_p, side_n, side_p - side_n
+
+
 def zero_input_value(inputs, outputs):
     """Output interpolated to zero input between the two points that bracket it."""
     x = np.asarray(inputs, dtype=float)

@@ -9,6 +9,7 @@ import numpy as np
 
 from lepod import deck, detector, measure, modelbench
 from lepod.divjudge import choose_trim
+from lepod.measure import MeasureError
 from lepod.ports import PORTS
 from lepod.rawfile import read_raw
 from lepod.vcobench import log_cpu
@@ -63,7 +64,10 @@ TARGET_CROSSOVER = 4.3e6
 # Charge window around each gate pulse: the output's switching transients settle within it
 WINDOW_BEFORE = 0.3e-9
 WINDOW_AFTER = 0.8e-9
-SAVED = ["v(tp)", "v(tn)", "v(ref)", "v(clks)", "v(pulse)", "v(hp)", "v(hn)", "i(vout)"]
+# The hold is read from this long after the sampling edge, once its clock edge has passed
+HOLD_SETTLE = 0.1e-9
+SAVED = ["v(tp)", "v(tn)", "v(ref)", "v(clks)", "v(pulse)", "v(hp)", "v(hn)", "i(vout)",
+         "v(xsampler.xp)", "v(xsampler.xn)"]
 
 
 def log(message):
@@ -320,7 +324,8 @@ def oscillator(raw, window=FREQUENCY_WINDOW):
 
 def cycles(raw, tank_period):
     """Per reference cycle: sampling offset, pulse start after the sample, pulse width, held
-    input and charge, for every cycle whose charge window ends inside the run."""
+    input, charge, held common level and the hold droop (each side and the difference) up to
+    the pulse, for every cycle whose charge window ends inside the run."""
     time = raw["time"]
     half = float(np.max(raw["v(clks)"])) / 2
     samples = measure.crossings(time, raw["v(clks)"], "falling", half)
@@ -337,9 +342,58 @@ def cycles(raw, tank_period):
     if np.any(fall > track):
         raise SystemExit("a gate pulse ends outside the hold phase")
     held = np.interp((rise + fall) / 2, time, raw["v(hp)"] - raw["v(hn)"])
+    common = np.interp((rise + fall) / 2, time, (raw["v(hp)"] + raw["v(hn)"]) / 2)
     charges = detector.window_charges(time, raw["i(vout)"], rise - WINDOW_BEFORE,
                                       fall + WINDOW_AFTER)
-    return offsets, rise - samples, fall - rise, held, charges
+    droop = np.column_stack(detector.hold_droop(time, raw["v(hp)"], raw["v(hn)"],
+                                                samples + HOLD_SETTLE, rise))
+    return offsets, rise - samples, fall - rise, held, charges, common, droop
+
+
+def switch_trough(raw, start=FIRST_EDGE):
+    """Lowest level of either switch-side node after start."""
+    time = raw["time"]
+    inside = time > start
+    return float(min(np.min(raw["v(xsampler.xp)"][inside]),
+                     np.min(raw["v(xsampler.xn)"][inside])))
+
+
+def gm_headroom(bench, common, code=LINEAR_CODE, held=GM_LINEAR_V):
+    """Least drain-source margin over saturation of the gm cell's two tails, held inputs at
+    common plus and minus half of held, from an operating point on the bias block."""
+    path = bench.folder / "gm_headroom.sp"
+    names = ["@n.xgm.xm%s.nsg13_lv_pmos[%s]" % (device, value)
+             for device in ("tailp", "tailn") for value in ("vds", "vdss")]
+    gm1, gm0 = bits(code, 2)
+    lines = ["* LEPOD gm cell headroom"]
+    lines += [".include %s" % name for name in bench.includes]
+    lines += [
+        "vdd vdd 0 %.4g" % bench.vdd,
+        bias_instance({"en": "vdd", "ib_gm": "ib_gm", "vdd": "vdd", "vss": "0"}),
+        "vhp hp 0 %.4g" % common,
+        "vhn hn 0 %.4g" % common,
+        "xgm hp hn 0 vdd %s %s vctrl ib_gm vdd 0 gmcell" % (gm1, gm0),
+        "vctrl vctrl 0 %.4g" % GM_VCTRL,
+        ".control",
+        "set num_threads=1",
+    ]
+    for sign in (1, -1):
+        lines += ["alter vhp = %.4g" % (common + sign * held / 2),
+                  "alter vhn = %.4g" % (common - sign * held / 2),
+                  "op",
+                  "print %s" % " ".join(names)]
+    lines += ["rusage all", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    bench.cpu += deck.run(path, bench.folder, "gm_headroom.log")[-1]
+    values = {name: [] for name in names}
+    for line in (bench.folder / "gm_headroom.log").read_text().splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in values:
+            values[words[0].strip()].append(float(words[1]))
+    if any(len(found) != 2 for found in values.values()):
+        raise SystemExit("the gm cell's operating points printed no tail voltages")
+    margins = [np.array(values[names[k]]) - np.array(values[names[k + 1]]) for k in (0, 2)]
+    return float(np.min(margins))
 
 
 def filter_values(bench):
@@ -445,11 +499,13 @@ def main(argv=None):
     schedule = delays_for(targets, sample_delay + LOCK_PATH, tank_period)
     stop = FIRST_EDGE + (len(schedule) + 2) * T_REF + 2e-9
     raw, cpu = bench.run("sweep", VCTRL_OSC, stop, schedule=schedule, tank_period=tank_period)
-    offsets, starts, widths, held, charges = cycles(raw, tank_period)
+    offsets, starts, widths, held, charges, common, droop = cycles(raw, tank_period)
     if offsets.size < len(targets):
         raise SystemExit("%d sampling edges for %d scheduled cycles" % (offsets.size, len(targets)))
-    offsets, starts, widths, held, charges = (values[:len(targets)] for values in
-                                              (offsets, starts, widths, held, charges))
+    offsets, starts, widths, held, charges, common, droop = (
+        values[:len(targets)] for values in (offsets, starts, widths, held, charges, common,
+                                             droop))
+    trough = switch_trough(raw)
     codes = np.array([row[1] for row in targets])
     levels = np.array([row[2] for row in targets])
     roles = np.array([row[3] for row in targets])
@@ -488,7 +544,13 @@ def main(argv=None):
     # Linear range of the sweep code, in ps and in held volts
     chosen = ((roles == "gain") | (roles == "sweep")) & (codes == LINEAR_CODE)
     span = np.max(np.abs(offsets[gain & (codes == LINEAR_CODE)])) * 1.01
-    line = detector.linearity(offsets[chosen], charges[chosen], span, LINEAR_TOLERANCE)
+    try:
+        line = detector.linearity(offsets[chosen], charges[chosen], span, LINEAR_TOLERANCE)
+    except MeasureError as error:
+        raise SystemExit("pd: no linear range for code %d: %s; offsets %s ps, charges %s fC"
+                         % (LINEAR_CODE, error,
+                            " ".join("%.1f" % value for value in offsets[chosen] * 1e12),
+                            " ".join("%.1f" % value for value in charges[chosen] * 1e15)))
     linear_s = line.half_range
     linear_rad = 2 * np.pi * linear_s / tank_period
     figures += [("linear_range_ps", linear_s * 1e12), ("linear_range_v", -slope_v * linear_rad)]
@@ -519,7 +581,15 @@ def main(argv=None):
         figures.append(("charge_offset_fc_at_%s" % ("%.1f" % level).replace(".", "p"),
                         offset * 1e15))
 
+    # Hold droop up to the gate pulse, and the levels that set it and the gm cell's headroom
     settled = roles != "settle"
+    level = float(np.mean(common[settled]))
+    figures += [("switch_trough_v", trough), ("held_common_v", level),
+                ("gm_tail_margin_v", gm_headroom(bench, level)),
+                ("hold_droop_mv", float(np.max(np.abs(droop[settled, 2]))) * 1e3),
+                ("hold_droop_p_mv", float(np.max(np.abs(droop[settled, 0]))) * 1e3),
+                ("hold_droop_n_mv", float(np.max(np.abs(droop[settled, 1]))) * 1e3),
+                ("hold_droop_lock_mv", float(np.max(np.abs(droop[gain, 2]))) * 1e3)]
     figures += [("pulse_ns", float(np.mean(widths[settled])) * 1e9),
                 ("pulse_spread_ps", float(np.ptp(widths[settled])) * 1e12),
                 ("pulse_start_ns", float(np.mean(starts[settled])) * 1e9),

@@ -155,3 +155,77 @@ def test_deviation_at_reads_a_tanh_at_both_sides():
         1 - np.tanh(1.0), abs=0.02)
     with pytest.raises(MeasureError):
         detector.deviation_at(x, characteristic(x), 1.0, 25.0)
+
+
+# Hold droop
+
+def held_record():
+    # hp falls 4 mV/ns and hn rises 1 mV/ns from 0.2 V, sampled every 10 ps
+    time = np.linspace(0, 4e-9, 401)
+    return time, 0.2 - 4e6 * time, 0.2 + 1e6 * time
+
+
+def test_hold_droop_reads_each_side_and_the_difference():
+    print("droop over 0.8 ns of holds that fall 4 mV/ns and rise 1 mV/ns")
+    time, positive, negative = held_record()
+    side_p, side_n, difference = detector.hold_droop(time, positive, negative,
+                                                     [0.1e-9, 2.1e-9], [0.9e-9, 2.9e-9])
+    assert side_p == pytest.approx([-3.2e-3, -3.2e-3], abs=1e-9)
+    assert side_n == pytest.approx([0.8e-3, 0.8e-3], abs=1e-9)
+    assert difference == pytest.approx([-4.0e-3, -4.0e-3], abs=1e-9)
+
+
+def test_hold_droop_of_a_still_hold_is_zero():
+    time = np.linspace(0, 1e-9, 11)
+    flat = np.full(11, 0.3)
+    side_p, side_n, difference = detector.hold_droop(time, flat, flat, [0.2e-9], [0.75e-9])
+    assert side_p[0] == side_n[0] == difference[0] == 0.0
+
+
+@pytest.mark.parametrize("starts, stops", [([0.5e-9], [0.4e-9]), ([0.5e-9], [5e-9]),
+                                           ([-1e-9], [0.5e-9]), ([], [])])
+def test_hold_droop_rejects_bad_windows(starts, stops):
+    time, positive, negative = held_record()
+    with pytest.raises(MeasureError):
+        detector.hold_droop(time, positive, negative, starts, stops)
+
+
+def test_hold_droop_rejects_a_broken_record():
+    time, positive, negative = held_record()
+    with pytest.raises(MeasureError):
+        detector.hold_droop(time, positive[:-1], negative, [0.1e-9], [0.9e-9])
+    positive[50] = np.nan
+    with pytest.raises(MeasureError):
+        detector.hold_droop(time, positive, negative, [0.1e-9], [0.9e-9])
+
+
+def test_cycles_read_the_droop_from_settling_to_the_pulse():
+    print("a synthetic sweep: samples at 10 and 14 ns, pulse 0.9 to 1.3 ns later, hn drooping")
+    period = 1 / 7.5e9
+    time = np.arange(0, 20e-9, 1e-12)
+    vdd = 1.2
+    clks = np.where((time % 4e-9) < 2e-9, vdd, 0.0)
+    since = (time % 4e-9) - 2e-9
+    pulse = np.where((since > 0.9e-9) & (since < 1.3e-9), vdd, 0.0)
+    phase = 2 * np.pi * time / period
+    hn = 0.3 - np.where(since > 0, 2e6 * since, 0.0)
+    raw = {"time": time, "v(clks)": clks, "v(pulse)": pulse, "v(tp)": 0.6 + 0.4 * np.sin(phase),
+           "v(tn)": 0.6 - 0.4 * np.sin(phase), "v(hp)": np.full(time.size, 0.3), "v(hn)": hn,
+           "i(vout)": np.zeros(time.size)}
+    offsets, starts, widths, held, charges, common, droop = pdbench.cycles(raw, period)
+    assert offsets.size == 2
+    assert starts == pytest.approx(0.9e-9, abs=2e-12)
+    assert widths == pytest.approx(0.4e-9, abs=2e-12)
+    # hn falls 2 mV/ns from the sampling edge; read from 0.1 ns to the pulse at 0.9 ns
+    assert droop[:, 0] == pytest.approx(0.0, abs=1e-9)
+    assert droop[:, 1] == pytest.approx(-1.6e-3, abs=1e-5)
+    assert droop[:, 2] == pytest.approx(1.6e-3, abs=1e-5)
+    assert common == pytest.approx(0.3 - 0.5 * 2e6 * 1.1e-9, abs=1e-5)
+
+
+def test_switch_trough_takes_the_lower_node_after_the_first_edge():
+    time = np.linspace(0, 20e-9, 2001)
+    xp = 0.3 + 0.2 * np.sin(2 * np.pi * time / 1e-9)
+    xn = np.where(time < pdbench.FIRST_EDGE, -0.5, 0.3 - 0.25 * np.sin(2 * np.pi * time / 1e-9))
+    raw = {"time": time, "v(xsampler.xp)": xp, "v(xsampler.xn)": xn}
+    assert pdbench.switch_trough(raw) == pytest.approx(0.05, abs=1e-3)
