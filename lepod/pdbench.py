@@ -49,7 +49,7 @@ CODES = (0, 1, 2, 3)
 # each code's gain and for the offsets at the other output levels, then the linearity sweep
 NEAR = 3e-12
 BRACKET = 6e-12
-SWEEP = (8e-12, 13e-12, 18e-12)
+SWEEP = (8e-12, 13e-12, 18e-12, 24e-12, 30e-12)
 # The held input crosses zero this long after the lock crossing (sampler's track delay, from a
 # run at tt); targets are placed about that point and every offset is measured again
 HELD_LAG = 11.5e-12
