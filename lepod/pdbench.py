@@ -53,6 +53,9 @@ SWEEP = (8e-12, 13e-12, 18e-12, 24e-12, 30e-12)
 # The held input crosses zero this long after the lock crossing (sampler's track delay, from a
 # run at tt); targets are placed about that point and every offset is measured again
 HELD_LAG = 11.5e-12
+# The lag run's offsets from the lock crossing; the held zero moves with the sampler's level
+# and corner by more than the pairs about it are apart, so it is found at the corner first
+LAG_OFFSETS = (-6e-12, 0.0, 6e-12, 12e-12, 18e-12, 24e-12, 30e-12)
 # Delay from the divided tank's edge to the reference's mid-swing through the bench's ideal
 # elements (bridges, ramp threshold, shaping RC), from a run at tt; the pulser's own delay is
 # measured at the corner, and every offset is measured again in the sweep itself
@@ -300,15 +303,35 @@ def schedule_targets():
     return rows
 
 
-def delays_for(targets, sample_delay, tank_period):
+def delays_for(targets, sample_delay, tank_period, lag=HELD_LAG):
     """Divided-edge delays that put each sample at its offset after a lock crossing."""
     delays = []
     for offset, code, level, _ in targets:
-        delay = (offset + HELD_LAG - sample_delay) % tank_period
+        delay = (offset + lag - sample_delay) % tank_period
         while delay < LEAST_DELAY:
             delay += tank_period
         delays.append((delay, code, level))
     return delays
+
+
+def lag_targets():
+    """(offset, code, level, role) for each cycle of the lag run."""
+    return [(0.0, LINEAR_CODE, GM_VCTRL, "settle")] + [
+        (offset, LINEAR_CODE, GM_VCTRL, "lag") for offset in LAG_OFFSETS]
+
+
+def held_lag(intended, landed, held):
+    """Lag to place targets about the held zero: where the held input crosses zero, in
+    landed offsets, less the median amount by which the edges landed late."""
+    intended = np.asarray(intended, dtype=float)
+    landed = np.asarray(landed, dtype=float)
+    late = float(np.median(landed - intended))
+    try:
+        zero = detector.zero_input_value(held, landed)
+    except MeasureError as error:
+        raise SystemExit("pd: the lag run's held input does not cross zero (%s); held %s V"
+                         % (error, " ".join("%.3f" % value for value in held)))
+    return zero - late
 
 
 def oscillator(raw, window=FREQUENCY_WINDOW):
@@ -454,6 +477,13 @@ def report(figures):
 
 
 def main(argv=None):
+    try:
+        return measure_detector(argv)
+    except MeasureError as error:
+        raise SystemExit("pd: a figure could not be read: %s" % error)
+
+
+def measure_detector(argv=None):
     parser = argparse.ArgumentParser(description="LEPOD phase detector on the real oscillator")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -492,11 +522,25 @@ def main(argv=None):
     log("  %.4f GHz, %.3f V peak, Kvco %.1f MHz/V, sample %.1f ps after ref"
         % (f_open / 1e9, swing, kvco / 1e6, sample_delay * 1e12))
 
-    # Locked sweep: each sampling edge placed at its offset from a lock crossing
-    log("pd: locked sweep")
+    # Held zero at the corner, from a short run of edges placed after the lock crossing
+    log("pd: held zero")
     tank_period = 1 / f_open
+    targets = lag_targets()
+    schedule = delays_for(targets, sample_delay + LOCK_PATH, tank_period, lag=0.0)
+    stop = FIRST_EDGE + (len(schedule) + 2) * T_REF + 2e-9
+    raw, _ = bench.run("lag", VCTRL_OSC, stop, schedule=schedule, tank_period=tank_period)
+    landed, _, _, held, _, _, _ = cycles(raw, tank_period)
+    if landed.size < len(targets):
+        raise SystemExit("%d sampling edges for %d scheduled cycles" % (landed.size, len(targets)))
+    lag = held_lag(LAG_OFFSETS, landed[1:len(targets)], held[1:len(targets)])
+    log("  held %s V at %s ps; lag %.1f ps" % (
+        " ".join("%.3f" % value for value in held[1:len(targets)]),
+        " ".join("%.1f" % value for value in landed[1:len(targets)] * 1e12), lag * 1e12))
+
+    # Locked sweep: each sampling edge placed at its offset from the held zero
+    log("pd: locked sweep")
     targets = schedule_targets()
-    schedule = delays_for(targets, sample_delay + LOCK_PATH, tank_period)
+    schedule = delays_for(targets, sample_delay + LOCK_PATH, tank_period, lag=lag)
     stop = FIRST_EDGE + (len(schedule) + 2) * T_REF + 2e-9
     raw, cpu = bench.run("sweep", VCTRL_OSC, stop, schedule=schedule, tank_period=tank_period)
     offsets, starts, widths, held, charges, common, droop = cycles(raw, tank_period)

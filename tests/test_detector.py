@@ -229,3 +229,19 @@ def test_switch_trough_takes_the_lower_node_after_the_first_edge():
     xn = np.where(time < pdbench.FIRST_EDGE, -0.5, 0.3 - 0.25 * np.sin(2 * np.pi * time / 1e-9))
     raw = {"time": time, "v(xsampler.xp)": xp, "v(xsampler.xn)": xn}
     assert pdbench.switch_trough(raw) == pytest.approx(0.05, abs=1e-3)
+
+
+def test_held_lag_corrects_for_late_edges_and_the_held_zero():
+    print("edges land 4 ps late and the held input crosses zero 15 ps after lock")
+    intended = np.array([-6, 0, 6, 12, 18, 24, 30]) * 1e-12
+    landed = intended + 4e-12
+    held = -0.03 * (landed - 15e-12) * 1e12
+    assert pdbench.held_lag(intended, landed, held) == pytest.approx(11e-12, abs=1e-15)
+    on_time = -0.06 * (intended - 15e-12) * 1e12
+    assert pdbench.held_lag(intended, intended, on_time) == pytest.approx(15e-12, abs=1e-15)
+
+
+def test_held_lag_fails_clearly_without_a_crossing():
+    intended = np.array([0, 6, 12]) * 1e-12
+    with pytest.raises(SystemExit, match="does not cross zero"):
+        pdbench.held_lag(intended, intended, [0.3, 0.2, 0.1])
