@@ -14,11 +14,11 @@ C {devices/iopin.sym} 0 -770 0 0 {name=p6 lab=hn}
 C {devices/iopin.sym} 0 -740 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 -710 0 0 {name=p8 lab=vss}
 T {coupling} 250 -590 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 250 -500 0 0 {name=Ccouplep model=cap_cmim w=6.32u l=6.32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -500 0 0 {name=Ccouplep model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -530 0 0 {name=l1 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 250 -470 0 0 {name=l2 sig_type=std_logic lab=xp}
-T {60 fF, passes about half the swing so that the trough stays above 0.1 V} 190 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -500 0 0 {name=Ccouplen model=cap_cmim w=6.32u l=6.32u m=1 spiceprefix=X}
+T {150 fF, shifts the switch side to 0.2 V} 190 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -500 0 0 {name=Ccouplen model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -530 0 0 {name=l3 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 500 -470 0 0 {name=l4 sig_type=std_logic lab=xn}
 T {matches Ccouplep} 440 -450 0 0 0.2 0.2 {}
@@ -39,14 +39,14 @@ C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=Rfeedn w=0.5e-6 l=38.6e-6 model=rppd b
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 sig_type=std_logic lab=vbias}
 T {matches Rfeedp} 440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 -200 0 0 {name=Rtop w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 -200 0 0 {name=Rtop w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 -170 0 0 {name=l14 sig_type=std_logic lab=vbias}
-T {divider for vdd/3, 48 uA} 690 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=Rbottom w=0.5e-6 l=15.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider for vdd/6, 48 uA} 690 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=Rbottom w=0.5e-6 l=7.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l15 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {half of Rtop} 940 -150 0 0 0.2 0.2 {}
+T {one fifth of Rtop} 940 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 -200 0 0 {name=Cbias model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -230 0 0 {name=l17 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1250 -170 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 270 70 0 1 {name=l19 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 230 100 0 0 {name=l20 sig_type=std_logic lab=clks}
 C {devices/lab_pin.sym} 270 130 0 1 {name=l21 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 270 100 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {0.8 V of gate drive at the vdd/3 level} 190 150 0 0 0.2 0.2 {}
+T {1 V of gate drive at the 0.2 V level} 190 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=Mmainn l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l23 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l24 sig_type=std_logic lab=clks}
