@@ -7,19 +7,19 @@ that, and the off switches conduct (finding 46 of the design review).
 
 ## What failed
 
-The figures in this section come from the schematic at fast-hot-low. The pd bench run
-/work/scratch/sampler/pd_fast_hot_low_before (the circuit as committed) was read again from its
-waveforms with the droop reading below. The split between leakage and the gm cell comes from a
+The figures in this section come from the schematic at fast-hot-low, in the pd bench run
+/work/scratch/sampler/pd_fast_hot_low. The split between leakage and the gm cell comes from a
 small deck of the sampler and gm cell on the bias block, driven by an ideal 7.5 GHz sine of
 0.52 V a side (the oscillator's swing at that corner) and ideal clocks
 (/work/scratch/sampler/quick).
 
 | Figure | Value |
 |---|---|
-| switch-side level, lowest point of the tank's swing | 0.191 V, -0.157 V |
-| held common level at the gate pulse | 0.091 V |
-| hold droop, largest over the sweep (difference, hp, hn) | 23.5, 23.0, 10.4 mV |
-| hold droop at the gain cycles nearest the held zero | 11.9 mV |
+| switch-side level | 0.191 V |
+| switch-side trough, lowest over the sweep (small deck) | -0.243 V (-0.157 V) |
+| held common level at the gate pulse | 0.082 V |
+| hold droop, largest over the sweep (difference, hp, hn) | 34.5, 31.8, 29.7 mV |
+| hold droop at the gain cycles, 3 ps either side of the held zero | 12.4 mV |
 
 The held common level sits about 0.1 V below the switch side, because the switch's channel
 charge and its gate overlap dump onto the hold node when clks falls. At large phase errors one
@@ -38,31 +38,35 @@ common level does not change that part.
 A trial schematic moved the divider to vdd/3 (`Rtop` 32 um, `Rbottom` 15.8 um, the same
 48 uA) and shrank the coupling MIMs to 6.32 um squares (60 fF). The smaller share was needed
 because the switch side swings asymmetrically: with 150 fF its crest rose 0.40 V above the
-level and its trough fell 0.35 V below it. Figures from the pd bench (schematic, runs
-/work/scratch/sampler/pd_fast_hot_low_before and /work/scratch/sampler/pd_trial_<corner>):
+level and its trough fell 0.35 V below it. Both circuits below were run on the same pd bench,
+with the lag run described further down (schematic, runs /work/scratch/sampler/pd_<corner> and
+/work/scratch/sampler/pd_trial_<corner>).
 
-| Figure | fast-hot-low before | fast-hot-low trial | tt before | tt trial |
+| Figure | fast-hot-low committed | fast-hot-low trial | tt committed | tt trial |
 |---|---|---|---|---|
-| band, oscillator at vctrl 0.6 V | 11, 7.517 GHz | 10, 7.506 GHz | TT_BAND_BEFORE | 8, 7.534 GHz |
-| As near the held zero | 0.869 V/rad | 0.611 V/rad | 1.06 V/rad | 0.631 V/rad |
-| Kpd, codes 0 to 3 (uA/rad) | 4.4, 5.9, 7.6, 10.6 | 3.2, 4.4, 5.6, 7.7 | 6.0, 8.1, 10.3, 14.2 | 3.6, 5.1, 6.6, 9.1 |
-| linear phase range (10 %) | 5.81 ps | 3.99 ps | 3.2 ps | 3.70 ps |
-| gm code, hold-in | 1, 1.31 MHz | 2, 0.85 MHz | 1, 0.66 MHz | 1, 0.82 MHz |
-| gate pulse | 0.345 ns | 0.345 ns | 0.395 ns | 0.395 ns |
-| switch-side trough, lowest over the sweep | -0.16 V (small deck) | 0.009 V | | 0.039 V |
-| held common level | 0.091 V | 0.249 V | | 0.263 V |
-| gm tail margin at the held level plus and minus 0.15 V | | -0.002 V | | 0.070 V |
-| hold droop over the sweep, at the gain cycles | 23.5, 11.9 mV | 29.5, 14.6 mV | | 33.6, 12.3 mV |
+| band, oscillator at vctrl 0.6 V | 11, 7.517 GHz | 10, 7.506 GHz | TT_BAND | 8, 7.534 GHz |
+| As near the held zero | 0.861 V/rad | 0.611 V/rad | TT_AS | 0.631 V/rad |
+| Kpd, codes 0 to 3 (uA/rad) | 4.2, 5.6, 7.3, 10.2 | 3.2, 4.4, 5.6, 7.7 | TT_KPD | 3.6, 5.1, 6.6, 9.1 |
+| linear phase range (10 %) | 3.87 ps | 3.99 ps | TT_LIN | 3.70 ps |
+| gm code, hold-in | 1, 0.84 MHz | 2, 0.85 MHz | TT_HOLD | 1, 0.82 MHz |
+| gm deviation from linear at 0.3 V held | 25.4 % | 9.2 % | TT_GMDEV | 4.7 % |
+| charge at zero held input, vctrl 0.3, 0.6, 0.9 V | -14.7, -10.7, -3.6 fC | -14.8, -10.7, -3.4 fC | TT_OFFSET | -6.7, -7.3, -6.6 fC |
+| gate pulse | 0.345 ns | 0.345 ns | TT_PULSE | 0.395 ns |
+| switch-side trough, lowest over the sweep | -0.243 V | 0.009 V | TT_TROUGH | 0.039 V |
+| held common level | 0.082 V | 0.249 V | TT_CM | 0.263 V |
+| gm tail margin at the held level plus and minus 0.15 V | 0.155 V | -0.002 V | TT_MARGIN | 0.070 V |
+| hold droop over the sweep, at the gain cycles | 34.5, 12.4 mV | 29.5, 14.6 mV | TT_DROOP | 33.6, 12.3 mV |
 
-The tt "before" figures come from the note on the detector at the corners and crossings.
+In hold, the trial's switch side stayed at 0.07 to 0.10 V near the held zero at fast-hot-low and
+fell to 0.009 V only in the sweep's widest cycles, so it misses the 0.1 V aimed at. It moved the
+detector's linear range and hold-in by less than the runs' scatter and cut the gain by about a
+quarter. The hold droop near the held zero did not fall, because the gm cell's part of it (see
+above) does not depend on the level.
 
-In hold, the trial's switch side stayed at 0.07 to 0.10 V near the held zero at fast-hot-low.
-It fell to 0.009 V only in the sweep's widest cycles. At tt the lowest point was 0.039 V. The
-detector got worse at fast-hot-low and gained little at tt, though. The held level rose to 0.25 V, and at
-+0.27 V of held input the charge per pulse was -2.3 fC against -7.4 fC at +0.115 V. The gm
-cell's PMOS tails leave saturation on the side whose input rises. An operating point of the bias
-block and gm cell (code 3, held inputs at a common level plus and minus 0.15 V, schematic,
-/work/scratch/sampler/headroom) gives the least tail margin (Vds - Vdsat) as follows:
+The trial's held level leaves the gm cell's PMOS tails without margin at fast-hot-low. An
+operating point of the bias block and gm cell (code 3, held inputs at a common level plus and
+minus 0.15 V, schematic, /work/scratch/sampler/headroom) gives the least tail margin
+(Vds - Vdsat) as follows:
 
 | Held common level | tt | ss_hot | ff_cold | slow-cold | fast-hot-low |
 |---|---|---|---|---|---|
@@ -70,11 +74,12 @@ block and gm cell (code 3, held inputs at a common level plus and minus 0.15 V, 
 | 0.3 V | 0.046 V | -0.070 V | 0.164 V | 0.017 V | -0.038 V |
 | 0.35 V | -0.001 V | -0.106 V | 0.116 V | -0.027 V | -0.079 V |
 
-Widening the tails (96 um by 0.7 um, with the diode scaled to keep the ratio) gained only
-0.045 V. The gm cell's input leaves no room for a held level that keeps the trough above 0.1 V
-(about 0.4 V behind 60 fF), so the trial is not in the schematic. A gm cell with an NMOS input
-pair, or a level shift between hold node and gm cell, would take that level. Finding 46 stays
-open.
+ss_hot is the tightest corner, and the trial has not been run there, nor at ff_cold or
+slow-cold, nor in the loop, spur and model benches. Widening the tails (96 um by 0.7 um, with
+the diode scaled to keep the ratio) gained only 0.045 V. A held level that keeps the trough above
+0.1 V (about 0.4 V behind 60 fF) would need a gm cell with an NMOS input pair or a level shift
+between hold node and gm cell. The trial is therefore not in the schematic, and finding 46
+stays open.
 
 ## The pd bench after the level change
 
@@ -82,7 +87,11 @@ With the trial circuit, the pd bench first stopped in `detector.linearity` with 
 one side stays within the tolerance". Its targets were placed about a held zero 11.5 ps after
 the lock crossing, taken from a run at tt, but at fast-hot-low on the trial circuit the held
 zero lay 15.5 ps after it. The sweep's far side therefore reached only 8.3 ps past the zero, all
-within 10 % of the line (/work/scratch/sampler/pd_fast_hot_low_crash). The bench now finds
+within 10 % of the line (/work/scratch/sampler/pd_fast_hot_low_crash). The same fixed lag had
+skewed the earlier readings of the committed circuit. At fast-hot-low its gain pairs landed 5.9
+ps before to 1.5 ps after the held zero, and the bench read a linear range of 5.81 ps and a
+hold-in of 1.31 MHz (/work/scratch/sampler/pd_fast_hot_low_before). Centred by the lag run, the
+same circuit reads 3.87 ps and 0.84 MHz. The bench now finds
 the held zero at the corner with a short lag run of seven cycles before the sweep, sweeps to
 30 ps, and stops with the sweep's points in its message when no linear range can be read. Every
 other reading error also ends the run with a message naming the figure.
