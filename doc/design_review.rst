@@ -556,7 +556,14 @@ a run before it was recorded.
        droops about 4 mV.
      - medium
      - Raise the sampler's input common level and print the hold droop at fast-hot-low.
-     - Open.
+     - Open. The pd bench prints the switch-side trough, the held level, the gm cell's tail
+       margin and the hold droop. At fast-hot-low they read -0.243 V, 0.082 V, 0.155 V and
+       34.5 mV over the sweep, 12.4 mV near the held zero (pd bench, schematic). Most of the
+       droop near lock is the gm cell's input settling after the hold opens, not leakage. A
+       trial at vdd/3 behind 60 fF raised the trough to 0.009 V but left the gm cell's tails
+       at -0.002 V of margin and has not been run at ss_hot, so it is not in the schematic.
+       The level that the fix needs calls for an NMOS input pair in the gm cell or a level
+       shift (pending as sampler_hold_droop).
    * - 47
      - The divider and duty rows are driven by a fitted sine, not the oscillator, and divmux's
        second input does not load outbuf.

@@ -115,7 +115,7 @@ in `benches/blocks/`.
 | loop | `lepod.loopbench` | the specification's two runs at the corner, below |
 | vco | `lepod.vcobench` | the oscillator with its coil and real loads, every band at three control levels, Kvco and pushing; `make vco-extra` adds settling, pulls, the held filter and drift over temperature (`doc/notes/vco-extra-runs.md`) |
 | divider, duty | `lepod.dividerbench` | vcobuf, ct coil, spdiv, outbuf and the serializer load, driven by a source fitted to the real oscillator at the corner; the trim chosen as the logic chooses it and both edges bisected |
-| pd | `lepod.pdbench` | pulser, sampler and gm cell on the real oscillator; gain, linear range, hold-in and pulse |
+| pd | `lepod.pdbench` | pulser, sampler and gm cell on the real oscillator; gain, linear range, hold-in, pulse and the sampler's hold droop |
 | spur | `lepod.spurbench` | the sampling loop on transistors locked to the fitted oscillator stand-in, and the sampler's kick on the settled transistor tank at a fixed vctrl, each with 10 mV of supply ripple (`doc/notes/spur-in-lock.md`) |
 | power | `lepod.powerbench` | the whole deck with every block on, each block's supply read apart |
 | model | `lepod.modelbench` | block runs at the corner, then the phase-domain model (`doc/model.md`) |
