@@ -44,24 +44,26 @@ with the lag run described further down (schematic, runs /work/scratch/sampler/p
 
 | Figure | fast-hot-low committed | fast-hot-low trial | tt committed | tt trial |
 |---|---|---|---|---|
-| band, oscillator at vctrl 0.6 V | 11, 7.517 GHz | 10, 7.506 GHz | TT_BAND | 8, 7.534 GHz |
-| As near the held zero | 0.861 V/rad | 0.611 V/rad | TT_AS | 0.631 V/rad |
-| Kpd, codes 0 to 3 (uA/rad) | 4.2, 5.6, 7.3, 10.2 | 3.2, 4.4, 5.6, 7.7 | TT_KPD | 3.6, 5.1, 6.6, 9.1 |
-| linear phase range (10 %) | 3.87 ps | 3.99 ps | TT_LIN | 3.70 ps |
-| gm code, hold-in | 1, 0.84 MHz | 2, 0.85 MHz | TT_HOLD | 1, 0.82 MHz |
-| gm deviation from linear at 0.3 V held | 25.4 % | 9.2 % | TT_GMDEV | 4.7 % |
-| charge at zero held input, vctrl 0.3, 0.6, 0.9 V | -14.7, -10.7, -3.6 fC | -14.8, -10.7, -3.4 fC | TT_OFFSET | -6.7, -7.3, -6.6 fC |
-| gate pulse | 0.345 ns | 0.345 ns | TT_PULSE | 0.395 ns |
-| switch-side trough, lowest over the sweep | -0.243 V | 0.009 V | TT_TROUGH | 0.039 V |
-| held common level | 0.082 V | 0.249 V | TT_CM | 0.263 V |
-| gm tail margin at the held level plus and minus 0.15 V | 0.155 V | -0.002 V | TT_MARGIN | 0.070 V |
-| hold droop over the sweep, at the gain cycles | 34.5, 12.4 mV | 29.5, 14.6 mV | TT_DROOP | 33.6, 12.3 mV |
+| band, oscillator at vctrl 0.6 V | 11, 7.517 GHz | 10, 7.506 GHz | 8, 7.501 GHz | 8, 7.534 GHz |
+| As near the held zero | 0.861 V/rad | 0.611 V/rad | 0.954 V/rad | 0.631 V/rad |
+| Kpd, codes 0 to 3 (uA/rad) | 4.2, 5.6, 7.3, 10.2 | 3.2, 4.4, 5.6, 7.7 | 5.3, 7.3, 9.4, 13.0 | 3.6, 5.1, 6.6, 9.1 |
+| linear phase range (10 %) | 3.87 ps | 3.99 ps | 4.07 ps | 3.70 ps |
+| gm code, hold-in | 1, 0.84 MHz | 2, 0.85 MHz | 0, 0.94 MHz | 1, 0.82 MHz |
+| gm deviation from linear at 0.3 V held | 25.4 % | 9.2 % | 4.8 % | 4.7 % |
+| charge at zero held input, vctrl 0.3, 0.6, 0.9 V | -14.7, -10.7, -3.6 fC | -14.8, -10.7, -3.4 fC | -6.9, -7.5, -7.0 fC | -6.7, -7.3, -6.6 fC |
+| gate pulse | 0.345 ns | 0.345 ns | 0.395 ns | 0.395 ns |
+| switch-side trough, lowest over the sweep | -0.243 V | 0.009 V | -0.217 V | 0.039 V |
+| held common level | 0.082 V | 0.249 V | 0.088 V | 0.263 V |
+| gm tail margin at the held level plus and minus 0.15 V | 0.155 V | -0.002 V | 0.238 V | 0.070 V |
+| hold droop over the sweep, at the gain cycles | 34.5, 12.4 mV | 29.5, 14.6 mV | 45.3, 19.5 mV | 33.6, 12.3 mV |
 
 In hold, the trial's switch side stayed at 0.07 to 0.10 V near the held zero at fast-hot-low and
-fell to 0.009 V only in the sweep's widest cycles, so it misses the 0.1 V aimed at. It moved the
-detector's linear range and hold-in by less than the runs' scatter and cut the gain by about a
-quarter. The hold droop near the held zero did not fall, because the gm cell's part of it (see
-above) does not depend on the level.
+fell to 0.009 V only in the sweep's widest cycles, so it misses the 0.1 V aimed at. At
+fast-hot-low it left the linear range and hold-in where they were (3.99 against 3.87 ps, 0.85
+against 0.84 MHz). At tt it lowered them from 4.07 to 3.70 ps and from 0.94 to 0.82 MHz. It cut
+the sampled slope As by 29 to 34 %. The largest droop over the sweep fell by 15 to 25 %, but
+near the held zero the droop fell at tt (19.5 to 12.3 mV) and rose at fast-hot-low (12.4 to
+14.6 mV), because the gm cell's part of it does not depend on the level.
 
 The trial's held level leaves the gm cell's PMOS tails without margin at fast-hot-low. An
 operating point of the bias block and gm cell (code 3, held inputs at a common level plus and
