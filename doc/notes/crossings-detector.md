@@ -32,6 +32,12 @@ zero held input); the ff_cold run used the fixed bench.
 The hold-in is fc times the linear phase range in radians, which is fc times Vlin/As, with fc
 the unity-gain frequency of Kpd, Kvco and the filter's R, C1 and C2 measured at the corner.
 
+The sweeps above placed their cycles about a held zero taken from a tt run. Where the held zero
+lies elsewhere, the gain pairs fall to one side of it and the linear range and hold-in are
+skewed. The bench now finds the held zero at the corner first, and its readings of the same
+circuit are in the note on the sampler's common level (fast-hot-low 3.87 ps and 0.84 MHz in
+place of 6.1 ps and 1.25 MHz).
+
 ## What works
 
 The gate pulse stays within 0.4 ns plus or minus 15 % at every corner and both crossings on the
