@@ -568,10 +568,13 @@ a run before it was recorded.
      - medium
      - Print the largest plate and gate-drain voltages at ff_cold against the rating, and move
        off plates where they exceed it.
-     - Met for the oscillator. Off bank plates are held at 0.6 vdd, and the vco bench prints
-       bank_stress_v of 1.234, 1.205 and 1.314 V and pair_stress_v of 1.090, 1.069 and 1.082 V at
-       tt, ss_hot and ff_cold against the kit's 1.65 V (SG13G2 Process Specification, sections
-       2.1 and 2.2). The divider's trim bank and pair are not yet printed against it.
+     - Met for the oscillator, open for the divider. Off bank plates are held at 0.6 vdd, and
+       the vco bench prints bank_stress_v of 1.234, 1.205 and 1.314 V and pair_stress_v of
+       1.090, 1.069 and 1.082 V at tt, ss_hot and ff_cold against the kit's 1.65 V (SG13G2
+       Process Specification, sections 2.1 and 2.2). The divider bench prints trim_stress_v of
+       1.844, 1.706 and 1.934 V, over the rating at every corner, and pair_stress_v of 1.141,
+       1.090 and 1.150 V (divider bench by hand on 6ed47bf, runs
+       /work/scratch/main/divider_<corner>, schematic); pending as spdiv_trim_stress.
    * - 46
      - The sampler's off switches conduct at the tank's trough at fast-hot-low, and the hold
        droops about 4 mV.
@@ -594,8 +597,9 @@ a run before it was recorded.
      - Met at tt, ss_hot and ff_cold. The divider and duty benches drive vcobuf from the
        transistor oscillator on its coil, with band and vctrl found at the corner for each point,
        and divmux's unselected input loads outbuf. The divider divided with the oscillator at
-       7.343 and 7.662 GHz at tt, 7.337 and 7.663 GHz at ss_hot and FF47 at ff_cold, and the
-       duty was 50.00, 50.00 and 49.99 % (divider and duty benches by hand, schematic). The
+       7.340 and 7.667 GHz at tt, 7.338 and 7.661 GHz at ss_hot and 7.347 and 7.663 GHz at
+       ff_cold, and the duty was 50.00, 50.01 and 49.99 % (divider and duty benches by hand on
+       6ed47bf, runs /work/scratch/main/divider_<corner> and duty_<corner>, schematic). The
        fitted source now only bisects the edges beyond the oscillator's range, printed as
        fitted_low_ghz and fitted_high_ghz, and still chooses the trim code, which must then
        divide on the oscillator.
@@ -681,6 +685,7 @@ a run before it was recorded.
      - low
      - Print the peak junction current and ring the pair with a substrate tie in the layout.
      - Printed. The divider bench reads PSP's junction currents of every NMOS in spdiv over its
-       three oscillator points and prints junction_peak_ua: 0.019 uA at tt, 4.96 uA at ss_hot
-       and FF55 at ff_cold (divider bench by hand, schematic). The substrate tie comes with the
+       three oscillator points and prints junction_peak_ua: 52.3 uA at tt, 244 uA at ss_hot
+       and 51.7 uA at ff_cold (divider bench by hand on 6ed47bf, runs
+       /work/scratch/main/divider_<corner>, schematic). The substrate tie comes with the
        spdiv layout.

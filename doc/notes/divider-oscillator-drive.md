@@ -36,23 +36,23 @@ The junction current is PSP's own ijd and ijs, saved in the transient. PSP repor
 
 ## Results
 
-Schematic netlists, corner headers of `benches/corners/`, one run at each corner by hand (`python3 -m lepod.dividerbench divider` and `duty`, runs /work/scratch/divider/divider_<corner> and duty_<corner>).
+Schematic netlists of 6ed47bf (the two-device vcobuf), corner headers of `benches/corners/`, one run at each corner by hand (`python3 -m lepod.dividerbench divider` and `duty`, runs /work/scratch/main/divider_<corner> and duty_<corner>).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Trim code | 4 | 2 | FFT |
-| Oscillator's low point: band, vctrl, frequency | 5, 0.540 V, 7.3427 GHz | 4, 0.569 V, 7.3370 GHz | FFL |
-| Oscillator's high point: band, vctrl, frequency | 11, 0.593 V, 7.6617 GHz | 10, 0.562 V, 7.6630 GHz | FFH |
-| Fitted source's edges (not the oscillator) | 6.615 to 7.810 GHz | 6.825 to 7.740 GHz | FFE |
-| ct amplitude, vcobuf current | 0.433 V, 4.36 mA | 0.429 V, 3.75 mA | FFC |
-| vcobuf Vds - Vdsat: M2, M8, M9, M10 | -0.034, +0.001, -0.107, +0.400 V | -0.175, -0.029, -0.124, +0.385 V | FFV |
-| trim_stress_v, pair_stress_v | 1.690, 0.989 V | 1.610, 0.968 V | FFS |
-| junction_peak_ua | 0.019 | 4.96 | FFJ |
-| Duty, swing at 7.5 GHz | 50.00 %, 782 mVpp | 50.00 %, 698 mVpp | FFD |
-| CPU of one run, divider and duty bench | 744 s, 165 s | 631 s, 144 s | FFT2 |
+| Trim code | 4 | 3 | 4 |
+| Oscillator's low point: band, vctrl, frequency | 4, 0.496 V, 7.3396 GHz | 3, 0.557 V, 7.3377 GHz | 4, 0.613 V, 7.3473 GHz |
+| Oscillator's high point: band, vctrl, frequency | 10, 0.593 V, 7.6674 GHz | 9, 0.552 V, 7.6606 GHz | 12, 0.570 V, 7.6634 GHz |
+| Fitted source's edges (not the oscillator) | 6.320 to 8.030 GHz | 6.395 to 7.750 GHz | 6.413 to 8.515 GHz |
+| ct amplitude, vcobuf current, start-up margin | 0.528 V, 4.42 mA, 2 | 0.495 V, 4.00 mA, 1.5 | 0.604 V, 5.20 mA, 3 |
+| vcobuf Vds - Vdsat: M8, M10 | 0.379, 0.388 V | 0.259, 0.380 V | 0.489, 0.374 V |
+| trim_stress_v, pair_stress_v | 1.844, 1.141 V | 1.706, 1.090 V | 1.934, 1.150 V |
+| trim_plate_min_v | 0.069 V | 0.118 V | 0.116 V |
+| junction_peak_ua | 52.3 | 244 | 51.7 |
+| Duty, swing at 7.5 GHz | 50.00 %, 846 mVpp | 50.01 %, 746 mVpp | 49.99 %, 800 mVpp |
 
-Every point divided at the first oscillator run but ss_hot's low point, which read 7.3540 GHz and was moved once. The figures with the oscillator agree with those of the fitted source at 7.5 GHz within a few mV of ct and 0.1 mA, so the fitted source's edges stand as estimates beyond the oscillator's range.
+Every point divided with the oscillator. Both devices of the two-device vcobuf keep at least 0.26 V of Vds - Vdsat at every corner, so the stack no longer loses current, and ct rose by 0.07 to 0.16 V over the cascoded buffer's 0.43 to 0.45 V (CI's run of 254bf80).
 
 ## Open
 
-Every stack device of vcobuf but the PMOS load has negative headroom at tt and ss_hot: the cascode M9 sits 0.107 and 0.124 V below saturation and the tail 0.175 V at ss_hot, which is the shortfall of ct (pending as vcobuf_ct_swing). The trim switches see 1.6 to 1.7 V from plate to gate, above the 1.2 V supply of the lv devices. No rating of the kit's lv devices was found on this machine to compare them with, so that check stays open with finding 45. The drain junctions conduct 5 uA at their peak at ss_hot, and the substrate tie around the pair comes with the layout.
+The trim switches see 1.71 to 1.93 V from an off plate to the grounded gate, above the kit's 1.65 V rating of the lv devices (SG13G2 Process Specification, sections 2.1 and 2.2), because the larger ct swing moves the off plates further about vhi. That stays open as finding 45 in the design review. The drain junctions conduct up to 244 uA at their peak at ss_hot, where the drains swing furthest below vss; the substrate tie around the pair comes with the layout.
