@@ -59,7 +59,6 @@ PLATES = ["a0", "b0", "a1", "b1", "a2", "b2"]
 PLATE_BIT = {"a0": 0, "b0": 0, "a1": 1, "b1": 1, "a2": 2, "b2": 2}
 SAVED = (["v(dp)", "v(dn)", "v(ct)", "v(outp)", "v(outn)", "i(vbuf)"]
          + ["v(xdiv.%s)" % plate for plate in PLATES])
-TRIM_PINS = ("trim2", "trim1", "trim0")
 
 
 def bias_instance(name, connections):
@@ -349,7 +348,11 @@ class Devices:
         spdiv["vss"] = "0"
         self.buffer = divstress.subcircuit_devices(includes, "vcobuf", "xbuf", vcobuf)
         divider = divstress.subcircuit_devices(includes, "spdiv", "xdiv", spdiv)
-        self.trim = [device for device in divider if device.gate in TRIM_PINS]
+        # Trim switches are found by their plates, because their gates may be fed through
+        # resistors rather than tied to the trim pins
+        plates = {"xdiv.%s" % plate for plate in PLATES}
+        self.trim = [device for device in divider
+                     if device.drain in plates and device.source in plates]
         self.pair = [device for device in divider if device.drain in ("dp", "dn")]
         # PMOS junctions face vhi and are left out, because PSP gives their currents the
         # opposite sign

@@ -55,7 +55,7 @@ C {lab_pin.sym} 0 630 0 0 {name=l22 sig_type=std_logic lab=b0}
 T {trim bit 0, dn side} 60 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l23 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 280 600 0 0 {name=l24 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 280 600 0 0 {name=l24 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 320 630 0 0 {name=l25 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 320 600 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {switch, on when trim0 = 1} 360 560 0 0 0.2 0.2 {}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 900 930 0 0 {name=l42 sig_type=std_logic lab=b1}
 T {trim bit 1, dn side} 960 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M6 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l43 sig_type=std_logic lab=a1}
-C {lab_pin.sym} -20 1200 0 0 {name=l44 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -20 1200 0 0 {name=l44 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 1230 0 0 {name=l45 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 1200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {switch, on when trim1 = 1} 60 1160 0 0 0.2 0.2 {}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 600 1530 0 0 {name=l62 sig_type=std_logic lab=b2}
 T {trim bit 2, dn side} 660 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=M9 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l63 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 880 1500 0 0 {name=l64 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 880 1500 0 0 {name=l64 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 920 1530 0 0 {name=l65 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 920 1500 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {switch, on when trim2 = 1} 960 1460 0 0 0.2 0.2 {}
@@ -155,3 +155,15 @@ C {capa.sym} 300 2100 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 300 2070 0 0 {name=l81 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 300 2130 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {wire estimate} 360 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 2100 0 0 {name=R9 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2070 0 0 {name=l83 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 600 2130 0 0 {name=l84 sig_type=std_logic lab=g0}
+T {gate feed, 20 kOhm so the gate rides the plates' common swing and no oxide sees 1.65 V} 660 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2100 0 0 {name=R10 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2070 0 0 {name=l85 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 900 2130 0 0 {name=l86 sig_type=std_logic lab=g1}
+T {gate feed} 960 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R11 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l87 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1200 2130 0 0 {name=l88 sig_type=std_logic lab=g2}
+T {gate feed} 1260 2060 0 0 0.2 0.2 {}
