@@ -158,7 +158,7 @@ T {wire estimate} 360 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 2100 0 0 {name=R9 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2070 0 0 {name=l83 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 600 2130 0 0 {name=l84 sig_type=std_logic lab=g0}
-T {gate feed, 20 kOhm so the gate rides the plates' common swing and no oxide sees 1.65 V} 660 2060 0 0 0.2 0.2 {}
+T {gate feed, 20 kOhm lets the gate ride the plates' common swing, under 1.65 V} 660 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 2100 0 0 {name=R10 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2070 0 0 {name=l85 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 900 2130 0 0 {name=l86 sig_type=std_logic lab=g1}

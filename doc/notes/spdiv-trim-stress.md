@@ -1,0 +1,39 @@
+# spdiv: trim switches over the gate rating
+
+## What failed
+
+The divider bench at ff_cold printed trim_stress_v = 1.934 V, above the 1.65 V that the kit allows on the gate of its lv devices (SG13G2 Process Specification, sections 2.1 and 2.2). The rows were met: lock_low_ghz 7.347, lock_high_ghz 7.663, trim code 4, ct_peak_v 0.604, startup_margin 3, trim_plate_min_v 0.116 V, junction_peak_ua 51.7 (run ref_divider_ff_cold, schematic).
+
+## Cause
+
+Most of the swing on dp and dn is common to both sides. At the 7.5 GHz point at ff_cold the common part ((dp + dn) / 2) ran from -0.83 to +0.56 V at twice the output frequency, and the differential half ((dp - dn) / 2) only reached 0.39 V peak. Every plate follows this common swing through its MIM, and the switch gates were tied to the trim pins, so they sat at AC ground.
+
+| Bit state | Gate | Plates | Worst gate voltage |
+|---|---|---|---|
+| on (bit 2 at code 4) | 1.26 V | -0.67 to +0.49 V | 1.93 V to the plate at its trough |
+| off (bits 0 and 1) | 0 V | 0.15 to 1.78 V | 1.78 V to the plate at its crest |
+
+The worst case is the on switch, not the off one. A lower off-plate level cannot help it, and it would leave the off plates only about 20 mV of room, because their span of 1.63 V nearly fills the 1.65 V between 0 V (where the bench judges an off switch as still off) and the rating. Two switches in series share the drain-to-source voltage but not the gate-to-plate voltage, which is what exceeds the rating here. Thick-oxide switches would need several times the width for the same on-resistance, which would add off capacitance and shrink the trim span.
+
+## Fix
+
+Each switch gate is now fed from its trim pin through a 40 um rppd resistor (about 20 kOhm, like the plate resistors). The gate capacitance is then far below the resistor's impedance at 7.5 GHz, so the gate follows the common swing of its plates. An on switch keeps its full gate drive over the cycle, and the oxide of every switch sees the differential half and a share of the common swing instead of the whole common swing. The differential trim capacitance is unchanged, because the gate lies on the symmetry line of each bit. The divider bench now finds the trim switches by their plates, so it reads the voltage on the gate itself.
+
+| Figure | ff_cold before | ff_cold | tt before | tt | ss_hot before | ss_hot |
+|---|---|---|---|---|---|---|
+| trim_code | 4 | 4 | 4 | 4 | SB_CODE | 3 |
+| trim_stress_v | 1.934 | 1.451 | 1.844 | 1.386 | SB_STRESS | 1.235 |
+| trim_plate_min_v | 0.116 | 0.045 | 0.069 | 0.024 | SB_PLATE | 0.082 |
+| pair_stress_v | 1.150 | 1.180 | 1.141 | 1.164 | SB_PAIR | 1.104 |
+| lock_low_ghz | 7.347 | 7.348 | 7.340 | 7.340 | SB_LOW | 7.338 |
+| lock_high_ghz | 7.663 | 7.667 | 7.667 | 7.667 | SB_HIGH | 7.660 |
+| range_margin_mhz | 2.7 | 2.5 | 10.4 | 10.4 | SB_MARGIN | 10.4 |
+| ct_peak_v | 0.604 | 0.687 | 0.528 | 0.617 | SB_CT | 0.554 |
+| startup_margin | 3 | 3 | 2 | 3 | SB_START | 1.5 |
+| junction_peak_ua | 51.7 | 612.6 | 52.3 | 696.6 | SB_JUNC | 611.1 |
+
+The figures come from the divider bench on the schematic netlists, in runs ref_divider_ff_cold, gate_ff_cold, ref_divider_tt, gate_tt, ref_divider_ss_hot and gate_ss_hot. The runs marked before use the bank with its gates tied to the trim pins. At ff_cold the off gates moved between -0.64 and +0.44 V and the on gate between 0.46 and 1.80 V (gate_ff_cold, 7.5 GHz point). The switches stay off over the cycle, because an off gate never rises above its lower plate.
+
+## Side effects
+
+The gates no longer load the common swing, so ct and the common swing on dp and dn grew (ct_peak_v 0.604 to 0.687 V at ff_cold). dp now reaches -0.95 V at ff_cold, and the pair's drain junctions (M1 and M2) carry most of junction_peak_ua, which rose about twelvefold. The off plates follow the larger swing, so trim_plate_min_v fell to 0.045 V at ff_cold and 0.024 V at tt. It is still above 0 V, but thin.
