@@ -32,8 +32,10 @@ Each switch gate is now fed from its trim pin through a 40 um rppd resistor (abo
 | startup_margin | 3 | 3 | 2 | 3 | SB_START | 1.5 |
 | junction_peak_ua | 51.7 | 612.6 | 52.3 | 696.6 | SB_JUNC | 611.1 |
 
-The figures come from the divider bench on the schematic netlists, in runs ref_divider_ff_cold, gate_ff_cold, ref_divider_tt, gate_tt, ref_divider_ss_hot and gate_ss_hot. The runs marked before use the bank with its gates tied to the trim pins. At ff_cold the off gates moved between -0.64 and +0.44 V and the on gate between 0.46 and 1.80 V (gate_ff_cold, 7.5 GHz point). The switches stay off over the cycle, because an off gate never rises above its lower plate.
+The figures come from the divider bench on the schematic netlists, in runs ref_divider_ff_cold, gate_ff_cold, ref_divider_tt, gate_tt, ref_divider_ss_hot and gate_ss_hot. The runs marked before use the bank with its gates tied to the trim pins. At ff_cold the off gates moved between -0.64 and +0.44 V and the on gate between 0.46 and 1.80 V (gate_ff_cold, 7.5 GHz point). Measured from the lower plate, an off switch's gate stayed between -0.82 and -0.59 V over the cycle at every corner, so the off switches stay off with more room than before, when it reached -0.15 V. An on switch's gate stayed between 1.07 and 1.29 V above its lower plate, so its on-resistance no longer moves with the common swing.
 
 ## Side effects
 
-The gates no longer load the common swing, so ct and the common swing on dp and dn grew (ct_peak_v 0.604 to 0.687 V at ff_cold). dp now reaches -0.95 V at ff_cold, and the pair's drain junctions (M1 and M2) carry most of junction_peak_ua, which rose about twelvefold. The off plates follow the larger swing, so trim_plate_min_v fell to 0.045 V at ff_cold and 0.024 V at tt. It is still above 0 V, but thin.
+The gates no longer load the common swing, so ct and the common swing on dp and dn grew (ct_peak_v 0.604 to 0.687 V at ff_cold). dp now reaches -0.95 V at ff_cold (-0.89 V before), and the pair's drain junctions (M1 and M2) carry most of junction_peak_ua, which rose from about 50 uA to 610 to 700 uA. The pair's junctions already clamp the negative peaks of ct, so the larger drive is spent there. This current is printed but not limited, and it injects into the substrate beside the oscillator, so the substrate tie around the pair matters more in the layout. Taking it down means limiting the common drive into ct, which is not done here.
+
+The off plates follow the larger swing, so trim_plate_min_v fell to 0.045 V at ff_cold and 0.024 V at tt. It is still above 0 V, where the bench judges it. The switch itself is further from conducting than before, because its gate now falls with the plates.
