@@ -568,13 +568,16 @@ a run before it was recorded.
      - medium
      - Print the largest plate and gate-drain voltages at ff_cold against the rating, and move
        off plates where they exceed it.
-     - Met for the oscillator, open for the divider. Off bank plates are held at 0.6 vdd, and
-       the vco bench prints bank_stress_v of 1.234, 1.205 and 1.314 V and pair_stress_v of
-       1.090, 1.069 and 1.082 V at tt, ss_hot and ff_cold against the kit's 1.65 V (SG13G2
-       Process Specification, sections 2.1 and 2.2). The divider bench prints trim_stress_v of
-       1.844, 1.706 and 1.934 V, over the rating at every corner, and pair_stress_v of 1.141,
-       1.090 and 1.150 V (divider bench by hand on 6ed47bf, runs
-       /work/scratch/main/divider_<corner>, schematic); pending as spdiv_trim_stress.
+     - Met. Off bank plates are held at 0.6 vdd, and the vco bench prints bank_stress_v of
+       1.234, 1.205 and 1.314 V and pair_stress_v of 1.090, 1.069 and 1.082 V at tt, ss_hot and
+       ff_cold against the kit's 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2).
+       In spdiv the worst case was the on trim switch, whose plates follow the common swing of
+       dp and dn down to -0.67 V under a gate at vdd (1.93 V at ff_cold). Each trim gate is now
+       fed through a 20 kOhm rppd, so it follows its plates, and the divider bench prints
+       trim_stress_v of 1.386, 1.235 and 1.451 V and pair_stress_v of 1.164, 1.104 and 1.180 V
+       (divider bench by hand on b540c4f, runs /work/scratch/trimstress/gate_<corner>,
+       schematic; doc/notes/spdiv-trim-stress.md). The pair's junction current rose with it
+       (finding 55).
    * - 46
      - The sampler's off switches conduct at the tank's trough at fast-hot-low, and the hold
        droops about 4 mV.
@@ -684,8 +687,9 @@ a run before it was recorded.
      - spdiv's drains swing 0.6 V below vss and forward-bias their junctions.
      - low
      - Print the peak junction current and ring the pair with a substrate tie in the layout.
-     - Printed. The divider bench reads PSP's junction currents of every NMOS in spdiv over its
-       three oscillator points and prints junction_peak_ua: 52.3 uA at tt, 244 uA at ss_hot
-       and 51.7 uA at ff_cold (divider bench by hand on 6ed47bf, runs
-       /work/scratch/main/divider_<corner>, schematic). The substrate tie comes with the
-       spdiv layout.
+     - Printed, open. The divider bench reads PSP's junction currents of every NMOS in spdiv
+       over its three oscillator points and prints junction_peak_ua: 697 uA at tt, 611 uA at
+       ss_hot and 613 uA at ff_cold since the trim gates follow their plates (52, 244 and
+       52 uA before; divider bench by hand on b540c4f, runs /work/scratch/trimstress/
+       gate_<corner> and ref_divider_<corner>, schematic). The substrate tie comes with the
+       spdiv layout, and the current is pending as spdiv_junction_current.

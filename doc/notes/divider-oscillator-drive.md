@@ -55,4 +55,4 @@ Every point divided with the oscillator. Both devices of the two-device vcobuf k
 
 ## Open
 
-The trim switches see 1.71 to 1.93 V from an off plate to the grounded gate, above the kit's 1.65 V rating of the lv devices (SG13G2 Process Specification, sections 2.1 and 2.2), because the larger ct swing moves the off plates further about vhi. That stays open as finding 45 in the design review. The drain junctions conduct up to 244 uA at their peak at ss_hot, where the drains swing furthest below vss; the substrate tie around the pair comes with the layout.
+These runs were made before the trim switches' gates were fed through resistors. With that change the trim switches stay under the kit's 1.65 V gate rating, ct rises to 0.554 to 0.687 V and the pair's junction current to about 0.6 to 0.7 mA at its peak (doc/notes/spdiv-trim-stress.md). The substrate tie around the pair comes with the layout.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The divider bench at ff_cold printed trim_stress_v = 1.934 V (1.844 V at tt and 1.706 V at ss_hot), above the 1.65 V that the kit allows on the gate of its lv devices (SG13G2 Process Specification, sections 2.1 and 2.2). The rows were met: lock_low_ghz 7.347, lock_high_ghz 7.663, trim code 4, ct_peak_v 0.604, startup_margin 3, trim_plate_min_v 0.116 V, junction_peak_ua 51.7 (run ref_divider_ff_cold, schematic).
+The divider bench at ff_cold printed trim_stress_v = 1.934 V (1.844 V at tt and 1.706 V at ss_hot), above the 1.65 V that the kit allows on the gate of its lv devices (SG13G2 Process Specification, sections 2.1 and 2.2). The rows were met: lock_low_ghz 7.347, lock_high_ghz 7.663, trim code 4, ct_peak_v 0.604, startup_margin 3, trim_plate_min_v 0.116 V, junction_peak_ua 51.7 (run /work/scratch/trimstress/ref_divider_ff_cold, schematic).
 
 ## Cause
 
@@ -32,7 +32,7 @@ Each switch gate is now fed from its trim pin through a 40 um rppd resistor (abo
 | startup_margin | 3 | 3 | 2 | 3 | 1.5 | 1.5 |
 | junction_peak_ua | 51.7 | 612.6 | 52.3 | 696.6 | 244.2 | 611.1 |
 
-The figures come from the divider bench on the schematic netlists, in runs ref_divider_ff_cold, gate_ff_cold, ref_divider_tt, gate_tt, ref_divider_ss_hot and gate_ss_hot. The runs marked before use the netlists of the bank with its gates tied to the trim pins. At ff_cold the off gates moved between -0.64 and +0.44 V and the on gate between 0.46 and 1.80 V (gate_ff_cold, 7.5 GHz point). Measured from the lower plate, an off switch's gate stayed between -0.82 and -0.59 V over the cycle at every corner, so the off switches stay off with more room than before, when it reached -0.15 V. An on switch's gate stayed between 1.07 and 1.29 V above its lower plate, so its on-resistance no longer moves with the common swing.
+The figures come from the divider bench on the schematic netlists, in runs /work/scratch/trimstress/ref_divider_<corner> (before) and /work/scratch/trimstress/gate_<corner>, by hand on b540c4f. The runs marked before use the netlists of the bank with its gates tied to the trim pins. At ff_cold the off gates moved between -0.64 and +0.44 V and the on gate between 0.46 and 1.80 V (run /work/scratch/trimstress/gate_ff_cold, 7.5 GHz point). Measured from the lower plate, an off switch's gate stayed between -0.82 and -0.59 V over the cycle at every corner, so the off switches stay off with more room than before, when it reached -0.15 V. An on switch's gate stayed between 1.07 and 1.29 V above its lower plate, so its on-resistance no longer moves with the common swing.
 
 ## Side effects
 
