@@ -22,10 +22,10 @@ T {about 40 fF across
 the tank, sets band 8
 near 7.5 GHz at tt} 225 -515 0 0 0.2 0.2 {}
 T {wire estimates} 350 -430 0 0 0.2 0.2 {}
-T {1.35 pF coupling per side} -600 -920 0 0 0.2 0.2 {}
+T {1.35 pF coupling per side} -380 -890 0 0 0.2 0.2 {}
 T {1.8 kOhm gives 2.5 ns with the coupling MIM,
 so the gate level settles soon after start-up.
-It loads the tank by 3.6 kOhm differential.} -170 -930 0 0 0.2 0.2 {}
+It loads the tank by 3.6 kOhm differential.} -170 -1075 0 0 0.2 0.2 {}
 T {Varactors: four 30 um / 0.2 um rfmode devices per side,
 gate coupled from the tank, source and drain on vtune} -330 -1640 0 0 0.2 0.2 {}
 T {Split devices keep Q: the rfmode model puts 60 to 75 Ohm in series with each device
