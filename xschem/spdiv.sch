@@ -40,7 +40,7 @@ T {plate bias} 250 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 400 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inverter on vhi, leakage only} -580 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 520 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter} -580 530 0 0 0.2 0.2 {}
+T {inverter} -510 510 0 0 0.2 0.2 {}
 T {gate feed, 20 kOhm lets the gate ride the plates' common swing, under 1.65 V} 20 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -140 870 0 0 {name=C6 model=cap_cmim w=6.3e-6 l=12.6e-6 m=1 spiceprefix=X}
 T {trim bit 1, dp side, steps 2.5 %} -300 790 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ T {plate bias} 250 975 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 800 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inverter on vhi, leakage only} -580 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 920 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter} -580 930 0 0 0.2 0.2 {}
+T {inverter} -510 910 0 0 0.2 0.2 {}
 T {gate feed} 20 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -140 1270 0 0 {name=C8 model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 T {trim bit 2, dp side, steps 2.5 %} -300 1190 0 0 0.2 0.2 {}
@@ -70,12 +70,12 @@ T {plate bias} 250 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 1200 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inverter on vhi, leakage only} -580 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 1320 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter} -580 1330 0 0 0.2 0.2 {}
+T {inverter} -510 1310 0 0 0.2 0.2 {}
 T {gate feed} 20 1400 0 0 0.2 0.2 {}
 C {capa.sym} -420 -210 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 T {wire estimate} -530 -200 0 0 0.2 0.2 {}
 C {capa.sym} 420 -210 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire estimate} 460 -200 0 0 0.2 0.2 {}
+T {wire estimate} 470 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 610 2 0 {name=R9 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 1010 2 0 {name=R10 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 1410 2 0 {name=R11 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -107,7 +107,7 @@ N -140 500 -240 500 {lab=a0}
 N 30 500 100 500 {lab=b0}
 N 100 500 140 500 {lab=b0}
 N 140 500 240 500 {lab=b0}
-N 0 500 0 460 {lab=vss}
+N 0 500 0 420 {lab=vss}
 N -620 400 -610 400 {lab=vhi}
 N -610 400 -610 370 {lab=vhi}
 N -610 370 -620 370 {lab=vhi}
@@ -138,7 +138,7 @@ N -140 900 -240 900 {lab=a1}
 N 30 900 100 900 {lab=b1}
 N 100 900 140 900 {lab=b1}
 N 140 900 240 900 {lab=b1}
-N 0 900 0 860 {lab=vss}
+N 0 900 0 820 {lab=vss}
 N -620 800 -610 800 {lab=vhi}
 N -610 800 -610 770 {lab=vhi}
 N -610 770 -620 770 {lab=vhi}
@@ -169,7 +169,7 @@ N -140 1300 -240 1300 {lab=a2}
 N 30 1300 100 1300 {lab=b2}
 N 100 1300 140 1300 {lab=b2}
 N 140 1300 240 1300 {lab=b2}
-N 0 1300 0 1260 {lab=vss}
+N 0 1300 0 1220 {lab=vss}
 N -620 1200 -610 1200 {lab=vhi}
 N -610 1200 -610 1170 {lab=vhi}
 N -610 1170 -620 1170 {lab=vhi}
@@ -204,7 +204,7 @@ C {lab_wire.sym} -150 0 0 0 {name=l7 sig_type=std_logic lab=gp}
 C {lab_wire.sym} 150 0 0 0 {name=l8 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -140 440 1 0 {name=l9 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 140 440 1 0 {name=l10 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 0 460 1 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 420 1 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -80 500 0 0 {name=l12 sig_type=std_logic lab=a0}
 C {lab_wire.sym} 100 500 0 0 {name=l13 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -620 370 1 0 {name=l14 sig_type=std_logic lab=vhi}
@@ -213,7 +213,7 @@ C {lab_wire.sym} -460 460 0 0 {name=l16 sig_type=std_logic lab=off0}
 C {lab_wire.sym} 0 560 0 0 {name=l17 sig_type=std_logic lab=g0}
 C {lab_pin.sym} -140 840 1 0 {name=l18 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 140 840 1 0 {name=l19 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 0 860 1 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 820 1 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -80 900 0 0 {name=l21 sig_type=std_logic lab=a1}
 C {lab_wire.sym} 100 900 0 0 {name=l22 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -620 770 1 0 {name=l23 sig_type=std_logic lab=vhi}
@@ -222,7 +222,7 @@ C {lab_wire.sym} -460 860 0 0 {name=l25 sig_type=std_logic lab=off1}
 C {lab_wire.sym} 0 960 0 0 {name=l26 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -140 1240 1 0 {name=l27 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 140 1240 1 0 {name=l28 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 0 1260 1 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1220 1 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -80 1300 0 0 {name=l30 sig_type=std_logic lab=a2}
 C {lab_wire.sym} 100 1300 0 0 {name=l31 sig_type=std_logic lab=b2}
 C {lab_pin.sym} -620 1170 1 0 {name=l32 sig_type=std_logic lab=vhi}
