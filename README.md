@@ -45,22 +45,22 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Model agreement from a 10 ps reference step, settling run | 9.4 % | 11.5 % | 6.8 % | at most 20 % | loop bench, CI's run of 825a12e |
 | Whole transistor loop: locked, agreement from a 10 ps step | 1, 27.7 % (miss) | 1, 35.1 % (miss) | 1, 16.3 % | at most 20 % | `make loop` on 1f5e103, schematic, 2906, 2523 and 3022 s of CPU; `doc/lock_transient_<corner>.png` |
 | CPU per reference cycle, whole deck of 457 MOS | 16.2 s | 15.9 s | 15.1 s | | loop bench, CI's run of 825a12e, up to eight simulations on the machine |
-| Oscillator lowest and highest frequency | 7.026, 7.972 GHz | 7.032, 8.071 GHz | 7.020, 7.875 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of 825a12e |
-| Least band overlap | 312 % | 242 % | 399 % | at least 30 % | vco bench, CI's run of 825a12e |
-| Kvco near 7.5 GHz, pushing | 382 MHz/V, -632 MHz/V | 378 MHz/V, -893 MHz/V | 359 MHz/V, -486 MHz/V | | vco bench, CI's run of 825a12e |
+| Oscillator lowest and highest frequency | 7.082, 8.015 GHz | 7.088, 8.119 GHz | 7.070, 7.910 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of c3a1162 |
+| Least band overlap | 276 % | 212 % | 352 % | at least 30 % | vco bench, CI's run of c3a1162 |
+| Kvco near 7.5 GHz, pushing | 378 MHz/V, -631 MHz/V | 388 MHz/V, -1639 MHz/V | 376 MHz/V, -519 MHz/V | | vco bench, CI's run of c3a1162 |
 | Drift of a fixed band, -40 to 125 C, window margin left | -115 MHz, -78 MHz (miss) | -86 MHz, -37 MHz (miss) | -126 MHz, -84 MHz (miss) | | `make vco-extra`, run of 49202da, at trim codes 4, 2 and 4; the plan needs a margin of at least 0 |
 | Frequency error 10 ns after start, worst pull after hand-off | 2.33 MHz (miss), +0.085 MHz | 0.27 MHz, -0.020 MHz | 3.61 MHz (miss), not measured | | `make vco-extra`, run of 49202da; the plan allows 0.5 and 0.15 MHz; at ff_cold every trim code starts the divider, so no stopped-divider pull exists there |
-| Divider range with the kept code | 6.615 to 7.810 GHz | 6.825 to 7.740 GHz | 6.786 to 8.220 GHz | 7.35 to 7.65 GHz | divider bench, CI's run of 825a12e |
-| ct amplitude, vcobuf current, start-up margin | 0.431 V, 4.29 mA, 2 | 0.428 V, 3.72 mA, 1.5 | 0.446 V, 4.52 mA, 2 | | divider bench, CI's run of 825a12e |
-| Duty and swing at the serializer input | 49.99 %, 776 mVpp | 49.99 %, 693 mVpp | 49.98 %, 754 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of 825a12e; 20 mismatch samples at tt gave 49.51 to 51.20 % |
+| Divider: oscillator points that divide with the kept code; fitted source's edges | 7.340 and 7.667 GHz; 6.33 to 8.05 GHz | 7.338 and 7.660 GHz; 6.415 to 7.76 GHz | 7.348 and 7.667 GHz; 6.42 to 8.59 GHz | at most 7.35, at least 7.65 GHz | divider bench, CI's run of c3a1162, the transistor oscillator driving vcobuf; the fitted source's edges judge no row |
+| ct amplitude, vcobuf current, start-up margin | 0.617 V, 4.59 mA, 3 | 0.554 V, 4.13 mA, 1.5 | 0.687 V, 5.53 mA, 3 | | divider bench, CI's run of c3a1162 |
+| Duty and swing at the serializer input | 50.00 %, 854 mVpp | 50.02 %, 753 mVpp | 49.99 %, 806 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of c3a1162; 20 mismatch samples at tt gave 49.49 to 50.43 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
-| Jitter at 3.75 GHz, with and without the reference | 0.133, 0.084 ps | 0.149, 0.111 ps | 0.124, 0.073 ps | at most 1.5 ps | model bench by hand on 5980674, runs /work/scratch/noise/model_<corner>, an estimate that includes the pulser's sampling edge (45, 69 and 29 fs) and spdiv's own noise (7, 10 and 5 fs) |
-| Bandwidth, phase margin | 4.44 MHz, 60.1 deg | 4.00 MHz, 60.5 deg | 3.87 MHz, 59.7 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, run by hand at each corner on 7391725, with the oscillator's tuning network measured at the lock vctrl (1122, 1223 and 1029 Ohm into 0.620, 0.559 and 0.629 pF) |
-| Cold-start lock time, trim search included | 26.49 us | 26.30 us | 26.96 us | at most 30 us | the RTL in Icarus around the plant, on the detector table and state pulls that the model bench measured at the corner (runs /work/scratch/handoff/model2_<corner> of a79224e by hand, whose own cold start read 25.62, 25.72 and 25.81 us before a fault in the trim judgement was fixed); CI's run of 825a12e read 23.28, 23.25 and 23.04 us before the trim search was counted |
-| Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -59.0, -63.9, -42.4 dBc | -55.7, -65.3, -42.0 dBc (ripple miss) | -62.8, -68.9, -43.1 dBc | at most -42 dBc | spur bench, CI's run of 825a12e, referred to 3.75 GHz |
-| Power, transistor deck | 21.3 mW | | | at most 36 mW | power bench, CI's run of 825a12e, every block on with the pump and pfd as at start-up; the logic's power is not included |
-| Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus and Verilator |
+| Jitter at 3.75 GHz, with and without the reference | 0.132, 0.083 ps | 0.153, 0.116 ps | 0.125, 0.074 ps | at most 1.5 ps | model bench, CI's run of c3a1162, an estimate that includes the pulser's sampling edge (45, 69 and 29 fs) and spdiv's own noise (4, 8 and 5 fs) |
+| Bandwidth, phase margin | 4.31 MHz, 60.3 deg | 4.02 MHz, 60.4 deg | 3.91 MHz, 59.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of c3a1162, with the oscillator's tuning network measured at the lock vctrl (1121, 1223 and 1030 Ohm into 0.606, 0.555 and 0.663 pF) |
+| Cold-start lock time, trim search included | 26.76 us | 26.23 us | 26.93 us | at most 30 us | model bench, CI's run of c3a1162, the RTL in Icarus around the plant on the detector table and state pulls measured at the corner |
+| Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -62.7, -68.1, -42.7 dBc | -56.1, -67.4, -41.2 dBc (ripple miss) | -61.5, -67.6, -42.2 dBc | at most -42 dBc | spur bench, CI's run of c3a1162, referred to 3.75 GHz |
+| Power, transistor deck | 21.8 mW | | | at most 36 mW | power bench, CI's run of c3a1162, every block on with the pump and pfd as at start-up; the logic's power is not included |
+| Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, CI's run of c3a1162, RTL in Icarus and Verilator |
 
 CI's signoff run of commit 825a12e (schematic, a clean clone with an empty HOME, eight cores) met
 19 of its 22 rows and held its verdict at SIGNOFF OPEN: the three rows of the logic's OpenROAD
