@@ -1,4 +1,4 @@
-# Transistor run from below ends past lock at tt
+# Transistor runs end several ps off the judged lock point
 
 ## What failed
 
@@ -22,4 +22,12 @@ Both runs converge on a point about 8 ps above the lock point of the settling ru
 
 ## Fix
 
-None is in the design yet, so lock_tt and lock are pending. Presetting vctrl from the frequency that each run reads before its enable would start the runs in frequency lock, as the two-run scheme requires, at the cost of a further transistor run a corner, which CI's time cannot take now (pending as ci_time). Placing the runs further from lock would pass the judgement without showing more, so it was not done.
+None is in the design yet. CI's run of c3a1162, with the trim gates of spdiv fed through resistors, locked at every corner, but tt passed narrowly:
+
+| Corner | Above: start, end | Below: start, end | Frequency error before the enable, above; below |
+|---|---|---|---|
+| tt | +8.40, +6.11 ps | -6.19, +5.34 ps | +0.553; +0.090 MHz |
+| ss_hot | +6.97, +1.23 ps | -10.16, -1.79 ps | -0.018; -0.691 MHz |
+| ff_cold | +6.14, +2.64 ps | -7.81, +0.69 ps | +0.395; +0.133 MHz |
+
+The end offset follows the frequency error before the enable, which supports the first cause. Presetting vctrl from the frequency that each run reads before its enable would start the runs in frequency lock, as the two-run scheme requires, at the cost of a further transistor run a corner, which CI's time cannot take now (pending as ci_time). Placing the runs further from lock would pass the judgement without showing more, so it was not done. The margin stays listed under lock_start_placement.
