@@ -35,16 +35,16 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Loop locked, two runs | 1 | 1 | 1 | 1 | loop bench, CI's run of 825a12e |
-| Drift over 10 ns at a fixed vctrl before the loop closes | 0.321 MHz | 0.145 MHz | 0.156 MHz | | loop bench, CI's run of 825a12e, second warm-up; the plan allows 0.5 MHz |
-| Settling run: start, last 10 cycles' span, remaining approach; the same after a 10 ps step | 25.6, 0.204, 0.520 ps; 0.210, 0.438 ps | 26.5, 0.184, 0.531 ps; 0.184, 0.422 ps | 25.2, 0.239, 0.554 ps; 0.246, 0.667 ps | | loop bench, CI's run of 825a12e, oscillator and dividers as stand-ins fitted at the corner |
-| Transistor runs from judged start to end, above; below | +6.98 to +5.00 ps; -6.58 to +4.51 ps | +12.10 to +4.20 ps; -13.78 to -3.83 ps | +5.58 to -0.32 ps (second placing); -7.36 to -1.13 ps | | loop bench, CI's run of 825a12e, whole deck; every judged cycle 30, one fb edge a cycle, cnt every eight, no wrong correction |
-| gm cell's start charge over three cycles, above; below | -20.8; +12.5 fC | -30.1; +11.3 fC | -47.2; -15.1 fC | | loop bench, CI's run of 825a12e, phase-dependent part included |
-| Band, trim, gm code, settled Kvco (before settling) | 8, 4, 0, 417 (425) MHz/V | 8, 1, 0, 483 (438) MHz/V | 10, 4, 0, 401 (440) MHz/V | | loop bench, CI's run of 825a12e |
+| Loop locked, two runs | 1 | 1 | 1 | 1 | loop bench, CI's run of c3a1162 |
+| Drift over 10 ns at a fixed vctrl before the loop closes | 0.345 MHz | 0.256 MHz | 0.275 MHz | | loop bench, CI's run of c3a1162 |
+| Settling run: start, last 10 cycles' span, remaining approach; the same after a 10 ps step | 26.2, 0.188, 0.487 ps; 0.202, 0.626 ps | 26.0, 0.163, 0.507 ps; 0.146, 0.198 ps | 24.6, 0.213, 0.481 ps; 0.230, 0.532 ps | | loop bench, CI's run of c3a1162, oscillator and dividers as stand-ins fitted at the corner |
+| Transistor runs from judged start to end, above; below | +8.40 to +6.11 ps; -6.19 to +5.34 ps | +6.97 to +1.23 ps; -10.16 to -1.79 ps | +6.14 to +2.64 ps; -7.81 to +0.69 ps | | loop bench, CI's run of c3a1162, whole deck; every judged cycle 30, one fb edge a cycle, cnt every eight, no wrong correction; tt's run from below passed by 0.85 ps (doc/notes/loop-transistor-start-offset.md) |
+| gm cell's start charge over three cycles, above; below | -28.5; +6.1 fC | -23.6; +8.3 fC | -52.6; -18.4 fC | | loop bench, CI's run of c3a1162, phase-dependent part included |
+| Band, trim, gm code, settled Kvco (before settling) | 8, 5, 0, 443 (428) MHz/V | 7, 3, 0, 460 (436) MHz/V | 10, 4, 0, 425 (437) MHz/V | | loop bench, CI's run of c3a1162 |
 | Filter R, C1, C2 at the corner | 2691 Ohm, 60.07 pF, 3.023 pF | 2950 Ohm, 66.09 pF, 3.324 pF | 2447 Ohm, 54.05 pF, 2.722 pF | | loop bench, AC run of the filter |
-| Model agreement from a 10 ps reference step, settling run | 9.4 % | 11.5 % | 6.8 % | at most 20 % | loop bench, CI's run of 825a12e |
+| Model agreement from a 10 ps reference step, settling run | 10.3 % | 11.6 % | 7.2 % | at most 20 % | loop bench, CI's run of c3a1162 |
 | Whole transistor loop: locked, agreement from a 10 ps step | 1, 27.7 % (miss) | 1, 35.1 % (miss) | 1, 16.3 % | at most 20 % | `make loop` on 1f5e103, schematic, 2906, 2523 and 3022 s of CPU; `doc/lock_transient_<corner>.png` |
-| CPU per reference cycle, whole deck of 457 MOS | 16.2 s | 15.9 s | 15.1 s | | loop bench, CI's run of 825a12e, up to eight simulations on the machine |
+| CPU per reference cycle, whole deck of 453 MOS | 15.4 s | 13.4 s | 14.0 s | | loop bench, CI's run of c3a1162, up to eight simulations on the machine |
 | Oscillator lowest and highest frequency | 7.082, 8.015 GHz | 7.088, 8.119 GHz | 7.070, 7.910 GHz | at most 7.35, at least 7.65 GHz | vco bench, CI's run of c3a1162 |
 | Least band overlap | 276 % | 212 % | 352 % | at least 30 % | vco bench, CI's run of c3a1162 |
 | Kvco near 7.5 GHz, pushing | 378 MHz/V, -631 MHz/V | 388 MHz/V, -1639 MHz/V | 376 MHz/V, -519 MHz/V | | vco bench, CI's run of c3a1162 |
@@ -62,17 +62,19 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Power, transistor deck | 21.8 mW | | | at most 36 mW | power bench, CI's run of c3a1162, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, CI's run of c3a1162, RTL in Icarus and Verilator |
 
-CI's signoff run of commit 825a12e (schematic, a clean clone with an empty HOME, eight cores) met
-19 of its 22 rows and held its verdict at SIGNOFF OPEN: the three rows of the logic's OpenROAD
-flow, which is not built, are the only failures, and all stand on the pending list. It locked the
-loop at every corner by the two runs, with the model within 11.5 % of the settling run's step
-response, and met the reference spur at every corner. Its three faults were each caught. The spec
-check took 5085 s and the faults 1318 s, 107 minutes for the whole of .ci/run. Each bench's time in
-that run, per corner from start to end with up to eight simulations on the machine: loop 53, 48 and
-66 minutes at tt, ss_hot and ff_cold (ff_cold placed one transistor run twice), spur 19 to 20,
-model 11 to 12, vco 6, divider 4 to 5, power 5 (tt), duty under 1 a corner plus its 20 mismatch
-samples in about 6, logic under 1. The loop bench is the critical path and started 8 to 18 minutes
-after the others, so CI stays far over the 30 minutes aimed at (pending as ci_time).
+CI's signoff run of commit c3a1162 (schematic, a clean clone with an empty HOME, eight cores) met
+19 of its 22 rows. Its verdict was SIGNOFF FAIL for two reasons only: the lock rows stood on the
+pending list after a run by hand on an earlier commit had missed lock at tt, and CI then met them,
+so signoff asked for the two rows to be removed, which the next commit did. The three rows of the
+logic's OpenROAD flow, which is not built, are the other failures and stand on the pending list.
+The run locked the loop at every corner by the two runs, with the model within 11.6 % of the
+settling run's step response, although tt's transistor run from below passed by only 0.85 ps
+(pending as lock_start_placement). Its three faults were each caught. The spec check took 4395 s
+and the faults 1793 s, 103 minutes for the whole of .ci/run. Each bench's time in that run, per
+corner from its first file to its last with up to eight simulations on the machine: loop 46 to 48
+minutes, spur 17, model 15 to 16, divider 9 to 10, vco 5 to 6, power 4 (tt), duty 2 to 3 a corner
+plus its 20 mismatch samples, logic 1. The loop bench is the critical path, so CI stays far over the
+30 minutes aimed at (pending as ci_time).
 
 The runs by hand in the table take the corner headers in `benches/corners/` and signoff its own.
 The rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
