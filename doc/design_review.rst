@@ -526,9 +526,9 @@ a run before it was recorded.
        the model and the stand-in, and resize until every corner holds 55 deg.
      - Met. The model bench measures the network by AC with the oscillator attached at the
        lock vctrl, and the model, the plant and the stand-in carry vtune. R14 and C13 were
-       shrunk, which moved the pole from 38.3 MHz to 229 to 246 MHz, and the margin is 60.1,
-       60.5 and 59.7 deg at tt, ss_hot and ff_cold (53.4 deg at tt before; model bench by
-       hand, schematic).
+       shrunk, which moved the pole from 38.3 MHz to 229 to 246 MHz, and the margin is 60.3,
+       60.4 and 59.6 deg at tt, ss_hot and ff_cold (53.4 deg at tt before; model bench, CI's
+       run of c3a1162, schematic). The filter-slip fault still moved its row in that run.
    * - 42
      - The cold start ends about 5 us into qualification, before the trim search, whose
        divider-stop pull moves the phase by 2.5 ps at tt.
@@ -560,8 +560,9 @@ a run before it was recorded.
      - Take the diode Vsg out of the DC stack and print Vds - Vdsat of the stack.
      - Met at rest. vcobuf is a two-device push-pull stack with no tail and no cascode, and
        its operating-point testbench prints Vds - Vdsat of 0.259 and 0.380 V at ss_hot and
-       0.314 and 0.491 V at slow-cold for M8 and M10 (schematic). ct stays below 0.6 V, pending
-       as vcobuf_ct_swing.
+       0.314 and 0.491 V at slow-cold for M8 and M10 (schematic). ct is 0.617, 0.554 and
+       0.687 V at tt, ss_hot and ff_cold (divider bench, CI's run of c3a1162), so ss_hot stays
+       pending as vcobuf_ct_swing.
    * - 45
      - Off bank switches see about 1.6 V from plate to gate, and no figure is checked against
        the kit's rating.
