@@ -86,6 +86,13 @@ class LoopValues:
         return np.interp(sample, self.held_v, self.charge_c) / self.pulse_s
 
 
+def detector_gain(held_v, charge_c, pulse_s):
+    """gm at the characteristic's steepest point and its current limit, both during the pulse."""
+    charge = np.asarray(charge_c, dtype=float)
+    slope = np.gradient(charge, held_v)
+    return float(np.max(np.abs(slope))) / pulse_s, float(np.max(np.abs(charge))) / pulse_s
+
+
 def characteristic_zero(held_v, charge_c):
     """Held input where the charge crosses zero nearest 0 V, its slope and the slope's sign."""
     crossings = np.nonzero(np.sign(charge_c[:-1]) * np.sign(charge_c[1:]) <= 0)[0]

@@ -905,11 +905,10 @@ def divider_noise(bench, trim, dividing, run, window, crossing, offsets):
 def detector_values(table, code, sampled, pulse, delay, kvco, filter_values_, tuning=None):
     r, c1, c2 = filter_values_
     charge = table.charge[code]
-    slope = np.gradient(charge, table.held)
-    return model.LoopValues(kvco_hz_per_v=kvco, amplitude_v=sampled,
-                            gm_s=float(np.max(np.abs(slope))) / pulse, pulse_s=pulse,
+    gm_s, current_limit = model.detector_gain(table.held, charge, pulse)
+    return model.LoopValues(kvco_hz_per_v=kvco, amplitude_v=sampled, gm_s=gm_s, pulse_s=pulse,
                             pulse_delay_s=delay, r_ohm=r, c1_f=c1, c2_f=c2, f_ref_hz=F_REF, n=N,
-                            current_limit_a=float(np.max(np.abs(charge))) / pulse,
+                            current_limit_a=current_limit,
                             held_v=table.held, charge_c=charge,
                             tuning_r_ohm=tuning.r if tuning else 0.0,
                             tuning_c_f=tuning.c if tuning else 0.0)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from lepod.loopmodel import LoopValues, segment, state_space
+from lepod.model import detector_gain
 
 FIELDS = {
     "f_vmid_hz": 16, "kvco_hz_per_v": 16, "vdd": None, "vmid": None, "vlo": None, "vhi": None,
@@ -18,7 +19,6 @@ FIELDS = {
 }
 # The oscillator's tuning network, absent from older parameter files
 OPTIONAL = {"tuning_r_ohm": 0.0, "tuning_c_f": 0.0}
-GM_CODES = 4
 
 # cmldiv2, tspc15 and tspc8 in oscillator cycles
 FB_CYCLES = 30
@@ -110,13 +110,11 @@ class Parameters:
         return float(np.interp(held_v, self._held, self._charge[gm]))
 
     def loop_values(self, band, gm):
-        charge = self._charge[gm]
-        slope = np.gradient(charge, self._held)
+        gm_s, current_limit = detector_gain(self._held, self._charge[gm], self.pulse_s)
         return LoopValues(kvco_hz_per_v=self.kvco_hz_per_v[band], amplitude_v=self.amplitude_v,
-                          gm_s=float(np.max(np.abs(slope))) / self.pulse_s, pulse_s=self.pulse_s,
-                          pulse_delay_s=self.pulse_delay_s, r_ohm=self.r_ohm, c1_f=self.c1_f,
-                          c2_f=self.c2_f, f_ref_hz=self.f_ref_hz, n=self.n,
-                          current_limit_a=float(np.max(np.abs(charge))) / self.pulse_s,
+                          gm_s=gm_s, pulse_s=self.pulse_s, pulse_delay_s=self.pulse_delay_s,
+                          r_ohm=self.r_ohm, c1_f=self.c1_f, c2_f=self.c2_f,
+                          f_ref_hz=self.f_ref_hz, n=self.n, current_limit_a=current_limit,
                           tuning_r_ohm=self.tuning_r_ohm, tuning_c_f=self.tuning_c_f)
 
     def pull_hz(self, controls):
