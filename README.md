@@ -51,10 +51,10 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Drift of a fixed band, -40 to 125 C, window margin left | -115 MHz, -78 MHz (miss) | -86 MHz, -37 MHz (miss) | -126 MHz, -84 MHz (miss) | | `make vco-extra`, run of 49202da, at trim codes 4, 2 and 4; the plan needs a margin of at least 0 |
 | Frequency error 10 ns after start, worst pull after hand-off | 2.33 MHz (miss), +0.085 MHz | 0.27 MHz, -0.020 MHz | 3.61 MHz (miss), not measured | | `make vco-extra`, run of 49202da; the plan allows 0.5 and 0.15 MHz; at ff_cold every trim code starts the divider, so no stopped-divider pull exists there |
 | Divider: oscillator points that divide with the kept code; fitted source's edges | 7.340 and 7.667 GHz; 6.33 to 8.05 GHz | 7.338 and 7.660 GHz; 6.415 to 7.76 GHz | 7.348 and 7.667 GHz; 6.42 to 8.59 GHz | at most 7.35, at least 7.65 GHz | divider bench, CI's run of c3a1162, the transistor oscillator driving vcobuf; the fitted source's edges judge no row |
-| ct amplitude, vcobuf current, start-up margin | 0.617 V, 4.59 mA, 3 | 0.554 V, 4.13 mA, 1.5 | 0.687 V, 5.53 mA, 3 | | divider bench, CI's run of c3a1162 |
+| ct amplitude, vcobuf current, start-up margin | 0.617 V, 4.59 mA, 3 | 0.554 V (miss), 4.13 mA, 1.5 | 0.687 V, 5.53 mA, 3 | ct 0.6 V (architecture) | divider bench, CI's run of c3a1162, schematic; pending as vcobuf_ct_swing |
 | Duty and swing at the serializer input | 50.00 %, 854 mVpp | 50.02 %, 753 mVpp | 49.99 %, 806 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of c3a1162; 20 mismatch samples at tt gave 49.49 to 50.43 % |
-| Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench, vctrl 0.6 V |
-| Gate pulse, hold-in | 0.395 ns, 0.66 MHz | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | | pd bench |
+| Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench by hand before 61f9d08, vctrl 0.6 V, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates |
+| Gate pulse, hold-in | 0.395 ns, 0.66 MHz (miss) | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | hold-in at least 1 MHz (architecture) | pd bench by hand before 61f9d08, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates; pending as loop_pull_in |
 | Jitter at 3.75 GHz, with and without the reference | 0.132, 0.083 ps | 0.153, 0.116 ps | 0.125, 0.074 ps | at most 1.5 ps | model bench, CI's run of c3a1162, an estimate that includes the pulser's sampling edge (45, 69 and 29 fs) and spdiv's own noise (4, 8 and 5 fs) |
 | Bandwidth, phase margin | 4.31 MHz, 60.3 deg | 4.02 MHz, 60.4 deg | 3.91 MHz, 59.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of c3a1162, with the oscillator's tuning network measured at the lock vctrl (1121, 1223 and 1030 Ohm into 0.606, 0.555 and 0.663 pF) |
 | Cold-start lock time, trim search included | 26.76 us | 26.23 us | 26.93 us | at most 30 us | model bench, CI's run of c3a1162, the RTL in Icarus around the plant on the detector table and state pulls measured at the corner |
