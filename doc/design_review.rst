@@ -694,3 +694,9 @@ a run before it was recorded.
        52 uA before; divider bench by hand on b540c4f, runs /work/scratch/trimstress/
        gate_<corner> and ref_divider_<corner>, schematic). The substrate tie comes with the
        spdiv layout, and the current is pending as spdiv_junction_current.
+   * - 56
+     - The bandwidth, margin and gm rows describe gm 0; the logic's count chose gm 1 at tt and
+       ff_cold.
+     - low
+     - Say so beside the figures.
+     - Met in the README and the model guide; no run gives the logic's code.

@@ -40,7 +40,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Settling run: start, last 10 cycles' span, remaining approach; the same after a 10 ps step | 26.2, 0.188, 0.487 ps; 0.202, 0.626 ps | 26.0, 0.163, 0.507 ps; 0.146, 0.198 ps | 24.6, 0.213, 0.481 ps; 0.230, 0.532 ps | | loop bench, CI's run of c3a1162, oscillator and dividers as stand-ins fitted at the corner |
 | Transistor runs from judged start to end, above; below | +8.40 to +6.11 ps; -6.19 to +5.34 ps | +6.97 to +1.23 ps; -10.16 to -1.79 ps | +6.14 to +2.64 ps; -7.81 to +0.69 ps | | loop bench, CI's run of c3a1162, whole deck; every judged cycle 30, one fb edge a cycle, cnt every eight, no wrong correction; tt's run from below passed by 0.85 ps (doc/notes/loop-transistor-start-offset.md) |
 | gm cell's start charge over three cycles, above; below | -28.5; +6.1 fC | -23.6; +8.3 fC | -52.6; -18.4 fC | | loop bench, CI's run of c3a1162, phase-dependent part included |
-| Band, trim, gm code, settled Kvco (before settling) | 8, 5, 0, 443 (428) MHz/V | 7, 3, 0, 460 (436) MHz/V | 10, 4, 0, 425 (437) MHz/V | | loop bench, CI's run of c3a1162 |
+| Band, trim, gm code, settled Kvco (before settling) | 8, 5, 0, 443 (428) MHz/V | 7, 3, 0, 460 (436) MHz/V | 10, 4, 0, 425 (437) MHz/V | | loop bench, CI's run of c3a1162, at gm 0, the bench's choice; the logic's count chose gm 1 at tt and ff_cold in the cold-start runs, for which these figures do not hold |
 | Filter R, C1, C2 at the corner | 2691 Ohm, 60.07 pF, 3.023 pF | 2950 Ohm, 66.09 pF, 3.324 pF | 2447 Ohm, 54.05 pF, 2.722 pF | | loop bench, AC run of the filter |
 | Model agreement from a 10 ps reference step, settling run | 10.3 % | 11.6 % | 7.2 % | at most 20 % | loop bench, CI's run of c3a1162 |
 | Whole transistor loop: locked, agreement from a 10 ps step | 1, 27.7 % (miss) | 1, 35.1 % (miss) | 1, 16.3 % | at most 20 % | `make loop` on 1f5e103, schematic, 2906, 2523 and 3022 s of CPU; `doc/lock_transient_<corner>.png` |
@@ -56,7 +56,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench by hand before 61f9d08, vctrl 0.6 V, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz (miss) | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | hold-in at least 1 MHz (architecture) | pd bench by hand before 61f9d08, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates; pending as loop_pull_in |
 | Jitter at 3.75 GHz, with and without the reference | 0.132, 0.083 ps | 0.153, 0.116 ps | 0.125, 0.074 ps | at most 1.5 ps | model bench, CI's run of c3a1162, an estimate that includes the pulser's sampling edge (45, 69 and 29 fs) and spdiv's own noise (4, 8 and 5 fs) |
-| Bandwidth, phase margin | 4.31 MHz, 60.3 deg | 4.02 MHz, 60.4 deg | 3.91 MHz, 59.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of c3a1162, with the oscillator's tuning network measured at the lock vctrl (1121, 1223 and 1030 Ohm into 0.606, 0.555 and 0.663 pF) |
+| Bandwidth, phase margin | 4.31 MHz, 60.3 deg | 4.02 MHz, 60.4 deg | 3.91 MHz, 59.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of c3a1162, with the oscillator's tuning network measured at the lock vctrl (1121, 1223 and 1030 Ohm into 0.606, 0.555 and 0.663 pF), at gm 0, the bench's choice; the logic's count chose gm 1 at tt and ff_cold in the cold-start runs, for which these figures do not hold, and no run gives the bandwidth and margin at the logic's code |
 | Cold-start lock time, trim search included | 26.76 us | 26.23 us | 26.93 us | at most 30 us | model bench, CI's run of c3a1162, the RTL in Icarus around the plant on the detector table and state pulls measured at the corner |
 | Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -62.7, -68.1, -42.7 dBc | -56.1, -67.4, -41.2 dBc (ripple miss) | -61.5, -67.6, -42.2 dBc | at most -42 dBc | spur bench, CI's run of c3a1162, referred to 3.75 GHz |
 | Power, transistor deck | 21.8 mW | | | at most 36 mW | power bench, CI's run of c3a1162, every block on with the pump and pfd as at start-up; the logic's power is not included |

@@ -57,7 +57,8 @@ Each band starts from its own operating point because the bank's plates are bias
 large resistors and settle over tens of ns after a band change. Frequencies read with a 2.6 ps step are corrected for trap integration by (ωh)²/12. Kvco as the
 logic measures it is the slope from vlo to vhi in the chosen band; the loop uses the slope at the
 lock vctrl. The band is the one nearest 7.5 GHz at vmid, and the gm code is the one whose
-bandwidth, with the logic's Kvco, lies nearest 4.3 MHz.
+bandwidth, with the logic's Kvco, lies nearest 4.3 MHz. The logic chooses gm from its count instead (gm 1 at tt and ff_cold in the cold-start runs),
+so these loop figures are not those of the logic's code.
 
 ## Noise and jitter
 
