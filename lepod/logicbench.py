@@ -12,7 +12,8 @@ from lepod import logicsim
 CASES = ["normal_cold_start", "handoff_slow", "handoff_fast", "tie_above", "tie_below",
          "band_step", "kvco_low", "kvco_high", "kvco_min", "kvco_max", "edge_drift",
          "offset_above", "offset_below", "divider_silent", "divider_slow", "trim_impossible",
-         "trim_hold_only", "trim_low_end", "trim_top_end", "trim_all", "divider_fault_in_run",
+         "trim_hold_only", "trim_low_end", "trim_top_end", "trim_all", "trim_slow_code",
+         "trim_fast_code", "divider_fault_in_run",
          "lock_lost_in_run", "register_overrides"]
 SIMULATORS = {"icarus": CASES + ["reset_unknowns"], "verilator": CASES}
 

@@ -12,6 +12,7 @@ from cocotb.triggers import Timer
 from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_DIVIDES, REG_FORCE, REG_KVCO,
                              REG_LOCK_CYCLES, REG_SETTING, Loop)
 from lepod.plant import CNT_CYCLES, Parameters
+from lepod.trimjudge import kept_from_runs as expected_trim
 
 HOLD_IN_HZ = 0.66e6
 CASES = Path(os.environ.get("LEPOD_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
@@ -45,27 +46,6 @@ def record(case, failures, loop=None, **figures):
             handle.write(json.dumps({"case": case, "simulator": simulator,
                                      "failures": failures, "figures": figures}) + "\n")
     assert not failures, "; ".join(failures)
-
-
-def expected_trim(dividing):
-    """Code two steps inside a failing edge, a bank end where nearer, a middle code if all divide."""
-    runs, start = [], None
-    for code in range(9):
-        if code < 8 and dividing[code]:
-            start = code if start is None else start
-        elif start is not None:
-            runs.append((start, code - 1))
-            start = None
-    if not runs:
-        return None, False
-    first, last = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
-    if (first, last) == (0, 7):
-        return 4, False
-    if first == 0:
-        return max(last - 1, 0), True
-    if last == 7:
-        return min(first + 1, 7), True
-    return (first + last) // 2, False
 
 
 def replay_kvco_error(kvco_hz_per_v, offsets_hz, phases_s, pairs=KVCO_PAIRS, lag=KVCO_LAG,
@@ -419,6 +399,37 @@ async def trim_top_end(dut):
 @cocotb.test()
 async def trim_all(dut):
     await trim_rule(dut, "trim_all")
+
+
+async def trim_off_code(dut, name, base, code, rate):
+    """A code whose output runs off half the oscillator must leave the dividing run."""
+    params = parameters(base)
+    loop = Loop(dut, params)
+    loop.plant.code_rates = {code: rate}
+    await loop.start()
+    await loop.run(seconds=35e-6, until=lambda l: l.status.state == "flock")
+    dividing = list(params.dividing_trim_codes)
+    dividing[code] = False
+    failures = []
+    check(failures, loop.status.state == "flock", "state %s, not flock" % loop.status.state)
+    divides = await loop.read(REG_DIVIDES)
+    expected = sum(1 << index for index, ok in enumerate(dividing) if ok)
+    check(failures, divides == expected, "dividing codes %02x, expected %02x" % (divides, expected))
+    trim, edge = expected_trim(dividing)
+    check(failures, loop.controls.trim == trim, "trim %d, expected %d" % (loop.controls.trim, trim))
+    check(failures, loop.status.trim_edge == edge, "trim_edge %d" % loop.status.trim_edge)
+    check(failures, not loop.status.trim_fail, "trim_fail set")
+    record(name, failures, loop=loop, divides=divides, trim=loop.controls.trim)
+
+
+@cocotb.test()
+async def trim_slow_code(dut):
+    await trim_off_code(dut, "trim_slow_code", "trim_low_end", 4, 0.96)
+
+
+@cocotb.test()
+async def trim_fast_code(dut):
+    await trim_off_code(dut, "trim_fast_code", "nominal", 2, 1.04)
 
 
 @cocotb.test()

@@ -186,6 +186,8 @@ class Plant:
         self.drift = None
         self.offset_sampling = 0.0
         self.chain_rate = 1.0
+        # Output rate of a code that runs off its drive, seen through divmux when sel = 1
+        self.code_rates = {}
         self.follow_drive = False
         self.divider_dead_after_s = None
         self.rng = rng
@@ -286,6 +288,8 @@ class Plant:
         # Counter chain follows the oscillator while its source divides. A divider that does not
         # divide is silent, or runs at its drive rate when it follows the drive.
         rate = self.chain_rate if divides else (2.0 if self.follow_drive else 0.0)
+        if divides and controls.sel and self.spdiv_on:
+            rate *= self.code_rates.get(controls.trim, 1.0)
         chain_end = chain_start + (theta_end - theta_start) * rate if counting else chain_start
         self.chain = chain_end
         if chain_end > chain_start:

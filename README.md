@@ -50,7 +50,7 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Kvco near 7.5 GHz, pushing | 378 MHz/V, -631 MHz/V | 388 MHz/V, -1639 MHz/V | 376 MHz/V, -519 MHz/V | | vco bench, CI's run of c3a1162 |
 | Drift of a fixed band, -40 to 125 C, window margin left | -115 MHz, -78 MHz (miss) | -86 MHz, -37 MHz (miss) | -126 MHz, -84 MHz (miss) | | `make vco-extra`, run of 49202da, at trim codes 4, 2 and 4; the plan needs a margin of at least 0 |
 | Frequency error 10 ns after start, worst pull after hand-off | 2.33 MHz (miss), +0.085 MHz | 0.27 MHz, -0.020 MHz | 3.61 MHz (miss), not measured | | `make vco-extra`, run of 49202da; the plan allows 0.5 and 0.15 MHz; at ff_cold every trim code starts the divider, so no stopped-divider pull exists there |
-| Divider: oscillator points that divide with the kept code; fitted source's edges | 7.340 and 7.667 GHz; 6.33 to 8.05 GHz | 7.338 and 7.660 GHz; 6.415 to 7.76 GHz | 7.348 and 7.667 GHz; 6.42 to 8.59 GHz | at most 7.35, at least 7.65 GHz | divider bench, CI's run of c3a1162, the transistor oscillator driving vcobuf; the fitted source's edges judge no row |
+| Divider: oscillator points that divide with the kept code; fitted source's edges | 7.340 and 7.667 GHz; 6.33 to 8.05 GHz | 7.338 and 7.660 GHz; 6.415 to 7.76 GHz | 7.348 and 7.667 GHz; 6.42 to 8.59 GHz | at most 7.35, at least 7.65 GHz | divider bench, CI's run of c3a1162, the transistor oscillator driving vcobuf; the fitted source's edges judge no row; at the slow-cold crossing the divider fails above about 7.5 GHz with the code that the logic keeps (pending as divider_slow_cold) |
 | ct amplitude, vcobuf current, start-up margin | 0.617 V, 4.59 mA, 3 | 0.554 V (miss), 4.13 mA, 1.5 | 0.687 V, 5.53 mA, 3 | ct 0.6 V (architecture) | divider bench, CI's run of c3a1162, schematic; pending as vcobuf_ct_swing |
 | Duty and swing at the serializer input | 50.00 %, 854 mVpp | 50.02 %, 753 mVpp | 49.99 %, 806 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of c3a1162; 20 mismatch samples at tt gave 49.49 to 50.43 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench by hand before 61f9d08, vctrl 0.6 V, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates |
