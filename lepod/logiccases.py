@@ -12,7 +12,7 @@ from cocotb.triggers import Timer
 from lepod.logicloop import (OUTPUTS, REG_CONTROL, REG_DIVIDES, REG_FORCE, REG_KVCO,
                              REG_LOCK_CYCLES, REG_SETTING, Loop)
 from lepod.plant import CNT_CYCLES, Parameters
-from lepod.trimjudge import kept_from_runs as expected_trim
+from lepod.trimjudge import kept_from_runs as expected_trim, longest_run
 
 HOLD_IN_HZ = 0.66e6
 CASES = Path(os.environ.get("LEPOD_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
@@ -373,7 +373,10 @@ async def trim_hold_only(dut):
     check(failures, loop.controls.trim == trim, "trim %d, expected %d" % (loop.controls.trim, trim))
     check(failures, loop.status.trim_edge == edge, "trim_edge %d" % loop.status.trim_edge)
 
-    # Every code, and the kept one once more, starts from a stopped divider
+    # Every code, each inner end of the run and the kept code once more start from a
+    # stopped divider
+    first, last = longest_run(params.dividing_trim_codes)
+    ends = {code for code, bank_end in ((first, 0), (last, 7)) if code != bank_end}
     stops = 0
     previous = None
     for _, controls in loop.control_log:
@@ -382,7 +385,7 @@ async def trim_hold_only(dut):
         if previous is not None and controls.trim != previous.trim:
             check(failures, not controls.en_buf, "trim stepped to %d with vcobuf on" % controls.trim)
         previous = controls
-    check(failures, stops == 9, "%d divider stops, expected 9" % stops)
+    check(failures, stops == 9 + len(ends), "%d divider stops, expected %d" % (stops, 9 + len(ends)))
     record("trim_hold_only", failures, loop=loop, divides=divides, stops=stops)
 
 

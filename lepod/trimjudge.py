@@ -5,8 +5,9 @@ import math
 from lepod.measure import MeasureError
 
 TRIM_CODES = 8
-# clk125 cycles a code's count must hold, as in the logic's parameters
+# clk125 cycles a code's count must hold, and an inner end of the run, as in the logic
 TRIM_WINDOW = 32
+TRIM_EDGE = 80
 # cnt is the divider's output over 120 and nominally spans four clk125 cycles
 CYCLES_PER_EDGE = 4
 # Start phases of the first cnt edge tried against the clk125 grid
@@ -53,13 +54,8 @@ def may_hold(error, window=TRIM_WINDOW, phases=PHASES):
     return any(count_holds(error, window, index / phases) for index in range(phases))
 
 
-def kept_from_runs(dividing):
-    """Code that the logic keeps from its dividing codes, and whether it sits at a failing edge.
-
-    The longest run of dividing codes is used, the first of equal runs. The logic keeps a
-    middle code when every code divides, the code two inside a failing edge when the run
-    reaches a bank end, and the run's middle, rounded down, otherwise.
-    """
+def longest_run(dividing):
+    """First and last code of the longest run of dividing codes, the first of equal runs."""
     runs, start = [], None
     for code in range(TRIM_CODES + 1):
         if code < TRIM_CODES and dividing[code]:
@@ -68,8 +64,20 @@ def kept_from_runs(dividing):
             runs.append((start, code - 1))
             start = None
     if not runs:
+        return None
+    return max(runs, key=lambda run: (run[1] - run[0], -run[0]))
+
+
+def kept_from_runs(dividing):
+    """Code that the logic keeps from its dividing codes, and whether it sits at a failing edge.
+
+    The logic keeps a middle code when every code divides, the code two inside a failing edge
+    when the run reaches a bank end, and the run's middle, rounded down, otherwise.
+    """
+    run = longest_run(dividing)
+    if run is None:
         return None, False
-    first, last = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
+    first, last = run
     if (first, last) == (0, TRIM_CODES - 1):
         return TRIM_CODES // 2, False
     if first == 0:
@@ -79,16 +87,39 @@ def kept_from_runs(dividing):
     return (first + last) // 2, False
 
 
+def inner_ends(dividing, errors):
+    """Dividing codes after each inner end of the run is counted for TRIM_EDGE cycles.
+
+    An end that fails leaves the run, and the new end is counted in turn, top end first.
+    """
+    dividing = list(dividing)
+    held = set()
+    while True:
+        run = longest_run(dividing)
+        if run is None:
+            return dividing
+        ends = [code for code, bank_end in ((run[1], TRIM_CODES - 1), (run[0], 0))
+                if code != bank_end and code not in held]
+        if not ends:
+            return dividing
+        code = ends[0]
+        if may_hold(errors[code], TRIM_EDGE):
+            held.add(code)
+        else:
+            dividing[code] = False
+
+
 def kept_code(errors):
     """Code that the logic keeps from each code's output frequency error, and its verdicts.
 
     errors holds, for each code, the output's frequency error against 3.75 GHz, or None for
-    a silent or unsteady output. A code that passes the count in any start phase is taken
-    as passing, so the kept code is the highest that the logic can reach.
+    a silent or unsteady output. A code that passes a count in any start phase is taken as
+    passing, so the kept code is the one furthest toward a marginal code that the logic can
+    reach.
     """
     if len(errors) != TRIM_CODES:
         raise MeasureError("need %d trim errors, got %d" % (TRIM_CODES, len(errors)))
-    dividing = [may_hold(error) for error in errors]
+    dividing = inner_ends([may_hold(error) for error in errors], errors)
     code, _ = kept_from_runs(dividing)
     if code is None:
         raise MeasureError("no trim code divides")

@@ -15,6 +15,7 @@ module lepod_logic #(
     parameter int TRIM_STOP     = 4,
     parameter int TRIM_SETTLE   = 4,
     parameter int TRIM_WINDOW   = 32,
+    parameter int TRIM_EDGE     = 80,
     parameter int CHECK_SETTLE  = 32,
     parameter int LOCK_CYCLES   = 5120,
     parameter int GM_LIMIT_3    = 360,
@@ -92,6 +93,8 @@ module lepod_logic #(
     logic        trim_edge;
     logic        trim_fail;
     logic        confirming;
+    logic        edge_judging;
+    logic [7:0]  edge_held;
     logic        count_fault;
     logic [3:0]  restarts;
 
@@ -158,6 +161,8 @@ module lepod_logic #(
     logic [2:0] trim_choice;
     logic       trim_found;
     logic       trim_at_edge;
+    logic [2:0] trim_first;
+    logic [2:0] trim_last;
 
     always_comb begin
         logic [3:0] run_start, run_length, best_start, best_length;
@@ -182,6 +187,8 @@ module lepod_logic #(
         first      = best_start;
         final_code = best_start + best_length - 4'd1;
         trim_found   = best_length != 0;
+        trim_first   = 3'(first);
+        trim_last    = 3'(final_code);
         trim_at_edge = (first == 4'd0) != (final_code == 4'd7);
 
         // Keep a code two steps inside a failing edge, or the bank end where that is nearer
@@ -253,6 +260,8 @@ module lepod_logic #(
             trim_edge        <= 1'b0;
             trim_fail        <= 1'b0;
             confirming       <= 1'b0;
+            edge_judging     <= 1'b0;
+            edge_held        <= '0;
             count_fault      <= 1'b0;
             restarts         <= '0;
             window_start     <= 1'b0;
@@ -329,6 +338,8 @@ module lepod_logic #(
                                         sel_value  <= 1'b1;
                                         divides    <= '0;
                                         confirming <= 1'b0;
+                                        edge_judging <= 1'b0;
+                                        edge_held  <= '0;
                                     end
                                 end
                         endcase
@@ -451,7 +462,8 @@ module lepod_logic #(
                             // The count held before the restart is still visible for a cycle
                             P_JUDGE:
                                 if (timer >= 16'd2
-                                        && (detector_trip || detector_held >= 16'(TRIM_WINDOW))) begin
+                                        && (detector_trip || detector_held
+                                            >= 16'(edge_judging ? TRIM_EDGE : TRIM_WINDOW))) begin
                                     timer <= '0;
                                     if (confirming) begin
                                         // Count on cmldiv2 again for the Kvco windows
@@ -463,6 +475,14 @@ module lepod_logic #(
                                         state      <= S_KVCO;
                                         step       <= P_SETTLE;
                                         high_level <= 1'b0;
+                                    end else if (edge_judging) begin
+                                        // A failing edge code leaves the run, which is judged again
+                                        if (detector_trip)
+                                            divides[trim_value] <= 1'b0;
+                                        else
+                                            edge_held[trim_value] <= 1'b1;
+                                        edge_judging <= 1'b0;
+                                        step         <= P_CONFIRM;
                                     end else begin
                                         divides[trim_value] <= !detector_trip;
                                         if (trim_value == 3'd7) begin
@@ -473,11 +493,21 @@ module lepod_logic #(
                                         end
                                     end
                                 end
-                            // Keep the chosen code and start the divider on it once more
+                            // Count each inner end of the run for longer, because an output a few
+                            // percent off can hold the short count. Then keep the chosen code and
+                            // start the divider on it once more.
                             default: begin
                                 timer     <= '0;
                                 trim_edge <= trim_found && trim_at_edge;
-                                if (trim_found) begin
+                                if (trim_found && trim_last != 3'd7 && !edge_held[trim_last]) begin
+                                    trim_value   <= trim_last;
+                                    edge_judging <= 1'b1;
+                                    step         <= P_STOP;
+                                end else if (trim_found && trim_first != 3'd0 && !edge_held[trim_first]) begin
+                                    trim_value   <= trim_first;
+                                    edge_judging <= 1'b1;
+                                    step         <= P_STOP;
+                                end else if (trim_found) begin
                                     trim_value <= trim_choice;
                                     confirming <= 1'b1;
                                     step       <= P_STOP;

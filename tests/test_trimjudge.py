@@ -54,3 +54,36 @@ def test_kept_code_needs_eight_codes():
 def test_kept_code_with_no_dividing_code_fails():
     with pytest.raises(MeasureError):
         kept_code([None] * 8)
+
+
+def test_edge_count_trips_on_an_output_a_few_percent_off():
+    for error in (-0.04, -0.032, 0.03, 0.04):
+        assert holding_phases(error, 80) == 0
+
+
+def test_edge_count_holds_a_band_step_off():
+    assert holding_phases(-0.0125, 80) == PHASES
+
+
+def test_short_count_passes_an_output_four_percent_off():
+    # The reason for the longer count at the run's inner ends
+    assert 0 < holding_phases(-0.04, 32) < PHASES
+
+
+@pytest.mark.parametrize("errors, kept, dividing", [
+    # Slow-cold: the upper codes run unlocked on their own tank, lowest first
+    ([0.0, 0.0, 0.0, 0.0, -0.032, -0.044, -0.10, -0.116], 2, [True] * 4 + [False] * 4),
+    # The same fault at the run's lower end
+    ([None, None, 0.04, 0.0, 0.0, 0.0, None, None], 4, [False] * 3 + [True] * 3 + [False] * 2),
+    ([None, None, 0.0, 0.0, 0.0, -0.035, None, None], 3, [False] * 2 + [True] * 3 + [False] * 3),
+    ([0.0] * 8, 4, [True] * 8),
+    # An oscillator one band step low passes every dividing code
+    ([-0.0104] * 5 + [None] * 3, 3, [True] * 5 + [False] * 3),
+])
+def test_kept_code(errors, kept, dividing):
+    assert kept_code(errors) == (kept, dividing)
+
+
+def test_two_failing_ends_in_turn():
+    errors = [0.0, 0.0, 0.0, -0.03, -0.035, None, None, None]
+    assert kept_code(errors) == (1, [True] * 3 + [False] * 5)

@@ -17,7 +17,7 @@ of clk125, so each rising edge is placed within 4 ns.
 |---|---|---|---|
 | bias | 0 | en_bias on, rst high, hold at vmid | 125 cycles (1 µs) |
 | band | 1 | binary search on band[3:0], hold at vmid, sel = 0 | four windows done |
-| trim | 6 | hold at vmid, sel = 1, every code started and counted, then the kept code started again | the kept code counts, or trim_fail |
+| trim | 6 | hold at vmid, sel = 1, every code started and counted, the run's inner ends counted longer, then the kept code started again | the kept code counts, or trim_fail |
 | kvco | 2 | hold at vlo, then vhi, sel = 0, 0.8 µs of settling and one window each | both windows done, with one band step when the lock point lies outside the window |
 | flock | 3 | hold off, en_cp and en_pfd on, sel = 0 | the wait for the Kvco class has passed and the count difference has held for 1 µs, or 8 µs pass |
 | vwin | 4 | low or high read once | one band step toward the rail if none was taken, or hand-off |
@@ -69,10 +69,19 @@ and no loop is closed. Before each code, en_buf is low for 4 cycles (8 reference
 stops the divider, and the code is set meanwhile. After en_buf returns, 4 cycles let the divider
 start, and the count difference then judges the code. A code divides when the difference holds for 32
 cycles (8 cnt edges). A silent divider trips within 6 cycles of a missing edge, and one that follows
-its drive at twice the rate trips at its second edge, so 32 cycles separate both from division. A
-code that holds division but cannot start it fails, because every code starts from a stopped divider.
-The search takes about 3 µs. The kept code is then started once more in the same way, and it must
-count again, or trim_fail is set. The kept code follows these rules.
+its drive at twice the rate trips at its second edge. A code that holds division but cannot start it
+fails, because every code starts from a stopped divider.
+
+The 32-cycle count still passes an output a few percent off, such as a pair that fails to lock and
+runs on its own tank. Each inner end of the longest dividing run (an end that is not code 0 or 7) is
+therefore started again and must hold for 80 cycles (TRIM_EDGE), top end first. An end that trips
+leaves the run and the new end is counted in turn. Over 80 cycles the count trips in every start phase
+on an output 2.8 % or more off 3.75 GHz and holds in every phase within 1.25 %, which covers the
+oscillator's offset of up to one band step (78 MHz, 1.04 %) below 7.5 GHz. `lepod/trimjudge.py`
+replays both counts on ideal cnt edges over 64 start phases (tests in tests/test_trimjudge.py).
+
+The search takes about 3 µs, and each inner end adds 0.74 µs. The kept code is then started once more
+in the same way, and it must count again, or trim_fail is set. The kept code follows these rules.
 
 | Dividing codes | Kept code | trim_edge |
 |---|---|---|
@@ -188,7 +197,7 @@ input amplitude_v·sin of the sampling phase. Beyond the table the end values ho
 detector's limit. A hold line clamps vctrl to its level.
 cnt edges come from the oscillator phase divided by 240 with sub-cycle timing. With sel = 1 and a trim
 code that does not divide, or with en_buf low, the counter chain stops, or counts at twice the rate when
-the divider follows its drive. A divider started with sel = 1 comes up in either phase of its output.
+the divider follows its drive. A case can also set a code's output rate through divmux (code_rates). A divider started with sel = 1 comes up in either phase of its output.
 
 To run a cold start on your own parameters, use
 
@@ -220,7 +229,8 @@ sel_pull_hz, gm_start_charge_c (4) and seed.
 | offset_above, offset_below | ±0.05 % offset with the sampling loop open | lock never set, a recount on cmldiv2, lol and a restart |
 | divider_silent, divider_slow | counter chain stopped, or counting 0.8 of the edges | fault state with count_fault, band 15 for the slow chain |
 | trim_impossible | no code divides | trim_fail, sel = 0, lock kept, no restart |
-| trim_hold_only | codes 0, 1, 6 and 7 hold division but do not start | dividing codes 2 to 5 read back, kept code 3, nine divider stops, the code changed only while vcobuf is off |
+| trim_hold_only | codes 0, 1, 6 and 7 hold division but do not start | dividing codes 2 to 5 read back, kept code 3, eleven divider stops (every code, both inner ends and the kept code), the code changed only while vcobuf is off |
+| trim_slow_code, trim_fast_code | codes 0 to 4 with code 4 at 0.96 of half the oscillator, and codes 2 to 5 with code 2 at 1.04 | the off code read back as failing, kept codes 2 and 4 |
 | trim_low_end, trim_top_end, trim_all | codes 0 to 4, 6 and 7 (failing codes follow the drive), and all | kept code and trim_edge by the rules above |
 | divider_fault_in_run | divider stops after the trim | trim_fail, sel = 0, lock kept, no restart |
 | lock_lost_in_run | 0.5 % offset after the trim | recheck, lol and a restart, no trim_fail |
