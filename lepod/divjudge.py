@@ -286,3 +286,95 @@ def oscillator_drive(time, positive, negative, pin_positive, pin_negative, load_
     emf = abs(side + source * phasor(load_positive))
     common = float(np.mean(0.5 * (positive[whole] + negative[whole])))
     return Drive(float(frequency), float(amplitude), common, float(source), float(emf))
+
+
+@dataclass(frozen=True)
+class Restart:
+    """The divider's output after vcobuf's enable returns, over one window of the record.
+
+    Frequencies are as simulated, output is 0 for a silent output, and start is the time from
+    the enable's return to the first output period that swings the least swing, or None.
+    """
+
+    oscillator: float
+    output: float
+    swing: float
+    start: float | None
+    silent: bool
+    reason: str
+
+
+def output_start(time, difference, enable, period, least_swing):
+    """Time from enable to the first stretch of one period whose peak-to-peak reaches least_swing."""
+    after = time >= enable
+    time, difference = time[after], difference[after]
+    slots = np.floor((time - enable) / period).astype(int)
+    edges = np.flatnonzero(np.diff(slots)) + 1
+    for first, stop in zip(np.concatenate([[0], edges]), np.concatenate([edges, [time.size]])):
+        if np.ptp(difference[first:stop]) >= least_swing:
+            return float(slots[first] * period)
+    return None
+
+
+def restart_reading(time, tank_positive, tank_negative, positive, negative, enable, window,
+                    least_swing, least_periods=20):
+    """Read the oscillator and the divider's output over window, offsets after enable.
+
+    The output is silent when it has fewer than least_periods whole periods in the window, a
+    gap of more than two periods, or a period that swings less than least_swing, so an output
+    that dies away or starts late within the window is not read as running. Raises when the record does not cover the window or the
+    oscillator does not run through it.
+    """
+    if not least_swing > 0:
+        raise MeasureError(f"least swing must be positive, got {least_swing}")
+    time, (tank_positive, tank_negative, positive, negative) = _samples(
+        time, tank_positive, tank_negative, positive, negative)
+    begin, end = enable + window[0], enable + window[1]
+    if not window[0] < window[1]:
+        raise MeasureError(f"window {window} does not run forward")
+    if time[0] > enable or time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"record from {time[0]:.6g} to {time[-1]:.6g} s does not reach "
+                           f"from {enable:.6g} to {end:.6g} s")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 8 * least_periods:
+        raise MeasureError(f"window from {begin:.6g} s holds {np.count_nonzero(inside)} samples")
+
+    # Oscillator over the window
+    try:
+        tank = crossings(time[inside], tank_positive[inside] - tank_negative[inside], "rising")
+    except MeasureError:
+        raise MeasureError(f"the oscillator does not run from {begin:.6g} s")
+    if tank.size < 2 * least_periods:
+        raise MeasureError(f"the oscillator gives {tank.size} crossings from {begin:.6g} s")
+    oscillator = (tank.size - 1) / (tank[-1] - tank[0])
+
+    # Output start and its periods over the window
+    difference = positive - negative
+    start = output_start(time, difference, enable, 2.0 / oscillator, least_swing)
+    inside_time, inside_difference = time[inside], difference[inside]
+    swing = float(np.ptp(inside_difference))
+    if swing < least_swing:
+        return Restart(oscillator, 0.0, swing, start, True,
+                       f"swing {swing:.3g} V below {least_swing:.3g} V")
+    rising = crossings(inside_time, inside_difference, "rising")
+    if rising.size < least_periods + 1:
+        return Restart(oscillator, 0.0, swing, start, True,
+                       f"{rising.size - 1} periods, fewer than {least_periods}")
+
+    # An output that starts late or stops leaves a gap of periods within the window
+    period = float(np.median(np.diff(rising)))
+    gap = float(np.diff(np.concatenate([[begin], rising, [end]])).max())
+    if gap > 2 * period:
+        return Restart(oscillator, 0.0, swing, start, True,
+                       f"a gap of {gap * 1e9:.3g} ns without a period")
+
+    # A small output chatters about zero, with crossings too close to read a cycle's swing
+    try:
+        swing = float(cycle_swings(inside_time, inside_difference, rising).min())
+    except MeasureError:
+        return Restart(oscillator, 0.0, swing, start, True, "crossings a few samples apart")
+    if swing < least_swing:
+        return Restart(oscillator, 0.0, swing, start, True,
+                       f"swing {swing:.3g} V below {least_swing:.3g} V")
+    output = (rising.size - 1) / (rising[-1] - rising[0])
+    return Restart(oscillator, float(output), swing, start, False, "runs")

@@ -202,3 +202,37 @@ def predicted(aimed, used, target):
     if used.band != aimed.band:
         raise MeasureError("band %d was aimed but band %d used" % (aimed.band, used.band))
     return target + aimed.kvco * (used.vctrl - aimed.vctrl)
+
+
+def band_frequencies(centres, bands=16):
+    """Frequency of every band at the middle control voltage, from the bands measured there.
+
+    centres maps measured bands to their frequencies, which are kept; the other bands come
+    from a parabola fitted through three measured bands or more, or a line through two.
+    """
+    if len(centres) < 2:
+        raise MeasureError("need the frequencies of 2 bands or more, got %d" % len(centres))
+    codes = sorted(centres)
+    if codes[0] < 0 or codes[-1] >= bands:
+        raise MeasureError("bands %s lie outside 0 to %d" % (codes, bands - 1))
+    measured = np.array([centres[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        raise MeasureError("a band's frequency is not a positive number")
+    if np.any(np.diff(measured) <= 0):
+        raise MeasureError("the measured frequency does not rise with the band")
+    fit = np.polyfit(codes, measured, min(2, len(codes) - 1))
+    frequencies = np.polyval(fit, np.arange(bands))
+    frequencies[codes] = measured
+    return frequencies
+
+
+def chosen_band(frequencies, target):
+    """Band that a binary search keeping each bit at or below target ends on.
+
+    That is the highest band whose frequency is at or below target, or band 0 when none is.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("band frequencies must be a finite list")
+    below = np.flatnonzero(frequencies <= target)
+    return int(below[-1]) if below.size else 0
