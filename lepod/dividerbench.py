@@ -3,6 +3,8 @@
 import argparse
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,7 @@ from lepod import deck, divjudge, divstress
 from lepod.measure import MeasureError
 from lepod.ports import PORTS
 from lepod.rawfile import read_raw
+from lepod.trimjudge import kept_code
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,6 +52,22 @@ SEARCH_WINDOW = 1.5e-9
 SEARCH_BANDS = (4, 8, 12)
 CONTROL_EDGE = 0.3
 LEAST_TANK = 0.3
+
+# Restart of the divider as the logic's trim search does it: vcobuf's enable low for 4 clk125
+# cycles with the code changed meanwhile, then each code judged from 64 to 128 ns after the
+# enable returns, since the divider takes about 45 ns to start at the slow-cold crossing
+RESTART_SETTLE = 100e-9
+RESTART_OFF = 32e-9
+RESTART_RUN = 128e-9
+RESTART_WINDOW = (64e-9, 128e-9)
+RESTART_EDGE = 50e-12
+# Swing of a stopped divider read over this stretch before the enable returns
+STOPPED_SPAN = 2e-9
+F_OUTPUT = F_CENTRE / 2
+BANDS = 16
+BAND_SEARCH_TRIM = 4
+BAND_TRIES = 3
+RESTART_SAVED = ["v(tp)", "v(tn)", "v(dp)", "v(dn)", "v(outp)", "v(outn)"]
 
 # Extra tank loss for the start-up margin, as multiples of the tank's own conductance
 MARGIN_FACTORS = (1.5, 2.0, 3.0)
@@ -89,6 +108,8 @@ class Chain:
         self.vdd = vdd
         self.count = 0
         self.drive = None
+        self.cpu = 0.0
+        self.lock = threading.Lock()
 
     def common(self, oscillator=False):
         lines = [".include %s" % name for name in self.includes]
@@ -124,14 +145,19 @@ class Chain:
             "vcdn cdn 0 %.4g" % (self.vdd - 0.3),
         ]
 
-    def oscillator_lines(self, setting, code):
-        """The oscillator on its coil with its loads, driving vcobuf and the chain."""
+    def oscillator_lines(self, setting, code, enable="vdd", waves=None):
+        """The oscillator on its coil with its loads, driving vcobuf and the chain.
+
+        enable is the net on vcobuf's enable, and waves maps band and trim sources to the
+        waveforms that replace their levels.
+        """
+        waves = waves or {}
         lines = self.common(oscillator=True) + [
             "xvco vp vn vctrl band3 band2 band1 band0 vdd ib_vco vdd 0 vco",
             "vsp vp tp 0", "vsn vn tn 0",
             "xosc tp tn otap 0 osc_coil",
             "vlp tp lp 0", "vln tn ln 0",
-            "xbuf lp ln ct vdd ib_buf vddbuf 0 vcobuf",
+            "xbuf lp ln ct %s ib_buf vddbuf 0 vcobuf" % enable,
             "xct ct 0 0 ct_coil",
             "xdc dp dn ct 0 div_coil",
             spdiv_instance({"vss": "0"}),
@@ -145,7 +171,7 @@ class Chain:
             "xcml tp tn cdp cdn vdd ib_cml vdd 0 cmldiv2",
             "vctl vctrl 0 %.6g" % setting.vctrl,
         ]
-        lines += ["%s %s 0 %.4g" % (source, net, level)
+        lines += ["%s %s 0 %s" % (source, net, waves.get(source, "%.4g" % level))
                   for source, net, level in self.levels(setting, code)]
         # Start the tank and the divider with short current pulses, as the vco bench does
         return lines + ["ikick tp tn pulse(0 20m 10p 10p 10p 50p 1)",
@@ -161,8 +187,9 @@ class Chain:
 
     def run(self, lines, control):
         """Run a deck whose control lines come from control(name); return the log's text."""
-        self.count += 1
-        name = "run%03d" % self.count
+        with self.lock:
+            self.count += 1
+            name = "run%03d" % self.count
         # Shunt every node with 10 GOhm: without it the operating point fails at slow-cold
         # and the oscillator's start-up kick is lost
         text = ["* LEPOD divider chain"] + lines + [
@@ -170,7 +197,10 @@ class Chain:
             ".control", "set num_threads=1"] + control(name) + ["rusage all", ".endc", ".end"]
         path = self.folder / (name + ".sp")
         path.write_text("\n".join(text) + "\n")
-        deck.run(path, self.folder, name + ".log")
+        cpu = sum(deck.run(path, self.folder, name + ".log"))
+        with self.lock:
+            self.cpu += cpu
+        print("  %s: %.0f s of CPU" % (name, cpu), flush=True)
         return name, (self.folder / (name + ".log")).read_text(errors="replace")
 
     def transient(self, name, frequency, start, saved=SAVED):
@@ -207,12 +237,24 @@ class Chain:
                           source=fit.source, frequency=fit.frequency)
         return self.drive
 
-    def search(self, code, targets):
-        """Band and vctrl for each target from short runs of the oscillator at the corner."""
+    def search(self, code, targets, centres=None):
+        """Band and vctrl for each target from short runs of the oscillator at the corner.
+
+        centres, when given, receives each band's frequency at vmid.
+        """
         vlow, vmid, vhigh = CONTROL_EDGE, self.vdd / 2, self.vdd - CONTROL_EDGE
         runs = [(OSC_BAND, level) for level in (vlow, vmid, vhigh)]
         runs += [(band, vmid) for band in SEARCH_BANDS if band != OSC_BAND]
+        found = self.tank_runs(code, runs)
+        curve = found[:3]
+        centres = {} if centres is None else centres
+        centres[OSC_BAND] = found[1]
+        centres.update((band, frequency) for (band, _), frequency in zip(runs[3:], found[3:]))
+        return [divstress.aim([vlow, vmid, vhigh], curve, OSC_BAND, centres, target)
+                for target in targets]
 
+    def tank_runs(self, code, runs):
+        """Tank frequency of short oscillator runs, one for each band and vctrl in runs."""
         def control(name):
             text = ["save v(tp) v(tn)"]
             for number, (band, level) in enumerate(runs):
@@ -224,8 +266,8 @@ class Chain:
                          "write %s_%d.raw" % (name, number), "destroy all"]
             return text
 
-        name, _ = self.run(self.oscillator_lines(divstress.Setting(OSC_BAND, vmid, 0.0), code),
-                           control)
+        first = divstress.Setting(runs[0][0], runs[0][1], 0.0)
+        name, _ = self.run(self.oscillator_lines(first, code), control)
         found = []
         for number, (band, level) in enumerate(runs):
             data = read_raw(self.folder / ("%s_%d.raw" % (name, number)))
@@ -235,11 +277,7 @@ class Chain:
             print("  band %d at vctrl %.3f V: %.4f GHz" % (band, level, frequency / 1e9),
                   flush=True)
             found.append(frequency)
-        curve = found[:3]
-        centres = {OSC_BAND: found[1]}
-        centres.update((band, frequency) for (band, _), frequency in zip(runs[3:], found[3:]))
-        return [divstress.aim([vlow, vmid, vhigh], curve, OSC_BAND, centres, target)
-                for target in targets]
+        return found
 
     def driven(self, setting, code, frequency, start, saved, operating=()):
         """A transient of the chain driven by the oscillator at a setting, with an early check.
@@ -427,6 +465,193 @@ def plate_minimum(data, code, start=JUDGE_FROM):
     return min(values) if values else None
 
 
+def pwl(points):
+    return "pwl(" + " ".join("%.9g %.4g" % point for point in points) + ")"
+
+
+def restart_waves(vdd, codes, held, settle=RESTART_SETTLE, off=RESTART_OFF, run=RESTART_RUN,
+                  edge=RESTART_EDGE):
+    """Points of vcobuf's enable and of each trim source that restart the divider at each code.
+
+    held is the code through the settling, and each code is set halfway through the enable's
+    low stretch before it. Returns the enable's points, the trim sources' points and the times
+    at which the enable starts to return.
+    """
+    enable = [(0.0, vdd)]
+    trims = {"vt%d" % bit: [(0.0, vdd * level)]
+             for bit, level in zip((2, 1, 0), deck.bits(held, 3))}
+    returns = []
+    for index, code in enumerate(codes):
+        fall = settle + index * (off + run)
+        enable += [(fall, vdd), (fall + edge, 0.0), (fall + off, 0.0), (fall + off + edge, vdd)]
+        middle = fall + off / 2
+        for bit, level in zip((2, 1, 0), deck.bits(code, 3)):
+            points = trims["vt%d" % bit]
+            points += [(middle, points[-1][1]), (middle + edge, vdd * level)]
+        returns.append(fall + off)
+    return enable, trims, returns
+
+
+def restart_run(chain, setting, held, codes):
+    """One transient that restarts the divider at each code in turn; the record and return times."""
+    enable, trims, returns = restart_waves(chain.vdd, codes, held)
+    waves = {source: pwl(points) for source, points in trims.items()}
+    lines = chain.oscillator_lines(setting, held, enable="enbuf", waves=waves)
+    lines.append("ven enbuf 0 %s" % pwl(enable))
+    stop = returns[-1] + RESTART_RUN
+    saved = " ".join(RESTART_SAVED)
+    name, _ = chain.run(lines, lambda name: [
+        "save %s" % saved, "tran %.4g %.9g 0 %.4g" % (STEP, stop, STEP),
+        "write %s.raw %s" % (name, saved)])
+    return read_raw(chain.folder / (name + ".raw")), returns
+
+
+def stretch(data, begin, end):
+    inside = (data["time"] >= begin) & (data["time"] <= end)
+    return {name: data[name][inside] for name in ["time"] + RESTART_SAVED}
+
+
+def restart_judgement(data, back):
+    """Restart reading and division judgement of the output after the enable returns at back."""
+    reading = divjudge.restart_reading(data["time"], data["v(tp)"], data["v(tn)"], data["v(dp)"],
+                                       data["v(dn)"], back, RESTART_WINDOW, LEAST_SWING)
+    part = stretch(data, back, back + RESTART_WINDOW[1])
+    division = divjudge.judge_division(part["time"], part["v(dp)"], part["v(dn)"],
+                                       reading.oscillator, back + RESTART_WINDOW[0],
+                                       LEAST_SWING)
+    before = stretch(data, back - STOPPED_SPAN, back)
+    stopped = float(np.ptp(before["v(dp)"] - before["v(dn)"]))
+    return reading, division, stopped
+
+
+def choose_band(chain, targets):
+    """Band that the logic's search ends on at vmid, and the search's settings for targets.
+
+    Bands are predicted from the search's runs at vmid, and the chosen band and the one above
+    it are run until both are measured.
+    """
+    vmid = chain.vdd / 2
+    centres = {}
+    settings = chain.search(BAND_SEARCH_TRIM, targets, centres)
+    for _ in range(BAND_TRIES):
+        band = divstress.chosen_band(divstress.band_frequencies(centres, BANDS), F_CENTRE)
+        missing = [code for code in (band, band + 1) if code < BANDS and code not in centres]
+        if not missing:
+            return band, centres, settings
+        print("  bands %s at vmid" % " and ".join(map(str, missing)), flush=True)
+        found = chain.tank_runs(BAND_SEARCH_TRIM, [(code, vmid) for code in missing])
+        centres.update(zip(missing, found))
+    raise MeasureError("the band choice still lacks a measured neighbour after %d runs"
+                       % BAND_TRIES)
+
+
+def restart_point(chain, code, setting, target, accepted):
+    """The kept code restarted on the settled oscillator, aimed at target until accepted."""
+    for _ in range(AIM_TRIES):
+        data, returns = restart_run(chain, setting, code, [code])
+        back = returns[0]
+        begin = back + RESTART_WINDOW[0]
+        frequency, amplitude = divstress.tank_frequency(data["time"], data["v(tp)"],
+                                                        data["v(tn)"], begin, STEP, LEAST_TANK)
+        print("  oscillator in band %d at vctrl %.4f V: %.4f GHz, %.3f V peak"
+              % (setting.band, setting.vctrl, frequency / 1e9, amplitude), flush=True)
+        if accepted(frequency):
+            reading, division, stopped = restart_judgement(data, back)
+            print("  code %d at %.4f GHz: %s, ratio %.5f, start %s, %.3f V before the restart"
+                  % (code, frequency / 1e9, division.reason,
+                     2 * reading.output / reading.oscillator, start_text(reading), stopped),
+                  flush=True)
+            return dict(frequency=frequency, divides=division.divides, setting=setting)
+        setting = divstress.corrected(setting, frequency, target, CONTROL_EDGE,
+                                      chain.vdd - CONTROL_EDGE)
+    raise MeasureError("the oscillator missed %.4f GHz in %d runs" % (target / 1e9, AIM_TRIES))
+
+
+def start_text(reading):
+    return "none" if reading.start is None else "%.1f ns" % (reading.start * 1e9)
+
+
+def restart(chain, figures, forced=None):
+    """Trim codes restarted one after another at the band the logic finds, then the kept code
+    restarted just beyond both row frequencies."""
+    low_aim, high_aim = F_LOW_REQUIRED - AIM_BEYOND, F_HIGH_REQUIRED + AIM_BEYOND
+    print("band search at trim %d" % BAND_SEARCH_TRIM, flush=True)
+    band, centres, settings = choose_band(chain, [low_aim, high_aim])
+    figures["band"] = band
+    print("band %d at vmid: %.4f GHz in the search" % (band, centres[band] / 1e9), flush=True)
+
+    # Every code restarted in turn at vmid
+    codes = list(range(divjudge.TRIM_CODES))
+    print("codes %s restarted at band %d, vmid" % (" ".join(map(str, codes)), band), flush=True)
+    data, returns = restart_run(chain, divstress.Setting(band, chain.vdd / 2, 0.0),
+                                BAND_SEARCH_TRIM, codes)
+    errors, centre = [], {}
+    for code, back in zip(codes, returns):
+        reading, division, stopped = restart_judgement(data, back)
+        oscillator = divstress.trap_corrected(reading.oscillator, STEP)
+        centre[code] = (oscillator, division.divides)
+        figures["code_%d_osc_ghz" % code] = oscillator / 1e9
+        if reading.start is not None:
+            figures["code_%d_start_ns" % code] = reading.start * 1e9
+        figures["code_%d_swing_v" % code] = reading.swing
+        if reading.silent:
+            errors.append(None)
+            print("code %d: silent (%s), oscillator %.4f GHz, start %s, %.3f V before the "
+                  "restart" % (code, reading.reason, oscillator / 1e9, start_text(reading),
+                               stopped), flush=True)
+            continue
+
+        # The output is scaled with the oscillator's trap correction, which holds for an
+        # output locked to it and moves an unlocked one by 0.1 %, far below the count's step
+        ratio = 2 * reading.output / reading.oscillator
+        error = ratio * oscillator / 2 / F_OUTPUT - 1
+        errors.append(error)
+        figures["code_%d_ratio" % code] = ratio
+        figures["code_%d_error" % code] = error
+        print("code %d: %.4f GHz out, ratio %.5f, error %+.4f, oscillator %.4f GHz, %s, "
+              "start %s, %.3f V before the restart"
+              % (code, reading.output / 1e9, ratio, error, oscillator / 1e9, division.reason,
+                 start_text(reading), stopped), flush=True)
+
+    # Kept code as the logic's count keeps it
+    logic_code, dividing = kept_code(errors)
+    print("codes passing the count: %s; the logic keeps code %d"
+          % (" ".join(str(code) for code, ok in enumerate(dividing) if ok) or "none",
+             logic_code), flush=True)
+    code = logic_code if forced is None else forced
+    figures["logic_trim_code"] = logic_code
+    figures["trim_code"] = code
+    osc_centre, centre_divides = centre[code]
+    figures["osc_centre_ghz"] = osc_centre / 1e9
+    figures["centre_divides"] = int(centre_divides)
+
+    # Both row frequencies just beyond, from a stopped divider, the search's drift taken out
+    drift = osc_centre - centres[band]
+    print("code %d restarted beyond both row frequencies, drift since the search %+.1f MHz"
+          % (code, drift / 1e6), flush=True)
+    settings = [divstress.corrected(setting, aim + drift, aim, CONTROL_EDGE,
+                                    chain.vdd - CONTROL_EDGE)
+                for setting, aim in zip(settings, (low_aim, high_aim))]
+    aims = [(settings[0], low_aim,
+             lambda f: F_LOW_REQUIRED - ACCEPT_SPAN <= f <= F_LOW_REQUIRED),
+            (settings[1], high_aim,
+             lambda f: F_HIGH_REQUIRED <= f <= F_HIGH_REQUIRED + ACCEPT_SPAN)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(restart_point, chain, code, *aim) for aim in aims]
+        points = dict(zip(("low", "high"), [run.result() for run in runs]))
+
+    # A point that does not divide prints the centre's frequency in its place, so that its
+    # row fails on a number rather than on a missing figure
+    for name, point in points.items():
+        figures["osc_%s_ghz" % name] = point["frequency"] / 1e9
+        figures["osc_band_%s" % name] = point["setting"].band
+        figures["osc_vctrl_%s_v" % name] = point["setting"].vctrl
+        figures["%s_divides" % name] = int(point["divides"])
+        figures["lock_%s_ghz" % name] = (point["frequency"] if point["divides"]
+                                         else osc_centre) / 1e9
+    return figures
+
+
 def includes_from_environment():
     try:
         return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
@@ -590,7 +815,7 @@ def duty(chain, figures, forced=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["divider", "duty"])
+    parser.add_argument("bench", choices=["divider", "duty", "restart"])
     parser.add_argument("--trim", type=int, choices=range(8),
                         help="force the trim code instead of choosing it")
     args = parser.parse_args(argv)
@@ -599,21 +824,29 @@ def main(argv=None):
     chain = Chain(folder, includes_from_environment(), vdd)
     deck.spiceinit(folder)
     figures = {}
+    failure = None
     try:
-        drive = chain.oscillator()
-        print("fitted source: oscillator %.4f GHz, %.3f V a side about %.3f V, source %.1f Ohm, "
-              "emf %.3f V" % (drive["frequency"] / 1e9, drive["amplitude"], drive["common"],
-                              drive["source"], drive["emf"]), flush=True)
-        figures["drive_v"] = drive["amplitude"]
-        (divider if args.bench == "divider" else duty)(chain, figures, args.trim)
+        if args.bench == "restart":
+            restart(chain, figures, args.trim)
+        else:
+            drive = chain.oscillator()
+            print("fitted source: oscillator %.4f GHz, %.3f V a side about %.3f V, source "
+                  "%.1f Ohm, emf %.3f V" % (drive["frequency"] / 1e9, drive["amplitude"],
+                                            drive["common"], drive["source"], drive["emf"]),
+                  flush=True)
+            figures["drive_v"] = drive["amplitude"]
+            (divider if args.bench == "divider" else duty)(chain, figures, args.trim)
     except (MeasureError, RuntimeError) as error:
-        # Print what was measured before the failure, then fail
-        for name, value in figures.items():
-            print("%s = %.6g" % (name, value))
-        print("error: %s" % error, file=sys.stderr)
-        return 1
+        failure = error
+    if args.bench == "restart":
+        figures["cpu_s"] = chain.cpu
+
+    # Print what was measured, before a failure too
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+    if failure is not None:
+        print("error: %s" % failure, file=sys.stderr)
+        return 1
     return 0
 
 
