@@ -547,6 +547,7 @@ def choose_band(chain, targets):
 
 def restart_point(chain, code, setting, target, accepted):
     """The kept code restarted on the settled oscillator, aimed at target until accepted."""
+    tried = []
     for _ in range(AIM_TRIES):
         data, returns = restart_run(chain, setting, code, [code])
         back = returns[0]
@@ -557,11 +558,20 @@ def restart_point(chain, code, setting, target, accepted):
               % (setting.band, setting.vctrl, frequency / 1e9, amplitude), flush=True)
         if accepted(frequency):
             reading, division, stopped = restart_judgement(data, back)
-            print("  code %d at %.4f GHz: %s, ratio %.5f, start %s, %.3f V before the restart"
-                  % (code, frequency / 1e9, division.reason,
-                     2 * reading.output / reading.oscillator, start_text(reading), stopped),
-                  flush=True)
+            output = (reading.reason if reading.silent
+                      else "ratio %.5f" % (2 * reading.output / reading.oscillator))
+            print("  code %d at %.4f GHz: %s, %s, start %s, %.3f V before the restart"
+                  % (code, frequency / 1e9, division.reason, output, start_text(reading),
+                     stopped), flush=True)
             return dict(frequency=frequency, divides=division.divides, setting=setting)
+
+        # Take Kvco from the last two tries once there are two, since the search's slope comes
+        # from band 8 and misses by up to a factor of 2 in the outer bands at slow-cold
+        tried.append((setting.vctrl, frequency))
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            if slope > 0:
+                setting = divstress.Setting(setting.band, setting.vctrl, slope)
         setting = divstress.corrected(setting, frequency, target, CONTROL_EDGE,
                                       chain.vdd - CONTROL_EDGE)
     raise MeasureError("the oscillator missed %.4f GHz in %d runs" % (target / 1e9, AIM_TRIES))
