@@ -582,15 +582,14 @@ def start_text(reading):
 
 
 def restart(chain, figures, forced=None):
-    """Trim codes restarted one after another at the band the logic finds, then the kept code
-    restarted just beyond both row frequencies."""
+    """Restart every trim code at the logic's band, then the kept code beyond both rows."""
     low_aim, high_aim = F_LOW_REQUIRED - AIM_BEYOND, F_HIGH_REQUIRED + AIM_BEYOND
     print("band search at trim %d" % BAND_SEARCH_TRIM, flush=True)
     band, centres, settings = choose_band(chain, [low_aim, high_aim])
     figures["band"] = band
     print("band %d at vmid: %.4f GHz in the search" % (band, centres[band] / 1e9), flush=True)
 
-    # Every code restarted in turn at vmid
+    # Restart every code in turn at vmid
     codes = list(range(divjudge.TRIM_CODES))
     print("codes %s restarted at band %d, vmid" % (" ".join(map(str, codes)), band), flush=True)
     data, returns = restart_run(chain, divstress.Setting(band, chain.vdd / 2, 0.0),
@@ -623,7 +622,7 @@ def restart(chain, figures, forced=None):
               % (code, reading.output / 1e9, ratio, error, oscillator / 1e9, division.reason,
                  start_text(reading), stopped), flush=True)
 
-    # Kept code as the logic's count keeps it
+    # Keep a code as the logic's count does
     logic_code, dividing = kept_code(errors)
     print("codes passing the count: %s; the logic keeps code %d"
           % (" ".join(str(code) for code, ok in enumerate(dividing) if ok) or "none",
@@ -635,7 +634,7 @@ def restart(chain, figures, forced=None):
     figures["osc_centre_ghz"] = osc_centre / 1e9
     figures["centre_divides"] = int(centre_divides)
 
-    # Both row frequencies just beyond, from a stopped divider, the search's drift taken out
+    # Restart the kept code just beyond both row frequencies, the search's drift taken out
     drift = osc_centre - centres[band]
     print("code %d restarted beyond both row frequencies, drift since the search %+.1f MHz"
           % (code, drift / 1e6), flush=True)

@@ -339,7 +339,7 @@ def restart_reading(time, tank_positive, tank_negative, positive, negative, enab
     if np.count_nonzero(inside) < 8 * least_periods:
         raise MeasureError(f"window from {begin:.6g} s holds {np.count_nonzero(inside)} samples")
 
-    # Oscillator over the window
+    # Read the oscillator over the window
     try:
         tank = crossings(time[inside], tank_positive[inside] - tank_negative[inside], "rising")
     except MeasureError:
@@ -348,7 +348,7 @@ def restart_reading(time, tank_positive, tank_negative, positive, negative, enab
         raise MeasureError(f"the oscillator gives {tank.size} crossings from {begin:.6g} s")
     oscillator = (tank.size - 1) / (tank[-1] - tank[0])
 
-    # Output start and its periods over the window
+    # Find the output's start and its periods over the window
     difference = positive - negative
     start = output_start(time, difference, enable, 2.0 / oscillator, least_swing)
     inside_time, inside_difference = time[inside], difference[inside]
