@@ -1,6 +1,7 @@
 # Divider chain bench
 
 import argparse
+import dataclasses
 import os
 import sys
 import threading
@@ -54,13 +55,21 @@ CONTROL_EDGE = 0.3
 LEAST_TANK = 0.3
 
 # Restart of the divider as the logic's trim search does it: vcobuf's enable low for 4 clk125
-# cycles with the code changed meanwhile, then each code judged from 64 to 128 ns after the
-# enable returns, since the divider takes about 45 ns to start at the slow-cold crossing
+# cycles with the code changed meanwhile. The count arms on a first cnt edge up to about 160 ns
+# after the enable returns, so an output that starts by then is read from 16 ns after its start,
+# and never before 64 ns, to the end of its 224 ns run.
 RESTART_SETTLE = 100e-9
 RESTART_OFF = 32e-9
-RESTART_RUN = 128e-9
-RESTART_WINDOW = (64e-9, 128e-9)
+RESTART_RUN = 224e-9
+RESTART_FROM = 64e-9
+START_SETTLE = 16e-9
+COUNT_WAIT = 160e-9
 RESTART_EDGE = 50e-12
+# The scan takes a beating output as counted while its cycles swing this much, because outbuf
+# and divmux square it up; the points judge division at the full least swing
+COUNT_SWING = 0.1
+# Codes of each scan deck, run side by side
+SCAN_DECKS = ((0, 1, 2, 3), (4, 5, 6, 7))
 # Swing of a stopped divider read over this stretch before the enable returns
 STOPPED_SPAN = 2e-9
 F_OUTPUT = F_CENTRE / 2
@@ -511,14 +520,24 @@ def stretch(data, begin, end):
     return {name: data[name][inside] for name in ["time"] + RESTART_SAVED}
 
 
-def restart_judgement(data, back):
-    """Restart reading and division judgement of the output after the enable returns at back."""
-    reading = divjudge.restart_reading(data["time"], data["v(tp)"], data["v(tn)"], data["v(dp)"],
-                                       data["v(dn)"], back, RESTART_WINDOW, LEAST_SWING)
-    part = stretch(data, back, back + RESTART_WINDOW[1])
+def restart_judgement(data, back, least_swing=LEAST_SWING):
+    """Restart reading and division judgement of the output after the enable returns at back.
+
+    The output is read from 16 ns after its start, and an output that starts after the
+    count's first-edge wait reads as silent.
+    """
+    signals = (data["time"], data["v(tp)"], data["v(tn)"], data["v(dp)"], data["v(dn)"], back)
+    reading = divjudge.restart_reading(*signals, (RESTART_FROM, RESTART_RUN), least_swing)
+    begin = RESTART_FROM
+    if reading.start is not None and reading.start <= COUNT_WAIT:
+        begin = max(RESTART_FROM, reading.start + START_SETTLE)
+        reading = divjudge.restart_reading(*signals, (begin, RESTART_RUN), least_swing)
+    elif not reading.silent or reading.start is not None:
+        reading = dataclasses.replace(reading, output=0.0, silent=True,
+                                      reason="starts after the count's first-edge wait")
+    part = stretch(data, back, back + RESTART_RUN)
     division = divjudge.judge_division(part["time"], part["v(dp)"], part["v(dn)"],
-                                       reading.oscillator, back + RESTART_WINDOW[0],
-                                       LEAST_SWING)
+                                       reading.oscillator, back + begin, LEAST_SWING)
     before = stretch(data, back - STOPPED_SPAN, back)
     stopped = float(np.ptp(before["v(dp)"] - before["v(dn)"]))
     return reading, division, stopped
@@ -551,7 +570,7 @@ def restart_point(chain, code, setting, target, accepted):
     for _ in range(AIM_TRIES):
         data, returns = restart_run(chain, setting, code, [code])
         back = returns[0]
-        begin = back + RESTART_WINDOW[0]
+        begin = back + RESTART_FROM
         frequency, amplitude = divstress.tank_frequency(data["time"], data["v(tp)"],
                                                         data["v(tn)"], begin, STEP, LEAST_TANK)
         print("  oscillator in band %d at vctrl %.4f V: %.4f GHz, %.3f V peak"
@@ -589,14 +608,21 @@ def restart(chain, figures, forced=None):
     figures["band"] = band
     print("band %d at vmid: %.4f GHz in the search" % (band, centres[band] / 1e9), flush=True)
 
-    # Restart every code in turn at vmid
-    codes = list(range(divjudge.TRIM_CODES))
+    # Restart every code in turn at vmid, each deck settling at the code before its first
+    codes = [code for group in SCAN_DECKS for code in group]
+    if codes != list(range(divjudge.TRIM_CODES)):
+        raise MeasureError("the scan decks do not hold every trim code once in order")
     print("codes %s restarted at band %d, vmid" % (" ".join(map(str, codes)), band), flush=True)
-    data, returns = restart_run(chain, divstress.Setting(band, chain.vdd / 2, 0.0),
-                                BAND_SEARCH_TRIM, codes)
+    setting = divstress.Setting(band, chain.vdd / 2, 0.0)
+    with ThreadPoolExecutor(max_workers=len(SCAN_DECKS)) as pool:
+        runs = [pool.submit(restart_run, chain, setting,
+                            group[0] - 1 if group[0] else BAND_SEARCH_TRIM, list(group))
+                for group in SCAN_DECKS]
+        scans = [(data, back) for run in runs
+                 for data, returns in [run.result()] for back in returns]
     errors, centre = [], {}
-    for code, back in zip(codes, returns):
-        reading, division, stopped = restart_judgement(data, back)
+    for code, (data, back) in zip(codes, scans):
+        reading, division, stopped = restart_judgement(data, back, COUNT_SWING)
         oscillator = divstress.trap_corrected(reading.oscillator, STEP)
         centre[code] = (oscillator, division.divides)
         figures["code_%d_osc_ghz" % code] = oscillator / 1e9

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lepod import divjudge, divstress
-from lepod.dividerbench import restart_waves
+from lepod.dividerbench import COUNT_SWING, restart_judgement, restart_waves
 from lepod.measure import MeasureError
 
 OSCILLATOR = 7.5e9
@@ -73,7 +73,7 @@ def test_chosen_band_is_the_highest_at_or_below_target():
 
 def test_restart_waves_hold_the_enable_low_while_the_code_changes():
     print("the enable falls for 32 ns before each code and the code changes halfway through")
-    enable, trims, returns = restart_waves(1.2, [0, 5], 4)
+    enable, trims, returns = restart_waves(1.2, [0, 5], 4, run=128e-9)
     assert returns == pytest.approx([132e-9, 292e-9])
     times, levels = zip(*enable)
     assert np.interp(116e-9, times, levels) == 0.0
@@ -135,3 +135,33 @@ def test_restart_reading_refuses_short_or_broken_records():
         read((time, record[1], record[2], broken, negative))
     with pytest.raises(MeasureError):
         divjudge.restart_reading(*record, ENABLE, (64e-9, 20e-9), SWING)
+
+
+def judged(output, start, **options):
+    time, tank_positive, tank_negative, positive, negative = restart_record(
+        output, start, stop=ENABLE + 224e-9, **options)
+    data = {"time": time, "v(tp)": tank_positive, "v(tn)": tank_negative, "v(dp)": positive,
+            "v(dn)": negative, "v(outp)": positive, "v(outn)": negative}
+    return restart_judgement(data, ENABLE, COUNT_SWING)
+
+
+def test_late_output_within_the_count_wait_is_read_after_its_start():
+    print("an output 3.6 % low that starts 107 ns after the enable is read, not silent")
+    beat = lambda time: 0.6 + 0.4 * np.cos(2 * np.pi * 0.14e9 * time)
+    reading, division, _ = judged(0.964 * OSCILLATOR / 2, 107e-9, envelope=beat)
+    assert not reading.silent
+    assert 2 * reading.output / reading.oscillator == pytest.approx(0.964, rel=1e-3)
+    assert not division.divides
+
+
+def test_output_after_the_count_wait_is_silent():
+    print("an output that starts 180 ns after the enable is silent to the count")
+    reading, division, _ = judged(OSCILLATOR / 2, 180e-9)
+    assert reading.silent
+    assert "first-edge wait" in reading.reason
+
+
+def test_early_output_divides_from_the_earliest_read():
+    print("an output at half the oscillator from 40 ns divides and is read from 64 ns")
+    reading, division, _ = judged(OSCILLATOR / 2, 40e-9)
+    assert not reading.silent and division.divides
