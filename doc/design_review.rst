@@ -700,3 +700,9 @@ a run before it was recorded.
      - low
      - Say so beside the figures.
      - Met in the README and the model guide; no run gives the logic's code.
+   * - 57
+     - At slow-cold the trim count passed code 4, 3.6 % low, keeping trim 3, which fails
+       7.67 GHz.
+     - medium
+     - Count the run's inner ends 80 cycles.
+     - Met: trim 2 kept, divides 7.342 to 7.671 GHz (divcold bench, schematic).

@@ -48,6 +48,10 @@ AIM_BEYOND = 10e6
 ACCEPT_SPAN = 30e6
 CENTRE_TOLERANCE = 15e6
 AIM_TRIES = 3
+# The restart bench's settling runs, read over their last 10 ns, aim a point this far inside
+# its accepted span
+AIM_MARGIN = 4e6
+SETTLED_SPAN = 10e-9
 SEARCH_STOP = 3.5e-9
 SEARCH_WINDOW = 1.5e-9
 SEARCH_BANDS = (4, 8, 12)
@@ -564,9 +568,44 @@ def choose_band(chain, targets):
                        % BAND_TRIES)
 
 
-def restart_point(chain, code, setting, target, accepted):
-    """The kept code restarted on the settled oscillator, aimed at target until accepted."""
+def settled_frequency(chain, setting, code):
+    """Oscillator frequency over the last 10 ns of a settling run at a setting."""
+    name, _ = chain.run(chain.oscillator_lines(setting, code), lambda name: [
+        "save v(tp) v(tn)", "tran %.4g %.9g 0 %.4g" % (STEP, RESTART_SETTLE, STEP),
+        "write %s.raw v(tp) v(tn)" % name])
+    data = read_raw(chain.folder / (name + ".raw"))
+    frequency, _ = divstress.tank_frequency(data["time"], data["v(tp)"], data["v(tn)"],
+                                            RESTART_SETTLE - SETTLED_SPAN, STEP, LEAST_TANK)
+    return frequency
+
+
+def secant(setting, tried):
+    """The setting with its Kvco from the last two tries once they differ in vctrl."""
+    if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+        slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if slope > 0:
+            return divstress.Setting(setting.band, setting.vctrl, slope)
+    return setting
+
+
+def restart_point(chain, code, setting, target, accepted, residual):
+    """The kept code restarted on the settled oscillator, aimed at target until accepted.
+
+    Settling runs alone aim the point first, each read with residual, the drift from the end
+    of the settling to the judged window, added.
+    """
     tried = []
+    lowest, highest = CONTROL_EDGE, chain.vdd - CONTROL_EDGE
+    for _ in range(AIM_TRIES):
+        frequency = settled_frequency(chain, setting, code) + residual
+        print("  settling in band %d at vctrl %.4f V: %.4f GHz expected"
+              % (setting.band, setting.vctrl, frequency / 1e9), flush=True)
+        tried.append((setting.vctrl, frequency))
+        setting = secant(setting, tried)
+        if accepted(frequency - AIM_MARGIN) and accepted(frequency + AIM_MARGIN):
+            break
+        setting = divstress.corrected(setting, frequency, target, lowest, highest)
+
     for _ in range(AIM_TRIES):
         data, returns = restart_run(chain, setting, code, [code])
         back = returns[0]
@@ -584,15 +623,10 @@ def restart_point(chain, code, setting, target, accepted):
                      stopped), flush=True)
             return dict(frequency=frequency, divides=division.divides, setting=setting)
 
-        # Take Kvco from the last two tries once there are two, since the search's slope comes
-        # from band 8 and misses by up to a factor of 2 in the outer bands at slow-cold
+        # Take Kvco from the last two tries, since the search's slope comes from short runs in
+        # band 8 and misses by up to a factor of 2 in the outer bands at slow-cold
         tried.append((setting.vctrl, frequency))
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            if slope > 0:
-                setting = divstress.Setting(setting.band, setting.vctrl, slope)
-        setting = divstress.corrected(setting, frequency, target, CONTROL_EDGE,
-                                      chain.vdd - CONTROL_EDGE)
+        setting = divstress.corrected(secant(setting, tried), frequency, target, lowest, highest)
     raise MeasureError("the oscillator missed %.4f GHz in %d runs" % (target / 1e9, AIM_TRIES))
 
 
@@ -620,6 +654,18 @@ def restart(chain, figures, forced=None):
                 for group in SCAN_DECKS]
         scans = [(data, back) for run in runs
                  for data, returns in [run.result()] for back in returns]
+    # Drift from the end of the settling to the first code's judged window, for the aiming
+    first, back = scans[0]
+    settled = [first["time"] <= RESTART_SETTLE, first["time"] <= back + RESTART_RUN]
+    ends = [divstress.tank_frequency(first["time"][inside], first["v(tp)"][inside],
+                                     first["v(tn)"][inside], begin, STEP, LEAST_TANK)[0]
+            for inside, begin in zip(settled, (RESTART_SETTLE - SETTLED_SPAN,
+                                               back + RESTART_FROM))]
+    residual = ends[1] - ends[0]
+    figures["residual_drift_mhz"] = residual / 1e6
+    print("drift from the settling's end to the judged window %+.1f MHz" % (residual / 1e6),
+          flush=True)
+
     errors, centre = [], {}
     for code, (data, back) in zip(codes, scans):
         reading, division, stopped = restart_judgement(data, back, COUNT_SWING)
@@ -672,7 +718,7 @@ def restart(chain, figures, forced=None):
             (settings[1], high_aim,
              lambda f: F_HIGH_REQUIRED <= f <= F_HIGH_REQUIRED + ACCEPT_SPAN)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(restart_point, chain, code, *aim) for aim in aims]
+        runs = [pool.submit(restart_point, chain, code, *aim, residual) for aim in aims]
         points = dict(zip(("low", "high"), [run.result() for run in runs]))
 
     # A point that does not divide prints the centre's frequency in its place, so that its
