@@ -705,4 +705,4 @@ a run before it was recorded.
        7.67 GHz.
      - medium
      - Count the run's inner ends 80 cycles.
-     - Met: trim 2 kept, divides 7.342 to 7.671 GHz (divcold bench, schematic).
+     - Met: trim 2 kept, divides 7.339 to 7.670 GHz (divcold bench, CI run of e16ffd9).

@@ -51,31 +51,29 @@ row; its `build/signoff/lepod/spec/table.md` holds the figures of that run.
 | Drift of a fixed band, -40 to 125 C, window margin left | -115 MHz, -78 MHz (miss) | -86 MHz, -37 MHz (miss) | -126 MHz, -84 MHz (miss) | | `make vco-extra`, run of 49202da, at trim codes 4, 2 and 4; the plan needs a margin of at least 0 |
 | Frequency error 10 ns after start, worst pull after hand-off | 2.33 MHz (miss), +0.085 MHz | 0.27 MHz, -0.020 MHz | 3.61 MHz (miss), not measured | | `make vco-extra`, run of 49202da; the plan allows 0.5 and 0.15 MHz; at ff_cold every trim code starts the divider, so no stopped-divider pull exists there |
 | Divider: oscillator points that divide with the kept code; fitted source's edges | 7.340 and 7.667 GHz; 6.33 to 8.05 GHz | 7.338 and 7.660 GHz; 6.415 to 7.76 GHz | 7.348 and 7.667 GHz; 6.42 to 8.59 GHz | at most 7.35, at least 7.65 GHz | divider bench, CI's run of c3a1162, the transistor oscillator driving vcobuf; the fitted source's edges judge no row |
-| Divider at the slow-cold crossing (ss, -40 C, 1.14 V, wcs): kept code, oscillator points that divide from a stopped divider | | trim 2; 7.342 and 7.671 GHz | | at most 7.35, at least 7.65 GHz | divcold bench, `signoff sim signoff/lepod.toml divcold --corner ss_hot` on acefcef, schematic (doc/notes/divider-slow-cold-trim.md) |
+| Divider at the slow-cold crossing (ss, -40 C, 1.14 V, wcs): kept code, oscillator points that divide from a stopped divider | | trim 2; 7.339 and 7.670 GHz | | at most 7.35, at least 7.65 GHz | divcold bench, CI's run of e16ffd9, schematic (doc/notes/divider-slow-cold-trim.md) |
 | ct amplitude, vcobuf current, start-up margin | 0.617 V, 4.59 mA, 3 | 0.554 V (miss), 4.13 mA, 1.5 | 0.687 V, 5.53 mA, 3 | ct 0.6 V (architecture) | divider bench, CI's run of c3a1162, schematic; pending as vcobuf_ct_swing |
 | Duty and swing at the serializer input | 50.00 %, 854 mVpp | 50.02 %, 753 mVpp | 49.99 %, 806 mVpp | 47 to 53 %, at least 400 mVpp | duty bench, CI's run of c3a1162; 20 mismatch samples at tt gave 49.49 to 50.43 % |
 | Detector gain, codes 0 to 3 | 6.0, 8.1, 10.3, 14.2 uA/rad | 4.2, 5.7, 7.1, 9.8 uA/rad | 6.3, 8.3, 11.1, 15.2 uA/rad | | pd bench by hand before 61f9d08, vctrl 0.6 V, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates |
 | Gate pulse, hold-in | 0.395 ns, 0.66 MHz (miss) | 0.414 ns, 1.15 MHz | 0.373 ns, 1.64 MHz | hold-in at least 1 MHz (architecture) | pd bench by hand before 61f9d08, schematic; not rerun on the two-device vcobuf or the resistor-fed trim gates; pending as loop_pull_in |
 | Jitter at 3.75 GHz, with and without the reference | 0.132, 0.083 ps | 0.153, 0.116 ps | 0.125, 0.074 ps | at most 1.5 ps | model bench, CI's run of c3a1162, an estimate that includes the pulser's sampling edge (45, 69 and 29 fs) and spdiv's own noise (4, 8 and 5 fs) |
 | Bandwidth, phase margin | 4.31 MHz, 60.3 deg | 4.02 MHz, 60.4 deg | 3.91 MHz, 59.6 deg | 2.5 to 7.5 MHz, at least 55 deg | model bench, CI's run of c3a1162, with the oscillator's tuning network measured at the lock vctrl (1121, 1223 and 1030 Ohm into 0.606, 0.555 and 0.663 pF), at gm 0, the bench's choice; the logic's count chose gm 1 at tt and ff_cold in the cold-start runs, for which these figures do not hold, and no run gives the bandwidth and margin at the logic's code |
-| Cold-start lock time, trim search included | 26.76 us | 26.23 us | 26.93 us | at most 30 us | model bench, CI's run of c3a1162, the RTL in Icarus around the plant on the detector table and state pulls measured at the corner; that run predates the longer count of the trim run's inner ends, which adds 0.74 us for each inner end; at tt every code divides, so none is counted, and a signoff sim of the model bench on 7a4c503 read 26.76 us again |
+| Cold-start lock time, trim search included | 26.76 us | 27.18 us | 26.93 us | at most 30 us | model bench, CI's run of e16ffd9, the RTL in Icarus around the plant on the detector table and state pulls measured at the corner |
 | Reference spur, half-rate sidebands, with 10 mV of 250 MHz ripple | -62.7, -68.1, -42.7 dBc | -56.1, -67.4, -41.2 dBc (ripple miss) | -61.5, -67.6, -42.2 dBc | at most -42 dBc | spur bench, CI's run of c3a1162, referred to 3.75 GHz |
 | Power, transistor deck | 21.8 mW | | | at most 36 mW | power bench, CI's run of c3a1162, every block on with the pump and pfd as at start-up; the logic's power is not included |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench, CI's run of c3a1162, RTL in Icarus and Verilator |
 
-CI's signoff run of commit c3a1162 (schematic, a clean clone with an empty HOME, eight cores) met
-19 of its 22 rows. Its verdict was SIGNOFF FAIL for two reasons only: the lock rows stood on the
-pending list after a run by hand on an earlier commit had missed lock at tt, and CI then met them,
-so signoff asked for the two rows to be removed, which the next commit did. The three rows of the
-logic's OpenROAD flow, which is not built, are the other failures and stand on the pending list.
-The run locked the loop at every corner by the two runs, with the model within 11.6 % of the
-settling run's step response, although tt's transistor run from below passed by only 0.85 ps
-(pending as lock_start_placement). Its three faults were each caught. The spec check took 4395 s
-and the faults 1793 s, 103 minutes for the whole of .ci/run. Each bench's time in that run, per
-corner from its first file to its last with up to eight simulations on the machine: loop 46 to 48
-minutes, spur 17, model 15 to 16, divider 9 to 10, vco 5 to 6, power 4 (tt), duty 2 to 3 a corner
-plus its 20 mismatch samples, logic 1. The loop bench is the critical path, so CI stays far over the
-30 minutes aimed at (pending as ci_time).
+CI's signoff run of commit e16ffd9 (schematic, a clean clone with an empty HOME, eight cores) met
+21 of its 24 rows, and its verdict was SIGNOFF OPEN. The three rows of the logic's OpenROAD flow,
+which is not built, are the failures and stand on the pending list. Its three faults were each
+caught. The spec check took 4659 s and the faults 1824 s, 108 minutes for the whole of .ci/run, of
+which the divcold bench took 38 minutes and 4381 s of CPU. In CI's run of c3a1162 the loop locked at
+every corner by the two runs, with the model within 11.6 % of the settling run's step response,
+although tt's transistor run from below passed by only 0.85 ps (pending as lock_start_placement).
+Each bench's time in that run, per corner from its first file to its last with up to eight
+simulations on the machine: loop 46 to 48 minutes, spur 17, model 15 to 16, divider 9 to 10, vco 5
+to 6, power 4 (tt), duty 2 to 3 a corner plus its 20 mismatch samples, logic 1. The loop bench is
+the critical path, so CI stays far over the 30 minutes aimed at (pending as ci_time).
 
 The runs by hand in the table take the corner headers in `benches/corners/` and signoff its own.
 The rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
